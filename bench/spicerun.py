@@ -1,0 +1,94 @@
+"""Running ngspice decks inside a signoff command bench, and reading what they wrote."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# Lines of an ngspice log that make its results worthless.
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error"
+                   r"|unable to open|no such command|undefined parameter|too (few|many) parameters|singular matrix",
+                   re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_dir():
+    """The bench's own folder: signoff's, or a local one when run by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header_lines(cwire="0.15f"):
+    """Defaults first, so that the corner's own .param lines in the header win."""
+    lines = [f".param cwire={cwire}"]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path:
+            raise SimulationError(f"{name} is not set; run the bench through 'signoff sim'")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def corner_param(name, default=None):
+    """A corner parameter such as rfac, from signoff's environment."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        if default is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        return default
+    return float(value)
+
+
+def run_deck(deck, name, folder=None, minutes=30):
+    """Run one deck in batch mode; return the log text. Any fatal line raises."""
+    folder = Path(folder or run_dir())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
+def run_many(jobs, workers=None):
+    """jobs: list of (deck, name). Runs them side by side, one ngspice thread each."""
+    workers = workers or int(os.environ.get("BENCH_JOBS", max(1, (os.cpu_count() or 2) // 3)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def measured(text, name):
+    """The value of a .meas line; a failed or absent measure raises."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.I | re.M)
+    if not found:
+        raise SimulationError(f"measure {name} is absent or failed")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"measure {name} reads {found[-1]!r}") from None
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors (time, value pairs) into time and a value array."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, not {2 * columns} columns")
+    return data[:, 0], data[:, 1::2]

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in the failing cases is a hand estimate that the named test must confirm.
+
+The last column says whether that test exists in the repository today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 30 14 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - R1
+     - Band overlap. A 10% fine range with a 6.7% code step gives an overlap of 0.333, under the 0.334 limit. At ss −40 °C the V-to-I loses 20 to 30% of its current and the overlap falls near 0.2. Binary triode legs give steps from about 6% at low codes to 1.3% at high ones.
+     - serious
+     - No code step may exceed half the narrowest fine range at any corner or crossing (target overlap 0.5). The base leg and fine range are sized from the bench, the coarse span from the measured corner spread.
+     - ``vco`` bench: least overlap over adjacent codes, with the pair and the largest step, at tt, ss and ff
+     - yes
+   * - R2
+     - Trim on the wrong gain. An undegenerated square-law V-to-I has a local gain from 0.15 to 2.1 times the window secant, so a loop locked near the top of the window reaches 14 MHz and 46° at ss. A ladder from vdd also moves the taps at 0.665 V.
+     - serious
+     - Degenerated V-to-I (local gain within ±10% of its average), window 0.30 to 0.50 V, trim from counts at mid ± 40 mV, the ±40 mV offsets made as ``iref`` times a resistor of the filter's kind so that the spreads of ``iref`` and R1 cancel.
+     - ``vco`` bench prints the worst ratio of local to average gain; ``loop_model`` sweeps the lock point after the logic's own trim
+     - ``vco`` yes, ``loop_model`` no
+   * - R3
+     - Band search aimed at the integer channel. N = 12.8 is searched at 3.0 GHz, 6.7% low, so the loop rails and ``cal_fail`` never rises. At 17.75 the wrong band is picked in about half of the alignments, and a plain binary search ends one code low.
+     - serious
+     - Count with ``mash3`` running on the whole channel word (target exactly 256), check both bracketing codes at the window ends with two counts of margin, raise ``cal_fail`` only when neither holds the channel.
+     - Logic bench and model over the channel grid and a sweep across two band edges in 0.1% steps; a band table with a gap must end in ``cal_fail``
+     - no
+   * - R4
+     - Bandwidth undefined. The closed-loop −3 dB point of this loop is 1.6 times its crossover, so a row passes or fails on the reading.
+     - moderate
+     - Bandwidth is the open-loop crossover. The datasheet gives the −3 dB frequency beside it.
+     - Known-answer test of the noise budget: the nominal loop gives 8.0 MHz and 56°
+     - no
+   * - R5
+     - Modulator jitter under-budgeted. Through this filter the MASH term integrates to about 8 ps at 3.2 GHz, and it grows as the square of the crossover.
+     - moderate
+     - Budget 8 ps and hold the crossover near 8 MHz through the trim.
+     - Known-answer test: the nominal loop gives 8.1 ps ±10% at N = 12.8
+     - no
+   * - R6
+     - Idle tones. An undithered MASH at 16 + 1/2 repeats with a half-period phase error and gives −22 dBc at 62.5 MHz.
+     - serious
+     - The first accumulator's LSB is set at reset.
+     - ``mash3`` model test: the 1/16 sequence does not repeat within 2^16 cycles, RTL compared bit for bit with the model; the fraction grid in the loop model
+     - model test yes, loop model no
+   * - R7
+     - Pump mismatch through the modulator. The ±2-period phase swing crosses the up/down boundary every cycle, and 10% mismatch gives fractional spurs of −31 to −40 dBc.
+     - serious
+     - Up and down within 3% over the window at every corner, set by the replica amplifier.
+     - ``pump`` bench prints the mismatch over the window; ``loop_model`` uses the worst seed's curves
+     - see the pending list
+   * - R8
+     - Count-only lock detection accepts a loop railed 1.5% off, and a zero tolerance drops lock on a fractional channel.
+     - serious
+     - Accumulate the count error as a phase count; lock after 32 windows within ±2, loss beyond ±4.
+     - Logic bench: 2000 windows at 16 + 1/3 and 12.8 with no drop, and no lock with the oscillator pinned 1% and 0.3% off
+     - no
+   * - R9
+     - Divider extension. With the fourth cell running while ``n4`` = 0, the first cycle after ``n4`` rises can divide by 8 where 16 was asked.
+     - serious
+     - The fourth cell is held in its start state while ``n4`` = 0.
+     - ``mmd`` bench: ratio sequences across 15/16 at the top frequency plus 10%, each output period compared with the ratio asked
+     - yes
+   * - R10
+     - Transistor lock run too long. About 300 devices for 300,000 steps of 1 ps is 30 minutes of transient, and a 300 ns run cannot show a lock detector that needs 1 µs.
+     - serious
+     - Static codes from tie cells. Lock on transistors is judged by no cycle slip, the mean phase error of the last 32 reference cycles within 5 ps, and ``vctl`` inside the window. Past 30 minutes a corner, the two-run form.
+     - ``loop_tran`` prints the CPU time and device count of each ngspice run
+     - yes
+   * - R11
+     - Pump bench and CI time. Thirty seeds at three points is 90 runs, 34 to 67 minutes a corner.
+     - moderate
+     - One transient a seed with three window points, 10 seeds in CI, the 30-seed sweep as a recorded make target.
+     - CI log shows the ``pump`` bench under 5 minutes a corner
+     - see the pending list
+   * - R12
+     - Modulator timing. Ratio 9 at 3.2 GHz gives a 2.81 ns ``fdiv`` cycle and the divider samples its bits before the cycle ends, while the flow timed the logic at 4 ns.
+     - moderate
+     - Constrain ``fdiv`` at 2.6 ns with the divider's sampling lead as output delay.
+     - Flow slack at the slow corner; ``mmd`` bench changes the ratio bits late in the cycle
+     - ``mmd`` yes, flow no
+   * - R13
+     - Channel word tearing. A live write can land in the modulator's setup window and apply a mix of old and new bits.
+     - moderate
+     - Shadow copy loaded on one ``fdiv`` edge after a toggle handshake; calibration restarts on a channel write.
+     - Logic bench: 1000 writes at random phases against ``fdiv``
+     - no
+   * - S1
+     - The pump stays active during calibration. With ``hold`` reaching only ``vset``, the loop cancels a tap that has tens of kilohms behind it with about 100 ps of phase error, so the trim measures zero gain and runs to code 31.
+     - serious
+     - ``pfd`` has a ``hold`` input that keeps both flip-flops reset while ``vset`` drives ``vctl``. The model must carry the tap resistance and the pump together on ``vctl``.
+     - Logic bench and loop model with the tap resistance
+     - ``hold`` port yes, test no
+   * - S2
+     - The ``vset`` taps move with resistor spread. Taps made wholly as ``iref`` times R put the 0.50 V tap at 0.59 V at the slow corner, with 73 mV of pump headroom.
+     - serious
+     - The window ends and midpoint come from a resistor ratio of ``vdd``. Only the ±40 mV offsets are ``iref`` times R. The ``vco`` bench runs at the actual tap voltages.
+     - ``vco`` bench prints the tap voltages it used
+     - yes
+   * - S3
+     - A band chosen cold cannot hold lock when the chip heats up. At fixed bias current the gyrator's gm falls with temperature, while the fine range is only about 8% and band search keeps two counts of margin.
+     - serious
+     - The oscillator bias needs a temperature slope that keeps fixed-code drift within the margin band search reserves.
+     - Fixed-code temperature sweep in the ``vco`` bench
+     - see the pending list
+   * - S4
+     - The fractional-spur model never sees the pump's charge against phase. A slow pump loses gain near zero phase while its static currents match.
+     - serious
+     - The pump bench sweeps charge per cycle against phase offset through zero over the modulator's full swing at each corner, and the model uses that curve.
+     - ``pump`` bench curve, ``loop_model`` fraction grid
+     - see the pending list
+   * - S5
+     - ``mash3`` is timed for lock, but band search clocks it faster. A probe code can run the oscillator near 3.7 GHz at ratio 9, a 2.4 ns cycle.
+     - moderate
+     - Constrain ``mash3`` for ratio 9 at the highest frequency the search can select at each corner, with the divider's sampling lead, and pipeline if needed.
+     - Flow slack at the slow corner
+     - no
+   * - S6
+     - Window-end counts start before ``vctl`` settles. A tap with about 50 kΩ behind it and the 5.3 pF filter has a 0.33 µs time constant against a 1.02 µs count.
+     - moderate
+     - A settling wait after each tap change, from the slow-corner ``vset`` and filter time constant, and that time constant in the model.
+     - Logic bench and loop model
+     - no

@@ -10,7 +10,8 @@ import numpy as np
 
 # Lines of an ngspice log that make its results worthless.
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error"
-                   r"|unable to open|no such command|undefined parameter|too (few|many) parameters|singular matrix",
+                   r"|unable to open|no such command|undefined parameter|too (few|many) parameters|singular matrix"
+                   r"|failed to load simulation binary",
                    re.I | re.M)
 
 

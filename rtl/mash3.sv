@@ -1,0 +1,76 @@
+// Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24.
+// Three chained 24-bit accumulators feed their carries to the c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
+// network, so the ratio moves from n_int - 3 to n_int + 4, and the first accumulator starts with
+// its LSB set against idle tones. The carries are registered before they are summed, which keeps
+// the 24-bit adders off the path into the ratio register.
+
+module mash3 #(
+  parameter logic [4:0] RESET_RATIO = 5'd16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        hold,
+  input  logic [4:0]  n_int,
+  input  logic [23:0] n_frac,
+  output logic [4:0]  ratio
+);
+
+  logic [23:0] acc1, acc2, acc3;
+  logic [23:0] acc1_next, acc2_next, acc3_next;
+  logic        carry1_next, carry2_next, carry3_next;
+  logic        carry1, carry2, carry3;
+  logic        carry2_last, carry3_last, carry3_prior;
+  logic [4:0]  ratio_next;
+
+  // accumulator chain
+  always_comb begin
+    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, n_frac};
+    {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1_next};
+    {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2_next};
+  end
+
+  // noise-shaping sum, taken modulo 32 because the result is always 9 to 23
+  always_comb begin
+    ratio_next = n_int + {4'd0, carry1} + {4'd0, carry2} + {4'd0, carry3} + {4'd0, carry3_prior}
+               - {4'd0, carry2_last} - {3'd0, carry3_last, 1'b0};
+  end
+
+  // Hold restarts the sequence from the reset state on its release, and meanwhile passes n_int through.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc1         <= 24'd1;
+      acc2         <= 24'd0;
+      acc3         <= 24'd0;
+      carry1       <= 1'b0;
+      carry2       <= 1'b0;
+      carry3       <= 1'b0;
+      carry2_last  <= 1'b0;
+      carry3_last  <= 1'b0;
+      carry3_prior <= 1'b0;
+      ratio        <= RESET_RATIO;
+    end else if (hold) begin
+      acc1         <= 24'd1;
+      acc2         <= 24'd0;
+      acc3         <= 24'd0;
+      carry1       <= 1'b0;
+      carry2       <= 1'b0;
+      carry3       <= 1'b0;
+      carry2_last  <= 1'b0;
+      carry3_last  <= 1'b0;
+      carry3_prior <= 1'b0;
+      ratio        <= n_int;
+    end else begin
+      acc1         <= acc1_next;
+      acc2         <= acc2_next;
+      acc3         <= acc3_next;
+      carry1       <= carry1_next;
+      carry2       <= carry2_next;
+      carry3       <= carry3_next;
+      carry2_last  <= carry2;
+      carry3_last  <= carry3;
+      carry3_prior <= carry3_last;
+      ratio        <= ratio_next;
+    end
+  end
+
+endmodule

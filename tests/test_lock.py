@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+import lock
+import mash
+
+REF_PERIOD = 4e-9
+N_INT, N_FRAC = 16, 5592405
+MEAN_RATIO = N_INT + N_FRAC / mash.MODULUS
+PERIOD = REF_PERIOD / MEAN_RATIO
+MEAN_PHASE = mash.mean_quantization_phase(N_INT, N_FRAC)
+
+
+def fractional_loop(own_error, cycles=120, delay=35e-12, start=1.3e-9):
+    """Edges of an ideal fractional-N loop whose own phase error is `own_error` (s, scalar or per cycle)."""
+    ratios = mash.ratios(N_INT, N_FRAC, cycles)
+    fin = start + PERIOD * np.arange(int(ratios.sum()) + 40)
+    feedback = fin[np.concatenate(([0], np.cumsum(ratios)))[:cycles + 1] + 20] + delay
+    accumulated = np.concatenate(([0.0], np.cumsum(ratios - MEAN_RATIO)))[:cycles + 1]
+    reference = feedback - np.broadcast_to(own_error, feedback.shape) - PERIOD * (accumulated - MEAN_PHASE)
+    return reference, feedback, fin, ratios
+
+
+def judge(reference, feedback, fin, cycles=400):
+    return lock.judge(reference, feedback, fin, mash.ratios(N_INT, N_FRAC, cycles), MEAN_RATIO, MEAN_PHASE,
+                      REF_PERIOD)
+
+
+# the loop's own error
+
+@pytest.mark.parametrize("own", [3e-12, -7e-12])
+def test_known_offset_is_recovered_with_its_sign(own):
+    verdict = judge(*fractional_loop(own)[:3])
+    assert verdict.phase_error == pytest.approx(own, abs=0.05e-12)
+    assert verdict.slips == 0
+    assert verdict.ratio_errors == 0
+
+
+def test_modulator_swing_is_taken_off():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    verdict = judge(reference, feedback, fin)
+    assert np.ptp(verdict.raw_error) > 1.5 * PERIOD
+    assert np.nanmax(np.abs(verdict.loop_error)) < 0.05e-12
+
+
+def test_ratios_are_counted_between_feedback_edges():
+    reference, feedback, fin, ratios = fractional_loop(0.0, cycles=60)
+    assert list(lock.count_ratios(fin, feedback)) == list(ratios)
+
+
+def test_only_the_judged_window_counts():
+    own = np.zeros(121)
+    own[:-32] = 40e-12
+    verdict = judge(*fractional_loop(own)[:3])
+    assert verdict.phase_error == pytest.approx(0.0, abs=0.05e-12)
+    assert verdict.window_start == pytest.approx(verdict.times[-32])
+
+
+def test_settle_time_of_a_decaying_error():
+    own = 200e-12 * np.exp(-np.arange(121) / 10.0)
+    verdict = judge(*fractional_loop(own)[:3])
+    # 200 ps e^(-k/10) over an 8-cycle mean first stays within 5 ps near k = 41
+    settle = lock.settle_time(verdict, 5e-12)
+    assert 38 * REF_PERIOD < settle < 46 * REF_PERIOD
+
+
+# pairing and its sign
+
+@pytest.mark.parametrize("lag", [30e-12, -30e-12])
+def test_feedback_lag_is_positive(lag):
+    reference = 1e-9 + REF_PERIOD * np.arange(10)
+    times, error, _ = lock.pair_edges(reference, reference + lag)
+    assert np.allclose(error, lag)
+    assert times[0] == reference[0]
+
+
+def test_swapped_inputs_flip_the_sign():
+    reference = 1e-9 + REF_PERIOD * np.arange(10)
+    _, error, _ = lock.pair_edges(reference + 30e-12, reference)
+    assert np.allclose(error, -30e-12)
+
+
+def test_early_feedback_edges_are_skipped():
+    reference = 9e-9 + REF_PERIOD * np.arange(10)
+    feedback = np.concatenate(([1.1e-9, 5.2e-9], reference + 50e-12))
+    _, error, paired = lock.pair_edges(reference, feedback)
+    assert paired[0] == pytest.approx(reference[0] + 50e-12)
+    assert np.allclose(error, 50e-12)
+
+
+# slips
+
+def test_no_slip_for_the_modulator_swing():
+    error = 0.3 * REF_PERIOD * np.sin(np.arange(200))
+    assert lock.count_slips(error, REF_PERIOD) == 0
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_a_drifting_loop_slips(direction):
+    error = direction * np.linspace(0, 1.2 * REF_PERIOD, 100)
+    assert lock.count_slips(error, REF_PERIOD) == 1
+    error = direction * np.linspace(0, 2.2 * REF_PERIOD, 100)
+    assert lock.count_slips(error, REF_PERIOD) == 2
+
+
+def test_a_lost_feedback_edge_shows_as_a_slip():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    verdict = judge(reference, np.delete(feedback, 30), fin)
+    assert verdict.slips == 1
+    assert verdict.ratio_errors > 0
+
+
+# garbled input
+
+def test_wrong_ratio_is_counted():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    # one oscillator cycle swallowed early in the run, with every later edge one period early
+    fin = np.concatenate((fin[:200], fin[201:] - PERIOD))
+    feedback = np.where(feedback > fin[200], feedback - PERIOD, feedback)
+    verdict = judge(reference, feedback, fin)
+    assert verdict.ratio_errors == 1
+
+
+def test_garbled_edges_fail():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    broken = reference.copy()
+    broken[5] = np.nan
+    with pytest.raises(lock.LockError):
+        judge(broken, feedback, fin)
+    with pytest.raises(lock.LockError):
+        judge(reference, feedback[::-1], fin)
+    with pytest.raises(lock.LockError):
+        judge(reference[:1], feedback, fin)
+    with pytest.raises(lock.LockError):
+        judge(reference, feedback, fin[100:])
+
+
+def test_a_sequence_the_modulator_never_makes_fails():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    with pytest.raises(lock.LockError):
+        lock.judge(reference, feedback, fin, np.full(400, 16), MEAN_RATIO, MEAN_PHASE, REF_PERIOD)
+
+
+def test_too_few_cycles_fail():
+    reference, feedback, fin, _ = fractional_loop(0.0, cycles=24)
+    with pytest.raises(lock.LockError):
+        judge(reference, feedback, fin)
+
+
+# open loop of the bench's preset
+
+def filter_impedance(frequency, r1=14e3, c1=4.8e-12, c2=0.48e-12):
+    s = 2j * np.pi * frequency
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def test_first_cut_loop_crosses_at_8_mhz():
+    import loop_tran
+    frequency = np.logspace(6, 8, 401)
+    where, margin = loop_tran.crossover(frequency, filter_impedance(frequency), 40e-6, 1.6e9)
+    assert where == pytest.approx(7.93e6, rel=0.01)
+    assert margin == pytest.approx(56.4, abs=0.3)
+    # twice the gain moves the crossover up by less than twice, past the filter zero
+    higher, _ = loop_tran.crossover(frequency, filter_impedance(frequency), 40e-6, 3.2e9)
+    assert 1.6 * where < higher < 2.0 * where
+
+
+def test_trim_picks_the_code_nearest_8_mhz():
+    import loop_tran
+    frequency = np.logspace(6, 8, 401)
+    impedance = filter_impedance(frequency)
+    assert loop_tran.trim_for_crossover(frequency, impedance, 1.6e9)[0] == 16
+    code, where, _ = loop_tran.trim_for_crossover(frequency, impedance, 3.83e9)
+    assert code == 8
+    assert where == pytest.approx(9.24e6, rel=0.01)
+
+
+def test_a_loop_that_never_crosses_fails():
+    import loop_tran
+    frequency = np.logspace(6, 8, 401)
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.crossover(frequency, filter_impedance(frequency), 40e-9, 1.6e9)

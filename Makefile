@@ -4,8 +4,10 @@ CONFIG := signoff/pll.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 export TMPDIR := /tmp
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 
-.PHONY: all test signoff vco mmd pump loop_tran clean
+.PHONY: all test signoff vco mmd pump loop_tran corners clean
 
 all: cosim
 
@@ -23,6 +25,10 @@ vco mmd pump:
 
 loop_tran: all
 	$(SIM) $@ --corner $(CORNER)
+
+# Every bench at every corner, recorded with its failures in doc/runs/corners.txt
+corners: all
+	$(SIM) vco mmd pump loop_tran --corner tt,ss,ff --out build/signoff/corners | tee doc/runs/corners.txt
 
 clean:
 	rm -rf build

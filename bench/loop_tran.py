@@ -405,7 +405,7 @@ def main():
     # At a 1 ps maximum step every transistor run stopped with a timestep too small just past 238 ns
     # (2^-22 s), so the loop runs at 2 ps. Its phase error settles within 7 ps of the 1 ps run's.
     parser.add_argument("--max-step", type=float, default=2e-12)
-    parser.add_argument("--settle", type=float, default=550e-9, help="time allowed to settle before the judged cycles")
+    parser.add_argument("--settle", type=float, default=450e-9, help="time allowed to settle before the judged cycles")
     args = parser.parse_args()
     stand_ins = {name for name in args.stand_in.split(",") if name}
     if stand_ins - set(BLOCKS):
@@ -438,14 +438,19 @@ def main():
     # The stop time is kept off the grid of the other breakpoints: a run that ends on one can stop with a
     # timestep too small at its very last point.
     probe_stop = DIVIDER_ON + 8.0037e-9
-    probe = loop_deck("bedframe-pll loop, first feedback edge", "first_edge.dat", stand_ins, band, trim, 1e-6,
-                      probe_stop, args.max_step, (DIVIDER_ON, probe_stop), initial, vco_table)
-    runs.run(probe, "first_edge", listed=True)
-    time, values = spicerun.read_wrdata(folder / "first_edge.dat", 5)
-    edges = waves.crossings(time, values[:, 1], vdd / 2)
-    edges = edges[edges > DIVIDER_ON]
-    if edges.size < 2:
-        raise LoopError("the divider gave fewer than two output edges in the 8 ns after it powered up")
+
+    def probe(name, title, early=None):
+        deck = loop_deck(title, f"{name}.dat", stand_ins, band, trim, 1e-6, probe_stop, args.max_step,
+                         (DIVIDER_ON, probe_stop), initial, vco_table, early)
+        runs.run(deck, name, listed=True)
+        time, values = spicerun.read_wrdata(folder / f"{name}.dat", 5)
+        found = waves.crossings(time, values[:, 1], vdd / 2)
+        found = found[found > DIVIDER_ON]
+        if found.size < 2:
+            raise LoopError(f"{name}: the divider gave fewer than two output edges in the 8 ns after it powered up")
+        return time, values, found
+
+    time, values, edges = probe("first_edge", "bedframe-pll loop, first feedback edge")
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:
@@ -462,14 +467,7 @@ def main():
     early = edges[0] - path_delay
 
     # The same start with the early edge shows where the PFD's answer puts the next feedback edge.
-    probe = loop_deck("bedframe-pll loop, feedback edge after the early pair", "first_pair.dat", stand_ins, band,
-                      trim, 1e-6, probe_stop, args.max_step, (DIVIDER_ON, probe_stop), initial, vco_table, early)
-    runs.run(probe, "first_pair", listed=True)
-    time, values = spicerun.read_wrdata(folder / "first_pair.dat", 5)
-    answered = waves.crossings(time, values[:, 1], vdd / 2)
-    answered = answered[answered > DIVIDER_ON]
-    if answered.size < 2:
-        raise LoopError("the divider gave fewer than two output edges after the early reference pair")
+    _, _, answered = probe("first_pair", "bedframe-pll loop, feedback edge after the early pair", early)
     first_edge = answered[1] + period * mean_phase - STEP - path_delay
     if first_edge - early < REF_PERIOD / 4 + 4 * REFERENCE_EDGE:
         raise LoopError(f"the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) is too "

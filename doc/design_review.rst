@@ -55,8 +55,8 @@ The last column says whether that test exists in the repository today.
      - Pump mismatch through the modulator. The ±2-period phase swing crosses the up/down boundary every cycle, and 10% mismatch gives fractional spurs of −31 to −40 dBc.
      - serious
      - Up and down within 3% over the window at every corner, set by the replica amplifier.
-     - ``pump`` bench prints the mismatch over the window; ``loop_model`` uses the worst seed's curves
-     - see the pending list
+     - ``pump`` bench prints the mismatch over the window, with and without mismatch draws; ``loop_model`` uses the worst seed's curves
+     - ``pump`` yes, ``loop_model`` no
    * - R8
      - Count-only lock detection accepts a loop railed 1.5% off, and a zero tolerance drops lock on a fractional channel.
      - serious
@@ -80,7 +80,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - One transient a seed with three window points, 10 seeds in CI, the 30-seed sweep as a recorded make target.
      - CI log shows the ``pump`` bench under 5 minutes a corner
-     - see the pending list
+     - 10 seeds yes, 30-seed target no
    * - R12
      - Modulator timing. Ratio 9 at 3.2 GHz gives a 2.81 ns ``fdiv`` cycle and the divider samples its bits before the cycle ends, while the flow timed the logic at 4 ns.
      - moderate
@@ -110,13 +110,13 @@ The last column says whether that test exists in the repository today.
      - serious
      - The oscillator bias needs a temperature slope that keeps fixed-code drift within the margin band search reserves.
      - Fixed-code temperature sweep in the ``vco`` bench
-     - see the pending list
+     - no (scratch runs only)
    * - S4
      - The fractional-spur model never sees the pump's charge against phase. A slow pump loses gain near zero phase while its static currents match.
      - serious
      - The pump bench sweeps charge per cycle against phase offset through zero over the modulator's full swing at each corner, and the model uses that curve.
      - ``pump`` bench curve, ``loop_model`` fraction grid
-     - see the pending list
+     - curve yes, model no
    * - S5
      - ``mash3`` is timed for lock, but band search clocks it faster. A probe code can run the oscillator near 3.7 GHz at ratio 9, a 2.4 ns cycle.
      - moderate

@@ -38,27 +38,13 @@ module mash3 #(
   // Hold restarts the sequence from the reset state on its release, and meanwhile passes n_int through.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc1         <= 24'd1;
-      acc2         <= 24'd0;
-      acc3         <= 24'd0;
-      carry1       <= 1'b0;
-      carry2       <= 1'b0;
-      carry3       <= 1'b0;
-      carry2_last  <= 1'b0;
-      carry3_last  <= 1'b0;
-      carry3_prior <= 1'b0;
-      ratio        <= RESET_RATIO;
+      {acc1, acc2, acc3} <= {24'd1, 48'd0};
+      {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      ratio <= RESET_RATIO;
     end else if (hold) begin
-      acc1         <= 24'd1;
-      acc2         <= 24'd0;
-      acc3         <= 24'd0;
-      carry1       <= 1'b0;
-      carry2       <= 1'b0;
-      carry3       <= 1'b0;
-      carry2_last  <= 1'b0;
-      carry3_last  <= 1'b0;
-      carry3_prior <= 1'b0;
-      ratio        <= n_int;
+      {acc1, acc2, acc3} <= {24'd1, 48'd0};
+      {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      ratio <= n_int;
     end else begin
       acc1         <= acc1_next;
       acc2         <= acc2_next;

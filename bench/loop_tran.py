@@ -55,7 +55,7 @@ class Runs:
         self.folder = folder
         self.cost = {}
 
-    def run(self, deck, name, minutes=40, listed=False):
+    def run(self, deck, name, minutes=100, listed=False):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = cosim.check_log(spicerun.run_deck(deck, name, self.folder, minutes=minutes))
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

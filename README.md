@@ -40,7 +40,7 @@ The closed loop at tt, from the 200 ps phase step (`loop_tran`, schematic, recor
 | Oscillator gain at the preset | 3.28 GHz/V |
 | Crossover and phase margin (bench estimate from that gain and the simulated filter impedance) | 7.99 MHz, 56.4° |
 | Time until the 8-cycle mean error stays within 5 ps | 512 ns |
-| Transistors in the run, CPU time of the loop run, of the whole bench | 478, 450 s, 555 s |
+| Transistors in the run, CPU time of the loop run, of the whole bench | 478, 450 s, 555 s (see the note below) |
 
 Power in lock at tt by block (mW): `vco` 0.446, `cp` 0.077, `vset` 0.050, `bias` 0.028, `mmd` 0.016, `cml2cmos` 0.013, `pfd` 0.002.
 
@@ -63,9 +63,11 @@ Other figures of the block benches (schematic):
 | Up/down mismatch over the window, no mismatch draw | 0.08% | 0.70% | 0.04% | `pump` |
 | Up/down mismatch, worst of 10 seeds | 15.2% | 12.0% | 19.9% | `pump` |
 | Divider sampling lead before its output edge | 0.59 ns | 0.61 ns | 0.59 ns | `mmd` |
-| CPU time of the bench | 325 s | 297 s | 327 s | `vco` |
-| CPU time of the bench | 1087 s | 361 s | 445 s | `mmd` |
-| CPU time of the bench | 149 s | 158 s | 178 s | `pump` |
+| CPU time of the bench, stock ngspice (CI) | 1343 s | 1373 s | 1438 s | `vco` |
+| CPU time of the bench, stock ngspice (CI) | 1570 s | 1623 s | 1576 s | `mmd` |
+| CPU time of the bench, stock ngspice (CI) | 721 s | 830 s | 808 s | `pump` |
+
+The closed-loop CPU times above were measured with the faster ngspice 45 build that the design machines run. CI runs the stock build, which took 5.5 times as long on the loop's first 18 ns, so the loop run alone needs about 45 CPU minutes a corner in CI. That is over the 30 minutes a corner that the specification allows, so `loop_tran` must move to the specification's two runs (settling with behavioural oscillator and dividers, then ten reference cycles on transistors). This is not done yet and is on the pending list.
 
 The loop does not lock at ss yet: `vctl` runs to the rail and the loop slips cycles (`doc/runs/loop_tran_ss_ff.txt`, `doc/failures/loop-slow-corner-rail.md`). The oscillator misses the plan's ±10% gain linearity, drifts by about ±9% at a fixed code over temperature against a 13% fine range, and the pump's up and down currents differ by up to 20% under a mismatch draw. These stay on the pending list. Nothing in the table comes from the loop model, which is not built yet, so jitter, fractional spurs, phase margin and bandwidth after trim, calibration and model agreement are not reported.
 

@@ -183,35 +183,8 @@ def shortest_lead(reference):
 
 def device_counts(deck_text):
     """Transistors of the whole deck and of one mmd, with every subcircuit instance expanded."""
-    bodies, current = {}, None
-    for path in (Path(os.environ["SIGNOFF_NETLIST"]), ROOT / "spice" / "mmd.sp"):
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                bodies[current] = []
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current:
-                bodies[current].append(words)
-
-    def count(lines):
-        total = 0
-        for words in lines:
-            first = words[0][0].upper()
-            if first in "MN":
-                total += 1
-            elif first == "X":
-                cell = next((word.lower() for word in reversed(words) if word.lower() in bodies), None)
-                if cell is None:
-                    raise BenchError(f"instance {words[0]} names no known subcircuit")
-                total += count(bodies[cell])
-        return total
-
-    netlist = deck_text.split(".control")[0].splitlines()[1:]
-    return count([line.split() for line in netlist if line.split()]), count(bodies["mmd"])
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n" + (ROOT / "spice" / "mmd.sp").read_text()
+    return spicerun.count_transistors(deck_text, library), spicerun.count_transistors(deck_text, library, "mmd")
 
 
 def main():

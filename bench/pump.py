@@ -173,37 +173,6 @@ def oscillator_gain(folder):
     return code, float(np.max(np.abs(np.diff(freqs) / np.diff(volts))))
 
 
-def count_transistors(deck, library):
-    """Transistors below the top of a deck, expanding subcircuits defined in the deck or the library."""
-    bodies, name = {}, None
-    for line in (library + "\n" + deck).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            bodies[name] = []
-        elif head == ".ends":
-            name = None
-        elif head[0] in "nx":
-            bodies.setdefault(name, []).append(words)
-
-    def count(body):
-        total = 0
-        for words in bodies.get(body, []):
-            if words[0][0] in "nN":
-                total += 1
-            else:
-                child = next((word.lower() for word in reversed(words) if word.lower() in bodies), None)
-                if child is None:
-                    raise spicerun.SimulationError(f"instance {words[0]} calls an unknown subcircuit")
-                total += count(child)
-        return total
-
-    return count(None)
-
-
 def main():
     folder = spicerun.run_dir()
     vdd = spicerun.corner_param("vdd")
@@ -335,7 +304,7 @@ def main():
 
     # bias and pump power
     bias_supply = -spicerun.measured(logs["currents"], "i(vbias)") / 6
-    devices = count_transistors(jobs[3][0], library)
+    devices = spicerun.count_transistors(jobs[3][0], library)
 
     figures = {
         "icp_ua": icp[16] * 1e6,

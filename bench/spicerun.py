@@ -93,3 +93,38 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise SimulationError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, not {2 * columns} columns")
     return data[:, 0], data[:, 1::2]
+
+
+def count_transistors(deck, library="", top=None):
+    """Transistors below the top of a deck, or in the subcircuit `top`, expanding every subcircuit that the
+    deck or the library defines. The deck's control section is left out."""
+    deck = re.split(r"(?im)^\.control\b", deck)[0]
+    bodies, name = {}, None
+    for line in (library + "\n" + deck).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif head == ".ends":
+            name = None
+        elif head[0] in "nx":
+            bodies.setdefault(name, []).append(words)
+
+    def count(body):
+        total = 0
+        for words in bodies.get(body, []):
+            if words[0][0] in "nN":
+                total += 1
+            else:
+                child = next((word.lower() for word in reversed(words) if word.lower() in bodies), None)
+                if child is None:
+                    raise SimulationError(f"instance {words[0]} calls an unknown subcircuit")
+                total += count(child)
+        return total
+
+    if top is not None and top.lower() not in bodies:
+        raise SimulationError(f"no subcircuit {top} to count")
+    return count(top and top.lower())

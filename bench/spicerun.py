@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +18,34 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 class SimulationError(RuntimeError):
     pass
+
+
+# Solver options, one set a kind of deck. Every deck takes its .option line from here.
+OPTIONS = {
+    # Oscillator decks. Every node gets 100 Mohm to ground, which keeps the matrix regular while gmin
+    # stepping finds the operating point; the largest shift it causes is under a millivolt.
+    "oscillator": "method=trap rshunt=1e8",
+    # Divider decks. A current tolerance of 10 pA, because Newton crawls through the kit cells' extracted
+    # networks at the default 1 pA.
+    "divider": "method=trap abstol=1e-11",
+    # Pump decks. The default iteration limits leave the operating point unsolved at ss -40 C under some
+    # mismatch seeds, and without the 1 Tohm shunts the transistors' internal thermal nodes can make the
+    # matrix singular on the way.
+    "pump": "method=trap itl1=5000 itl6=5000 rshunt=1e12",
+    # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
+    # under the sparse solver and the default 1 pA.
+    "loop": "method=trap klu abstol=1e-11",
+}
+
+
+def option_line(kind):
+    return f".option {OPTIONS[kind]}"
+
+
+def cpu_seconds():
+    """CPU seconds used so far by the finished child processes (the ngspice runs) of this bench."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def run_dir():

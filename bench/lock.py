@@ -119,17 +119,106 @@ def judge(reference, feedback, fin, expected, mean_ratio, mean_phase, ref_period
                      float(np.mean(loop[-window:])), float(times[-window]))
 
 
+def running_mean(loop_error, span=8):
+    """Mean of the loop error over each run of `span` consecutive cycles; NaN where a cycle is unaligned."""
+    loop_error = np.asarray(loop_error, float)
+    if loop_error.size < span:
+        return np.full(0, np.nan)
+    return np.convolve(loop_error, np.ones(span) / span, mode="valid")
+
+
 def settle_time(judgement, limit, span=8):
     """Time from the first reference edge until the loop error, averaged over `span` cycles, stays within
     limit; NaN if it never does."""
-    loop = judgement.loop_error
-    if loop.size < span:
+    index = settle_index(judgement.loop_error, limit, span)
+    if index is None:
         return float("nan")
-    running = np.convolve(loop, np.ones(span) / span, mode="valid")
+    return float(judgement.times[index] - judgement.times[0])
+
+
+def settle_index(loop_error, limit, span=8):
+    """Index of the last cycle of the first `span`-cycle mean from which every mean stays within limit, or
+    None if the record ends outside it or too short to tell."""
+    running = running_mean(loop_error, span)
+    if running.size == 0:
+        return None
     outside = np.flatnonzero(~(np.abs(running) <= limit))
     if outside.size == 0:
-        return 0.0
+        return span - 1
     last = outside[-1] + 1
     if last >= running.size:
-        return float("nan")
-    return float(judgement.times[last + span - 1] - judgement.times[0])
+        return None
+    return int(last + span - 1)
+
+
+@dataclass
+class Lock:
+    locked: bool
+    settle: float              # settling time from the first reference edge (s), NaN if never settled
+    window_start: float        # first reference edge of the judged window (s), from the first reference edge
+    worst_mean: float          # largest span-cycle mean of the loop error inside the judged window (s), signed
+    rms: float                 # rms of the loop error over the judged window (s)
+    reasons: list
+
+
+def verdict(judgement, vctl, control_window, limit=5e-12, rms_limit=10e-12, span=8, window=32):
+    """Lock needs no slip, the divider counting every ratio asked, a finite settling time that ends
+    before the judged window, every `span`-cycle mean inside that window within limit, its rms within
+    rms_limit, and vctl inside the control window. A record that can't be judged raises."""
+    loop = np.asarray(judgement.loop_error, float)
+    if loop.size < window + span:
+        raise LockError(f"{loop.size} reference cycles are too few to settle and judge {window}")
+    judged = loop[-window:]
+    if not np.all(np.isfinite(judged)):
+        raise LockError("the judged window holds cycles whose count is not aligned")
+    if not np.isfinite(vctl):
+        raise LockError("vctl is not finite")
+    first = loop.size - window
+    means = running_mean(judged, span)
+    worst = float(means[np.argmax(np.abs(means))])
+    rms = float(np.sqrt(np.mean(judged ** 2)))
+    index = settle_index(loop, limit, span)
+    settle = float("nan") if index is None else float(judgement.times[index] - judgement.times[0])
+
+    reasons = []
+    if judgement.slips:
+        reasons.append(f"{judgement.slips} cycle slips")
+    if judgement.ratio_errors:
+        reasons.append(f"{judgement.ratio_errors} divider periods off the ratio asked")
+    if index is None:
+        reasons.append("the loop error never settles")
+    elif index > first:
+        reasons.append("the loop settles inside the judged window")
+    if abs(worst) > limit:
+        reasons.append(f"an {span}-cycle mean of {worst * 1e12:.2f} ps in the judged window")
+    if rms > rms_limit:
+        reasons.append(f"rms {rms * 1e12:.2f} ps over the judged window")
+    if not control_window[0] <= vctl <= control_window[1]:
+        reasons.append(f"vctl {vctl:.4f} V outside the control window")
+    return Lock(not reasons, settle, float(judgement.times[first] - judgement.times[0]), worst, rms, reasons)
+
+
+def step_error_pct(first, second, step, period):
+    """Largest difference between two loop-error trajectories from the same start, as a percentage of
+    the step. Each record is (reference edge times from the step, loop error), both in seconds and with
+    the modulator's own phase already taken off. The records must cover the same cycles: equal length,
+    and each pair of edges within a quarter of the reference period."""
+    if not step:
+        raise LockError("the step is zero")
+    records = []
+    for name, record in (("first", first), ("second", second)):
+        try:
+            times, error = (np.asarray(column, float) for column in record)
+        except (TypeError, ValueError):
+            raise LockError(f"the {name} record is not a pair of times and errors") from None
+        if times.ndim != 1 or times.shape != error.shape or times.size < 2:
+            raise LockError(f"the {name} record needs equal columns of two or more cycles")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(error))):
+            raise LockError(f"the {name} record holds a value that is not finite")
+        records.append((times, error))
+    (times_a, error_a), (times_b, error_b) = records
+    if times_a.size != times_b.size:
+        raise LockError(f"the records cover {times_a.size} and {times_b.size} cycles")
+    if np.max(np.abs(times_a - times_b)) > period / 4:
+        raise LockError("the records' reference edges are not aligned")
+    return float(100 * np.max(np.abs(error_a - error_b)) / abs(step))

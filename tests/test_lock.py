@@ -180,3 +180,116 @@ def test_a_loop_that_never_crosses_fails():
     frequency = np.logspace(6, 8, 401)
     with pytest.raises(loop_tran.LoopError):
         loop_tran.crossover(frequency, filter_impedance(frequency), 40e-9, 1.6e9)
+
+
+# lock verdict
+
+WINDOW = (0.30, 0.50)
+
+
+def verdict(own, vctl=0.40):
+    return lock.verdict(judge(*fractional_loop(own)[:3]), vctl, WINDOW)
+
+
+def test_a_settled_loop_locks():
+    result = verdict(200e-12 * np.exp(-np.arange(121) / 10.0))
+    assert result.locked, result.reasons
+    assert 38 * REF_PERIOD < result.settle < 46 * REF_PERIOD
+    assert result.settle < result.window_start
+    assert abs(result.worst_mean) < 0.1e-12
+    assert result.rms < 0.1e-12
+
+
+def test_a_ring_that_averages_to_zero_fails():
+    own = 30e-12 * np.sin(2 * np.pi * np.arange(121) * REF_PERIOD / 64e-9)
+    verdict_ring = verdict(own)
+    assert judge(*fractional_loop(own)[:3]).phase_error == pytest.approx(0.0, abs=0.05e-12)
+    assert not verdict_ring.locked
+    assert abs(verdict_ring.worst_mean) == pytest.approx(30e-12 / (8 * np.sin(np.pi / 16)), rel=0.02)
+    assert verdict_ring.rms == pytest.approx(30e-12 / np.sqrt(2), rel=0.02)
+    assert np.isnan(verdict_ring.settle)
+
+
+def test_a_loop_that_settles_inside_the_window_fails():
+    # 8-cycle mean beyond 5 ps until a few cycles into the judged window, window mean inside 5 ps
+    own = np.zeros(121)
+    own[:96] = 12e-12
+    result = verdict(own)
+    assert abs(judge(*fractional_loop(own)[:3]).phase_error) < 5e-12
+    assert not result.locked
+    assert result.settle > result.window_start
+    assert any("inside the judged window" in reason for reason in result.reasons)
+
+
+def test_a_loop_that_never_settles_fails():
+    result = verdict(np.linspace(0, 20e-12, 121))
+    assert not result.locked
+    assert np.isnan(result.settle)
+    assert result.worst_mean > 5e-12
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_worst_mean_keeps_its_sign(sign):
+    own = np.zeros(121)
+    own[-12:-4] = sign * 7e-12
+    result = verdict(own)
+    assert result.worst_mean == pytest.approx(sign * 7e-12)
+    assert not result.locked
+
+
+@pytest.mark.parametrize("vctl", [0.29, 0.51])
+def test_vctl_outside_the_window_fails(vctl):
+    result = verdict(np.zeros(121), vctl)
+    assert not result.locked
+    assert verdict(np.zeros(121)).locked
+
+
+def test_a_slip_fails_the_verdict():
+    reference, feedback, fin, _ = fractional_loop(0.0)
+    judgement = judge(reference, np.delete(feedback, 30), fin)
+    assert not lock.verdict(judgement, 0.40, WINDOW).locked
+
+
+def test_too_short_a_record_cannot_be_judged():
+    reference, feedback, fin, _ = fractional_loop(0.0, cycles=36)
+    with pytest.raises(lock.LockError):
+        lock.verdict(judge(reference, feedback, fin), 0.40, WINDOW)
+
+
+# model agreement
+
+STEP = 200e-12
+
+
+def trajectory(cycles=100, scale=1.0, offset=0.0):
+    times = REF_PERIOD * np.arange(cycles)
+    return times, scale * STEP * np.exp(-times / 60e-9) * np.cos(times / 40e-9) + offset
+
+
+def test_identical_records_agree_exactly():
+    assert lock.step_error_pct(trajectory(), trajectory(), STEP, REF_PERIOD) == 0.0
+
+
+def test_an_offset_of_a_tenth_of_the_step_gives_10_percent():
+    assert lock.step_error_pct(trajectory(), trajectory(offset=0.1 * STEP), STEP, REF_PERIOD) == pytest.approx(10.0)
+
+
+def test_the_largest_difference_counts_in_either_order():
+    first, second = trajectory(), trajectory(scale=0.8)
+    forward = lock.step_error_pct(first, second, STEP, REF_PERIOD)
+    assert forward == pytest.approx(20.0)
+    assert lock.step_error_pct(second, first, STEP, REF_PERIOD) == forward
+
+
+@pytest.mark.parametrize("broken", [
+    None,
+    (np.array([]), np.array([])),
+    (REF_PERIOD * np.arange(99), trajectory()[1][:99]),
+    (REF_PERIOD * np.arange(100) + REF_PERIOD / 2, trajectory()[1]),
+    (REF_PERIOD * np.arange(100), np.where(np.arange(100) == 7, np.nan, trajectory()[1])),
+])
+def test_a_missing_or_misaligned_record_fails(broken):
+    with pytest.raises(lock.LockError):
+        lock.step_error_pct(trajectory(), broken, STEP, REF_PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.step_error_pct(broken, trajectory(), STEP, REF_PERIOD)

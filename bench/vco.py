@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band code at the four vset taps, with cml2cmos and its load."""
+"""Oscillator bench: every band code at the four vset taps, fed from bias and loaded as in pll_core."""
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,23 +12,41 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bands
+import charge
 import spicerun
 import waves
 
 CODES = range(32)
 TAPS = range(4)
-# The bias of the AC-coupled cross-pair gates drifts with the swing over about 8 ns, so frequency is read
-# from 7 to 12 ns. A 30 ns run reads up to 3% higher at code 0 and under 1% higher at mid codes.
-STOP = 12e-9
-SETTLE = 7e-9
-MAX_STEP = 1e-12
-KVCO_TARGET = 4.1e9
 MID_TAP = 1
-OPERATING_POINT = ("", ".option gminsteps=0",
-                   ".nodeset v(iref_vco)=0.4 v(xvco.vb1)=0.09 v(xvco.td)=0.45 v(xvco.gp)=0.4 v(xvco.gn)=0.4")
+KVCO_TARGET = 4.1e9
+IREF = 10e-6
+IREF_LOW = 0.97 * IREF
+SEEDS = range(1, 11)
+MISMATCH_CELLS = ("vco", "bias")
 
-# INVx2_ASAP7_75t_L input (1.24 fF in the kit's Liberty) for the divider, plus 5 fF for clkout.
-CLOCK_LOAD = "6.25f"
+# time steps
+# Coverage and overlap take 4 ps, which reads about 0.5% high against 1 ps. The table that sets the
+# loop's preset is read at the loop run's own step.
+COVERAGE_STEP = 4e-12
+TABLE_STEP = 2e-12
+
+# timing of a run
+# The first code gets START for the kick and the growth of the swing. Each code then runs for SEGMENT,
+# and its frequency is read from the last two windows of WINDOW_CYCLES periods. A code whose two windows
+# differ by more than AGREE is run again alone, for twice as long each time up to LONGEST.
+START = 3e-9
+SEGMENT = 4e-9
+WINDOW_CYCLES = 6
+AGREE = 0.002
+LONGEST = 64e-9
+EDGE = 20e-12
+GROUP = 8
+
+# subcircuits a deck instantiates, which the bench's cell list must hand it
+NEEDED = ("vco", "cml2cmos", "vset", "bias", "lpf", "div23", "BUFx2_ASAP7_75t_L")
+OPERATING_POINT = ("", ".option gminsteps=0",
+                   ".nodeset v(ivco)=0.4 v(xvco.vb1)=0.09 v(xvco.td)=0.45 v(xvco.gp)=0.4 v(xvco.gn)=0.4")
 
 
 class BenchError(RuntimeError):
@@ -45,40 +62,93 @@ class Run:
     vco_power: float
     buffer_power: float
     duty: float
+    drift: float
 
 
-def deck(code, tap, data, start=""):
-    """One band code at one vset tap; `start` adds options for the operating point."""
-    ties = {f"b{bit}": "vdd_vco" if code >> bit & 1 else "0" for bit in range(5)}
-    ties.update(s0="vdd_tap" if tap & 1 else "0", s1="vdd_tap" if tap >> 1 & 1 else "0", hold="vdd_tap")
-    tie_lines = "\n".join(f"Rtie_{pin} {pin} {rail} 1k" for pin, rail in ties.items())
-    return f"""* vco bench, band {code}, tap {tap}
-{spicerun.header_lines().rstrip()}
-.option method=trap
-* Every node gets 100 Mohm to ground, which keeps the matrix regular while gmin stepping finds the
-* operating point. The largest shift it causes is under a millivolt, on the 100 kohm bias feeds.
-.option rshunt=1e8
+def bit_source(name, levels, times, vdd):
+    """A band or select pin driven through 1 kohm, holding levels[i] from times[i] on, with EDGE edges."""
+    if len(set(levels)) == 1:
+        return [f"V{name} {name}_drive 0 {vdd * levels[0]:g}", f"R{name} {name}_drive {name} 1k"]
+    points = [f"0 {vdd * levels[0]:g}"]
+    for before, after, time in zip(levels, levels[1:], times[1:]):
+        if after != before:
+            points.append(f"{time:.6g} {vdd * before:g} {time + EDGE:.6g} {vdd * after:g}")
+    return [f"V{name} {name}_drive 0 PWL({' '.join(points)})", f"R{name} {name}_drive {name} 1k"]
+
+
+def segment_starts(count, segment):
+    return [0.0] + [START + index * segment for index in range(1, count)]
+
+
+def deck(tap, codes, data, step, segment=SEGMENT, netlist=None, iref=IREF, start=""):
+    """Band codes one after another at one vset tap, the oscillator fed from bias and loaded as in pll_core.
+
+    `netlist` replaces signoff's netlist (a mismatch draw), and `start` adds options for the operating point.
+    """
+    source = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not source:
+        raise BenchError("SIGNOFF_NETLIST is not set; run the bench through 'signoff sim'")
+    text = Path(source).read_text()
+    absent = [cell for cell in NEEDED if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text)]
+    if absent:
+        raise BenchError(f"the netlist holds no {', '.join(absent)}; list them in the bench's cell")
+    vdd = spicerun.corner_param("vdd")
+    starts = segment_starts(len(codes), segment)
+    stop = START + len(codes) * segment
+    header = spicerun.header_lines()
+    if netlist is not None:
+        header = re.sub(r'(?m)^\.include "[^"]*"\n\Z', f'.include "{netlist}"\n', header)
+    pins = []
+    for bit in range(5):
+        pins += bit_source(f"b{bit}", [code >> bit & 1 for code in codes], starts, vdd)
+    pins += bit_source("s0", [tap & 1], [0.0], vdd) + bit_source("s1", [tap >> 1 & 1], [0.0], vdd)
+    pins += bit_source("hold", [1], [0.0], vdd)
+    pin_lines = "\n".join(pins)
+    return f"""* vco bench, tap {tap}, codes {' '.join(map(str, codes))}
+{header.rstrip()}
+{spicerun.option_line("oscillator")}
 {start}
 
 * supplies, one for each block so that each power is read on its own
 Vvco vdd_vco 0 {{vdd}}
 Vbuf vdd_buf 0 {{vdd}}
 Vtap vdd_tap 0 {{vdd}}
-Iref_vco vdd_tap iref_vco 10u
-Iref_tap vdd_tap iref_tap 10u
+Vbias vdd_bias 0 {{vdd}}
+Iref vdd_bias iref {iref:g}
 
-* static selects and band bits, tied through 1 kohm as from tie cells
-{tie_lines}
+* band bits and selects through 1 kohm, as from logic
+{pin_lines}
 
-Xtap vctl hold s0 s1 iref_tap vdd_tap 0 vset
-Xvco vctl b0 b1 b2 b3 b4 outp outn iref_vco vdd_vco 0 vco
+* bias, as in pll_core, with the pump's input diode on icp
+Xbias iref ivco icp ivset vdd_bias 0 bias
+Npump icp icp 0 0 nmos_lvt l=320n nfin=16
+
+* control voltage from the vset taps, with the loop filter on it
+Xtap vctl hold s0 s1 ivset vdd_tap 0 vset
+Xlpf vctl 0 lpf
+
+* oscillator and output buffer
+Xvco vctl b0 b1 b2 b3 b4 outp outn ivco vdd_vco 0 vco
 Xbuf outp outn clk vdd_buf 0 cml2cmos
-Cload clk 0 {CLOCK_LOAD}
 
+* clkout load as in pll_core, the divider's first cell and a clock-tree buffer
+* Their supply ramps up from 0 V, because the keepers give the divider cell many states at DC and the
+* operating point finds none of them.
+Vload vdd_load 0 PWL(0 0 100p {{vdd}})
+Xdiv clk div1 0 mod0 0 vdd_load 0 div23
+Xclkload 0 vdd_load clk clkbuf BUFx2_ASAP7_75t_L
+
+Cw_iref iref 0 {{cwire}}
+Cw_ivco ivco 0 {{cwire}}
+Cw_icp icp 0 {{cwire}}
+Cw_ivset ivset 0 {{cwire}}
 Cw_vctl vctl 0 {{cwire}}
 Cw_outp outp 0 {{cwire}}
 Cw_outn outn 0 {{cwire}}
 Cw_clk clk 0 {{cwire}}
+Cw_div1 div1 0 {{cwire}}
+Cw_mod0 mod0 0 {{cwire}}
+Cw_clkbuf clkbuf 0 {{cwire}}
 
 * start kick
 * A 20 uA, 20 ps pulse into outp stands in for noise and starts the oscillator. An .ic on the outputs
@@ -86,46 +156,61 @@ Cw_clk clk 0 {{cwire}}
 * in ten, which loses the run.
 Ikick 0 outp PULSE(0 20u 20p 5p 5p 20p 1)
 
+.save v(outp) v(outn) v(clk) v(vctl) i(vvco) i(vbuf)
 .control
-tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}
-wrdata {data} v(outp) v(outn) v(clk) v(vctl) i(Vvco) i(Vbuf)
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {data} v(outp) v(outn) v(clk) v(vctl) i(vvco) i(vbuf)
 .endc
 .end
 """
 
 
-def read_run(folder, code, tap, vdd):
-    time, values = spicerun.read_wrdata(Path(folder) / f"band{code:02d}_tap{tap}.dat", 6)
-    late = time >= SETTLE
-    try:
-        freq = waves.differential_frequency(time, values[:, 0], values[:, 1], settle=SETTLE)
-    except waves.WaveError as error:
-        raise BenchError(f"band {code} tap {tap}: {error}") from None
-    duty = float("nan")
-    try:
-        clock = waves.frequency(time, values[:, 2], vdd / 2, settle=SETTLE)
-        if abs(clock / freq - 1) > 0.01:
-            raise waves.WaveError(f"it runs at {clock:.4g} Hz against {freq:.4g} Hz")
-        duty = waves.duty_cycle(time, values[:, 2], vdd / 2, settle=SETTLE)
-    except waves.WaveError as error:
-        # Outside the served range the buffer is not asked to follow.
-        if bands.SERVED[0] <= freq <= bands.SERVED[1]:
-            raise BenchError(f"band {code} tap {tap}: cml2cmos output: {error}") from None
-    return Run(code, tap, freq, float(np.mean(values[late, 3])), -vdd * float(np.mean(values[late, 4])),
-               -vdd * float(np.mean(values[late, 5])), duty)
+def read_segments(path, tap, codes, segment, vdd):
+    """{code: Run} from one deck's record; a code without two windows of oscillation gets None."""
+    time, values = spicerun.read_wrdata(path, 6)
+    starts = segment_starts(len(codes), segment) + [START + len(codes) * segment]
+    runs = {}
+    for index, code in enumerate(codes):
+        begin, end = starts[index], starts[index + 1]
+        inside = (time >= begin) & (time <= end)
+        difference = values[inside, 0] - values[inside, 1]
+        if np.ptp(difference) < 0.05:
+            runs[code] = None
+            continue
+        try:
+            first, second, read_from = waves.last_windows(time[inside], difference, 0.0, begin + EDGE, end,
+                                                          WINDOW_CYCLES)
+        except waves.WaveError:
+            runs[code] = None
+            continue
+        late = inside & (time >= read_from)
+        duty = float("nan")
+        try:
+            clock = waves.frequency(time[late], values[late, 2], vdd / 2, settle=read_from, least_cycles=3)
+            if abs(clock / second - 1) > 0.01:
+                raise waves.WaveError(f"it runs at {clock:.4g} Hz against {second:.4g} Hz")
+            duty = waves.duty_cycle(time[late], values[late, 2], vdd / 2, settle=read_from)
+        except waves.WaveError as error:
+            # Outside the served range the buffer is not asked to follow.
+            if bands.SERVED[0] <= second <= bands.SERVED[1]:
+                raise BenchError(f"band {code} tap {tap}: cml2cmos output: {error}") from None
+        runs[code] = Run(code, tap, second, float(np.mean(values[late, 3])),
+                         -vdd * float(np.mean(values[late, 4])), -vdd * float(np.mean(values[late, 5])),
+                         duty, second / first - 1)
+    return runs
 
 
-def run_band(code, tap, folder):
+def run_deck(tap, codes, name, folder, step, segment=SEGMENT, netlist=None, iref=IREF):
     """Run one deck, and repeat it along another path to the operating point if the first one fails there.
 
     The first Newton solve fails in most of these runs, and the gmin stepping that follows passes through a
     singular matrix in a few percent of them. The repeat uses source stepping, then a start from the bias
     nodes' usual levels. Any other failure, or a failure on every path, stops the bench.
     """
-    name = f"band{code:02d}_tap{tap}"
     for start in OPERATING_POINT:
         try:
-            return spicerun.run_deck(deck(code, tap, f"{name}.dat", start), name, folder)
+            spicerun.run_deck(deck(tap, codes, f"{name}.dat", step, segment, netlist, iref, start), name, folder)
+            return read_segments(Path(folder) / f"{name}.dat", tap, codes, segment, spicerun.corner_param("vdd"))
         except spicerun.SimulationError as error:
             if not re.search(r"singular matrix|op failed|source stepping failed", str(error), re.I):
                 raise
@@ -133,15 +218,36 @@ def run_band(code, tap, folder):
     raise failure
 
 
-def measure_codes(codes, taps=TAPS, folder=None):
-    """Run every (code, tap) side by side and return {(code, tap): Run}."""
+def settled(tap, codes, name, folder, step, netlist=None, iref=IREF):
+    """{code: Run} read once settled; a code that has not settled is run alone for longer, up to LONGEST."""
+    runs = run_deck(tap, codes, name, folder, step, SEGMENT, netlist, iref)
+    for code in codes:
+        segment = SEGMENT
+        while runs[code] is None or abs(runs[code].drift) > AGREE:
+            segment *= 2
+            if segment > LONGEST:
+                state = "no oscillation" if runs[code] is None else f"windows differ by {100 * runs[code].drift:.2f}%"
+                raise BenchError(f"band {code} tap {tap} has not settled in {LONGEST * 1e9:g} ns: {state}")
+            runs[code] = run_deck(tap, [code], f"{name}_band{code:02d}_{segment * 1e9:g}ns", folder, step,
+                                  segment, netlist, iref)[code]
+    return runs
+
+
+def measure_codes(codes, taps=TAPS, folder=None, step=COVERAGE_STEP, netlist=None, iref=IREF, label=""):
+    """Run every (code, tap), a group of codes a deck at each tap, side by side; return {(code, tap): Run}."""
     folder = Path(folder or spicerun.run_dir())
-    vdd = spicerun.corner_param("vdd")
-    pairs = [(code, tap) for code in codes for tap in taps]
+    codes = list(codes)
+    groups = [(tap, codes[index:index + GROUP]) for tap in taps for index in range(0, len(codes), GROUP)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
+
+    def measure(group):
+        tap, part = group
+        name = f"{label}tap{tap}_bands{part[0]:02d}_{part[-1]:02d}_{step * 1e12:g}ps"
+        return settled(tap, part, name, folder, step, netlist, iref)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda pair: run_band(*pair, folder), pairs))
-    return {(code, tap): read_run(folder, code, tap, vdd) for code, tap in pairs}
+        results = list(pool.map(measure, groups))
+    return {(code, tap): run for (tap, _), runs in zip(groups, results) for code, run in runs.items()}
 
 
 def as_table(runs, codes, taps=TAPS):
@@ -151,20 +257,27 @@ def as_table(runs, codes, taps=TAPS):
     return bands.checked(freq, volts)
 
 
-def bands_near(target, folder=None, spread=2):
+def measure_table(folder=None, step=None):
+    """(volts[4], freq[32, 4]): every code at the four vset taps, tap voltages averaged over codes, in Hz."""
+    runs = measure_codes(CODES, TAPS, folder, step or COVERAGE_STEP)
+    freq, volts = as_table(runs, CODES)
+    return volts, freq
+
+
+def bands_near(target_hz, folder=None, spread=2, step=TABLE_STEP):
     """{code: (tap voltages, frequencies in Hz)} for the codes around the one whose mid tap is nearest target."""
     low, high = 0, len(CODES) - 1
     while high - low > 1:
         middle = (low + high) // 2
-        run = measure_codes([middle], [MID_TAP], folder)[(middle, MID_TAP)]
-        low, high = (middle, high) if run.freq < target else (low, middle)
+        run = measure_codes([middle], [MID_TAP], folder, step)[(middle, MID_TAP)]
+        low, high = (middle, high) if run.freq < target_hz else (low, middle)
     codes = range(max(0, low - spread), min(len(CODES), high + spread + 1))
-    runs = measure_codes(codes, TAPS, folder)
+    runs = measure_codes(codes, TAPS, folder, step)
     return {code: (np.array([runs[(code, tap)].vctl for tap in TAPS]),
                    np.array([runs[(code, tap)].freq for tap in TAPS])) for code in codes}
 
 
-def devices(cells=("vco", "cml2cmos", "vset")):
+def devices(cells=("vco", "cml2cmos", "vset", "bias")):
     """Transistors of each cell in the netlist that signoff hands the bench."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     counts = {}
@@ -176,18 +289,37 @@ def devices(cells=("vco", "cml2cmos", "vset")):
     return counts
 
 
+def mismatch_netlist(folder, seed):
+    """Signoff's netlist with a seeded delvtrand on every device of the oscillator and its bias."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    drawn, count = charge.with_mismatch(text, MISMATCH_CELLS, seed)
+    if count == 0:
+        raise BenchError("the mismatch draw reached no device")
+    path = Path(folder) / f"mismatch_seed{seed}.spice"
+    path.write_text(drawn)
+    return path
+
+
+def seed_figures(folder, seed, pair):
+    """Coverage ends and the overlap of the pair (pair, pair + 1) under one mismatch draw, at the window ends."""
+    netlist = mismatch_netlist(folder, seed)
+    last = len(CODES) - 1
+    low_codes = sorted({0, pair, pair + 1})
+    high_codes = sorted({pair, pair + 1, last})
+    runs = measure_codes(low_codes, [0], folder, netlist=netlist, label=f"seed{seed}_")
+    runs.update(measure_codes(high_codes, [TAPS[-1]], folder, netlist=netlist, label=f"seed{seed}_"))
+    ends = [[runs[(code, tap)].freq for tap in (0, TAPS[-1])] for code in (pair, pair + 1)]
+    return runs[(0, 0)].freq, runs[(last, TAPS[-1])].freq, float(bands.overlaps(ends)[0])
+
+
 def main():
     folder = spicerun.run_dir()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = measure_codes(CODES, TAPS, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
     freq, volts = as_table(runs, CODES)
     bands.write_table(folder / "vco_table.csv", list(CODES), volts, freq)
 
     # coverage and overlap
-    share, worst = bands.least_overlap(freq)
+    share, pair = bands.least_overlap(freq)
     ratios = bands.gain_ratios(freq, volts)
     kvco_code = bands.nearest_code(freq, KVCO_TARGET)
     mid = runs[(kvco_code, MID_TAP)]
@@ -195,28 +327,49 @@ def main():
     if not np.isfinite(mid.duty) or not duties:
         raise BenchError(f"no duty cycle at band {kvco_code} tap {MID_TAP}, which runs at {mid.freq:.4g} Hz")
 
+    # mismatch seeds
+    seeds = {seed: seed_figures(folder, seed, pair) for seed in SEEDS}
+    low_seed = max(seeds, key=lambda seed: seeds[seed][0])
+    high_seed = min(seeds, key=lambda seed: seeds[seed][1])
+    overlap_seed = min(seeds, key=lambda seed: seeds[seed][2])
+
+    # bias sensitivity
+    lower = measure_codes([kvco_code], [MID_TAP], folder, iref=IREF_LOW, label="iref_low_")[(kvco_code, MID_TAP)]
+
+    f_low, f_high = freq[0].min(), freq[-1].max()
     figures = {
-        "f_low_ghz": freq[0].min() / 1e9,
-        "f_high_ghz": freq[-1].max() / 1e9,
-        "overlap_min": share,
-        "overlap_worst_code": worst,
+        "f_low_ghz": max(f_low, seeds[low_seed][0]) / 1e9,
+        "f_high_ghz": min(f_high, seeds[high_seed][1]) / 1e9,
+        "overlap_min": min(share, seeds[overlap_seed][2]),
+        "f_low_ghz_nominal": f_low / 1e9,
+        "f_high_ghz_nominal": f_high / 1e9,
+        "overlap_min_nominal": share,
+        "overlap_worst_code": pair,
+        "f_low_ghz_worst_seed": seeds[low_seed][0] / 1e9,
+        "f_low_worst_seed": low_seed,
+        "f_high_ghz_worst_seed": seeds[high_seed][1] / 1e9,
+        "f_high_worst_seed": high_seed,
+        "overlap_worst_seed_share": seeds[overlap_seed][2],
+        "overlap_worst_seed": overlap_seed,
         "step_max_pct": bands.largest_step_pct(freq),
         "fine_range_min_pct": bands.least_fine_range_pct(freq),
         "kvco_code": kvco_code,
         "kvco_mhz_per_v": bands.average_gain(freq, volts, kvco_code) / 1e6,
         "gain_ratio_max": ratios.max(),
         "gain_ratio_min": ratios.min(),
+        "iref_sensitivity_pct": 100 * (lower.freq / mid.freq - 1),
         "vco_power_mw": mid.vco_power * 1e3,
         "cml2cmos_power_mw": mid.buffer_power * 1e3,
         "duty_pct": mid.duty * 100,
         "duty_min_pct": min(duties) * 100,
         "duty_max_pct": max(duties) * 100,
+        "settle_drift_max_pct": 100 * max(abs(run.drift) for run in runs.values()),
     }
     figures.update({f"tap{tap}_v": volt for tap, volt in enumerate(volts)})
     counts = devices()
     figures.update({f"{cell}_devices": count for cell, count in counts.items()})
     figures["devices"] = sum(counts.values())
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = spicerun.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -224,6 +377,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, bands.BandError, spicerun.SimulationError, waves.WaveError) as error:
+    except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

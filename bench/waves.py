@@ -52,3 +52,15 @@ def duty_cycle(time, value, level, settle=0.0):
             raise WaveError("a period without exactly one falling edge")
         highs.append((inside[0] - start) / (stop - start))
     return float(np.mean(highs))
+
+
+def last_windows(time, value, level, start, stop, cycles):
+    """Frequencies of the last two windows of `cycles` periods each between start and stop, and the start
+    of the last window. Comparing the two tells whether the frequency has settled."""
+    edges = crossings(time, value, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if cycles < 1 or edges.size < 2 * cycles + 1:
+        raise WaveError(f"only {edges.size} rising edges from {start:g} to {stop:g} s, not {2 * cycles + 1}")
+    last = edges[-cycles - 1:]
+    before = edges[-2 * cycles - 1:-cycles]
+    return cycles / (before[-1] - before[0]), cycles / (last[-1] - last[0]), float(last[0])

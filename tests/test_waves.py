@@ -1,51 +1,48 @@
 import numpy as np
 import pytest
 
-from waves import WaveError, crossings, differential_frequency, duty_cycle, frequency
+import waves
+from waves import WaveError
 
 
-def sine(freq, stop=10e-9, step=1e-12, phase=0.0, amplitude=0.3, offset=0.35):
-    time = np.arange(0, stop, step)
-    return time, offset + amplitude * np.sin(2 * np.pi * freq * time + phase)
+def sine(freq, stop, step=1e-12, chirp=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * np.pi * (freq * time + 0.5 * chirp * time ** 2))
 
 
-def test_known_frequency():
-    time, value = sine(4.1e9)
-    assert frequency(time, value, 0.35) == pytest.approx(4.1e9, rel=1e-4)
+def test_last_windows_known_frequency():
+    time, value = sine(4e9, 5e-9)
+    first, second, start = waves.last_windows(time, value, 0.0, 0.0, 5e-9, 6)
+    assert first == pytest.approx(4e9, rel=1e-4)
+    assert second == pytest.approx(4e9, rel=1e-4)
+    assert start == pytest.approx(4.75e-9 - 6 / 4e9, abs=1e-13)
 
 
-def test_rising_and_falling_edges_differ_by_half_a_period():
-    time, value = sine(1e9)
-    rise = crossings(time, value, 0.35, True)
-    fall = crossings(time, value, 0.35, False)
-    assert rise[1] == pytest.approx(1e-9, abs=1e-13)
-    assert fall[0] == pytest.approx(0.5e-9, abs=1e-13)
+def test_last_windows_see_a_drift_and_its_sign():
+    chirp = -4e9 / 20e-9
+    time, value = sine(4e9, 5e-9, chirp=chirp)
+    first, second, _ = waves.last_windows(time, value, 0.0, 0.0, 5e-9, 6)
+    cycles = np.floor(4e9 * 5e-9 + 0.5 * chirp * 25e-18)
+    edges = [(-4e9 + np.sqrt(16e18 + 2 * chirp * k)) / chirp for k in (cycles - 12, cycles - 6, cycles)]
+    assert first == pytest.approx(6 / (edges[1] - edges[0]), rel=1e-4)
+    assert second == pytest.approx(6 / (edges[2] - edges[1]), rel=1e-4)
+    assert second < first
 
 
-def test_differential_catches_a_swapped_pair_only_in_phase():
-    time, positive = sine(3.2e9)
-    _, negative = sine(3.2e9, phase=np.pi)
-    assert differential_frequency(time, positive, negative) == pytest.approx(3.2e9, rel=1e-4)
+def test_last_windows_stay_inside_the_span():
+    time, value = sine(4e9, 10e-9)
+    slow = np.where(time < 5e-9, value, np.sin(2 * np.pi * 2e9 * time))
+    first, second, _ = waves.last_windows(time, slow, 0.0, 0.0, 4.9e-9, 4)
+    assert second == pytest.approx(4e9, rel=1e-3)
+    first, second, _ = waves.last_windows(time, slow, 0.0, 5.1e-9, 10e-9, 4)
+    assert first == pytest.approx(2e9, rel=1e-3)
+
+
+def test_last_windows_too_few_edges_fail():
+    time, value = sine(4e9, 2e-9)
     with pytest.raises(WaveError):
-        differential_frequency(time, positive, positive)
-
-
-def test_duty_cycle_of_a_known_pulse():
-    time = np.arange(0, 10e-9, 1e-12)
-    value = ((time % 1e-9) < 0.3e-9).astype(float)
-    assert duty_cycle(time, value, 0.5) == pytest.approx(0.3, abs=0.005)
-
-
-def test_dead_oscillator_fails():
-    time = np.arange(0, 5e-9, 1e-12)
+        waves.last_windows(time, value, 0.0, 0.0, 2e-9, 6)
     with pytest.raises(WaveError):
-        frequency(time, np.full(time.size, 0.35), 0.35)
-
-
-def test_garbled_input_fails():
-    time, value = sine(1e9)
-    value[100] = np.nan
+        waves.last_windows(time, np.zeros_like(time), 0.0, 0.0, 2e-9, 1)
     with pytest.raises(WaveError):
-        frequency(time, value, 0.35)
-    with pytest.raises(WaveError):
-        crossings(time[:10], value[:5], 0.35)
+        waves.last_windows(time, value, 0.0, 0.0, 2e-9, 0)

@@ -403,9 +403,8 @@ module pll_analog (
     last_div_edge_s = now_s;
 
     // The ratio in force is the one the modulator set one edge earlier, as the divider takes its
-    // modulus bits before its cycle ends.
-    divide_by = int'(ratio);
-    if (divide_by < 8) $fatal(1, "pll_analog: divider ratio %0d is below 8", divide_by);
+    // modulus bits before its cycle ends. With n4 low the divider runs three cells, 8 plus n2..n0.
+    divide_by = ratio[4] ? int'(ratio) : 8 + int'(ratio[2:0]);
     cycles_left += divide_by;
     fdiv = 1'b1;
     if (!hold_now) begin

@@ -1,0 +1,163 @@
+"""Small-signal loop of bedframe-pll: crossover, margin, closed-loop bandwidth, step response and the
+fractional spur that the pump's nonlinearity leaves through the loop."""
+
+import math
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+import mash
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass
+class Loop:
+    icp_a: float
+    kvco_hz_per_v: float
+    ratio: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+
+    def __post_init__(self):
+        for name in ("icp_a", "kvco_hz_per_v", "ratio", "r1_ohm", "c1_f", "c2_f"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise LoopError(f"{name} must be a positive number, not {value!r}")
+
+
+def impedance(loop):
+    """Z(s) of R1 in series with C1, C2 in shunt (V/A)."""
+    total = loop.c1_f + loop.c2_f
+    series = loop.r1_ohm * loop.c1_f * loop.c2_f / total
+    return control.tf([loop.r1_ohm * loop.c1_f, 1], [series * total, total, 0])
+
+
+def open_loop(loop):
+    """L(s) = Icp Kvco Z(s) / (N s), phase in and phase out, Kvco in Hz/V so the two 2 pi cancel."""
+    return loop.icp_a * loop.kvco_hz_per_v / loop.ratio * impedance(loop) * control.tf([1], [1, 0])
+
+
+def _magnitude(system, hz):
+    return abs(complex(system(2j * math.pi * hz)))
+
+
+def crossover(loop, low=1e3, high=1e10):
+    """Unity-gain frequency of the open loop (Hz) and the phase margin there (degrees)."""
+    system = open_loop(loop)
+    if not _magnitude(system, low) > 1 > _magnitude(system, high):
+        raise LoopError("the open loop does not cross unit gain between 1 kHz and 10 GHz")
+    hz = brentq(lambda f: math.log(_magnitude(system, f)), low, high, xtol=1e-6, rtol=1e-12)
+    phase = math.degrees(np.angle(complex(system(2j * math.pi * hz))))
+    return hz, 180.0 + phase
+
+
+def closed_loop_3db(loop, low=1e3, high=1e10):
+    """Frequency where |L / (1 + L)| first falls 3 dB below its low-frequency value of one (Hz)."""
+    system = open_loop(loop)
+
+    def excess(hz):
+        value = complex(system(2j * math.pi * hz))
+        return abs(value / (1 + value)) - 1 / math.sqrt(2)
+
+    grid = np.logspace(math.log10(low), math.log10(high), 400)
+    signs = np.sign([excess(hz) for hz in grid])
+    below = np.flatnonzero(signs < 0)
+    if below.size == 0 or below[0] == 0:
+        raise LoopError("the closed loop has no -3 dB point between 1 kHz and 10 GHz")
+    return brentq(excess, grid[below[0] - 1], grid[below[0]], xtol=1e-6, rtol=1e-12)
+
+
+def error_step(loop, times):
+    """Loop phase error after a unit phase step at the reference, 1 / (1 + L), at the given times (s)."""
+    system = open_loop(loop)
+    error = control.feedback(control.tf([1], [1]), system)
+    times = np.asarray(times, float)
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise LoopError("step response times must be rising")
+    response = control.step_response(error, T=times)
+    return np.asarray(response.outputs, float).ravel()
+
+
+def charge_to_phase(loop, hz, ref_period_s):
+    """Output phase (rad) for a charge line of one coulomb a reference cycle at offset hz, through the
+    closed loop: the pump's mean current drives Z(s), and the oscillator integrates it."""
+    s = 2j * math.pi * hz
+    z = complex(impedance(loop)(s))
+    loop_gain = complex(open_loop(loop)(s))
+    return abs(z / ref_period_s * 2 * math.pi * loop.kvco_hz_per_v / s / (1 + loop_gain))
+
+
+def spur_estimate(loop, offsets_s, charges_c, n_int, n_frac, ref_period_s, cycles=1 << 14, settle=256):
+    """Largest fractional spur (dBc at the oscillator) and its offset (Hz), computed without simulation.
+
+    The divider edge leads or lags the reference by the modulator's quantization phase plus a constant
+    that makes the mean charge zero, as a locked type-II loop must. The charge curve is split into its
+    straight part through that point and the rest, and the spectrum of the rest is taken through the
+    closed loop to the output phase. The straight part carries only the modulator's shaped noise.
+    """
+    offsets_s, charges_c = np.asarray(offsets_s, float), np.asarray(charges_c, float)
+    if offsets_s.size < 2 or offsets_s.shape != charges_c.shape or np.any(np.diff(offsets_s) <= 0):
+        raise LoopError("the pump curve needs rising offsets with one charge each")
+    vco_period = ref_period_s / (n_int + n_frac / mash.MODULUS)
+    phase = mash.quantization_phase(n_int, n_frac, cycles + settle)[settle:] * vco_period
+    phase -= phase.mean()
+
+    def charge(offset):
+        return np.interp(offset, offsets_s, charges_c, left=np.nan, right=np.nan)
+
+    def mean_charge(shift):
+        return float(np.mean(charge(phase + shift)))
+
+    span = (offsets_s[0] - phase.min(), offsets_s[-1] - phase.max())
+    if not span[0] < span[1] or mean_charge(span[0]) * mean_charge(span[1]) > 0:
+        raise LoopError("the pump curve does not reach zero mean charge over the modulator's phase swing")
+    shift = brentq(mean_charge, span[0], span[1], xtol=1e-18)
+    offsets = phase + shift
+    slope = np.polyfit(offsets, charge(offsets), 1)[0]
+    rest = charge(offsets) - slope * offsets
+
+    window = np.hanning(rest.size)
+    spectrum = np.fft.rfft((rest - rest.mean()) * window) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(rest.size, ref_period_s)
+    usable = frequency > 4 / (rest.size * ref_period_s)
+    amplitude = np.array([abs(line) * charge_to_phase(loop, hz, ref_period_s)
+                          for line, hz in zip(spectrum[usable], frequency[usable])])
+    worst = int(np.argmax(amplitude))
+    return 20 * math.log10(amplitude[worst] / 2), float(frequency[usable][worst])
+
+
+def phase_spur(times_s, cycles, mean_hz, low_hz, high_hz):
+    """Largest line of the oscillator's excess phase between low_hz and high_hz, as dBc, and its offset.
+
+    cycles are the oscillator cycles counted at the uniformly spaced times; a straight line is taken off
+    the phase first, which removes the frequency error and the start phase. A Blackman-Harris window
+    keeps the leakage of the shaped noise under the lines.
+    """
+    times_s, cycles = np.asarray(times_s, float), np.asarray(cycles, float)
+    if times_s.size < 64 or times_s.shape != cycles.shape:
+        raise LoopError("the phase record is too short or uneven")
+    steps = np.diff(times_s)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise LoopError("the phase record is not uniformly sampled")
+    phase = 2 * math.pi * (cycles - mean_hz * (times_s - times_s[0]))
+    line = np.polyfit(times_s - times_s[0], phase, 1)
+    phase -= np.polyval(line, times_s - times_s[0])
+    window = _blackman_harris(phase.size)
+    spectrum = np.abs(np.fft.rfft(phase * window)) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(phase.size, steps.mean())
+    inside = (frequency >= low_hz) & (frequency <= high_hz)
+    if not np.any(inside):
+        raise LoopError("no frequency bin between the given limits")
+    worst = int(np.argmax(np.where(inside, spectrum, 0)))
+    return 20 * math.log10(spectrum[worst] / 2), float(frequency[worst])
+
+
+def _blackman_harris(size):
+    k = np.arange(size) * 2 * math.pi / (size - 1)
+    return 0.35875 - 0.48829 * np.cos(k) + 0.14128 * np.cos(2 * k) - 0.01168 * np.cos(3 * k)

@@ -1,19 +1,31 @@
+`timescale 1ps/1fs
+
 // Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24.
 // Three chained 24-bit accumulators feed their carries to the c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
 // network, so the ratio moves from n_int - 3 to n_int + 4, and the first accumulator starts with
 // its LSB set against idle tones. The carries are registered before they are summed, which keeps
-// the 24-bit adders off the path into the ratio register.
+// the 24-bit adders off the path into the ratio register. The channel word arrives from the refclk
+// domain with a toggle request and is copied into a shadow register on one clk edge.
 
 module mash3 #(
-  parameter logic [4:0] RESET_RATIO = 5'd16
+  parameter logic [4:0]  RESET_RATIO  = 5'd16,
+  parameter logic [4:0]  RESET_N_INT  = 5'd16,
+  parameter logic [23:0] RESET_N_FRAC = 24'd0
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        hold,
+  input  logic        channel_request,
   input  logic [4:0]  n_int,
   input  logic [23:0] n_frac,
+  output logic        channel_ack,
   output logic [4:0]  ratio
 );
+
+  logic [1:0]  hold_sync, request_sync;
+  logic        held;
+  logic [4:0]  shadow_int;
+  logic [23:0] shadow_frac;
 
   logic [23:0] acc1, acc2, acc3;
   logic [23:0] acc1_next, acc2_next, acc3_next;
@@ -22,16 +34,43 @@ module mash3 #(
   logic        carry2_last, carry3_last, carry3_prior;
   logic [4:0]  ratio_next;
 
+  // hold and channel request from the refclk domain
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_sync    <= '0;
+      request_sync <= '0;
+    end else begin
+      hold_sync    <= {hold_sync[0], hold};
+      request_sync <= {request_sync[0], channel_request};
+    end
+  end
+
+  assign held = hold_sync[1];
+
+  // The sender keeps n_int and n_frac still from the request toggle until the acknowledge
+  // returns, so the whole word is copied on the one edge where the synchronized toggle differs.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shadow_int  <= RESET_N_INT;
+      shadow_frac <= RESET_N_FRAC;
+      channel_ack <= 1'b0;
+    end else if (request_sync[1] != channel_ack) begin
+      shadow_int  <= n_int;
+      shadow_frac <= n_frac;
+      channel_ack <= request_sync[1];
+    end
+  end
+
   // accumulator chain
   always_comb begin
-    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, n_frac};
+    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, shadow_frac};
     {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1_next};
     {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2_next};
   end
 
   // noise-shaping sum, taken modulo 32 because the result is always 9 to 23
   always_comb begin
-    ratio_next = n_int + {4'd0, carry1} + {4'd0, carry2} + {4'd0, carry3} + {4'd0, carry3_prior}
+    ratio_next = shadow_int + {4'd0, carry1} + {4'd0, carry2} + {4'd0, carry3} + {4'd0, carry3_prior}
                - {4'd0, carry2_last} - {3'd0, carry3_last, 1'b0};
   end
 
@@ -41,10 +80,10 @@ module mash3 #(
       {acc1, acc2, acc3} <= {24'd1, 48'd0};
       {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
       ratio <= RESET_RATIO;
-    end else if (hold) begin
+    end else if (held) begin
       {acc1, acc2, acc3} <= {24'd1, 48'd0};
       {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
-      ratio <= n_int;
+      ratio <= shadow_int;
     end else begin
       acc1         <= acc1_next;
       acc2         <= acc2_next;

@@ -100,16 +100,21 @@ def test_bad_channel_fails(n_int, n_frac):
 
 # RTL under Icarus
 
-def run_testbench(tmp_path, n_int, n_frac):
+def run_testbench(tmp_path, n_int, n_frac, next_word=(17, 4194304)):
     binary = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-Ptb_mash3.N_INT={n_int}", f"-Ptb_mash3.N_FRAC={n_frac}",
+                    f"-Ptb_mash3.NEXT_INT={next_word[0]}", f"-Ptb_mash3.NEXT_FRAC={next_word[1]}",
                     str(ROOT / "rtl" / "mash3.sv"), str(ROOT / "tests" / "rtl" / "tb_mash3.sv")],
                    check=True, capture_output=True, text=True, timeout=120)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=300)
-    printed = {"reset": [], "run": [], "hold": [], "restart": []}
-    for tag, value in re.findall(r"^(reset|run|hold|restart) (\S+)$", done.stdout, re.M):
+    printed = {"reset": [], "run": [], "hold": [], "restart": [], "ack": [], "switch": []}
+    for tag, value in re.findall(r"^(reset|run|hold|restart|ack|switch) (\S+)$", done.stdout, re.M):
         printed[tag].append(int(value))
     return printed
+
+
+# hold and the channel request each pass two synchronizer flops
+SYNC = 2
 
 
 @pytest.mark.parametrize("n_int, n_frac", CHANNELS)
@@ -118,8 +123,15 @@ def test_rtl_matches_model(tmp_path, n_int, n_frac):
     assert printed["reset"] == [mash.RESET_RATIO]
     assert len(printed["run"]) == 4096
     assert printed["run"] == list(mash.ratios(n_int, n_frac, 4096))
-    assert printed["hold"] == [n_int] * 8
-    assert printed["restart"] == list(mash.ratios(n_int, n_frac, 64))
+    assert printed["hold"] == list(mash.ratios(n_int, n_frac, 4096 + SYNC)[-SYNC:]) + [n_int] * (8 - SYNC)
+    assert printed["restart"] == [n_int] * SYNC + list(mash.ratios(n_int, n_frac, 64 - SYNC))
+
+
+def test_channel_word_crosses_whole(tmp_path):
+    printed = run_testbench(tmp_path, 16, 5592405, next_word=(13, 8388608))
+    # the acknowledge returns on the edge after the synchronized request and then stays
+    assert printed["ack"] == [0] * SYNC + [1] * (8 - SYNC)
+    assert printed["switch"] == [13] * SYNC + list(mash.ratios(13, 8388608, 64 - SYNC))
 
 
 # d_cosim in ngspice

@@ -1,0 +1,158 @@
+`timescale 1ps/1fs
+
+// Start-up sequencer. With enable set it holds the PFD and the modulator at the preset band and trim
+// while the channel word crosses to the fdiv domain, releases the modulator, then runs the band search
+// and the pump trim (each skipped when its code is forced), closes the loop and waits for lock.
+// A band search that finds no band holding the channel raises cal_fail and holds the loop open.
+// Loss of lock, or a restart from the register block, calibrates again from the preset.
+
+module pll_seq #(
+  parameter int SETTLE_CYCLES = 320
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       band_force,
+  input  logic       trim_force,
+  input  logic [4:0] band_value,
+  input  logic [4:0] trim_value,
+  input  logic       channel_loaded,
+
+  output logic       search_start,
+  input  logic [4:0] search_band,
+  input  logic [1:0] search_tap,
+  input  logic       search_done,
+  input  logic       search_fail,
+
+  output logic       trim_start,
+  input  logic [4:0] trim_code,
+  input  logic [1:0] trim_tap,
+  input  logic       trim_done,
+
+  output logic       lock_run,
+  input  logic       lock_locked,
+  input  logic       lock_lost,
+
+  output logic [2:0] state,
+  output logic [4:0] band,
+  output logic [4:0] trim,
+  output logic       hold,
+  output logic [1:0] tap,
+  output logic       modulator_hold,
+  output logic       locked,
+  output logic       cal_fail
+);
+
+  localparam logic [4:0] PRESET_BAND = 5'd16;
+  localparam logic [4:0] PRESET_TRIM = 5'd19;
+  localparam logic [4:0] TRIM_LOW    = 5'd8;
+
+  typedef enum logic [2:0] {
+    IDLE      = 3'd0,
+    PRESET    = 3'd1,
+    SEARCH    = 3'd2,
+    TRIM      = 3'd3,
+    CLOSE     = 3'd4,
+    LOCK_WAIT = 3'd5,
+    LOCKED    = 3'd6,
+    FAIL      = 3'd7
+  } state_t;
+
+  state_t      current;
+  logic [15:0] timer;
+  logic [4:0]  band_chosen, trim_chosen;
+
+  assign state = current;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      current        <= IDLE;
+      timer          <= '0;
+      band_chosen    <= PRESET_BAND;
+      trim_chosen    <= PRESET_TRIM;
+      search_start   <= 1'b0;
+      trim_start     <= 1'b0;
+      band           <= PRESET_BAND;
+      trim           <= PRESET_TRIM;
+      hold           <= 1'b1;
+      tap            <= 2'd1;
+      modulator_hold <= 1'b1;
+      lock_run       <= 1'b0;
+      locked         <= 1'b0;
+      cal_fail       <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+      trim_start   <= 1'b0;
+
+      if (!enable) begin
+        current <= IDLE;
+      end else if (restart || (current == LOCKED && lock_lost) || current == IDLE) begin
+        current     <= PRESET;
+        timer       <= '0;
+        band_chosen <= band_force ? band_value : PRESET_BAND;
+        trim_chosen <= trim_force ? (trim_value < TRIM_LOW ? TRIM_LOW : trim_value) : PRESET_TRIM;
+      end else begin
+        case (current)
+          // modulator held until the channel word has crossed, then a settling wait
+          PRESET: begin
+            if (channel_loaded || timer != '0) timer <= timer + 16'd1;
+            if (timer == 16'(SETTLE_CYCLES - 1)) begin
+              timer <= '0;
+              if (!band_force) begin
+                current      <= SEARCH;
+                search_start <= 1'b1;
+              end else if (!trim_force) begin
+                current    <= TRIM;
+                trim_start <= 1'b1;
+              end else begin
+                current <= CLOSE;
+              end
+            end
+          end
+
+          SEARCH: begin
+            if (search_done) begin
+              if (search_fail) begin
+                current <= FAIL;
+              end else begin
+                band_chosen <= search_band;
+                if (!trim_force) begin
+                  current    <= TRIM;
+                  trim_start <= 1'b1;
+                end else begin
+                  current <= CLOSE;
+                end
+              end
+            end
+          end
+
+          TRIM: begin
+            if (trim_done) begin
+              trim_chosen <= trim_code;
+              current     <= CLOSE;
+            end
+          end
+
+          CLOSE:     current <= LOCK_WAIT;
+          LOCK_WAIT: if (lock_locked) current <= LOCKED;
+          default: ;
+        endcase
+      end
+
+      // registered outputs to the analog blocks
+      case (current)
+        SEARCH:  begin band <= search_band; tap <= search_tap; end
+        TRIM:    begin band <= band_chosen; tap <= trim_tap; end
+        default: begin band <= band_chosen; tap <= 2'd1; end
+      endcase
+      trim           <= trim_chosen;
+      hold           <= !(current == CLOSE || current == LOCK_WAIT || current == LOCKED);
+      modulator_hold <= current == IDLE || (current == PRESET && timer == '0);
+      lock_run       <= current == LOCK_WAIT || current == LOCKED;
+      locked         <= current == LOCKED;
+      cal_fail       <= current == FAIL;
+    end
+  end
+
+endmodule

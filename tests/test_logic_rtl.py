@@ -1,0 +1,31 @@
+"""pll_ctrl under Icarus around a behavioural oscillator, and the lint of the control logic."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in
+       ("pll_ctrl.sv", "pll_regs.sv", "pll_seq.sv", "band_search.sv", "cp_trim.sv", "lock_detect.sv", "mash3.sv")]
+
+
+def test_lint_is_clean(tmp_path):
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *map(str, RTL)],
+                          capture_output=True, text=True, timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
+    assert done.returncode == 0, done.stderr
+    assert "%Warning" not in done.stderr
+
+
+def test_control_on_behavioural_oscillator(tmp_path):
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, RTL), str(ROOT / "tests" / "rtl" / "tb_pll_ctrl.sv")],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=300)
+    failed = re.findall(r"^FAIL (.*)$", done.stdout, re.M)
+    assert not failed, failed
+    assert re.search(r"^failures 0$", done.stdout, re.M)
+    searches = re.findall(r"^pass search ", done.stdout, re.M)
+    assert len(searches) == 19
+    for name in ("trim", "locked on the ideal loop", "lock lost", "cal_fail on a gap", "holds after cal_fail"):
+        assert re.search(rf"^pass {name}", done.stdout, re.M), name

@@ -84,52 +84,56 @@ def error_step(loop, times):
     return np.asarray(response.outputs, float).ravel()
 
 
-def charge_to_phase(loop, hz, ref_period_s):
-    """Output phase (rad) for a charge line of one coulomb a reference cycle at offset hz, through the
-    closed loop: the pump's mean current drives Z(s), and the oscillator integrates it."""
-    s = 2j * math.pi * hz
-    z = complex(impedance(loop)(s))
-    loop_gain = complex(open_loop(loop)(s))
-    return abs(z / ref_period_s * 2 * math.pi * loop.kvco_hz_per_v / s / (1 + loop_gain))
+def spur_estimate(loop, offsets_s, charges_c, n_int, n_frac, ref_period_s, cycles=1 << 14, settle=1024):
+    """Largest spur (dBc at the oscillator) and its offset (Hz), computed from the modulator's sequence
+    without simulating the loop.
 
-
-def spur_estimate(loop, offsets_s, charges_c, n_int, n_frac, ref_period_s, cycles=1 << 14, settle=256):
-    """Largest fractional spur (dBc at the oscillator) and its offset (Hz), computed without simulation.
-
-    The divider edge leads or lags the reference by the modulator's quantization phase plus a constant
-    that makes the mean charge zero, as a locked type-II loop must. The charge curve is split into its
-    straight part through that point and the rest, and the spectrum of the rest is taken through the
-    closed loop to the output phase. The straight part carries only the modulator's shaped noise.
+    Two terms add in power at each offset. The modulator's own quantization phase reaches the output
+    through L / (1 + L). The pump adds the bent part of its charge curve: the divider edge leads or lags
+    the reference by the quantization phase plus the constant that makes the mean charge zero, as a
+    locked type-II loop must, and the curve less its straight line through those points is taken through
+    the closed loop to the output phase.
     """
     offsets_s, charges_c = np.asarray(offsets_s, float), np.asarray(charges_c, float)
     if offsets_s.size < 2 or offsets_s.shape != charges_c.shape or np.any(np.diff(offsets_s) <= 0):
         raise LoopError("the pump curve needs rising offsets with one charge each")
     vco_period = ref_period_s / (n_int + n_frac / mash.MODULUS)
-    phase = mash.quantization_phase(n_int, n_frac, cycles + settle)[settle:] * vco_period
-    phase -= phase.mean()
+    cycles_phase = mash.quantization_phase(n_int, n_frac, cycles + settle)[settle:]
+    cycles_phase = cycles_phase - cycles_phase.mean()
+    phase = cycles_phase * vco_period
 
+    # straight beyond the ends, as the model extrapolates the curve
     def charge(offset):
-        return np.interp(offset, offsets_s, charges_c, left=np.nan, right=np.nan)
+        low = charges_c[0] + (offset - offsets_s[0]) * (charges_c[1] - charges_c[0]) / (offsets_s[1] - offsets_s[0])
+        high = charges_c[-1] + (offset - offsets_s[-1]) * (charges_c[-1] - charges_c[-2]) / (offsets_s[-1] - offsets_s[-2])
+        return np.where(offset < offsets_s[0], low, np.where(offset > offsets_s[-1], high,
+                                                              np.interp(offset, offsets_s, charges_c)))
 
     def mean_charge(shift):
         return float(np.mean(charge(phase + shift)))
 
-    span = (offsets_s[0] - phase.min(), offsets_s[-1] - phase.max())
-    if not span[0] < span[1] or mean_charge(span[0]) * mean_charge(span[1]) > 0:
-        raise LoopError("the pump curve does not reach zero mean charge over the modulator's phase swing")
+    span = (offsets_s[0] - ref_period_s / 4, offsets_s[-1] + ref_period_s / 4)
+    if mean_charge(span[0]) * mean_charge(span[1]) > 0:
+        raise LoopError("the pump curve reaches no zero mean charge within a quarter period of its ends")
     shift = brentq(mean_charge, span[0], span[1], xtol=1e-18)
     offsets = phase + shift
     slope = np.polyfit(offsets, charge(offsets), 1)[0]
     rest = charge(offsets) - slope * offsets
 
-    window = np.hanning(rest.size)
-    spectrum = np.fft.rfft((rest - rest.mean()) * window) * 2 / window.sum()
+    window = _blackman_harris(rest.size)
+    pump = np.abs(np.fft.rfft((rest - rest.mean()) * window)) * 2 / window.sum()
+    modulator = np.abs(np.fft.rfft(cycles_phase * window)) * 2 / window.sum()
     frequency = np.fft.rfftfreq(rest.size, ref_period_s)
-    usable = frequency > 4 / (rest.size * ref_period_s)
-    amplitude = np.array([abs(line) * charge_to_phase(loop, hz, ref_period_s)
-                          for line, hz in zip(spectrum[usable], frequency[usable])])
+    usable = np.flatnonzero(frequency > 4 / (rest.size * ref_period_s))
+    hz = frequency[usable]
+    s = 2j * math.pi * hz
+    gain = np.asarray(open_loop(loop)(s), complex)
+    through = 2 * math.pi * modulator[usable] * np.abs(gain / (1 + gain))
+    charge_path = np.abs(np.asarray(impedance(loop)(s), complex) / ref_period_s * 2 * math.pi * loop.kvco_hz_per_v
+                         / s / (1 + gain))
+    amplitude = np.hypot(through, pump[usable] * charge_path)
     worst = int(np.argmax(amplitude))
-    return 20 * math.log10(amplitude[worst] / 2), float(frequency[usable][worst])
+    return 20 * math.log10(amplitude[worst] / 2), float(frequency[usable[worst]])
 
 
 def phase_spur(times_s, cycles, mean_hz, low_hz, high_hz):

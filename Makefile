@@ -26,6 +26,11 @@ vco mmd pump:
 loop_tran: all
 	$(SIM) $@ --corner $(CORNER)
 
+# The logic bench around the typical loop model, with the Icarus reset test
+.PHONY: logic
+logic:
+	$(SIM) $@ --corner tt
+
 # Every bench at every corner, recorded with its failures in doc/runs/corners.txt
 corners: all
 	$(SIM) vco mmd pump loop_tran --corner tt,ss,ff --out build/signoff/corners | tee doc/runs/corners.txt

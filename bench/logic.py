@@ -1,0 +1,187 @@
+"""Logic bench: pll_ctrl closed around the loop model under Verilator, and the Icarus reset test."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in
+       ("pll_ctrl.sv", "pll_regs.sv", "pll_seq.sv", "band_search.sv", "cp_trim.sv", "lock_detect.sv", "mash3.sv")]
+MODEL = ROOT / "model" / "pll_analog.sv"
+PARAMS = ROOT / "model" / "params_tt.txt"
+BENCH = ROOT / "bench" / "logic_tb.sv"
+RESET_BENCH = ROOT / "bench" / "logic_reset_tb.sv"
+
+CHANNEL = 16 + 1 / 3
+
+# case name, plusargs, and whether it runs on the table with a gap
+CASES = [
+    ("hold_16.333", ["+case=hold", f"+channel={CHANNEL:.10f}"], False),
+    ("hold_12.8", ["+case=hold", "+channel=12.8"], False),
+    ("cold_13.5", ["+case=cold", "+channel=13.5"], False),
+    ("cold_17.75", ["+case=cold", "+channel=17.75"], False),
+    ("cold_19.2", ["+case=cold", "+channel=19.2"], False),
+    ("sweep", ["+case=sweep", "+channel=16.0"], False),
+    ("calfail", ["+case=calfail", f"+channel={CHANNEL:.10f}"], True),
+    ("relock", ["+case=relock", f"+channel={CHANNEL:.10f}", "+scale=0.93"], False),
+    ("pinned_1%", ["+case=pinned", f"+channel={CHANNEL:.10f}", "+offset=0.01"], False),
+    ("pinned_0.3%", ["+case=pinned", f"+channel={CHANNEL:.10f}", "+offset=0.003"], False),
+    ("writes", ["+case=writes"], False),
+    ("registers", ["+case=registers", f"+channel={CHANNEL:.10f}"], False),
+    ("tones", ["+case=tones"], False),
+]
+
+# The model's first divider edge waits until the logic is in reset.
+MODEL_START = "+first_divider_s=3e-8"
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+def case_result(text, name):
+    """(checks, failures, failed check lines) from one case's output, which must end with its done line."""
+    done = re.findall(r"^done (\S+) checks (\d+) failures (\d+)$", text, re.M)
+    if len(done) != 1:
+        raise LogicBenchError(f"case {name} did not finish: {last_lines(text)}")
+    checks, failures = int(done[0][1]), int(done[0][2])
+    passed = re.findall(r"^check \S+ pass: ", text, re.M)
+    failed = re.findall(r"^check \S+ FAIL: (.*)$", text, re.M)
+    if checks == 0 or len(passed) + len(failed) != checks or len(failed) != failures:
+        raise LogicBenchError(f"case {name} printed {len(passed)} passes and {len(failed)} failures "
+                              f"against its count of {checks} and {failures}")
+    return checks, failures, failed
+
+
+def printed_figure(text, name):
+    found = re.findall(rf"^{re.escape(name)} = (-?\d+)$", text, re.M)
+    if len(found) != 1:
+        raise LogicBenchError(f"expected one '{name} = N' line, found {len(found)}")
+    return int(found[0])
+
+
+def last_lines(text, count=3):
+    lines = [line for line in text.strip().splitlines() if line.strip()]
+    return " | ".join(lines[-count:]) if lines else "no output"
+
+
+def vco_lines(text):
+    """Line index and (code, [v0, f0, ..., v3, f3]) of every vco line of a parameter file."""
+    found = {}
+    for index, line in enumerate(text.splitlines()):
+        words = line.split("#")[0].split()
+        if not words or words[0] != "vco":
+            continue
+        if len(words) != 10:
+            raise LogicBenchError(f"vco line {index + 1} has {len(words) - 1} numbers, not 9")
+        try:
+            code = int(words[1])
+            numbers = [float(word) for word in words[2:]]
+        except ValueError:
+            raise LogicBenchError(f"vco line {index + 1} holds a word that is not a number") from None
+        if not 0 <= code < 32 or code in found:
+            raise LogicBenchError(f"vco line {index + 1} has a bad or repeated code {words[1]}")
+        found[code] = (index, numbers)
+    if sorted(found) != list(range(32)):
+        raise LogicBenchError(f"the parameter file has vco lines for {len(found)} codes, not 32")
+    return found
+
+
+def gap_table(text, target_hz, gap=0.01):
+    """The parameter file with every band that reaches within `gap` of the target scaled away from it.
+
+    A band whose window centre is below the target is scaled so that its high end sits `gap` under it,
+    and one above so that its low end sits `gap` over it, so no band holds the target frequency.
+    """
+    lines = text.splitlines()
+    for code, (index, numbers) in vco_lines(text).items():
+        low, high = numbers[1], numbers[7]
+        if high < target_hz * (1 - gap) or low > target_hz * (1 + gap):
+            continue
+        scale = target_hz * (1 - gap) / high if low + high < 2 * target_hz else target_hz * (1 + gap) / low
+        points = [f"{numbers[k]:.6g} {numbers[k + 1] * scale:.6g}" for k in range(0, 8, 2)]
+        lines[index] = f"vco {code} " + " ".join(points)
+    return "\n".join(lines) + "\n"
+
+
+def run(command, folder, minutes, name):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes,
+                              env={**os.environ, "TMPDIR": "/tmp"})
+    except FileNotFoundError as error:
+        raise LogicBenchError(f"{name}: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise LogicBenchError(f"{name} ran past {minutes} minutes") from None
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LogicBenchError(f"{name} exited with {done.returncode}: {last_lines(done.stdout + done.stderr)}")
+    return done.stdout + done.stderr
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file (default: the typical one)")
+    params = parser.parse_args().params.resolve()
+    folder = spicerun.run_dir().resolve()
+    started = spicerun.cpu_seconds()
+    for path in [*RTL, MODEL, BENCH, RESET_BENCH, params]:
+        if not path.is_file():
+            raise LogicBenchError(f"{path} is missing")
+
+    gap_params = folder / "params_gap.txt"
+    gap_params.write_text(gap_table(params.read_text(), CHANNEL * 250e6))
+
+    # lint, build and the cases
+    lint = run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *map(str, RTL)], folder, 2, "lint")
+    lint_warnings = len(re.findall(r"^%(Warning|Error)", lint, re.M))
+
+    run(["verilator", "--binary", "--timing", "-Wno-WIDTHEXPAND", "-j", "2", "--top-module", "logic_tb",
+         "-Mdir", "verilated", "-o", "logic_tb", *map(str, RTL), str(MODEL), str(BENCH)], folder, 10, "build")
+    binary = folder / "verilated" / "logic_tb"
+
+    failures = lint_warnings
+    cases = 0
+    cal_fail_flagged = 0
+    for name, plusargs, with_gap in CASES:
+        table = gap_params if with_gap else params
+        text = run([str(binary), *plusargs, f"+params={table}", MODEL_START], folder, 5, f"case_{name}")
+        checks, failed, lines = case_result(text, name)
+        failures += failed
+        cases += 1
+        for line in lines:
+            print(f"logic {name}: FAIL {line}")
+        if name == "calfail":
+            cal_fail_flagged = printed_figure(text, "cal_fail_flagged")
+        for line in re.findall(r"^lock .*$", text, re.M):
+            print(f"logic {name}: {line}")
+
+    # reset test under Icarus
+    run(["iverilog", "-g2012", "-o", "reset.vvp", *map(str, RTL), str(RESET_BENCH)], folder, 2, "reset_build")
+    text = run(["vvp", "-n", "reset.vvp"], folder, 2, "reset")
+    reset_unknowns = printed_figure(text, "reset_unknowns")
+    failures += printed_figure(text, "reset_wrong_values")
+    cases += 1
+
+    figures = {
+        "failures": failures,
+        "cal_fail_flagged": cal_fail_flagged,
+        "reset_unknowns": reset_unknowns,
+        "cases": cases,
+        "lint_warnings": lint_warnings,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LogicBenchError, OSError) as failure:
+        print(f"logic bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

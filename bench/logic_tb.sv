@@ -1,0 +1,597 @@
+`timescale 1ps/1fs
+
+// Self-checking bench of pll_ctrl closed around the loop model, one case a run (+case=NAME)
+
+module logic_tb;
+
+  localparam real PS     = 1e-12;
+  localparam real REF_HZ = 250.0e6;
+  localparam real REF_PS = 4000.0;
+  localparam int  WINDOW = 64;
+
+  localparam logic [3:0] CONTROL  = 4'd0;
+  localparam logic [3:0] CHANNEL  = 4'd1;
+  localparam logic [3:0] STATUS   = 4'd2;
+  localparam logic [3:0] CONSTANT = 4'd3;
+  localparam logic [3:0] MEASURE  = 4'd4;
+
+  localparam logic [2:0] IDLE      = 3'd0;
+  localparam logic [2:0] PRESET    = 3'd1;
+  localparam logic [2:0] SEARCH    = 3'd2;
+  localparam logic [2:0] TRIM      = 3'd3;
+  localparam logic [2:0] LOCK_WAIT = 3'd5;
+  localparam logic [2:0] LOCKED    = 3'd6;
+  localparam logic [2:0] FAIL      = 3'd7;
+
+  // the logic's settling wait after a tap change, and the cycles allowed from enable to lock
+  localparam int SETTLE = 320;
+  localparam int LOCK_LIMIT = 60000;
+
+  logic        refclk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fdiv;
+  logic [3:0]  addr = '0;
+  logic [31:0] wdata = '0;
+  logic        we = 1'b0;
+  logic [31:0] rdata;
+  logic [4:0]  band, trim, ratio;
+  logic [1:0]  tap;
+  logic        hold, locked, cal_fail;
+
+  // The pump is held off while the oscillator is pinned. Pinned, vctl has no effect on fdiv, and left
+  // to the pump it would run into a rail, where the model stops.
+  logic        pump_off = 1'b0;
+
+  pll_ctrl #(.SETTLE_CYCLES(SETTLE)) dut (
+    .refclk   (refclk),
+    .rst_n    (rst_n),
+    .fdiv     (fdiv),
+    .addr     (addr),
+    .wdata    (wdata),
+    .we       (we),
+    .rdata    (rdata),
+    .band     (band),
+    .trim     (trim),
+    .hold     (hold),
+    .tap      (tap),
+    .ratio    (ratio),
+    .locked   (locked),
+    .cal_fail (cal_fail)
+  );
+
+  // In a two-state simulator the logic takes its reset on the first reference edge, so the model
+  // sees the reference from the fourth edge on.
+  logic model_reference_on = 1'b0;
+
+  always @(negedge refclk) model_reference_on <= model_reference_on || $realtime > 3.0 * REF_PS + 2000.0;
+
+  pll_analog analog (
+    .refclk (refclk & model_reference_on),
+    .band   (band),
+    .trim   (trim),
+    .hold   (hold | pump_off),
+    .tap    (tap),
+    .ratio  (ratio),
+    .fdiv   (fdiv)
+  );
+
+  // 1/16 above 16 on a modulator of its own, clocked only in the tones case
+  logic       tone_clock = 1'b0;
+  logic       tone_ack;
+  logic [4:0] tone_ratio;
+
+  mash3 #(
+    .RESET_N_INT  (5'd16),
+    .RESET_N_FRAC (24'd1048576)
+  ) tone_modulator (
+    .clk             (tone_clock),
+    .rst_n           (rst_n),
+    .hold            (1'b0),
+    .channel_request (1'b0),
+    .n_int           (5'd16),
+    .n_frac          (24'd1048576),
+    .channel_ack     (tone_ack),
+    .ratio           (tone_ratio)
+  );
+
+  string case_name;
+  int    failures = 0;
+  int    checks = 0;
+
+  // reset, then the reference
+  initial begin
+    #100 rst_n = 1'b0;
+    #20000 rst_n = 1'b1;
+  end
+
+  initial begin
+    #2000;
+    forever begin
+      refclk = 1'b1;
+      #(REF_PS / 2);
+      refclk = 1'b0;
+      #(REF_PS / 2);
+    end
+  end
+
+  // checks and the register bus
+
+  task automatic check(input string name, input bit ok);
+    checks++;
+    if (!ok) failures++;
+    $display("check %s %s: %s", case_name, ok ? "pass" : "FAIL", name);
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [31:0] value);
+    @(negedge refclk);
+    addr = address;
+    wdata = value;
+    we = 1'b1;
+    @(negedge refclk);
+    we = 1'b0;
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [31:0] value);
+    @(negedge refclk);
+    addr = address;
+    @(negedge refclk);
+    value = rdata;
+  endtask
+
+  function automatic logic [31:0] channel_word(input real channel);
+    int whole, fraction;
+    whole = $rtoi(channel);
+    fraction = $rtoi((channel - whole) * 16777216.0 + 0.5);
+    if (fraction == 16777216) begin
+      whole++;
+      fraction = 0;
+    end
+    return {3'd0, whole[4:0], fraction[23:0]};
+  endfunction
+
+  function automatic real channel_value(input logic [31:0] word);
+    return word[28:24] + word[23:0] / 16777216.0;
+  endfunction
+
+  // The outputs are registered one cycle after the state, so the wait ends two cycles after it.
+  task automatic wait_state(input logic [2:0] wanted, input int limit, output bit reached);
+    reached = 1'b0;
+    for (int k = 0; k < limit && !reached; k++) begin
+      @(negedge refclk);
+      reached = dut.state == wanted;
+    end
+    if (reached) repeat (2) @(negedge refclk);
+  endtask
+
+  // judging a band against the model's own table
+
+  function automatic real model_hz(input int code, input int point);
+    return analog.freq_scale * analog.vco_hz[code][point];
+  endfunction
+
+  // counts of margin at the window's low and high ends for a 256-cycle count
+  function automatic real low_margin(input int code, input real channel);
+    return 256.0 - 256.0 * model_hz(code, 0) / (channel * REF_HZ);
+  endfunction
+
+  function automatic real high_margin(input int code, input real channel);
+    return 256.0 * model_hz(code, 3) / (channel * REF_HZ) - 256.0;
+  endfunction
+
+  function automatic real off_centre(input int code, input real channel);
+    real low, high;
+    low = low_margin(code, channel);
+    high = high_margin(code, channel);
+    return low > high ? low - high : high - low;
+  endfunction
+
+  // The logic's counts are each within one edge, so a kept band must hold the channel by one count, and
+  // a neighbour that holds it by two must not be nearer its centre by more than two.
+  task automatic judge_band(input string label, input int code, input real channel);
+    bit holds;
+
+    holds = low_margin(code, channel) >= 1.0 && high_margin(code, channel) >= 1.0;
+    check($sformatf("%s band %0d holds %.4f (margins %.2f and %.2f counts)", label, code, channel,
+                    low_margin(code, channel), high_margin(code, channel)), holds);
+    for (int other = code - 1; other <= code + 1; other += 2) begin
+      if (other >= 0 && other <= 31 && low_margin(other, channel) >= 2.0 && high_margin(other, channel) >= 2.0)
+        check($sformatf("%s band %0d nearer its centre than band %0d (%.2f and %.2f)", label, code, other,
+                        off_centre(code, channel), off_centre(other, channel)),
+              off_centre(code, channel) <= off_centre(other, channel) + 2.0);
+    end
+  endtask
+
+  // count difference that the trim should see, and the code it gives
+  function automatic real model_difference(input int code, input real channel);
+    return 2048.0 * (model_hz(code, 2) - model_hz(code, 1)) / (channel * REF_HZ);
+  endfunction
+
+  function automatic int expected_trim(input real difference);
+    int code;
+    code = $rtoi(2500.0 / difference + 0.5);
+    return code < 8 ? 8 : code > 31 ? 31 : code;
+  endfunction
+
+  // cold start to lock
+
+  task automatic start_and_lock(input real channel, output bit reached, output real lock_us);
+    logic [31:0] value;
+    real start_ps, now_ps, difference;
+    int searched;
+
+    write(CHANNEL, channel_word(channel));
+    write(CONTROL, 32'h0013_1001);
+    start_ps = $realtime;
+
+    wait_state(TRIM, LOCK_LIMIT, reached);
+    check($sformatf("%.4f band search ends", channel), reached);
+    if (!reached) return;
+    searched = band;
+    judge_band($sformatf("%.4f", channel), searched, channel);
+
+    wait_state(LOCKED, LOCK_LIMIT, reached);
+    now_ps = $realtime;
+    lock_us = (now_ps - start_ps) * 1e-6;
+    check($sformatf("%.4f locks", channel), reached && locked && !cal_fail);
+    if (!reached) return;
+
+    read(MEASURE, value);
+    difference = model_difference(band, channel);
+    check($sformatf("%.4f trim %0d from difference %0d, model %.1f gives %0d", channel, trim, value[15:0],
+                    difference, expected_trim(difference)),
+          trim >= expected_trim(difference) - 1 && trim <= expected_trim(difference) + 1
+          && value[15:0] >= $rtoi(difference) - 2 && value[15:0] <= $rtoi(difference) + 2);
+    check($sformatf("%.4f vctl %.4f V inside the window", channel, analog.vctl),
+          analog.vctl >= analog.window_low_v && analog.vctl <= analog.window_high_v);
+    check($sformatf("%.4f kept band %0d", channel, band), band == searched);
+    $display("lock %.6f band %0d trim %0d difference %0d lock_us %.2f vctl %.4f", channel, band, trim,
+             value[15:0], lock_us, analog.vctl);
+  endtask
+
+  task automatic hold_lock(input string label, input int windows);
+    int drops;
+    drops = 0;
+    for (int k = 0; k < windows * WINDOW; k++) begin
+      @(posedge refclk);
+      if (!locked) drops++;
+    end
+    check($sformatf("%s lock held for %0d windows (%0d cycles out)", label, windows, drops), drops == 0);
+  endtask
+
+  task automatic case_cold(input real channel, input int windows);
+    bit reached;
+    real lock_us;
+    start_and_lock(channel, reached, lock_us);
+    if (reached && windows > 0) hold_lock($sformatf("%.4f", channel), windows);
+  endtask
+
+  // band-edge sweep in 0.1% steps until two band boundaries have passed
+
+  task automatic case_sweep(input real first_channel, input int most_steps);
+    bit reached;
+    int last_band, changes, after_last, steps;
+    real channel;
+    write(CHANNEL, channel_word(first_channel));
+    write(CONTROL, 32'h0013_1001);
+    channel = first_channel;
+    last_band = -1;
+    changes = 0;
+    after_last = 0;
+    for (steps = 0; steps < most_steps && !(changes >= 2 && after_last >= 5); steps++) begin
+      if (steps > 0) write(CHANNEL, channel_word(channel));
+      wait_state(PRESET, 8, reached);
+      wait_state(TRIM, LOCK_LIMIT, reached);
+      check($sformatf("sweep %.5f search ends without cal_fail", channel), reached && !cal_fail);
+      if (!reached) return;
+      judge_band($sformatf("sweep %.5f", channel), band, channel);
+      if (last_band >= 0) check($sformatf("sweep %.5f band %0d follows %0d", channel, band, last_band), band >= last_band);
+      if (last_band >= 0 && band != last_band) begin
+        changes++;
+        after_last = 0;
+      end else begin
+        after_last++;
+      end
+      $display("sweep %.6f band %0d", channel, band);
+      last_band = band;
+      channel = channel * 1.001;
+    end
+    check($sformatf("sweep crossed %0d band boundaries in %0d steps", changes, steps), changes >= 2);
+  endtask
+
+  // a table in which no band holds the channel
+
+  task automatic case_calfail(input real channel);
+    logic [31:0] value;
+    bit reached, ever_locked;
+    write(CHANNEL, channel_word(channel));
+    write(CONTROL, 32'h0013_1001);
+    wait_state(FAIL, LOCK_LIMIT, reached);
+    check("cal_fail raised", reached && cal_fail && hold);
+    ever_locked = 1'b0;
+    for (int k = 0; k < 200 * WINDOW; k++) begin
+      @(posedge refclk);
+      ever_locked |= locked || dut.state != FAIL || !hold || !cal_fail;
+    end
+    read(STATUS, value);
+    check("the sequencer holds with cal_fail for 200 windows", !ever_locked);
+    check("status shows cal_fail and the fail state", value[1] && value[6:4] == FAIL && !value[0]);
+    $display("cal_fail_flagged = %0d", reached && !ever_locked && value[1]);
+  endtask
+
+  // Loss of lock and calibration again after the oscillator moves. The model stops when vctl reaches a
+  // rail, so the pump is held off while the oscillator moves, which leaves the loop unable to follow as a
+  // railed pump would. The pump is back on once the sequencer has restarted.
+
+  task automatic case_relock(input real channel, input real scale);
+    bit reached, dropped;
+    real lock_us;
+    int first_band;
+    start_and_lock(channel, reached, lock_us);
+    if (!reached) return;
+    first_band = band;
+    pump_off = 1'b1;
+    analog.freq_scale = scale;
+    dropped = 1'b0;
+    for (int k = 0; k < 200 * WINDOW && !dropped; k++) begin
+      @(posedge refclk);
+      dropped = !locked;
+    end
+    check($sformatf("lock lost with the oscillator scaled by %.3f", scale), dropped);
+    wait_state(PRESET, 4, reached);
+    check("calibration restarts on the loss", reached);
+    pump_off = 1'b0;
+    wait_state(TRIM, LOCK_LIMIT, reached);
+    if (reached) judge_band("after the move", band, channel);
+    wait_state(LOCKED, LOCK_LIMIT, reached);
+    check($sformatf("locks again in band %0d after band %0d", band, first_band), reached && band != first_band);
+    if (reached) hold_lock("after the move", 32);
+  endtask
+
+  // the oscillator pinned off the channel, after lock and with forced codes
+
+  task automatic never_locks(input string label, input int windows);
+    int seen;
+    seen = 0;
+    for (int k = 0; k < windows * WINDOW; k++) begin
+      @(posedge refclk);
+      if (locked) seen++;
+    end
+    check($sformatf("%s never reports lock in %0d windows", label, windows), seen == 0);
+  endtask
+
+  task automatic case_pinned(input real channel, input real offset);
+    bit reached, dropped;
+    real lock_us;
+    int kept_band, kept_trim, windows;
+    start_and_lock(channel, reached, lock_us);
+    if (!reached) return;
+    kept_band = band;
+    kept_trim = trim;
+
+    // pinned after lock
+    pump_off = 1'b1;
+    analog.pinned_hz = channel * REF_HZ * (1.0 + offset);
+    dropped = 1'b0;
+    for (windows = 0; windows < 64 && !dropped; windows++) begin
+      repeat (WINDOW) @(posedge refclk);
+      dropped = !locked;
+    end
+    check($sformatf("lock lost within %0d windows pinned %.1f%% off", windows, offset * 100.0), dropped);
+    never_locks("pinned after lock", 400);
+
+    // pinned with the codes forced, so the loop goes straight to the lock wait
+    write(CONTROL, {11'd0, kept_trim[4:0], 3'd0, kept_band[4:0], 5'd0, 3'b111});
+    wait_state(LOCK_WAIT, 2 * SETTLE + 16, reached);
+    check("forced codes go to the lock wait", reached);
+    never_locks("pinned with forced codes", 400);
+  endtask
+
+  // channel writes at random phases against fdiv, with a checker on the modulator's word
+
+  int          written [logic [28:0]];
+  int          last_seen = 0;
+  int          torn = 0;
+  int          loads = 0;
+  bit          watching = 1'b0;
+  logic [28:0] previous_word = '0;
+
+  // The modulator samples its shadow word on the rising edge, and the word only changes there,
+  // so the falling edge sees exactly the word that the next rising edge takes.
+  always @(negedge fdiv) begin
+    logic [28:0] word;
+    if (watching) begin
+      word = {dut.modulator.shadow_int, dut.modulator.shadow_frac};
+      if (!written.exists(word) || written[word] < last_seen) begin
+        torn++;
+        $display("torn word %h at %.3f ns", word, $realtime / 1000.0);
+      end else begin
+        if (word != previous_word) loads++;
+        last_seen = written[word];
+      end
+      previous_word = word;
+    end
+  end
+
+  // xorshift, so that both simulators draw the same writes
+  int unsigned random_state = 32'h2545_f491;
+
+  function automatic int unsigned draw();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return random_state;
+  endfunction
+
+  task automatic case_writes(input int count);
+    logic [31:0] word, value;
+    int phase_bins [8];
+    int bins_hit;
+    real fdiv_period, phase;
+    bit reached;
+
+    write(CHANNEL, channel_word(16.0 + 1.0 / 3.0));
+    write(CONTROL, 32'h0013_1001);
+    wait_state(SEARCH, 1000, reached);
+    written[{dut.modulator.shadow_int, dut.modulator.shadow_frac}] = 0;
+    previous_word = {dut.modulator.shadow_int, dut.modulator.shadow_frac};
+    watching = 1'b1;
+    foreach (phase_bins[k]) phase_bins[k] = 0;
+
+    for (int k = 1; k <= count; k++) begin
+      repeat (4 + draw() % 200) @(posedge refclk);
+      word = channel_word(12.8 + 6.4 * (draw() % 100000) / 100000.0);
+      written[word[28:0]] = k;
+      fdiv_period = analog.divide_by / analog.freq_hz;
+      phase = ($realtime * PS - analog.last_div_edge_s) / fdiv_period;
+      phase_bins[$rtoi(8.0 * (phase - $floor(phase))) % 8]++;
+      write(CHANNEL, word);
+    end
+
+    repeat (200) @(posedge refclk);
+    watching = 1'b0;
+    read(CHANNEL, value);
+    bins_hit = 0;
+    foreach (phase_bins[k]) bins_hit += phase_bins[k] > 0;
+    check($sformatf("%0d writes in all %0d eighths of the fdiv cycle", count, bins_hit), bins_hit == 8);
+    check($sformatf("no fdiv edge took a partly changed word (%0d torn, %0d loads)", torn, loads), torn == 0);
+    check("the last word reached the modulator",
+          {dut.modulator.shadow_int, dut.modulator.shadow_frac} == word[28:0] && value == word);
+    check("the modulator took new words", loads > count / 4);
+  endtask
+
+  // bad register inputs while locked
+
+  task automatic case_registers(input real channel);
+    logic [31:0] value, control, word, constant;
+    logic [31:0] bad [5];
+    bit reached, restarted, steady;
+    real lock_us;
+    int held_ratio;
+
+    start_and_lock(channel, reached, lock_us);
+    if (!reached) return;
+    read(CONTROL, control);
+    read(CHANNEL, word);
+    read(CONSTANT, constant);
+
+    // channels outside 12.8 to 19.2, or wider than the field
+    bad[0] = channel_word(12.79);
+    bad[1] = channel_word(19.21);
+    bad[2] = {3'd0, 5'd31, 24'd0};
+    bad[3] = channel_word(channel) | 32'h8000_0000;
+    bad[4] = 32'd0;
+    foreach (bad[k]) begin
+      write(CHANNEL, bad[k]);
+      steady = 1'b1;
+      repeat (WINDOW) begin
+        @(posedge refclk);
+        steady &= locked && dut.state == LOCKED;
+      end
+      read(STATUS, value);
+      check($sformatf("channel %h sets chan_err and keeps the lock", bad[k]), value[2] && steady);
+      read(CHANNEL, value);
+      check($sformatf("channel %h is not applied", bad[k]), value == word);
+    end
+
+    // unknown addresses and the read-only status
+    for (int where = 5; where < 16; where++) write(4'(where), 32'hffff_ffff);
+    write(STATUS, 32'hffff_ffff);
+    steady = 1'b1;
+    for (int where = 5; where < 16; where++) begin
+      read(4'(where), value);
+      steady &= value == 32'd0;
+    end
+    check("unknown addresses read zero", steady);
+    read(CONTROL, value);
+    steady = value == control;
+    read(CHANNEL, value);
+    steady &= value == word;
+    read(CONSTANT, value);
+    steady &= value == constant;
+    check("writes to unknown addresses and to status change nothing", steady && locked && dut.state == LOCKED);
+
+    // a good channel while locked clears chan_err and calibrates again with the modulator held
+    write(CHANNEL, channel_word(17.75));
+    wait_state(PRESET, 4, restarted);
+    check("a channel write while locked restarts calibration", restarted);
+    wait (dut.modulator.held);
+    held_ratio = ratio;
+    steady = 1'b1;
+    while (dut.modulator.held) begin
+      @(posedge fdiv);
+      #1;
+      steady &= ratio == held_ratio || ratio == 5'd17;
+    end
+    check("the modulator is held at n_int during the restart", steady && ratio == 5'd17);
+    read(STATUS, value);
+    check("a good channel clears chan_err", !value[2]);
+    wait_state(TRIM, LOCK_LIMIT, reached);
+    if (reached) judge_band("17.75", band, 17.75);
+    wait_state(LOCKED, LOCK_LIMIT, reached);
+    check("locks on the new channel", reached);
+
+    // a forced trim below 8 is applied as 8
+    write(CONTROL, {11'd0, 5'd3, 3'd0, band, 5'd0, 3'b111});
+    wait_state(LOCK_WAIT, 2 * SETTLE + 16, reached);
+    check($sformatf("forced trim 3 is applied as %0d", trim), reached && trim == 5'd8);
+
+    // disable
+    write(CONTROL, 32'h0013_1000);
+    repeat (4) @(posedge refclk);
+    check("disable opens the loop and clears lock", dut.state == IDLE && hold && !locked);
+  endtask
+
+  // the 1/16 sequence must not repeat within 2^20 cycles
+
+  byte unsigned tones [1 << 20];
+
+  task automatic case_tones();
+    int half, period, found;
+    bit same;
+    for (int k = 0; k < (1 << 20); k++) begin
+      #500 tone_clock = 1'b1;
+      #1;
+      tones[k] = tone_ratio;
+      #499 tone_clock = 1'b0;
+    end
+
+    // every period up to a quarter of the record, over its second half
+    half = 1 << 19;
+    found = 0;
+    for (period = 1; period <= half / 2 && found == 0; period++) begin
+      same = 1'b1;
+      for (int k = 0; k < half - period && same; k++) same = tones[half + k + period] == tones[half + k];
+      if (same) found = period;
+    end
+    check($sformatf("16 + 1/16 does not repeat within 2^20 cycles (period %0d)", found), found == 0);
+  endtask
+
+  // case selection
+
+  initial begin
+    real channel, offset, scale;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
+    if (!$value$plusargs("channel=%f", channel)) channel = 16.0 + 1.0 / 3.0;
+    if (!$value$plusargs("offset=%f", offset)) offset = 0.01;
+    if (!$value$plusargs("scale=%f", scale)) scale = 0.93;
+    @(posedge rst_n);
+    repeat (4) @(posedge refclk);
+
+    case (case_name)
+      "cold":      case_cold(channel, 0);
+      "hold":      case_cold(channel, 2000);
+      "sweep":     case_sweep(channel, 400);
+      "calfail":   case_calfail(channel);
+      "relock":    case_relock(channel, scale);
+      "pinned":    case_pinned(channel, offset);
+      "writes":    case_writes(1000);
+      "registers": case_registers(channel);
+      "tones":     case_tones();
+      default:     $fatal(1, "logic_tb: unknown case %s", case_name);
+    endcase
+
+    $display("done %s checks %0d failures %0d", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule

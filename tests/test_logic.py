@@ -1,0 +1,126 @@
+"""Reading the logic bench's case output, the gap table it writes, and the reset test against a broken copy."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import logic
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def table_text(step=1.02, base=3.0e9, width=0.12):
+    lines = ["ref_period_s 4e-9", "# oscillator"]
+    for code in range(32):
+        low = base * step ** code
+        points = [(0.3, low), (0.36, low * (1 + 0.3 * width)), (0.44, low * (1 + 0.7 * width)), (0.5, low * (1 + width))]
+        lines.append(f"vco {code} " + " ".join(f"{volts:.6g} {hz:.6g}" for volts, hz in points))
+    lines.append("vdd 0.7")
+    return "\n".join(lines) + "\n"
+
+
+def band_ends(text):
+    return {code: (numbers[1], numbers[7]) for code, (_, numbers) in logic.vco_lines(text).items()}
+
+
+# case output
+
+def test_case_result_counts_checks():
+    text = "check cold pass: a\ncheck cold FAIL: b holds\ncheck cold pass: c\ndone cold checks 3 failures 1\n"
+    assert logic.case_result(text, "cold") == (3, 1, ["b holds"])
+
+
+def test_case_without_done_line_fails():
+    with pytest.raises(logic.LogicBenchError, match="did not finish"):
+        logic.case_result("check cold pass: a\n%Fatal: pll_analog: vctl outside the rails\n", "cold")
+
+
+def test_case_whose_count_disagrees_fails():
+    with pytest.raises(logic.LogicBenchError, match="against its count"):
+        logic.case_result("check cold pass: a\ndone cold checks 2 failures 0\n", "cold")
+    with pytest.raises(logic.LogicBenchError, match="against its count"):
+        logic.case_result("check cold FAIL: a\ncheck cold pass: b\ndone cold checks 2 failures 0\n", "cold")
+
+
+def test_case_with_no_checks_fails():
+    with pytest.raises(logic.LogicBenchError):
+        logic.case_result("done cold checks 0 failures 0\n", "cold")
+
+
+def test_printed_figure():
+    assert logic.printed_figure("x\ncal_fail_flagged = 1\n", "cal_fail_flagged") == 1
+    with pytest.raises(logic.LogicBenchError):
+        logic.printed_figure("cal_fail_flagged = 1\ncal_fail_flagged = 0\n", "cal_fail_flagged")
+    with pytest.raises(logic.LogicBenchError):
+        logic.printed_figure("reset_unknowns = x\n", "reset_unknowns")
+
+
+# gap table
+
+def test_gap_leaves_no_band_holding_the_target():
+    text = table_text()
+    target = 4.0e9
+    before = band_ends(text)
+    assert sum(low < target < high for low, high in before.values()) >= 3
+    after = band_ends(logic.gap_table(text, target, gap=0.01))
+    for code, (low, high) in after.items():
+        assert high <= target * 0.99 * (1 + 1e-6) or low >= target * 1.01 * (1 - 1e-6), code
+    # both sides of the gap are reached, and the bands far from it are untouched
+    assert any(abs(high - target * 0.99) < 1e3 for low, high in after.values())
+    assert any(abs(low - target * 1.01) < 1e3 for low, high in after.values())
+    assert after[0] == pytest.approx(before[0]) and after[31] == pytest.approx(before[31])
+
+
+def test_gap_keeps_the_other_lines():
+    text = table_text()
+    out = logic.gap_table(text, 4.0e9)
+    assert [line for line in out.splitlines() if not line.startswith("vco")] == \
+           [line for line in text.splitlines() if not line.startswith("vco")]
+
+
+def test_gap_scales_each_band_as_a_whole():
+    text = table_text()
+    before = logic.vco_lines(text)
+    after = logic.vco_lines(logic.gap_table(text, 4.0e9))
+    for code in range(32):
+        ratios = [after[code][1][k] / before[code][1][k] for k in (1, 3, 5, 7)]
+        assert max(ratios) == pytest.approx(min(ratios), rel=1e-5)
+        assert after[code][1][0::2] == before[code][1][0::2]
+
+
+@pytest.mark.parametrize("broken, message", [
+    (lambda text: text.replace("vco 7 ", "vco 7 0.3 ", 1), "numbers"),
+    (lambda text: re.sub(r"^vco 9 .*\n", "", text, flags=re.M), "31 codes"),
+    (lambda text: text.replace("vco 9 ", "vco 8 ", 1), "repeated"),
+    (lambda text: text.replace("vco 3 0.3", "vco 3 zero", 1), "not a number"),
+])
+def test_garbled_table_fails(broken, message):
+    with pytest.raises(logic.LogicBenchError, match=message):
+        logic.gap_table(broken(table_text()), 4.0e9)
+
+
+# reset test
+
+def run_reset_test(tmp_path, sources):
+    binary = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "bench" / "logic_reset_tb.sv")],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    return logic.printed_figure(done.stdout, "reset_unknowns"), logic.printed_figure(done.stdout, "reset_wrong_values")
+
+
+def test_reset_test_passes_the_logic(tmp_path):
+    assert run_reset_test(tmp_path, logic.RTL) == (0, 0)
+
+
+def test_reset_test_catches_a_flop_left_out_of_reset(tmp_path):
+    # a copy of the sequencer whose tap register has lost its reset
+    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
+    broken = text.replace("      tap            <= 2'd1;\n      modulator_hold <= 1'b1;", "      modulator_hold <= 1'b1;", 1)
+    assert broken != text
+    (tmp_path / "pll_seq.sv").write_text(broken)
+    sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    unknowns, wrong = run_reset_test(tmp_path, sources)
+    assert unknowns >= 2 and wrong >= 1

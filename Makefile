@@ -23,6 +23,16 @@ signoff: all
 vco mmd pump:
 	$(SIM) $@ --corner $(CORNER)
 
+# The loop model at one corner, e.g. make loop_model CORNER=ss, and the typical parameter file for the
+# logic bench, copied from a tt run of it
+.PHONY: loop_model loop_model_params
+loop_model:
+	$(SIM) $@ --corner $(CORNER) --out build/loop_model/$(CORNER)
+
+loop_model_params:
+	$(SIM) loop_model --corner tt --out build/loop_model/tt
+	$(PYTHON) bench/loop_model.py --params-only build/loop_model/tt/spec/loop_model/tt
+
 loop_tran: all
 	$(SIM) $@ --corner $(CORNER)
 

@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+"""Loop model bench: the blocks measured at the corner, then the real-number model around the logic."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import charge  # noqa: E402
+import loop_response  # noqa: E402
+import mash  # noqa: E402
+import spicerun  # noqa: E402
+
+REF_PERIOD = 4e-9
+CHANNELS = (Fraction(64, 5), Fraction(27, 2), 16 + Fraction(1, 3), Fraction(71, 4), Fraction(96, 5))
+FRACTIONS = tuple(16 + Fraction(1, denominator) for denominator in (1024, 64, 32, 16, 8, 4, 2))
+CONTROL_WINDOW = (0.30, 0.50)
+CROSSOVER = 8e6
+STEP = 200e-12
+
+SOURCES = ("rtl/mash3.sv", "rtl/pll_regs.sv", "rtl/pll_seq.sv", "rtl/band_search.sv", "rtl/cp_trim.sv",
+           "rtl/lock_detect.sv", "rtl/pll_ctrl.sv", "model/pll_analog.sv", "model/loop_top.sv")
+
+# timing of a model run
+FIRST_REF = 1e-9
+FIRST_DIVIDER = 20e-9
+ENABLE = 0.2e-6
+AFTER_LOCK = 2e-6
+LIMIT = 400e-6
+STEP_CYCLES = 200
+SPUR_SETTLE_CYCLES = 1024
+SPUR_CYCLES = 1 << 14
+PHASE_SAMPLES = 8
+
+# pump curve, when the pump bench offers none of its own
+MISMATCH_CELLS = ("pfd", "cp", "bias")
+SEEDS = range(1, 11)
+CURVE_CODE = 16
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# parameter file
+
+SCALARS = ("ref_period_s", "vdd", "r1_ohm", "c1_f", "c2_f", "window_low_v", "window_high_v", "vset_tau_s",
+           "icp_lsb_a", "pump_code")
+
+
+def write_params(path, values, title):
+    """values: the scalars, taps[4], pump (offsets, charges), vco_volts[4] and vco_hz[32, 4]."""
+    lines = [f"# {title}"]
+    lines += [f"{name} {values[name]:.9g}" for name in SCALARS]
+    lines += [f"tap {index} {volts:.6f}" for index, volts in enumerate(values["taps"])]
+    lines += [f"pump {offset:.6e} {charge_c:.6e}" for offset, charge_c in zip(*values["pump"])]
+    volts, freq = values["vco_volts"], values["vco_hz"]
+    for code in range(32):
+        lines.append(f"vco {code} " + " ".join(f"{volts[tap]:.6f} {freq[code][tap]:.6e}" for tap in range(4)))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """The parameter file as the model reads it; anything missing or unparsed raises ModelError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    values, taps, offsets, charges, table = {}, {}, [], [], {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ModelError(f"{path} line {number}: unparsed '{line.strip()}'") from None
+        key = words[0]
+        if key in SCALARS and len(numbers) == 1:
+            values[key] = numbers[0]
+        elif key == "tap" and len(numbers) == 2 and numbers[0] in (0, 1, 2, 3):
+            taps[int(numbers[0])] = numbers[1]
+        elif key == "pump" and len(numbers) == 2:
+            offsets.append(numbers[0])
+            charges.append(numbers[1])
+        elif key == "vco" and len(numbers) == 9 and numbers[0] == int(numbers[0]) and 0 <= numbers[0] <= 31:
+            table[int(numbers[0])] = (numbers[1::2], numbers[2::2])
+        else:
+            raise ModelError(f"{path} line {number}: unparsed '{line.strip()}'")
+    missing = [name for name in SCALARS if name not in values]
+    missing += [f"tap {index}" for index in range(4) if index not in taps]
+    missing += [f"vco {code}" for code in range(32) if code not in table]
+    if missing or len(offsets) < 2:
+        raise ModelError(f"{path} lacks {', '.join(missing) or 'pump points'}")
+    if np.any(np.diff(offsets) <= 0):
+        raise ModelError(f"{path}: pump offsets must rise")
+    values["taps"] = [taps[index] for index in range(4)]
+    values["pump"] = (np.array(offsets), np.array(charges))
+    values["vco"] = {code: (np.array(volts), np.array(freq)) for code, (volts, freq) in table.items()}
+    return values
+
+
+def local_gain(values, band, vctl):
+    """Slope of the oscillator table (Hz/V) in the segment that holds vctl, as the model interpolates it."""
+    volts, freq = values["vco"][band]
+    segment = int(np.clip(np.searchsorted(volts, vctl) - 1, 0, 2))
+    return float((freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+def frequency(values, band, vctl):
+    volts, freq = values["vco"][band]
+    segment = int(np.clip(np.searchsorted(volts, vctl) - 1, 0, 2))
+    slope = (freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment])
+    return float(freq[segment] + slope * (vctl - volts[segment]))
+
+
+def small_signal(values, trim, band, vctl, ratio):
+    return loop_response.Loop(values["icp_lsb_a"] * trim, local_gain(values, band, vctl), float(ratio),
+                              values["r1_ohm"], values["c1_f"], values["c2_f"])
+
+
+# model runs
+
+def build(folder):
+    """Verilator binary of loop_top with the logic, in the run folder."""
+    if not shutil.which("verilator"):
+        raise ModelError("verilator is not installed")
+    target = Path(folder) / "model_obj"
+    command = ["verilator", "--binary", "--timing", "-Wall", "--top-module", "loop_top", "-j", "1",
+               "--Mdir", str(target), "-o", "loop_top"] + [str(ROOT / source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    (Path(folder) / "model_build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"the model did not build; see {Path(folder) / 'model_build.log'}")
+    return target / "loop_top"
+
+
+def simulate(binary, arguments, folder, name):
+    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(text)
+    fatal = [line for line in text.splitlines() if re.search(r"%(Fatal|Error)|FATAL", line)]
+    if done.returncode != 0 or fatal:
+        raise ModelError(f"{name}: {fatal[0].strip() if fatal else f'exit {done.returncode}'}")
+    return text
+
+
+def channel_word(ratio):
+    return mash.channel(Fraction(ratio))
+
+
+def run_static(params_path, band, trim, vctl0, step_s, n_int, n_frac, cycles, folder, binary=None,
+               phase_step_s=None, name="static"):
+    """Run the model with static codes from the transistor loop's start and return its record per
+    reference cycle: {'ref_s', 'div_s', 'vctl_v', 'ratio', 'loop_error_s'}, and 'phase' (times, cycles)
+    when phase_step_s is given.
+
+    The start is defined as follows. At time zero both filter capacitors hold vctl0, and the modulator
+    leaves reset, takes the channel word and restarts from hold on clock edges of its own, so that the
+    first ratio it hands the divider is the first of its sequence. The model's first divider edge comes
+    at FIRST_DIVIDER. A locked loop would put the reference edge that pairs with it T (mean_phase) later,
+    where T is the reference period over the mean ratio and mean_phase the modulator's long-run mean
+    quantization phase (mash.mean_quantization_phase), as the transistor loop bench places it. The first
+    reference edge comes step_s before that instant, so the first pair's loop error is step_s (the
+    reference leads), and the reference runs on every period after it. Record k pairs the k-th reference
+    edge with the k-th divider edge, and loop_error_s is their difference less the modulator's phase.
+    """
+    folder = Path(folder)
+    values = read_params(params_path)
+    period = values["ref_period_s"]
+    mean_ratio = n_int + n_frac / mash.MODULUS
+    vco_period = period / mean_ratio
+    mean_phase = mash.mean_quantization_phase(n_int, n_frac)
+    first_ref = FIRST_DIVIDER + vco_period * mean_phase - step_s
+    if first_ref <= FIRST_DIVIDER - period / 2:
+        raise ModelError("the step puts the first reference edge half a period before the divider's")
+    binary = binary or build(folder)
+    trace = folder / f"{name}_edges.txt"
+    arguments = [f"+params={Path(params_path).resolve()}", f"+band={band}", f"+trim={trim}", f"+n_int={n_int}",
+                 f"+n_frac={n_frac}", f"+first_ref_s={first_ref:.15e}", f"+ref_period_s={period:.15e}",
+                 f"+cycles={cycles}", f"+first_divider_s={FIRST_DIVIDER:.15e}", f"+vctl0={vctl0:.9f}",
+                 f"+edge_trace={trace}"]
+    if phase_step_s:
+        arguments += [f"+phase_trace={folder / f'{name}_phase.txt'}", f"+phase_step_s={phase_step_s:.15e}"]
+    simulate(binary, arguments, folder, name)
+
+    references, dividers = edge_trace(trace)
+    count = min(len(references), len(dividers))
+    if count < cycles - 2:
+        raise ModelError(f"{name}: {count} reference and divider pairs where {cycles} were run")
+    ref_s = np.array([row[0] for row in references[:count]])
+    vctl_v = np.array([row[1] for row in references[:count]])
+    div_s = np.array([row[0] for row in dividers[:count]])
+    ratio = np.array([row[1] for row in dividers[:count]], int)
+    accumulated = np.concatenate(([0], np.cumsum(ratio[:-1] - mean_ratio)))
+    record = {"ref_s": ref_s, "div_s": div_s, "vctl_v": vctl_v, "ratio": ratio,
+              "loop_error_s": div_s - ref_s - vco_period * (accumulated - mean_phase)}
+    if phase_step_s:
+        data = np.loadtxt(folder / f"{name}_phase.txt", ndmin=2)
+        record["phase"] = (data[:, 0], data[:, 1])
+    return record
+
+
+def edge_trace(path):
+    references, dividers = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[0] == "R":
+            references.append((float(words[1]), float(words[2])))
+        elif words[0] == "D":
+            dividers.append((float(words[1]), int(words[2])))
+        else:
+            raise ModelError(f"{path}: unparsed line '{line}'")
+    return references, dividers
+
+
+def logic_run(binary, params_path, ratio, folder, name, after_lock=AFTER_LOCK):
+    """Cold start with the logic: reset, channel and enable on the register bus, until after_lock past lock
+    or LIMIT. Returns the lock time from enable (s) or None, and the band, trim and vctl at the end."""
+    n_int, n_frac = channel_word(ratio)
+    text = simulate(binary, [f"+params={Path(params_path).resolve()}", "+logic", f"+n_int={n_int}",
+                             f"+n_frac={n_frac}", f"+first_ref_s={FIRST_REF:.6e}", f"+ref_period_s={REF_PERIOD:.6e}",
+                             f"+first_divider_s={FIRST_DIVIDER:.6e}", f"+enable_s={ENABLE:.6e}",
+                             f"+after_lock_s={after_lock:.6e}", f"+limit_s={LIMIT:.6e}"], folder, name)
+    enable = re.search(r"^enable_s (\S+)", text, re.M)
+    locked = re.search(r"^locked_s (\S+) band (\d+) trim (\d+) vctl (\S+)", text, re.M)
+    end = re.search(r"^(?:end_s|limit_s) (\S+) locked (\d)(?: cal_fail \d)? band (\d+) trim (\d+) vctl (\S+)", text, re.M)
+    if not enable or not end:
+        raise ModelError(f"{name}: the run printed no enable or end line")
+    lost = re.findall(r"^lock_lost_s (\S+)", text, re.M)
+    result = {"lock_time_s": None, "band": int(end[3]), "trim": int(end[4]), "vctl": float(end[5]),
+              "locked_at_end": end[2] == "1", "lost": len(lost), "cal_fail": "cal_fail_s" in text}
+    if locked and end[2] == "1":
+        result["lock_time_s"] = float(locked[1]) - float(enable[1])
+    return result
+
+
+# block measurements
+
+def own_pump_curve(folder, vdd):
+    """Pump curve of the worst mismatch seed from the pump bench's own decks, with the mean pump current
+    a code at mid window: (offsets, charges at CURVE_CODE, icp_lsb_a, worst seed)."""
+    import pump
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    currents, probes = pump.current_deck((CURVE_CODE,))
+    spicerun.run_deck(currents, "pump_currents", folder)
+    volts, table = spicerun.read_wrdata(folder / "currents.txt", len(probes))
+    middle = int(np.argmin(np.abs(volts - 0.40)))
+    icp_lsb = 0.5 * (abs(table[middle, 0]) + abs(table[middle, 1])) / CURVE_CODE
+
+    worst, worst_seed, worst_path = -1.0, None, None
+    for seed in SEEDS:
+        text, _ = charge.with_mismatch(library, MISMATCH_CELLS, seed)
+        path = folder / f"pump_seed{seed}.sp"
+        path.write_text(text)
+        deck, _ = pump.current_deck((CURVE_CODE,), path, f"currents{seed}.txt")
+        spicerun.run_deck(deck, f"pump_currents{seed}", folder)
+        _, seeded = spicerun.read_wrdata(folder / f"currents{seed}.txt", 2)
+        mismatch = abs(charge.worst(charge.mismatch_pct(seeded[:, 0], seeded[:, 1])))
+        if mismatch > worst:
+            worst, worst_seed, worst_path = mismatch, seed, path
+
+    offsets = np.concatenate(([0.0], pump.CURVE_OFFSETS))
+    clock = pump.clock_source(vdd)
+    stop = pump.FIRST_EDGE + (len(pump.CURVE_OFFSETS) + 1.6) * pump.PERIOD
+    deck = pump.pulse_deck(f"pump charge against phase offset, mismatch seed {worst_seed}", worst_path, clock,
+                           pump.stepped_source(vdd, offsets), stop, "curve_worst.txt", vdd)
+    spicerun.run_deck(deck, "pump_curve_worst", folder)
+    time, data = spicerun.read_wrdata(folder / "curve_worst.txt", len(pump.WINDOW) + 2)
+    middle_point = pump.WINDOW.index(0.40)
+    charges = charge.charges_per_cycle(time, data[:, middle_point], pump.FIRST_EDGE + pump.PERIOD - 1.5e-9,
+                                       pump.PERIOD, len(pump.CURVE_OFFSETS))
+    return np.asarray(pump.CURVE_OFFSETS, float), np.asarray(charges, float), icp_lsb, worst_seed, worst
+
+
+def vset_measurements(folder, vdd):
+    """Tap voltages into the filter and the time constant of vctl settling onto a new tap."""
+    import pump
+    text = spicerun.run_deck(pump.tap_deck(), "vset_taps", folder)
+    taps = [spicerun.measured(text, f"v(vctl{code})") for code in range(4)]
+    spicerun.run_deck(pump.settle_deck(vdd), "vset_settle", folder)
+    time, data = spicerun.read_wrdata(folder / "settle.txt", 1)
+    vctl = data[:, 0]
+    error = np.abs(vctl - vctl[-1])
+    tail = (time > 20e-9) & (error > 1e-3) & (error < 20e-3)
+    if vctl[-1] - vctl[np.searchsorted(time, 19e-9)] < 0.1 or np.count_nonzero(tail) < 10:
+        raise ModelError("vset did not move vctl and settle within the run")
+    tau = -1.0 / np.polyfit(time[tail], np.log(error[tail]), 1)[0]
+    return taps, float(tau)
+
+
+def measure_blocks(folder, title):
+    """Every block at the corner, into the model's parameter file; returns its path and notes."""
+    import pump
+    import vco
+    vdd = spicerun.corner_param("vdd")
+    notes = {}
+    volts, freq = vco.measure_table(folder, vco.TABLE_STEP)
+
+    if hasattr(pump, "measure_curve"):
+        curve = pump.measure_curve(folder)
+        offsets, charges = np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)
+        code, icp_lsb = int(curve["code"]), float(curve["icp_lsb_a"])
+        notes.update(pump_seed=curve["worst_seed"], pump_mismatch_pct=curve["mismatch_pct"])
+    else:
+        offsets, charges, icp_lsb, seed, mismatch = own_pump_curve(folder, vdd)
+        code = CURVE_CODE
+        notes.update(pump_seed=seed, pump_mismatch_pct=mismatch)
+
+    taps, tau = vset_measurements(folder, vdd)
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    lpf = charge.subckt_params(library, "lpf")
+    values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
+              "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
+              "window_low_v": CONTROL_WINDOW[0] * vdd / 0.7, "window_high_v": CONTROL_WINDOW[1] * vdd / 0.7,
+              "vset_tau_s": tau, "icp_lsb_a": icp_lsb, "pump_code": code, "taps": taps, "pump": (offsets, charges),
+              "vco_volts": volts, "vco_hz": freq}
+    path = Path(folder) / "params.txt"
+    write_params(path, values, title)
+    return path, notes
+
+
+# figures
+
+def static_codes(values, ratio):
+    """Band whose window holds the channel nearest its centre, the preset vctl there, and the trim code
+    whose crossover lies nearest CROSSOVER: what the logic aims at, for runs with static codes."""
+    target = float(ratio) / values["ref_period_s"]
+    middle = sum(values["taps"][1:3]) / 2
+    best = None
+    for band, (volts, freq) in values["vco"].items():
+        if not freq[0] <= target <= freq[-1]:
+            continue
+        preset = float(np.interp(target, freq, volts))
+        if best is None or abs(preset - middle) < abs(best[1] - middle):
+            best = (band, preset)
+    if best is None:
+        raise ModelError(f"no band holds {target / 1e9:.4f} GHz between the window ends")
+    band, preset = best
+    trims = {trim: loop_response.crossover(small_signal(values, trim, band, preset, ratio))[0] for trim in range(8, 32)}
+    trim = min(trims, key=lambda code: abs(math.log(trims[code] / CROSSOVER)))
+    return band, trim, preset
+
+
+def step_difference(values, params_path, binary, folder, ratio, band, trim, vctl, name):
+    """Largest difference between the model's answer to a STEP and the small-signal error response, as a
+    share of the step (%). The model's answer is its loop error less that of the same start without the
+    step, which takes out the loop's own answer to the modulator."""
+    n_int, n_frac = channel_word(ratio)
+    stepped = run_static(params_path, band, trim, vctl, STEP, n_int, n_frac, STEP_CYCLES, folder, binary, name=name)
+    still = run_static(params_path, band, trim, vctl, 0.0, n_int, n_frac, STEP_CYCLES, folder, binary,
+                       name=f"{name}_still")
+    answer = stepped["loop_error_s"] - still["loop_error_s"]
+    times = stepped["ref_s"] - stepped["ref_s"][0]
+    expected = STEP * loop_response.error_step(small_signal(values, trim, band, vctl, ratio), times)
+    return 100 * float(np.max(np.abs(answer - expected))) / STEP
+
+
+def spur_run(values, params_path, binary, folder, ratio):
+    band, trim, preset = static_codes(values, ratio)
+    n_int, n_frac = channel_word(ratio)
+    record = run_static(params_path, band, trim, preset, 0.0, n_int, n_frac, SPUR_SETTLE_CYCLES + SPUR_CYCLES,
+                        folder, binary, phase_step_s=values["ref_period_s"] / PHASE_SAMPLES,
+                        name=f"spur_{n_frac}")
+    times, cycles = record["phase"]
+    start = record["ref_s"][0] + SPUR_SETTLE_CYCLES * values["ref_period_s"]
+    keep = np.flatnonzero(times >= start)[:SPUR_CYCLES * PHASE_SAMPLES]
+    mean_hz = float(ratio) / values["ref_period_s"]
+    low = 4 / (SPUR_CYCLES * values["ref_period_s"])
+    spur, where = loop_response.phase_spur(times[keep], cycles[keep], mean_hz, low, 0.5 / values["ref_period_s"])
+    estimate, _ = loop_response.spur_estimate(small_signal(values, trim, band, preset, ratio), *values["pump"],
+                                              n_int, n_frac, values["ref_period_s"])
+    return spur, where, estimate, band, trim
+
+
+def label(ratio):
+    whole = int(ratio)
+    rest = Fraction(ratio) - whole
+    return f"{whole}" if rest == 0 else f"{whole}+{rest.numerator}/{rest.denominator}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params-only", metavar="RUN_FOLDER",
+                        help="copy the parameter file of a finished tt run to model/params_tt.txt and stop")
+    args = parser.parse_args()
+    if args.params_only:
+        source = Path(args.params_only) / "params.txt"
+        read_params(source)
+        text = source.read_text().split("\n", 1)[1]
+        head = (f"# written by python3 bench/loop_model.py --params-only {args.params_only} from the parameter file "
+                f"of a loop_model run at tt ({source.read_text().splitlines()[0].lstrip('# ')})")
+        (ROOT / "model" / "params_tt.txt").write_text(head + "\n" + text)
+        return
+
+    # One ngspice process at a time, as the bench is budgeted.
+    os.environ["BENCH_JOBS"] = "1"
+    folder = spicerun.run_dir().resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    params_path, notes = measure_blocks(folder, f"loop_model bench at {corner}, block measurements (schematic)")
+    values = read_params(params_path)
+    binary = build(folder)
+    figures, lines = {}, []
+
+    # cold start, calibration and lock over the channel grid
+    failures, lock_times, margins, crossovers, closed, differences = 0, [], [], [], [], []
+    for ratio in CHANNELS:
+        name = f"channel_{label(ratio).replace('+', 'p').replace('/', 'o')}"
+        try:
+            result = logic_run(binary, params_path, ratio, folder, name)
+        except ModelError as failure:
+            failures += 1
+            lines.append(f"channel {label(ratio)}: {failure}")
+            continue
+        if result["lock_time_s"] is None or result["lost"]:
+            failures += 1
+            lines.append(f"channel {label(ratio)}: no lock (cal_fail {int(result['cal_fail'])}, band {result['band']}, "
+                         f"trim {result['trim']}, vctl {result['vctl']:.3f} V, lock lost {result['lost']} times)")
+            continue
+        lock_times.append(result["lock_time_s"])
+        band, trim, vctl = result["band"], result["trim"], result["vctl"]
+        loop = small_signal(values, trim, band, vctl, ratio)
+        hz, margin = loop_response.crossover(loop)
+        margins.append(margin)
+        crossovers.append(hz)
+        closed.append(loop_response.closed_loop_3db(loop))
+        differences.append(step_difference(values, params_path, binary, folder, ratio, band, trim, vctl, f"step_{name}"))
+        lines.append(f"channel {label(ratio)}: band {band} trim {trim} vctl {vctl:.3f} V lock {result['lock_time_s'] * 1e6:.2f} us "
+                     f"crossover {hz / 1e6:.2f} MHz margin {margin:.1f} deg step difference {differences[-1]:.1f} %")
+    figures["cal_failures"] = failures
+    if lock_times:
+        figures["lock_time_us"] = max(lock_times) * 1e6
+        figures["pm_deg"] = min(margins)
+        figures["bw_min_mhz"] = min(crossovers) / 1e6
+        figures["bw_max_mhz"] = max(crossovers) / 1e6
+        figures["bw_3db_mhz"] = max(closed) / 1e6
+        figures["step_difference_pct"] = max(differences)
+
+    # fractional spurs with the measured pump curve
+    spurs, estimates = [], []
+    for ratio in FRACTIONS:
+        spur, where, estimate, band, trim = spur_run(values, params_path, binary, folder, ratio)
+        spurs.append(spur)
+        estimates.append(estimate)
+        lines.append(f"fraction {label(ratio)}: band {band} trim {trim} spur {spur:.1f} dBc at {where / 1e6:.3f} MHz, "
+                     f"small-signal estimate {estimate:.1f} dBc")
+    figures["frac_spur_dbc"] = max(spurs)
+    figures["frac_spur_estimate_dbc"] = max(estimates)
+    figures["pump_worst_seed"] = notes["pump_seed"]
+    figures["pump_mismatch_pct"] = notes["pump_mismatch_pct"]
+    figures["cpu_s"] = spicerun.cpu_seconds()
+
+    for line in lines:
+        print(line, file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, loop_response.LoopError, spicerun.SimulationError, charge.ChargeError, ValueError,
+            OSError, subprocess.TimeoutExpired) as failure:
+        print(f"loop_model failed: {failure}", file=sys.stderr)
+        sys.exit(1)

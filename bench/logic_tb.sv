@@ -388,27 +388,30 @@ module logic_tb;
 
   // channel writes at random phases against fdiv, with a checker on the modulator's word
 
-  int          written [logic [28:0]];
+  // Words in the order written. The modulator's word may skip ahead to a later one, never back.
+  logic [28:0] written [0:1024];
+  int          written_count = 0;
   int          last_seen = 0;
   int          torn = 0;
   int          loads = 0;
   bit          watching = 1'b0;
-  logic [28:0] previous_word = '0;
 
   // The modulator samples its shadow word on the rising edge, and the word only changes there,
   // so the falling edge sees exactly the word that the next rising edge takes.
   always @(negedge fdiv) begin
     logic [28:0] word;
+    int found;
     if (watching) begin
       word = {dut.modulator.shadow_int, dut.modulator.shadow_frac};
-      if (!written.exists(word) || written[word] < last_seen) begin
+      found = -1;
+      for (int k = last_seen; k < written_count && found < 0; k++) if (written[k] == word) found = k;
+      if (found < 0) begin
         torn++;
         $display("torn word %h at %.3f ns", word, $realtime / 1000.0);
       end else begin
-        if (word != previous_word) loads++;
-        last_seen = written[word];
+        if (found != last_seen) loads++;
+        last_seen = found;
       end
-      previous_word = word;
     end
   end
 
@@ -432,15 +435,16 @@ module logic_tb;
     write(CHANNEL, channel_word(16.0 + 1.0 / 3.0));
     write(CONTROL, 32'h0013_1001);
     wait_state(SEARCH, 1000, reached);
-    written[{dut.modulator.shadow_int, dut.modulator.shadow_frac}] = 0;
-    previous_word = {dut.modulator.shadow_int, dut.modulator.shadow_frac};
+    written[0] = {dut.modulator.shadow_int, dut.modulator.shadow_frac};
+    written_count = 1;
     watching = 1'b1;
     foreach (phase_bins[k]) phase_bins[k] = 0;
 
     for (int k = 1; k <= count; k++) begin
       repeat (4 + draw() % 200) @(posedge refclk);
       word = channel_word(12.8 + 6.4 * (draw() % 100000) / 100000.0);
-      written[word[28:0]] = k;
+      written[written_count] = word[28:0];
+      written_count++;
       fdiv_period = analog.divide_by / analog.freq_hz;
       phase = ($realtime * PS - analog.last_div_edge_s) / fdiv_period;
       phase_bins[$rtoi(8.0 * (phase - $floor(phase))) % 8]++;
@@ -570,25 +574,27 @@ module logic_tb;
 
   initial begin
     real channel, offset, scale;
+    int writes;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
+    if (!$value$plusargs("writes=%d", writes)) writes = 1000;
+    if (writes < 1 || writes > 1000) $fatal(1, "logic_tb: +writes must be 1 to 1000");
     if (!$value$plusargs("channel=%f", channel)) channel = 16.0 + 1.0 / 3.0;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.01;
     if (!$value$plusargs("scale=%f", scale)) scale = 0.93;
     @(posedge rst_n);
     repeat (4) @(posedge refclk);
 
-    case (case_name)
-      "cold":      case_cold(channel, 0);
-      "hold":      case_cold(channel, 2000);
-      "sweep":     case_sweep(channel, 400);
-      "calfail":   case_calfail(channel);
-      "relock":    case_relock(channel, scale);
-      "pinned":    case_pinned(channel, offset);
-      "writes":    case_writes(1000);
-      "registers": case_registers(channel);
-      "tones":     case_tones();
-      default:     $fatal(1, "logic_tb: unknown case %s", case_name);
-    endcase
+    // an if chain, because Icarus does not compare strings in a case statement
+    if (case_name == "cold")           case_cold(channel, 0);
+    else if (case_name == "hold")      case_cold(channel, 2000);
+    else if (case_name == "sweep")     case_sweep(channel, 400);
+    else if (case_name == "calfail")   case_calfail(channel);
+    else if (case_name == "relock")    case_relock(channel, scale);
+    else if (case_name == "pinned")    case_pinned(channel, offset);
+    else if (case_name == "writes")    case_writes(writes);
+    else if (case_name == "registers") case_registers(channel);
+    else if (case_name == "tones")     case_tones();
+    else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("done %s checks %0d failures %0d", case_name, checks, failures);
     $finish;

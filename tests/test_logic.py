@@ -124,3 +124,48 @@ def test_reset_test_catches_a_flop_left_out_of_reset(tmp_path):
     sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
     unknowns, wrong = run_reset_test(tmp_path, sources)
     assert unknowns >= 2 and wrong >= 1
+
+
+# the channel-word checker of the bench
+
+def model_params(step=1.015, base=2.7e9):
+    """A parameter file for the loop model with a straight pump curve and evenly stepped bands."""
+    lines = ["ref_period_s 4e-9", "vdd 0.7", "r1_ohm 5800", "c1_f 1.16e-11", "c2_f 1.16e-12",
+             "window_low_v 0.30", "window_high_v 0.50", "tap 0 0.3", "tap 1 0.36", "tap 2 0.44", "tap 3 0.5",
+             "vset_tau_s 2.2e-7", "icp_lsb_a 2.5e-6", "pump_code 19"]
+    lines += [f"pump {offset * 1e-10:.6g} {47.5e-6 * offset * 1e-10:.6g}" for offset in range(-20, 21, 2)]
+    for code in range(32):
+        low = base * step ** code
+        points = [(0.3, low), (0.36, low + 0.06 * 3.3e9), (0.44, low + 0.14 * 3.3e9), (0.5, low + 0.2 * 3.3e9)]
+        lines.append(f"vco {code} " + " ".join(f"{volts:.6g} {hz:.6g}" for volts, hz in points))
+    return "\n".join(lines) + "\n"
+
+
+def test_write_checker_catches_a_word_loaded_in_two_halves(tmp_path):
+    # a copy of mash3 that takes n_int one edge before n_frac
+    text = (ROOT / "rtl" / "mash3.sv").read_text()
+    old = """    end else if (request_sync[1] != channel_ack) begin
+      shadow_int  <= n_int;
+      shadow_frac <= n_frac;
+      channel_ack <= request_sync[1];
+    end"""
+    new = """    end else begin
+      if (request_sync[0] != channel_ack) shadow_int <= n_int;
+      if (request_sync[1] != channel_ack) begin
+        shadow_frac <= n_frac;
+        channel_ack <= request_sync[1];
+      end
+    end"""
+    assert old in text
+    (tmp_path / "mash3.sv").write_text(text.replace(old, new))
+    (tmp_path / "params.txt").write_text(model_params())
+    sources = [tmp_path / "mash3.sv" if path.name == "mash3.sv" else path for path in logic.RTL]
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(logic.MODEL), str(logic.BENCH)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary), "+case=writes", "+writes=40", f"+params={tmp_path / 'params.txt'}",
+                           logic.MODEL_START], check=True, capture_output=True, text=True, timeout=300)
+    checks, failures, failed = logic.case_result(done.stdout, "writes")
+    assert any(line.startswith("no fdiv edge took a partly changed word") for line in failed)
+    torn = int(re.search(r"partly changed word \((\d+) torn", done.stdout)[1])
+    assert torn >= 20

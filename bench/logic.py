@@ -1,4 +1,4 @@
-"""Logic bench: pll_ctrl closed around the loop model under Verilator, and the Icarus reset test."""
+"""pll_ctrl closed around the loop model under Verilator, and the reset test under Icarus."""
 
 import argparse
 import os

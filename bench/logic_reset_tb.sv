@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Reset test of pll_ctrl for Icarus: every output bit must be 0 or 1 after reset
+// Reset test of pll_ctrl under Icarus, where every output bit must be 0 or 1
 
 module logic_reset_tb;
 

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// mash3 testbench for Icarus: prints the ratio after every clock edge
+// mash3 testbench for Icarus, printing the ratio after every clock edge
 
 module tb_mash3;
 

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// pll_ctrl around a behavioural oscillator, for Icarus: band search, trim, lock and registers
+// pll_ctrl around a behavioural oscillator under Icarus
 
 module tb_pll_ctrl;
 

@@ -109,7 +109,9 @@ def gap_table(text, target_hz, gap=0.01):
     return "\n".join(lines) + "\n"
 
 
-def run(command, folder, minutes, name):
+def run(command, folder, minutes, name, failing_exit=False):
+    """Output of a tool run in the bench folder. A non-zero exit fails, unless the output itself
+    carries the verdict (failing_exit), as a lint's warnings do."""
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes,
                               env={**os.environ, "TMPDIR": "/tmp"})
@@ -118,7 +120,7 @@ def run(command, folder, minutes, name):
     except subprocess.TimeoutExpired:
         raise LogicBenchError(f"{name} ran past {minutes} minutes") from None
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if done.returncode != 0 and not failing_exit:
         raise LogicBenchError(f"{name} exited with {done.returncode}: {last_lines(done.stdout + done.stderr)}")
     return done.stdout + done.stderr
 
@@ -137,10 +139,15 @@ def main():
     gap_params.write_text(gap_table(params.read_text(), CHANNEL * 250e6))
 
     # lint, build and the cases
-    lint = run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *map(str, RTL)], folder, 2, "lint")
+    lint = run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *map(str, RTL)], folder, 2, "lint",
+               failing_exit=True)
     lint_warnings = len(re.findall(r"^%(Warning|Error)", lint, re.M))
+    if lint_warnings == 0 and "V e r i l a t i o n   R e p o r t" not in lint:
+        raise LogicBenchError(f"the lint printed neither warnings nor its report: {last_lines(lint)}")
 
-    run(["verilator", "--binary", "--timing", "-Wno-WIDTHEXPAND", "-j", "2", "--top-module", "logic_tb",
+    # The lint above holds the logic to -Wall. The build stops only on errors, so that a warning in
+    # the model or the bench shows in its log without stopping the logic's cases.
+    run(["verilator", "--binary", "--timing", "-Wno-WIDTHEXPAND", "-Wno-fatal", "-j", "2", "--top-module", "logic_tb",
          "-Mdir", "verilated", "-o", "logic_tb", *map(str, RTL), str(MODEL), str(BENCH)], folder, 10, "build")
     binary = folder / "verilated" / "logic_tb"
 

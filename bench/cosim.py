@@ -19,11 +19,12 @@ def library_path(n_int=16, n_frac=5592405):
 
 
 def mash_lines(clock, outputs, reset=2e-9, n_int=16, n_frac=5592405, library=None, vdd="vdd", vss="vss",
-               name="mash", clock_to_output=40e-12, edge=10e-12):
+               name="mash", clock_to_output=40e-12, edge=10e-12, buffers=True):
     """Deck lines for one modulator clocked by the analog node `clock`, driving the five analog nodes
     `outputs` (ratio[4] first) through kit buffers. `reset` is the analog node of rst_n, or the time at which
     a reset source of the deck's own is released. A deck can hold only one such instance, because two
-    Verilator libraries in one ngspice run share their output state."""
+    Verilator libraries in one ngspice run share their output state. Without `buffers` the bridge drives
+    the outputs itself, which serves only a behavioural divider."""
     outputs = list(outputs)
     if len(outputs) != 5:
         raise CosimError(f"mash3 drives five ratio bits, not {len(outputs)}")
@@ -43,7 +44,7 @@ def mash_lines(clock, outputs, reset=2e-9, n_int=16, n_frac=5592405, library=Non
         reset_node = reset
 
     # Every XSPICE delay is set because bridges and d_cosim default to 1 ns.
-    bits = [f"{name}_r{4 - index}" for index in range(5)]
+    bits = [f"{name}_r{4 - index}" for index in range(5)] if buffers else outputs
     lines += [
         f"A{name}_in [{reset_node} {clock}] [{name}_rst_d {name}_clk_d] {name}_adc",
         f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12",
@@ -59,11 +60,14 @@ def mash_lines(clock, outputs, reset=2e-9, n_int=16, n_frac=5592405, library=Non
 
     # Without a starting point for the bridge outputs the operating point can stop on a singular
     # matrix at a buffer's inner node before gmin stepping rescues it, and run_deck counts that as fatal.
-    lines.append(".nodeset " + " ".join(f"v({bit})=0" for bit in bits))
+    # A bridge that drives the outputs itself takes no .nodeset: ngspice then stops with "out of memory".
+    if buffers:
+        lines.append(".nodeset " + " ".join(f"v({bit})=0" for bit in bits))
 
     # kit buffers to the analog side
-    for bit, node in zip(bits, outputs):
-        lines.append(f"X{name}_buf{bit[-1]} {vss} {vdd} {bit} {node} BUFx2_ASAP7_75t_L")
+    if buffers:
+        for bit, node in zip(bits, outputs):
+            lines.append(f"X{name}_buf{bit[-1]} {vss} {vdd} {bit} {node} BUFx2_ASAP7_75t_L")
 
     return "\n".join(lines) + "\n"
 

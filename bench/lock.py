@@ -53,13 +53,13 @@ def count_ratios(fin, feedback):
     return np.diff(index)
 
 
-def align(counted, expected, tail=64):
+def align(counted, expected, tail=64, least=16):
     """Offset s such that counted[i] == expected[i + s] over the last `tail` counts, and the number of
     counts that differ from the expected sequence or fall outside it. No match raises."""
     counted, expected = np.asarray(counted, int), np.asarray(expected, int)
     tail = min(tail, counted.size)
-    if tail < 16:
-        raise LockError(f"only {counted.size} divider periods to align; at least 16 are needed")
+    if tail < least:
+        raise LockError(f"only {counted.size} divider periods to align; at least {least} are needed")
     start = counted.size - tail
     pattern = counted[start:]
     hits = [offset - start for offset in range(expected.size - tail + 1)
@@ -161,7 +161,7 @@ class Lock:
     reasons: list
 
 
-def verdict(judgement, vctl, control_window, limit=5e-12, rms_limit=10e-12, span=8, window=32):
+def verdict(judgement, vctl, control_window, limit=5e-12, rms_limit=20e-12, span=8, window=32):
     """Lock needs no slip, the divider counting every ratio asked, a finite settling time that ends
     before the judged window, every `span`-cycle mean inside that window within limit, its rms within
     rms_limit, and vctl inside the control window. A record that can't be judged raises."""

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Closed loop of bedframe-pll on a fractional channel: preset, phase step and lock judgement."""
+"""Closed loop of bedframe-pll on the channel 16 + 1/3."""
 
 import argparse
 import math
 import re
-import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +32,25 @@ PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
 CONTROL_WINDOW = (0.30, 0.50)
 PHASE_LIMIT = 5e-12
+# The specification's integrated jitter limit. The modulator's phase alone leaves about 8 ps rms in a
+# locked loop, which the rms must allow.
+RMS_LIMIT = 20e-12
 JUDGED_CYCLES = 32
+
+# runs
+# At a 1 ps maximum step every whole transistor run stopped with a timestep too small just past 238 ns
+# (2^-22 s), so the loop runs at 2 ps, and the oscillator table is read at the same step.
+MAX_STEP = 2e-12
+# The stand-in oscillator integrates its phase, so its frequency does not depend on the step, and the
+# settling run takes 4 ps to keep within the bench's CPU budget. Its loop error was checked once
+# against 2 ps and 1 ps runs.
+SETTLING_STEP = 4e-12
+CHECK_STEP = 1e-12
+SETTLE = 640e-9
+SETTLING_STAND_INS = ("vco", "cml2cmos", "mmd")
+LOCKED_CYCLES = 10
+OFFSET = 30e-12
+SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
 REFERENCE_EDGE = 20e-12
@@ -55,31 +73,33 @@ class Runs:
         self.folder = folder
         self.cost = {}
 
-    def run(self, deck, name, minutes=100, listed=False):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def run(self, deck, name, minutes=600):
+        before = spicerun.cpu_seconds()
         text = cosim.check_log(spicerun.run_deck(deck, name, self.folder, minutes=minutes))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cost[name] = (seconds, transistors(text) if listed else None)
+        self.cost[name] = (spicerun.cpu_seconds() - before, transistors(text))
         return text
+
+    def print(self):
+        for name, (seconds, devices) in self.cost.items():
+            print(f"cpu_s_{name} = {seconds:.1f}")
+            print(f"devices_{name} = {devices}")
 
 
 def transistors(log):
-    """Transistors in the expanded listing that a deck prints with 'listing expand': all of them, and
-    those inside the loop core."""
+    """Transistors in the expanded listing that a deck prints with 'listing expand'."""
     listing = [word.lower() for word in re.findall(r"(?m)^\s*\d+\s*:\s*(\S+)", log)]
     if not listing:
         raise LoopError("the log holds no expanded listing to count devices in")
-    devices = [word for word in listing if word[0] in "mn"]
-    return len(devices), sum(1 for word in devices if word.startswith(("n.xcore.", "m.xcore.")))
+    return sum(1 for word in listing if word[0] in "mn")
 
 
 # oscillator characterization
 
 def oscillator_table(folder):
-    """f(code, vctl) of the bands near the channel: {code: (vctl array, frequency array)}."""
+    """f(code, vctl) of the bands near the channel, fed from bias, loaded as in pll_core and read at the
+    loop's own step: {code: (vctl array, frequency array)}."""
     import vco
-    return vco.bands_near(TARGET, folder=folder)
+    return vco.bands_near(TARGET, folder, spread=2, step=MAX_STEP)
 
 
 def choose_band(table):
@@ -120,6 +140,7 @@ def filter_impedance(runs, stand_ins):
         ".control",
         "ac dec 100 1meg 100meg",
         "wrdata filter.dat real(v(vctl)) imag(v(vctl))",
+        "listing expand",
         ".endc",
         ".end",
     ])
@@ -200,7 +221,7 @@ BIAS_GROUPS = {
 }
 
 
-def operating_point(runs, group, stand_ins, band, trim, preset):
+def operating_point(runs, run_name, group, stand_ins, band, trim, preset):
     """Node voltages inside the core at the DC operating point of one group of blocks, with vctl held at
     the preset and the pump switched off: {'xcore.node': volts}."""
     blocks, choices = BIAS_GROUPS[group]
@@ -213,7 +234,8 @@ def operating_point(runs, group, stand_ins, band, trim, preset):
     failures = []
     for attempt, options in enumerate(choices):
         try:
-            text = runs.run(operating_deck(group, core, ports, wiring, options, band, trim, preset), f"op_{group}{attempt}")
+            text = runs.run(operating_deck(group, core, ports, wiring, options, band, trim, preset),
+                            f"{run_name}_op_{group}{attempt}")
             break
         except spicerun.SimulationError as failure:
             failures.append(str(failure))
@@ -251,6 +273,7 @@ def operating_deck(group, core, ports, wiring, options, band, trim, preset):
         ".control",
         "op",
         "print all",
+        "listing expand",
         ".endc",
         ".end",
     ])
@@ -291,7 +314,7 @@ def reference_source(name, node, rising, early=None):
     return f"{name} {node} 0 V = {{vdd}}*(1 - {train}*(1 - {pulse}))"
 
 
-def initial_lines(preset, stand_ins, operating, band, trim):
+def initial_lines(preset, zero, stand_ins, operating, band, trim):
     """.ic lines: the filter at the preset, the bias blocks at their operating points, the PFD idle with
     its store nodes precharged, and a 10 mV imbalance that starts the oscillator. Under uic a capacitor
     starts with the difference of the .ic values at its ends, and 0 V stands for every node without one,
@@ -300,12 +323,13 @@ def initial_lines(preset, stand_ins, operating, band, trim):
     state = {f"vdd_{block}": "{vdd}" for block in BLOCKS if block != "mmd"}
     state.update({node: "{vdd}" for node in ("vlogic", "vsoc")})
     state.update(refdrive=0, refcopydrive=0)
-    state.update({f"{name}{bit}": "{vdd}" if value >> bit & 1 else 0
-                  for name, value in (("b", band), ("t", trim), ("n", mash.RESET_RATIO)) for bit in range(5)})
+    # The ratio bits of a stand-in divider come straight from the modulator's bridge, which takes no .ic.
+    codes = (("b", band), ("t", trim)) + ((("n", mash.RESET_RATIO),) if "mmd" not in stand_ins else ())
+    state.update({f"{name}{bit}": "{vdd}" if value >> bit & 1 else 0 for name, value in codes for bit in range(5)})
     state.update(hold=0, s0=0, s1=0)
     state.update(operating)
     state["xcore.vctl"] = preset
-    state[f"xcore.xlpf.{'mid' if 'lpf' in stand_ins else 'zero'}"] = preset
+    state[f"xcore.xlpf.{filter_node(stand_ins)}"] = zero
     if "pfd" not in stand_ins:
         state.update({"xcore.xpfd.refstore": "{vdd}", "xcore.xpfd.fbstore": "{vdd}"})
     if "vco" not in stand_ins and "xcore.outp" in state:
@@ -314,9 +338,21 @@ def initial_lines(preset, stand_ins, operating, band, trim):
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+def filter_node(stand_ins):
+    """The node between R1 and C1 of the loop filter."""
+    return "mid" if "lpf" in stand_ins else "zero"
+
+
 def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, window, initial, vco_table=None,
-              early=None):
+              early=None, copy=True):
+    """The closed-loop deck. Kit cells that feed or load only stand-ins are left out, because the extracted
+    cells cost more than the blocks around them: the band ties before a stand-in oscillator, the clock
+    load after a stand-in buffer, and the ratio buffers and modulator clock buffer around a stand-in
+    divider. Without `copy`, the copy of the reference path is left out too."""
     core, ports = core_netlist(stand_ins, vco_table)
+    divider = "mmd" not in stand_ins
+    if not copy:
+        initial = [line.replace(" v(refcopydrive)=0", "") for line in initial]
     supplies = [port for port in ports if port.startswith("vdd_")]
     includes = [f'.include "{ROOT}/bench/behav/{cell}_behav.sp"' for cell in BLOCKS if cell in stand_ins]
     if "mmd" not in stand_ins:
@@ -353,26 +389,28 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         "Rrefsrc refsrc refdrive 100",
         "Xrefbuf 0 vlogic refdrive refclk BUFx2_ASAP7_75t_L",
         "",
-        "* copy of the reference path with an early edge, for its delay (the capacitor stands for the PFD)",
-        reference_source("Brefcopy", "refcopysrc", COPY_EDGE),
-        "Rrefcopy refcopysrc refcopydrive 100",
-        "Xrefcopy 0 vlogic refcopydrive refcopy BUFx2_ASAP7_75t_L",
-        "Crefcopy refcopy 0 0.5f",
+        *([
+            "* copy of the reference path with an early edge, for its delay (the capacitor stands for the PFD)",
+            reference_source("Brefcopy", "refcopysrc", COPY_EDGE),
+            "Rrefcopy refcopysrc refcopydrive 100",
+            "Xrefcopy 0 vlogic refcopydrive refcopy BUFx2_ASAP7_75t_L",
+            "Crefcopy refcopy 0 0.5f",
+        ] if copy else ["Vrefcopy refcopy 0 0"]),
         "",
         "* static codes",
-        *tie_lines("b", band, 5, "vlogic"),
+        *(tie_lines("b", band, 5, "vlogic") if "vco" not in stand_ins else []),
         *tie_lines("t", trim, 5, "vlogic"),
         "Xtie_hold 0 vlogic hold TIELOx1_ASAP7_75t_L",
         "Xtie_s0 0 vlogic s0 TIELOx1_ASAP7_75t_L",
         "Xtie_s1 0 vlogic s1 TIELOx1_ASAP7_75t_L",
         "",
         "* modulator on the logic clock",
-        "Xfdivbuf 0 vlogic fdiv fdivclk BUFx2_ASAP7_75t_L",
+        "Xfdivbuf 0 vlogic fdiv fdivclk BUFx2_ASAP7_75t_L" if divider else "Rfdivclk fdiv fdivclk 1",
         cosim.mash_lines("fdivclk", ["n4", "n3", "n2", "n1", "n0"], reset=MASH_RESET, n_int=N_INT, n_frac=N_FRAC,
-                         vdd="vlogic", vss="0").rstrip(),
+                         vdd="vlogic", vss="0", buffers=divider).rstrip(),
         "",
-        "* clock output into a clock-tree buffer",
-        "Xclkload 0 vlogic clkout clkbuf BUFx2_ASAP7_75t_L",
+        *(["* clock output into a clock-tree buffer", "Xclkload 0 vlogic clkout clkbuf BUFx2_ASAP7_75t_L"]
+          if "cml2cmos" not in stand_ins else []),
         "",
         f"Xcore {' '.join('0' if port == 'vss' else port for port in ports)} pll_core_probed",
         "",
@@ -384,11 +422,12 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         f".meas tran vctl_avg avg v(xcore.vctl) from={start:.6g} to={end:.6g}",
         "* Only what the bench reads is kept. With every node kept, the run fills the memory after about",
         "* 240,000 time points and ends with a timestep too small.",
-        ".save v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) " + " ".join(f"i(V{supply})" for supply in supplies),
+        f".save v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)}) "
+        + " ".join(f"i(V{supply})" for supply in supplies),
         "* The analysis is started here and not by a .tran line, which batch mode would run a second time.",
         ".control",
         f"tran 1p {stop:.6g} 0 {max_step:.6g} uic",
-        f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy)",
+        f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)})",
         "listing expand",
         "rusage all",
         ".endc",
@@ -397,41 +436,29 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
     return "\n".join(rows) + "\n"
 
 
-# main
+# closed-loop runs
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="", help="blocks run as behavioural stand-ins, comma separated")
-    # At a 1 ps maximum step every transistor run stopped with a timestep too small just past 238 ns
-    # (2^-22 s), so the loop runs at 2 ps. Its phase error settles within 7 ps of the 1 ps run's.
-    parser.add_argument("--max-step", type=float, default=2e-12)
-    parser.add_argument("--settle", type=float, default=450e-9, help="time allowed to settle before the judged cycles")
-    args = parser.parse_args()
-    stand_ins = {name for name in args.stand_in.split(",") if name}
-    if stand_ins - set(BLOCKS):
-        raise LoopError(f"no stand-in for {sorted(stand_ins - set(BLOCKS))}")
+@dataclass
+class LoopRun:
+    name: str
+    time: np.ndarray
+    values: np.ndarray         # refclk, fdiv, clkout, vctl, refcopy and the filter's inner node
+    log: str
+    first_edge: float          # the reference train's first edge at its source (s)
+    power_up_edge: float       # the divider's edge as it powers up (s)
+    path_delay: float          # reference source to refclk (s)
+    stop: float
 
-    folder = spicerun.run_dir()
-    runs = Runs(folder)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase, length, window_cycles, max_step):
+    """One closed-loop run that starts with vctl and the filter's inner node at `zero`, the reference train
+    placed so that the loop's own phase error at its first pair is `phase`, and ends `length` after that
+    pair. Supply currents and vctl are averaged over the last `window_cycles` reference cycles."""
     vdd = spicerun.corner_param("vdd")
-    if "mmd" in stand_ins:
-        divider_states(folder)
-
-    # preset and trim
-    table = oscillator_table(folder)
-    band, preset, gain = choose_band(table)
-    frequency, impedance = filter_impedance(runs, stand_ins)
-    trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
-    volts, freqs = (np.asarray(column, float) for column in table[band])
-    points = np.linspace(volts.min(), volts.max(), 5)
-    vco_table = (points, np.interp(points, np.sort(volts), freqs[np.argsort(volts)]))
-
-    # bias blocks at their operating points
     operating = {}
     for group in BIAS_GROUPS:
-        operating.update(operating_point(runs, group, stand_ins, band, trim, preset))
-    initial = initial_lines(preset, stand_ins, operating, band, trim)
+        operating.update(operating_point(runs, name, group, stand_ins, band, trim, vctl))
+    initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
 
     # First feedback edge, with the reference held back. The deck is the closed loop's own up to its
     # first reference edge, so the divider's power-up resolves the same way in both runs.
@@ -439,91 +466,316 @@ def main():
     # timestep too small at its very last point.
     probe_stop = DIVIDER_ON + 8.0037e-9
 
-    def probe(name, title, early=None):
-        deck = loop_deck(title, f"{name}.dat", stand_ins, band, trim, 1e-6, probe_stop, args.max_step,
+    def probe(suffix, title, early=None):
+        deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
                          (DIVIDER_ON, probe_stop), initial, vco_table, early)
-        runs.run(deck, name, listed=True)
-        time, values = spicerun.read_wrdata(folder / f"{name}.dat", 5)
+        runs.run(deck, f"{name}_{suffix}")
+        time, values = spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", 6)
         found = waves.crossings(time, values[:, 1], vdd / 2)
         found = found[found > DIVIDER_ON]
         if found.size < 2:
             raise LoopError(f"{name}: the divider gave fewer than two output edges in the 8 ns after it powered up")
         return time, values, found
 
-    time, values, edges = probe("first_edge", "bedframe-pll loop, first feedback edge")
+    time, values, edges = probe("first_edge", f"bedframe-pll loop, {name} run, first feedback edge")
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:
-        raise LoopError("the copy of the reference path gave no rising edge")
+        raise LoopError(f"{name}: the copy of the reference path gave no rising edge")
     path_delay = copies[0] - COPY_EDGE
 
     # The divider's power-up edge reaches the PFD, and alone it would hold the pump down until the first
-    # reference edge, so the reference gives one edge against it. The steady train follows, 200 ps
+    # reference edge, so the reference gives one edge against it. The steady train follows, `phase`
     # early against the next feedback edge plus the modulator's mean quantization phase, which a locked
     # loop leaves between the edges. The PFD's answer to the first pair moves that next edge, so a second
-    # short run with the early edge finds it, and the step that the loop saw is printed (step_ps).
+    # short run with the early edge finds it.
     period = REF_PERIOD / MEAN_RATIO
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
     early = edges[0] - path_delay
-
-    # The same start with the early edge shows where the PFD's answer puts the next feedback edge.
-    _, _, answered = probe("first_pair", "bedframe-pll loop, feedback edge after the early pair", early)
-    first_edge = answered[1] + period * mean_phase - STEP - path_delay
+    _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair", early)
+    first_edge = answered[1] + period * mean_phase - phase - path_delay
     if first_edge - early < REF_PERIOD / 4 + 4 * REFERENCE_EDGE:
-        raise LoopError(f"the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) is too "
-                        f"short for the reference's first edge against its end")
+        raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
+                        f"is too short for the reference's first edge against its end")
 
-    # closed loop
-    stop = first_edge + args.settle + JUDGED_CYCLES * REF_PERIOD
-    window = (stop - JUDGED_CYCLES * REF_PERIOD, stop)
-    deck = loop_deck("bedframe-pll closed loop, 16 + 1/3 with a 200 ps phase step", "loop.dat", stand_ins, band,
-                     trim, first_edge, stop, args.max_step, window, initial, vco_table, early)
-    text = runs.run(deck, "loop", listed=True)
-    time, values = spicerun.read_wrdata(folder / "loop.dat", 5)
+    # A stand-in divider runs the same way without the copy of the reference path, which the run then
+    # leaves out. A transistor divider keeps it, so that its power-up resolves as in the probes.
+    stop = first_edge + length
+    window = (stop - window_cycles * REF_PERIOD, stop)
+    deck = loop_deck(f"bedframe-pll closed loop, {name} run, 16 + 1/3", f"{name}.dat", stand_ins, band, trim,
+                     first_edge, stop, max_step, window, initial, vco_table, early, copy="mmd" not in stand_ins)
+    text = runs.run(deck, name)
+    time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", 6)
+    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop)
 
-    # The power-up and the divider's power-up edge are left out.
-    reference, feedback, fin = (waves.crossings(time, values[:, column], vdd / 2) for column in range(3))
-    reference = reference[reference > first_edge - REF_PERIOD / 8]
-    feedback, fin = feedback[feedback > edges[0] + REF_PERIOD / 8], fin[fin > DIVIDER_ON]
-    cycles = int((stop - first_edge) / REF_PERIOD) + 8
-    expected = mash.ratios(N_INT, N_FRAC, cycles)
-    verdict = lock.judge(reference, feedback, fin, expected, MEAN_RATIO, mean_phase, REF_PERIOD, JUDGED_CYCLES)
 
-    vctl = spicerun.measured(text, "vctl_avg")
-    powers = {cell: -spicerun.measured(text, f"i_vdd_{cell}") * vdd for cell in BLOCKS}
-    locked = (verdict.slips == 0 and abs(verdict.phase_error) <= PHASE_LIMIT
-              and CONTROL_WINDOW[0] <= vctl <= CONTROL_WINDOW[1])
+def loop_edges(run, vdd):
+    """Reference edges from the train's first, feedback edges after the power-up edge, and divider input
+    edges once the divider is powered."""
+    reference, feedback, fin = (waves.crossings(run.time, run.values[:, column], vdd / 2) for column in range(3))
+    return (reference[reference > run.first_edge - REF_PERIOD / 8],
+            feedback[feedback > run.power_up_edge + REF_PERIOD / 8], fin[fin > DIVIDER_ON])
 
-    print(f"locked = {int(locked)}")
-    print(f"phase_error_ps = {verdict.phase_error * 1e12:.3f}")
-    print(f"slips = {verdict.slips}")
-    print(f"ratio_errors = {verdict.ratio_errors}")
-    print(f"vctl_v = {vctl:.4f}")
-    print(f"power_mw = {sum(powers.values()) * 1e3:.4f}")
-    for cell, power in powers.items():
-        print(f"power_{cell}_mw = {power * 1e3:.4f}")
-    print(f"step_ps = {verdict.loop_error[0] * 1e12:.2f}")
-    print(f"reference_delay_ps = {path_delay * 1e12:.2f}")
-    settle = lock.settle_time(verdict, PHASE_LIMIT)
-    if math.isfinite(settle):
-        print(f"settle_ns = {settle * 1e9:.1f}")
+
+def expected_ratios(run):
+    return mash.ratios(N_INT, N_FRAC, int(run.stop / REF_PERIOD) + 8)
+
+
+def settling_verdict(run, vdd, mean_phase):
+    """The edge judgement of a run from the phase step, and its lock verdict over the last cycles."""
+    reference, feedback, fin = loop_edges(run, vdd)
+    judgement = lock.judge(reference, feedback, fin, expected_ratios(run), MEAN_RATIO, mean_phase, REF_PERIOD,
+                           JUDGED_CYCLES)
+    vctl = spicerun.measured(run.log, "vctl_avg")
+    return judgement, lock.verdict(judgement, vctl, CONTROL_WINDOW, PHASE_LIMIT, RMS_LIMIT, window=JUDGED_CYCLES)
+
+
+def idle_levels(run, judgement, column, cycles):
+    """A node's value half a reference period after each of the last `cycles` paired reference edges,
+    when the pump is idle."""
+    instants = judgement.times[-cycles:] + REF_PERIOD / 2
+    if instants[-1] > run.time[-1]:
+        instants = instants[:-1]
+    return np.interp(instants, run.time, run.values[:, column])
+
+
+def filter_capacitors():
+    """C1 and C2 of the loop filter from its cell, scaled for the corner."""
+    text = (ROOT / "spice" / "lpf.sp").read_text()
+    values = {}
+    for name in ("c1", "c2"):
+        found = re.search(rf"\b{name}=([\d.]+)([pfn])\b", text, re.I)
+        if not found:
+            raise LoopError(f"spice/lpf.sp gives no value for {name}")
+        values[name] = float(found[1]) * {"p": 1e-12, "f": 1e-15, "n": 1e-9}[found[2].lower()]
+    scale = spicerun.corner_param("cfac")
+    return values["c1"] * scale, values["c2"] * scale
+
+
+@dataclass
+class Response:
+    periods: int               # divider periods counted
+    count_errors: int          # periods that differ from the ratio asked
+    offset: float              # the loop's own phase error at the first pair (s)
+    judged: int                # cycles whose phase error is beyond SIGN_FLOOR
+    wrong_sign: int            # of those, cycles whose net pump charge has the wrong sign
+    pump_gain: float           # net charge a cycle per second of phase error (A)
+    net_charge: float          # net charge into the filter over the run (C)
+    correction: float          # the same less what the modulator's own phase draws at that gain (C)
+    offset_end: float          # the loop's own phase error at the last pair (s)
+
+
+def locked_response(run, vdd, mean_phase):
+    """Divider counts and the pump's answer to the phase error in a short run started in lock."""
+    reference, feedback, fin = loop_edges(run, vdd)
+    feedback = feedback[feedback <= fin[-1]]
+    counted = lock.count_ratios(fin, feedback)
+    expected = expected_ratios(run)
+    shift, errors = lock.align(counted, expected, tail=counted.size, least=8)
+
+    times, raw, paired = lock.pair_edges(reference, feedback)
+    first = int(np.searchsorted(feedback, paired[0]))
+    phase = lock.modulator_phase(expected, MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
+    reach = first + shift + np.arange(raw.size)
+    if reach[0] < 0 or reach[-1] >= phase.size:
+        raise LoopError(f"{run.name}: the pairs fall outside the modulator's sequence")
+    own = raw - phase[reach]
+
+    # Net charge into the filter in each reference cycle, between instants half a period either side of
+    # the reference edge, when the pump is idle.
+    c1, c2 = filter_capacitors()
+    charge = c1 * run.values[:, 5] + c2 * run.values[:, 3]
+    inside = times + REF_PERIOD / 2 <= run.time[-1]
+    times, raw = times[inside], raw[inside]
+    before = np.interp(times - REF_PERIOD / 2, run.time, charge)
+    after = np.interp(times + REF_PERIOD / 2, run.time, charge)
+    net = after - before
+    judged = np.abs(raw) > SIGN_FLOOR
+    if np.count_nonzero(judged) < 3:
+        raise LoopError(f"{run.name}: fewer than three cycles with a phase error beyond {SIGN_FLOOR * 1e12:.0f} ps")
+    wrong = int(np.count_nonzero(np.sign(net[judged]) != np.sign(raw[judged])))
+    gain = float(np.polyfit(raw, net, 1)[0])
+    own = own[inside]
+    correction = float(np.sum(net) - gain * np.sum(raw - own))
+    return Response(counted.size, errors, float(own[0]), int(np.count_nonzero(judged)), wrong, gain,
+                    float(np.sum(net)), correction, float(own[-1]))
+
+
+def powers(run, vdd):
+    return {cell: -spicerun.measured(run.log, f"i_vdd_{cell}") * vdd for cell in BLOCKS}
+
+
+def print_figures(prefix, figures):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+
+
+def verdict_figures(judgement, result):
+    figures = {
+        "locked": int(result.locked),
+        "phase_error_ps": judgement.phase_error * 1e12,
+        "worst_mean_ps": result.worst_mean * 1e12,
+        "rms_ps": result.rms * 1e12,
+        "window_start_ns": result.window_start * 1e9,
+        "slips": judgement.slips,
+        "ratio_errors": judgement.ratio_errors,
+        "step_ps": judgement.loop_error[0] * 1e12,
+    }
+    # A run that never settles prints no settling time, which fails any row that reads it.
+    if math.isfinite(result.settle):
+        figures["settle_ns"] = result.settle * 1e9
+    return figures
+
+
+def step_check(coarse, fine):
+    """Largest difference of the 8-cycle mean loop error, and of the single cycles, between two runs over
+    the first run's judged window (s). Cycles are matched by their time from each run's first pair."""
+    ours = coarse.times[-JUDGED_CYCLES:] - coarse.times[0]
+    theirs = fine.times - fine.times[0]
+    index = np.searchsorted(theirs, ours).clip(1, theirs.size - 1)
+    index -= np.abs(theirs[index - 1] - ours) < np.abs(theirs[index] - ours)
+    if np.max(np.abs(theirs[index] - ours)) > REF_PERIOD / 4:
+        raise LoopError("the two settling runs do not cover the same cycles")
+    first, second = coarse.loop_error[-JUDGED_CYCLES:], fine.loop_error[index]
+    means = lock.running_mean(first) - lock.running_mean(second)
+    return float(np.max(np.abs(means))), float(np.max(np.abs(first - second)))
+
+
+def save_record(path, judgement, step):
+    np.savetxt(path, np.column_stack([judgement.times, judgement.raw_error, judgement.loop_error]),
+               header=f"maximum step {step:g} s\nreference_edge_s raw_error_s loop_error_s")
+
+
+def load_record(path):
+    """A phase error record of save_record: a Judgement with the times and errors, and its step (s)."""
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    found = re.match(r"# maximum step (\S+) s", path.read_text())
+    data = np.loadtxt(path, ndmin=2)
+    if not found or data.shape[1] != 3 or data.shape[0] < JUDGED_CYCLES:
+        raise LoopError(f"{path} is not a whole phase error record")
+    return lock.Judgement(data[:, 0], data[:, 1], data[:, 2], None, 0, 0, float("nan"), float("nan")), float(found[1])
+
+
+# main
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors from the phase step")
+    parser.add_argument("--step-check", metavar="FOLDER", nargs="*",
+                        help="the settling run alone at --check-step, compared over the judged window with the "
+                             "settling runs of earlier runs of this bench in each FOLDER")
+    parser.add_argument("--check-step", type=float, default=CHECK_STEP, help="maximum step of the step check")
+    parser.add_argument("--settling-step", type=float, default=SETTLING_STEP, help="maximum step of the settling run")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="time allowed to settle before the judged cycles")
+    args = parser.parse_args()
+
+    folder = spicerun.run_dir()
+    runs = Runs(folder)
+    started = spicerun.cpu_seconds()
+    vdd = spicerun.corner_param("vdd")
+    divider_states(folder)
+    mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
+
+    # band, preset and trim
+    table = oscillator_table(folder)
+    table_seconds = spicerun.cpu_seconds() - started
+    band, preset, gain = choose_band(table)
+    frequency, impedance = filter_impedance(runs, ())
+    trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
+    volts, freqs = (np.asarray(column, float) for column in table[band])
+    points = np.linspace(volts.min(), volts.max(), 5)
+    vco_table = (points, np.interp(points, np.sort(volts), freqs[np.argsort(volts)]))
+    start = dict(band=band, trim=trim, vctl=preset, zero=preset)
+
+    def settling_run(name, stand_ins, step):
+        run = closed_loop(runs, name, stand_ins, **start, vco_table=vco_table, phase=STEP,
+                          length=args.settle + JUDGED_CYCLES * REF_PERIOD, window_cycles=JUDGED_CYCLES, max_step=step)
+        return (run, *settling_verdict(run, vdd, mean_phase))
+
+    # the settling run at another step, against earlier runs
+    if args.step_check is not None:
+        _, fine, fine_result = settling_run("settling", SETTLING_STAND_INS, args.check_step)
+        print_figures("settling_", verdict_figures(fine, fine_result))
+        save_record(folder / "settling_phase_error.txt", fine, args.check_step)
+        for index, other in enumerate(args.step_check):
+            coarse, step = load_record(Path(other) / "settling_phase_error.txt")
+            means, cycles = step_check(coarse, fine)
+            print(f"# step check {index}: {args.check_step * 1e12:g} ps against {step * 1e12:g} ps in {other}")
+            print(f"step_check{index}_mean_ps = {means * 1e12:.3f}")
+            print(f"step_check{index}_cycle_ps = {cycles * 1e12:.3f}")
+            print(f"step_check{index}_agrees = {int(means <= 1e-12)}")
+        runs.print()
+        print(f"cpu_s = {spicerun.cpu_seconds() - started:.1f}")
+        return
+
+    # the whole loop on transistors
+    if args.full:
+        run, judgement, result = settling_run("full", (), MAX_STEP)
+        print(f"locked = {int(result.locked)}")
+        print_figures("full_", verdict_figures(judgement, result))
+        print_figures("full_", {"vctl_v": spicerun.measured(run.log, "vctl_avg")})
+        power = powers(run, vdd)
+
+    # settling run with stand-ins
+    else:
+        run, judgement, result = settling_run("settling", SETTLING_STAND_INS, args.settling_step)
+        print_figures("settling_", verdict_figures(judgement, result))
+        print_figures("settling_", {"vctl_v": spicerun.measured(run.log, "vctl_avg")})
+        for reason in result.reasons:
+            print(f"# settling run: {reason}")
+        save_record(folder / "settling_phase_error.txt", judgement, args.settling_step)
+
+        # ten cycles on transistors, started in lock from the settling run's state
+        vctl = float(np.mean(idle_levels(run, judgement, 3, JUDGED_CYCLES)))
+        zero = float(np.mean(idle_levels(run, judgement, 5, JUDGED_CYCLES)))
+        locked_run = closed_loop(runs, "transistor", (), band, trim, vctl, zero, None,
+                                 phase=judgement.phase_error + OFFSET, length=(LOCKED_CYCLES + 0.5) * REF_PERIOD,
+                                 window_cycles=LOCKED_CYCLES, max_step=MAX_STEP)
+        answer = locked_response(locked_run, vdd, mean_phase)
+        right = (answer.count_errors == 0 and answer.wrong_sign == 0 and answer.pump_gain > 0
+                 and np.sign(answer.correction) == np.sign(answer.offset))
+        transistor_vctl = spicerun.measured(locked_run.log, "vctl_avg")
+        inside = CONTROL_WINDOW[0] <= transistor_vctl <= CONTROL_WINDOW[1]
+        print(f"locked = {int(result.locked and right and inside)}")
+        print_figures("transistor_", {
+            "start_vctl_v": vctl,
+            "start_zero_v": zero,
+            "periods": answer.periods,
+            "count_errors": answer.count_errors,
+            "offset_ps": answer.offset * 1e12,
+            "sign_cycles": answer.judged,
+            "wrong_sign_cycles": answer.wrong_sign,
+            "offset_end_ps": answer.offset_end * 1e12,
+            "pump_gain_ua": answer.pump_gain * 1e6,
+            "net_charge_fc": answer.net_charge * 1e15,
+            "correction_fc": answer.correction * 1e15,
+            "correction_right": int(np.sign(answer.correction) == np.sign(answer.offset)),
+            "vctl_v": transistor_vctl,
+            "reference_delay_ps": locked_run.path_delay * 1e12,
+        })
+        run = locked_run
+        power = powers(run, vdd)
+
+    # power over the measured window of the last run, all transistors
+    print(f"power_mw = {sum(power.values()) * 1e3:.4f}")
+    print_figures(f"{run.name}_", {f"power_{cell}_mw": value * 1e3 for cell, value in power.items()})
+
+    # preset, and the design estimates from the oscillator table and the nominal pump current
     print(f"band_code = {band}")
     print(f"trim_code = {trim}")
     print(f"preset_vctl_v = {preset:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"pump_ua = {trim * PUMP_LSB * 1e6:.1f}")
-    print(f"crossover_mhz = {bandwidth / 1e6:.2f}")
-    print(f"margin_deg = {margin:.1f}")
-    seconds, (devices, core) = runs.cost["loop"]
-    print(f"cpu_s_loop = {seconds:.1f}")
-    print(f"devices_loop = {devices}")
-    print(f"devices_core = {core}")
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
-    print(f"cpu_s = {total:.1f}")
-    print(f"devices = {devices}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([verdict.times, verdict.raw_error, verdict.loop_error]),
-               header="reference_edge_s raw_error_s loop_error_s")
+    print(f"pump_estimate_ua = {trim * PUMP_LSB * 1e6:.1f}")
+    print(f"crossover_estimate_mhz = {bandwidth / 1e6:.2f}")
+    print(f"margin_estimate_deg = {margin:.1f}")
+
+    # cost
+    print(f"cpu_s_table = {table_seconds:.1f}")
+    runs.print()
+    print(f"cpu_s = {spicerun.cpu_seconds() - started:.1f}")
+    if args.full:
+        save_record(folder / "full_phase_error.txt", judgement, MAX_STEP)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Lock transient from a loop_tran run folder: python3 doc/plots/lock.py RUN_FOLDER OUT.png LABEL"""
+"""Settling run of loop_tran from its run folder: python3 doc/plots/lock.py RUN_FOLDER OUT.png LABEL"""
 
 import sys
 from pathlib import Path
@@ -12,15 +12,15 @@ import numpy as np
 
 def main(folder, output, label):
     folder = Path(folder)
-    error = np.loadtxt(folder / "phase_error.txt", ndmin=2)
-    waves = np.loadtxt(folder / "loop.dat", usecols=(0, 7))
+    error = np.loadtxt(folder / "settling_phase_error.txt", ndmin=2)
+    waves = np.loadtxt(folder / "settling.dat", usecols=(0, 7))
     start = error[0, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
     keep = waves[:, 0] >= start - 5e-9
     top.plot((waves[keep, 0] - start) * 1e9, waves[keep, 1], linewidth=0.6)
     top.set_ylabel("vctl (V)")
-    top.set_title(f"Closed loop, 16 + 1/3, 200 ps phase step, {label}", fontsize=10)
+    top.set_title(f"Settling run, 16 + 1/3, 200 ps phase step, {label}", fontsize=10)
     top.grid(alpha=0.3)
 
     bottom.plot((error[:, 0] - start) * 1e9, error[:, 1] * 1e12, ".", markersize=2, color="0.6",

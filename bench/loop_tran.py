@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ import numpy as np
 
 import cosim
 import lock
+import loop_model
 import spicerun
 import waves
 
@@ -757,6 +759,22 @@ def main():
         run = locked_run
         power = powers(run, vdd)
 
+        # the model from the settling run's start, over the settling
+        before = spicerun.cpu_seconds()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        params, _ = loop_model.measure_blocks(folder, f"loop_tran bench at {corner}, block measurements (schematic)")
+        blocks_seconds = spicerun.cpu_seconds() - before
+        settled = lock.settle_index(judgement.loop_error, PHASE_LIMIT)
+        cycles = (settled if settled is not None else judgement.loop_error.size - JUDGED_CYCLES) + 1
+        model = loop_model.run_static(params, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder)
+        ours = (judgement.times[:cycles] - judgement.times[0], judgement.loop_error[:cycles])
+        theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
+        print(f"step_error_pct = {lock.step_error_pct(ours, theirs, STEP, REF_PERIOD):.2f}")
+        print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
+                                 "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})
+        np.savetxt(folder / "model_phase_error.txt", np.column_stack([model["ref_s"], model["loop_error_s"]]),
+                   header="reference_edge_s loop_error_s")
+
     # power over the measured window of the last run, all transistors
     print(f"power_mw = {sum(power.values()) * 1e3:.4f}")
     print_figures(f"{run.name}_", {f"power_{cell}_mw": value * 1e3 for cell, value in power.items()})
@@ -781,6 +799,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, lock.LockError, spicerun.SimulationError, cosim.CosimError, waves.WaveError) as failure:
+    except (LoopError, lock.LockError, loop_model.ModelError, spicerun.SimulationError, cosim.CosimError,
+            waves.WaveError) as failure:
         print(f"loop_tran failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -293,3 +293,31 @@ def test_a_missing_or_misaligned_record_fails(broken):
         lock.step_error_pct(trajectory(), broken, STEP, REF_PERIOD)
     with pytest.raises(lock.LockError):
         lock.step_error_pct(broken, trajectory(), STEP, REF_PERIOD)
+
+
+# step check of the settling run
+
+def record(cycles=60, offset=0.0, start=1e-9):
+    times = start + REF_PERIOD * np.arange(cycles)
+    error = 3e-12 * np.sin(np.arange(cycles)) + offset
+    return lock.Judgement(times, error, error, None, 0, 0, float("nan"), float("nan"))
+
+
+def test_runs_that_match_agree():
+    import loop_tran
+    assert loop_tran.step_check(record(), record(start=1.2e-9)) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("offset", [0.6e-12, -1.5e-12])
+def test_an_offset_run_differs_by_its_offset(offset):
+    import loop_tran
+    means, cycles = loop_tran.step_check(record(), record(61, offset))
+    assert means == pytest.approx(abs(offset))
+    assert cycles == pytest.approx(abs(offset))
+
+
+def test_runs_over_different_cycles_fail():
+    import loop_tran
+    short = lock.Judgement(record().times[::2], record().raw_error[::2], record().loop_error[::2], None, 0, 0, 0.0, 0.0)
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.step_check(record(), short)

@@ -13,5 +13,6 @@ Adac [dout] [fout] mmd_behav_dac
 .model mmd_behav_not d_inverter(rise_delay=1p fall_delay=1p)
 .model mmd_behav_count d_state(clk_delay={delay} reset_delay=1p state_file="mmd_behav.states" reset_state=0)
 .model mmd_behav_and d_and(rise_delay=1p fall_delay=1p)
-.model mmd_behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+* The transistor divider's output edge takes 8 ps from 10 to 90% in the loop at tt.
+.model mmd_behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .ends mmd_behav

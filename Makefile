@@ -36,6 +36,18 @@ loop_model_params:
 loop_tran: all
 	$(SIM) $@ --corner $(CORNER)
 
+# The pump's 30-seed mismatch sweep at one corner, e.g. make pump_seeds CORNER=ss. It runs from a copy of the
+# configuration whose pump bench takes --seeds, and its record, failures too, goes to
+# doc/runs/pump_seeds_CORNER.txt.
+.PHONY: pump_seeds
+pump_seeds:
+	mkdir -p build/pump_seeds
+	sed -e 's#bench/pump.py"#bench/pump.py --seeds 30"#' \
+	  -e '/^name = "pump"/,/^minutes/s/^minutes = .*/minutes = 60/' $(CONFIG) > build/pump_seeds/pll.toml
+	{ echo "# make pump_seeds CORNER=$(CORNER) (schematic, mismatch seeds 1 to 30, $$(date +%F))"; \
+	  signoff sim build/pump_seeds/pll.toml pump --corner $(CORNER) --out build/pump_seeds/$(CORNER); } \
+	  | tee doc/runs/pump_seeds_$(CORNER).txt
+
 # The logic bench around the typical loop model, with the Icarus reset test
 .PHONY: logic
 logic:

@@ -72,6 +72,14 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def worst_key(values):
+    """The key of a mapping whose value, or worst element, has the largest magnitude."""
+    if not values:
+        raise ChargeError("no values to pick the worst from")
+    keys = list(values)
+    return keys[int(np.argmax([abs(worst(values[key])) for key in keys]))]
+
+
 def slope(offsets, charges, centre, half_span):
     """Least-squares dQ/dt of the pump curve over centre +- half_span, in amperes; needs three points."""
     offsets = np.asarray(offsets, float)

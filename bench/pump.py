@@ -1,7 +1,6 @@
 """Bench for the PFD, charge pump, tap source and bias at one corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -11,25 +10,40 @@ import charge
 import spicerun
 import vco as oscillator
 
-WINDOW = (0.30, 0.40, 0.50)
+# Control window as shares of vdd, and its three points
+WINDOW = (3 / 7, 4 / 7, 5 / 7)
+SWEEP_POINTS = 9
 PERIOD = 4e-9
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 0.5e-9
+# A static run judges its first edge, over a cycle that opens this long before it. Against the next edges of a
+# 1 ps run its net charge differs by at most 0.009 fC (0.2 ps).
+STATIC_LEAD = 0.4e-9
+# A curve cycle opens this long before its reference edge, so it holds both pulses at +-500 ps.
+CURVE_LEAD = 1.5e-9
 CODE = 16
 SEEDS = list(range(1, 11))
 MISMATCH_CELLS = ("pfd", "cp", "bias")
 CURVE_OFFSETS = np.round(np.arange(-500e-12, 501e-12, 50e-12), 15)
-MAX_STEP = "2p"
 F_REF = 250e6
 CHANNEL = 16 * F_REF
 # The specification binds the reference spur at the slow corner only, and the oscillator run that it needs is
 # left out elsewhere so that an oscillator failure at another corner cannot hide the pump's own figures.
 SPUR_CORNERS = ("ss",)
-# The default iteration limits leave the operating point unsolved at ss -40 C under some mismatch seeds, and
-# without the 1 Tohm shunts the transistors' internal thermal nodes can make the matrix singular on the way.
-OPTIONS = ".option method=trap itl1=5000 itl6=5000 rshunt=1e12"
 # Where gmin and source stepping still fail (ff and ss at -40 C), ngspice finds the operating point by a
 # transient. Its default 100 ns step makes the transistor model return NaN, so the step is 10 ps.
 OPTRAN = "optran 1 1 1 10p 100n 0"
+
+# Time step by count. The pump's pulses are its fast events, about 50 ps wide with edges of about 15 ps, so
+# a 4 ps step puts four points on an edge. Against a 1 ps run the net charge a cycle moves by at most 0.008 fC
+# (0.2 ps) at tt. At 10 ps and above the OSDI transistors return NaN on the first edges.
+MAX_STEP = 4e-12
+# vset settling run, about five filter time constants at ss, at 100 steps a time constant
+SETTLE_STOP = 1.5e-6
+SETTLE_STEP = 2e-9
+
+
+def window(vdd):
+    return tuple(share * vdd for share in WINDOW)
 
 
 def trim_pins(code, high="hi", low="lo"):
@@ -53,9 +67,10 @@ def header(netlist=None):
 
 
 # Up and down currents with static switch states
-def current_deck(codes, netlist=None, output="currents.txt"):
-    lines = ["pump currents over the control window", header(netlist), OPTIONS,
-             "Vdd vdd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}", "Vout vout 0 0.4",
+def current_deck(codes, vdd, netlist=None, output="currents.txt"):
+    low, high = window(vdd)[0], window(vdd)[-1]
+    lines = ["pump currents over the control window", header(netlist), spicerun.option_line("pump"),
+             "Vdd vdd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vout vout 0 {window(vdd)[1]:.5f}",
              "Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L", "Xlo 0 vbench lo TIELOx1_ASAP7_75t_L"]
     probes = []
     for code in codes:
@@ -70,9 +85,19 @@ def current_deck(codes, netlist=None, output="currents.txt"):
                       f"Xcp{name} {switches} out{name} icp{name} {trim_pins(code)} vdd 0 cp",
                       f"V{name} out{name} vout 0"]
             probes.append(f"i(V{name})")
-    lines += [".control", OPTRAN, "dc Vout 0.30 0.50 0.025", f"wrdata {output} {' '.join(probes)}",
-              "op", "print i(Vbias) i(Vdd)", ".endc", ".end"]
+    step = (high - low) / (SWEEP_POINTS - 1)
+    lines += [".control", OPTRAN, f"dc Vout {low:.6f} {high + step / 2:.6f} {step:.6f}",
+              f"wrdata {output} {' '.join(probes)}", "op", "print i(Vbias) i(Vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def read_currents(path, probes, vdd):
+    """Sweep voltages and {probe: current}, checked to span the window in SWEEP_POINTS points."""
+    volts, table = spicerun.read_wrdata(path, len(probes))
+    low, high = window(vdd)[0], window(vdd)[-1]
+    if volts.size != SWEEP_POINTS or abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6:
+        raise spicerun.SimulationError(f"{path} does not cover {low:.3f} to {high:.3f} V in {SWEEP_POINTS} points")
+    return volts, {probe: table[:, index] for index, probe in enumerate(probes)}
 
 
 def point_subckt(code):
@@ -93,20 +118,21 @@ Cpreset out 0 1n
 """
 
 
-def pulse_deck(title, netlist, ref_source, fb_source, stop, output, vdd, hold="lo"):
-    points = [f"x{index}" for index in range(len(WINDOW))]
-    lines = [title, header(netlist), OPTIONS,
+def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo"):
+    """PFD and pump at each of `points` (volts) in one transient."""
+    names = [f"x{index}" for index in range(len(points))]
+    lines = [title, header(netlist), spicerun.option_line("pump"),
              "Vdd vdd 0 {vdd}", "Vpfd vpfd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}",
              "Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L", "Xlo 0 vbench lo TIELOx1_ASAP7_75t_L",
              f"Vr rsrc 0 {ref_source}", f"Vf fsrc 0 {fb_source}", point_subckt(CODE)]
-    lines += [f"{point} rsrc fsrc out{index} {hold} vdd vpfd vbias vbench hi lo point"
-              for index, point in enumerate(points)]
-    lines.append(".ic " + " ".join(f"v(out{index})={volts} v({point}.xlpf.zero)={volts}"
-                                   for index, (point, volts) in enumerate(zip(points, WINDOW))))
-    lines.append(pfd_state([f"{point}.xpfd" for point in points], vdd))
-    probes = [f"i(v.{point}.vsense)" for point in points] + ["i(Vdd)", "i(Vpfd)"]
-    lines += [".control", OPTRAN, f"tran 1p {stop:.4g} 0 {MAX_STEP}", f"wrdata {output} {' '.join(probes)}",
-              ".endc", ".end"]
+    lines += [f"{name} rsrc fsrc out{index} {hold} vdd vpfd vbias vbench hi lo point"
+              for index, name in enumerate(names)]
+    lines.append(".ic " + " ".join(f"v(out{index})={volts:.5f} v({name}.xlpf.zero)={volts:.5f}"
+                                   for index, (name, volts) in enumerate(zip(names, points))))
+    lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
+    probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"]
+    lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
+              f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -124,9 +150,105 @@ def stepped_source(vdd, offsets):
     return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
 
 
+def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0):
+    stop = FIRST_EDGE - STATIC_LEAD + PERIOD + 50e-12
+    return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold)
+
+
+def read_run(path, columns):
+    """A transient's wrdata with each repeated time point dropped but the last.
+
+    At some source corners ngspice retries a step below the printed time resolution, so one time appears
+    several times with the current of each try. The charge over those repeats is zero."""
+    time, data = spicerun.read_wrdata(path, columns)
+    keep = np.append(np.diff(time) != 0, True)
+    return time[keep], data[keep]
+
+
+def static_charges(path):
+    """Net charge into each window point over the judged cycle, and the mean supply currents of pump and PFD."""
+    time, data = read_run(path, len(WINDOW) + 2)
+    start = FIRST_EDGE - STATIC_LEAD
+    charges = [charge.net_charge(time, data[:, index], start, start + PERIOD) for index in range(len(WINDOW))]
+    inside = (time >= start) & (time <= start + PERIOD)
+    span = time[inside][-1] - time[inside][0]
+    supply = [-np.trapezoid(data[inside, column], time[inside]) / span for column in (-2, -1)]
+    return np.array(charges), supply
+
+
+# Mismatch seeds
+def seed_netlists(folder, library, seeds=SEEDS):
+    paths = {}
+    for seed in seeds:
+        text, _ = charge.with_mismatch(library, MISMATCH_CELLS, seed)
+        paths[seed] = Path(folder) / f"cells_seed{seed}.sp"
+        paths[seed].write_text(text)
+    return paths
+
+
+def seed_currents(folder, netlists, vdd):
+    """{seed: (volts, up, down)} at CODE over the window, up and down as magnitudes."""
+    jobs, probes = [], None
+    for seed, path in netlists.items():
+        deck, probes = current_deck((CODE,), vdd, path, f"currents{seed}.txt")
+        jobs.append((deck, f"currents{seed}"))
+    spicerun.run_many(jobs)
+    currents = {}
+    for seed in netlists:
+        volts, column = read_currents(Path(folder) / f"currents{seed}.txt", probes, vdd)
+        currents[seed] = (volts, np.abs(column[f"i(Vup{CODE})"]), np.abs(column[f"i(Vdn{CODE})"]))
+    return currents
+
+
+def curve_deck(netlist, vdd, output):
+    offsets = np.concatenate(([0.0], CURVE_OFFSETS))
+    stop = FIRST_EDGE + PERIOD - CURVE_LEAD + len(CURVE_OFFSETS) * PERIOD + 50e-12
+    return pulse_deck("pump charge against phase offset", netlist, clock_source(vdd), stepped_source(vdd, offsets),
+                      stop, output, window(vdd)[1:2])
+
+
+def curve_charges(path):
+    time, data = read_run(path, 3)
+    return charge.charges_per_cycle(time, data[:, 0], FIRST_EDGE + PERIOD - CURVE_LEAD, PERIOD, len(CURVE_OFFSETS))
+
+
+def run_curve(folder=None):
+    """The curve of measure_curve, with every seed's netlist and currents for the rest of the bench."""
+    folder = Path(folder or spicerun.run_dir())
+    vdd = spicerun.corner_param("vdd")
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlists = seed_netlists(folder, library)
+    currents = seed_currents(folder, netlists, vdd)
+    mismatch = {seed: charge.worst(charge.mismatch_pct(up, down)) for seed, (_, up, down) in currents.items()}
+    worst_seed = charge.worst_key(mismatch)
+
+    spicerun.run_deck(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", folder)
+    volts, up, down = currents[worst_seed]
+    middle = SWEEP_POINTS // 2
+    result = {
+        "offsets_s": CURVE_OFFSETS.copy(),
+        "charge_c": curve_charges(folder / "curve.txt"),
+        "code": CODE,
+        "icp_lsb_a": 0.5 * (up[middle] + down[middle]) / CODE,
+        "mismatch_pct": mismatch[worst_seed],
+        "worst_seed": worst_seed,
+    }
+    return result, netlists, currents, mismatch
+
+
+def measure_curve(folder=None):
+    """Charge into vctl a reference cycle against phase offset, at mid window and CODE, for the worst of the
+    mismatch seeds by up and down current over the window.
+
+    Offsets are the divider edge less the reference edge, positive when the reference leads, and charge is
+    positive when it raises vctl. icp_lsb_a is that seed's current a trim code, the mean of up and down at mid
+    window, and mismatch_pct its up less down over their mean at the window point where they differ most."""
+    return run_curve(folder)[0]
+
+
 # Tap voltages, leakage and power of vset
-def tap_deck():
-    lines = ["vset taps and hold leakage", header(), OPTIONS,
+def tap_deck(vdd):
+    lines = ["vset taps and hold leakage", header(), spicerun.option_line("pump"),
              "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
              "Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L", "Xlo 0 vbench lo TIELOx1_ASAP7_75t_L"]
     for code in range(4):
@@ -134,40 +256,43 @@ def tap_deck():
         lines += [f"Iref{code} vbench iref{code} 10u", f"Xtap{code} vctl{code} hi {s0} {s1} iref{code} vdd 0 vset",
                   f"Xlpf{code} vctl{code} 0 lpf"]
     # hold low, the far tap selected and the filter pinned at the other window end
-    lines += ["Ileak vbench ileak 10u", "Xleak vpin lo hi hi ileak vbench 0 vset", "Vpin vpin 0 0.30",
+    lines += ["Ileak vbench ileak 10u", "Xleak vpin lo hi hi ileak vbench 0 vset", f"Vpin vpin 0 {window(vdd)[0]:.5f}",
               ".control", OPTRAN, "op", "print v(vctl0) v(vctl1) v(vctl2) v(vctl3) i(Vpin) i(Vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def settle_deck(vdd):
-    """Tap 00 to tap 11 into the loop filter at 20 ns."""
-    step = f"pwl(0 0 20n 0 20.02n {vdd})"
-    lines = ["vset settling into the loop filter", header(), OPTIONS,
+    """Tap 11 onto a filter charged to the window's low end, which is where tap 00 holds it."""
+    start = window(vdd)[0]
+    lines = ["vset settling into the loop filter", header(), spicerun.option_line("pump"),
              "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L",
-             f"Vsel sel 0 {step}", "Xs0 0 vbench sel s0 BUFx2_ASAP7_75t_L", "Xs1 0 vbench sel s1 BUFx2_ASAP7_75t_L",
-             "Iref vbench iref 10u", "Xtap vctl hi s0 s1 iref vdd 0 vset", "Xlpf vctl 0 lpf",
-             # The OSDI transistors return NaN when a long step lands on a select edge, so the step is capped.
-             ".control", OPTRAN, "tran 1n 1.5u 0 20p", "wrdata settle.txt v(vctl)", ".endc", ".end"]
+             "Iref vbench iref 10u", "Xtap vctl hi hi hi iref vdd 0 vset", "Xlpf vctl 0 lpf",
+             f".ic v(vctl)={start:.5f} v(xlpf.zero)={start:.5f}",
+             # The run starts from the charged filter rather than from a select edge, because a select edge
+             # needs a step of 20 ps or less, or the OSDI transistors return NaN, and the settling takes a
+             # microsecond.
+             ".control", OPTRAN, f"tran 1n {SETTLE_STOP:.4g} 0 {SETTLE_STEP:.4g}", "wrdata settle.txt v(vctl)",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def oscillator_gain(folder):
     """Band nearest the integer channel at the middle tap, found by bisection, and its largest gain between
     adjacent taps."""
-    middle_freq = {}
+    runs = {}
 
     def freq(code):
-        if code not in middle_freq:
-            runs = oscillator.measure_codes([code], [oscillator.MID_TAP], folder)
-            middle_freq[code] = runs[(code, oscillator.MID_TAP)].freq
-        return middle_freq[code]
+        if (code, oscillator.MID_TAP) not in runs:
+            runs.update(oscillator.measure_codes([code], [oscillator.MID_TAP], folder))
+        return runs[(code, oscillator.MID_TAP)].freq
 
     low, high = 0, len(oscillator.CODES) - 1
     while high - low > 1:
         middle = (low + high) // 2
         low, high = (middle, high) if freq(middle) < CHANNEL else (low, middle)
     code = min((low, high), key=lambda candidate: abs(freq(candidate) - CHANNEL))
-    runs = oscillator.measure_codes([code], oscillator.TAPS, folder)
+    runs.update(oscillator.measure_codes([code], [tap for tap in oscillator.TAPS if tap != oscillator.MID_TAP],
+                                         folder))
     volts = np.array([runs[(code, tap)].vctl for tap in oscillator.TAPS])
     freqs = np.array([runs[(code, tap)].freq for tap in oscillator.TAPS])
     return code, float(np.max(np.abs(np.diff(freqs) / np.diff(volts))))
@@ -178,78 +303,39 @@ def main():
     vdd = spicerun.corner_param("vdd")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = spicerun.cpu_seconds()
 
-    # mismatch netlists
-    netlists = []
-    for seed in SEEDS:
-        text, _ = charge.with_mismatch(library, MISMATCH_CELLS, seed)
-        path = folder / f"cells_seed{seed}.sp"
-        path.write_text(text)
-        netlists.append(path)
+    # worst seed and its curve, as the loop model reads them
+    curve, netlists, seed_sweeps, seed_mismatch = run_curve(folder)
 
-    clock = clock_source(vdd)
-    static_stop = FIRST_EDGE + 2.6 * PERIOD
-    curve_stop = FIRST_EDGE + (len(CURVE_OFFSETS) + 1.6) * PERIOD
-    offsets = np.concatenate(([0.0], CURVE_OFFSETS))
-    currents, probes = current_deck((8, 16, 31))
-    jobs = [(currents, "currents"), (tap_deck(), "taps"), (settle_deck(vdd), "settle"),
-            (pulse_deck("pump static phase, nominal", None, clock, clock, static_stop, "static0.txt", vdd), "static0"),
-            (pulse_deck("pump charge against phase offset", None, clock, stepped_source(vdd, offsets), curve_stop,
-                        "curve.txt", vdd), "curve"),
-            (pulse_deck("pump held off with a 200 ps phase offset", None, clock, clock_source(vdd, 200e-12),
-                        static_stop, "hold.txt", vdd, hold="hi"), "hold")]
-    jobs += [(pulse_deck(f"pump static phase, mismatch seed {seed}", path, clock, clock, static_stop,
-                         f"static{seed}.txt", vdd), f"static{seed}") for seed, path in zip(SEEDS, netlists)]
-    jobs += [(current_deck((CODE,), path, f"currents{seed}.txt")[0], f"currents{seed}")
-             for seed, path in zip(SEEDS, netlists)]
+    # nominal currents, statics of every seed, hold, vset
+    currents, probes = current_deck((8, 16, 31), vdd)
+    jobs = [(static_deck("pump static phase, nominal", None, vdd, "static0.txt"), "static0")]
+    jobs += [(static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
+              f"static{seed}") for seed in SEEDS]
+    jobs += [(static_deck("pump held off with a 200 ps phase offset", None, vdd, "hold.txt", "hi", 200e-12), "hold"),
+             (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps")]
     logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
-
-    # The seed with the worst up and down mismatch also gets its own pump curve, for the loop model.
-    seed_mismatch = []
-    for seed in SEEDS:
-        volts, table = spicerun.read_wrdata(folder / f"currents{seed}.txt", 2)
-        if volts.size != 9:
-            raise spicerun.SimulationError(f"the current sweep of seed {seed} has {volts.size} points, not nine")
-        seed_mismatch.append(charge.worst(charge.mismatch_pct(table[:, 0], table[:, 1])))
-    worst_seed = SEEDS[int(np.argmax(np.abs(seed_mismatch)))]
-    spicerun.run_deck(pulse_deck(f"pump charge against phase offset, mismatch seed {worst_seed}",
-                                 netlists[SEEDS.index(worst_seed)], clock, stepped_source(vdd, offsets), curve_stop,
-                                 "curve_worst.txt", vdd), "curve_worst")
     spur_wanted = corner in SPUR_CORNERS
     if spur_wanted:
         kvco_code, kvco = oscillator_gain(folder)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spicerun.cpu_seconds() - started
 
     # currents over the window
-    volts, table = spicerun.read_wrdata(folder / "currents.txt", len(probes))
-    if volts.size != 9 or abs(volts[0] - 0.30) > 1e-9 or abs(volts[-1] - 0.50) > 1e-9:
-        raise spicerun.SimulationError("the current sweep did not cover 0.30 to 0.50 V in nine points")
-    column = {probe: table[:, index] for index, probe in enumerate(probes)}
+    volts, column = read_currents(folder / "currents.txt", probes, vdd)
     mismatch = [charge.mismatch_pct(column[f"i(Vup{code})"], column[f"i(Vdn{code})"]) for code in (8, 16, 31)]
-    middle = int(np.argmin(np.abs(volts - 0.40)))
+    middle = SWEEP_POINTS // 2
     icp = {code: 0.5 * (abs(column[f"i(Vup{code})"][middle]) + abs(column[f"i(Vdn{code})"][middle]))
            for code in (8, 16, 31)}
-    icp_at = {round(v, 3): 0.5 * (abs(up) + abs(down)) for v, up, down in
-              zip(volts, column["i(Vup16)"], column["i(Vdn16)"])}
+    points = [0, middle, SWEEP_POINTS - 1]
+    nominal_icp = 0.5 * (np.abs(column[f"i(Vup{CODE})"]) + np.abs(column[f"i(Vdn{CODE})"]))[points]
+    seed_icp = {seed: 0.5 * (up + down)[points] for seed, (_, up, down) in seed_sweeps.items()}
 
-    # static phase at zero offset
-    def static_phases(name):
-        time, data = spicerun.read_wrdata(folder / f"{name}.txt", len(WINDOW) + 2)
-        phases = []
-        for index, point in enumerate(WINDOW):
-            cycles = charge.charges_per_cycle(time, data[:, index], FIRST_EDGE + 0.5 * PERIOD, PERIOD, 2)
-            phases.append(charge.static_phase(cycles[-1], icp_at[round(point, 3)]))
-        window = (time >= FIRST_EDGE + 0.5 * PERIOD) & (time <= FIRST_EDGE + 2.5 * PERIOD)
-        span = time[window][-1] - time[window][0]
-        supply = [-np.trapezoid(data[window, column], time[window]) / span for column in (-2, -1)]
-        return np.array(phases), supply
-
-    nominal, supply = static_phases("static0")
-    time, data = spicerun.read_wrdata(folder / "hold.txt", len(WINDOW) + 2)
-    held = [charge.charges_per_cycle(time, data[:, index], FIRST_EDGE + 0.5 * PERIOD, PERIOD, 2)[-1]
-            for index in range(len(WINDOW))]
-    seeded = np.array([static_phases(f"static{seed}")[0] for seed in SEEDS])
+    # static phase at zero offset, each seed against its own current
+    nominal_charge, supply = static_charges(folder / "static0.txt")
+    nominal = nominal_charge / nominal_icp
+    seeded = {seed: static_charges(folder / f"static{seed}.txt")[0] / seed_icp[seed] for seed in SEEDS}
+    held, _ = static_charges(folder / "hold.txt")
 
     # reference spur on the integer channel, from the ripple left once the loop cancels the net charge
     values = charge.subckt_params(library, "lpf")
@@ -258,33 +344,21 @@ def main():
                                         values["c2"] * spicerun.corner_param("cfac"))
 
     def spurs(name):
-        time, data = spicerun.read_wrdata(folder / f"{name}.txt", len(WINDOW) + 2)
-        start = FIRST_EDGE + 1.5 * PERIOD
-        return [charge.spur_dbc(charge.locked_fundamental(time, data[:, index], start, PERIOD,
-                                                          start + 0.5 * PERIOD + 10e-12), impedance, kvco, F_REF)
-                for index in range(len(WINDOW))]
+        time, data = read_run(folder / f"{name}.txt", len(WINDOW) + 2)
+        start = FIRST_EDGE - STATIC_LEAD
+        edge = FIRST_EDGE + 10e-12
+        return [charge.spur_dbc(charge.locked_fundamental(time, data[:, index], start, PERIOD, edge), impedance,
+                                kvco, F_REF) for index in range(len(WINDOW))]
 
     if spur_wanted:
         spur_nominal = max(spurs("static0"))
         spur = max([spur_nominal] + [max(spurs(f"static{seed}")) for seed in SEEDS])
 
-    # charge against phase offset
-    def curve(name, csv):
-        time, data = spicerun.read_wrdata(folder / f"{name}.txt", len(WINDOW) + 2)
-        # Each window opens 1.5 ns before its reference edge, so it holds both pulses at +-500 ps.
-        every = [charge.charges_per_cycle(time, data[:, index], FIRST_EDGE + PERIOD - 1.5e-9, PERIOD,
-                                          len(CURVE_OFFSETS)) for index in range(len(WINDOW))]
-        with open(folder / csv, "w") as out:
-            out.write("offset_ps," + ",".join(f"charge_fc_at_{volts:.2f}V" for volts in WINDOW) + "\n")
-            for row, offset in enumerate(CURVE_OFFSETS):
-                out.write(f"{round(offset * 1e12)}," + ",".join(f"{point[row] * 1e15:.5f}" for point in every) + "\n")
-        return every[1]
-
-    cycles = curve("curve", "pump_curve.csv")
-    curve("curve_worst", "pump_curve_worst_seed.csv")
-    gain_zero = charge.slope(CURVE_OFFSETS, cycles, 0.0, 50e-12)
-    gain_plus = charge.slope(CURVE_OFFSETS, cycles, 200e-12, 50e-12)
-    gain_minus = charge.slope(CURVE_OFFSETS, cycles, -200e-12, 50e-12)
+    # charge against phase offset of the worst seed
+    offsets, charges = curve["offsets_s"], curve["charge_c"]
+    with open(folder / "pump_curve_worst_seed.csv", "w") as out:
+        out.write(f"offset_ps,charge_fc_at_{window(vdd)[1]:.3f}V_seed{curve['worst_seed']}\n")
+        out.writelines(f"{round(offset * 1e12)},{value * 1e15:.5f}\n" for offset, value in zip(offsets, charges))
 
     # vset
     taps = [spicerun.measured(logs["taps"], f"v(vctl{code})") for code in range(4)]
@@ -292,35 +366,37 @@ def main():
     vset_supply = -spicerun.measured(logs["taps"], "i(vdd)") / 4
     time, data = spicerun.read_wrdata(folder / "settle.txt", 1)
     vctl = data[:, 0]
-    start, final = vctl[np.searchsorted(time, 19e-9)], vctl[-1]
-    if final - start < 0.1:
-        raise spicerun.SimulationError(f"vset moved vctl by only {final - start:.3f} V")
+    final = vctl[-1]
+    if final - vctl[0] < 0.1:
+        raise spicerun.SimulationError(f"vset moved vctl by only {final - vctl[0]:.3f} V")
     error = np.abs(vctl - final)
-    settle = time[error > 1e-3][-1] - 20e-9
-    tail = (time > 20e-9) & (error > 1e-3) & (error < 20e-3)
+    settle = time[error > 1e-3][-1]
+    tail = (error > 1e-3) & (error < 20e-3)
     if np.count_nonzero(tail) < 10 or not settle < time[-1] - 220e-9:
         raise spicerun.SimulationError("vset did not settle within the run")
     tau = -1.0 / np.polyfit(time[tail], np.log(error[tail]), 1)[0]
 
     # bias and pump power
     bias_supply = -spicerun.measured(logs["currents"], "i(vbias)") / 6
-    devices = spicerun.count_transistors(jobs[3][0], library)
+    devices = spicerun.count_transistors(jobs[0][0], library)
 
+    static_worst = {seed: charge.worst(phases) for seed, phases in seeded.items()}
     figures = {
         "icp_ua": icp[16] * 1e6,
         "icp_code8_ua": icp[8] * 1e6,
         "icp_code31_ua": icp[31] * 1e6,
+        "icp_lsb_worst_seed_ua": curve["icp_lsb_a"] * 1e6,
         "mismatch_pct": abs(charge.worst(np.concatenate(mismatch))),
         "mismatch_code16_pct": abs(charge.worst(mismatch[1])),
-        "mismatch_seed_pct": abs(charge.worst(seed_mismatch)),
-        "mismatch_worst_seed": worst_seed,
+        "mismatch_seed_pct": abs(curve["mismatch_pct"]),
+        "mismatch_worst_seed": curve["worst_seed"],
         "static_phase_nominal_ps": abs(charge.worst(nominal)) * 1e12,
-        "static_phase_ps": abs(charge.worst(np.concatenate((nominal, seeded.ravel())))) * 1e12,
-        "static_phase_worst_seed": int(SEEDS[np.argmax(np.max(np.abs(seeded), axis=1))]),
+        "static_phase_ps": abs(charge.worst([charge.worst(nominal)] + list(static_worst.values()))) * 1e12,
+        "static_phase_worst_seed": charge.worst_key(static_worst),
         "hold_charge_fc": abs(charge.worst(held)) * 1e15,
-        "gain_zero_ua": gain_zero * 1e6,
-        "gain_plus200_ua": gain_plus * 1e6,
-        "gain_minus200_ua": gain_minus * 1e6,
+        "gain_zero_ua": charge.slope(offsets, charges, 0.0, 50e-12) * 1e6,
+        "gain_plus200_ua": charge.slope(offsets, charges, 200e-12, 50e-12) * 1e6,
+        "gain_minus200_ua": charge.slope(offsets, charges, -200e-12, 50e-12) * 1e6,
         "pump_power_mw": sum(supply) * vdd / len(WINDOW) * 1e3,
         "cp_power_mw": supply[0] * vdd / len(WINDOW) * 1e3,
         "pfd_power_mw": supply[1] * vdd / len(WINDOW) * 1e3,
@@ -330,9 +406,10 @@ def main():
         "vset_tau_ns": tau * 1e9,
         "vset_settle_ns": settle * 1e9,
         "vset_leak_na": abs(leak) * 1e9,
-        "cpu_s": (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime),
+        "cpu_s": cpu,
         "devices": devices,
     }
+    figures.update({f"mismatch_seed{seed}_pct": value for seed, value in seed_mismatch.items()})
     if spur_wanted:
         figures.update({"ref_spur_dbc": spur, "ref_spur_nominal_dbc": spur_nominal, "kvco_mhz_per_v": kvco / 1e6,
                         "kvco_code": kvco_code})
@@ -342,9 +419,90 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
+def sweep(count):
+    """Up and down mismatch at three codes and static phase at the three window points, for seeds 1 to count."""
+    folder = spicerun.run_dir()
+    vdd = spicerun.corner_param("vdd")
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    started = spicerun.cpu_seconds()
+    seeds = list(range(1, count + 1))
+    netlists = seed_netlists(folder, library, seeds)
+    codes = (8, 16, 31)
+    jobs, probes = [], None
+    for seed in seeds:
+        deck, probes = current_deck(codes, vdd, netlists[seed], f"currents{seed}.txt")
+        jobs += [(deck, f"currents{seed}"),
+                 (static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
+                  f"static{seed}")]
+    spicerun.run_many(jobs)
+
+    mismatch, phases = {}, {}
+    print("seed  mismatch_code8_pct  mismatch_code16_pct  mismatch_code31_pct  static_phase_ps_at_window_points")
+    for seed in seeds:
+        _, column = read_currents(folder / f"currents{seed}.txt", probes, vdd)
+        up = {code: np.abs(column[f"i(Vup{code})"]) for code in codes}
+        down = {code: np.abs(column[f"i(Vdn{code})"]) for code in codes}
+        mismatch[seed] = [charge.worst(charge.mismatch_pct(up[code], down[code])) for code in codes]
+        icp = 0.5 * (up[CODE] + down[CODE])[[0, SWEEP_POINTS // 2, SWEEP_POINTS - 1]]
+        phases[seed] = static_charges(folder / f"static{seed}.txt")[0] / icp
+        print(f"{seed:4d}  " + "  ".join(f"{value:+18.3f}" for value in mismatch[seed]) + "  "
+              + " ".join(f"{value * 1e12:+.2f}" for value in phases[seed]))
+    figures = {f"mismatch_code{code}_pct": abs(charge.worst([mismatch[seed][index] for seed in seeds]))
+               for index, code in enumerate(codes)}
+    figures["mismatch_seed_pct"] = figures[f"mismatch_code{CODE}_pct"]
+    figures["mismatch_worst_seed"] = charge.worst_key({seed: mismatch[seed][codes.index(CODE)] for seed in seeds})
+    figures["static_phase_ps"] = abs(charge.worst(list(phases.values()))) * 1e12
+    figures["static_phase_worst_seed"] = charge.worst_key(phases)
+    figures["seeds"] = count
+    figures["cpu_s"] = spicerun.cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def step_check(fine):
+    """Net charge of the nominal static run and curve at MAX_STEP and at a finer step."""
+    global MAX_STEP
+    folder = spicerun.run_dir()
+    vdd = spicerun.corner_param("vdd")
+    runs = {}
+    for step in (MAX_STEP, fine):
+        MAX_STEP = step
+        name = f"{step * 1e12:g}ps"
+        started = spicerun.cpu_seconds()
+        spicerun.run_many([(static_deck("pump static phase, nominal", None, vdd, f"static_{name}.txt"),
+                            f"static_{name}"), (curve_deck(None, vdd, f"curve_{name}.txt"), f"curve_{name}")])
+        runs[step] = (static_charges(folder / f"static_{name}.txt")[0], curve_charges(folder / f"curve_{name}.txt"),
+                      spicerun.cpu_seconds() - started)
+    coarse, fine_run = runs.values()
+    print(f"static charge at {', '.join(f'{v:.3f}' for v in window(vdd))} V (fC): "
+          + " ".join(f"{a * 1e15:+.4f}/{b * 1e15:+.4f}" for a, b in zip(coarse[0], fine_run[0])))
+    print("curve charge at mid window (fC), offset_ps coarse fine:")
+    for offset, a, b in zip(CURVE_OFFSETS, coarse[1], fine_run[1]):
+        print(f"  {round(offset * 1e12):+5d} {a * 1e15:+9.4f} {b * 1e15:+9.4f}")
+    gain = charge.slope(CURVE_OFFSETS, fine_run[1], 0.0, 50e-12)
+    icp = abs(gain)
+    figures = {
+        "static_difference_fc": abs(charge.worst(coarse[0] - fine_run[0])) * 1e15,
+        "static_difference_ps": abs(charge.worst(coarse[0] - fine_run[0])) / icp * 1e12,
+        "curve_difference_fc": abs(charge.worst(coarse[1] - fine_run[1])) * 1e15,
+        "curve_difference_ps": abs(charge.worst(coarse[1] - fine_run[1])) / icp * 1e12,
+        "gain_zero_coarse_ua": charge.slope(CURVE_OFFSETS, coarse[1], 0.0, 50e-12) * 1e6,
+        "gain_zero_fine_ua": gain * 1e6,
+        "cpu_coarse_s": coarse[2],
+        "cpu_fine_s": fine_run[2],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--seeds"]:
+            sweep(int(sys.argv[2]))
+        elif sys.argv[1:2] == ["--step-check"]:
+            step_check(float(sys.argv[2]) * 1e-12)
+        else:
+            main()
     except (spicerun.SimulationError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,
             OSError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)

@@ -28,10 +28,11 @@ OPTIONS = {
     # Divider decks. A current tolerance of 10 pA, because Newton crawls through the kit cells' extracted
     # networks at the default 1 pA.
     "divider": "method=trap abstol=1e-11",
-    # Pump decks. The default iteration limits leave the operating point unsolved at ss -40 C under some
-    # mismatch seeds, and without the 1 Tohm shunts the transistors' internal thermal nodes can make the
-    # matrix singular on the way.
-    "pump": "method=trap itl1=5000 itl6=5000 rshunt=1e12",
+    # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
+    # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
+    # internal thermal nodes can make the matrix singular on the way. The first Newton solve of a static run
+    # fails however long it goes on, and at 5000 iterations it took over half the run, so it stops at 500.
+    "pump": "method=trap itl1=500 itl6=5000 rshunt=1e12",
     # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
     # under the sparse solver and the default 1 pA.
     "loop": "method=trap klu abstol=1e-11",

@@ -1,59 +1,79 @@
 * Replica-fed current-steering charge pump with five-bit trim
 .subckt cp up upb dn dnb out iref t0 t1 t2 t3 t4 vdd vss
-.param ccomp=8p cdump=1p
+.param ccomp=8p cdump=1p rdeg=10k rsource=500
 
 * sink bias and trim legs
-Nin iref iref vss vss nmos_lvt l=320n nfin=16 $ long and wide so the legs match their replicas to a few percent
-Nleg0 sink0 iref vss vss nmos_lvt l=320n nfin=4 $ 2.5 uA for t0
-Nleg1 sink1 iref vss vss nmos_lvt l=320n nfin=8 $ 5 uA for t1
-Nleg2 sink2 iref vss vss nmos_lvt l=320n nfin=16 $ 10 uA for t2
-Nleg3 sink3 iref vss vss nmos_lvt l=320n nfin=32 $ 20 uA for t3
-Nleg4 sink4 iref vss vss nmos_lvt l=320n nfin=64 $ 40 uA for t4
+* Up and down match only as well as each output device matches its replica, so the legs run in weak inversion
+* on many fins over 100 mV of degeneration. The resistors carry no mismatch, and the degeneration divides the
+* current error of a pair's threshold offset by about four.
+Nin iref iref sin vss nmos_lvt l=320n nfin=512 $ same fins a microampere as the legs
+Rin sin vss {rdeg*rfac}
+Nleg0 sink0 iref deg0 vss nmos_lvt l=320n nfin=128
+Nleg1 sink1 iref deg1 vss nmos_lvt l=320n nfin=256
+Nleg2 sink2 iref deg2 vss nmos_lvt l=320n nfin=512
+Nleg3 sink3 iref deg3 vss nmos_lvt l=320n nfin=1024
+Nleg4 sink4 iref deg4 vss nmos_lvt l=320n nfin=2048
+Rleg0 deg0 vss {rdeg*4*rfac}
+Rleg1 deg1 vss {rdeg*2*rfac}
+Rleg2 deg2 vss {rdeg*rfac}
+Rleg3 deg3 vss {rdeg/2*rfac}
+Rleg4 deg4 vss {rdeg/4*rfac}
 Nen0 tail t0 sink0 vss nmos_lvt l=20n nfin=4 $ scaled with its leg for an equal drop
-Nen1 tail t1 sink1 vss nmos_lvt l=20n nfin=8 $ scaled with its leg for an equal drop
-Nen2 tail t2 sink2 vss nmos_lvt l=20n nfin=16 $ scaled with its leg for an equal drop
-Nen3 tail t3 sink3 vss nmos_lvt l=20n nfin=32 $ scaled with its leg for an equal drop
-Nen4 tail t4 sink4 vss nmos_lvt l=20n nfin=64 $ scaled with its leg for an equal drop
+Nen1 tail t1 sink1 vss nmos_lvt l=20n nfin=8
+Nen2 tail t2 sink2 vss nmos_lvt l=20n nfin=16
+Nen3 tail t3 sink3 vss nmos_lvt l=20n nfin=32
+Nen4 tail t4 sink4 vss nmos_lvt l=20n nfin=64
 
 * down steering
 Ndnout out dn tail vss nmos_lvt l=20n nfin=16 $ 25 mV drop at code 31
-Ndndump dump dnb tail vss nmos_lvt l=20n nfin=16 $ matches the output side
+Ndndump dump dnb tail vss nmos_lvt l=20n nfin=16
 
 * source and up steering
-Nsource head vbp vdd vdd pmos_lvt l=80n nfin=256 $ weak inversion for 0.1 V drop at ss and 0.5 V out, wide to match the replica
+* The source is wide for matching and long, so that it still takes a controllable gate voltage at 125 C.
+* Its degeneration is as much as keeps it saturated at code 31 at the top of the window at ss.
+Nsource head vbp shead vdd pmos_lvt l=320n nfin=4096
+Rsource vdd shead {rsource*rfac}
 Nupout out upb head vdd pmos_lvt l=20n nfin=16 $ 25 mV drop at code 31
-Nupdump dump up head vdd pmos_lvt l=20n nfin=16 $ matches the output side
+Nupdump dump up head vdd pmos_lvt l=20n nfin=16
 
 * replica of the output branch
-Nrleg0 rsink0 iref vss vss nmos_lvt l=320n nfin=4 $ copy of Nleg0
-Nrleg1 rsink1 iref vss vss nmos_lvt l=320n nfin=8 $ copy of Nleg1
-Nrleg2 rsink2 iref vss vss nmos_lvt l=320n nfin=16 $ copy of Nleg2
-Nrleg3 rsink3 iref vss vss nmos_lvt l=320n nfin=32 $ copy of Nleg3
-Nrleg4 rsink4 iref vss vss nmos_lvt l=320n nfin=64 $ copy of Nleg4
-Nren0 rtail t0 rsink0 vss nmos_lvt l=20n nfin=4 $ copy of Nen0
-Nren1 rtail t1 rsink1 vss nmos_lvt l=20n nfin=8 $ copy of Nen1
-Nren2 rtail t2 rsink2 vss nmos_lvt l=20n nfin=16 $ copy of Nen2
-Nren3 rtail t3 rsink3 vss nmos_lvt l=20n nfin=32 $ copy of Nen3
-Nren4 rtail t4 rsink4 vss nmos_lvt l=20n nfin=64 $ copy of Nen4
-Nrdn replica vdd rtail vss nmos_lvt l=20n nfin=16 $ copy of Ndnout, always on
-Nrsource rhead vbp vdd vdd pmos_lvt l=80n nfin=256 $ copy of Nsource
-Nrup replica vss rhead vdd pmos_lvt l=20n nfin=16 $ copy of Nupout, always on
+Nrleg0 rsink0 iref rdeg0 vss nmos_lvt l=320n nfin=128
+Nrleg1 rsink1 iref rdeg1 vss nmos_lvt l=320n nfin=256
+Nrleg2 rsink2 iref rdeg2 vss nmos_lvt l=320n nfin=512
+Nrleg3 rsink3 iref rdeg3 vss nmos_lvt l=320n nfin=1024
+Nrleg4 rsink4 iref rdeg4 vss nmos_lvt l=320n nfin=2048
+Rrleg0 rdeg0 vss {rdeg*4*rfac}
+Rrleg1 rdeg1 vss {rdeg*2*rfac}
+Rrleg2 rdeg2 vss {rdeg*rfac}
+Rrleg3 rdeg3 vss {rdeg/2*rfac}
+Rrleg4 rdeg4 vss {rdeg/4*rfac}
+Nren0 rtail t0 rsink0 vss nmos_lvt l=20n nfin=4
+Nren1 rtail t1 rsink1 vss nmos_lvt l=20n nfin=8
+Nren2 rtail t2 rsink2 vss nmos_lvt l=20n nfin=16
+Nren3 rtail t3 rsink3 vss nmos_lvt l=20n nfin=32
+Nren4 rtail t4 rsink4 vss nmos_lvt l=20n nfin=64
+Nrdn replica vdd rtail vss nmos_lvt l=20n nfin=16 $ always on
+Nrsource rhead vbp srhead vdd pmos_lvt l=320n nfin=4096
+Rrsource vdd srhead {rsource*rfac}
+Nrup replica vss rhead vdd pmos_lvt l=20n nfin=16 $ always on
 
 * replica amplifier
 * It drives vbp until the replica node sits at out, where the replica's source equals its sink.
-Nreptail amptail iref vss vss nmos_lvt l=320n nfin=8 $ 5 uA tail
-Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=8 $ weak inversion, tail keeps 70 mV at 0.3 V in
-Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=8 $ weak inversion, tail keeps 70 mV at 0.3 V in
-Nrepload ampload ampload vdd vdd pmos_lvt l=20n nfin=4 $ sits near the source gate voltage
-Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=4 $ sits near the source gate voltage
+Nreptail amptail iref reptaildeg vss nmos_lvt l=320n nfin=256 $ 5 uA tail
+Rreptail reptaildeg vss {rdeg*2*rfac}
+Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=32 $ wide for a low offset between replica and out
+Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=32
+Nrepload ampload ampload vdd vdd pmos_lvt l=20n nfin=16
+Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=16
 Ccomp vbp vdd {ccomp*cfac}
 
 * dump buffer
-Nbuftail buftail iref vss vss nmos_lvt l=320n nfin=16 $ 10 uA tail covers the dump current of a fractional channel
+Nbuftail buftail iref buftaildeg vss nmos_lvt l=320n nfin=512 $ 10 uA tail covers the dump current of a fractional channel
+Rbuftail buftaildeg vss {rdeg*rfac}
 Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=8 $ weak inversion, tail keeps 70 mV at 0.3 V in
-Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=8 $ unity feedback from the dump node
-Nbufload bufload bufload vdd vdd pmos_lvt l=20n nfin=4 $ mirror load
-Nbufmirror dump bufload vdd vdd pmos_lvt l=20n nfin=4 $ mirror load
+Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=8
+Nbufload bufload bufload vdd vdd pmos_lvt l=20n nfin=4
+Nbufmirror dump bufload vdd vdd pmos_lvt l=20n nfin=4
 Cdump dump vss {cdump*cfac}
 
 Cw_sink0 sink0 vss {cwire}
@@ -77,4 +97,19 @@ Cw_amptail amptail vss {cwire}
 Cw_ampload ampload vss {cwire}
 Cw_buftail buftail vss {cwire}
 Cw_bufload bufload vss {cwire}
+Cw_sin sin vss {cwire}
+Cw_deg0 deg0 vss {cwire}
+Cw_deg1 deg1 vss {cwire}
+Cw_deg2 deg2 vss {cwire}
+Cw_deg3 deg3 vss {cwire}
+Cw_deg4 deg4 vss {cwire}
+Cw_rdeg0 rdeg0 vss {cwire}
+Cw_rdeg1 rdeg1 vss {cwire}
+Cw_rdeg2 rdeg2 vss {cwire}
+Cw_rdeg3 rdeg3 vss {cwire}
+Cw_rdeg4 rdeg4 vss {cwire}
+Cw_shead shead vss {cwire}
+Cw_srhead srhead vss {cwire}
+Cw_reptaildeg reptaildeg vss {cwire}
+Cw_buftaildeg buftaildeg vss {cwire}
 .ends cp

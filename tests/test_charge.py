@@ -61,6 +61,17 @@ def test_worst_in_both_orders():
     assert worst([-2.0, 3.0]) == 3.0
 
 
+def test_worst_key_in_both_orders():
+    assert charge.worst_key({1: 2.0, 2: -3.0}) == 2
+    assert charge.worst_key({2: -3.0, 1: 2.0}) == 2
+    assert charge.worst_key({3: [0.5, 4.0], 7: [-1.0, 2.0]}) == 3
+    assert charge.worst_key({7: [-1.0, 2.0], 3: [0.5, -4.0]}) == 3
+    with pytest.raises(ChargeError):
+        charge.worst_key({})
+    with pytest.raises(ChargeError):
+        charge.worst_key({1: 1.0, 2: np.nan})
+
+
 def test_slope_near_zero_and_far_out():
     offsets = np.arange(-500e-12, 501e-12, 50e-12)
     inner, outer = 40e-6, 30e-6
@@ -163,3 +174,58 @@ def test_filter_values_from_the_netlist():
         charge.spice_number("14 k")
     with pytest.raises(ChargeError):
         charge.subckt_params(text, "nokit_filter")
+
+
+def write_wrdata(path, time, columns):
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, rows)
+
+
+def test_repeated_time_points_keep_the_last(tmp_path):
+    import pump
+    write_wrdata(tmp_path / "run.txt", np.array([0.0, 1.0, 1.0, 1.0, 2.0]), [np.array([0.0, 0.0, 3.0, 5.0, 0.0])])
+    time, data = pump.read_run(tmp_path / "run.txt", 1)
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(data[:, 0]) == [0.0, 5.0, 0.0]
+
+
+def test_static_charge_of_each_window_point(tmp_path):
+    import pump
+    time = np.arange(0.0, pump.FIRST_EDGE - pump.STATIC_LEAD + pump.PERIOD + 20e-12, STEP)
+    pulse = (time >= pump.FIRST_EDGE) & (time < pump.FIRST_EDGE + 50e-12)
+    late = (time >= pump.FIRST_EDGE + pump.PERIOD) & (time < pump.FIRST_EDGE + pump.PERIOD + 50e-12)
+    points = [np.where(pulse, 40e-6, 0.0), np.where(pulse, -20e-6, 0.0) + np.where(late, 40e-6, 0.0),
+              np.zeros_like(time)]
+    supplies = [np.full_like(time, -30e-6), np.full_like(time, -2e-6)]
+    write_wrdata(tmp_path / "static.txt", time, points + supplies)
+    charges, supply = pump.static_charges(tmp_path / "static.txt")
+    assert charges == pytest.approx([2e-15, -1e-15, 0.0], abs=2e-18)
+    assert supply == pytest.approx([30e-6, 2e-6], rel=1e-6)
+
+
+def test_curve_charges_in_offset_order(tmp_path):
+    import pump
+    count = len(pump.CURVE_OFFSETS)
+    time = np.arange(0.0, pump.FIRST_EDGE + (count + 1) * pump.PERIOD, STEP)
+    current = np.zeros_like(time)
+    for index in range(count):
+        edge = pump.FIRST_EDGE + (index + 1) * pump.PERIOD
+        width = 10e-12 * (index + 1)
+        current[(time >= edge - 0.5e-9) & (time < edge - 0.5e-9 + width)] = 40e-6
+    write_wrdata(tmp_path / "curve.txt", time, [current, np.zeros_like(time), np.zeros_like(time)])
+    charges = pump.curve_charges(tmp_path / "curve.txt")
+    assert charges == pytest.approx(40e-6 * 10e-12 * np.arange(1, count + 1), rel=0.02)
+
+
+def test_current_sweep_must_span_the_window(tmp_path):
+    import pump
+    low, high = pump.window(0.7)[0], pump.window(0.7)[-1]
+    volts = np.linspace(low, high, pump.SWEEP_POINTS)
+    write_wrdata(tmp_path / "good.txt", volts, [np.full_like(volts, 40e-6), np.full_like(volts, -39e-6)])
+    _, column = pump.read_currents(tmp_path / "good.txt", ["i(Vup16)", "i(Vdn16)"], 0.7)
+    assert column["i(Vdn16)"][0] == pytest.approx(-39e-6)
+    write_wrdata(tmp_path / "short.txt", volts[:-1], [np.full(8, 40e-6), np.full(8, -39e-6)])
+    with pytest.raises(pump.spicerun.SimulationError):
+        pump.read_currents(tmp_path / "short.txt", ["i(Vup16)", "i(Vdn16)"], 0.7)
+    with pytest.raises(pump.spicerun.SimulationError):
+        pump.read_currents(tmp_path / "good.txt", ["i(Vup16)", "i(Vdn16)"], 0.735)

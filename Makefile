@@ -45,7 +45,8 @@ pump_seeds:
 	sed -e 's#bench/pump.py"#bench/pump.py --seeds 30"#' \
 	  -e '/^name = "pump"/,/^minutes/s/^minutes = .*/minutes = 60/' $(CONFIG) > build/pump_seeds/pll.toml
 	{ echo "# make pump_seeds CORNER=$(CORNER) (schematic, mismatch seeds 1 to 30, $$(date +%F))"; \
-	  signoff sim build/pump_seeds/pll.toml pump --corner $(CORNER) --out build/pump_seeds/$(CORNER); } \
+	  signoff sim build/pump_seeds/pll.toml pump --corner $(CORNER) --out build/pump_seeds/$(CORNER); \
+	  cat build/pump_seeds/$(CORNER)/spec/pump/$(CORNER)/command.log; } \
 	  | tee doc/runs/pump_seeds_$(CORNER).txt
 
 # The logic bench around the typical loop model, with the Icarus reset test

@@ -467,7 +467,7 @@ module logic_tb;
 
   task automatic case_registers(input real channel);
     logic [31:0] value, control, word, constant;
-    logic [31:0] bad [5];
+    logic [31:0] bad [7];
     bit reached, restarted, steady;
     real lock_us;
     int held_ratio;
@@ -478,12 +478,14 @@ module logic_tb;
     read(CHANNEL, word);
     read(CONSTANT, constant);
 
-    // channels outside 12.8 to 19.2, or wider than the field
+    // channels outside 12.8 to 19.2, the words just outside its ends, and a word wider than the field
     bad[0] = channel_word(12.79);
     bad[1] = channel_word(19.21);
     bad[2] = {3'd0, 5'd31, 24'd0};
     bad[3] = channel_word(channel) | 32'h8000_0000;
     bad[4] = 32'd0;
+    bad[5] = {3'd0, 5'd12, 24'd13421772};
+    bad[6] = {3'd0, 5'd19, 24'd3355444};
     foreach (bad[k]) begin
       write(CHANNEL, bad[k]);
       steady = 1'b1;

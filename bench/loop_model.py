@@ -42,11 +42,6 @@ SPUR_SETTLE_CYCLES = 1024
 SPUR_CYCLES = 1 << 14
 PHASE_SAMPLES = 8
 
-# pump curve, when the pump bench offers none of its own
-MISMATCH_CELLS = ("pfd", "cp", "bias")
-SEEDS = range(1, 11)
-CURVE_CODE = 16
-
 
 class ModelError(RuntimeError):
     pass
@@ -246,53 +241,18 @@ def logic_run(binary, params_path, ratio, folder, name, after_lock=AFTER_LOCK):
 
 # block measurements
 
-def own_pump_curve(folder, vdd):
-    """Pump curve of the worst mismatch seed from the pump bench's own decks, with the mean pump current
-    a code at mid window: (offsets, charges at CURVE_CODE, icp_lsb_a, worst seed)."""
-    import pump
-    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    currents, probes = pump.current_deck((CURVE_CODE,))
-    spicerun.run_deck(currents, "pump_currents", folder)
-    volts, table = spicerun.read_wrdata(folder / "currents.txt", len(probes))
-    middle = int(np.argmin(np.abs(volts - 0.40)))
-    icp_lsb = 0.5 * (abs(table[middle, 0]) + abs(table[middle, 1])) / CURVE_CODE
-
-    worst, worst_seed, worst_path = -1.0, None, None
-    for seed in SEEDS:
-        text, _ = charge.with_mismatch(library, MISMATCH_CELLS, seed)
-        path = folder / f"pump_seed{seed}.sp"
-        path.write_text(text)
-        deck, _ = pump.current_deck((CURVE_CODE,), path, f"currents{seed}.txt")
-        spicerun.run_deck(deck, f"pump_currents{seed}", folder)
-        _, seeded = spicerun.read_wrdata(folder / f"currents{seed}.txt", 2)
-        mismatch = abs(charge.worst(charge.mismatch_pct(seeded[:, 0], seeded[:, 1])))
-        if mismatch > worst:
-            worst, worst_seed, worst_path = mismatch, seed, path
-
-    offsets = np.concatenate(([0.0], pump.CURVE_OFFSETS))
-    clock = pump.clock_source(vdd)
-    stop = pump.FIRST_EDGE + (len(pump.CURVE_OFFSETS) + 1.6) * pump.PERIOD
-    deck = pump.pulse_deck(f"pump charge against phase offset, mismatch seed {worst_seed}", worst_path, clock,
-                           pump.stepped_source(vdd, offsets), stop, "curve_worst.txt", vdd)
-    spicerun.run_deck(deck, "pump_curve_worst", folder)
-    time, data = spicerun.read_wrdata(folder / "curve_worst.txt", len(pump.WINDOW) + 2)
-    middle_point = pump.WINDOW.index(0.40)
-    charges = charge.charges_per_cycle(time, data[:, middle_point], pump.FIRST_EDGE + pump.PERIOD - 1.5e-9,
-                                       pump.PERIOD, len(pump.CURVE_OFFSETS))
-    return np.asarray(pump.CURVE_OFFSETS, float), np.asarray(charges, float), icp_lsb, worst_seed, worst
-
-
 def vset_measurements(folder, vdd):
-    """Tap voltages into the filter and the time constant of vctl settling onto a new tap."""
+    """Tap voltages into the filter and the time constant of vctl settling onto the far tap, from the pump
+    bench's decks."""
     import pump
-    text = spicerun.run_deck(pump.tap_deck(), "vset_taps", folder)
+    text = spicerun.run_deck(pump.tap_deck(vdd), "vset_taps", folder)
     taps = [spicerun.measured(text, f"v(vctl{code})") for code in range(4)]
     spicerun.run_deck(pump.settle_deck(vdd), "vset_settle", folder)
     time, data = spicerun.read_wrdata(folder / "settle.txt", 1)
     vctl = data[:, 0]
     error = np.abs(vctl - vctl[-1])
-    tail = (time > 20e-9) & (error > 1e-3) & (error < 20e-3)
-    if vctl[-1] - vctl[np.searchsorted(time, 19e-9)] < 0.1 or np.count_nonzero(tail) < 10:
+    tail = (error > 1e-3) & (error < 20e-3)
+    if vctl[-1] - vctl[0] < 0.1 or np.count_nonzero(tail) < 10:
         raise ModelError("vset did not move vctl and settle within the run")
     tau = -1.0 / np.polyfit(time[tail], np.log(error[tail]), 1)[0]
     return taps, float(tau)
@@ -306,15 +266,10 @@ def measure_blocks(folder, title):
     notes = {}
     volts, freq = vco.measure_table(folder, vco.TABLE_STEP)
 
-    if hasattr(pump, "measure_curve"):
-        curve = pump.measure_curve(folder)
-        offsets, charges = np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)
-        code, icp_lsb = int(curve["code"]), float(curve["icp_lsb_a"])
-        notes.update(pump_seed=curve["worst_seed"], pump_mismatch_pct=curve["mismatch_pct"])
-    else:
-        offsets, charges, icp_lsb, seed, mismatch = own_pump_curve(folder, vdd)
-        code = CURVE_CODE
-        notes.update(pump_seed=seed, pump_mismatch_pct=mismatch)
+    curve = pump.measure_curve(folder)
+    offsets, charges = np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)
+    code, icp_lsb = int(curve["code"]), float(curve["icp_lsb_a"])
+    notes.update(pump_seed=curve["worst_seed"], pump_mismatch_pct=abs(curve["mismatch_pct"]))
 
     taps, tau = vset_measurements(folder, vdd)
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -396,10 +351,12 @@ def main():
     if args.params_only:
         source = Path(args.params_only) / "params.txt"
         read_params(source)
-        text = source.read_text().split("\n", 1)[1]
-        head = (f"# written by python3 bench/loop_model.py --params-only {args.params_only} from the parameter file "
-                f"of a loop_model run at tt ({source.read_text().splitlines()[0].lstrip('# ')})")
-        (ROOT / "model" / "params_tt.txt").write_text(head + "\n" + text)
+        title, body = source.read_text().split("\n", 1)
+        if "loop_model bench at tt" not in title:
+            raise ModelError(f"{source} does not come from a loop_model run at tt")
+        head = (f"# made by 'signoff sim signoff/pll.toml loop_model --corner tt' in {args.params_only} (block "
+                f"measurements on the schematic), copied by 'python3 bench/loop_model.py --params-only {args.params_only}'")
+        (ROOT / "model" / "params_tt.txt").write_text(head + "\n" + body)
         return
 
     # One ngspice process at a time, as the bench is budgeted.

@@ -190,8 +190,9 @@ module loop_top;
           #(after_lock_s / PS);
           $display("end_s %.12e locked %0d band %0d trim %0d vctl %.6f", $realtime * 1.0 * PS, locked, band, trim,
                    analog.vctl);
-          write_register(4'd2, 32'd0);
           @(negedge refclk);
+          addr = 4'd2;
+          repeat (2) @(negedge refclk);
           $display("status %h", rdata);
         end
         begin

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -109,13 +110,6 @@ def local_gain(values, band, vctl):
     volts, freq = values["vco"][band]
     segment = int(np.clip(np.searchsorted(volts, vctl) - 1, 0, 2))
     return float((freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment]))
-
-
-def frequency(values, band, vctl):
-    volts, freq = values["vco"][band]
-    segment = int(np.clip(np.searchsorted(volts, vctl) - 1, 0, 2))
-    slope = (freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment])
-    return float(freq[segment] + slope * (vctl - volts[segment]))
 
 
 def small_signal(values, trim, band, vctl, ratio):
@@ -371,7 +365,7 @@ def main():
     # cold start, calibration and lock over the channel grid
     failures, lock_times, margins, crossovers, closed, differences = 0, [], [], [], [], []
     for ratio in CHANNELS:
-        name = f"channel_{label(ratio).replace('+', 'p').replace('/', 'o')}"
+        name = "n" + f"{float(ratio):.3f}".rstrip("0").replace(".", "_")
         try:
             result = logic_run(binary, params_path, ratio, folder, name)
         except ModelError as failure:
@@ -385,6 +379,8 @@ def main():
             continue
         lock_times.append(result["lock_time_s"])
         band, trim, vctl = result["band"], result["trim"], result["vctl"]
+        figures[f"band_{name}"] = band
+        figures[f"trim_{name}"] = trim
         loop = small_signal(values, trim, band, vctl, ratio)
         hz, margin = loop_response.crossover(loop)
         margins.append(margin)
@@ -414,7 +410,8 @@ def main():
     figures["frac_spur_estimate_dbc"] = max(estimates)
     figures["pump_worst_seed"] = notes["pump_seed"]
     figures["pump_mismatch_pct"] = notes["pump_mismatch_pct"]
-    figures["cpu_s"] = spicerun.cpu_seconds()
+    # ngspice, the model's build and runs, and the spectra in this process
+    figures["cpu_s"] = spicerun.cpu_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
 
     for line in lines:
         print(line, file=sys.stderr)

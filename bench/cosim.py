@@ -35,11 +35,16 @@ def mash_lines(clock, outputs, reset=2e-9, n_int=16, n_frac=5592405, library=Non
     lines = [f"* {name}: mash3 for n_int={n_int} n_frac={n_frac} in d_cosim"]
 
     # reset source
+    # The reset falls just after time zero rather than starting low. The modulator's flops reset on a
+    # falling rst_n, and d_cosim evaluates the model only on an input event, so a reset that is low from
+    # the start resets nothing until a clock edge arrives, and a divider that starts late then receives
+    # an undithered sequence.
     if isinstance(reset, (int, float)):
-        if reset <= 0:
-            raise CosimError("the reset release must come after time zero")
+        if reset <= 3 * edge:
+            raise CosimError(f"the reset release must come after {3 * edge:g} s")
         reset_node = f"{name}_rst_n"
-        lines.append(f"V{name}_rst {reset_node} {vss} pwl(0 0 {reset:.6g} 0 {reset + edge:.6g} {{vdd}})")
+        lines.append(f"V{name}_rst {reset_node} {vss} pwl(0 {{vdd}} {edge:.6g} {{vdd}} {2 * edge:.6g} 0 "
+                     f"{reset:.6g} 0 {reset + edge:.6g} {{vdd}})")
     else:
         reset_node = reset
 

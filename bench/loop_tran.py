@@ -450,6 +450,7 @@ class LoopRun:
     power_up_edge: float       # the divider's edge as it powers up (s)
     path_delay: float          # reference source to refclk (s)
     stop: float
+    start_frequency: float     # oscillator before the divider powers up, with vctl at its start (Hz)
 
 
 def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase, length, window_cycles, max_step):
@@ -480,6 +481,11 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
         return time, values, found
 
     time, values, edges = probe("first_edge", f"bedframe-pll loop, {name} run, first feedback edge")
+    clock = waves.crossings(time, values[:, 2], vdd / 2)
+    clock = clock[(clock > DIVIDER_ON / 2) & (clock < DIVIDER_ON)]
+    if clock.size < 8:
+        raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
+    frequency = (clock.size - 1) / (clock[-1] - clock[0])
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:
@@ -508,7 +514,7 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
                      first_edge, stop, max_step, window, initial, vco_table, early, copy="mmd" not in stand_ins)
     text = runs.run(deck, name)
     time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", 6)
-    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop)
+    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop, frequency)
 
 
 def loop_edges(run, vdd):
@@ -690,6 +696,9 @@ def main():
     vco_table = (points, np.interp(points, np.sort(volts), freqs[np.argsort(volts)]))
     start = dict(band=band, trim=trim, vctl=preset, zero=preset)
 
+    def table_frequency(volts):
+        return float(np.interp(volts, *vco_table, left=np.nan, right=np.nan))
+
     def settling_run(name, stand_ins, step):
         run = closed_loop(runs, name, stand_ins, **start, vco_table=vco_table, phase=STEP,
                           length=args.settle + JUDGED_CYCLES * REF_PERIOD, window_cycles=JUDGED_CYCLES, max_step=step)
@@ -755,6 +764,8 @@ def main():
             "correction_right": int(np.sign(answer.correction) == np.sign(answer.offset)),
             "vctl_v": transistor_vctl,
             "reference_delay_ps": locked_run.path_delay * 1e12,
+            "start_frequency_ghz": locked_run.start_frequency / 1e9,
+            "start_frequency_error_pct": 100 * (locked_run.start_frequency / table_frequency(vctl) - 1),
         })
         run = locked_run
         power = powers(run, vdd)

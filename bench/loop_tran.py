@@ -493,15 +493,16 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     path_delay = copies[0] - COPY_EDGE
 
     # The divider's power-up edge reaches the PFD, and alone it would hold the pump down until the first
-    # reference edge, so the reference gives one edge against it. The steady train follows, `phase`
-    # early against the next feedback edge plus the modulator's mean quantization phase, which a locked
-    # loop leaves between the edges. The PFD's answer to the first pair moves that next edge, so a second
-    # short run with the early edge finds it.
-    period = REF_PERIOD / MEAN_RATIO
+    # reference edge, so the reference gives one edge against it. The steady train follows, early
+    # against the next feedback edge by `phase` plus the modulator's own phase there, which a locked loop
+    # leaves between the edges. The power-up edge is the modulator's first clock, so that next edge
+    # starts the divider period of its second ratio. The PFD's answer to the first pair moves that edge,
+    # so a second short run with the early edge finds it.
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
+    own = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)[1]
     early = edges[0] - path_delay
     _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair", early)
-    first_edge = answered[1] + period * mean_phase - phase - path_delay
+    first_edge = answered[1] - own - phase - path_delay
     if first_edge - early < REF_PERIOD / 4 + 4 * REFERENCE_EDGE:
         raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
                         f"is too short for the reference's first edge against its end")

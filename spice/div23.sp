@@ -2,58 +2,63 @@
 
 .subckt div23 fin fout modin modout p vdd vss
 
+* Each flip-flop holds stage two with a weak keeper (one fin at 80 nm) while its clock is stopped low, and
+* its two-fin stage-two stacks override that keeper. The clock PMOS of every stage one sits next to the
+* stage-one node, with the data devices between it and the supply, so that their shared node can't charge
+* stage one while the clock is high.
+
 * prescaler flip-flop, fout = nor(fout, swallow)
-Ncount_pc count_x fin count_xp vdd pmos_lvt l=20n nfin=1 $ minimum, next to the stage-one node so that no charge is shared into it while fin is high
-Ncount_pa count_xp count_b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Ncount_ps count_xp swallow_b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Ncount_na count_x count_b count_xn vss nmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Ncount_ns count_xn swallow_b vss vss nmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Ncount_yp count_y fin vdd vdd pmos_lvt l=20n nfin=1 $ precharge has a whole half period
-Ncount_yd count_y count_x count_yn vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Ncount_yc count_yn fin vss vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Ncount_bp count_b count_y vdd vdd pmos_lvt l=20n nfin=2 $ overrides the keeper with 3x margin
-Ncount_bc count_b fin count_bn vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Ncount_bd count_bn count_y vss vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Ncount_kp count_b fout vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
-Ncount_kn count_b fout vss vss nmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
+Ncount_pc count_x fin count_xp vdd pmos_lvt l=20n nfin=1
+Ncount_pa count_xp count_b vdd vdd pmos_lvt l=20n nfin=1
+Ncount_ps count_xp swallow_b vdd vdd pmos_lvt l=20n nfin=1
+Ncount_na count_x count_b count_xn vss nmos_lvt l=20n nfin=1
+Ncount_ns count_xn swallow_b vss vss nmos_lvt l=20n nfin=1
+Ncount_yp count_y fin vdd vdd pmos_lvt l=20n nfin=1
+Ncount_yd count_y count_x count_yn vss nmos_lvt l=20n nfin=2
+Ncount_yc count_yn fin vss vss nmos_lvt l=20n nfin=2
+Ncount_bp count_b count_y vdd vdd pmos_lvt l=20n nfin=2
+Ncount_bc count_b fin count_bn vss nmos_lvt l=20n nfin=2
+Ncount_bd count_bn count_y vss vss nmos_lvt l=20n nfin=2
+Ncount_kp count_b fout vdd vdd pmos_lvt l=80n nfin=1
+Ncount_kn count_b fout vss vss nmos_lvt l=80n nfin=1
 Nfout_p fout count_b vdd vdd pmos_lvt l=20n nfin=3 $ clocks the next cell, about 20 fins of gate
-Nfout_n fout count_b vss vss nmos_lvt l=20n nfin=3 $ clocks the next cell, about 20 fins of gate
+Nfout_n fout count_b vss vss nmos_lvt l=20n nfin=3
 
 * swallow flip-flop, swallow = fout and p and modin
-Nswallow_pc swallow_x fin swallow_xp vdd pmos_lvt l=20n nfin=1 $ minimum, next to the stage-one node so that no charge is shared into it while fin is high
-Nswallow_pf swallow_xp fout vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nswallow_pp swallow_xp p vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nswallow_pm swallow_xp modin vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nswallow_nf swallow_x fout swallow_xf vss nmos_lvt l=20n nfin=1 $ minimum, p and modin settle a period ahead
-Nswallow_np swallow_xf p swallow_xm vss nmos_lvt l=20n nfin=1 $ minimum, p and modin settle a period ahead
-Nswallow_nm swallow_xm modin vss vss nmos_lvt l=20n nfin=1 $ minimum, p and modin settle a period ahead
-Nswallow_yp swallow_y fin vdd vdd pmos_lvt l=20n nfin=1 $ precharge has a whole half period
-Nswallow_yd swallow_y swallow_x swallow_yn vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Nswallow_yc swallow_yn fin vss vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Nswallow_bp swallow_b swallow_y vdd vdd pmos_lvt l=20n nfin=2 $ overrides the keeper with 3x margin
-Nswallow_bc swallow_b fin swallow_bn vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Nswallow_bd swallow_bn swallow_y vss vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Nswallow_kp swallow_b swallow vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
-Nswallow_kn swallow_b swallow vss vss nmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
-Nswallow_op swallow swallow_b vdd vdd pmos_lvt l=20n nfin=1 $ drives only the keeper
-Nswallow_on swallow swallow_b vss vss nmos_lvt l=20n nfin=1 $ drives only the keeper
+Nswallow_pc swallow_x fin swallow_xp vdd pmos_lvt l=20n nfin=1
+Nswallow_pf swallow_xp fout vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_pp swallow_xp p vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_pm swallow_xp modin vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_nf swallow_x fout swallow_xf vss nmos_lvt l=20n nfin=1
+Nswallow_np swallow_xf p swallow_xm vss nmos_lvt l=20n nfin=1
+Nswallow_nm swallow_xm modin vss vss nmos_lvt l=20n nfin=1
+Nswallow_yp swallow_y fin vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_yd swallow_y swallow_x swallow_yn vss nmos_lvt l=20n nfin=2
+Nswallow_yc swallow_yn fin vss vss nmos_lvt l=20n nfin=2
+Nswallow_bp swallow_b swallow_y vdd vdd pmos_lvt l=20n nfin=2
+Nswallow_bc swallow_b fin swallow_bn vss nmos_lvt l=20n nfin=2
+Nswallow_bd swallow_bn swallow_y vss vss nmos_lvt l=20n nfin=2
+Nswallow_kp swallow_b swallow vdd vdd pmos_lvt l=80n nfin=1
+Nswallow_kn swallow_b swallow vss vss nmos_lvt l=80n nfin=1
+Nswallow_op swallow swallow_b vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_on swallow swallow_b vss vss nmos_lvt l=20n nfin=1
 
 * end-of-cycle flip-flop, modout = fout and modin
-Nmod_pc mod_x fin mod_xp vdd pmos_lvt l=20n nfin=1 $ minimum, next to the stage-one node so that no charge is shared into it while fin is high
-Nmod_pf mod_xp fout vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nmod_pm mod_xp modin vdd vdd pmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nmod_nf mod_x fout mod_xn vss nmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nmod_nm mod_xn modin vss vss nmos_lvt l=20n nfin=1 $ minimum, stage one only loads stage two
-Nmod_yp mod_y fin vdd vdd pmos_lvt l=20n nfin=1 $ precharge has a whole half period
-Nmod_yd mod_y mod_x mod_yn vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Nmod_yc mod_yn fin vss vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Nmod_bp mod_b mod_y vdd vdd pmos_lvt l=20n nfin=2 $ overrides the keeper with 3x margin
-Nmod_bc mod_b fin mod_bn vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Nmod_bd mod_bn mod_y vss vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Nmod_kp mod_b modout vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
-Nmod_kn mod_b modout vss vss nmos_lvt l=80n nfin=1 $ weak keeper, holds the state while fin is stopped low
+Nmod_pc mod_x fin mod_xp vdd pmos_lvt l=20n nfin=1
+Nmod_pf mod_xp fout vdd vdd pmos_lvt l=20n nfin=1
+Nmod_pm mod_xp modin vdd vdd pmos_lvt l=20n nfin=1
+Nmod_nf mod_x fout mod_xn vss nmos_lvt l=20n nfin=1
+Nmod_nm mod_xn modin vss vss nmos_lvt l=20n nfin=1
+Nmod_yp mod_y fin vdd vdd pmos_lvt l=20n nfin=1
+Nmod_yd mod_y mod_x mod_yn vss nmos_lvt l=20n nfin=2
+Nmod_yc mod_yn fin vss vss nmos_lvt l=20n nfin=2
+Nmod_bp mod_b mod_y vdd vdd pmos_lvt l=20n nfin=2
+Nmod_bc mod_b fin mod_bn vss nmos_lvt l=20n nfin=2
+Nmod_bd mod_bn mod_y vss vss nmos_lvt l=20n nfin=2
+Nmod_kp mod_b modout vdd vdd pmos_lvt l=80n nfin=1
+Nmod_kn mod_b modout vss vss nmos_lvt l=80n nfin=1
 Nmodout_p modout mod_b vdd vdd pmos_lvt l=20n nfin=2 $ drives the previous cell's stage one and the extension
-Nmodout_n modout mod_b vss vss nmos_lvt l=20n nfin=2 $ drives the previous cell's stage one and the extension
+Nmodout_n modout mod_b vss vss nmos_lvt l=20n nfin=2
 
 * wire load
 Cw_count_xp count_xp vss {cwire}

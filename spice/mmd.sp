@@ -10,55 +10,56 @@ Xcell4 clock4 div4 vdd mod3 p4 vdd vss div23
 
 * extension flip-flop
 * n4 is taken in only at the third cell's end-of-cycle event (mod2 rising), so a change of n4 in
-* mid-cycle can neither end the running cycle early nor stretch it.
-Next_pc ext_x mod2 ext_xp vdd pmos_lvt l=20n nfin=1 $ minimum, next to the stage-one node so that no charge is shared into it while mod2 is high
-Next_pd ext_xp n4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, loads one stage-two gate
-Next_nd ext_x n4 vss vss nmos_lvt l=20n nfin=1 $ minimum, loads one stage-two gate
-Next_yp ext_y mod2 vdd vdd pmos_lvt l=20n nfin=1 $ precharge has a whole half period
-Next_yd ext_y ext_x ext_yn vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Next_yc ext_yn mod2 vss vss nmos_lvt l=20n nfin=2 $ two-high stack must discharge before stage one moves
-Next_bp ext_b ext_y vdd vdd pmos_lvt l=20n nfin=2 $ overrides the keeper with 3x margin
-Next_bc ext_b mod2 ext_bn vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Next_bd ext_bn ext_y vss vss nmos_lvt l=20n nfin=2 $ stack overrides the keeper with 2x margin
-Next_kp ext_b ext vdd vdd pmos_lvt l=80n nfin=1 $ weak keeper, mod2 stays low for most of a cycle
-Next_kn ext_b ext vss vss nmos_lvt l=80n nfin=1 $ weak keeper, mod2 stays low for most of a cycle
-Next_op ext ext_b vdd vdd pmos_lvt l=20n nfin=1 $ drives two gate inputs
-Next_on ext ext_b vss vss nmos_lvt l=20n nfin=1 $ drives two gate inputs
+* mid-cycle can neither end the running cycle early nor stretch it. mod2 stays low for most of a cycle,
+* so stage two has a weak keeper as in div23.
+Next_pc ext_x mod2 ext_xp vdd pmos_lvt l=20n nfin=1
+Next_pd ext_xp n4 vdd vdd pmos_lvt l=20n nfin=1
+Next_nd ext_x n4 vss vss nmos_lvt l=20n nfin=1
+Next_yp ext_y mod2 vdd vdd pmos_lvt l=20n nfin=1
+Next_yd ext_y ext_x ext_yn vss nmos_lvt l=20n nfin=2
+Next_yc ext_yn mod2 vss vss nmos_lvt l=20n nfin=2
+Next_bp ext_b ext_y vdd vdd pmos_lvt l=20n nfin=2
+Next_bc ext_b mod2 ext_bn vss nmos_lvt l=20n nfin=2
+Next_bd ext_bn ext_y vss vss nmos_lvt l=20n nfin=2
+Next_kp ext_b ext vdd vdd pmos_lvt l=80n nfin=1
+Next_kn ext_b ext vss vss nmos_lvt l=80n nfin=1
+Next_op ext ext_b vdd vdd pmos_lvt l=20n nfin=1
+Next_on ext ext_b vss vss nmos_lvt l=20n nfin=1
 
 * fourth cell clock gate
 * With ext low the fourth cell is stopped with its clock low, in the state it has at the start of a
 * 16 to 31 cycle, and the keepers in div23 hold that state. ext only moves while div3 is low.
-Ngate_pd clock4_b div3 vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Ngate_pe clock4_b ext vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Ngate_nd clock4_b div3 gate_n vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
-Ngate_ne gate_n ext vss vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
+Ngate_pd clock4_b div3 vdd vdd pmos_lvt l=20n nfin=1
+Ngate_pe clock4_b ext vdd vdd pmos_lvt l=20n nfin=1
+Ngate_nd clock4_b div3 gate_n vss nmos_lvt l=20n nfin=2
+Ngate_ne gate_n ext vss vss nmos_lvt l=20n nfin=2
 Nclock4_p clock4 clock4_b vdd vdd pmos_lvt l=20n nfin=2 $ clocks the fourth cell, about 20 fins of gate
-Nclock4_n clock4 clock4_b vss vss nmos_lvt l=20n nfin=2 $ clocks the fourth cell, about 20 fins of gate
+Nclock4_n clock4 clock4_b vss vss nmos_lvt l=20n nfin=2
 
 * third cell modulus input, mod3 or not ext
-Nmod3_p mod3_b mod3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one nand input
-Nmod3_n mod3_b mod3 vss vss nmos_lvt l=20n nfin=1 $ minimum, one nand input
-Nmodin_pm mod3_in mod3_b vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Nmodin_pe mod3_in ext vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Nmodin_nm mod3_in mod3_b modin_n vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
-Nmodin_ne modin_n ext vss vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
+Nmod3_p mod3_b mod3 vdd vdd pmos_lvt l=20n nfin=1
+Nmod3_n mod3_b mod3 vss vss nmos_lvt l=20n nfin=1
+Nmodin_pm mod3_in mod3_b vdd vdd pmos_lvt l=20n nfin=1
+Nmodin_pe mod3_in ext vdd vdd pmos_lvt l=20n nfin=1
+Nmodin_nm mod3_in mod3_b modin_n vss nmos_lvt l=20n nfin=2
+Nmodin_ne modin_n ext vss vss nmos_lvt l=20n nfin=2
 
 * fourth cell swallow bit, n3 and n4
 * It is gated by n4 itself, not by ext, so the last 16 to 31 cycle leaves the fourth cell with no swallow
 * pending. The stopped cell can't take in n3, so a step from 8-15 straight to 24-31 gives one cycle
 * 8 short. Every other step is whole, which covers all the ratios in use (9 to 23).
-Np4_p3 p4_b n3 vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Np4_p4 p4_b n4 vdd vdd pmos_lvt l=20n nfin=1 $ nand, minimum
-Np4_n3 p4_b n3 p4_n vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
-Np4_n4 p4_n n4 vss vss nmos_lvt l=20n nfin=2 $ nand stack matched to one pmos fin
-Np4_op p4 p4_b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one stage-one input
-Np4_on p4 p4_b vss vss nmos_lvt l=20n nfin=1 $ minimum, one stage-one input
+Np4_p3 p4_b n3 vdd vdd pmos_lvt l=20n nfin=1
+Np4_p4 p4_b n4 vdd vdd pmos_lvt l=20n nfin=1
+Np4_n3 p4_b n3 p4_n vss nmos_lvt l=20n nfin=2
+Np4_n4 p4_n n4 vss vss nmos_lvt l=20n nfin=2
+Np4_op p4 p4_b vdd vdd pmos_lvt l=20n nfin=1
+Np4_on p4 p4_b vss vss nmos_lvt l=20n nfin=1
 
 * output buffer
-Nfout_bp fout_b mod0 vdd vdd pmos_lvt l=20n nfin=1 $ first stage, light load on mod0
-Nfout_bn fout_b mod0 vss vss nmos_lvt l=20n nfin=1 $ first stage, light load on mod0
-Nfout_p fout fout_b vdd vdd pmos_lvt l=20n nfin=3 $ drives the PFD and the modulator clock tree
-Nfout_n fout fout_b vss vss nmos_lvt l=20n nfin=3 $ drives the PFD and the modulator clock tree
+Nfout_bp fout_b mod0 vdd vdd pmos_lvt l=20n nfin=1
+Nfout_bn fout_b mod0 vss vss nmos_lvt l=20n nfin=1
+Nfout_p fout fout_b vdd vdd pmos_lvt l=20n nfin=3 $ drives the PFD and the modulator clock buffer
+Nfout_n fout fout_b vss vss nmos_lvt l=20n nfin=3
 
 * wire load
 Cw_div1 div1 vss {cwire}

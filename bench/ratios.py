@@ -71,3 +71,50 @@ def edges_from_wrdata(path, level, columns=2):
         return [crossings(data[:, 0], data[:, 2 * k + 1], level) for k in range(columns)]
     except WaveError as failure:
         raise RatioError(f"{path}: {failure}") from None
+
+
+def capture_instants(time, clock, output, modulus, level):
+    """Rising clock edges at which a 2/3 cell's swallow flip-flop takes in its ratio bit.
+
+    The flip-flop loads output and bit and modulus on every rising clock edge, so the bit counts only at
+    the edges where the cell's output and its modulus input are both high.
+    """
+    try:
+        edges = crossings(time, clock, level)
+    except WaveError as failure:
+        raise RatioError(f"clock: {failure}") from None
+    enabled = (np.interp(edges, time, output) > level) & (np.interp(edges, time, modulus) > level)
+    return edges[enabled]
+
+
+def path_delay(time, source, pin, level):
+    """Longest delay from a crossing of source to the next crossing of pin in the same direction."""
+    delays = []
+    for rising in (True, False):
+        try:
+            starts, ends = crossings(time, source, level, rising), crossings(time, pin, level, rising)
+        except WaveError as failure:
+            raise RatioError(f"bit path: {failure}") from None
+        for start in starts:
+            later = ends[ends > start]
+            if later.size == 0:
+                raise RatioError(f"no change at the pin after the source changed at {start:.4e} s")
+            delays.append(later[0] - start)
+    if not delays:
+        raise RatioError("the bit never changes, so its path delay is unknown")
+    return max(delays)
+
+
+def sampling_lead(output_edges, captures):
+    """Longest time from a sampling instant to the next output edge, and that instant.
+
+    Instants after the last output edge are left out, because the edge that ends their cycle is not seen.
+    """
+    outputs = _edge_array(output_edges, "output")
+    captures = np.asarray(captures, float)
+    captures = captures[captures < outputs[-1]]
+    if captures.size == 0:
+        raise RatioError("no sampling instant before the last output edge")
+    leads = outputs[np.searchsorted(outputs, captures, side="right")] - captures
+    worst = int(np.argmax(leads))
+    return float(leads[worst]), float(captures[worst])

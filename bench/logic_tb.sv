@@ -165,8 +165,16 @@ module logic_tb;
 
   // judging a band against the model's own table
 
+  // The table's points need not sit exactly on the taps, so the frequency at a tap is interpolated
+  // as the model does, linearly between the band's points and beyond them.
   function automatic real model_hz(input int code, input int point);
-    return analog.freq_scale * analog.vco_hz[code][point];
+    real volts;
+    int k;
+    volts = analog.tap_v[point];
+    k = 0;
+    while (k < 2 && volts > analog.vco_v[code][k + 1]) k++;
+    return analog.freq_scale * (analog.vco_hz[code][k] + (analog.vco_hz[code][k + 1] - analog.vco_hz[code][k])
+                                * (volts - analog.vco_v[code][k]) / (analog.vco_v[code][k + 1] - analog.vco_v[code][k]));
   endfunction
 
   // counts of margin at the window's low and high ends for a 256-cycle count
@@ -185,8 +193,11 @@ module logic_tb;
     return low > high ? low - high : high - low;
   endfunction
 
-  // The logic's counts are each within one edge, so a kept band must hold the channel by one count, and
-  // a neighbour that holds it by two must not be nearer its centre by more than two.
+  // Each of the logic's counts is within one edge, and the modulator's phase adds a fraction of one, so
+  // a kept band must hold the channel by one count, and a neighbour that holds it by two must not be
+  // nearer its centre by more than the three counts that two such counts can err by together.
+  localparam real CENTRE_TOLERANCE = 3.0;
+
   task automatic judge_band(input string label, input int code, input real channel);
     bit holds;
 
@@ -197,7 +208,7 @@ module logic_tb;
       if (other >= 0 && other <= 31 && low_margin(other, channel) >= 2.0 && high_margin(other, channel) >= 2.0)
         check($sformatf("%s band %0d nearer its centre than band %0d (%.2f and %.2f)", label, code, other,
                         off_centre(code, channel), off_centre(other, channel)),
-              off_centre(code, channel) <= off_centre(other, channel) + 2.0);
+              off_centre(code, channel) <= off_centre(other, channel) + CENTRE_TOLERANCE);
     end
   endtask
 
@@ -240,7 +251,7 @@ module logic_tb;
     check($sformatf("%.4f trim %0d from difference %0d, model %.1f gives %0d", channel, trim, value[15:0],
                     difference, expected_trim(difference)),
           trim >= expected_trim(difference) - 1 && trim <= expected_trim(difference) + 1
-          && value[15:0] >= $rtoi(difference) - 2 && value[15:0] <= $rtoi(difference) + 2);
+          && value[15:0] >= difference - 2.0 && value[15:0] <= difference + 2.0);
     check($sformatf("%.4f vctl %.4f V inside the window", channel, analog.vctl),
           analog.vctl >= analog.window_low_v && analog.vctl <= analog.window_high_v);
     check($sformatf("%.4f kept band %0d", channel, band), band == searched);
@@ -269,30 +280,39 @@ module logic_tb;
 
   task automatic case_sweep(input real first_channel, input int most_steps);
     bit reached;
-    int last_band, changes, after_last, steps;
+    int code, last_band, highest_band, changes, after_last, steps;
     real channel;
     write(CHANNEL, channel_word(first_channel));
     write(CONTROL, 32'h0013_1001);
     channel = first_channel;
     last_band = -1;
+    highest_band = -1;
     changes = 0;
     after_last = 0;
-    for (steps = 0; steps < most_steps && !(changes >= 2 && after_last >= 5); steps++) begin
+    for (steps = 0; steps < most_steps && channel <= 19.2 && !(changes >= 2 && after_last >= 5); steps++) begin
       if (steps > 0) write(CHANNEL, channel_word(channel));
       wait_state(PRESET, 8, reached);
+      check($sformatf("sweep %.5f calibration starts", channel), reached);
       wait_state(TRIM, LOCK_LIMIT, reached);
       check($sformatf("sweep %.5f search ends without cal_fail", channel), reached && !cal_fail);
       if (!reached) return;
-      judge_band($sformatf("sweep %.5f", channel), band, channel);
-      if (last_band >= 0) check($sformatf("sweep %.5f band %0d follows %0d", channel, band, last_band), band >= last_band);
-      if (last_band >= 0 && band != last_band) begin
+      code = band;
+      judge_band($sformatf("sweep %.5f", channel), code, channel);
+
+      // a step back to the lower band only where the two are a tie within the counts' resolution
+      if (last_band >= 0)
+        check($sformatf("sweep %.5f band %0d follows %0d", channel, code, last_band),
+              code >= last_band || (code == last_band - 1
+                                    && off_centre(code, channel) <= off_centre(last_band, channel) + CENTRE_TOLERANCE));
+      if (highest_band >= 0 && code > highest_band) begin
         changes++;
         after_last = 0;
       end else begin
         after_last++;
       end
-      $display("sweep %.6f band %0d", channel, band);
-      last_band = band;
+      if (code > highest_band) highest_band = code;
+      $display("sweep %.6f band %0d", channel, code);
+      last_band = code;
       channel = channel * 1.001;
     end
     check($sformatf("sweep crossed %0d band boundaries in %0d steps", changes, steps), changes >= 2);

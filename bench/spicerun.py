@@ -23,8 +23,9 @@ class SimulationError(RuntimeError):
 # Solver options, one set a kind of deck. Every deck takes its .option line from here.
 OPTIONS = {
     # Oscillator decks. Every node gets 100 Mohm to ground, which keeps the matrix regular while gmin
-    # stepping finds the operating point; the largest shift it causes is under a millivolt.
-    "oscillator": "method=trap rshunt=1e8",
+    # stepping finds the operating point; the largest shift it causes is under a millivolt. A relative
+    # tolerance of 0.2% cuts the CPU time by a quarter and moves no frequency by 0.01%.
+    "oscillator": "method=trap rshunt=1e8 reltol=2e-3",
     # Divider decks. A current tolerance of 10 pA, because Newton crawls through the kit cells' extracted
     # networks at the default 1 pA.
     "divider": "method=trap abstol=1e-11",

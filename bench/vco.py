@@ -26,27 +26,44 @@ SEEDS = range(1, 11)
 MISMATCH_CELLS = ("vco", "bias")
 
 # time steps
-# Coverage and overlap take 4 ps, which reads about 0.5% high against 1 ps. The table that sets the
-# loop's preset is read at the loop run's own step.
-COVERAGE_STEP = 4e-12
+# Coverage and overlap take 3 ps, which reads about 0.4% high against 1 ps. At 4 ps the ff decks stop with
+# a timestep too small. The table that sets the loop's preset is read at the loop run's own step.
+COVERAGE_STEP = 3e-12
 TABLE_STEP = 2e-12
 
 # timing of a run
-# The first code gets START for the kick and the growth of the swing. Each code then runs for SEGMENT,
-# and its frequency is read from the last two windows of WINDOW_CYCLES periods. A code whose two windows
-# differ by more than AGREE is run again alone, for twice as long each time up to LONGEST.
-START = 3e-9
-SEGMENT = 4e-9
-WINDOW_CYCLES = 6
+# The first code gets START for the kick and the growth of the swing. Each code then runs for its settling
+# cycles and two windows of WINDOW_CYCLES periods at the lowest frequency its code is expected to have at
+# any corner, and its frequency is read from the last two windows. A step that changes more bits, or a
+# jump of several codes, upsets the legs' gates and bias for longer, and the lowest codes settle slowest.
+# A code whose two windows differ by more than AGREE is run again alone, twice as long each time up to
+# LONGEST times.
+START = 2.5e-9
+SETTLE_CYCLES = 2
+SETTLE_PER_BIT = 2
+SETTLE_LOW_CODES = (8, 2)
+SETTLE_JUMP = 12
+WINDOW_CYCLES = 2
+FLOOR = (2.0e9, 4.4e9)
+# Once a code has been read, its windows are set from that reading instead, with these shares of it for
+# the higher taps and for the mismatch draws, which move a band by up to 8%.
+FLOOR_SHARE = (0.97, 0.88)
 AGREE = 0.002
-LONGEST = 64e-9
+LONGEST = 16
 EDGE = 20e-12
-GROUP = 8
+
+# One ngspice process a tap runs every code in turn. A process's start-up and operating point take 0.1
+# to 0.3 CPU seconds against about 70 for its transient, so several runs in one process would save little.
+GROUP = 32
 
 # subcircuits a deck instantiates, which the bench's cell list must hand it
 NEEDED = ("vco", "cml2cmos", "vset", "bias", "lpf", "div23", "BUFx2_ASAP7_75t_L")
 OPERATING_POINT = ("", ".option gminsteps=0",
                    ".nodeset v(ivco)=0.4 v(xvco.vb1)=0.09 v(xvco.td)=0.45 v(xvco.gp)=0.4 v(xvco.gn)=0.4")
+
+
+# codes run again for longer, as (tap, code, stretch)
+RERUNS = []
 
 
 class BenchError(RuntimeError):
@@ -76,11 +93,29 @@ def bit_source(name, levels, times, vdd):
     return [f"V{name} {name}_drive 0 PWL({' '.join(points)})", f"R{name} {name}_drive {name} 1k"]
 
 
-def segment_starts(count, segment):
-    return [0.0] + [START + index * segment for index in range(1, count)]
+def settling_cycles(before, code):
+    cycles = SETTLE_CYCLES + SETTLE_PER_BIT * (bin(before ^ code).count("1") - 1)
+    if code < SETTLE_LOW_CODES[0]:
+        cycles += SETTLE_LOW_CODES[1]
+    return max(cycles, SETTLE_JUMP) if abs(code - before) > 1 else cycles
 
 
-def deck(tap, codes, data, step, segment=SEGMENT, netlist=None, iref=IREF, start=""):
+def segment_length(before, code, stretch=1, floors=None):
+    """Settling and two windows at the lowest frequency expected of the code: from `floors` where it has
+    been measured, else the lowest expected at any corner."""
+    floor = (floors or {}).get(code) or FLOOR[0] * (FLOOR[1] / FLOOR[0]) ** (code / (len(CODES) - 1))
+    return stretch * (settling_cycles(before, code) + 2 * WINDOW_CYCLES + 1) / floor
+
+
+def segment_starts(codes, stretch=1, floors=None):
+    """Start of each code's segment and the end of the last one."""
+    starts = [0.0, START + segment_length(codes[0], codes[0], stretch, floors)]
+    for before, code in zip(codes, codes[1:]):
+        starts.append(starts[-1] + segment_length(before, code, stretch, floors))
+    return starts
+
+
+def deck(tap, codes, data, step, stretch=1, netlist=None, iref=IREF, start="", floors=None):
     """Band codes one after another at one vset tap, the oscillator fed from bias and loaded as in pll_core.
 
     `netlist` replaces signoff's netlist (a mismatch draw), and `start` adds options for the operating point.
@@ -93,8 +128,8 @@ def deck(tap, codes, data, step, segment=SEGMENT, netlist=None, iref=IREF, start
     if absent:
         raise BenchError(f"the netlist holds no {', '.join(absent)}; list them in the bench's cell")
     vdd = spicerun.corner_param("vdd")
-    starts = segment_starts(len(codes), segment)
-    stop = START + len(codes) * segment
+    starts = segment_starts(codes, stretch, floors)
+    stop = starts[-1]
     header = spicerun.header_lines()
     if netlist is not None:
         header = re.sub(r'(?m)^\.include "[^"]*"\n\Z', f'.include "{netlist}"\n', header)
@@ -151,10 +186,10 @@ Cw_mod0 mod0 0 {{cwire}}
 Cw_clkbuf clkbuf 0 {{cwire}}
 
 * start kick
-* A 20 uA, 20 ps pulse into outp stands in for noise and starts the oscillator. An .ic on the outputs
+* A 200 uA, 20 ps pulse into outp stands in for noise and starts the oscillator. An .ic on the outputs
 * would do the same, but the operating point under it passes through a singular matrix in about one run
 * in ten, which loses the run.
-Ikick 0 outp PULSE(0 20u 20p 5p 5p 20p 1)
+Ikick 0 outp PULSE(0 200u 20p 5p 5p 20p 1)
 
 .save v(outp) v(outn) v(clk) v(vctl) i(vvco) i(vbuf)
 .control
@@ -165,10 +200,10 @@ wrdata {data} v(outp) v(outn) v(clk) v(vctl) i(vvco) i(vbuf)
 """
 
 
-def read_segments(path, tap, codes, segment, vdd):
+def read_segments(path, tap, codes, stretch, vdd, floors=None):
     """{code: Run} from one deck's record; a code without two windows of oscillation gets None."""
     time, values = spicerun.read_wrdata(path, 6)
-    starts = segment_starts(len(codes), segment) + [START + len(codes) * segment]
+    starts = segment_starts(codes, stretch, floors)
     runs = {}
     for index, code in enumerate(codes):
         begin, end = starts[index], starts[index + 1]
@@ -184,12 +219,13 @@ def read_segments(path, tap, codes, segment, vdd):
             runs[code] = None
             continue
         late = inside & (time >= read_from)
+        windows = inside & (time >= read_from - WINDOW_CYCLES / first)
         duty = float("nan")
         try:
-            clock = waves.frequency(time[late], values[late, 2], vdd / 2, settle=read_from, least_cycles=3)
+            clock = waves.frequency(time[windows], values[windows, 2], vdd / 2, least_cycles=WINDOW_CYCLES)
             if abs(clock / second - 1) > 0.01:
                 raise waves.WaveError(f"it runs at {clock:.4g} Hz against {second:.4g} Hz")
-            duty = waves.duty_cycle(time[late], values[late, 2], vdd / 2, settle=read_from)
+            duty = waves.duty_cycle(time[windows], values[windows, 2], vdd / 2)
         except waves.WaveError as error:
             # Outside the served range the buffer is not asked to follow.
             if bands.SERVED[0] <= second <= bands.SERVED[1]:
@@ -200,7 +236,7 @@ def read_segments(path, tap, codes, segment, vdd):
     return runs
 
 
-def run_deck(tap, codes, name, folder, step, segment=SEGMENT, netlist=None, iref=IREF):
+def run_deck(tap, codes, name, folder, step, stretch=1, netlist=None, iref=IREF, floors=None):
     """Run one deck, and repeat it along another path to the operating point if the first one fails there.
 
     The first Newton solve fails in most of these runs, and the gmin stepping that follows passes through a
@@ -209,8 +245,10 @@ def run_deck(tap, codes, name, folder, step, segment=SEGMENT, netlist=None, iref
     """
     for start in OPERATING_POINT:
         try:
-            spicerun.run_deck(deck(tap, codes, f"{name}.dat", step, segment, netlist, iref, start), name, folder)
-            return read_segments(Path(folder) / f"{name}.dat", tap, codes, segment, spicerun.corner_param("vdd"))
+            spicerun.run_deck(deck(tap, codes, f"{name}.dat", step, stretch, netlist, iref, start, floors), name,
+                              folder)
+            return read_segments(Path(folder) / f"{name}.dat", tap, codes, stretch, spicerun.corner_param("vdd"),
+                                 floors)
         except spicerun.SimulationError as error:
             if not re.search(r"singular matrix|op failed|source stepping failed", str(error), re.I):
                 raise
@@ -218,32 +256,38 @@ def run_deck(tap, codes, name, folder, step, segment=SEGMENT, netlist=None, iref
     raise failure
 
 
-def settled(tap, codes, name, folder, step, netlist=None, iref=IREF):
+def settled(tap, codes, name, folder, step, netlist=None, iref=IREF, floors=None):
     """{code: Run} read once settled; a code that has not settled is run alone for longer, up to LONGEST."""
-    runs = run_deck(tap, codes, name, folder, step, SEGMENT, netlist, iref)
+    runs = run_deck(tap, codes, name, folder, step, 1, netlist, iref, floors)
     for code in codes:
-        segment = SEGMENT
+        stretch = 1
         while runs[code] is None or abs(runs[code].drift) > AGREE:
-            segment *= 2
-            if segment > LONGEST:
+            stretch *= 2
+            if stretch > LONGEST:
                 state = "no oscillation" if runs[code] is None else f"windows differ by {100 * runs[code].drift:.2f}%"
-                raise BenchError(f"band {code} tap {tap} has not settled in {LONGEST * 1e9:g} ns: {state}")
-            runs[code] = run_deck(tap, [code], f"{name}_band{code:02d}_{segment * 1e9:g}ns", folder, step,
-                                  segment, netlist, iref)[code]
+                raise BenchError(f"band {code} tap {tap} has not settled in {LONGEST} times its run: {state}")
+            runs[code] = run_deck(tap, [code], f"{name}_band{code:02d}_x{stretch}", folder, step, stretch,
+                                  netlist, iref, floors)[code]
+            RERUNS.append((tap, code, stretch))
     return runs
 
 
-def measure_codes(codes, taps=TAPS, folder=None, step=COVERAGE_STEP, netlist=None, iref=IREF, label=""):
-    """Run every (code, tap), a group of codes a deck at each tap, side by side; return {(code, tap): Run}."""
+def measure_codes(codes, taps=TAPS, folder=None, step=COVERAGE_STEP, netlist=None, iref=IREF, label="",
+                  floors=None):
+    """Run every (code, tap), a group of codes a deck at each tap, side by side; return {(code, tap): Run}.
+
+    Each deck runs its codes from the highest down, because the oscillator starts fastest at a high code
+    and the lowest codes then settle from a running oscillator rather than from the kick.
+    """
     folder = Path(folder or spicerun.run_dir())
-    codes = list(codes)
+    codes = sorted(codes, reverse=True)
     groups = [(tap, codes[index:index + GROUP]) for tap in taps for index in range(0, len(codes), GROUP)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
 
     def measure(group):
         tap, part = group
-        name = f"{label}tap{tap}_bands{part[0]:02d}_{part[-1]:02d}_{step * 1e12:g}ps"
-        return settled(tap, part, name, folder, step, netlist, iref)
+        name = f"{label}tap{tap}_bands{part[-1]:02d}_{part[0]:02d}_{step * 1e12:g}ps"
+        return settled(tap, part, name, folder, step, netlist, iref, floors)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(measure, groups))
@@ -257,10 +301,18 @@ def as_table(runs, codes, taps=TAPS):
     return bands.checked(freq, volts)
 
 
+def measure_all(folder=None, step=COVERAGE_STEP):
+    """{(code, tap): Run} for every code and tap. The lowest tap runs first, and its frequencies, which
+    are the lowest of each band, set the other taps' windows."""
+    runs = measure_codes(CODES, TAPS[:1], folder, step)
+    floors = {code: FLOOR_SHARE[0] * runs[(code, TAPS[0])].freq for code in CODES}
+    runs.update(measure_codes(CODES, TAPS[1:], folder, step, floors=floors))
+    return runs
+
+
 def measure_table(folder=None, step=None):
     """(volts[4], freq[32, 4]): every code at the four vset taps, tap voltages averaged over codes, in Hz."""
-    runs = measure_codes(CODES, TAPS, folder, step or COVERAGE_STEP)
-    freq, volts = as_table(runs, CODES)
+    freq, volts = as_table(measure_all(folder, step or COVERAGE_STEP), CODES)
     return volts, freq
 
 
@@ -300,21 +352,59 @@ def mismatch_netlist(folder, seed):
     return path
 
 
-def seed_figures(folder, seed, pair):
+def seed_figures(folder, seed, pair, floors):
     """Coverage ends and the overlap of the pair (pair, pair + 1) under one mismatch draw, at the window ends."""
     netlist = mismatch_netlist(folder, seed)
     last = len(CODES) - 1
     low_codes = sorted({0, pair, pair + 1})
     high_codes = sorted({pair, pair + 1, last})
-    runs = measure_codes(low_codes, [0], folder, netlist=netlist, label=f"seed{seed}_")
-    runs.update(measure_codes(high_codes, [TAPS[-1]], folder, netlist=netlist, label=f"seed{seed}_"))
+    runs = measure_codes(low_codes, [0], folder, netlist=netlist, label=f"seed{seed}_", floors=floors)
+    runs.update(measure_codes(high_codes, [TAPS[-1]], folder, netlist=netlist, label=f"seed{seed}_",
+                              floors=floors))
     ends = [[runs[(code, tap)].freq for tap in (0, TAPS[-1])] for code in (pair, pair + 1)]
     return runs[(0, 0)].freq, runs[(last, TAPS[-1])].freq, float(bands.overlaps(ends)[0])
 
 
+def long_run(code, tap, stop, step, folder):
+    """Frequency over the last fifth of one long run of a code, and over the fifth before it."""
+    stretch = (stop - START) / segment_length(code, code)
+    name = f"long_band{code:02d}_tap{tap}_{step * 1e12:g}ps"
+    spicerun.run_deck(deck(tap, [code], f"{name}.dat", step, stretch), name, folder)
+    time, values = spicerun.read_wrdata(Path(folder) / f"{name}.dat", 6)
+    difference = values[:, 0] - values[:, 1]
+    last = time >= 0.8 * stop
+    before = (time >= 0.6 * stop) & ~last
+    return (waves.frequency(time[before], difference[before], 0.0),
+            waves.frequency(time[last], difference[last], 0.0))
+
+
+def settling_check(code, tap, stop=100e-9):
+    """The bench's reading of one code against a long run of the same deck, at both of the bench's steps."""
+    folder = spicerun.run_dir()
+    for step in (COVERAGE_STEP, TABLE_STEP):
+        run = measure_codes(range(max(0, code - 2), min(len(CODES), code + 3)), [tap], folder, step)[(code, tap)]
+        before, last = long_run(code, tap, stop, step, folder)
+        print(f"band {code} tap {tap} step {step * 1e12:g} ps: vctl {run.vctl:.4f} V, bench {run.freq / 1e9:.5f} GHz, "
+              f"long run {before / 1e9:.5f} GHz from {0.6 * stop * 1e9:g} to {0.8 * stop * 1e9:g} ns and "
+              f"{last / 1e9:.5f} GHz to {stop * 1e9:g} ns, bench against long run {100 * (run.freq / last - 1):+.3f}%")
+    print(f"cpu_s = {spicerun.cpu_seconds():.6g}")
+
+
+def step_check(codes=(0, 12, 31), taps=(0, 3)):
+    """Frequencies at the bench's steps against 1 ps on a few codes."""
+    folder = spicerun.run_dir()
+    reference = measure_codes(codes, taps, folder, 1e-12, label="check_")
+    for step in (COVERAGE_STEP, TABLE_STEP):
+        runs = measure_codes(codes, taps, folder, step, label="check_")
+        for key in sorted(runs):
+            print(f"band {key[0]} tap {key[1]}: {runs[key].freq / 1e9:.5f} GHz at {step * 1e12:g} ps, "
+                  f"{reference[key].freq / 1e9:.5f} GHz at 1 ps, {100 * (runs[key].freq / reference[key].freq - 1):+.3f}%")
+    print(f"cpu_s = {spicerun.cpu_seconds():.6g}")
+
+
 def main():
     folder = spicerun.run_dir()
-    runs = measure_codes(CODES, TAPS, folder)
+    runs = measure_all(folder)
     freq, volts = as_table(runs, CODES)
     bands.write_table(folder / "vco_table.csv", list(CODES), volts, freq)
 
@@ -328,7 +418,9 @@ def main():
         raise BenchError(f"no duty cycle at band {kvco_code} tap {MID_TAP}, which runs at {mid.freq:.4g} Hz")
 
     # mismatch seeds
-    seeds = {seed: seed_figures(folder, seed, pair) for seed in SEEDS}
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_JOBS", 2))) as pool:
+        floors = {code: FLOOR_SHARE[1] * freq[code].min() for code in CODES}
+        seeds = dict(zip(SEEDS, pool.map(lambda seed: seed_figures(folder, seed, pair, floors), SEEDS)))
     low_seed = max(seeds, key=lambda seed: seeds[seed][0])
     high_seed = min(seeds, key=lambda seed: seeds[seed][1])
     overlap_seed = min(seeds, key=lambda seed: seeds[seed][2])
@@ -364,6 +456,7 @@ def main():
         "duty_min_pct": min(duties) * 100,
         "duty_max_pct": max(duties) * 100,
         "settle_drift_max_pct": 100 * max(abs(run.drift) for run in runs.values()),
+        "longer_runs": len(RERUNS),
     }
     figures.update({f"tap{tap}_v": volt for tap, volt in enumerate(volts)})
     counts = devices()
@@ -376,7 +469,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["settling"]:
+            settling_check(int(sys.argv[2]), int(sys.argv[3]))
+        elif sys.argv[1:2] == ["step"]:
+            step_check()
+        else:
+            main()
     except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

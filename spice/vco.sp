@@ -2,86 +2,87 @@
 .subckt vco vctl b0 b1 b2 b3 b4 outp outn iref vdd vss
 
 * reference
-Nref iref iref vss vss nmos_lvt l=20n nfin=1 $ 10 uA per fin sets the density every mirror copies
+Nref iref iref vss vss nmos_lvt l=20n nfin=40 $ 400 uA from bias, 10 uA per fin sets the density every mirror copies, wide for matching
 
 * source followers and integrating capacitors
 * The kit's gate capacitance is far too small to put the inductive region near 4 GHz, so Cx is added
 * across each follower's gate and source, where it works as a larger Cgs.
-N2p vdd xp outp vss nmos_lvt l=20n nfin=40 $ gm near 3.7 mS, about three times the largest leg conductance
-N2n vdd xn outn vss nmos_lvt l=20n nfin=40 $ gm near 3.7 mS, about three times the largest leg conductance
-Cxp xp outp {85f*cfac}
-Cxn xn outn {85f*cfac}
+N2p vdd xp outp vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about three times the largest leg conductance
+N2n vdd xn outn vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about three times the largest leg conductance
+Cxp xp outp {2p*cfac}
+Cxn xn outn {2p*cfac}
 
 * common-gate half, crossed to the far output
 * Each common-gate device pulls on its own x node as the opposite output falls, which adds its gm to the
-* leg conductance in the gyrator's 1/L. Its 8 to 10 uA also flow through the legs, which drops xp by
-* 30 mV at code 0 and tt and by 50 mV at ss.
-N3p xp vdd outn vss nmos_lvt l=40n nfin=1 $ 0.08 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
-N3n xn vdd outp vss nmos_lvt l=40n nfin=1 $ 0.08 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
+* leg conductance in the gyrator's 1/L. Its current also flows through the legs, which pulls xp down
+* at low codes.
+N3p xp vdd outn vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
+N3n xn vdd outp vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
 
 * leg gate bias
-* A selected leg's gate goes to vb1 rather than vss. vb1 is one PMOS diode drop below vdd at 10 uA, so
-* a leg's conductance depends much less on the supply and the threshold. This narrows the ss to ff spread
-* of the lowest band from 2.1 to 1.35 times.
-Nb1 vb1 vb1 vdd vdd pmos_lvt l=150n nfin=1 $ same length as the legs so the two track
-Nb1s vb1 iref vss vss nmos_lvt l=20n nfin=1 $ 10 uA copy of iref, vb1 near 0.09 V and 0.6 V of leg gate drive at tt
+* A selected leg's gate goes to vb1 rather than vss. vb1 is one PMOS diode drop below vdd at 400 uA, so
+* a leg's conductance depends much less on the supply and the threshold.
+Nb1 vb1 vb1 vdd vdd pmos_lvt l=150n nfin=40 $ same length as the legs so the two track
+Nb1s vb1 iref vss vss nmos_lvt l=20n nfin=40 $ wide for matching, because its offset moves every leg
 
 * band legs, always-on base leg first
-Nbasep xp vb1 vdd vdd pmos_lvt l=150n nfin=10 $ 10 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
-Nbasen xn vb1 vdd vdd pmos_lvt l=150n nfin=10 $ 10 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
-Nl0p xp s0 vdd vdd pmos_lvt l=150n nfin=1 $ LSB of about 35 uS in triode, long to keep it small
-Nl0n xn s0 vdd vdd pmos_lvt l=150n nfin=1 $ LSB of about 35 uS in triode, long to keep it small
-Nl1p xp s1 vdd vdd pmos_lvt l=150n nfin=2 $ 2 LSB
-Nl1n xn s1 vdd vdd pmos_lvt l=150n nfin=2 $ 2 LSB
-Nl2p xp s2 vdd vdd pmos_lvt l=150n nfin=4 $ 4 LSB
-Nl2n xn s2 vdd vdd pmos_lvt l=150n nfin=4 $ 4 LSB
-Nl3p xp s3 vdd vdd pmos_lvt l=150n nfin=8 $ 8 LSB
-Nl3n xn s3 vdd vdd pmos_lvt l=150n nfin=8 $ 8 LSB
-Nl4p xp s4 vdd vdd pmos_lvt l=150n nfin=16 $ 16 LSB
-Nl4n xn s4 vdd vdd pmos_lvt l=150n nfin=16 $ 16 LSB
+Nbasep xp vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
+Nbasen xn vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
+Nl0p xp s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.35 mS in triode, long to keep it small
+Nl0n xn s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.35 mS in triode, long to keep it small
+Nl1p xp s1 vdd vdd pmos_lvt l=150n nfin=30
+Nl1n xn s1 vdd vdd pmos_lvt l=150n nfin=30
+Nl2p xp s2 vdd vdd pmos_lvt l=150n nfin=60
+Nl2n xn s2 vdd vdd pmos_lvt l=150n nfin=60
+Nl3p xp s3 vdd vdd pmos_lvt l=150n nfin=120
+Nl3n xn s3 vdd vdd pmos_lvt l=150n nfin=120
+Nl4p xp s4 vdd vdd pmos_lvt l=150n nfin=240
+Nl4n xn s4 vdd vdd pmos_lvt l=150n nfin=240
 
 * bit inverters, a set bit turns its leg on
-Ni0n s0 b0 vb1 vss nmos_lvt l=20n nfin=1 $ pulls a selected leg's gate down to vb1
-Ni0p s0 b0 vdd vdd pmos_lvt l=20n nfin=1 $ static gate load only
-Ni1n s1 b1 vb1 vss nmos_lvt l=20n nfin=1 $ pulls a selected leg's gate down to vb1
-Ni1p s1 b1 vdd vdd pmos_lvt l=20n nfin=1 $ static gate load only
-Ni2n s2 b2 vb1 vss nmos_lvt l=20n nfin=1 $ pulls a selected leg's gate down to vb1
-Ni2p s2 b2 vdd vdd pmos_lvt l=20n nfin=1 $ static gate load only
-Ni3n s3 b3 vb1 vss nmos_lvt l=20n nfin=1 $ pulls a selected leg's gate down to vb1
-Ni3p s3 b3 vdd vdd pmos_lvt l=20n nfin=1 $ static gate load only
-Ni4n s4 b4 vb1 vss nmos_lvt l=20n nfin=1 $ pulls a selected leg's gate down to vb1
-Ni4p s4 b4 vdd vdd pmos_lvt l=20n nfin=1 $ static gate load only
+Ni0n s0 b0 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1
+Ni0p s0 b0 vdd vdd pmos_lvt l=20n nfin=10
+Ni1n s1 b1 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1
+Ni1p s1 b1 vdd vdd pmos_lvt l=20n nfin=10
+Ni2n s2 b2 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1
+Ni2p s2 b2 vdd vdd pmos_lvt l=20n nfin=10
+Ni3n s3 b3 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1
+Ni3p s3 b3 vdd vdd pmos_lvt l=20n nfin=10
+Ni4n s4 b4 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1
+Ni4p s4 b4 vdd vdd pmos_lvt l=20n nfin=10
 
 * cross-coupled pair
 * The gates are AC-coupled and biased from Nref, because a DC-coupled pair needs about 0.35 V of gate
-* drive on top of its tail and the follower leaves the outputs near 0.3 V.
-N11 outp gp vss vss nmos_lvt l=20n nfin=40 $ about 370 uA, beats the follower and leg losses at code 0
-N12 outn gn vss vss nmos_lvt l=20n nfin=40 $ about 370 uA, beats the follower and leg losses at code 0
-Ccp outn gp {40f*cfac}
-Ccn outp gn {40f*cfac}
-Rbp gp iref {100k*rfac}
-Rbn gn iref {100k*rfac}
+* drive on top of its tail and the follower leaves the outputs near 0.3 V. The coupling is small and
+* its feed low, so the gates' mean level follows the swing within about a nanosecond. The old 400 fF
+* and 10 kohm took 8 ns, and the frequency drifted with it.
+N11 outp gp vss vss nmos_lvt l=20n nfin=400 $ about 3.7 mA, beats the follower and leg losses at code 0
+N12 outn gn vss vss nmos_lvt l=20n nfin=400 $ about 3.7 mA, beats the follower and leg losses at code 0
+Ccp outn gp {130f*cfac}
+Ccn outp gn {130f*cfac}
+Rbp gp iref {3k*rfac}
+Rbn gn iref {3k*rfac}
 
 * V-to-I and its mirror
-Nvi vd vctl deg vss nmos_lvt l=20n nfin=24 $ wide so it is well on at 0.3 V and the resistor sets a near-constant slope
-Rdeg deg vss {4k*rfac}
-Nvd vd vd vdd vdd pmos_lvt l=20n nfin=6 $ 0.3 V drop at 50 uA leaves Nvi its drain headroom at vctl 0.5 V
-Nvm td vd vdd vdd pmos_lvt l=20n nfin=6 $ 1:1 copy of the 15 to 50 uA V-to-I current
-Ntd td td vss vss nmos_lvt l=20n nfin=2 $ diode for the fine sinks and the second pair
+Nvi vd vctl deg vss nmos_lvt l=20n nfin=240 $ wide so it is well on at 0.3 V and the resistor sets a near-constant slope
+Rdeg deg vss {400*rfac}
+Nvd vd vd vdd vdd pmos_lvt l=20n nfin=60 $ 0.3 V drop at 0.5 mA leaves Nvi its drain headroom at vctl 0.5 V
+Nvm td vd vdd vdd pmos_lvt l=20n nfin=60
+Ntd td td vss vss nmos_lvt l=20n nfin=20 $ diode for the fine sinks and the second pair
 
 * fine sinks, added follower bias
 * N7 and N8 are let run close to triode at the top of the window. The compression this gives offsets the
-* square-law rise of the V-to-I and keeps the local gain within about 13% of its average at tt.
-N7 outp td vss vss nmos_lvt l=20n nfin=2 $ 15 to 39 uA over the window, about 15% of fine range near 4 GHz
-N8 outn td vss vss nmos_lvt l=20n nfin=2 $ 15 to 39 uA over the window, about 15% of fine range near 4 GHz
+* square-law rise of the V-to-I.
+N7 outp td vss vss nmos_lvt l=20n nfin=34 $ 1.7 times the diode, which sets the fine range near 13%
+N8 outn td vss vss nmos_lvt l=20n nfin=34 $ 1.7 times the diode, which sets the fine range near 13%
 
 * second pair, restores Q as the fine current grows
-N9 outp qp vss vss nmos_lvt l=20n nfin=2 $ same current as N7, because a larger pair makes f sag at the low end
-N10 outn qn vss vss nmos_lvt l=20n nfin=2 $ same current as N7, because a larger pair makes f sag at the low end
-Cqp outn qp {40f*cfac}
-Cqn outp qn {40f*cfac}
-Rqp qp td {100k*rfac}
-Rqn qn td {100k*rfac}
+N9 outp qp vss vss nmos_lvt l=20n nfin=20 $ same current as N7, because a larger pair makes f sag at the low end
+N10 outn qn vss vss nmos_lvt l=20n nfin=20 $ same current as N7, because a larger pair makes f sag at the low end
+Cqp outn qp {130f*cfac}
+Cqn outp qn {130f*cfac}
+Rqp qp td {3k*rfac}
+Rqn qn td {3k*rfac}
 
 * wire load
 Cw_xp xp vss {cwire}

@@ -108,3 +108,52 @@ def test_table_round_trip(tmp_path):
     assert codes == [4, 5]
     assert volts == pytest.approx(TAPS)
     assert back == pytest.approx(freq, rel=1e-6)
+
+
+def oscillator_record(path, codes, freqs, vdd=0.7, chirp=0.0):
+    """A wrdata file as the vco bench writes it, each code's segment running at its own frequency."""
+    import vco
+
+    starts = vco.segment_starts(codes)
+    time = np.arange(0.0, starts[-1], 1e-12)
+    phase = np.zeros_like(time)
+    for index, freq in enumerate(freqs):
+        inside = (time >= starts[index]) & (time < starts[index + 1])
+        local = time[inside] - starts[index]
+        phase[inside] = freq * local + 0.5 * chirp * local ** 2
+    wave = np.sin(2 * np.pi * phase)
+    columns = [0.3 + 0.1 * wave, 0.3 - 0.1 * wave, np.where(wave > 0, vdd, 0.0), np.full_like(time, 0.4),
+               np.full_like(time, -5e-3), np.full_like(time, -2e-5)]
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+
+
+def test_oscillator_segments_read_each_code(tmp_path):
+    import vco
+
+    oscillator_record(tmp_path / "run.dat", [11, 12], [3.9e9, 4.1e9])
+    runs = vco.read_segments(tmp_path / "run.dat", 1, [11, 12], 1, 0.7)
+    assert runs[11].freq == pytest.approx(3.9e9, rel=2e-4)
+    assert runs[12].freq == pytest.approx(4.1e9, rel=2e-4)
+    assert abs(runs[12].drift) < 1e-3
+    assert runs[12].vco_power == pytest.approx(3.5e-3)
+    assert runs[12].duty == pytest.approx(0.5, abs=0.01)
+    assert runs[12].vctl == pytest.approx(0.4)
+
+
+def test_oscillator_drift_keeps_its_sign(tmp_path):
+    import vco
+
+    oscillator_record(tmp_path / "run.dat", [11, 12], [3.9e9, 4.1e9], chirp=-4e9 / 10e-9)
+    runs = vco.read_segments(tmp_path / "run.dat", 1, [11, 12], 1, 0.7)
+    assert runs[12].drift < -vco.AGREE
+
+
+def test_oscillator_record_garbled_fails(tmp_path):
+    import spicerun
+    import vco
+
+    np.savetxt(tmp_path / "run.dat", np.ones((10, 6)))
+    with pytest.raises(spicerun.SimulationError):
+        vco.read_segments(tmp_path / "run.dat", 1, [11, 12], 1, 0.7)
+    with pytest.raises(spicerun.SimulationError):
+        vco.read_segments(tmp_path / "absent.dat", 1, [11, 12], 1, 0.7)

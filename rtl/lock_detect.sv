@@ -60,9 +60,10 @@ module lock_detect (
               good_windows <= '0;
             end
           end else if (beyond_loss) begin
-            phase  <= '0;
-            locked <= 1'b0;
-            lost   <= 1'b1;
+            phase        <= '0;
+            good_windows <= '0;
+            locked       <= 1'b0;
+            lost         <= 1'b1;
           end else begin
             phase <= sum[7:0];
           end

@@ -29,3 +29,20 @@ def test_control_on_behavioural_oscillator(tmp_path):
     assert len(searches) == 19
     for name in ("trim", "locked on the ideal loop", "lock lost", "cal_fail on a gap", "holds after cal_fail"):
         assert re.search(rf"^pass {name}", done.stdout, re.M), name
+
+
+def test_lock_detector_thresholds(tmp_path):
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "lock_detect.sv"),
+                    str(ROOT / "tests" / "rtl" / "tb_lock_detect.sv")], check=True, capture_output=True, text=True,
+                   timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    printed = {name: (int(locked), int(lost), int(phase)) for name, locked, lost, phase in
+               re.findall(r"^(\w+) locked (\d) lost (\d+) phase (-?\d+)$", done.stdout, re.M)}
+    assert printed == {
+        "after_31": (0, 0, 0), "after_32": (1, 0, 0),
+        "sum_4": (1, 0, 4), "sum_5": (0, 1, 0),
+        "restart_31": (0, 1, 0), "restart_32": (1, 1, 0),
+        "sum_minus_4": (1, 1, -4), "sum_minus_5": (0, 2, 0),
+        "wander_32": (1, 2, 0), "stopped": (0, 2, 0),
+    }

@@ -46,3 +46,18 @@ def test_lock_detector_thresholds(tmp_path):
         "sum_minus_4": (1, 1, -4), "sum_minus_5": (0, 2, 0),
         "wander_32": (1, 2, 0), "stopped": (0, 2, 0),
     }
+
+
+def test_trim_rounds_and_clamps(tmp_path):
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "cp_trim.sv"),
+                    str(ROOT / "tests" / "rtl" / "tb_cp_trim.sv")], check=True, capture_output=True, text=True,
+                   timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    printed = [tuple(int(value) for value in row) for row in
+               re.findall(r"^trim (-?\d+) (\d+) (\d+) (\d+)$", done.stdout, re.M)]
+    # (difference asked, constant, difference counted, trim): 2500 / 132 = 18.9, 2500 / 128 = 19.5,
+    # 2500 / 129 = 19.4, then the clamps at 31 and 8, another constant, and no gain or a negative one
+    assert printed == [(132, 2500, 132, 19), (128, 2500, 128, 20), (129, 2500, 129, 19), (80, 2500, 80, 31),
+                       (78, 2500, 78, 31), (320, 2500, 320, 8), (100, 2000, 100, 20), (0, 2500, 0, 31),
+                       (-100, 2500, 65436, 31)]

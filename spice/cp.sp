@@ -68,12 +68,12 @@ Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=16
 Ccomp vbp vdd {ccomp*cfac}
 
 * dump buffer
-Nbuftail buftail iref buftaildeg vss nmos_lvt l=320n nfin=512 $ 10 uA tail covers the dump current of a fractional channel
-Rbuftail buftaildeg vss {rdeg*rfac}
-Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=8 $ weak inversion, tail keeps 70 mV at 0.3 V in
-Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=8
-Nbufload bufload bufload vdd vdd pmos_lvt l=20n nfin=4
-Nbufmirror dump bufload vdd vdd pmos_lvt l=20n nfin=4
+Nbuftail buftail iref buftaildeg vss nmos_lvt l=320n nfin=2048 $ 40 uA, so that the dump node holds through a 500 ps pulse at code 16
+Rbuftail buftaildeg vss {rdeg/4*rfac}
+Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=32 $ wide for a low offset and for the tail's headroom at the window's low end
+Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=32
+Nbufload bufload bufload vdd vdd pmos_lvt l=20n nfin=16
+Nbufmirror dump bufload vdd vdd pmos_lvt l=20n nfin=16
 Cdump dump vss {cdump*cfac}
 
 Cw_sink0 sink0 vss {cwire}

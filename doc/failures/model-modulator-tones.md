@@ -13,7 +13,7 @@ The `loop_model` bench at tt (`signoff sim signoff/pll.toml loop_model --corner 
 | 1/4 | -29.5 | 31.39 | -28.5 |
 | 1/2 | -29.9 | 62.36 | -29.2 |
 
-The pump's worst seed is matched within 1.6%, and the same runs with a perfectly straight pump curve (the known-answer parameter file in the tests) give the same lines within 0.5 dB, so the pump is not the cause.
+The same bench at ss and ff (`--corner ss`, `--corner ff`, out folders build/model/ss and build/model/ff) gives a worst of -30.8 dBc (1/4, 31.39 MHz) and -28.1 dBc (1/2, 62.64 MHz), with the estimate within 2.3 dB of the model on every fraction. The pump's worst seed is matched within 1.9%, and the same runs with a perfectly straight pump curve (the known-answer parameter file in the tests) give the same lines within 0.5 dB, so the pump is not the cause.
 
 ## Cause
 The lines are in the modulator's quantization phase itself. Setting the first accumulator's LSB at reset breaks the exact idle tones, but for fractions with a short period the sequence stays nearly periodic for many microseconds, and its lines only drift slowly (the 1/4 line moves from 31.39 to 31.42 MHz over 8 us). The loop passes them to the output through L / (1 + L), and the filter's third pole (R1 with C1 and C2 in series, about 26 MHz) does little at 25 to 60 MHz. The small-signal estimate, which takes the modulator's phase through the closed loop and adds the pump's bend, agrees with the model within 2 dB on every fraction.

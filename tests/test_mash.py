@@ -134,6 +134,16 @@ def test_channel_word_crosses_whole(tmp_path):
     assert printed["switch"] == [13] * SYNC + list(mash.ratios(13, 8388608, 64 - SYNC))
 
 
+def test_cosim_wrapper_runs_the_sequence_from_reset(tmp_path):
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-Ptb_mash3_cosim.N_INT=12", "-Ptb_mash3_cosim.N_FRAC=13421773",
+                    str(ROOT / "rtl" / "mash3.sv"), str(ROOT / "rtl" / "mash3_cosim.sv"),
+                    str(ROOT / "tests" / "rtl" / "tb_mash3_cosim.sv")], check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    assert re.findall(r"^reset (\d+)$", done.stdout, re.M) == [str(mash.RESET_RATIO)]
+    assert [int(value) for value in re.findall(r"^run (\d+)$", done.stdout, re.M)] == list(mash.ratios(12, 13421773, 512))
+
+
 # d_cosim in ngspice
 
 def kit_cells(names):

@@ -250,7 +250,8 @@ module logic_tb;
     difference = model_difference(band, channel);
     check($sformatf("%.4f trim %0d from difference %0d, model %.1f gives %0d", channel, trim, value[15:0],
                     difference, expected_trim(difference)),
-          trim >= expected_trim(difference) - 1 && trim <= expected_trim(difference) + 1
+          trim == expected_trim(value[15:0])
+          && trim >= expected_trim(difference) - 1 && trim <= expected_trim(difference) + 1
           && value[15:0] >= difference - 2.0 && value[15:0] <= difference + 2.0);
     check($sformatf("%.4f vctl %.4f V inside the window", channel, analog.vctl),
           analog.vctl >= analog.window_low_v && analog.vctl <= analog.window_high_v);

@@ -7,6 +7,7 @@ import numpy as np
 WIDTH = 24
 MODULUS = 1 << WIDTH
 RESET_RATIO = 16
+LFSR_MASK = (1 << 23) - 1
 
 
 class ChannelError(ValueError):
@@ -39,22 +40,26 @@ def channel(ratio):
 
 def ratios(n_int, n_frac, cycles, dither=1):
     """Ratio register after each of the first `cycles` rising clock edges that follow reset.
-    The RTL starts the first accumulator at 1; dither=0 gives the plain MASH for comparison."""
+    The RTL starts the first accumulator at 1 and, on a fractional channel, adds the LSB of a 23-bit
+    LFSR (x^23 + x^18 + 1, seeded with 1) every cycle; dither=0 gives the plain MASH for comparison."""
     n_int, n_frac = check_channel(n_int, n_frac)
     acc1, acc2, acc3 = int(dither), 0, 0
     carry1 = carry2 = carry3 = 0
     carry2_last = carry3_last = carry3_prior = 0
+    lfsr = 1
+    random_lsb = bool(dither) and n_frac != 0
     out = np.empty(int(cycles), dtype=np.int64)
 
     for k in range(int(cycles)):
         out[k] = n_int + carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_prior
 
-        sum1 = acc1 + n_frac
+        sum1 = acc1 + n_frac + (lfsr & 1 if random_lsb else 0)
         sum2 = acc2 + (sum1 & (MODULUS - 1))
         sum3 = acc3 + (sum2 & (MODULUS - 1))
         carry2_last, carry3_prior, carry3_last = carry2, carry3_last, carry3
         carry1, carry2, carry3 = sum1 >> WIDTH, sum2 >> WIDTH, sum3 >> WIDTH
         acc1, acc2, acc3 = sum1 & (MODULUS - 1), sum2 & (MODULUS - 1), sum3 & (MODULUS - 1)
+        lfsr = ((lfsr << 1) | ((lfsr >> 22 ^ lfsr >> 17) & 1)) & LFSR_MASK
 
     return out
 

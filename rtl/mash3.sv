@@ -2,8 +2,10 @@
 
 // Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24.
 // Three chained 24-bit accumulators feed their carries to the c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
-// network, so the ratio moves from n_int - 3 to n_int + 4, and the first accumulator starts with
-// its LSB set against idle tones. The carries are registered before they are summed, which keeps
+// network, so the ratio moves from n_int - 3 to n_int + 4. The first accumulator starts with its LSB
+// set, and on a fractional channel it also takes one pseudo-random LSB a cycle from a 23-bit LFSR,
+// because the reset LSB alone leaves short-period fractions such as 1/4 nearly periodic, with tones near
+// -29 dBc through the loop. The dither moves the mean ratio by half an LSB (2^-25). The carries are registered before they are summed, which keeps
 // the 24-bit adders off the path into the ratio register. The channel word arrives from the refclk
 // domain with a toggle request and is copied into a shadow register on one clk edge.
 
@@ -27,6 +29,8 @@ module mash3 #(
   logic [4:0]  shadow_int;
   logic [23:0] shadow_frac;
 
+  logic [22:0] lfsr;
+  logic        dither;
   logic [23:0] acc1, acc2, acc3;
   logic [23:0] acc1_next, acc2_next, acc3_next;
   logic        carry1_next, carry2_next, carry3_next;
@@ -62,8 +66,10 @@ module mash3 #(
   end
 
   // accumulator chain
+  assign dither = lfsr[0] & (|shadow_frac);
+
   always_comb begin
-    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, shadow_frac};
+    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, shadow_frac} + {24'd0, dither};
     {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1_next};
     {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2_next};
   end
@@ -79,12 +85,15 @@ module mash3 #(
     if (!rst_n) begin
       {acc1, acc2, acc3} <= {24'd1, 48'd0};
       {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      lfsr  <= 23'd1;
       ratio <= RESET_RATIO;
     end else if (held) begin
       {acc1, acc2, acc3} <= {24'd1, 48'd0};
       {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      lfsr  <= 23'd1;
       ratio <= shadow_int;
     end else begin
+      lfsr         <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
       acc1         <= acc1_next;
       acc2         <= acc2_next;
       acc3         <= acc3_next;

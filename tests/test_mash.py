@@ -42,7 +42,12 @@ def test_offset_reaches_both_ends():
 
 
 def test_first_ratios_of_one_third():
-    assert list(mash.ratios(16, 5592405, 12)) == [16, 16, 17, 16, 16, 17, 16, 17, 14, 19, 16, 15]
+    assert list(mash.ratios(16, 5592405, 12)) == [16, 16, 17, 16, 16, 17, 16, 17, 15, 17, 16, 17]
+
+
+def test_quarter_does_not_repeat():
+    # the reset LSB alone leaves 1/4 nearly periodic; the random LSB breaks even the long period
+    assert mash.first_repeat(mash.ratios(16, 1 << 22, 1 << 18)) is None
 
 
 def test_integer_channel_stays_put():

@@ -19,4 +19,4 @@ The same bench at ss and ff (`--corner ss`, `--corner ff`, out folders build/mod
 The lines are in the modulator's quantization phase itself. Setting the first accumulator's LSB at reset breaks the exact idle tones, but for fractions with a short period the sequence stays nearly periodic for many microseconds, and its lines only drift slowly (the 1/4 line moves from 31.39 to 31.42 MHz over 8 us). The loop passes them to the output through L / (1 + L), and the filter's third pole (R1 with C1 and C2 in series, about 26 MHz) does little at 25 to 60 MHz. The small-signal estimate, which takes the modulator's phase through the closed loop and adds the pump's bend, agrees with the model within 2 dB on every fraction.
 
 ## Fix
-Not made yet, because it lies in the logic or the filter. Either the modulator needs a dither that changes every cycle (for example a pseudo-random LSB into the first accumulator), or the loop needs more attenuation at 25 to 60 MHz (a further RC pole past the crossover, checked for margin in the model). The bench keeps printing the model's figure and the estimate side by side, so either fix can be judged on both.
+The modulator now adds one pseudo-random LSB a cycle (a 23-bit LFSR, x^23 + x^18 + 1) to its first accumulator on every fractional channel, which turns the slowly drifting lines into shaped noise. The mean ratio moves by half an LSB, 2^-25 of the reference, which is 7.5 Hz at the output. Rerun on the same tt parameter file (model runs of `bench/loop_model.py`'s fraction grid, the block measurements of the tt run above), the worst line over the grid is -42.2 dBc (1/64, 3.91 MHz, the fraction's own fundamental), and every other fraction lies near -44.5 dBc, which is the shaped noise in one bin of the spectrum. The small-signal estimate agrees within 3 dB.

@@ -34,8 +34,9 @@ SPUR_CORNERS = ("ss",)
 OPTRAN = "optran 1 1 1 10p 100n 0"
 
 # Time step by count. The pump's pulses are its fast events, about 50 ps wide with edges of about 15 ps, so
-# a 4 ps step puts four points on an edge. Against a 1 ps run the net charge a cycle moves by at most 0.008 fC
-# (0.2 ps) at tt. At 10 ps and above the OSDI transistors return NaN on the first edges.
+# a 4 ps step puts four points on an edge. Against a 1 ps run at tt the net charge of a cycle moves by at most
+# 0.009 fC (0.2 ps) in the static run and 0.022 fC (0.6 ps) on the curve. At 10 ps and above the OSDI
+# transistors return NaN on the first edges.
 MAX_STEP = 4e-12
 # vset settling run, about five filter time constants at ss, at 100 steps a time constant
 SETTLE_STOP = 1.5e-6
@@ -223,7 +224,7 @@ def run_curve(folder=None):
     worst_seed = charge.worst_key(mismatch)
 
     spicerun.run_deck(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", folder)
-    volts, up, down = currents[worst_seed]
+    _, up, down = currents[worst_seed]
     middle = SWEEP_POINTS // 2
     result = {
         "offsets_s": CURVE_OFFSETS.copy(),

@@ -7,8 +7,8 @@ Nref iref iref vss vss nmos_lvt l=20n nfin=40 $ 400 uA from bias, 10 uA per fin 
 * source followers and integrating capacitors
 * The kit's gate capacitance is far too small to put the inductive region near 4 GHz, so Cx is added
 * across each follower's gate and source, where it works as a larger Cgs.
-N2p vdd xp outp vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about three times the largest leg conductance
-N2n vdd xn outn vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about three times the largest leg conductance
+N2p vdd xp outp vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about twice the largest leg conductance
+N2n vdd xn outn vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about twice the largest leg conductance
 Cxp xp outp {2p*cfac}
 Cxn xn outn {2p*cfac}
 
@@ -16,8 +16,8 @@ Cxn xn outn {2p*cfac}
 * Each common-gate device pulls on its own x node as the opposite output falls, which adds its gm to the
 * leg conductance in the gyrator's 1/L. Its current also flows through the legs, which pulls xp down
 * at low codes.
-N3p xp vdd outn vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
-N3n xn vdd outp vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 2 LSB, long to halve the current it pulls through the legs at low codes
+N3p xp vdd outn vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 1.6 LSB, long to halve the current it pulls through the legs at low codes
+N3n xn vdd outp vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 1.6 LSB, long to halve the current it pulls through the legs at low codes
 
 * leg gate bias
 * A selected leg's gate goes to vb1 rather than vss. vb1 is one PMOS diode drop below vdd at 400 uA, so
@@ -26,10 +26,10 @@ Nb1 vb1 vb1 vdd vdd pmos_lvt l=150n nfin=40 $ same length as the legs so the two
 Nb1s vb1 iref vss vss nmos_lvt l=20n nfin=40 $ wide for matching, because its offset moves every leg
 
 * band legs, always-on base leg first
-Nbasep xp vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
-Nbasen xn vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, fewer lets N3 pull xp down and the lowest codes fold over at ss
-Nl0p xp s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.35 mS in triode, long to keep it small
-Nl0n xn s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.35 mS in triode, long to keep it small
+Nbasep xp vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
+Nbasen xn vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
+Nl0p xp s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.5 mS in triode, long to keep it small
+Nl0n xn s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.5 mS in triode, long to keep it small
 Nl1p xp s1 vdd vdd pmos_lvt l=150n nfin=30
 Nl1n xn s1 vdd vdd pmos_lvt l=150n nfin=30
 Nl2p xp s2 vdd vdd pmos_lvt l=150n nfin=60
@@ -54,10 +54,10 @@ Ni4p s4 b4 vdd vdd pmos_lvt l=20n nfin=10
 * cross-coupled pair
 * The gates are AC-coupled and biased from Nref, because a DC-coupled pair needs about 0.35 V of gate
 * drive on top of its tail and the follower leaves the outputs near 0.3 V. The coupling is small and
-* its feed low, so the gates' mean level follows the swing within about a nanosecond. The old 400 fF
-* and 10 kohm took 8 ns, and the frequency drifted with it.
-N11 outp gp vss vss nmos_lvt l=20n nfin=400 $ about 3.7 mA, beats the follower and leg losses at code 0
-N12 outn gn vss vss nmos_lvt l=20n nfin=400 $ about 3.7 mA, beats the follower and leg losses at code 0
+* its feed low, so that the gates' mean level follows the swing within a nanosecond. The frequency
+* follows the pair current closely, and a slow gate bias made it drift for tens of nanoseconds.
+N11 outp gp vss vss nmos_lvt l=20n nfin=400 $ about 4 mA, beats the follower and leg losses at code 0
+N12 outn gn vss vss nmos_lvt l=20n nfin=400 $ about 4 mA, beats the follower and leg losses at code 0
 Ccp outn gp {130f*cfac}
 Ccn outp gn {130f*cfac}
 Rbp gp iref {3k*rfac}

@@ -491,7 +491,7 @@ module logic_tb;
     logic [31:0] bad [7];
     bit reached, restarted, steady;
     real lock_us;
-    int held_ratio;
+    logic [4:0] old_int;
 
     start_and_lock(channel, reached, lock_us);
     if (!reached) return;
@@ -538,16 +538,20 @@ module logic_tb;
     check("writes to unknown addresses and to status change nothing", steady && locked && dut.state == LOCKED);
 
     // a good channel while locked clears chan_err and calibrates again with the modulator held
+    old_int = dut.modulator.shadow_int;
     write(CHANNEL, channel_word(17.75));
     wait_state(PRESET, 4, restarted);
     check("a channel write while locked restarts calibration", restarted);
+
+    // The edge on which the hold arrives still runs the sequence, so the check starts one edge later.
     wait (dut.modulator.held);
-    held_ratio = ratio;
+    @(posedge fdiv);
+    #1;
     steady = 1'b1;
     while (dut.modulator.held) begin
+      steady &= ratio == old_int || ratio == 5'd17;
       @(posedge fdiv);
       #1;
-      steady &= ratio == held_ratio || ratio == 5'd17;
     end
     check("the modulator is held at n_int during the restart", steady && ratio == 5'd17);
     read(STATUS, value);
@@ -556,6 +560,26 @@ module logic_tb;
     if (reached) judge_band("17.75", band, 17.75);
     wait_state(LOCKED, LOCK_LIMIT, reached);
     check("locks on the new channel", reached);
+
+    // a channel write in the middle of the band search and of the trim starts both afresh
+    write(CHANNEL, channel_word(13.5));
+    wait_state(SEARCH, 2 * SETTLE + 16, reached);
+    repeat (3000) @(negedge refclk);
+    write(CHANNEL, channel_word(19.0));
+    wait_state(PRESET, 4, restarted);
+    wait_state(TRIM, LOCK_LIMIT, reached);
+    check("a write during the search restarts it", restarted && reached);
+    if (reached) judge_band("19.0 after a write during the search", band, 19.0);
+    repeat (1000) @(negedge refclk);
+    write(CHANNEL, channel_word(channel));
+    wait_state(TRIM, LOCK_LIMIT, reached);
+    if (reached) judge_band($sformatf("%.4f after a write during the trim", channel), band, channel);
+    wait_state(LOCKED, LOCK_LIMIT, reached);
+    read(MEASURE, value);
+    check($sformatf("trim %0d after a write during the trim, from difference %0d, model %.1f", trim, value[15:0],
+                    model_difference(band, channel)),
+          reached && trim == expected_trim(value[15:0])
+          && value[15:0] >= model_difference(band, channel) - 2.0 && value[15:0] <= model_difference(band, channel) + 2.0);
 
     // a forced trim below 8 is applied as 8
     write(CONTROL, {11'd0, 5'd3, 3'd0, band, 5'd0, 3'b111});

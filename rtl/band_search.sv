@@ -5,14 +5,15 @@
 // A binary search on the mid-window count (128 cycles at each of the two middle taps) finds the
 // highest code at or below the target, and that code and the next are then counted at the window
 // ends. A code holds the channel when its low end is two counts under the target and its high end
-// two counts over, and of two that hold, the one nearer its centre is kept.
+// two counts over, and of two that hold, the one nearer its centre is kept. The search runs while run
+// is high and starts afresh each time it rises, so an interrupted search leaves no result behind.
 
 module band_search #(
   parameter int SETTLE_CYCLES = 320
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,
+  input  logic        run,
   input  logic [15:0] fdiv_count,
   output logic [4:0]  band,
   output logic [1:0]  tap,
@@ -23,7 +24,7 @@ module band_search #(
   localparam logic [15:0] TARGET = 16'd256;
   localparam logic [15:0] MARGIN = 16'd2;
 
-  typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} phase_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, FINISHED} phase_t;
 
   phase_t      phase;
   logic        checking;
@@ -68,22 +69,23 @@ module band_search #(
       lower_distance <= '0;
       done           <= 1'b0;
       fail           <= 1'b0;
+    end else if (!run) begin
+      phase <= IDLE;
+      done  <= 1'b0;
     end else begin
       done <= 1'b0;
       case (phase)
         IDLE: begin
-          if (start) begin
-            phase     <= SETTLE;
-            checking  <= 1'b0;
-            second    <= 1'b0;
-            candidate <= 1'b0;
-            bit_index <= 3'd4;
-            code      <= 5'd0;
-            band      <= 5'd16;
-            tap       <= 2'd1;
-            timer     <= '0;
-            fail      <= 1'b0;
-          end
+          phase     <= SETTLE;
+          checking  <= 1'b0;
+          second    <= 1'b0;
+          candidate <= 1'b0;
+          bit_index <= 3'd4;
+          code      <= 5'd0;
+          band      <= 5'd16;
+          tap       <= 2'd1;
+          timer     <= '0;
+          fail      <= 1'b0;
         end
 
         // vset settling after the tap change
@@ -137,14 +139,14 @@ module band_search #(
                 band      <= code + 5'd1;
                 tap       <= 2'd0;
               end else begin
-                phase <= IDLE;
+                phase <= FINISHED;
                 done  <= 1'b1;
                 fail  <= !holds;
                 band  <= code;
                 tap   <= 2'd1;
               end
             end else begin
-              phase <= IDLE;
+              phase <= FINISHED;
               done  <= 1'b1;
               fail  <= !lower_holds && !holds;
               band  <= holds && (!lower_holds || distance < lower_distance) ? code + 5'd1 : code;
@@ -153,7 +155,7 @@ module band_search #(
           end
         end
 
-        default: phase <= IDLE;
+        default: ;
       endcase
     end
   end

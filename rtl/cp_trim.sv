@@ -3,14 +3,15 @@
 // Pump trim for an 8 MHz crossover. The divider edges are counted for 2048 reference cycles with
 // vctl held at mid - 40 mV and then at mid + 40 mV, and the count difference d is the divided
 // oscillator gain, so the trim is round(constant / d), clamped to 8 to 31. The rounding divide
-// counts how often 2d fits into 2 constant + d, one subtraction a cycle, and stops at 31.
+// counts how often 2d fits into 2 constant + d, one subtraction a cycle, and stops at 31. Like the band
+// search, the trim runs while run is high and starts afresh each time it rises.
 
 module cp_trim #(
   parameter int SETTLE_CYCLES = 320
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,
+  input  logic        run,
   input  logic [15:0] fdiv_count,
   input  logic [15:0] constant,
   output logic [4:0]  trim,
@@ -23,7 +24,7 @@ module cp_trim #(
   localparam logic [4:0]  TRIM_LOW     = 5'd8;
   localparam logic [4:0]  TRIM_HIGH    = 5'd31;
 
-  typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DIVIDE} phase_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIVIDE, FINISHED} phase_t;
 
   phase_t      phase;
   logic        second;
@@ -48,16 +49,17 @@ module cp_trim #(
       trim        <= 5'd19;
       tap         <= 2'd1;
       done        <= 1'b0;
+    end else if (!run) begin
+      phase <= IDLE;
+      done  <= 1'b0;
     end else begin
       done <= 1'b0;
       case (phase)
         IDLE: begin
-          if (start) begin
-            phase  <= SETTLE;
-            second <= 1'b0;
-            tap    <= 2'd1;
-            timer  <= '0;
-          end
+          phase  <= SETTLE;
+          second <= 1'b0;
+          tap    <= 2'd1;
+          timer  <= '0;
         end
 
         // vset settling after the tap change
@@ -93,7 +95,7 @@ module cp_trim #(
         // and ends at the highest code as round(constant / d) does when d falls towards zero.
         DIVIDE: begin
           if (difference == '0 || difference[15] || quotient == TRIM_HIGH || remainder < divisor) begin
-            phase <= IDLE;
+            phase <= FINISHED;
             done  <= 1'b1;
             tap   <= 2'd1;
             if (difference == '0 || difference[15]) trim <= TRIM_HIGH;
@@ -105,7 +107,7 @@ module cp_trim #(
           end
         end
 
-        default: phase <= IDLE;
+        default: ;
       endcase
     end
   end

@@ -42,10 +42,10 @@ module pll_ctrl #(
   logic [23:0] staged_frac;
   logic        channel_request, channel_ack, ack_meta, ack_sync, channel_idle, channel_loaded;
 
-  logic        search_start, search_done, search_fail;
+  logic        search_run, search_done, search_fail;
   logic [4:0]  search_band;
   logic [1:0]  search_tap;
-  logic        trim_start, trim_done;
+  logic        trim_run, trim_done;
   logic [4:0]  trim_code;
   logic [1:0]  trim_tap;
   logic [15:0] trim_difference;
@@ -152,12 +152,12 @@ module pll_ctrl #(
     .band_value     (band_value),
     .trim_value     (trim_value),
     .channel_loaded (channel_loaded),
-    .search_start   (search_start),
+    .search_run     (search_run),
     .search_band    (search_band),
     .search_tap     (search_tap),
     .search_done    (search_done),
     .search_fail    (search_fail),
-    .trim_start     (trim_start),
+    .trim_run       (trim_run),
     .trim_code      (trim_code),
     .trim_tap       (trim_tap),
     .trim_done      (trim_done),
@@ -177,7 +177,7 @@ module pll_ctrl #(
   band_search #(.SETTLE_CYCLES(SETTLE_CYCLES)) search (
     .clk        (refclk),
     .rst_n      (reset_n),
-    .start      (search_start),
+    .run        (search_run),
     .fdiv_count (fdiv_count),
     .band       (search_band),
     .tap        (search_tap),
@@ -188,7 +188,7 @@ module pll_ctrl #(
   cp_trim #(.SETTLE_CYCLES(SETTLE_CYCLES)) pump_trim (
     .clk        (refclk),
     .rst_n      (reset_n),
-    .start      (trim_start),
+    .run        (trim_run),
     .fdiv_count (fdiv_count),
     .constant   (trim_constant),
     .trim       (trim_code),

@@ -19,13 +19,13 @@ module pll_seq #(
   input  logic [4:0] trim_value,
   input  logic       channel_loaded,
 
-  output logic       search_start,
+  output logic       search_run,
   input  logic [4:0] search_band,
   input  logic [1:0] search_tap,
   input  logic       search_done,
   input  logic       search_fail,
 
-  output logic       trim_start,
+  output logic       trim_run,
   input  logic [4:0] trim_code,
   input  logic [1:0] trim_tap,
   input  logic       trim_done,
@@ -71,8 +71,8 @@ module pll_seq #(
       timer          <= '0;
       band_chosen    <= PRESET_BAND;
       trim_chosen    <= PRESET_TRIM;
-      search_start   <= 1'b0;
-      trim_start     <= 1'b0;
+      search_run     <= 1'b0;
+      trim_run       <= 1'b0;
       band           <= PRESET_BAND;
       trim           <= PRESET_TRIM;
       hold           <= 1'b1;
@@ -82,9 +82,6 @@ module pll_seq #(
       locked         <= 1'b0;
       cal_fail       <= 1'b0;
     end else begin
-      search_start <= 1'b0;
-      trim_start   <= 1'b0;
-
       if (!enable) begin
         current <= IDLE;
       end else if (restart || (current == LOCKED && lock_lost) || current == IDLE) begin
@@ -100,11 +97,9 @@ module pll_seq #(
             if (timer == 16'(SETTLE_CYCLES - 1)) begin
               timer <= '0;
               if (!band_force) begin
-                current      <= SEARCH;
-                search_start <= 1'b1;
+                current <= SEARCH;
               end else if (!trim_force) begin
-                current    <= TRIM;
-                trim_start <= 1'b1;
+                current <= TRIM;
               end else begin
                 current <= CLOSE;
               end
@@ -118,8 +113,7 @@ module pll_seq #(
               end else begin
                 band_chosen <= search_band;
                 if (!trim_force) begin
-                  current    <= TRIM;
-                  trim_start <= 1'b1;
+                  current <= TRIM;
                 end else begin
                   current <= CLOSE;
                 end
@@ -149,6 +143,8 @@ module pll_seq #(
       trim           <= trim_chosen;
       hold           <= !(current == CLOSE || current == LOCK_WAIT || current == LOCKED);
       modulator_hold <= current == IDLE || (current == PRESET && timer == '0);
+      search_run     <= current == SEARCH;
+      trim_run       <= current == TRIM;
       lock_run       <= current == LOCK_WAIT || current == LOCKED;
       locked         <= current == LOCKED;
       cal_fail       <= current == FAIL;

@@ -6,7 +6,7 @@ module tb_cp_trim;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        start = 1'b0;
+  logic        run = 1'b0;
   logic [15:0] count = '0;
   logic [15:0] constant = 16'd2500;
   logic [4:0]  trim;
@@ -21,7 +21,7 @@ module tb_cp_trim;
   cp_trim #(.SETTLE_CYCLES(16)) dut (
     .clk        (clk),
     .rst_n      (rst_n),
-    .start      (start),
+    .run        (run),
     .fdiv_count (count),
     .constant   (constant),
     .trim       (trim),
@@ -41,9 +41,9 @@ module tb_cp_trim;
     rate_low = low;
     rate_high = high;
     constant = 16'(numerator);
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) run = 1'b1;
     wait (done);
+    @(negedge clk) run = 1'b0;
     @(negedge clk);
     $display("trim %0d %0d %0d %0d", $rtoi($floor((high - low) * 2048.0 + 0.5)), numerator, difference, trim);
   endtask

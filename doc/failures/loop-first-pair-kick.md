@@ -1,0 +1,10 @@
+# Closed loop: the first PFD event pulls vctl down, by an amount that depends on the step
+
+## Seen
+At tt, in the settling run, the early reference edge that answers the divider's power-up edge arrives within 1 ps of it. Both PFD outputs fire and reset, so the pump should deliver almost no net charge. Instead `vctl` falls by 13 mV within 90 ps (about 15 fC out of C2) while the filter's inner node stays put. The oscillator then runs slow for several cycles, and the loop error climbs from the 200 ps step to about 285 ps before it turns. At a 1 ps maximum step the same event takes 10 mV, and the trajectories differ by up to 50 ps during the settling (`doc/runs/loop_tran_step_check.txt`). At 2 ps and 4 ps the drop is the same. The loop model has no such kick, which is most of the 141% `step_error_pct` at tt.
+
+## Cause
+Not established. It happens only at the first PFD event after the start from operating points. Its dependence on the step points at the first switching of the pump from its initial conditions rather than at a charge that the pump delivers every cycle, because a 15 fC error every cycle would show as a static phase error of about 300 ps, and the locked loop shows 3.4 ps.
+
+## Fix
+Open. The next step is to give the pump and PFD a few idle reference cycles with matched edges before the early pair, so that the first event that counts starts from their periodic state, and to rerun the step check.

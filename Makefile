@@ -13,7 +13,15 @@ all: cosim
 
 include rtl/cosim.mk
 
-test: all
+# Python packages of the benches and tests, installed as CI installs them
+PACKAGES := build/requirements.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
+test: all $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -33,8 +41,20 @@ loop_model_params:
 	$(SIM) loop_model --corner tt --out build/loop_model/tt
 	$(PYTHON) bench/loop_model.py --params-only build/loop_model/tt/spec/loop_model/tt
 
-loop_tran: all
+loop_tran: all $(PACKAGES)
 	$(SIM) $@ --corner $(CORNER)
+
+# The whole loop on transistors from the phase step, e.g. make loop_tran_full CORNER=ss. It takes over an
+# hour a corner, so it runs from a copy of the configuration with a longer time-out, and its record,
+# failures too, goes to doc/runs/loop_tran_full_CORNER.txt.
+.PHONY: loop_tran_full
+loop_tran_full: all $(PACKAGES)
+	mkdir -p build/loop_full
+	sed -e 's#bench/loop_tran.py"#bench/loop_tran.py --full"#' \
+	  -e '/^name = "loop_tran"/,/^minutes/s/^minutes = .*/minutes = 600/' $(CONFIG) > build/loop_full/pll.toml
+	{ echo "# make loop_tran_full CORNER=$(CORNER) (schematic, whole loop on transistors, $$(date +%F))"; \
+	  signoff sim build/loop_full/pll.toml loop_tran --corner $(CORNER) --out build/loop_full/$(CORNER); } \
+	  | tee doc/runs/loop_tran_full_$(CORNER).txt
 
 # The pump's 30-seed mismatch sweep at one corner, e.g. make pump_seeds CORNER=ss. It runs from a copy of the
 # configuration whose pump bench takes --seeds, and its record, failures too, goes to

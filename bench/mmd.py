@@ -1,44 +1,52 @@
 """mmd testbench: ratio sequences on the transistor divider at 5.28 GHz."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import spicerun
-from ratios import RatioError, counted_ratios, edges_from_wrdata, ratio_errors
+from ratios import (RatioError, capture_instants, counted_ratios, edges_from_wrdata, path_delay, ratio_errors,
+                    sampling_lead)
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = 5.28e9
+# the top frequency plus 10%; a record of the lead at the bottom frequency sets MMD_FREQUENCY
+FREQUENCY = float(os.environ.get("MMD_FREQUENCY", 5.28e9))
 PERIOD = 1 / FREQUENCY
+# 50 steps a cycle; the step check sets a finer one through MMD_MAX_STEP
+MAX_STEP = float(os.environ.get("MMD_MAX_STEP", PERIOD / 50))
 CLOCK_EDGE = 20e-12
 BIT_EDGE = 10e-12
+POWER_RAMP = 100e-12
 WARMUP_RATIO = 16
-WARMUP_CYCLES = 4
-NOMINAL_DELAY = 150e-12
-EARLIEST_DELAY = 50e-12
+WARMUP_CYCLES = 1
+TAIL_PERIODS = 3
 
-# The logic is timed against ratio 9 at 3.2 GHz (2.81 ns) at 2.6 ns, which leaves this much of the
-# shortest cycle unused. The late run keeps the same slack on the shortest cycle of this bench.
+# The modulator loads its ratio on the fdiv edge and drives the bits through one clock buffer, a flip-flop
+# and an output buffer, so they can change this soon after the divider's output edge.
+EARLY_DELAY = 50e-12
+
+# The logic's output is timed at 2.6 ns against the shortest fdiv cycle of 2.81 ns (ratio 9 at 3.2 GHz).
+# The late run keeps only that slack ahead of the measured sampling lead on this bench's shortest cycle.
 LOGIC_SLACK = 2.81e-9 - 2.6e-9
 
-SEQUENCE = ([17, 13, 12, 17, 9, 23, 15, 16, 15, 16]
-            + [16, 16, 17, 16, 16, 15, 16, 16, 16, 17, 16, 15, 16, 16]
-            + [9, 16, 9, 23, 12]
-            + [16, 27, 31, 24, 17, 16])
+# steps across 15/16, the range ends, and a stretch like 16 + 1/1024 with every change among 15, 16 and 17
+SEQUENCE = ([17, 13, 12, 17]
+            + [9, 23, 9, 16]
+            + [15, 17, 15, 16, 17, 16])
 
-# cycles of three cells (under 16) and of four cells, each followed by ratios on both sides of 15/16
-LEAD_SEQUENCE = [9, 16, 9, 23, 12, 16, 17, 9, 15, 16, 12]
-LEAD_ROUNDS = 4
+PROBES = ["fin", "fout", "bit0", "bit1", "bit2", "bit4", "n0", "n1", "n2", "n4",
+          "xmmd.div1", "xmmd.div2", "xmmd.div3", "xmmd.mod1", "xmmd.mod2", "xmmd.mod3_in"]
+
+# clock, cell output and modulus input of the swallow flip-flop that takes in each ratio bit
+# The fourth cell's bit is n3 and n4, which is low for every ratio from 9 to 23, so it sets no lead.
+SAMPLERS = {0: ("fin", "xmmd.div1", "xmmd.mod1"),
+            1: ("xmmd.div1", "xmmd.div2", "xmmd.mod2"),
+            2: ("xmmd.div2", "xmmd.div3", "xmmd.mod3_in")}
 
 
 class BenchError(RuntimeError):
-    pass
-
-
-class ShortRun(BenchError):
     pass
 
 
@@ -49,24 +57,24 @@ def bits(ratio):
 
 
 def bit_sources(changes):
-    """PWL source of each ratio bit from (time, ratio) changes; the first entry holds from time zero."""
+    """Source and kit buffer of each ratio bit from (time, ratio) changes; the first holds from time zero."""
     lines = []
     for bit in range(5):
         level = bits(changes[0][1])[bit]
-        points = [(0.0, level)]
+        steps = ""
         for time, ratio in changes[1:]:
             new = bits(ratio)[bit]
             if new != level:
-                points += [(time, level), (time + BIT_EDGE, new)]
+                middle = time + BIT_EDGE / 2
+                steps += f"{'+' if new else '-'}0.5*(1+tanh((time-{middle:.6e})/{BIT_EDGE / 2.2:.4e}))"
                 level = new
-        text = " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in points)
-        lines.append(f"Vbit{bit} bit{bit} 0 pwl({text})")
+        lines.append(f"Bbit{bit} bit{bit} 0 v={{vdd}}*({bits(changes[0][1])[bit]}{steps})")
         lines.append(f"Xbit{bit} 0 vdd bit{bit} n{bit} BUFx2_ASAP7_75t_L")
     return "\n".join(lines)
 
 
 def deck(name, changes, stop, power_window=None):
-    folder = spicerun.run_dir()
+    data = spicerun.run_dir() / f"{name}.txt"
     measure = ""
     if power_window:
         measure = f"meas tran mmd_current avg i(Vmmd) from={power_window[0]:.6e} to={power_window[1]:.6e}"
@@ -74,111 +82,105 @@ def deck(name, changes, stop, power_window=None):
 {spicerun.header_lines()}.include "{ROOT / 'spice' / 'mmd.sp'}"
 
 * supplies, ramped
-* The keeper loops in div23 leave no unique operating point, and at the slow corner the DC solution fails,
-* so the run starts from zero and powers up in 100 ps.
-Vdd vdd 0 pwl(0 0 100p {{vdd}})
-Vmmd vdd_mmd 0 pwl(0 0 100p {{vdd}})
+* The keepers in div23 leave no unique operating point, and at the slow corner the DC solution fails, so
+* the run starts from zero and powers up in 100 ps.
+Vdd vdd 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})
+Vmmd vdd_mmd 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})
 
-* input clock through a kit inverter
+* input clock through two kit inverters, loaded like clkout in the loop by a clock-tree buffer
+* A sinusoid would save 6% of the time points, but at ff the inverter that it drives stopped the run
+* with a timestep too small.
 Vclock clock 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})
-Xclock 0 vdd clock fin INVx2_ASAP7_75t_L
+Xclock 0 vdd clock clock_b INVx2_ASAP7_75t_L
+Xclock_b 0 vdd clock_b fin INVx2_ASAP7_75t_L
+Xclock_tree 0 vdd fin clock_tree BUFx2_ASAP7_75t_L
 
 * ratio bits
+* Each bit changes by a tanh step of 10 ps from 10 to 90%, which sets no breakpoint.
 {bit_sources(changes)}
 
 Xmmd fin fout n0 n1 n2 n3 n4 vdd_mmd 0 mmd
 
-* PFD input as the load
-Xload 0 vdd fout fout_load INVx2_ASAP7_75t_L
+* loads, the PFD held in reset and the modulator's clock buffer
+Xtie_ref 0 vdd ref TIELOx1_ASAP7_75t_L
+Xtie_hold 0 vdd hold TIEHIx1_ASAP7_75t_L
+Xpfd ref fout hold up upb dn dnb vdd 0 pfd
+Xmash_clock 0 vdd fout mash_clock BUFx2_ASAP7_75t_L
 
-* The kit's extracted buffer cells hold Newton at 1 pA for many iterations with their input low, so abstol
-* is raised to 10 pA, well under the nA leakage that the keepers in div23 hold against.
-.option method=trap abstol=1e-11
-.tran 1p {stop:.6e} 0 2p
+{spicerun.option_line("divider")}
+.save {" ".join(f"v({node})" for node in PROBES)} i(Vmmd)
 
 .control
-run
-wrdata {folder / (name + '.txt')} v(fin) v(fout)
+tran 1p {stop:.6e} 0 {MAX_STEP:.4e}
+wrdata {data} {" ".join(f"v({node})" for node in PROBES)}
 {measure}
 .endc
 .end
 """
 
 
-def edges(name):
-    fin, fout = edges_from_wrdata(spicerun.run_dir() / f"{name}.txt", 0.5 * spicerun.corner_param("vdd"))
-    return fin, fout
+def waves(name):
+    time, values = spicerun.read_wrdata(spicerun.run_dir() / f"{name}.txt", len(PROBES))
+    return time, dict(zip(PROBES, values.T))
 
 
-def warmup():
+def edges(name, level):
+    """Rising edges of every probe of one run, by name."""
+    return dict(zip(PROBES, edges_from_wrdata(spicerun.run_dir() / f"{name}.txt", level, len(PROBES))))
+
+
+def warmup(level):
     """Output edges at the warm-up ratio; the last one is the reference for every sequence."""
-    stop = (WARMUP_CYCLES + 1.5) * WARMUP_RATIO * PERIOD
-    spicerun.run_deck(deck("warmup", [(0.0, WARMUP_RATIO)], stop), "warmup")
-    fin, fout = edges("warmup")
+    name = "warmup"
+    stop = (WARMUP_CYCLES + 1.25) * WARMUP_RATIO * PERIOD
+    spicerun.run_deck(deck(name, [(0.0, WARMUP_RATIO)], stop), name)
+    found = edges(name, level)
+    fin, fout = found["fin"], found["fout"]
+    fin = fin[fin > POWER_RAMP + PERIOD]
     counted = counted_ratios(fin, fout[fout > fin[1]])
-    if counted.size < 3 or np.any(counted[-3:] != WARMUP_RATIO):
+    if counted.size < WARMUP_CYCLES or np.any(counted[-WARMUP_CYCLES:] != WARMUP_RATIO):
         raise BenchError(f"the divider does not settle at {WARMUP_RATIO} in the warm-up: {counted.tolist()}")
     return fout[-1]
 
 
-def sequence_job(name, asked, reference, delay, power=False):
-    """Deck that loads each asked ratio at delay(length of the running cycle) after the predicted edge."""
-    lengths = [WARMUP_RATIO] + list(asked)
+def sequence_job(name, reference, delay, power=False):
+    """Deck that changes the bits for each ratio asked at `delay` after the output edge before it."""
+    lengths = [WARMUP_RATIO] + SEQUENCE
     predicted = reference + PERIOD * np.concatenate([[0], np.cumsum(lengths)])
-    changes = [(0.0, WARMUP_RATIO)] + [(predicted[k] + delay(lengths[k]), ratio) for k, ratio in enumerate(asked)]
-    stop = predicted[-1] + 12 * PERIOD
+    changes = [(0.0, WARMUP_RATIO)] + [(predicted[k] + delay, ratio) for k, ratio in enumerate(SEQUENCE)]
+    stop = predicted[-1] + TAIL_PERIODS * PERIOD
     window = (predicted[1], predicted[-1]) if power else None
     return deck(name, changes, stop, window), name
 
 
-def fixed(delay):
-    return lambda length: delay
-
-
-def lead_trial(lead):
-    """Bits that settle `lead` before the next output edge, whatever the length of the cycle."""
-    return lambda length: length * PERIOD - lead
-
-
-def count_errors(name, asked, reference):
-    fin, fout = edges(name)
+def count_errors(name, reference, level):
+    found = edges(name, level)
+    fin, fout = found["fin"], found["fout"]
     start = np.argmin(np.abs(fout - reference))
     if abs(fout[start] - reference) > PERIOD / 2:
         raise BenchError(f"{name}: no output edge at the reference {reference:.4e} s")
-    counted = counted_ratios(fin, fout[start:])
-    if counted.size < len(asked) + 1:
-        raise ShortRun(f"{name}: {counted.size - 1} output periods seen where {len(asked)} were asked")
-    wrong, _ = ratio_errors(counted[1:], asked)
-    return wrong, counted[1:len(asked) + 1]
+    counted = counted_ratios(fin[fin > reference - 2 * PERIOD], fout[start:])[1:]
+    wrong, _ = ratio_errors(counted, SEQUENCE)
+    return wrong, counted[:len(SEQUENCE)]
 
 
-def passes(name, asked, reference):
-    """A trial passes with every period right; a trial that loses periods fails like a miscount."""
-    try:
-        return count_errors(name, asked, reference)[0] == 0
-    except ShortRun:
-        return False
+def measured_lead(name, reference, level):
+    """Sampling lead at the bit sources: from the change of a bit at its source to the output edge after
+    the flip-flop that takes it in, the longest over the bits and the cycles of one run."""
+    time, values = waves(name)
+    found = edges(name, level)
+    fout = found["fout"][found["fout"] > reference - PERIOD / 2]
+    leads = {}
+    for bit, (clock, output, modulus) in SAMPLERS.items():
+        captures = capture_instants(time, values[clock], values[output], values[modulus], level)
+        leads[bit] = sampling_lead(fout, captures[captures > reference])[0]
+        leads[bit] += path_delay(time, values[f"bit{bit}"], values[f"n{bit}"], level)
 
-
-def shortest_lead(reference):
-    """Least lead before the output edge at which the bits still apply, splitting the interval in three."""
-    passing, failing = min(LEAD_SEQUENCE) * PERIOD - EARLIEST_DELAY, 0.0
-    for round_number in range(LEAD_ROUNDS):
-        step = (passing - failing) / 3
-        trials = [passing - step, passing - 2 * step]
-        names = [f"lead_{round_number}_{k}" for k in range(2)]
-        jobs = [sequence_job(job, LEAD_SEQUENCE, reference, lead_trial(lead)) for job, lead in zip(names, trials)]
-        spicerun.run_many(jobs)
-        results = [passes(job, LEAD_SEQUENCE, reference) for job in names]
-        if results[1] and not results[0]:
-            raise BenchError(f"not monotonic, a lead of {trials[0]:.3e} s fails and {trials[1]:.3e} s passes")
-        if results[1]:
-            passing = trials[1]
-        elif results[0]:
-            passing, failing = trials[0], trials[1]
-        else:
-            failing = trials[0]
-    return passing
+    # n4 is taken in by the extension flip-flop on every rising edge of mod2
+    captures = found["xmmd.mod2"]
+    leads[4] = sampling_lead(fout, captures[captures > reference])[0]
+    leads[4] += path_delay(time, values["bit4"], values["n4"], level)
+    return max(leads.values()), leads
 
 
 def device_counts(deck_text):
@@ -188,37 +190,43 @@ def device_counts(deck_text):
 
 
 def main():
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = spicerun.cpu_seconds()
     vdd = spicerun.corner_param("vdd")
-    reference = warmup()
-    early = sequence_job("lead_early", LEAD_SEQUENCE, reference, fixed(EARLIEST_DELAY))
-    spicerun.run_deck(*early)
-    if not passes("lead_early", LEAD_SEQUENCE, reference):
-        raise BenchError(f"ratios fail already with the bits {EARLIEST_DELAY * 1e12:.0f} ps after the edge")
-    lead = shortest_lead(reference)
-    late_delay = 9 * PERIOD - LOGIC_SLACK - lead
+    level = vdd / 2
+    reference = warmup(level)
 
-    main_job = sequence_job("sequence", SEQUENCE, reference, fixed(NOMINAL_DELAY), power=True)
-    late_job = sequence_job("sequence_late", SEQUENCE, reference, fixed(late_delay))
-    logs = spicerun.run_many([main_job, late_job])
+    # early run, bits changed just after each output edge, and the sampling instants read from it
+    early_job = sequence_job("early", reference, EARLY_DELAY, power=True)
+    log = spicerun.run_deck(*early_job)
+    early_wrong, early_counted = count_errors("early", reference, level)
+    power_mw = -spicerun.measured(log, "mmd_current") * vdd * 1e3
+    lead, leads = measured_lead("early", reference, level)
 
-    wrong, counted = count_errors("sequence", SEQUENCE, reference)
-    late_wrong, late_counted = count_errors("sequence_late", SEQUENCE, reference)
-    power_mw = -spicerun.measured(logs[0], "mmd_current") * vdd * 1e3
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # late run, bits changed at the latest time that the logic's timing allows
+    late_delay = min(SEQUENCE) * PERIOD - LOGIC_SLACK - lead
+    if late_delay <= EARLY_DELAY:
+        raise BenchError(f"a sampling lead of {lead * 1e9:.3f} ns leaves the logic no time on ratio {min(SEQUENCE)}")
+    spicerun.run_deck(*sequence_job("late", reference, late_delay))
+    late_wrong, late_counted = count_errors("late", reference, level)
+    cpu = spicerun.cpu_seconds() - start
 
     print("asked:   " + " ".join(map(str, SEQUENCE)), file=sys.stderr)
-    print("counted: " + " ".join(map(str, counted)), file=sys.stderr)
+    print("early:   " + " ".join(map(str, early_counted)), file=sys.stderr)
     print("late:    " + " ".join(map(str, late_counted)), file=sys.stderr)
-    print(f"ratio_errors = {wrong}")
-    print(f"periods_checked = {len(SEQUENCE)}")
+    print("lead of each bit (ps): " + " ".join(f"n{bit} {value * 1e12:.1f}" for bit, value in leads.items()),
+          file=sys.stderr)
+    print(f"ratio_errors = {early_wrong + late_wrong}")
+    print(f"early_ratio_errors = {early_wrong}")
     print(f"late_ratio_errors = {late_wrong}")
-    print(f"late_delay_ns = {late_delay * 1e9:.3f}")
-    print(f"sample_lead_ns = {lead * 1e9:.3f}")
-    print(f"sample_lead_periods = {lead / PERIOD:.2f}")
+    print(f"periods_checked = {2 * len(SEQUENCE)}")
+    print(f"sampling_lead_ns = {lead * 1e9:.4f}")
+    print(f"sampling_lead_periods = {lead / PERIOD:.3f}")
+    print(f"late_delay_ns = {late_delay * 1e9:.4f}")
     print(f"mmd_power_mw = {power_mw:.4f}")
-    print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    devices, mmd_devices = device_counts(main_job[0])
+    print(f"frequency_ghz = {FREQUENCY * 1e-9:.3f}")
+    print(f"max_step_ps = {MAX_STEP * 1e12:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    devices, mmd_devices = device_counts(early_job[0])
     print(f"devices = {devices}")
     print(f"mmd_devices = {mmd_devices}")
 

@@ -27,8 +27,10 @@ OPTIONS = {
     # tolerance of 0.2% cuts the CPU time by a quarter and moves no frequency by 0.01%.
     "oscillator": "method=trap rshunt=1e8 reltol=2e-3",
     # Divider decks. A current tolerance of 10 pA, because Newton crawls through the kit cells' extracted
-    # networks at the default 1 pA.
-    "divider": "method=trap abstol=1e-11",
+    # networks at the default 1 pA. A charge tolerance of 0.1 fC, because at the default 10 fC the
+    # truncation error of the fF nodes never limits the step, so a kit buffer's output jumps 0.4 V in one
+    # step and at ff the next step then fails with a timestep too small.
+    "divider": "method=trap abstol=1e-11 chgtol=1e-16",
     # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
     # internal thermal nodes can make the matrix singular on the way. The first Newton solve of a static run

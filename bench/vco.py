@@ -26,8 +26,9 @@ SEEDS = range(1, 11)
 MISMATCH_CELLS = ("vco", "bias")
 
 # time steps
-# Coverage and overlap take 3 ps, which reads about 0.4% high against 1 ps. At 4 ps the ff decks stop with
-# a timestep too small. The table that sets the loop's preset is read at the loop run's own step.
+# Coverage and overlap take 3 ps, which reads up to 0.23% high against 1 ps, and 2 ps up to 0.07%. At 4 ps
+# the ff decks stop with a timestep too small. The table that sets the loop's preset is read at the loop
+# run's own step.
 COVERAGE_STEP = 3e-12
 TABLE_STEP = 2e-12
 

@@ -7,4 +7,4 @@ Every bench deck at ff with a 4 ps maximum step stopped with "timestep too small
 Not found. The collapse is abrupt rather than a slow shrinking of the step, which points at a model evaluation that Newton cannot converge at that step, not at the circuit.
 
 ## Fix
-Coverage and overlap are read at 3 ps at every corner, which reads about 0.4% high against 1 ps (see the step check run record). The table for the loop's preset is read at 2 ps as before.
+Coverage and overlap are read at 3 ps at every corner, which reads up to 0.23% high against 1 ps at tt (see the run record of the step check). The table for the loop's preset is read at 2 ps as before.

@@ -7,4 +7,4 @@ Fed from `bias` and loaded as in `pll_core`, at ss, band 17, tap 2 (`vctl` 0.426
 The cross-coupled gates were coupled through 40 fF and fed through 100 kohm. As the swing grows in the first nanosecond, the gate keeps its charge while its capacitance changes with the swing, so its mean level jumps and then relaxes through the 100 kohm with a time constant near 9 ns. The second pair's 40 fF and 100 kohm drift the same way. This oscillator's frequency follows the pair current closely, so the drift showed as a 10% fall of frequency.
 
 ## Fix
-The coupling capacitors are about a third (130 fF and 3 kohm after the tenfold impedance scaling, against 400 fF and 10 kohm scaled from the old values), which puts the gates' time constant under half a nanosecond. With the integrating capacitors raised to bring the bands back down, the same run settles to 0.05% within 3 ns of the kick.
+The coupling capacitors are a third and the feeds 30% of the old values (130 fF and 3 kohm after the tenfold impedance scaling, against 400 fF and 10 kohm), which puts the gates' time constant under half a nanosecond. The weaker coupling raised every band by about 40%, so the integrating capacitors went up to bring them back down. At ss, band 22, tap 2 (0.421 V, 4.19 GHz) the bench's reading, taken a few nanoseconds after the step from band 23, is within 0.04% of a 100 ns run of the same deck (see the run record of the settling check).

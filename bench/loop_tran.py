@@ -56,6 +56,9 @@ SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
 REFERENCE_EDGE = 20e-12
+# The early pulse is not a quarter period long: at ff its falling edge then met the falling edge of the
+# stand-in divider's first output pulse and the run stopped with a timestep too small.
+EARLY_WIDTH = 0.3 * REF_PERIOD
 MASH_RESET = 0.2e-9
 POWER_RAMP = 100e-12
 DIVIDER_ON = 10e-9
@@ -304,7 +307,7 @@ def divider_states(folder):
 def reference_source(name, node, rising, early=None):
     """Reference source for the kit buffer that follows it. It stays low until its first rising edge at
     `rising`, then runs at 250 MHz with edges of about REFERENCE_EDGE (10 to 90%). With `early`, one more
-    high pulse of REF_PERIOD / 4 starts at that time. The waveform is smooth everywhere so that it sets no
+    high pulse of EARLY_WIDTH starts at that time. The waveform is smooth everywhere so that it sets no
     breakpoint."""
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi / REF_PERIOD * REFERENCE_EDGE)
     start = rising - REF_PERIOD / 4
@@ -312,7 +315,7 @@ def reference_source(name, node, rising, early=None):
     if early is None:
         return f"{name} {node} 0 V = {{vdd}}*(1 - {train})"
     edge = 2 * math.atanh(0.8) / REFERENCE_EDGE
-    pulse = (f"(1 + tanh({edge:.4g}*(time - {early:.9g})))*(1 - tanh({edge:.4g}*(time - {early + REF_PERIOD / 4:.9g})))/4")
+    pulse = (f"(1 + tanh({edge:.4g}*(time - {early:.9g})))*(1 - tanh({edge:.4g}*(time - {early + EARLY_WIDTH:.9g})))/4")
     return f"{name} {node} 0 V = {{vdd}}*(1 - {train}*(1 - {pulse}))"
 
 
@@ -503,7 +506,7 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     early = edges[0] - path_delay
     _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair", early)
     first_edge = answered[1] - own - phase - path_delay
-    if first_edge - early < REF_PERIOD / 4 + 4 * REFERENCE_EDGE:
+    if first_edge - early < EARLY_WIDTH + 4 * REFERENCE_EDGE:
         raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
                         f"is too short for the reference's first edge against its end")
 

@@ -56,9 +56,7 @@ SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
 REFERENCE_EDGE = 20e-12
-# The early pulse is not a quarter period long: at ff its falling edge then met the falling edge of the
-# stand-in divider's first output pulse and the run stopped with a timestep too small.
-EARLY_WIDTH = 0.3 * REF_PERIOD
+EARLY_WIDTH = REF_PERIOD / 4
 MASH_RESET = 0.2e-9
 POWER_RAMP = 100e-12
 DIVIDER_ON = 10e-9

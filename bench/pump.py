@@ -68,6 +68,9 @@ def header(netlist=None):
 
 
 # Up and down currents with static switch states
+SUPPLIES = ["i(Vbias)", "i(Vdd)"]
+
+
 def current_deck(codes, vdd, netlist=None, output="currents.txt"):
     low, high = window(vdd)[0], window(vdd)[-1]
     lines = ["pump currents over the control window", header(netlist), spicerun.option_line("pump"),
@@ -88,12 +91,13 @@ def current_deck(codes, vdd, netlist=None, output="currents.txt"):
             probes.append(f"i(V{name})")
     step = (high - low) / (SWEEP_POINTS - 1)
     lines += [".control", OPTRAN, f"dc Vout {low:.6f} {high + step / 2:.6f} {step:.6f}",
-              f"wrdata {output} {' '.join(probes)}", "op", "print i(Vbias) i(Vdd)", ".endc", ".end"]
+              f"wrdata {output} {' '.join(probes + SUPPLIES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
 def read_currents(path, probes, vdd):
-    """Sweep voltages and {probe: current}, checked to span the window in SWEEP_POINTS points."""
+    """Sweep voltages and {probe: current} with the supplies, checked to span the window in SWEEP_POINTS points."""
+    probes = probes + SUPPLIES
     volts, table = spicerun.read_wrdata(path, len(probes))
     low, high = window(vdd)[0], window(vdd)[-1]
     if volts.size != SWEEP_POINTS or abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6:
@@ -378,7 +382,7 @@ def main():
     tau = -1.0 / np.polyfit(time[tail], np.log(error[tail]), 1)[0]
 
     # bias and pump power
-    bias_supply = -spicerun.measured(logs["currents"], "i(vbias)") / 6
+    bias_supply = -column["i(Vbias)"][middle] / 6
     devices = spicerun.count_transistors(jobs[0][0], library)
 
     static_worst = {seed: charge.worst(phases) for seed, phases in seeded.items()}

@@ -221,10 +221,11 @@ def test_current_sweep_must_span_the_window(tmp_path):
     import pump
     low, high = pump.window(0.7)[0], pump.window(0.7)[-1]
     volts = np.linspace(low, high, pump.SWEEP_POINTS)
-    write_wrdata(tmp_path / "good.txt", volts, [np.full_like(volts, 40e-6), np.full_like(volts, -39e-6)])
+    write_wrdata(tmp_path / "good.txt", volts, [np.full_like(volts, 40e-6), np.full_like(volts, -39e-6), np.full_like(volts, -1e-4), np.full_like(volts, -2e-4)])
     _, column = pump.read_currents(tmp_path / "good.txt", ["i(Vup16)", "i(Vdn16)"], 0.7)
     assert column["i(Vdn16)"][0] == pytest.approx(-39e-6)
-    write_wrdata(tmp_path / "short.txt", volts[:-1], [np.full(8, 40e-6), np.full(8, -39e-6)])
+    assert column["i(Vbias)"][4] == pytest.approx(-1e-4)
+    write_wrdata(tmp_path / "short.txt", volts[:-1], [np.full(8, 40e-6), np.full(8, -39e-6), np.full(8, -1e-4), np.full(8, -2e-4)])
     with pytest.raises(pump.spicerun.SimulationError):
         pump.read_currents(tmp_path / "short.txt", ["i(Vup16)", "i(Vdn16)"], 0.7)
     with pytest.raises(pump.spicerun.SimulationError):

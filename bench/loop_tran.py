@@ -346,6 +346,18 @@ def filter_node(stand_ins):
     return "mid" if "lpf" in stand_ins else "zero"
 
 
+# The whole loop has no operating point of its own (latches, keepers, the oscillator), so every run
+# starts from the operating points of its bias blocks, found one group at a time. A run with the
+# transistor oscillator does not start with uic, because uic starts the devices' inner nodes at zero, and
+# the charge that this puts on the large gates of `bias` takes tens of nanoseconds to leave, with the
+# oscillator up to 36% fast meanwhile. Its .ic values hold the nodes while ngspice finds the rest.
+START_NOTE = {
+    False: ["* The run starts with uic from the operating points of its bias blocks, found one group at a time."],
+    True: ["* The .ic values, from the operating points of the bias blocks, hold their nodes while the",
+           "* operating point of the rest is found, and the run starts from there."],
+}
+
+
 def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, window, initial, vco_table=None,
               early=None, copy=True):
     """The closed-loop deck. Kit cells that feed or load only stand-ins are left out, because the extracted
@@ -354,6 +366,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
     divider. Without `copy`, the copy of the reference path is left out too."""
     core, ports = core_netlist(stand_ins, vco_table)
     divider = "mmd" not in stand_ins
+    start_from_pins = "vco" not in stand_ins
     if not copy:
         initial = [line.replace(" v(refcopydrive)=0", "") for line in initial]
     supplies = [port for port in ports if port.startswith("vdd_")]
@@ -417,8 +430,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         "",
         f"Xcore {' '.join('0' if port == 'vss' else port for port in ports)} pll_core_probed",
         "",
-        "* The whole loop has no operating point (latches, keepers, the oscillator), so the run starts with",
-        "* uic from the operating points of its bias blocks, found one group at a time.",
+        *START_NOTE[start_from_pins],
         *initial,
         "",
         *(f".meas tran i_{supply} avg i(V{supply}) from={start:.6g} to={end:.6g}" for supply in supplies),
@@ -429,7 +441,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         + " ".join(f"i(V{supply})" for supply in supplies),
         "* The analysis is started here and not by a .tran line, which batch mode would run a second time.",
         ".control",
-        f"tran 1p {stop:.6g} 0 {max_step:.6g} uic",
+        f"tran 1p {stop:.6g} 0 {max_step:.6g}{'' if start_from_pins else ' uic'}",
         f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)})",
         "listing expand",
         "rusage all",

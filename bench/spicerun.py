@@ -14,6 +14,9 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"|unable to open|no such command|undefined parameter|too (few|many) parameters|singular matrix"
                    r"|failed to load simulation binary",
                    re.I | re.M)
+SINGULAR = re.compile(r"singular matrix", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+STEPPING = re.compile(r"stepping (completed|failed)|starting (dynamic |true )?(gmin|source) stepping", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -93,10 +96,27 @@ def run_deck(deck, name, folder=None, minutes=30):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    bad = fatal_lines(text)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
     return text
+
+
+def fatal_lines(text):
+    """Lines of an ngspice log that make its results worthless. A singular matrix met while the operating
+    point is sought is forgiven only where the gmin or source stepping that follows it completes."""
+    lines = text.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if not FATAL.search(line):
+            continue
+        if SINGULAR.search(line):
+            after = next((later for later in lines[index + 1:] if STEPPING.search(later) and "starting" not in later.lower()),
+                         "")
+            if RECOVERED.search(after):
+                continue
+        bad.append(line.strip())
+    return bad
 
 
 def run_many(jobs, workers=None):

@@ -1,6 +1,6 @@
 import pytest
 
-from spicerun import SimulationError, count_transistors
+from spicerun import SimulationError, count_transistors, fatal_lines
 
 LIBRARY = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=1
@@ -29,3 +29,30 @@ def test_unknown_subcircuit_fails():
         count_transistors("* title\nXq a y vdd 0 nand\n", LIBRARY)
     with pytest.raises(SimulationError):
         count_transistors("* title\n", LIBRARY, "nand")
+
+
+RECOVERED_LOG = """Warning: singular matrix:  check node xcore.xdiv.p4_b
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xcore.xdiv.xcell4.ncount_yp#di
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 4035
+"""
+
+
+def test_singular_matrix_forgiven_where_gmin_stepping_completes():
+    assert fatal_lines(RECOVERED_LOG) == []
+
+
+def test_singular_matrix_fails_where_stepping_fails_or_never_ends():
+    failed = RECOVERED_LOG.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed")
+    assert len(fatal_lines(failed)) == 2
+    assert len(fatal_lines("Warning: singular matrix:  check node a\nNo. of Data Rows : 10\n")) == 1
+
+
+def test_singular_matrix_after_the_operating_point_fails():
+    late = RECOVERED_LOG + "Warning: singular matrix:  check node b\ndoAnalyses: TRAN:  Timestep too small\n"
+    assert fatal_lines(late) == ["Warning: singular matrix:  check node b", "doAnalyses: TRAN:  Timestep too small"]
+
+
+def test_other_fatal_lines_still_fail():
+    assert fatal_lines("Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]

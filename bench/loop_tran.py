@@ -593,7 +593,11 @@ def locked_response(run, vdd, mean_phase):
     feedback = feedback[feedback <= fin[-1]]
     counted = lock.count_ratios(fin, feedback)
     expected = expected_ratios(run)
-    shift, errors = lock.align(counted, expected, tail=counted.size, least=8)
+
+    # Started from its operating point, the divider's first period after power-up runs at the modulator's
+    # reset ratio, before the modulator's first update, so the sequence is matched from the second period.
+    shift, errors = lock.align(counted[1:], expected, tail=counted.size - 1, least=8)
+    shift -= 1
 
     times, raw, paired = lock.pair_edges(reference, feedback)
     first = int(np.searchsorted(feedback, paired[0]))

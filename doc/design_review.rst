@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in the failing cases is a hand estimate that the named test must confirm.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs.
 
 The last column says whether that test exists in the repository today.
 
@@ -26,43 +26,43 @@ The last column says whether that test exists in the repository today.
      - serious
      - Degenerated V-to-I (local gain within ±10% of its average), window 0.30 to 0.50 V, trim from counts at mid ± 40 mV, the ±40 mV offsets made as ``iref`` times a resistor of the filter's kind so that the spreads of ``iref`` and R1 cancel.
      - ``vco`` bench prints the worst ratio of local to average gain; ``loop_model`` sweeps the lock point after the logic's own trim
-     - ``vco`` yes, ``loop_model`` no
+     - yes
    * - R3
      - Band search aimed at the integer channel. N = 12.8 is searched at 3.0 GHz, 6.7% low, so the loop rails and ``cal_fail`` never rises. At 17.75 the wrong band is picked in about half of the alignments, and a plain binary search ends one code low.
      - serious
      - Count with ``mash3`` running on the whole channel word (target exactly 256), check both bracketing codes at the window ends with two counts of margin, raise ``cal_fail`` only when neither holds the channel.
      - Logic bench and model over the channel grid and a sweep across two band edges in 0.1% steps; a band table with a gap must end in ``cal_fail``
-     - no
+     - yes
    * - R4
      - Bandwidth undefined. The closed-loop −3 dB point of this loop is 1.6 times its crossover, so a row passes or fails on the reading.
      - moderate
      - Bandwidth is the open-loop crossover. The datasheet gives the −3 dB frequency beside it.
      - Known-answer test of the noise budget: the nominal loop gives 8.0 MHz and 56°
-     - no
+     - ``loop_response`` test yes (7.98 MHz, 56.4°), noise budget no
    * - R5
      - Modulator jitter under-budgeted. Through this filter the MASH term integrates to about 8 ps at 3.2 GHz, and it grows as the square of the crossover.
      - moderate
      - Budget 8 ps and hold the crossover near 8 MHz through the trim.
      - Known-answer test: the nominal loop gives 8.1 ps ±10% at N = 12.8
-     - no
+     - no (noise budget not built)
    * - R6
      - Idle tones. An undithered MASH at 16 + 1/2 repeats with a half-period phase error and gives −22 dBc at 62.5 MHz.
      - serious
      - The first accumulator's LSB is set at reset.
      - ``mash3`` model test: the 1/16 sequence does not repeat within 2^16 cycles, RTL compared bit for bit with the model; the fraction grid in the loop model
-     - model test yes, loop model no
+     - yes (model fraction grid with the random LSB, logic bench 1/16 check)
    * - R7
      - Pump mismatch through the modulator. The ±2-period phase swing crosses the up/down boundary every cycle, and 10% mismatch gives fractional spurs of −31 to −40 dBc.
      - serious
      - Up and down within 3% over the window at every corner, set by the replica amplifier.
      - ``pump`` bench prints the mismatch over the window, with and without mismatch draws; ``loop_model`` uses the worst seed's curves
-     - ``pump`` yes, ``loop_model`` no
+     - yes
    * - R8
      - Count-only lock detection accepts a loop railed 1.5% off, and a zero tolerance drops lock on a fractional channel.
      - serious
      - Accumulate the count error as a phase count; lock after 32 windows within ±2, loss beyond ±4.
      - Logic bench: 2000 windows at 16 + 1/3 and 12.8 with no drop, and no lock with the oscillator pinned 1% and 0.3% off
-     - no
+     - yes
    * - R9
      - Divider extension. With the fourth cell running while ``n4`` = 0, the first cycle after ``n4`` rises can divide by 8 where 16 was asked.
      - serious
@@ -80,7 +80,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - One transient a seed with three window points, 10 seeds in CI, the 30-seed sweep as a recorded make target.
      - CI log shows the ``pump`` bench under 5 minutes a corner
-     - 10 seeds yes, 30-seed target no
+     - yes
    * - R12
      - Modulator timing. Ratio 9 at 3.2 GHz gives a 2.81 ns ``fdiv`` cycle and the divider samples its bits before the cycle ends, while the flow timed the logic at 4 ns.
      - moderate
@@ -92,13 +92,13 @@ The last column says whether that test exists in the repository today.
      - moderate
      - Shadow copy loaded on one ``fdiv`` edge after a toggle handshake; calibration restarts on a channel write.
      - Logic bench: 1000 writes at random phases against ``fdiv``
-     - no
+     - yes
    * - S1
      - The pump stays active during calibration. With ``hold`` reaching only ``vset``, the loop cancels a tap that has tens of kilohms behind it with about 100 ps of phase error, so the trim measures zero gain and runs to code 31.
      - serious
      - ``pfd`` has a ``hold`` input that keeps both flip-flops reset while ``vset`` drives ``vctl``. The model must carry the tap resistance and the pump together on ``vctl``.
      - Logic bench and loop model with the tap resistance
-     - ``hold`` port yes, test no
+     - yes (logic bench and model)
    * - S2
      - The ``vset`` taps move with resistor spread. Taps made wholly as ``iref`` times R put the 0.50 V tap at 0.59 V at the slow corner, with 73 mV of pump headroom.
      - serious
@@ -116,7 +116,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - The pump bench sweeps charge per cycle against phase offset through zero over the modulator's full swing at each corner, and the model uses that curve.
      - ``pump`` bench curve, ``loop_model`` fraction grid
-     - curve yes, model no
+     - yes
    * - S5
      - ``mash3`` is timed for lock, but band search clocks it faster. A probe code can run the oscillator near 3.7 GHz at ratio 9, a 2.4 ns cycle.
      - moderate
@@ -128,4 +128,52 @@ The last column says whether that test exists in the repository today.
      - moderate
      - A settling wait after each tap change, from the slow-corner ``vset`` and filter time constant, and that time constant in the model.
      - Logic bench and loop model
-     - no
+     - yes (320-cycle wait, model carries the tap time constant)
+   * - R14
+     - The ``vco`` bench does not measure the oscillator that ``pll_core`` builds. At ss, band 17, ``vctl`` 0.415 V, it read 4.06 GHz in its 7 to 12 ns window, while the same circuit fed from ``bias`` (9.65 µA) read 3.89 GHz and was still falling. The loop took band, preset and gain from the wrong table and did not lock at ss.
+     - serious
+     - Every bench that runs the oscillator feeds it through ``bias`` and loads it as ``pll_core`` does, and reads frequency only once two windows agree within 0.2%. ``loop_tran`` takes band, preset and gain from that table at its own step.
+     - ``vco`` bench against a 100 ns run at ss; ``loop_tran`` locks at ss
+     - yes (``doc/runs/vco_settling_ss.txt``: −0.036% against 100 ns at ss); ``loop_tran`` locks at ss: no
+   * - R15
+     - The oscillator hangs on one-fin bias devices. 1σ on the reference device moves ss band 17 by −11% and +15%, and ff code 0 at the low tap past 3.2 GHz.
+     - serious
+     - Reference and bias devices sized for matching, less sensitivity to the bias current, coverage judged under mismatch.
+     - ``vco`` bench with 10 ``delvtrand`` seeds on the coverage ends and the tightest overlap pair, and the frequency change for a 3% lower ``iref``
+     - yes
+   * - R16
+     - The lock verdict passed a loop that had not settled (settled at 512 ns, window from 450 ns) and would pass a ±30 ps ring that averages to zero. The 1 ps and 2 ps runs differed by 6 ps.
+     - serious
+     - Lock needs a finite settling time before the judged window, the worst 8-cycle mean within ±5 ps, an rms bound and ``vctl`` in the window. The 1 ps and 2 ps runs must agree within 1 ps over the window.
+     - Unit tests of the verdict on ringing, unsettled and settled records; ``loop_tran`` prints the worst mean and rms
+     - yes; the 1 ps and 2 ps runs do not agree yet (pending)
+   * - R17
+     - Crossover, margin and gain in the loop table were arithmetic on the ideal-bias table, and gave 8.01 MHz and 55.3° at ss for a run that slipped.
+     - moderate
+     - Crossover and margin come from the loop model at the measured pump current and gain, or are labelled design estimates. The band rows are rerun after R14.
+     - README figures against the recorded bench lines
+     - yes (estimates labelled, crossover and margin from ``loop_model``)
+   * - R18
+     - Up and down pump currents differ by 12 to 20% on the worst of 10 mismatch seeds, against 3%.
+     - serious
+     - The devices that set up and down are sized for matching, and the fractional spur is checked with the worst seed's curve.
+     - ``pump`` bench mismatch on the worst of 10 seeds; ``loop_model`` fraction grid on that seed's curve
+     - yes (1.44 to 1.88% worst of 10 seeds)
+   * - R19
+     - CI time. A clean-clone run on a fresh machine failed with ``mmd`` and ``pump`` past their time-outs, and the whole transistor loop needs over two hours a corner there.
+     - serious
+     - ``loop_tran`` takes the specification's two runs, the whole transistor run is a recorded make target, each bench has a CPU budget and a time-out of three times its CI time, and steps are chosen by count.
+     - CI log with each bench's ``cpu_s`` a corner and the whole run under 60 minutes
+     - yes; ``vco``, ``loop_model`` and ``loop_tran`` are over their budgets (pending)
+   * - R20
+     - Fixed-code drift over temperature of +9.7% and −8.7% at tt against a 13% fine range, so a band chosen at one temperature cannot hold across the range.
+     - moderate
+     - Loss of lock restarts calibration. The temperature step that a calibrated loop holds is stated.
+     - Logic bench: loss of lock and recalibration; ``vco`` bench at the crossings for the drift
+     - logic bench yes; drift at the crossings no
+   * - R21
+     - Oscillator noise. An impulse-sensitivity estimate gives about −70.5 dBc/Hz at 1 MHz from 4.09 GHz at 0.45 mW, about 9 ps rms through the loop before the modulator's share.
+     - serious
+     - Spend the unused power on the oscillator, about ten times at the same figure of merit, aiming its share at 3 ps.
+     - ``noise`` bench and noise budget
+     - power yes (4.6 mW at tt); ``noise`` bench no

@@ -1,6 +1,6 @@
 # bedframe-pll
 
-bedframe-pll is a fractional-N clock generator for the core and fabric clocks of a system-on-chip. It multiplies a 250 MHz reference to any frequency from 3.2 to 4.8 GHz (N = 12.8 to 19.2) on ASAP7 low-threshold FinFETs at 0.7 V ±5%, from −40 to 125 °C. The oscillator has no spiral: it is a gyrator-C active inductor whose coarse bands come from binary-weighted triode legs and whose fine tuning adds gyrator bias current through a one-transistor V-to-I. Every analog block is a hand-written transistor subcircuit simulated in ngspice, and the modulator is SystemVerilog that runs inside the transistor loop through `d_cosim`.
+bedframe-pll is a fractional-N clock generator for the core and fabric clocks of a system-on-chip. It multiplies a 250 MHz reference to any frequency from 3.2 to 4.8 GHz (N = 12.8 to 19.2) on ASAP7 low-threshold FinFETs at 0.7 V ±5%, from −40 to 125 °C. The oscillator has no spiral: it is a gyrator-C active inductor whose coarse bands come from binary-weighted triode legs and whose fine tuning adds gyrator bias current through a one-transistor V-to-I. Every analog block is a hand-written transistor subcircuit simulated in ngspice. The control logic (start-up sequencer, band search, pump trim, lock detector, registers and the MASH modulator) is SystemVerilog, and the modulator runs inside the transistor loop through `d_cosim`. A real-number SystemVerilog model of the analog side, fed from each corner's block simulations, closes the loop around the same logic for cold start, calibration, margin and spurs.
 
 ```
  refclk ──►┌─────┐ up/dn ┌────┐ vctl ┌─────┐ outp/n ┌──────────┐   clkout
@@ -15,63 +15,88 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Figures at the typical corner (tt, 0.70 V, 25 °C) unless a column says otherwise. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net and no extracted layout. Each figure names the bench that made it, run as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 9166eca in this session, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest band's low end | ≤ 3.2 GHz | 2.222 | 2.250 | 3.031 | `vco` | schematic |
-| Highest band's high end | ≥ 4.8 GHz | 7.005 | 5.514 | 9.798 | `vco` | schematic |
-| Least overlap of adjacent bands | ≥ 0.334 | 0.748 | 0.783 | 0.728 | `vco` | schematic |
-| Ratio errors at 5.28 GHz, ratios 9 to 23 | 0 | 0 of 35 | 0 of 35 | 0 of 35 | `mmd` | schematic |
-| Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 14.4 | 14.8 | 16.1 | `pump` | schematic |
-| Reference spur, integer channel | ≤ −33 dBc (ss) | | −80.1 (worst of 10 seeds) | | `pump` | schematic |
-| Closed loop locks on 16 + 1/3 | 1 | 1 | 0 | 1 | `loop_tran` | schematic |
-| IP power in lock, analog | ≤ 16 mW | 0.631 | 0.593 (not locked) | 0.740 | `loop_tran` | schematic |
+| Lowest band's low end, worst of 10 seeds | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | `vco` | schematic |
+| Highest band's high end, worst of 10 seeds | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | `vco` | schematic |
+| Least overlap of adjacent bands, worst of 10 seeds | ≥ 0.334 | 0.739 | 0.793 | 0.688 | `vco` | schematic |
+| Ratio errors at 5.28 GHz, ratios 9 to 23 | 0 | 0 of 28 | 0 of 28 | 0 of 28 | `mmd` | schematic |
+| Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 13.1 | 18.2 | 14.4 | `pump` | schematic |
+| Reference spur, integer channel, worst of 10 seeds | ≤ −33 dBc (ss) | | −78.7 | | `pump` | schematic |
+| Worst fractional spur over the fraction grid | ≤ −35 dBc | −43.7 | −45.1 | −42.4 | `loop_model` | model |
+| Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.8 | `loop_model` | model |
+| Crossover after trim over the channel grid | 6 to 10 MHz | 7.31 to 7.60 | 6.89 to 7.16 | 7.58 to 7.89 | `loop_model` | model |
+| Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
+| Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
+| Closed loop locks on 16 + 1/3 | 1 | 0 (see below) | 0 | no figure | `loop_tran` | schematic (two runs) |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 141% | 73% | no figure | `loop_tran` | model against schematic |
+| IP power in lock, analog | ≤ 16 mW | 5.09 (earlier bench run) | | | `loop_tran` | schematic |
+| Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
+| Integrated jitter | ≤ 20 ps | not measured | | | | |
 
-The closed loop at tt, from the 200 ps phase step (`loop_tran`, schematic, recorded in `doc/runs/loop_tran_tt.txt`):
+Integrated jitter is not reported: the noise bench and the noise budget are the next work, and the jitter of a noiseless run is no random jitter. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open too. Every open row is in `signoff/pending` with its reason.
 
-| Figure | Value |
-|---|---|
-| Phase step seen by the loop | 200.6 ps |
-| Mean phase error, last 32 reference cycles, less the modulator's own phase | −1.17 ps (limit ±5 ps) |
-| Cycle slips, divider count errors | 0, 0 |
-| `vctl` in lock | 0.374 V |
-| Band code, trim code, pump current | 12, 19, 47.5 µA |
-| Oscillator gain at the preset | 3.28 GHz/V |
-| Crossover and phase margin (bench estimate from that gain and the simulated filter impedance) | 7.99 MHz, 56.4° |
-| Time until the 8-cycle mean error stays within 5 ps | 512 ns |
-| Transistors in the run, CPU time of the loop run, of the whole bench | 478, 450 s, 555 s (see the note below) |
+The clean-clone CI run on commit 9166eca ended in SIGNOFF FAIL. `loop_tran` at tt settled in its stand-in run (worst 8-cycle mean −4.25 ps, rms 8.09 ps, settled at 256 ns, `vctl` 0.404 V), and its transistor run started at 4.087 GHz against the table's 4.083 GHz, but the bench stopped because its ten counted divider periods did not match the modulator's sequence: the first period after power-up ran at the reset ratio. The bench now matches the sequence from the second period. That change has not been through a bench run, so `lock_typical` is unproven on the final commit. At ff the first probe run stops with timestep too small at 11.07 ns, and ss misses lock by its static offset. The loop figures of the earlier bench runs at tt and ss are in `doc/runs/loop_tran_tt.txt`.
 
-Power in lock at tt by block (mW): `vco` 0.446, `cp` 0.077, `vset` 0.050, `bias` 0.028, `mmd` 0.016, `cml2cmos` 0.013, `pfd` 0.002.
-
-![Bands at tt](doc/plots/tuning_tt.png)
-
-![Lock at tt](doc/plots/lock_tt.png)
-
-The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco` run at tt, and by `doc/plots/lock.py` from the `loop_tran` run at tt above.
-
-Other figures of the block benches (schematic):
+Other figures of the block benches (schematic, same run):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Largest step between adjacent codes | 4.7% | 3.2% | 6.1% | `vco` |
-| Narrowest fine range | 13.3% | 10.1% | 16.9% | `vco` |
-| Fine-tuning gain near 4.1 GHz | 3.13 GHz/V | 2.58 GHz/V | 3.73 GHz/V | `vco` |
-| Local gain against the window average (plan ±10%) | 0.87 to 1.12 | 0.69 to 1.17 | 0.78 to 1.16 | `vco` |
-| `vset` taps (V) | 0.299, 0.358, 0.439, 0.499 | 0.284, 0.332, 0.425, 0.474 | 0.314, 0.384, 0.454, 0.524 | `vco` |
-| Output duty cycle | 49.5% | 49.0% | 49.8% | `vco` |
-| Up/down mismatch over the window, no mismatch draw | 0.08% | 0.70% | 0.04% | `pump` |
-| Up/down mismatch, worst of 10 seeds | 15.2% | 12.0% | 19.9% | `pump` |
-| Divider sampling lead before its output edge | 0.59 ns | 0.61 ns | 0.59 ns | `mmd` |
-| CPU time of the bench, stock ngspice (CI) | 1343 s | 1373 s | 1438 s | `vco` |
-| CPU time of the bench, stock ngspice (CI) | 1570 s | 1623 s | 1576 s | `mmd` |
-| CPU time of the bench, stock ngspice (CI) | 721 s | 830 s | 808 s | `pump` |
+| Largest step between adjacent codes | 4.33% | 3.09% | 5.33% | `vco` |
+| Narrowest fine range | 12.7% | 10.1% | 15.0% | `vco` |
+| Fine-tuning gain near 4.1 GHz | 2.98 GHz/V | 2.67 GHz/V | 3.42 GHz/V | `vco` |
+| Local gain against the window average (plan ±10%) | 0.87 to 1.12 | 0.71 to 1.15 | 0.78 to 1.14 | `vco` |
+| Frequency change for a 3% lower `iref` | −1.38% | −1.33% | −1.48% | `vco` |
+| Oscillator power | 4.63 mW | 4.35 mW | 5.09 mW | `vco` |
+| Up/down mismatch over the window, worst of 10 seeds (plan 3%) | 1.57% | 1.44% | 1.88% | `pump` |
+| Divider sampling lead before its output edge at 5.28 GHz | 0.569 ns | 0.570 ns | 0.567 ns | `mmd` |
+| Closed-loop −3 dB bandwidth, widest channel | 12.2 MHz | 11.7 MHz | 12.4 MHz | `loop_model` |
+| Model step answer against the small-signal loop | 8.3% | 7.4% | 8.8% | `loop_model` |
 
-The closed-loop CPU times above were measured with the faster ngspice 45 build that the design machines run. CI runs the stock build, which took 5.5 times as long on the loop's first 18 ns, so the loop run alone needs about 45 CPU minutes a corner in CI. That is over the 30 minutes a corner that the specification allows, so `loop_tran` must move to the specification's two runs (settling with behavioural oscillator and dividers, then ten reference cycles on transistors). This is not done yet and is on the pending list.
+At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 17 and trims 17 to 21 at tt in the model. The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
 
-The loop does not lock at ss yet: `vctl` runs to the rail and the loop slips cycles (`doc/runs/loop_tran_ss_ff.txt`, `doc/failures/loop-slow-corner-rail.md`). The oscillator misses the plan's ±10% gain linearity, drifts by about ±9% at a fixed code over temperature against a 13% fine range, and the pump's up and down currents differ by up to 20% under a mismatch draw. These stay on the pending list. Nothing in the table comes from the loop model, which is not built yet, so jitter, fractional spurs, phase margin and bandwidth after trim, calibration and model agreement are not reported.
+The logic bench closes the loops around the model at the typical corner's parameters (`model/params_tt.txt`, made by `make loop_model_params`). It runs cold start to lock on every grid channel, a sweep across two band boundaries in 0.1% steps, a calibration that can't succeed (a band table with a gap around the channel), loss of lock by an oscillator moved 7% and recalibration, lock held for 2000 windows at 16 + 1/3 and 12.8, no lock with the oscillator pinned 1% and 0.3% off, 1000 channel writes at random phases against `fdiv` with a checker for torn words, every bad register input, and a check that the 1/16 sequence does not repeat within 2^20 cycles. The reset test runs the same RTL under Icarus and fails on any unknown output.
 
-Rows not yet met or not yet built are in `signoff/pending`, with a reason each.
+![Bands at tt](doc/plots/tuning_tt.png)
+
+![Settling at tt](doc/plots/lock_tt.png)
+
+The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco` bench at tt, and by `doc/plots/lock.py` from the settling run of `loop_tran` at tt.
+
+## CI time
+
+CPU seconds a corner in the clean-clone CI run (tt, ss, ff): `vco` 397, 455, 349; `mmd` 186, 177, 197; `pump` 83, 109, 173; `loop_model` 363, 429, 318; `logic` 40 once. `loop_tran` took about 1500 to 1750 CPU seconds a corner in earlier bench runs. The whole CI run took about 35 minutes of wall time on 8 cores. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
+
+## Control logic and registers
+
+The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `enable` is written, the sequencer presets the loop, searches the band, trims the pump and closes the loop. The band search counts `fdiv` against the reference with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search on the count at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. When neither holds it, `cal_fail` is set and the sequencer holds. Every tap change is followed by a wait of 320 reference cycles (1.28 µs) for `vctl` to settle. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the code to round(constant / difference), clamped to 8 to 31, so that Icp × Kvco / N stays constant. The lock detector sums the `fdiv` count error over 64-cycle windows as a phase count, reports lock after 32 windows within ±2 and loss beyond ±4, and a loss restarts calibration.
+
+The register bus is synchronous to `refclk`. Reads are registered, so `rdata` shows the address of the previous cycle.
+
+| Address | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 control | `enable` | 0 | RW | 0 | 1 calibrates and locks, 0 holds the loop open. A write with `enable` set restarts calibration |
+| 0 | `band_force` | 1 | RW | 0 | Skip the band search and use `band_value` |
+| 0 | `trim_force` | 2 | RW | 0 | Skip the trim and use `trim_value` (below 8 is applied as 8) |
+| 0 | `band_value` | 12:8 | RW | 16 | Forced band code |
+| 0 | `trim_value` | 20:16 | RW | 19 | Forced trim code |
+| 1 channel | `n_frac` | 23:0 | RW | 0 | Fraction of N in units of 2^-24 |
+| 1 | `n_int` | 28:24 | RW | 16 | Integer part of N. A word outside 12.8 to 19.2, or with bits 31:29 set, sets `chan_err` and is not applied. A good word clears `chan_err` and, when enabled, restarts calibration with the modulator held |
+| 2 status | `locked`, `cal_fail`, `chan_err` | 0, 1, 2 | RO | 0 | Lock, calibration failure, rejected channel |
+| 2 | `state` | 6:4 | RO | 0 | 0 idle, 1 preset, 2 band search, 3 trim, 4 close, 5 lock wait, 6 locked, 7 fail |
+| 2 | `band`, `trim` | 12:8, 20:16 | RO | 16, 19 | Codes driven to the oscillator and the pump |
+| 3 | `trim_constant` | 15:0 | RW | 2500 | Trim = round(constant / count difference). A write while enabled restarts calibration |
+| 4 measure | `difference`, `phase` | 15:0, 23:16 | RO | 0 | Last trim count difference, and the lock detector's signed phase count |
+| 5 to 15 | | | | 0 | Read zero, writes ignored |
+
+## Loop model
+
+`model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner, the PFD and pump deliver the measured charge against phase offset of the worst mismatch seed scaled by the trim code, `vset` pulls `vctl` onto the selected tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`, and the next divider edge comes from integrating the oscillator frequency over the filter's trajectory. `model/loop_top.sv` puts it around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from `model/loop_response.py` (python-control) at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench checks them against the model's own answer to a phase step.
+
+`step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench.
+
 
 ## Blocks
 
@@ -87,7 +112,9 @@ Rows not yet met or not yet built are in `signoff/pending`, with a reason each.
 | `lpf` | `spice/lpf.sp` | `vctl vss` | R1 in series with C1, and C2, scaled by `rfac` and `cfac`. |
 | `bias` | `spice/bias.sp` | `iref ivco icp ivset vdd vss` | Copies the SoC's 10 µA `iref` to the oscillator, the pump and `vset`. |
 | `pll_core` | `spice/pll_core.sp` | `refclk clkout fdiv n0..n4 b0..b4 t0..t4 hold s0 s1 iref vdd vss` | The loop's top. |
-| `mash3` | `rtl/mash3.sv` | `clk rst_n hold n_int[4:0] n_frac[23:0] ratio[4:0]` | MASH 1-1-1 with 24-bit accumulators, clocked by `fdiv`. |
+| `mash3` | `rtl/mash3.sv` | `clk rst_n hold channel_request n_int[4:0] n_frac[23:0] channel_ack ratio[4:0]` | MASH 1-1-1 with 24-bit accumulators, clocked by `fdiv`. The channel word is copied into a shadow register on one `fdiv` edge after a toggle handshake. The first accumulator starts with its LSB set and, on a fractional channel, takes one pseudo-random LSB a cycle from a 23-bit LFSR. |
+| `pll_ctrl` | `rtl/pll_ctrl.sv` | `refclk rst_n fdiv addr[3:0] wdata[31:0] we rdata[31:0] band[4:0] trim[4:0] hold tap[1:0] ratio[4:0] locked cal_fail` | Top of the logic: `pll_regs`, `pll_seq`, `band_search`, `cp_trim`, `lock_detect` and `mash3`. |
+| `pll_analog` | `model/pll_analog.sv` | `refclk band[4:0] trim[4:0] hold tap[1:0] ratio[4:0] fdiv` | Real-number model of the analog side, parameters from `+params=FILE`. |
 
 ### Changes against the plan
 
@@ -95,21 +122,23 @@ Rows not yet met or not yet built are in `signoff/pending`, with a reason each.
 - `pfd` has a `hold` input. While `vset` drives `vctl` during band search and trim, the pump must be off, or the loop cancels the tap through its own phase error and the trim reads no gain.
 - `vco` has an `iref` port, and a `bias` block copies the one `iref` input to the three blocks that need it.
 - The `vset` window ends and midpoint are 3/7 and 5/7 of `vdd`, so they do not move with resistor spread. Only the ±40 mV offsets are `iref` times a resistor. The window therefore follows the supply by ±5% (0.285 to 0.475 V at 0.665 V).
-- `mash3` has a `hold` input that restarts its sequence.
+- `mash3` has a `hold` input that restarts its sequence, and a pseudo-random LSB a cycle on fractional channels. With the reset LSB alone, short-period fractions such as 1/4 stayed nearly periodic and the model found lines up to −28.1 dBc through the loop (`doc/failures/model-modulator-tones.md`). The dither moves the mean ratio by 2^-25, 7.5 Hz at the output.
+- The oscillator runs at about ten times the first loop's power (4.6 mW at tt), by impedance scaling, so that its noise share can come near the budget's 3 ps. `bias` sends it 400 µA, and its reference and bias devices are sized for matching.
+- The pump's sinks and source are degenerated and ten to thirty times wider, which brings up and down within 1.9% on the worst of ten mismatch seeds.
 
 ## Using it
 
 The project needs ngspice 45 with the XSPICE `d_cosim` model and its `vlnggen` script, Verilator, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list.
 
-The main job, the closed transistor loop locking at the typical corner:
+The main job, the closed loop at the typical corner in the specification's two runs, followed by the model from the same start:
 
     make loop_tran
 
-The tests:
+The tests, which install the Python packages first, as `make loop_tran` does:
 
     make test
 
-`make vco`, `make mmd` and `make pump` run one bench at `CORNER=tt` (or `ss`, `ff`). `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+`make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
 
 ## Repository
 
@@ -117,8 +146,8 @@ The tests:
 |---|---|
 | `spice/` | One subcircuit a block |
 | `bench/` | Bench scripts and their measurement code, and behavioural stand-ins in `bench/behav/` |
-| `rtl/` | The modulator and its co-simulation build |
-| `model/` | Bit-exact Python model of the modulator |
+| `rtl/` | The control logic, the modulator and its co-simulation build |
+| `model/` | The real-number loop model, the small-signal loop, the typical parameter file and the bit-exact Python model of the modulator |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table and notes on each design failure met |
 | `tests/` | Unit tests, with inputs written here in `tests/cases/` |

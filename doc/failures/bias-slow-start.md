@@ -7,4 +7,4 @@ The transistor run of `loop_tran` at tt read the oscillator at 5.56 GHz in band 
 The `bias` input mirror was made large for matching: `Nin` and `Nturn` are 64 and 640 fins at 4 um, several picofarads of gate on `iref`, which only the 10 uA input current and about 0.1 mS of `Nin` can move. With `uic` the devices' internal nodes start at zero, the charge on that gate is far from its operating point, and it relaxes with a time constant of tens of nanoseconds. The oscillator's frequency follows its bias current, so it follows that relaxation.
 
 ## Fix
-Open. A run that starts with `uic` has to start `bias` at its operating point, internal nodes included, or let it settle for a few hundred nanoseconds first. In the circuit, a smaller `iref` node (a shorter or narrower `Nturn` with the PMOS side at a lower current) trades start-up time against the matching that the mismatch seeds need.
+The transistor run no longer starts with `uic`. Its `.ic` values, from the operating points of the bias blocks, hold their nodes while ngspice finds the operating point of everything else, the devices' inner nodes included, and the run starts from there. In the clean-clone CI run at tt (band 12, `vctl` 0.404 V) the oscillator read 4.087 GHz before the divider powered up, against 4.083 GHz in the table. A power-up from zero supplies (a 20 ns ramp, the `vco` bench deck at tt, band 12, `vctl` held at 0.404 V) settles to 4.086 GHz after about 200 ns, so the slow settling is a property of the large input mirror and not a second state of the oscillator. The circuit keeps the mirror for its matching.

@@ -7,4 +7,4 @@ At ss (0.665 V, 125 °C, passives +15%) the bench chose band 17 with `vctl` pres
 Not found yet. The oscillator in the loop runs slower than the table that the bench took from the `vco` bench functions at the same corner, by more than the whole fine range of band 17. The differences between the two are the load on the oscillator (the real `cml2cmos` driving the divider and the clock buffer, against a 6.25 fF capacitor), the bias from the `bias` block against an ideal 10 µA, and the 2 ps step.
 
 ## Fix
-Open, on the pending list. The next step is to run the band-17 oscillator at ss with the loop's own load and bias and compare it with the table.
+The oscillator's table now comes from a bench that feeds it from `bias` and loads it as `pll_core` does (R14), and at ss the channel now lies in band 22. The ss settling run no longer rails, but it misses lock by its static offset, which stays on the pending list under `lock_corners`.

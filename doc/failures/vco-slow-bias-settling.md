@@ -7,4 +7,4 @@ With 6 ns runs read from 3 to 6 ns, a 30 ns run of the same band showed the freq
 The cross-coupled gates are AC-coupled through 40 fF and fed through 100 kohm, so their mean level follows the swing with a time constant of several nanoseconds. A bypass capacitor on the reference node did not change the drift, so it is the gate networks themselves. Cutting the feed resistors to 20 or 40 kohm, or the coupling capacitors to 15 fF, settled the frequency within 3 ns but moved every band and made code 0 run above code 1 at ss.
 
 ## Fix
-The circuit is unchanged. The bench runs 12 ns and reads the frequency from 7 to 12 ns, which still reads up to 3% low at code 0 and under 1% low at mid codes against a 30 ns run. A faster gate bias that keeps the bands monotonic at ss is still open.
+Superseded. The cross-pair and second-pair coupling is now 130 fF with 3 kohm, so the gate bias settles within a few nanoseconds, and the bench reads each code only once two windows agree within 0.2% (`vco-gate-bias-drift.md`).

@@ -15,8 +15,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"|failed to load simulation binary",
                    re.I | re.M)
 SINGULAR = re.compile(r"singular matrix", re.I)
-RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
-STEPPING = re.compile(r"stepping (completed|failed)|starting (dynamic |true )?(gmin|source) stepping", re.I)
+STEPPING_END = re.compile(r"(gmin|source) stepping (completed|failed)", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -111,9 +110,8 @@ def fatal_lines(text):
         if not FATAL.search(line):
             continue
         if SINGULAR.search(line):
-            after = next((later for later in lines[index + 1:] if STEPPING.search(later) and "starting" not in later.lower()),
-                         "")
-            if RECOVERED.search(after):
+            ending = next((STEPPING_END.search(later) for later in lines[index + 1:] if STEPPING_END.search(later)), None)
+            if ending and ending[2].lower() == "completed":
                 continue
         bad.append(line.strip())
     return bad

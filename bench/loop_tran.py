@@ -460,7 +460,7 @@ class LoopRun:
     values: np.ndarray         # refclk, fdiv, clkout, vctl, refcopy and the filter's inner node
     log: str
     first_edge: float          # the reference train's first edge at its source (s)
-    power_up_edge: float       # the divider's edge as it powers up (s)
+    power_up_edge: float       # the divider's first full edge after it powers up (s)
     path_delay: float          # reference source to refclk (s)
     stop: float
     start_frequency: float     # oscillator before the divider powers up, with vctl at its start (Hz)
@@ -487,7 +487,8 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
                          (DIVIDER_ON, probe_stop), initial, vco_table, early)
         runs.run(deck, f"{name}_{suffix}")
         time, values = spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", 6)
-        found = waves.crossings(time, values[:, 1], vdd / 2)
+        # The transistor divider can give a runt pulse as it powers up, which the PFD does not take.
+        found = waves.full_edges(time, values[:, 1], vdd)
         found = found[found > DIVIDER_ON]
         if found.size < 2:
             raise LoopError(f"{name}: the divider gave fewer than two output edges in the 8 ns after it powered up")
@@ -505,14 +506,18 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
         raise LoopError(f"{name}: the copy of the reference path gave no rising edge")
     path_delay = copies[0] - COPY_EDGE
 
-    # The divider's power-up edge reaches the PFD, and alone it would hold the pump down until the first
-    # reference edge, so the reference gives one edge against it. The steady train follows, early
-    # against the next feedback edge by `phase` plus the modulator's own phase there, which a locked loop
-    # leaves between the edges. The power-up edge is the modulator's first clock, so that next edge
-    # starts the divider period of its second ratio. The PFD's answer to the first pair moves that edge,
-    # so a second short run with the early edge finds it.
+    # The divider's first full edge after it powers up reaches the PFD, and alone it would hold the pump
+    # down until the first reference edge, so the reference gives one edge against it. The steady train
+    # follows, early against the next feedback edge by `phase` plus the modulator's own phase there,
+    # which a locked loop leaves between the edges. That first edge is the modulator's first clock. The
+    # stand-in divider takes its ratio at once, so the next edge starts the period of the modulator's
+    # second ratio. The transistor divider samples its ratio before the edge that starts a period, so its
+    # first period runs at the reset ratio and the next edge starts the period of the modulator's first
+    # ratio (counted at tt). The PFD's answer to the first pair moves that edge, so a second short run
+    # with the early edge finds it.
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
-    own = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)[1]
+    sequence = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
+    own = sequence[1] if "mmd" in stand_ins else sequence[0]
     early = edges[0] - path_delay
     _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair", early)
     first_edge = answered[1] - own - phase - path_delay
@@ -594,14 +599,20 @@ def locked_response(run, vdd, mean_phase):
     counted = lock.count_ratios(fin, feedback)
     expected = expected_ratios(run)
 
-    # Started from its operating point, the divider's first period after power-up runs at the modulator's
-    # reset ratio, before the modulator's first update, so the sequence is matched from the second period.
+    # A divider whose first counted period runs at the reset ratio, before the modulator's first ratio
+    # reaches it, would match no stretch of the sequence, so the sequence is matched from the second period.
     shift, errors = lock.align(counted[1:], expected, tail=counted.size - 1, least=8)
     shift -= 1
 
     times, raw, paired = lock.pair_edges(reference, feedback)
     first = int(np.searchsorted(feedback, paired[0]))
     phase = lock.modulator_phase(expected, MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
+
+    # The edge that starts the power-up period lies one period before the sequence; its modulator phase
+    # is the sequence's first less what that period at the reset ratio added.
+    if shift < 0:
+        phase = np.concatenate(([phase[0] - (counted[0] - MEAN_RATIO) * REF_PERIOD / MEAN_RATIO], phase))
+        shift += 1
     reach = first + shift + np.arange(raw.size)
     if reach[0] < 0 or reach[-1] >= phase.size:
         raise LoopError(f"{run.name}: the pairs fall outside the modulator's sequence")

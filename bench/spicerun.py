@@ -16,6 +16,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    re.I | re.M)
 SINGULAR = re.compile(r"singular matrix", re.I)
 STEPPING_END = re.compile(r"(gmin|source) stepping (completed|failed)", re.I)
+SEARCH_NOTE = re.compile(r"\s*(warning|note):", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -103,18 +104,28 @@ def run_deck(deck, name, folder=None, minutes=30):
 
 def fatal_lines(text):
     """Lines of an ngspice log that make its results worthless. A singular matrix met while the operating
-    point is sought is forgiven only where the gmin or source stepping that follows it completes."""
+    point is sought is forgiven only where the search that follows it, a run of notes and warnings in
+    which dynamic gmin, true gmin and source stepping are tried in turn, ends with one of them completed."""
     lines = text.splitlines()
     bad = []
     for index, line in enumerate(lines):
         if not FATAL.search(line):
             continue
-        if SINGULAR.search(line):
-            ending = next((STEPPING_END.search(later) for later in lines[index + 1:] if STEPPING_END.search(later)), None)
-            if ending and ending[2].lower() == "completed":
-                continue
+        if SINGULAR.search(line) and recovered(lines[index + 1:]):
+            continue
         bad.append(line.strip())
     return bad
+
+
+def recovered(following):
+    """Whether the operating-point search in these lines completes before anything else is printed."""
+    for line in following:
+        ending = STEPPING_END.search(line)
+        if ending and ending[2].lower() == "completed":
+            return True
+        if line.strip() and not SEARCH_NOTE.match(line):
+            return False
+    return False
 
 
 def run_many(jobs, workers=None):

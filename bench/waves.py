@@ -20,6 +20,17 @@ def crossings(time, value, level, rising=True):
     return time[step] + share * (time[step + 1] - time[step])
 
 
+def full_edges(time, value, supply, reach=0.9):
+    """Rising crossings of half the supply after which the signal reaches `reach` of the supply before it
+    falls back through half. A runt pulse, which a logic gate need not take as an edge, is left out."""
+    rising = crossings(time, value, supply / 2)
+    falling = crossings(time, value, supply / 2, rising=False)
+    high = crossings(time, value, reach * supply)
+    ends = falling[np.searchsorted(falling, rising).clip(max=falling.size - 1)] if falling.size else rising
+    ends = np.where(ends > rising, ends, np.inf)
+    return np.array([edge for edge, end in zip(rising, ends) if np.any((high > edge) & (high < end))])
+
+
 def frequency(time, value, level, settle=0.0, least_cycles=4):
     """Mean frequency from the rising edges after `settle`, as cycles over the span of whole periods."""
     edges = crossings(time, value, level)

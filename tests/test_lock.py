@@ -321,3 +321,77 @@ def test_runs_over_different_cycles_fail():
     short = lock.Judgement(record().times[::2], record().raw_error[::2], record().loop_error[::2], None, 0, 0, 0.0, 0.0)
     with pytest.raises(loop_tran.LoopError):
         loop_tran.step_check(record(), short)
+
+
+# the transistor run's answer to its phase error
+
+C1, C2 = 11.6e-12, 1.16e-12
+
+
+def square(edges, width, grid):
+    """0 to 0.7 V pulses of `width` from each rising edge, with 2 ps ramps, sampled on `grid`."""
+    level = np.zeros_like(grid)
+    for edge in edges:
+        level += np.clip((grid - edge) / 2e-12 + 0.5, 0, 1) - np.clip((grid - edge - width) / 2e-12 + 0.5, 0, 1)
+    return 0.7 * level
+
+
+def started_run(own, gain=40e-6, reset_period=True, cycles=10, slip=None):
+    """A LoopRun whose divider powers up at a partial period, runs one period at the reset ratio when
+    `reset_period` (as the transistor divider does) and then the modulator's sequence, with the loop's
+    own error `own` (s, per pair) and a pump that puts `gain` times the raw error into the filter."""
+    import loop_tran
+    ratios = mash.ratios(N_INT, N_FRAC, cycles + 2)
+    periods = ([mash.RESET_RATIO] if reset_period else []) + list(ratios if reset_period else ratios[1:])
+    if slip is not None:
+        periods[slip] += 1
+    fin = 10.05e-9 + PERIOD * np.arange(8 + sum(periods[:cycles + 2]) + 8)
+    index = np.concatenate(([0], 8 + np.concatenate(([0], np.cumsum(periods[:cycles])))))
+    feedback = fin[index] + 30e-12
+    accumulated = np.concatenate(([0.0], np.cumsum(ratios - MEAN_RATIO)))
+    phase = PERIOD * (accumulated - MEAN_PHASE)
+    if reset_period:
+        phase = np.concatenate(([phase[0] - PERIOD * (mash.RESET_RATIO - MEAN_RATIO)], phase))
+    else:
+        phase = phase[1:]
+    raw = phase[:cycles + 1] + own[:cycles + 1]
+    reference = feedback[1:] - raw
+    grid = np.arange(9e-9, feedback[-1] + 2.5e-9, 0.5e-12)
+    charge = 0.4 * (C1 + C2) + sum(gain * error * np.clip((grid - edge) / 100e-12 + 0.5, 0, 1)
+                                   for edge, error in zip(reference, raw))
+    values = np.column_stack([square(reference, 2e-9, grid), square(feedback, 1e-9, grid),
+                              square(fin, PERIOD / 2, grid), charge / (C1 + C2), grid * 0,
+                              charge / (C1 + C2)])
+    return loop_tran.LoopRun("synthetic", grid, values, "", reference[0], feedback[0], 15e-12,
+                             feedback[-1] + 2e-9, 4e9)
+
+
+@pytest.mark.parametrize("reset_period", [True, False])
+@pytest.mark.parametrize("start", [25e-12, -40e-12])
+def test_the_response_finds_the_own_error_and_the_pump_gain(monkeypatch, start, reset_period):
+    import loop_tran
+    monkeypatch.setenv("SIGNOFF_CFAC", "1")
+    own = start * 0.7 ** np.arange(12)
+    answer = loop_tran.locked_response(started_run(own, reset_period=reset_period), 0.7, MEAN_PHASE)
+    assert answer.count_errors == 0
+    assert answer.offset == pytest.approx(start, abs=0.5e-12)
+    assert answer.offset_end == pytest.approx(own[9], abs=0.5e-12)
+    assert answer.pump_gain == pytest.approx(40e-6, rel=0.02)
+    assert answer.wrong_sign == 0
+    assert np.sign(answer.correction) == np.sign(start)
+
+
+def test_a_pump_of_the_wrong_sign_is_counted(monkeypatch):
+    import loop_tran
+    monkeypatch.setenv("SIGNOFF_CFAC", "1")
+    answer = loop_tran.locked_response(started_run(np.full(12, 25e-12), gain=-40e-6), 0.7, MEAN_PHASE)
+    assert answer.wrong_sign == answer.judged > 3
+    assert answer.pump_gain < 0
+
+
+def test_counts_outside_the_sequence_fail(monkeypatch):
+    import loop_tran
+    monkeypatch.setenv("SIGNOFF_CFAC", "1")
+    # one oscillator cycle more in the fifth divider period
+    with pytest.raises(lock.LockError):
+        loop_tran.locked_response(started_run(np.zeros(12), slip=4), 0.7, MEAN_PHASE)

@@ -49,6 +49,24 @@ def test_singular_matrix_fails_where_stepping_fails_or_never_ends():
     assert len(fatal_lines("Warning: singular matrix:  check node a\nNo. of Data Rows : 10\n")) == 1
 
 
+def test_singular_matrix_forgiven_where_source_stepping_completes_after_gmin_fails():
+    log = """Warning: singular matrix:  check node n.xcore.xpfd.nrstp1#di
+
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xcore.xdiv.mod1
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 4035
+"""
+    assert fatal_lines(log) == []
+    failed = log.replace("Source stepping completed", "Source stepping failed")
+    assert len(fatal_lines(failed)) == 2
+
+
 def test_singular_matrix_after_the_operating_point_fails():
     late = RECOVERED_LOG + "Warning: singular matrix:  check node b\ndoAnalyses: TRAN:  Timestep too small\n"
     assert fatal_lines(late) == ["Warning: singular matrix:  check node b", "doAnalyses: TRAN:  Timestep too small"]

@@ -46,3 +46,37 @@ def test_last_windows_too_few_edges_fail():
         waves.last_windows(time, np.zeros_like(time), 0.0, 0.0, 2e-9, 1)
     with pytest.raises(WaveError):
         waves.last_windows(time, value, 0.0, 0.0, 2e-9, 0)
+
+
+# full edges
+
+def pulses(peaks, grid):
+    """Pulses 200 ps wide every nanosecond from 1 ns, each rising with 10 ps ramps to its peak."""
+    level = np.zeros_like(grid)
+    for index, peak in enumerate(peaks):
+        start = 1e-9 * (index + 1)
+        level += peak * (np.clip((grid - start) / 10e-12, 0, 1) - np.clip((grid - start - 200e-12) / 10e-12, 0, 1))
+    return level
+
+
+def test_a_runt_pulse_is_not_an_edge():
+    grid = np.arange(0, 5e-9, 1e-12)
+    edges = waves.full_edges(grid, pulses([0.46, 0.7, 0.6, 0.7], grid), 0.7)
+    assert edges == pytest.approx([2e-9 + 5e-12, 4e-9 + 5e-12], abs=0.5e-12)
+
+
+def test_full_edges_in_either_order():
+    grid = np.arange(0, 5e-9, 1e-12)
+    assert waves.full_edges(grid, pulses([0.7, 0.46], grid), 0.7) == pytest.approx([1e-9 + 5e-12], abs=0.5e-12)
+    assert waves.full_edges(grid, pulses([0.46, 0.7], grid), 0.7) == pytest.approx([2e-9 + 5e-12], abs=0.5e-12)
+
+
+def test_a_pulse_still_high_at_the_end_counts_once_it_is_full():
+    grid = np.arange(0, 1.1e-9, 1e-12)
+    level = 0.7 * np.clip((grid - 1e-9) / 10e-12, 0, 1)
+    assert waves.full_edges(grid, level, 0.7) == pytest.approx([1e-9 + 5e-12], abs=0.5e-12)
+
+
+def test_full_edges_of_a_garbled_wave_fail():
+    with pytest.raises(waves.WaveError):
+        waves.full_edges(np.arange(4.0), np.array([0.0, np.nan, 0.7, 0.0]), 0.7)

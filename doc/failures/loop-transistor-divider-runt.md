@@ -1,0 +1,10 @@
+# Transistor loop run: a runt pulse taken for the divider's first edge
+
+## Seen
+At tt, on the channel 16 + 1/3 in band 12, the ten-cycle transistor run held the pump up for 1.9 ns after the divider powered up and lifted `vctl` from 0.403 V to 0.482 V before the first pair. The loop's own error at the first pair was -136 ps against the 27 ps asked, the counted ratios matched the modulator's sequence only from the second counted period, and the bench stopped with "the pairs fall outside the modulator's sequence" (clean-clone CI run of the previous commit, and a transistor run alone on the same start).
+
+## Cause
+As it powers up, the transistor divider gives a runt pulse of about 25 ps that peaks at 0.46 V. The bench took its crossing of half the supply as the power-up edge and put the early reference pulse against it, but the PFD does not take a runt, so the reference pulse alone drove the pump until the next full edge. That next edge then starts a period at the reset ratio, because the transistor divider samples its ratio before the edge that starts a period; the placement assumed the stand-in divider's order, in which the next edge starts the modulator's second ratio.
+
+## Fix
+The probes take only full edges (`waves.full_edges`: the pulse must reach 90% of the supply), so the early reference pulse meets the divider's first full edge. The first pair's modulator phase is the sequence's second value for the stand-in divider and its first for the transistor divider, and the response matches the counted ratios from the second period and reaches back one period at the reset ratio where it must. With the placement fixed, and the runt still taken as the first edge, the loop's own error at the first pair was 27.5 ps against 26.6 ps asked (transistor run alone at tt).

@@ -601,19 +601,18 @@ def locked_response(run, vdd, mean_phase):
 
     # A divider whose first counted period runs at the reset ratio, before the modulator's first ratio
     # reaches it, would match no stretch of the sequence, so the sequence is matched from the second period.
-    shift, errors = lock.align(counted[1:], expected, tail=counted.size - 1, least=8)
-    shift -= 1
+    # counted[i] is expected[i - 1 + later].
+    later, errors = lock.align(counted[1:], expected, tail=counted.size - 1, least=8)
 
     times, raw, paired = lock.pair_edges(reference, feedback)
     first = int(np.searchsorted(feedback, paired[0]))
     phase = lock.modulator_phase(expected, MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
 
-    # The edge that starts the power-up period lies one period before the sequence; its modulator phase
-    # is the sequence's first less what that period at the reset ratio added.
-    if shift < 0:
+    # Where the first counted period lies one period before the sequence, the edge that starts it takes
+    # the sequence's first phase less what that period at the reset ratio added.
+    if later == 0:
         phase = np.concatenate(([phase[0] - (counted[0] - MEAN_RATIO) * REF_PERIOD / MEAN_RATIO], phase))
-        shift += 1
-    reach = first + shift + np.arange(raw.size)
+    reach = first + max(later - 1, 0) + np.arange(raw.size)
     if reach[0] < 0 or reach[-1] >= phase.size:
         raise LoopError(f"{run.name}: the pairs fall outside the modulator's sequence")
     own = raw - phase[reach]

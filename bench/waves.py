@@ -26,9 +26,8 @@ def full_edges(time, value, supply, reach=0.9):
     rising = crossings(time, value, supply / 2)
     falling = crossings(time, value, supply / 2, rising=False)
     high = crossings(time, value, reach * supply)
-    ends = falling[np.searchsorted(falling, rising).clip(max=falling.size - 1)] if falling.size else rising
-    ends = np.where(ends > rising, ends, np.inf)
-    return np.array([edge for edge, end in zip(rising, ends) if np.any((high > edge) & (high < end))])
+    ends = np.append(falling, np.inf)[np.searchsorted(falling, rising)]
+    return rising[np.searchsorted(high, ends) > np.searchsorted(high, rising, side="right")]
 
 
 def frequency(time, value, level, settle=0.0, least_cycles=4):

@@ -247,7 +247,32 @@ def operating_point(runs, run_name, group, stand_ins, band, trim, preset):
     found = dict(re.findall(r"(?m)^((?:xcore\.[\w.#]+)|iref)\s+=\s+(\S+)$", text))
     if len(found) < 2:
         raise LoopError(f"the {group} operating point printed no core node")
-    return {node: float(value) for node, value in found.items() if "#" not in node}
+    return {node: float(value) for node, value in found.items()
+            if "#" not in node and determined(node, blocks, stand_ins, net_blocks())}
+
+
+def net_blocks():
+    """The blocks on each net of pll_core: {net: {block}}."""
+    text = (ROOT / "spice" / "pll_core.sp").read_text()
+    nets = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            for net in words[1:-1]:
+                nets.setdefault(net, set()).add(words[-1])
+    return nets
+
+
+def determined(node, blocks, stand_ins, nets):
+    """Whether a group's operating point sets a node as the whole loop would. A node inside a block, or
+    the bench's own iref, is set by any group that holds the block. A net of the core between blocks is
+    set only by a group that holds every transistor block on it: a bias output whose load is left out
+    of the group rises to the supply (the pump's bias input reads 0.70 V in the oscillator group against
+    0.31 V in the pump group at tt)."""
+    parts = node.split(".")
+    if parts[0] != "xcore" or len(parts) > 2:
+        return True
+    return nets.get(parts[1], set()) - set(stand_ins) <= set(blocks)
 
 
 def ports_blocks(core):

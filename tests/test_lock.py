@@ -395,3 +395,43 @@ def test_counts_outside_the_sequence_fail(monkeypatch):
     # one oscillator cycle more in the fifth divider period
     with pytest.raises(lock.LockError):
         loop_tran.locked_response(started_run(np.zeros(12), slip=4), 0.7, MEAN_PHASE)
+
+
+PUMP_GROUP = ("bias", "cp", "lpf", "vset")
+OSCILLATOR_GROUP = ("bias", "vco", "cml2cmos")
+
+
+def test_a_bias_net_is_taken_only_from_the_group_that_loads_it():
+    import loop_tran
+    nets = loop_tran.net_blocks()
+    assert nets["icp"] == {"bias", "cp"}
+    assert nets["ivco"] == {"bias", "vco"}
+    for group, kept in ((PUMP_GROUP, "xcore.icp"), (OSCILLATOR_GROUP, "xcore.ivco")):
+        assert loop_tran.determined(kept, group, (), nets)
+    for group, dropped in ((OSCILLATOR_GROUP, "xcore.icp"), (PUMP_GROUP, "xcore.ivco"), (PUMP_GROUP, "xcore.outp")):
+        assert not loop_tran.determined(dropped, group, (), nets)
+    # vctl joins both groups' blocks, so neither sets it
+    assert not any(loop_tran.determined("xcore.vctl", group, (), nets) for group in (PUMP_GROUP, OSCILLATOR_GROUP))
+
+
+def test_a_stand_in_on_a_net_leaves_it_to_the_transistor_blocks():
+    import loop_tran
+    nets = loop_tran.net_blocks()
+    stand_ins = ("vco", "cml2cmos", "mmd")
+    bias_only = tuple(block for block in OSCILLATOR_GROUP if block not in stand_ins)
+    assert loop_tran.determined("xcore.ivco", bias_only, stand_ins, nets)
+    assert not loop_tran.determined("xcore.icp", bias_only, stand_ins, nets)
+    assert loop_tran.determined("xcore.icp", PUMP_GROUP, stand_ins, nets)
+
+
+def test_inner_nodes_and_the_reference_current_are_kept():
+    import loop_tran
+    nets = loop_tran.net_blocks()
+    assert loop_tran.determined("xcore.xcp.vbp", PUMP_GROUP, (), nets)
+    assert loop_tran.determined("xcore.xbias.pgate", OSCILLATOR_GROUP, (), nets)
+    assert loop_tran.determined("iref", OSCILLATOR_GROUP, (), nets)
+
+
+def test_a_net_of_no_block_is_set_by_any_group():
+    import loop_tran
+    assert loop_tran.determined("xcore.unknown", PUMP_GROUP, (), {})

@@ -8,3 +8,6 @@ Not established. It happens only at the first PFD event after the start from ope
 
 ## Fix
 Open. The next step is to give the pump and PFD a few idle reference cycles with matched edges before the early pair, so that the first event that counts starts from their periodic state, and to rerun the step check.
+
+## Later
+Most of the kick was the pump's bias input starting at the supply: the run's `.ic` lines took `icp` from the oscillator group's operating point, in which the pump is left out (see the note on the pump's bias input). With that repaired, the same event at tt in the settling run (4 ps step, band 12) pulls `vctl` from 0.4030 V to 0.4001 V, 2.9 mV, and `step_error_pct` fell from 141% to 26.1% (loop_tran bench run at tt). The cause of the remaining 2.9 mV is not found.

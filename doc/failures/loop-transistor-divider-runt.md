@@ -10,4 +10,4 @@ As it powers up, the transistor divider gives a runt pulse of about 25 ps that p
 The probes take only full edges (`waves.full_edges`: the pulse must reach 90% of the supply), so the early reference pulse meets the divider's first full edge. The first pair's modulator phase is the sequence's second value for the stand-in divider and its first for the transistor divider, and the response matches the counted ratios from the second period and reaches back one period at the reset ratio where it must. With the placement fixed, and the runt still taken as the first edge, the loop's own error at the first pair was 27.5 ps against 26.6 ps asked (transistor run alone at tt).
 
 ## Still open
-With the runt left out (transistor run alone at tt, band 12, trim 19, started from the settling run's levels), `vctl` stayed within 0.393 to 0.423 V, the first pair's own error was 27.5 ps against 26.6 ps asked, the last was 10.0 ps, the counts matched the sequence and the net correction had the right sign. The pump's answer still failed the per-cycle sign test in 3 of 10 cycles: the net charge into the filter was -1.3, -4.4 and -2.6 fC for raw errors of +109, +42 and +14 ps. A straight line through the ten cycles gives 94 uA a second of phase error, twice the 47.5 uA of trim 19, and zero charge at +60 ps, so some charge that is not the pump's answer to the phase error enters the filter while the run settles from its start. Its source (the bias blocks settling from their operating point, or the pump's switching charge) is not found, so `lock_typical` is not shown on this commit.
+With the runt left out (transistor run alone at tt, band 12, trim 19, started from the settling run's levels), `vctl` stayed within 0.393 to 0.423 V, the first pair's own error was 27.5 ps against 26.6 ps asked, the last was 10.0 ps, the counts matched the sequence and the net correction had the right sign. The pump's answer still failed the per-cycle sign test in 3 of 10 cycles: the net charge into the filter was -1.3, -4.4 and -2.6 fC for raw errors of +109, +42 and +14 ps. A straight line through the ten cycles gives 94 uA a second of phase error, twice the 47.5 uA of trim 19, and zero charge at +60 ps, so some charge that is not the pump's answer to the phase error enters the filter while the run settles from its start. Its source was the pump's bias input, started at the supply by the `.ic` lines; the note on the pump's bias input gives the cause and the fix, after which the same run found no cycle of the wrong sign.

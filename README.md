@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 9166eca in this session, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 6a5aaaf, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -30,15 +30,15 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 9166eca
 | Crossover after trim over the channel grid | 6 to 10 MHz | 7.31 to 7.60 | 6.89 to 7.16 | 7.58 to 7.89 | `loop_model` | model |
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
-| Closed loop locks on 16 + 1/3 | 1 | 0 (see below) | 0 | no figure | `loop_tran` | schematic (two runs) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 141% | 73% | no figure | `loop_tran` | model against schematic |
-| IP power in lock, analog | ≤ 16 mW | 5.09 (earlier bench run) | | | `loop_tran` | schematic |
+| Closed loop locks on 16 + 1/3 | 1 | 1 | 0 | no figure | `loop_tran` | schematic (two runs) |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 26.1% | 34.5% | no figure | `loop_tran` | model against schematic |
+| IP power in lock, analog | ≤ 16 mW | 5.50 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter | ≤ 20 ps | not measured | | | | |
 
 Integrated jitter is not reported: the noise bench and the noise budget are the next work, and the jitter of a noiseless run is no random jitter. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open too. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 9166eca ended in SIGNOFF FAIL. `loop_tran` at tt settled in its stand-in run (worst 8-cycle mean −4.25 ps, rms 8.09 ps, settled at 256 ns, `vctl` 0.404 V), and its transistor run started at 4.087 GHz against the table's 4.083 GHz, but the bench stopped because its ten counted divider periods did not match the modulator's sequence: the first period after power-up ran at the reset ratio. The bench now matches the sequence from the second period. That change has not been through a bench run, so `lock_typical` is unproven on the final commit. At ff the first probe run stops with timestep too small at 11.07 ns, and ss misses lock by its static offset. The loop figures of the earlier bench runs at tt and ss are in `doc/runs/loop_tran_tt.txt`.
+The clean-clone CI run on commit 6a5aaaf ended in SIGNOFF OPEN, with every miss on the pending list. At tt `loop_tran` settled in its stand-in run (worst 8-cycle mean −4.25 ps, rms 8.09 ps, settled at 240 ns, `vctl` 0.404 V), and its ten cycles on transistors, started in lock 27.9 ps off, counted every divider period right, answered 8 of 8 judged cycles with net charge of the right sign at 43.8 µA a second of phase error (trim 19 gives 47.5 µA nominal), and started at 4.0832 GHz against the table's 4.0838 GHz. At ss the stand-in run settles only at 760 ns, inside its judged window, with a worst 8-cycle mean of −6.37 ps against ±5 ps, and the transistor run starts 0.25% fast against the table, so its error runs from +26.5 ps to −78.3 ps in ten cycles. At ff the stand-in run stops with a timestep too small at 11.07 ns, at the early reference pulse's falling edge. The stand-in runs start with `uic`, and the bias block then leaves its operating point in the first picoseconds (at tt `iref` 0.437 V to 0.517 V, still 0.490 V at 10 ns), so the pump runs about half as strong again through the first pair and beyond; this is a likely cause of the first-pair kick and of part of the model's difference, and is not repaired yet. The loop figures of earlier bench runs at tt and ss are in `doc/runs/loop_tran_tt.txt`.
 
 Other figures of the block benches (schematic, same run):
 
@@ -67,7 +67,7 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run (tt, ss, ff): `vco` 397, 455, 349; `mmd` 186, 177, 197; `pump` 83, 109, 173; `loop_model` 363, 429, 318; `logic` 40 once. `loop_tran` took about 1500 to 1750 CPU seconds a corner in earlier bench runs. The whole CI run took about 35 minutes of wall time on 8 cores. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
+CPU seconds a corner in the clean-clone CI run of commit 6a5aaaf (tt, ss, ff): `loop_tran` 1350, 1394, and a stop at ff; `vco` 480, 562, 411; `loop_model` 466, 552, 422; `mmd` 232, 207, 228; `pump` 103, 127, 195; `logic` 51 once. The whole CI run took 1683 s (28 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
 
 ## Control logic and registers
 

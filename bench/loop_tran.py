@@ -247,8 +247,9 @@ def operating_point(runs, run_name, group, stand_ins, band, trim, preset):
     found = dict(re.findall(r"(?m)^((?:xcore\.[\w.#]+)|iref)\s+=\s+(\S+)$", text))
     if len(found) < 2:
         raise LoopError(f"the {group} operating point printed no core node")
+    nets = net_blocks()
     return {node: float(value) for node, value in found.items()
-            if "#" not in node and determined(node, blocks, stand_ins, net_blocks())}
+            if "#" not in node and determined(node, blocks, stand_ins, nets)}
 
 
 def net_blocks():

@@ -345,10 +345,8 @@ def reference_source(name, node, rising, early=None):
 
 def initial_lines(preset, zero, stand_ins, operating, band, trim):
     """.ic lines: the filter at the preset, the bias blocks at their operating points, the PFD idle with
-    its store nodes precharged, and a 10 mV imbalance that starts the oscillator. Under uic a capacitor
-    starts with the difference of the .ic values at its ends, and 0 V stands for every node without one,
-    so the supplies and the static inputs are listed too. Without them a capacitor from a gate to a
-    supply would lift that gate by vdd at the first step."""
+    its store nodes precharged, and a 10 mV imbalance that starts the oscillator. The supplies and the
+    static inputs are listed too, at the values their sources give them."""
     state = {f"vdd_{block}": "{vdd}" for block in BLOCKS if block != "mmd"}
     state.update({node: "{vdd}" for node in ("vlogic", "vsoc")})
     state.update(refdrive=0, refcopydrive=0)
@@ -373,15 +371,13 @@ def filter_node(stand_ins):
 
 
 # The whole loop has no operating point of its own (latches, keepers, the oscillator), so every run
-# starts from the operating points of its bias blocks, found one group at a time. A run with the
-# transistor oscillator does not start with uic, because uic starts the devices' inner nodes at zero, and
-# the charge that this puts on the large gates of `bias` takes tens of nanoseconds to leave, with the
-# oscillator up to 36% fast meanwhile. Its .ic values hold the nodes while ngspice finds the rest.
-START_NOTE = {
-    False: ["* The run starts with uic from the operating points of its bias blocks, found one group at a time."],
-    True: ["* The .ic values, from the operating points of the bias blocks, hold their nodes while the",
-           "* operating point of the rest is found, and the run starts from there."],
-}
+# starts from the operating points of its bias blocks, found one group at a time. No run starts with uic,
+# because uic starts the devices' inner nodes at zero, and the charge that this puts on the large gates of
+# `bias` takes tens of nanoseconds to leave: the transistor oscillator runs up to 36% fast meanwhile, and
+# in a run with stand-ins the pump's bias input starts 0.07 V high at tt, so the pump runs about half as
+# strong again through the first pair. The .ic values hold their nodes while ngspice finds the rest.
+START_NOTE = ["* The .ic values, from the operating points of the bias blocks, hold their nodes while the",
+              "* operating point of the rest is found, and the run starts from there."]
 
 
 def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, window, initial, vco_table=None,
@@ -392,7 +388,6 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
     divider. Without `copy`, the copy of the reference path is left out too."""
     core, ports = core_netlist(stand_ins, vco_table)
     divider = "mmd" not in stand_ins
-    start_from_pins = "vco" not in stand_ins
     if not copy:
         initial = [line.replace(" v(refcopydrive)=0", "") for line in initial]
     supplies = [port for port in ports if port.startswith("vdd_")]
@@ -405,9 +400,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         spicerun.header_lines(),
         *includes,
         core,
-        "* KLU, and a current tolerance of 10 pA, because Newton crawls through the kit cells' extracted",
-        "* networks under the sparse solver and the default 1 pA.",
-        ".option method=trap klu abstol=1e-11",
+        spicerun.option_line("loop"),
         "",
         "* supplies: one source for each analog block, one for the logic side",
         "* The divider is powered up only once the oscillator runs. Its power-up edge reaches the PFD, so the",
@@ -456,7 +449,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         "",
         f"Xcore {' '.join('0' if port == 'vss' else port for port in ports)} pll_core_probed",
         "",
-        *START_NOTE[start_from_pins],
+        *START_NOTE,
         *initial,
         "",
         *(f".meas tran i_{supply} avg i(V{supply}) from={start:.6g} to={end:.6g}" for supply in supplies),
@@ -467,7 +460,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         + " ".join(f"i(V{supply})" for supply in supplies),
         "* The analysis is started here and not by a .tran line, which batch mode would run a second time.",
         ".control",
-        f"tran 1p {stop:.6g} 0 {max_step:.6g}{'' if start_from_pins else ' uic'}",
+        f"tran 1p {stop:.6g} 0 {max_step:.6g}",
         f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)})",
         "listing expand",
         "rusage all",

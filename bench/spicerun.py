@@ -40,8 +40,10 @@ OPTIONS = {
     # fails however long it goes on, and at 5000 iterations it took over half the run, so it stops at 500.
     "pump": "method=trap itl1=500 itl6=5000 rshunt=1e12",
     # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
-    # under the sparse solver and the default 1 pA.
-    "loop": "method=trap klu abstol=1e-11",
+    # under the sparse solver and the default 1 pA. A charge tolerance of 0.1 fC, as in the divider decks:
+    # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference
+    # buffer's output fell (stand-in run, band 6, 4 ps step); the same deck runs through at 0.1 fC.
+    "loop": "method=trap klu abstol=1e-11 chgtol=1e-16",
 }
 
 

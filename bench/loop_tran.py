@@ -52,6 +52,10 @@ SETTLE = 640e-9
 SETTLING_STAND_INS = ("vco", "cml2cmos", "mmd")
 LOCKED_CYCLES = 10
 OFFSET = 30e-12
+# The transistor run starts in lock only if its oscillator runs at the channel. The stand-in's table came
+# within 0.3% of the transistor oscillator, but 0.25% fast at ss is 10 ps a reference cycle, which
+# outruns the 30 ps offset within ten cycles, so a start that misses by more than this is retuned once.
+TUNE_TOLERANCE = 2e-4
 SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
@@ -483,17 +487,18 @@ class LoopRun:
     path_delay: float          # reference source to refclk (s)
     stop: float
     start_frequency: float     # oscillator before the divider powers up, with vctl at its start (Hz)
+    first_frequency: float     # the same before any retune (Hz)
+    vctl_shift: float          # the retune's shift of vctl and the filter's inner node (V)
 
 
-def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase, length, window_cycles, max_step):
+def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase, length, window_cycles, max_step,
+                tune_gain=None):
     """One closed-loop run that starts with vctl and the filter's inner node at `zero`, the reference train
     placed so that the loop's own phase error at its first pair is `phase`, and ends `length` after that
-    pair. Supply currents and vctl are averaged over the last `window_cycles` reference cycles."""
+    pair. Supply currents and vctl are averaged over the last `window_cycles` reference cycles. With
+    `tune_gain` (Hz/V), a start whose oscillator misses the channel by more than TUNE_TOLERANCE is moved
+    once along that gain, vctl and the inner node together, so that the run starts in lock."""
     vdd = spicerun.corner_param("vdd")
-    operating = {}
-    for group in BIAS_GROUPS:
-        operating.update(operating_point(runs, name, group, stand_ins, band, trim, vctl))
-    initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
 
     # First feedback edge, with the reference held back. The deck is the closed loop's own up to its
     # first reference edge, so the divider's power-up resolves the same way in both runs.
@@ -501,7 +506,7 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     # timestep too small at its very last point.
     probe_stop = DIVIDER_ON + 8.0037e-9
 
-    def probe(suffix, title, early=None):
+    def probe(suffix, title, initial, early=None):
         deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
                          (DIVIDER_ON, probe_stop), initial, vco_table, early)
         runs.run(deck, f"{name}_{suffix}")
@@ -513,12 +518,23 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
             raise LoopError(f"{name}: the divider gave fewer than two output edges in the 8 ns after it powered up")
         return time, values, found
 
-    time, values, edges = probe("first_edge", f"bedframe-pll loop, {name} run, first feedback edge")
-    clock = waves.crossings(time, values[:, 2], vdd / 2)
-    clock = clock[(clock > DIVIDER_ON / 2) & (clock < DIVIDER_ON)]
-    if clock.size < 8:
-        raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
-    frequency = (clock.size - 1) / (clock[-1] - clock[0])
+    def start(vctl, zero, tag=""):
+        operating = {}
+        for group in BIAS_GROUPS:
+            operating.update(operating_point(runs, name + tag, group, stand_ins, band, trim, vctl))
+        initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
+        time, values, edges = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        clock = waves.crossings(time, values[:, 2], vdd / 2)
+        clock = clock[(clock > DIVIDER_ON / 2) & (clock < DIVIDER_ON)]
+        if clock.size < 8:
+            raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
+        return initial, time, values, edges, (clock.size - 1) / (clock[-1] - clock[0])
+
+    initial, time, values, edges, frequency = start(vctl, zero)
+    first_frequency, shift = frequency, 0.0
+    if tune_gain is not None and abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
+        shift = (TARGET - frequency) / tune_gain
+        initial, time, values, edges, frequency = start(vctl + shift, zero + shift, "_tuned")
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:
@@ -538,7 +554,8 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     sequence = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
     own = sequence[1] if "mmd" in stand_ins else sequence[0]
     early = edges[0] - path_delay
-    _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair", early)
+    _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair",
+                           initial, early)
     first_edge = answered[1] - own - phase - path_delay
     if first_edge - early < EARLY_WIDTH + 4 * REFERENCE_EDGE:
         raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
@@ -552,7 +569,8 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
                      first_edge, stop, max_step, window, initial, vco_table, early, copy="mmd" not in stand_ins)
     text = runs.run(deck, name)
     time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", 6)
-    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop, frequency)
+    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop, frequency, first_frequency,
+                   shift)
 
 
 def loop_edges(run, vdd):
@@ -787,9 +805,12 @@ def main():
         # ten cycles on transistors, started in lock from the settling run's state
         vctl = float(np.mean(idle_levels(run, judgement, 3, JUDGED_CYCLES)))
         zero = float(np.mean(idle_levels(run, judgement, 5, JUDGED_CYCLES)))
+        local_gain = (table_frequency(vctl + 0.01) - table_frequency(vctl - 0.01)) / 0.02
+        if not local_gain > 0:
+            raise LoopError(f"the oscillator table gives no gain at {vctl:.4f} V")
         locked_run = closed_loop(runs, "transistor", (), band, trim, vctl, zero, None,
                                  phase=judgement.phase_error + OFFSET, length=(LOCKED_CYCLES + 0.5) * REF_PERIOD,
-                                 window_cycles=LOCKED_CYCLES, max_step=MAX_STEP)
+                                 window_cycles=LOCKED_CYCLES, max_step=MAX_STEP, tune_gain=local_gain)
         answer = locked_response(locked_run, vdd, mean_phase)
         right = (answer.count_errors == 0 and answer.wrong_sign == 0 and answer.pump_gain > 0
                  and np.sign(answer.correction) == np.sign(answer.offset))
@@ -797,8 +818,8 @@ def main():
         inside = CONTROL_WINDOW[0] <= transistor_vctl <= CONTROL_WINDOW[1]
         print(f"locked = {int(result.locked and right and inside)}")
         print_figures("transistor_", {
-            "start_vctl_v": vctl,
-            "start_zero_v": zero,
+            "start_vctl_v": vctl + locked_run.vctl_shift,
+            "start_zero_v": zero + locked_run.vctl_shift,
             "periods": answer.periods,
             "count_errors": answer.count_errors,
             "offset_ps": answer.offset * 1e12,
@@ -812,7 +833,9 @@ def main():
             "vctl_v": transistor_vctl,
             "reference_delay_ps": locked_run.path_delay * 1e12,
             "start_frequency_ghz": locked_run.start_frequency / 1e9,
-            "start_frequency_error_pct": 100 * (locked_run.start_frequency / table_frequency(vctl) - 1),
+            "start_frequency_error_pct": 100 * (locked_run.first_frequency / table_frequency(vctl) - 1),
+            "vctl_shift_mv": locked_run.vctl_shift * 1e3,
+            "start_channel_error_pct": 100 * (locked_run.start_frequency / TARGET - 1),
         })
         run = locked_run
         power = powers(run, vdd)

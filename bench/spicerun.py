@@ -38,7 +38,9 @@ OPTIONS = {
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
     # internal thermal nodes can make the matrix singular on the way. The first Newton solve of a static run
     # fails however long it goes on, and at 5000 iterations it took over half the run, so it stops at 500.
-    "pump": "method=trap itl1=500 itl6=5000 rshunt=1e12",
+    # A charge tolerance of 0.1 fC, as in the divider decks: at ss, with the PFD's later end of dn, the curve
+    # deck stopped with a timestep too small at a falling edge of the divider-side source under the default.
+    "pump": "method=trap itl1=500 itl6=5000 rshunt=1e12 chgtol=1e-16",
     # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
     # under the sparse solver and the default 1 pA. A charge tolerance of 0.1 fC, as in the divider decks:
     # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference

@@ -39,7 +39,7 @@ Nupbp2 upb up upbmid vdd pmos_lvt l=20n nfin=4 $ series pull-up sized for 16 swi
 Ndnintn dnint fbout vss vss nmos_lvt l=20n nfin=2 $ drives the reset gate, the dnb NAND and one inverter
 Ndnintp dnint fbout vdd vdd pmos_lvt l=20n nfin=2 $ drives the reset gate, the dnb NAND and one inverter
 Ndndelayn dndelay dnint vss vss nmos_lvt l=20n nfin=1 $ one gate of delay, so the dn pulse matches the upb pulse
-Ndndelayp dndelay dnint vdd vdd pmos_lvt l=20n nfin=1 $ one gate of delay, so the dn pulse matches the upb pulse
+Ndndelayp dndelay dnint vdd vdd pmos_lvt l=60n nfin=1 $ long, so dn ends later: static phase near vctl 0.39 V within 1.4 ps at tt, ss and ff, against 4.2 ps
 Ndnn1 dn dndelay dnstack vss nmos_lvt l=20n nfin=4 $ series pull-down sized for 16 switch fins
 Ndnn2 dnstack dnb vss vss nmos_lvt l=20n nfin=4 $ series pull-down sized for 16 switch fins
 Ndnp1 dn dndelay vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up, dn rises three gates after the edge

@@ -363,7 +363,7 @@ def started_run(own, gain=40e-6, reset_period=True, cycles=10, slip=None):
                               square(fin, PERIOD / 2, grid), charge / (C1 + C2), grid * 0,
                               charge / (C1 + C2)])
     return loop_tran.LoopRun("synthetic", grid, values, "", reference[0], feedback[0], 15e-12,
-                             feedback[-1] + 2e-9, 4e9)
+                             feedback[-1] + 2e-9, 4e9, 4e9, 0.0)
 
 
 @pytest.mark.parametrize("reset_period", [True, False])

@@ -56,6 +56,10 @@ OFFSET = 30e-12
 # within 0.3% of the transistor oscillator, but 0.25% fast at ss is 10 ps a reference cycle, which
 # outruns the 30 ps offset within ten cycles, so a start that misses by more than this is retuned once.
 TUNE_TOLERANCE = 2e-4
+# A divider edge that the PFD takes with the reference held back turns the pump down until the reference
+# comes: 20 uA, the least trim, pulls the 1.3 pF of C2 at ss down by 3 mV in 200 ps.
+TAKEN_DROP = 1e-3
+TAKEN_WINDOW = 200e-12
 SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
@@ -510,20 +514,24 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
         deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
                          (DIVIDER_ON, probe_stop), initial, vco_table, early)
         runs.run(deck, f"{name}_{suffix}")
-        time, values = spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", 6)
-        # The transistor divider can give a runt pulse as it powers up, which the PFD does not take.
+        return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", 6)
+
+    def following(time, values, edge):
+        """The divider's full edges after the one that the PFD took."""
         found = waves.full_edges(time, values[:, 1], vdd)
-        found = found[found > DIVIDER_ON]
-        if found.size < 2:
-            raise LoopError(f"{name}: the divider gave fewer than two output edges in the 8 ns after it powered up")
-        return time, values, found
+        found = found[found > edge + REF_PERIOD / 8]
+        if found.size == 0:
+            raise LoopError(f"{name}: the divider gave no full edge after its power-up edge in the probe")
+        return found
 
     def start(vctl, zero, tag=""):
         operating = {}
         for group in BIAS_GROUPS:
             operating.update(operating_point(runs, name + tag, group, stand_ins, band, trim, vctl))
         initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
-        time, values, edges = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
+        edges = (taken, following(time, values, taken)[0])
         clock = waves.crossings(time, values[:, 2], vdd / 2)
         clock = clock[(clock > DIVIDER_ON / 2) & (clock < DIVIDER_ON)]
         if clock.size < 8:
@@ -541,7 +549,7 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
         raise LoopError(f"{name}: the copy of the reference path gave no rising edge")
     path_delay = copies[0] - COPY_EDGE
 
-    # The divider's first full edge after it powers up reaches the PFD, and alone it would hold the pump
+    # The divider's first edge after it powers up reaches the PFD, and alone it would hold the pump
     # down until the first reference edge, so the reference gives one edge against it. The steady train
     # follows, early against the next feedback edge by `phase` plus the modulator's own phase there,
     # which a locked loop leaves between the edges. That first edge is the modulator's first clock. The
@@ -554,9 +562,9 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     sequence = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
     own = sequence[1] if "mmd" in stand_ins else sequence[0]
     early = edges[0] - path_delay
-    _, _, answered = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair",
-                           initial, early)
-    first_edge = answered[1] - own - phase - path_delay
+    answered = following(*probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair",
+                                initial, early), edges[0])
+    first_edge = answered[0] - own - phase - path_delay
     if first_edge - early < EARLY_WIDTH + 4 * REFERENCE_EDGE:
         raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
                         f"is too short for the reference's first edge against its end")
@@ -571,6 +579,27 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
     time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", 6)
     return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop, frequency, first_frequency,
                    shift)
+
+
+def taken_edge(time, fdiv, vctl, supply, after):
+    """The divider's first edge that the PFD takes, in a probe whose reference is held back: the first rising
+    crossing of half the supply after `after` that the pump answers by pulling vctl down, by TAKEN_DROP
+    within TAKEN_WINDOW, as it holds down until the reference comes. A runt pulse as the transistor
+    divider powers up may or may not be taken (one that peaked at 0.46 V was not, at tt; one that peaked
+    at 0.50 V was, at ss), so the pulse's shape decides nothing."""
+    time, fdiv, vctl = (np.asarray(column, float) for column in (time, fdiv, vctl))
+    if time.ndim != 1 or time.size < 2 or fdiv.shape != time.shape or vctl.shape != time.shape:
+        raise LoopError("the probe's record needs equal columns of time, fdiv and vctl")
+    if not (np.all(np.isfinite(fdiv)) and np.all(np.isfinite(vctl))):
+        raise LoopError("the probe's record holds a value that is not finite")
+    rising = waves.crossings(time, fdiv, supply / 2)
+    for edge in rising[rising > after]:
+        if edge + TAKEN_WINDOW > time[-1]:
+            break
+        if np.interp(edge, time, vctl) - np.interp(edge + TAKEN_WINDOW, time, vctl) > TAKEN_DROP:
+            return float(edge)
+    raise LoopError(f"no divider edge after {after * 1e9:.3g} ns made the pump pull vctl down by "
+                    f"{TAKEN_DROP * 1e3:g} mV within {TAKEN_WINDOW * 1e12:g} ps")
 
 
 def loop_edges(run, vdd):

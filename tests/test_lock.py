@@ -435,3 +435,60 @@ def test_inner_nodes_and_the_reference_current_are_kept():
 def test_a_net_of_no_block_is_set_by_any_group():
     import loop_tran
     assert loop_tran.determined("xcore.unknown", PUMP_GROUP, (), {})
+
+
+# the divider edge that the PFD takes, from the pump's answer in a probe with the reference held back
+
+def probe_record(pulses, pulled):
+    """fdiv pulses as (start, peak) on a 1 ps grid from 9 to 16 ns, and vctl that falls at 10 mV a
+    nanosecond from the pulse whose index is `pulled` (None: it stays put; negative index: it rises)."""
+    grid = np.arange(9e-9, 16e-9, 1e-12)
+    fdiv = np.zeros_like(grid)
+    for start, peak in pulses:
+        fdiv += peak * np.clip(1 - np.abs(grid - start - 50e-12) / 50e-12, 0, 1)
+    vctl = np.full_like(grid, 0.4)
+    if pulled is not None:
+        start = pulses[abs(pulled)][0]
+        vctl -= np.sign(pulled + 0.5) * 1e7 * np.clip(grid - start - 50e-12, 0, None)
+    return grid, fdiv, vctl
+
+
+@pytest.mark.parametrize("pulled", [0, 1])
+def test_the_taken_edge_is_the_one_the_pump_answers(pulled):
+    import loop_tran
+
+    # a runt of 0.5 V at 10.1 ns, then a full edge at 12 ns; either may be the one taken
+    time, fdiv, vctl = probe_record([(10.1e-9, 0.5), (12e-9, 0.7)], pulled)
+    edge = loop_tran.taken_edge(time, fdiv, vctl, 0.7, 10e-9)
+    start, peak = [(10.1e-9, 0.5), (12e-9, 0.7)][pulled]
+    assert edge == pytest.approx(start + 50e-12 * 0.35 / peak, abs=2e-12)
+
+
+def test_edges_before_the_divider_powers_up_are_not_taken():
+    import loop_tran
+
+    time, fdiv, vctl = probe_record([(9.5e-9, 0.7)], 0)
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.taken_edge(time, fdiv, vctl, 0.7, 10e-9)
+
+
+@pytest.mark.parametrize("pulled", [None, -1])
+def test_no_edge_is_taken_when_vctl_stays_or_rises(pulled):
+    import loop_tran
+
+    time, fdiv, vctl = probe_record([(10.1e-9, 0.7), (12e-9, 0.7)], pulled)
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.taken_edge(time, fdiv, vctl, 0.7, 10e-9)
+
+
+@pytest.mark.parametrize("broken", ["short", "nan"])
+def test_a_garbled_probe_record_fails(broken):
+    import loop_tran
+
+    time, fdiv, vctl = probe_record([(10.1e-9, 0.7)], 0)
+    if broken == "short":
+        vctl = vctl[:-5]
+    else:
+        fdiv[100] = np.nan
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.taken_edge(time, fdiv, vctl, 0.7, 10e-9)

@@ -105,6 +105,18 @@ def read_params(path):
     return values
 
 
+def with_pump(params_path, curve, path, title):
+    """A copy of a parameter file with another pump curve and current a code (pump.measure_curve's keys)."""
+    values = read_params(params_path)
+    if int(curve["code"]) != int(values["pump_code"]):
+        raise ModelError(f"the pump curve is at code {curve['code']}, the parameter file at {values['pump_code']:g}")
+    values.update(icp_lsb_a=float(curve["icp_lsb_a"]),
+                  pump=(np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)),
+                  vco_volts=values["vco"][0][0], vco_hz=[values["vco"][code][1] for code in range(32)])
+    write_params(path, values, title)
+    return Path(path)
+
+
 def local_gain(values, band, vctl):
     """Slope of the oscillator table (Hz/V) in the segment that holds vctl, as the model interpolates it."""
     volts, freq = values["vco"][band]

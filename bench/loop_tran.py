@@ -14,6 +14,7 @@ import numpy as np
 import cosim
 import lock
 import loop_model
+import pump
 import spicerun
 import waves
 
@@ -873,17 +874,29 @@ def main():
         before = spicerun.cpu_seconds()
         corner = os.environ.get("SIGNOFF_CORNER", "")
         params, _ = loop_model.measure_blocks(folder, f"loop_tran bench at {corner}, block measurements (schematic)")
+        # The model's rows take the pump of the worst mismatch seed, but the transistor loop has no
+        # mismatch draw, so the model that it is held against takes the nominal pump, measured by the same
+        # deck. The worst seed's figure is printed beside it.
+        nominal = loop_model.with_pump(params, pump.nominal_curve(folder), folder / "params_nominal.txt",
+                                       f"loop_tran bench at {corner}, block measurements with the nominal pump "
+                                       "(schematic)")
         blocks_seconds = spicerun.cpu_seconds() - before
         settled = lock.settle_index(judgement.loop_error, PHASE_LIMIT)
         cycles = (settled if settled is not None else judgement.loop_error.size - JUDGED_CYCLES) + 1
-        model = loop_model.run_static(params, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder)
         ours = (judgement.times[:cycles] - judgement.times[0], judgement.loop_error[:cycles])
-        theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
-        print(f"step_error_pct = {lock.step_error_pct(ours, theirs, STEP, REF_PERIOD):.2f}")
+        differences = {}
+        for label, path in (("nominal", nominal), ("worst_seed", params)):
+            model = loop_model.run_static(path, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder,
+                                          name=f"static_{label}")
+            theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
+            differences[label] = lock.step_error_pct(ours, theirs, STEP, REF_PERIOD)
+            np.savetxt(folder / f"model_phase_error_{label}.txt",
+                       np.column_stack([model["ref_s"], model["loop_error_s"]]),
+                       header="reference_edge_s loop_error_s")
+        print(f"step_error_pct = {differences['nominal']:.2f}")
         print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
+                                 "step_error_worst_seed_pct": differences["worst_seed"],
                                  "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})
-        np.savetxt(folder / "model_phase_error.txt", np.column_stack([model["ref_s"], model["loop_error_s"]]),
-                   header="reference_edge_s loop_error_s")
 
     # power over the measured window of the last run, all transistors
     print(f"power_mw = {sum(power.values()) * 1e3:.4f}")

@@ -251,6 +251,23 @@ def measure_curve(folder=None):
     return run_curve(folder)[0]
 
 
+def nominal_curve(folder=None):
+    """The curve of measure_curve for the devices without a mismatch draw, and their current a trim code."""
+    folder = Path(folder or spicerun.run_dir())
+    vdd = spicerun.corner_param("vdd")
+    currents, probes = current_deck((CODE,), vdd, None, "currents_nominal.txt")
+    spicerun.run_many([(curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal"),
+                       (currents, "currents_nominal")])
+    _, column = read_currents(folder / "currents_nominal.txt", probes, vdd)
+    middle = SWEEP_POINTS // 2
+    return {
+        "offsets_s": CURVE_OFFSETS.copy(),
+        "charge_c": curve_charges(folder / "curve_nominal.txt"),
+        "code": CODE,
+        "icp_lsb_a": 0.5 * (abs(column[f"i(Vup{CODE})"][middle]) + abs(column[f"i(Vdn{CODE})"][middle])) / CODE,
+    }
+
+
 # Tap voltages, leakage and power of vset
 def tap_deck(vdd):
     lines = ["vset taps and hold leakage", header(), spicerun.option_line("pump"),

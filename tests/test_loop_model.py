@@ -132,3 +132,27 @@ def test_logic_locks_the_model(binary, tmp_path):
     assert result["band"] == 23
     assert lr.crossover(lm.small_signal(lm.read_params(NOMINAL), result["trim"], result["band"], result["vctl"],
                                         CHANNEL))[0] == pytest.approx(8e6, rel=0.1)
+
+
+def test_another_pump_replaces_only_the_pump(tmp_path):
+    before = lm.read_params(NOMINAL)
+    offsets = np.linspace(-400e-12, 400e-12, 9)
+    curve = {"offsets_s": offsets, "charge_c": 2 * 40e-6 * offsets, "code": int(before["pump_code"]),
+             "icp_lsb_a": 3e-6}
+    after = lm.read_params(lm.with_pump(NOMINAL, curve, tmp_path / "other.txt", "other pump"))
+    assert after["icp_lsb_a"] == pytest.approx(3e-6)
+    assert np.allclose(after["pump"][0], offsets) and np.allclose(after["pump"][1], 80e-6 * offsets)
+    for name in lm.SCALARS:
+        if name != "icp_lsb_a":
+            assert after[name] == pytest.approx(before[name])
+    assert after["taps"] == pytest.approx(before["taps"])
+    for code in range(32):
+        assert np.allclose(after["vco"][code][1], before["vco"][code][1])
+
+
+def test_a_pump_at_another_code_is_refused(tmp_path):
+    before = lm.read_params(NOMINAL)
+    curve = {"offsets_s": [-1e-10, 1e-10], "charge_c": [-1e-15, 1e-15], "code": int(before["pump_code"]) + 1,
+             "icp_lsb_a": 3e-6}
+    with pytest.raises(lm.ModelError):
+        lm.with_pump(NOMINAL, curve, tmp_path / "other.txt", "other pump")

@@ -95,7 +95,7 @@ The register bus is synchronous to `refclk`. Reads are registered, so `rdata` sh
 
 `model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner, the PFD and pump deliver the measured charge against phase offset of the worst mismatch seed scaled by the trim code, `vset` pulls `vctl` onto the selected tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`, and the next divider edge comes from integrating the oscillator frequency over the filter's trajectory. `model/loop_top.sv` puts it around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from `model/loop_response.py` (python-control) at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench checks them against the model's own answer to a phase step.
 
-`step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench.
+`step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench. The settling run's transistors have no mismatch draw, so the model it is held against takes the nominal pump, whose curve and current the same decks measure without a draw; the model's own rows keep the worst seed's pump, and the bench prints the comparison with that model too (`model_step_error_worst_seed_pct`), which gates nothing.
 
 
 ## Blocks

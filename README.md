@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 6a5aaaf, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 4550fd7, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -23,22 +23,22 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 6a5aaaf
 | Highest band's high end, worst of 10 seeds | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | `vco` | schematic |
 | Least overlap of adjacent bands, worst of 10 seeds | ≥ 0.334 | 0.739 | 0.793 | 0.688 | `vco` | schematic |
 | Ratio errors at 5.28 GHz, ratios 9 to 23 | 0 | 0 of 28 | 0 of 28 | 0 of 28 | `mmd` | schematic |
-| Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 13.1 | 18.2 | 14.4 | `pump` | schematic |
-| Reference spur, integer channel, worst of 10 seeds | ≤ −33 dBc (ss) | | −78.7 | | `pump` | schematic |
+| Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 16.9 | 17.2 | 16.5 | `pump` | schematic |
+| Reference spur, integer channel, worst of 10 seeds | ≤ −33 dBc (ss) | | −77.6 | | `pump` | schematic |
 | Worst fractional spur over the fraction grid | ≤ −35 dBc | −43.7 | −45.1 | −42.4 | `loop_model` | model |
 | Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.8 | `loop_model` | model |
 | Crossover after trim over the channel grid | 6 to 10 MHz | 7.31 to 7.60 | 6.89 to 7.16 | 7.58 to 7.89 | `loop_model` | model |
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
-| Closed loop locks on 16 + 1/3 | 1 | 1 | 0 | no figure | `loop_tran` | schematic (two runs) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 26.1% | 34.5% | no figure | `loop_tran` | model against schematic |
+| Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (two runs) |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.5% | 12.5% | 22.0% (open) | `loop_tran` | model against schematic |
 | IP power in lock, analog | ≤ 16 mW | 5.50 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter | ≤ 20 ps | not measured | | | | |
 
 Integrated jitter is not reported: the noise bench and the noise budget are the next work, and the jitter of a noiseless run is no random jitter. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open too. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 6a5aaaf ended in SIGNOFF OPEN, with every miss on the pending list. At tt `loop_tran` settled in its stand-in run (worst 8-cycle mean −4.25 ps, rms 8.09 ps, settled at 240 ns, `vctl` 0.404 V), and its ten cycles on transistors, started in lock 27.9 ps off, counted every divider period right, answered 8 of 8 judged cycles with net charge of the right sign at 43.8 µA a second of phase error (trim 19 gives 47.5 µA nominal), and started at 4.0832 GHz against the table's 4.0838 GHz. At ss the stand-in run settles only at 760 ns, inside its judged window, with a worst 8-cycle mean of −6.37 ps against ±5 ps, and the transistor run starts 0.25% fast against the table, so its error runs from +26.5 ps to −78.3 ps in ten cycles. At ff the stand-in run stops with a timestep too small at 11.07 ns, at the early reference pulse's falling edge. The stand-in runs start with `uic`, and the bias block then leaves its operating point in the first picoseconds (at tt `iref` 0.437 V to 0.517 V, still 0.490 V at 10 ns), so the pump runs about half as strong again through the first pair and beyond; this is a likely cause of the first-pair kick and of part of the model's difference, and is not repaired yet. The loop figures of earlier bench runs at tt and ss are in `doc/runs/loop_tran_tt.txt`.
+The clean-clone CI run on commit 4550fd7 ended in SIGNOFF OPEN, with every miss on the pending list, and `loop_tran` locked at all three corners. Both of its runs start from the operating points of the bias blocks without `uic`, so the bias block holds its operating point from the first point (with `uic` it had left it in the first picosecond, and the pump ran about half as strong again through the first pair). The stand-in settling run locked at tt (band 12, trim 19) with a mean loop error of 0.31 ps over its 32 judged cycles, a worst 8-cycle mean of 1.99 ps, rms 7.04 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) 0.20 ps, 1.42 ps, 5.57 ps, 220 ns, 0.384 V; at ff (band 6, trim 20) −2.20 ps, −3.38 ps, 8.43 ps, 168 ns, 0.391 V. The ten cycles on transistors, started in lock about 30 ps off (31.2, 31.6 and 28.3 ps), counted every divider period right, gave 0 cycles of the wrong sign out of 8, 8 and 9 judged, answered at 43.7, 44.4 and 45.7 µA a second of phase error, and ended at −28.9, −22.2 and −33.9 ps with a net correction of the right sign (0.98, 3.58 and 0.25 fC). The transistor oscillator started 0.007% off the stand-in's table at tt, +0.245% at ss and −0.225% at ff; at ss and ff the run moved its start by −3.69 and +2.53 mV onto the channel (left −0.010% and +0.050% off). The PFD's `dn` now ends later, which brought the pump's static phase near the loop's control voltage from up to 4.2 ps to 1.4 ps or less; before it the settling run at ff missed with a worst 8-cycle mean of −5.38 ps. The closed-loop decks and the pump decks take a charge tolerance of 0.1 fC, without which the fast corner stopped with a timestep too small. The model, with the nominal pump, differs from the settling run by 13.5%, 12.5% and 22.0% of the step (14.1%, 10.8% and 21.9% with the worst seed's pump); the ff figure stays open. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`). The loop figures of earlier bench runs are in `doc/runs/loop_tran_tt.txt`.
 
 Other figures of the block benches (schematic, same run):
 
@@ -53,9 +53,9 @@ Other figures of the block benches (schematic, same run):
 | Up/down mismatch over the window, worst of 10 seeds (plan 3%) | 1.57% | 1.44% | 1.88% | `pump` |
 | Divider sampling lead before its output edge at 5.28 GHz | 0.569 ns | 0.570 ns | 0.567 ns | `mmd` |
 | Closed-loop −3 dB bandwidth, widest channel | 12.2 MHz | 11.7 MHz | 12.4 MHz | `loop_model` |
-| Model step answer against the small-signal loop | 8.3% | 7.4% | 8.8% | `loop_model` |
+| Model step answer against the small-signal loop | 8.3% | 7.5% | 8.8% | `loop_model` |
 
-At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 17 and trims 17 to 21 at tt in the model. The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
+At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 17 and trims 16 to 21 at tt in the model. The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
 
 The logic bench closes the loops around the model at the typical corner's parameters (`model/params_tt.txt`, made by `make loop_model_params`). It runs cold start to lock on every grid channel, a sweep across two band boundaries in 0.1% steps, a calibration that can't succeed (a band table with a gap around the channel), loss of lock by an oscillator moved 7% and recalibration, lock held for 2000 windows at 16 + 1/3 and 12.8, no lock with the oscillator pinned 1% and 0.3% off, 1000 channel writes at random phases against `fdiv` with a checker for torn words, every bad register input, and a check that the 1/16 sequence does not repeat within 2^20 cycles. The reset test runs the same RTL under Icarus and fails on any unknown output.
 
@@ -63,11 +63,11 @@ The logic bench closes the loops around the model at the typical corner's parame
 
 ![Settling at tt](doc/plots/lock_tt.png)
 
-The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco` bench at tt, and by `doc/plots/lock.py` from the settling run of `loop_tran` at tt.
+The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco` bench at tt, and by `doc/plots/lock.py` from the settling run of `loop_tran` at tt in the clean-clone CI run of commit 4550fd7 (schematic, stand-in oscillator, buffer and divider).
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 6a5aaaf (tt, ss, ff): `loop_tran` 1350, 1394, and a stop at ff; `vco` 480, 562, 411; `loop_model` 466, 552, 422; `mmd` 232, 207, 228; `pump` 103, 127, 195; `logic` 51 once. The whole CI run took 1683 s (28 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
+CPU seconds a corner in the clean-clone CI run of commit 4550fd7 (tt, ss, ff): `loop_tran` 1824, 1812, 2063 (the settling run 689, 667, 735; the transistor run with its probes 351, 241, 422; the model's block measurements 402, 489, 347); `vco` 420, 480, 372; `loop_model` 390, 464, 355; `mmd` 204, 187, 211; `pump` 126, 119, 132; `logic` 43 once. The whole CI run took 2387 s (40 minutes) of wall time on 8 cores, against 1683 s for commit 6a5aaaf: the 0.1 fC charge tolerance costs about a third more in the closed-loop runs. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
 
 ## Control logic and registers
 

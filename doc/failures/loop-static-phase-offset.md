@@ -8,3 +8,5 @@ The PFD and pump deliver a net charge at zero phase offset. The nominal static d
 
 ## Fix
 The inverter that delays `dn` in the PFD has a 60 nm PMOS in place of 20 nm, so `dn` ends later. By the same hand runs the static phase at the loop's control voltages becomes -1.4 ps at tt, -0.2 ps at ss and +1.4 ps at ff. Across the whole window it runs from +5.2 ps to -7.4 ps (it ran from +8.9 ps to -4.7 ps before), and the `pump` bench at tt gives 16.6 ps for the static phase row against 13.1 ps before.
+
+In the clean-clone CI run of 4550fd7 the settling runs locked at every corner, with mean loop errors over the judged cycles of 0.31 ps at tt, 0.20 ps at ss and -2.20 ps at ff, and worst 8-cycle means of 1.99, 1.42 and -3.38 ps.

@@ -8,3 +8,5 @@ The transistor oscillator ran at 4.0937 GHz before the divider powered up, 0.245
 
 ## Fix
 The transistor run measures its oscillator in its first probe, as before, and where it misses the channel by more than 0.02% it moves `vctl` and the filter's inner node together along the table's local gain, finds the operating points again and probes once more, so that it starts in lock. It prints the shift and the start's error against the channel beside the error against the table.
+
+In the clean-clone CI run of 4550fd7 the start moved by -3.69 mV at ss and +2.53 mV at ff, and was left -0.010% and +0.050% off the channel; at tt the oscillator started 0.019% off and was not moved. The runs locked at all three corners, with 0 of 8, 8 and 9 judged cycles of the wrong sign and net corrections of 0.98, 3.58 and 0.25 fC. At ff one retune left 0.05% and the correction was small; a second step along the gain measured by the first would bring the start closer.

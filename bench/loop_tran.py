@@ -884,17 +884,18 @@ def main():
         settled = lock.settle_index(judgement.loop_error, PHASE_LIMIT)
         cycles = (settled if settled is not None else judgement.loop_error.size - JUDGED_CYCLES) + 1
         ours = (judgement.times[:cycles] - judgement.times[0], judgement.loop_error[:cycles])
-        differences = {}
+        differences, steps = {}, {}
         for label, path in (("nominal", nominal), ("worst_seed", params)):
             model = loop_model.run_static(path, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder,
                                           name=f"static_{label}")
             theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
             differences[label] = lock.step_error_pct(ours, theirs, STEP, REF_PERIOD)
+            steps[label] = theirs[1][0]
             np.savetxt(folder / f"model_phase_error_{label}.txt",
                        np.column_stack([model["ref_s"], model["loop_error_s"]]),
                        header="reference_edge_s loop_error_s")
         print(f"step_error_pct = {differences['nominal']:.2f}")
-        print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
+        print_figures("model_", {"compared_cycles": cycles, "step_ps": steps["nominal"] * 1e12,
                                  "step_error_worst_seed_pct": differences["worst_seed"],
                                  "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})
 

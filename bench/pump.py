@@ -229,16 +229,17 @@ def run_curve(folder=None):
 
     spicerun.run_deck(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", folder)
     _, up, down = currents[worst_seed]
-    middle = SWEEP_POINTS // 2
-    result = {
-        "offsets_s": CURVE_OFFSETS.copy(),
-        "charge_c": curve_charges(folder / "curve.txt"),
-        "code": CODE,
-        "icp_lsb_a": 0.5 * (up[middle] + down[middle]) / CODE,
-        "mismatch_pct": mismatch[worst_seed],
-        "worst_seed": worst_seed,
-    }
+    result = {**curve_record(folder / "curve.txt", up, down), "mismatch_pct": mismatch[worst_seed],
+              "worst_seed": worst_seed}
     return result, netlists, currents, mismatch
+
+
+def curve_record(path, up, down):
+    """The curve of a curve run, its code, and the current a code: the mean of the up and down magnitudes
+    at mid window."""
+    middle = SWEEP_POINTS // 2
+    return {"offsets_s": CURVE_OFFSETS.copy(), "charge_c": curve_charges(path), "code": CODE,
+            "icp_lsb_a": 0.5 * (up[middle] + down[middle]) / CODE}
 
 
 def measure_curve(folder=None):
@@ -256,16 +257,11 @@ def nominal_curve(folder=None):
     folder = Path(folder or spicerun.run_dir())
     vdd = spicerun.corner_param("vdd")
     currents, probes = current_deck((CODE,), vdd, None, "currents_nominal.txt")
-    spicerun.run_many([(curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal"),
-                       (currents, "currents_nominal")])
+    spicerun.run_many([(curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal", folder),
+                       (currents, "currents_nominal", folder)])
     _, column = read_currents(folder / "currents_nominal.txt", probes, vdd)
-    middle = SWEEP_POINTS // 2
-    return {
-        "offsets_s": CURVE_OFFSETS.copy(),
-        "charge_c": curve_charges(folder / "curve_nominal.txt"),
-        "code": CODE,
-        "icp_lsb_a": 0.5 * (abs(column[f"i(Vup{CODE})"][middle]) + abs(column[f"i(Vdn{CODE})"][middle])) / CODE,
-    }
+    return curve_record(folder / "curve_nominal.txt", np.abs(column[f"i(Vup{CODE})"]),
+                        np.abs(column[f"i(Vdn{CODE})"]))
 
 
 # Tap voltages, leakage and power of vset

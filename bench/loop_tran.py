@@ -34,6 +34,8 @@ CROSSOVER = 8e6
 PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
 CONTROL_WINDOW = (0.30, 0.50)
+# knots of the stand-in oscillator's f(vctl) (bench/behav/vco_behav.sp)
+STAND_IN_POINTS = 5
 PHASE_LIMIT = 5e-12
 # The specification's integrated jitter limit. The modulator's phase alone leaves about 8 ps rms in a
 # locked loop, which the rms must allow.
@@ -114,8 +116,8 @@ def oscillator_table(folder):
     return vco.bands_near(TARGET, folder, spread=2, step=MAX_STEP)
 
 
-def choose_band(table):
-    """The band whose control window holds the channel nearest its centre, the preset vctl in it, and the
+def choose_band(table, target=TARGET):
+    """The band whose control window holds the target nearest its centre, the preset vctl in it, and the
     oscillator gain there (Hz/V)."""
     best = None
     for code, (volts, freqs) in sorted(table.items()):
@@ -125,9 +127,9 @@ def choose_band(table):
         if np.any(np.diff(freqs) <= 0):
             raise LoopError(f"band {code}: frequency does not rise with vctl")
         low, high = np.interp(CONTROL_WINDOW, volts, freqs)
-        if not low <= TARGET <= high:
+        if not low <= target <= high:
             continue
-        preset = float(np.interp(TARGET, freqs, volts))
+        preset = float(np.interp(target, freqs, volts))
         offset = abs(preset - sum(CONTROL_WINDOW) / 2)
         if best is None or offset < best[0]:
             slopes = np.diff(freqs) / np.diff(volts)
@@ -135,8 +137,29 @@ def choose_band(table):
             gain = float(np.interp(preset, middles, slopes))
             best = (offset, code, preset, gain)
     if best is None:
-        raise LoopError(f"no band holds {TARGET / 1e9:.4f} GHz inside the control window")
+        raise LoopError(f"no band holds {target / 1e9:.4f} GHz inside the control window")
     return best[1:]
+
+
+def stand_in_table(volts, freqs, points=STAND_IN_POINTS):
+    """The measured table as the stand-in oscillator's `points` knots: every measured point is kept, and
+    where there are fewer, the widest segments are split at their middles, so the stand-in's f(vctl) is
+    the model's piecewise-linear table itself."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.shape != freqs.shape or volts.ndim != 1 or len(volts) < 2 or not np.all(np.isfinite(volts)) \
+            or not np.all(np.isfinite(freqs)):
+        raise LoopError("the oscillator table is not two equal columns of numbers")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0):
+        raise LoopError("the oscillator table repeats a control voltage")
+    if len(volts) > points:
+        raise LoopError(f"the oscillator table has {len(volts)} points, the stand-in takes {points}")
+    while len(volts) < points:
+        widest = int(np.argmax(np.diff(volts)))
+        volts = np.insert(volts, widest + 1, (volts[widest] + volts[widest + 1]) / 2)
+        freqs = np.insert(freqs, widest + 1, (freqs[widest] + freqs[widest + 1]) / 2)
+    return volts, freqs
 
 
 def filter_impedance(runs, stand_ins):
@@ -786,9 +809,7 @@ def main():
     band, preset, gain = choose_band(table)
     frequency, impedance = filter_impedance(runs, ())
     trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
-    volts, freqs = (np.asarray(column, float) for column in table[band])
-    points = np.linspace(volts.min(), volts.max(), 5)
-    vco_table = (points, np.interp(points, np.sort(volts), freqs[np.argsort(volts)]))
+    vco_table = stand_in_table(*table[band])
     start = dict(band=band, trim=trim, vctl=preset, zero=preset)
 
     def table_frequency(volts):

@@ -182,6 +182,46 @@ def test_a_loop_that_never_crosses_fails():
         loop_tran.crossover(frequency, filter_impedance(frequency), 40e-9, 1.6e9)
 
 
+# the stand-in oscillator's table
+
+TABLE = (np.array([0.262, 0.331, 0.384, 0.468]), np.array([3.95e9, 4.15e9, 4.32e9, 4.56e9]))
+
+
+def test_the_stand_in_is_the_measured_table_itself():
+    import loop_tran
+    volts, freqs = loop_tran.stand_in_table(*TABLE)
+    assert len(volts) == loop_tran.STAND_IN_POINTS
+    assert set(TABLE[0]) <= set(volts)
+    probe = np.linspace(TABLE[0][0], TABLE[0][-1], 97)
+    assert np.allclose(np.interp(probe, volts, freqs), np.interp(probe, *TABLE), rtol=1e-12)
+    # the gain on either side of the knot at 0.384 V stays that of the table: 3.2 and 2.86 GHz/V
+    above = (np.interp(0.40, volts, freqs) - np.interp(0.39, volts, freqs)) / 0.01
+    below = (np.interp(0.38, volts, freqs) - np.interp(0.37, volts, freqs)) / 0.01
+    assert above == pytest.approx(2.857e9, rel=1e-3)
+    assert below == pytest.approx(3.208e9, rel=1e-3)
+
+
+def test_the_stand_in_table_does_not_depend_on_the_order():
+    import loop_tran
+    order = [2, 0, 3, 1]
+    shuffled = loop_tran.stand_in_table(TABLE[0][order], TABLE[1][order])
+    assert np.array_equal(shuffled[0], loop_tran.stand_in_table(*TABLE)[0])
+    assert np.array_equal(shuffled[1], loop_tran.stand_in_table(*TABLE)[1])
+
+
+@pytest.mark.parametrize("broken", [
+    (TABLE[0], TABLE[1][:3]),
+    (TABLE[0], np.array([3.95e9, np.nan, 4.32e9, 4.56e9])),
+    (np.array([0.262, 0.331, 0.331, 0.468]), TABLE[1]),
+    (np.linspace(0.25, 0.5, 6), np.linspace(3.9e9, 4.6e9, 6)),
+    (np.array([0.3]), np.array([4e9])),
+])
+def test_a_garbled_or_oversized_table_fails(broken):
+    import loop_tran
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.stand_in_table(*broken)
+
+
 # lock verdict
 
 WINDOW = (0.30, 0.50)

@@ -9,4 +9,4 @@ The model's pump is the worst of the ten mismatch seeds, as its rows require (at
 ## Fix
 `loop_tran` measures the pump's curve and current once more without a mismatch draw, with the same decks, and holds the transistor loop against the model with that pump. The comparison with the worst seed's model is printed beside it and gates nothing. The model's own rows keep the worst seed.
 
-In the clean-clone CI run of 4550fd7 the comparison gives 13.48% at tt, 12.52% at ss and 21.95% at ff with the nominal pump, and 14.12%, 10.77% and 21.89% with the worst seed's, so the pump was not the cause of the miss at ff. There the transistor loop undershoots to about -75 ps against the model's -45 ps. The stand-in oscillator's table is the measured four-point table resampled at five points, which near the lock point at ff gives 3.43 GHz/V against the model's 3.67 GHz/V above 0.384 V and 2.94 GHz/V below; that is the next thing to remove.
+In the clean-clone CI run of 4550fd7 the comparison gives 13.48% at tt, 12.52% at ss and 21.95% at ff with the nominal pump, and 14.12%, 10.77% and 21.89% with the worst seed's, so the pump was not the cause of the miss at ff. There the transistor loop undershoots to about -75 ps against the model's -45 ps. The stand-in oscillator's table is the measured four-point table resampled at five points, which near the lock point at ff gives 3.43 GHz/V against the model's 3.67 GHz/V above 0.384 V and 2.94 GHz/V below; that was the next thing removed (`loop-stand-in-table-resampled.md`).

@@ -23,6 +23,8 @@ import mash  # noqa: E402
 import spicerun  # noqa: E402
 
 REF_PERIOD = 4e-9
+# The noise runs go side by side, because one after another they would take half an hour.
+NOISE_JOBS = 5
 CHANNELS = (Fraction(64, 5), Fraction(27, 2), 16 + Fraction(1, 3), Fraction(71, 4), Fraction(96, 5))
 FRACTIONS = tuple(16 + Fraction(1, denominator) for denominator in (1024, 64, 32, 16, 8, 4, 2))
 CONTROL_WINDOW = (0.30, 0.50)
@@ -292,6 +294,47 @@ def measure_blocks(folder, title):
 
 # figures
 
+def channel_jitter(values, locked, folder):
+    """Jitter at each grid channel from the noise budget, with the oscillator's noise measured at the lock
+    points of the lowest and highest channels and taken between them for the others."""
+    import noise
+    import noise_budget
+    lowest, highest = min(locked), max(locked)
+    measured, lines = {}, []
+    os.environ["BENCH_JOBS"] = str(NOISE_JOBS)
+    for ratio in (lowest, highest):
+        band, _, vctl = locked[ratio]
+        result, kicks, _ = noise.measure_oscillator(band, vctl, float(ratio) / REF_PERIOD, folder,
+                                                    f"noise_{tag(ratio)}_")
+        noise.check_kicks(result)
+        measured[ratio] = result
+        lines.append(f"oscillator at {label(ratio)}: band {band} vctl {vctl:.3f} V {result.frequency / 1e9:.4f} GHz "
+                     f"L(1 MHz) {result.dbc(1e6):.1f} dBc/Hz L(10 MHz) {result.dbc(1e7):.1f} dBc/Hz "
+                     f"kick sizes agree within {100 * result.agreement:.1f}%")
+    on_time = noise.pump_on_time(folder, "noise_")
+    os.environ["BENCH_JOBS"] = "1"
+
+    figures, hz = {}, noise_budget.offsets()
+    temp = spicerun.corner_param("temp")
+    for ratio, (band, trim, vctl) in sorted(locked.items()):
+        oscillator = measured.get(ratio) or noise.interpolated(measured[lowest], measured[highest],
+                                                               float(ratio) / REF_PERIOD)
+        pump = noise.pump_on_noise(trim, vctl, folder, f"noise_{tag(ratio)}_")
+        densities = noise.sources(hz, oscillator, pump, noise.on_share(on_time, ratio), values["r1_ohm"], temp)
+        loop = small_signal(values, trim, band, vctl, ratio)
+        budget = noise_budget.budget(loop, REF_PERIOD, ratio, densities, hz, pump_curve=values["pump"])
+        name = tag(ratio)
+        figures[f"jitter_{name}_ps"] = budget.total_jitter_s * 1e12
+        lines.append(f"jitter at {label(ratio)}: {budget.total_jitter_s * 1e12:.2f} ps, "
+                     + ", ".join(f"{source} {value * 1e12:.2f}" for source, value in budget.jitter_s.items()))
+        np.savetxt(Path(folder) / f"phase_noise_{name}.txt",
+                   np.column_stack([hz, *budget.output.values(), budget.total_psd]),
+                   header="offset_hz " + " ".join(budget.output) + " total (single-sided S_phi, rad^2/Hz)")
+    worst = max(figures, key=figures.get)
+    figures["jitter_ps"] = figures[worst]
+    return figures, lines
+
+
 def static_codes(values, ratio):
     """Band whose window holds the channel nearest its centre, the preset vctl there, and the trim code
     whose crossover lies nearest CROSSOVER: what the logic aims at, for runs with static codes."""
@@ -343,6 +386,10 @@ def spur_run(values, params_path, binary, folder, ratio):
     return spur, where, estimate, band, trim
 
 
+def tag(ratio):
+    return "n" + f"{float(ratio):.3f}".rstrip("0").replace(".", "_")
+
+
 def label(ratio):
     whole = int(ratio)
     rest = Fraction(ratio) - whole
@@ -376,8 +423,9 @@ def main():
 
     # cold start, calibration and lock over the channel grid
     failures, lock_times, margins, crossovers, closed, differences = 0, [], [], [], [], []
+    locked = {}
     for ratio in CHANNELS:
-        name = "n" + f"{float(ratio):.3f}".rstrip("0").replace(".", "_")
+        name = tag(ratio)
         try:
             result = logic_run(binary, params_path, ratio, folder, name)
         except ModelError as failure:
@@ -391,6 +439,7 @@ def main():
             continue
         lock_times.append(result["lock_time_s"])
         band, trim, vctl = result["band"], result["trim"], result["vctl"]
+        locked[ratio] = (band, trim, vctl)
         figures[f"band_{name}"] = band
         figures[f"trim_{name}"] = trim
         loop = small_signal(values, trim, band, vctl, ratio)
@@ -409,6 +458,14 @@ def main():
         figures["bw_max_mhz"] = max(crossovers) / 1e6
         figures["bw_3db_mhz"] = max(closed) / 1e6
         figures["step_difference_pct"] = max(differences)
+
+    # jitter over the channel grid, at the typical corner that binds it
+    if corner == "tt":
+        if len(locked) < len(CHANNELS):
+            raise ModelError("jitter needs every grid channel locked")
+        jitter, jitter_lines = channel_jitter(values, locked, folder)
+        figures.update(jitter)
+        lines += jitter_lines
 
     # fractional spurs with the measured pump curve
     spurs, estimates = [], []

@@ -123,8 +123,8 @@ Cpreset out 0 1n
 """
 
 
-def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo"):
-    """PFD and pump at each of `points` (volts) in one transient."""
+def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=()):
+    """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents."""
     names = [f"x{index}" for index in range(len(points))]
     lines = [title, header(netlist), spicerun.option_line("pump"),
              "Vdd vdd 0 {vdd}", "Vpfd vpfd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}",
@@ -135,7 +135,7 @@ def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold
     lines.append(".ic " + " ".join(f"v(out{index})={volts:.5f} v({name}.xlpf.zero)={volts:.5f}"
                                    for index, (name, volts) in enumerate(zip(names, points))))
     lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
-    probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"]
+    probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"] + list(extra)
     lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
               f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -155,9 +155,10 @@ def stepped_source(vdd, offsets):
     return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
 
 
-def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0):
+def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0, extra=()):
     stop = FIRST_EDGE - STATIC_LEAD + PERIOD + 50e-12
-    return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold)
+    return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold,
+                      extra)
 
 
 def read_run(path, columns):

@@ -33,6 +33,10 @@ OPTIONS = {
     # networks at the default 1 pA. A charge tolerance of 0.1 fC, because at the default 10 fC the
     # truncation error of the fF nodes never limits the step, so a kit buffer's output jumps 0.4 V in one
     # step and at ff the next step then fails with a timestep too small.
+    # Kick runs. A relative tolerance of 1e-4: at the default the crossings of a free-running oscillator
+    # wandered by 0.06 ps rms about a smooth line (ff, band 1), as much as a small kick moves them, and at
+    # 1e-4 by 0.007 ps, for 6% more CPU time at the same step.
+    "kicks": "method=trap rshunt=1e8 reltol=1e-4",
     "divider": "method=trap abstol=1e-11 chgtol=1e-16",
     # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
@@ -75,6 +79,18 @@ def header_lines(cwire="0.15f"):
             raise SimulationError(f"{name} is not set; run the bench through 'signoff sim'")
         lines.append(f'.include "{path}"')
     return "\n".join(lines) + "\n"
+
+
+def netlist_holding(cells, path=None):
+    """Text of signoff's netlist, or of `path`, which must define every subcircuit in `cells`."""
+    source = path or os.environ.get("SIGNOFF_NETLIST")
+    if not source:
+        raise SimulationError("SIGNOFF_NETLIST is not set; run the bench through 'signoff sim'")
+    text = Path(source).read_text()
+    absent = [cell for cell in cells if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text)]
+    if absent:
+        raise SimulationError(f"the netlist holds no {', '.join(absent)}; list them in the bench's cell")
+    return text
 
 
 def corner_param(name, default=None):

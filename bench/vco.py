@@ -121,13 +121,7 @@ def deck(tap, codes, data, step, stretch=1, netlist=None, iref=IREF, start="", f
 
     `netlist` replaces signoff's netlist (a mismatch draw), and `start` adds options for the operating point.
     """
-    source = netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not source:
-        raise BenchError("SIGNOFF_NETLIST is not set; run the bench through 'signoff sim'")
-    text = Path(source).read_text()
-    absent = [cell for cell in NEEDED if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text)]
-    if absent:
-        raise BenchError(f"the netlist holds no {', '.join(absent)}; list them in the bench's cell")
+    spicerun.netlist_holding(NEEDED, netlist)
     vdd = spicerun.corner_param("vdd")
     starts = segment_starts(codes, stretch, floors)
     stop = starts[-1]

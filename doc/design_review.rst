@@ -38,13 +38,13 @@ The last column says whether that test exists in the repository today.
      - moderate
      - Bandwidth is the open-loop crossover. The datasheet gives the −3 dB frequency beside it.
      - Known-answer test of the noise budget: the nominal loop gives 8.0 MHz and 56°
-     - ``loop_response`` test yes (7.98 MHz, 56.4°), noise budget no
+     - yes; the ``loop_response`` test gives 7.98 MHz and 56.4°, and the noise budget takes its loops from ``loop_response``
    * - R5
      - Modulator jitter under-budgeted. Through this filter the MASH term integrates to about 8 ps at 3.2 GHz, and it grows as the square of the crossover.
      - moderate
      - Budget 8 ps and hold the crossover near 8 MHz through the trim.
      - Known-answer test: the nominal loop gives 8.1 ps ±10% at N = 12.8
-     - no (noise budget not built)
+     - yes; 8.23 ps at 12.8 and 5.30 ps at 19.2 with the pump trimmed so that Icp Kvco / N stays that of the nominal loop (``tests/test_noise_budget.py``). With the nominal pump current left unchanged at 12.8 the crossover moves to 9.8 MHz and the term to 10.7 ps.
    * - R6
      - Idle tones. An undithered MASH at 16 + 1/2 repeats with a half-period phase error and gives −22 dBc at 62.5 MHz.
      - serious
@@ -176,4 +176,4 @@ The last column says whether that test exists in the repository today.
      - serious
      - Spend the unused power on the oscillator, about ten times at the same figure of merit, aiming its share at 3 ps.
      - ``noise`` bench and noise budget
-     - power yes (4.6 mW at tt); ``noise`` bench no
+     - yes; power 4.6 mW at tt. The ``noise`` bench gives L(1 MHz) = −80.5 dBc/Hz from 3.20 GHz at 4.17 mW at tt (figure of merit −144.4 dB), and 3.19 ps of jitter from the oscillator through the loop at 12.8 (bench run on the working tree after 142a77e, schematic, estimate)

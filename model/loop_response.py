@@ -94,31 +94,10 @@ def spur_estimate(loop, offsets_s, charges_c, n_int, n_frac, ref_period_s, cycle
     locked type-II loop must, and the curve less its straight line through those points is taken through
     the closed loop to the output phase.
     """
-    offsets_s, charges_c = np.asarray(offsets_s, float), np.asarray(charges_c, float)
-    if offsets_s.size < 2 or offsets_s.shape != charges_c.shape or np.any(np.diff(offsets_s) <= 0):
-        raise LoopError("the pump curve needs rising offsets with one charge each")
     vco_period = ref_period_s / (n_int + n_frac / mash.MODULUS)
     cycles_phase = mash.quantization_phase(n_int, n_frac, cycles + settle)[settle:]
     cycles_phase = cycles_phase - cycles_phase.mean()
-    phase = cycles_phase * vco_period
-
-    # straight beyond the ends, as the model extrapolates the curve
-    def charge(offset):
-        low = charges_c[0] + (offset - offsets_s[0]) * (charges_c[1] - charges_c[0]) / (offsets_s[1] - offsets_s[0])
-        high = charges_c[-1] + (offset - offsets_s[-1]) * (charges_c[-1] - charges_c[-2]) / (offsets_s[-1] - offsets_s[-2])
-        return np.where(offset < offsets_s[0], low, np.where(offset > offsets_s[-1], high,
-                                                              np.interp(offset, offsets_s, charges_c)))
-
-    def mean_charge(shift):
-        return float(np.mean(charge(phase + shift)))
-
-    span = (offsets_s[0] - ref_period_s / 4, offsets_s[-1] + ref_period_s / 4)
-    if mean_charge(span[0]) * mean_charge(span[1]) > 0:
-        raise LoopError("the pump curve reaches no zero mean charge within a quarter period of its ends")
-    shift = brentq(mean_charge, span[0], span[1], xtol=1e-18)
-    offsets = phase + shift
-    slope = np.polyfit(offsets, charge(offsets), 1)[0]
-    rest = charge(offsets) - slope * offsets
+    rest = bent_charge(offsets_s, charges_c, cycles_phase * vco_period, ref_period_s)
 
     window = _blackman_harris(rest.size)
     pump = np.abs(np.fft.rfft((rest - rest.mean()) * window)) * 2 / window.sum()
@@ -134,6 +113,37 @@ def spur_estimate(loop, offsets_s, charges_c, n_int, n_frac, ref_period_s, cycle
     amplitude = np.hypot(through, pump[usable] * charge_path)
     worst = int(np.argmax(amplitude))
     return 20 * math.log10(amplitude[worst] / 2), float(frequency[usable[worst]])
+
+
+def bent_charge(offsets_s, charges_c, edges_s, ref_period_s):
+    """Charge a reference cycle less the curve's straight line, at the locked edge offsets (C).
+
+    The divider edge leads or lags the reference by the quantization phase plus the constant that makes
+    the mean charge zero, as a locked type-II loop must. The curve is straight beyond its ends, as the
+    model extrapolates it.
+    """
+    offsets_s, charges_c = np.asarray(offsets_s, float), np.asarray(charges_c, float)
+    if (offsets_s.ndim != 1 or offsets_s.size < 2 or offsets_s.shape != charges_c.shape
+            or not np.all(np.isfinite(offsets_s)) or not np.all(np.isfinite(charges_c))
+            or np.any(np.diff(offsets_s) <= 0)):
+        raise LoopError("the pump curve needs rising finite offsets with one charge each")
+
+    def charge(offset):
+        low = charges_c[0] + (offset - offsets_s[0]) * (charges_c[1] - charges_c[0]) / (offsets_s[1] - offsets_s[0])
+        high = charges_c[-1] + (offset - offsets_s[-1]) * (charges_c[-1] - charges_c[-2]) / (offsets_s[-1] - offsets_s[-2])
+        return np.where(offset < offsets_s[0], low, np.where(offset > offsets_s[-1], high,
+                                                              np.interp(offset, offsets_s, charges_c)))
+
+    def mean_charge(shift):
+        return float(np.mean(charge(edges_s + shift)))
+
+    span = (offsets_s[0] - ref_period_s / 4, offsets_s[-1] + ref_period_s / 4)
+    if mean_charge(span[0]) * mean_charge(span[1]) > 0:
+        raise LoopError("the pump curve reaches no zero mean charge within a quarter period of its ends")
+    shift = brentq(mean_charge, span[0], span[1], xtol=1e-18)
+    locked = edges_s + shift
+    slope = np.polyfit(locked, charge(locked), 1)[0]
+    return charge(locked) - slope * locked
 
 
 def phase_spur(times_s, cycles, mean_hz, low_hz, high_hz):

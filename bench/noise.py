@@ -1,0 +1,605 @@
+#!/usr/bin/env python3
+"""Noise bench: the oscillator's impulse sensitivity and device noise, and the jitter through the loop."""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import spicerun
+import waves
+
+# kicks
+# A charge kick's phase move is read from the zero crossings once the swing and the pair's gate bias have
+# recovered. The gates gp and qp are AC coupled through about 1 ns, so a kick's phase keeps moving for
+# 2 ns after it.
+KICKS = 30
+# 400 steps a cycle at 4 GHz. At 200 a cycle a kick's phase move read up to 20% high, and half a kick
+# read 20% off the full one; at 400 the two sizes agree within 5% and the moves come within 4% of a
+# 0.5 ps run (tt, band 6, 3.2 GHz, kicks at gp).
+STEP = 0.625e-12
+# The period still drifts by 0.02% between 4 and 6 ns, which the fit through the crossings would take
+# for kick moves, so the kicks start at 12 ns.
+SETTLE = 12e-9
+SPACING = 3e-9
+RECOVERY = 2.25e-9
+KICK_WIDTH = 2e-12
+# Each node's charge moves the phase by under 0.5% of a period at tt, 3.2 GHz. The AC-coupled gates take
+# the least, because their 1 ns recovery turns a small charge into a large move.
+KICK_CHARGE = {"outp": 0.4e-15, "xp": 0.3e-15, "gp": 0.1e-15, "qp": 0.25e-15}
+CHECK_NODE = "gp"
+MOVE_LIMIT = 0.01
+AGREE_LIMIT = 0.05
+
+# The n side's sensitivity is the p side's half a period later.
+PAIRS = {"outp": "outn", "xp": "xn", "gp": "gn", "qp": "qn"}
+
+# device noise
+# Flicker is read between the two low frequencies, and white at the oscillation frequency, where the
+# noise that the harmonics of the sensitivity bring down to the carrier is seen through the bias chain.
+FLICKER_HZ = (1e4, 1e6)
+INSTANTS = 30
+NEEDED = ("vco", "cml2cmos", "bias", "lpf", "div23", "BUFx2_ASAP7_75t_L")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def net(node):
+    return node if node in ("outp", "outn") else f"xvco.{node}"
+
+
+def netlist_text():
+    return spicerun.netlist_holding(NEEDED)
+
+
+def band_lines(band, vdd):
+    return [f"Vb{bit} b{bit} 0 {vdd * (band >> bit & 1):g}" for bit in range(5)]
+
+
+def oscillator_lines(band, vdd):
+    """The oscillator fed from bias as pll_core feeds it, with its output buffer."""
+    return [
+        "Vvco vdd_vco 0 {vdd}", "Vbuf vdd_buf 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Iref vdd_bias iref 10u",
+        *band_lines(band, vdd),
+        "Xbias iref ivco icp ivset vdd_bias 0 bias",
+        "Npump icp icp 0 0 nmos_lvt l=320n nfin=16",
+        "Nvset ivset ivset 0 0 nmos_lvt l=40n nfin=8",
+        "Xvco vctl b0 b1 b2 b3 b4 outp outn ivco vdd_vco 0 vco",
+        "Xbuf outp outn clk vdd_buf 0 cml2cmos",
+        *[f"Cw_{name} {name} 0 {{cwire}}" for name in ("iref", "ivco", "icp", "ivset", "vctl", "outp", "outn", "clk")],
+    ]
+
+
+# kick runs
+
+def kick_times(frequency):
+    """Kick k lands k/KICKS of a period later in the cycle than kick 0."""
+    period = 1 / frequency
+    spacing = round(SPACING / period) * period + period / KICKS
+    return SETTLE + np.arange(KICKS) * spacing
+
+
+def kick_source(node, charge, times):
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for time in times:
+        points.append(f"{time:.7e} 0 {time + KICK_WIDTH / 2:.7e} {peak:.6g} {time + KICK_WIDTH:.7e} 0")
+    return f"Ikick_{node} 0 {net(node)} PWL({' '.join(points)})"
+
+
+def kick_deck(band, vctl, node, charge, times, output):
+    vdd = spicerun.corner_param("vdd")
+    stop = times[-1] + SPACING
+    probes = ["v(outp)", "v(outn)", "i(Vvco)"] + [f"v({net(name)})" for pair in PAIRS.items() for name in pair
+                                                 if name not in ("outp", "outn")]
+    return "\n".join([
+        f"* noise bench, kicks at {node}, band {band}, vctl {vctl:.4f} V",
+        spicerun.header_lines().rstrip(),
+        spicerun.option_line("kicks"),
+        *oscillator_lines(band, vdd),
+        f"Vctl vctl 0 {vctl:.6g}",
+        # The divider's supply ramps up, as in the vco bench, because its keepers give it no single state at DC.
+        "Vload vdd_load 0 PWL(0 0 100p {vdd})",
+        "Xdiv clk div1 0 mod0 0 vdd_load 0 div23",
+        "Xclkload 0 vdd_load clk clkbuf BUFx2_ASAP7_75t_L",
+        "Istart 0 outp PULSE(0 200u 20p 5p 5p 20p 1)",
+        kick_source(node, charge, times),
+        f".save {' '.join(probes)}",
+        ".control",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"wrdata {output} {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@dataclass
+class Kicks:
+    node: str
+    charge: float
+    period: float
+    phases: np.ndarray
+    shifts: np.ndarray
+    residual: float
+
+    @property
+    def sensitivity(self):
+        """Phase change per injected charge (rad/C) at each kick's phase."""
+        return -2 * math.pi * self.shifts / (self.period * self.charge)
+
+    def on_grid(self, count=KICKS):
+        order = np.argsort(self.phases)
+        phases, values = self.phases[order], self.sensitivity[order]
+        grid = np.arange(count) / count
+        return np.interp(grid, phases, values, period=1.0)
+
+
+def kick_shifts(crossings, times, recovery=RECOVERY):
+    """Phase period, the phase of each kick in the cycle and the time shift it leaves on the zero crossings.
+
+    One least-squares line with a slow quadratic drift runs through every crossing that is not inside a
+    kick's recovery, and each kick adds a step to all the crossings after its recovery.
+    """
+    crossings, times = np.asarray(crossings, float), np.asarray(times, float)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise BenchError("kick times must rise")
+    start = times[0] - (times[1] - times[0])
+    crossings = crossings[crossings > start]
+    if crossings.size < 8:
+        raise BenchError("too few zero crossings around the kicks; the oscillator may not run")
+    periods = np.diff(crossings)
+    if np.ptp(periods) > 0.2 * np.median(periods):
+        raise BenchError("a crossing is missing or doubled: the periods spread by over 20%")
+    index = np.arange(crossings.size, dtype=float)
+    recovering = np.zeros(crossings.size, bool)
+    for time in times:
+        recovering |= (crossings > time) & (crossings < time + recovery)
+    steps = (crossings[:, None] > times[None, :] + recovery).astype(float)
+    counts = steps[~recovering].sum(axis=0)
+    if np.any(counts == 0) or np.any(counts == (~recovering).sum()):
+        raise BenchError("a kick has no settled crossing on one side")
+    scale = index[-1]
+    design = np.column_stack([np.ones_like(index), index / scale, (index / scale) ** 2, steps])
+    solution, *_ = np.linalg.lstsq(design[~recovering], crossings[~recovering], rcond=None)
+    residual = crossings[~recovering] - design[~recovering] @ solution
+    period = solution[1] / scale
+    shifts = solution[3:]
+
+    # phase of each kick against the crossings it would have had
+    phases = np.empty(times.size)
+    for kick, time in enumerate(times):
+        before = design[:, :3] @ solution[:3] + steps[:, :kick] @ shifts[:kick]
+        last = np.flatnonzero(before <= time + KICK_WIDTH / 2)
+        if last.size == 0:
+            raise BenchError("a kick comes before the first crossing")
+        phases[kick] = ((time + KICK_WIDTH / 2 - before[last[-1]]) / period) % 1.0
+    return period, phases, shifts, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def run_kicks(band, vctl, frequency, node, charge, folder, label):
+    times = kick_times(frequency)
+    name = f"{label}kicks_{node}_{charge * 1e18:.0f}e-18"
+    spicerun.run_deck(kick_deck(band, vctl, node, charge, times, f"{name}.dat"), name, folder, minutes=30)
+    time, values = spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + 2 * (len(PAIRS) - 1))
+    crossings = waves.crossings(time, values[:, 0] - values[:, 1], 0.0)
+    period, phases, shifts, residual = kick_shifts(crossings, times)
+    return Kicks(node, charge, period, phases, shifts, residual), (time, values, crossings, times)
+
+
+# device noise at instants of the cycle
+
+def held_voltages(record, period, count=KICKS):
+    """Each held node's voltage at `count` instants of the last whole period before the first kick,
+    the first instant at a rising zero crossing of outp - outn."""
+    time, values, crossings, times = record
+    before = crossings[crossings < times[0] - period]
+    if before.size == 0:
+        raise BenchError("no settled period before the first kick")
+    instants = before[-1] + np.arange(count) / count * period
+    columns = {"outp": 0, "outn": 1}
+    names = [name for pair in PAIRS.items() for name in pair if name not in ("outp", "outn")]
+    columns.update({name: 3 + index for index, name in enumerate(names)})
+    return {name: np.interp(instants, time, values[:, column]) for name, column in columns.items()}
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    source: str
+
+
+def subckt_devices(text, cell, instance, ports):
+    """Transistors of a subcircuit with their drain and source as top-level nets."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    pins = dict(zip(body[1].split(), ports))
+
+    def top(node):
+        return pins.get(node, f"{instance}.{node}")
+
+    devices = []
+    for line in body[2].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "n" and len(words) >= 5:
+            devices.append(Device(f"n.{instance}.{words[0]}".lower(), top(words[1]), top(words[3])))
+    return devices
+
+
+def signed_devices(text):
+    devices = subckt_devices(text, "vco", "xvco", "vctl b0 b1 b2 b3 b4 outp outn ivco vdd_vco 0".split())
+    devices += subckt_devices(text, "bias", "xbias", "iref ivco icp ivset vdd_bias 0".split())
+    devices += subckt_devices(text, "cml2cmos", "xbuf", "outp outn clk vdd_buf 0".split())
+    return devices
+
+
+def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high):
+    """The oscillator frozen at one instant: the held nodes sit at their voltages and their noise currents
+    go to ground through 1 ohm sense paths, weighted by the sensitivity into the phase rate v(rate)."""
+    vdd = spicerun.corner_param("vdd")
+    lines = [f"* noise bench, band {band}, vctl {vctl:.4f} V, one instant of the cycle",
+             spicerun.header_lines().rstrip(), *oscillator_lines(band, vdd),
+             f"Vctl vctl 0 dc {vctl:.6g} ac 1",
+             "Xclkload 0 vdd_buf clk clkbuf BUFx2_ASAP7_75t_L"]
+    chain = "rate"
+    for index, (node, volts) in enumerate(held.items()):
+        lines += [f"Vh{index} h{index} 0 {volts:.6g}", f"Lh{index} {net(node)} h{index} 1",
+                  f"Cs{index} {net(node)} s{index} 1", f"Vs{index} s{index} 0 0"]
+        after = "0" if index == len(held) - 1 else f"rate{index}"
+        lines.append(f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}")
+        chain = after
+    for index, device in enumerate(devices):
+        lines.append(f"Iac{index} {device.drain} {device.source} dc 0 ac 0")
+    control = [".control", "set sqrnoise", "set filetype=ascii", "op",
+               f"noise v(rate) Vctl dec 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[1]:g} 1", "setplot noise1", f"write {raw_low}",
+               f"noise v(rate) Vctl lin 2 {frequency:.6e} {frequency * 1.001:.6e} 1", "setplot noise3",
+               f"write {raw_high}",
+               "alter Vctl acmag=0"]
+    for index in range(len(devices)):
+        control += [f"alter Iac{index} acmag=1", f"ac lin 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[0]:g}",
+                    f"print real(v(rate))", f"alter Iac{index} acmag=0", "destroy"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def read_raw(path):
+    """{vector: array} of an ASCII ngspice rawfile with one plot."""
+    text = Path(path).read_text()
+    head, _, body = text.partition("Values:")
+    if not body:
+        raise BenchError(f"{path} holds no values")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
+    numbers = [float(value.split(",")[0]) for value in body.split()]
+    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    rows = np.array([number for index, number in enumerate(numbers) if index % (count + 1) != 0]).reshape(points, count)
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+@dataclass
+class Instant:
+    low: dict
+    high: dict
+    signs: dict
+
+
+def run_instant(band, vctl, frequency, held, weights, devices, folder, name):
+    deck = noise_deck(band, vctl, frequency, held, weights, devices, f"{name}_low.raw", f"{name}_high.raw")
+    log = spicerun.run_deck(deck, name, folder, minutes=10)
+    gains = [float(value) for value in re.findall(r"^real\(v\(rate\)\)\s*=\s*(\S+)", log, re.M)]
+    if len(gains) != len(devices):
+        raise BenchError(f"{name}: {len(gains)} signed gains for {len(devices)} devices")
+    low, high = read_raw(Path(folder) / f"{name}_low.raw"), read_raw(Path(folder) / f"{name}_high.raw")
+    return Instant(low, high, {device.name: gain for device, gain in zip(devices, gains)})
+
+
+@dataclass
+class OscillatorNoise:
+    band: int
+    vctl: float
+    frequency: float
+    power: float
+    sensitivity: dict
+    white: dict = field(default_factory=dict)
+    flicker: dict = field(default_factory=dict)
+    agreement: float = float("nan")
+    largest_move: float = float("nan")
+    residual: float = float("nan")
+
+    def phase_noise(self, hz):
+        """Free-running single-sided phase noise S_phi (rad^2/Hz)."""
+        hz = np.asarray(hz, float)
+        return (sum(self.white.values()) + sum(self.flicker.values()) / hz) / (2 * math.pi * hz) ** 2
+
+    def dbc(self, hz):
+        return 10 * math.log10(float(self.phase_noise(hz)) / 2)
+
+    def figure_of_merit(self, hz=1e6):
+        return self.dbc(hz) - 20 * math.log10(self.frequency / hz) + 10 * math.log10(self.power / 1e-3)
+
+
+def contributions(instants, devices):
+    """White and flicker density of the phase rate, (rad/s)^2/Hz and (rad/s)^2, for each noise source,
+    averaged over the cycle. Flicker keeps the sign of each device's gain into the phase, because only its
+    mean over the cycle reaches the carrier; a source without a signed gain takes the bound with its
+    magnitude."""
+    vectors = {name[len("onoise_"):] for instant in instants for name in instant.low
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    # a source's parts (thermal, flicker, gate) are listed after its total as NAME_part
+    names = sorted(name for name in vectors if not any(name.startswith(other + "_") for other in vectors))
+    if not names:
+        raise BenchError("the noise runs name no noise source")
+    signed = {device.name for device in devices}
+    white, flicker = {}, {}
+    for name in names:
+        highs, amplitudes = [], []
+        for instant in instants:
+            key = f"onoise_{name}"
+            if key not in instant.low or key not in instant.high:
+                raise BenchError(f"an instant's noise run lacks {key}")
+            low = instant.low[key]
+            highs.append(float(np.mean(instant.high[key])))
+            slope = (low[0] - low[-1]) / (1 / FLICKER_HZ[0] - 1 / FLICKER_HZ[1])
+            size = math.sqrt(max(slope, 0.0))
+            if name in signed:
+                size *= math.copysign(1.0, instant.signs[name]) if instant.signs[name] != 0 else 0.0
+            amplitudes.append(size)
+        white[name] = float(np.mean(highs))
+        flicker[name] = float(np.mean(amplitudes)) ** 2
+    return white, flicker
+
+
+def measure_oscillator(band, vctl, frequency, folder, label=""):
+    """The oscillator's phase noise at one band and control voltage, from kicks and frozen-instant noise."""
+    folder = Path(folder)
+    text = netlist_text()
+    # The run without charge has the same kick times and breakpoints. Its moves are what a slow drift
+    # and the time grid leave on the fit, and they come off every kicked run's moves.
+    jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2), (CHECK_NODE, 0.0)]
+    workers = int(os.environ.get("BENCH_JOBS", 2))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label), jobs))
+    free = runs[-1][0]
+    runs = [(replace(run, shifts=run.shifts - free.shifts), record) for run, record in runs[:-1]]
+    kicks = {node: run for (run, _), (node, _) in zip(runs[:len(PAIRS)], jobs)}
+    check = runs[-1][0]
+    first, record = runs[0]
+    period = first.period
+    vdd = spicerun.corner_param("vdd")
+    time, values = record[0], record[1]
+    settled = (time > SETTLE - 2e-9) & (time < SETTLE)
+    power = -vdd * float(np.mean(values[settled, 2]))
+
+    full = {node: run.on_grid() for node, run in kicks.items()}
+    half = np.roll(np.arange(KICKS), -KICKS // 2)
+    weights_by_instant = []
+    for instant in range(KICKS):
+        weights = {}
+        for node, partner in PAIRS.items():
+            weights[node] = full[node][instant]
+            weights[partner] = full[node][half[instant]]
+        weights_by_instant.append(weights)
+    rms = np.sqrt(np.mean(full[CHECK_NODE] ** 2))
+    agreement = abs(np.sqrt(np.mean(check.on_grid() ** 2)) / rms - 1)
+    largest = max(float(np.max(np.abs(run.shifts))) / run.period for run in [*kicks.values(), check])
+
+    held = held_voltages(record, period)
+    devices = signed_devices(text)
+
+    def instant_run(index):
+        volts = {node: float(held[node][index]) for node in held}
+        return run_instant(band, vctl, 1 / period, volts, weights_by_instant[index], devices, folder,
+                           f"{label}instant{index:02d}")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        instants = list(pool.map(instant_run, range(0, KICKS, KICKS // INSTANTS)))
+    white, flicker = contributions(instants, devices)
+    result = OscillatorNoise(band, vctl, 1 / period, power, full, white, flicker, agreement, largest,
+                             max(run.residual for run in [*kicks.values(), check, free]))
+    return result, kicks, check
+
+
+# pump
+
+PUMP_HZ = (1e3, 1e9)
+
+
+def pump_noise_deck(trim, vctl, raw):
+    """The pump with both switches on, its output held at vctl through a sense path."""
+    import pump
+    vdd = spicerun.corner_param("vdd")
+    return "\n".join([
+        f"* noise bench, pump at trim {trim} with up and down on, output at {vctl:.4f} V",
+        spicerun.header_lines().rstrip(),
+        "Vdd vdd 0 {vdd}", "Vbias vbias 0 {vdd}", "Iref vbias iref 10u",
+        "Xbias iref ivco icp ivset vbias 0 bias",
+        "Nvco ivco ivco 0 0 nmos_lvt l=40n nfin=8", "Nvset ivset ivset 0 0 nmos_lvt l=40n nfin=8",
+        f"Vup up 0 {vdd:g}", "Vupb upb 0 0", f"Vdn dn 0 {vdd:g}", "Vdnb dnb 0 0",
+        f"Vhi hi 0 {vdd:g}", "Vlo lo 0 0",
+        f"Xcp up upb dn dnb out icp {pump.trim_pins(trim)} vdd 0 cp",
+        f"Vh h 0 dc {vctl:.6g} ac 1", "Lh out h 1", "Cs out s 1", "Vs s 0 0", "Hs rate 0 Vs 1",
+        ".control", "set sqrnoise", "set filetype=ascii", "op",
+        f"noise v(rate) Vh dec 5 {PUMP_HZ[0]:g} {PUMP_HZ[1]:g}", "setplot noise1", f"write {raw}",
+        ".endc", ".end"]) + "\n"
+
+
+def pump_on_noise(trim, vctl, folder, label=""):
+    """Single-sided density (A^2/Hz) of the pump's output current while both switches are on."""
+    name = f"{label}pump_trim{trim}"
+    spicerun.run_deck(pump_noise_deck(trim, vctl, f"{name}.raw"), name, folder, minutes=10)
+    vectors = read_raw(Path(folder) / f"{name}.raw")
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise BenchError(f"{name}: the noise run wrote no spectrum")
+    return vectors["frequency"], vectors["onoise_spectrum"]
+
+
+def pump_on_time(folder, label=""):
+    """Time both switches stay on at zero phase offset: the PFD's reset pulse (s)."""
+    import pump
+    vdd = spicerun.corner_param("vdd")
+    name = f"{label}pump_reset"
+    probes = ["v(x0.up)", "v(x0.dn)"]
+    deck = pump.static_deck(f"* noise bench, reset pulse at zero offset", None, vdd, f"{name}.dat", extra=probes)
+    spicerun.run_deck(deck, name, folder, minutes=10)
+    time, data = pump.read_run(Path(folder) / f"{name}.dat", len(pump.WINDOW) + 2 + len(probes))
+    start = pump.FIRST_EDGE - pump.STATIC_LEAD
+    widths = []
+    for column in (-2, -1):
+        rise = waves.crossings(time, data[:, column], vdd / 2)
+        fall = waves.crossings(time, data[:, column], vdd / 2, rising=False)
+        rise = rise[rise > start]
+        if rise.size != 1:
+            raise BenchError(f"{name}: {rise.size} pulses on {probes[column]} in the judged cycle, not one")
+        after = fall[fall > rise[0]]
+        if after.size == 0:
+            raise BenchError(f"{name}: the pulse on {probes[column]} does not end")
+        widths.append(after[0] - rise[0])
+    return float(np.mean(widths))
+
+
+def pump_density(hz, on_hz, on_density, share):
+    """The pump's output noise a reference cycle: on for `share` of it. White noise scales with the share,
+    flicker, which is slow against the cycle, with its square."""
+    on_hz, on_density = np.asarray(on_hz, float), np.asarray(on_density, float)
+    if not 0 < share < 1:
+        raise BenchError(f"the pump's on-time share {share:g} is outside 0 to 1")
+    white = float(on_density[-1])
+    flicker = np.maximum(on_density - white, 0.0) * on_hz
+    flicker_at = np.interp(np.log(hz), np.log(on_hz), flicker)
+    return share * white + share ** 2 * flicker_at / np.asarray(hz, float)
+
+
+# budget
+
+REF_PERIOD = 4e-9
+RATIO = 12.8
+PUMP_LSB = 2.5e-6
+TRIM_CODES = range(8, 32)
+CROSSOVER = 8e6
+# The reference's phase noise is not the IP's: a crystal reference with a -150 dBc/Hz floor is assumed.
+REFERENCE_DBC = -150.0
+
+
+def interpolated(low, high, frequency):
+    """The oscillator's noise at a frequency between two measured points, each density taken linearly in
+    its logarithm against the logarithm of the frequency."""
+    share = math.log(frequency / low.frequency) / math.log(high.frequency / low.frequency)
+
+    def between(first, second):
+        first, second = sum(first.values()), sum(second.values())
+        return math.exp(math.log(first) + share * (math.log(second) - math.log(first)))
+
+    return OscillatorNoise(low.band, float("nan"), frequency, float("nan"), {},
+                           {"interpolated": between(low.white, high.white)},
+                           {"interpolated": between(low.flicker, high.flicker)})
+
+
+def on_share(on_time, ratio, ref_period=REF_PERIOD):
+    """Share of a reference cycle in which the pump drives the filter: the reset pulse, and half the
+    modulator's mean phase swing, which one of the two switches adds."""
+    import mash
+    n_int, n_frac = mash.channel(ratio)
+    phase = mash.quantization_phase(n_int, n_frac, 1 << 14)[1024:]
+    swing = float(np.mean(np.abs(phase - phase.mean()))) * ref_period / float(ratio)
+    return (on_time + swing / 2) / ref_period
+
+
+def sources(hz, oscillator, pump, share, r1, temp):
+    """Each source's density at its own input, as noise_budget.budget takes them."""
+    import noise_budget
+    return {"oscillator": oscillator.phase_noise(hz), "reference": noise_budget.reference_floor(REFERENCE_DBC),
+            "pump": pump_density(hz, *pump, share), "filter": noise_budget.resistor_noise(r1, temp)}
+
+
+def trimmed_loop(gain, ratio, r1, c1, c2):
+    """The loop at the pump code whose crossover lies nearest CROSSOVER, with the design's code step."""
+    import loop_response
+    loops = {code: loop_response.Loop(code * PUMP_LSB, gain, float(ratio), r1, c1, c2) for code in TRIM_CODES}
+    code = min(loops, key=lambda code: abs(math.log(loop_response.crossover(loops[code])[0] / CROSSOVER)))
+    return code, loops[code]
+
+
+def print_oscillator(prefix, result, kicks):
+    figures = {f"{prefix}freq_ghz": result.frequency / 1e9, f"{prefix}power_mw": result.power * 1e3,
+               f"{prefix}l1mhz_dbc": result.dbc(1e6), f"{prefix}l10mhz_dbc": result.dbc(1e7),
+               f"{prefix}fom_db": result.figure_of_merit(),
+               f"{prefix}kick_agreement_pct": 100 * result.agreement,
+               f"{prefix}kick_move_max_pct": 100 * result.largest_move,
+               f"{prefix}kick_residual_ps": result.residual * 1e12}
+    for node, run in kicks.items():
+        figures[f"{prefix}isf_rms_{node}"] = float(np.sqrt(np.mean(run.on_grid() ** 2)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    ranked = sorted(result.white, key=lambda name: -result.white[name])[:6]
+    print(f"# {prefix}white: " + ", ".join(f"{name} {100 * result.white[name] / sum(result.white.values()):.0f}%"
+                                          for name in ranked), file=sys.stderr)
+    ranked = sorted(result.flicker, key=lambda name: -result.flicker[name])[:6]
+    print(f"# {prefix}flicker: " + ", ".join(f"{name} {100 * result.flicker[name] / sum(result.flicker.values()):.0f}%"
+                                            for name in ranked), file=sys.stderr)
+
+
+def check_kicks(result):
+    if not result.largest_move < MOVE_LIMIT:
+        raise BenchError(f"a kick moved the phase by {100 * result.largest_move:.2f}% of a period, "
+                         f"over the {100 * MOVE_LIMIT:g}% that keeps it small")
+    if not result.agreement < AGREE_LIMIT:
+        raise BenchError(f"the two kick sizes at {CHECK_NODE} differ by {100 * result.agreement:.1f}%, "
+                         f"over {100 * AGREE_LIMIT:g}%")
+
+
+def main():
+    import charge
+    import loop_tran
+    import noise_budget
+    import vco
+    folder = spicerun.run_dir()
+    started = spicerun.cpu_seconds()
+
+    # the oscillator where the lowest grid channel locks
+    target = RATIO / REF_PERIOD
+    table = vco.bands_near(target, folder, spread=1, step=vco.TABLE_STEP)
+    band, vctl, gain = loop_tran.choose_band(table, target)
+    result, kicks, _ = measure_oscillator(band, vctl, target, folder)
+    print(f"# oscillator at band {band}, vctl {vctl:.4f} V, {result.frequency / 1e9:.4f} GHz", file=sys.stderr)
+    print_oscillator("osc_", result, kicks)
+    check_kicks(result)
+
+    # pump, filter and the loop at the design's trim
+    lpf = charge.subckt_params(netlist_text(), "lpf")
+    r1 = lpf["r1"] * spicerun.corner_param("rfac")
+    c1, c2 = (lpf[name] * spicerun.corner_param("cfac") for name in ("c1", "c2"))
+    trim, loop = trimmed_loop(gain, RATIO, r1, c1, c2)
+    on_time = pump_on_time(folder)
+    pump = pump_on_noise(trim, vctl, folder)
+    share = on_share(on_time, RATIO)
+    hz = noise_budget.offsets()
+    densities = sources(hz, result, pump, share, r1, spicerun.corner_param("temp"))
+    budget = noise_budget.budget(loop, REF_PERIOD, RATIO, densities, hz)
+    np.savetxt(folder / "phase_noise.txt", np.column_stack([hz, *budget.output.values(), budget.total_psd]),
+               header="offset_hz " + " ".join(budget.output) + " total (single-sided S_phi, rad^2/Hz)")
+
+    figures = {"trim": trim, "pump_on_time_ps": on_time * 1e12, "pump_share_pct": 100 * share,
+               "pump_on_density_a2hz": float(np.interp(1e6, *pump)),
+               **{f"jitter_{name}_ps": value * 1e12 for name, value in budget.jitter_s.items()},
+               "jitter_ps": budget.total_jitter_s * 1e12}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spicerun.SimulationError, waves.WaveError, ValueError, OSError) as failure:
+        print(f"noise failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,57 @@
+"""Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL_VALUES.csv DOUBLED_VALUES.csv
+
+Each file is the spec/values.csv that signoff leaves after a run, the first at 0.15 fF a net and the second
+with --at cwire=0.3f. Prints one markdown row for each row of the specification and corner."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "pll.limits.toml"
+
+
+def limits():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return {row["name"]: row for row in rows}
+
+
+def values(path):
+    """{(row, corner): value} of one values.csv; the corner is the first word of its where column."""
+    found = {}
+    with open(path, newline="") as table:
+        for record in csv.DictReader(table):
+            key = (record["row"], record["where"].split()[0])
+            found[key] = float(record["value"])
+    if not found:
+        raise SystemExit(f"{path} holds no figures")
+    return found
+
+
+def margin(row, value):
+    """Distance from the nearer limit, positive where the row is met."""
+    distances = [value - row["min"]] if "min" in row else []
+    distances += [row["max"] - value] if "max" in row else []
+    return min(distances) if distances else None
+
+
+def main(nominal_path, doubled_path):
+    rows, nominal, doubled = limits(), values(nominal_path), values(doubled_path)
+    print("| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |")
+    print("|---|---|---|---|---|---|")
+    for name, row in rows.items():
+        bound = " and ".join(([f"≥ {row['min']:g}"] if "min" in row else [])
+                             + ([f"≤ {row['max']:g}"] if "max" in row else []))
+        unit = row.get("unit", "")
+        for corner in ("tt", "ss", "ff"):
+            if (name, corner) not in nominal and (name, corner) not in doubled:
+                continue
+            first, second = nominal.get((name, corner)), doubled.get((name, corner))
+            margins = [None if value is None else margin(row, value) for value in (first, second)]
+            change = "" if None in margins else f"{margins[1] - margins[0]:+.4g}"
+            shown = ["not run" if value is None else f"{value:.4g}" for value in (first, second)]
+            print(f"| {name} | {bound} {unit} | {corner} | {shown[0]} | {shown[1]} | {change} |")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -89,10 +89,17 @@ def kick_times(frequency):
     return SETTLE + np.arange(KICKS) * spacing
 
 
+def kick_signs(count):
+    """Kicks alternate in sign. At gp each kick of one sign moves the phase by nearly 1% of a period the
+    same way, so thirty of them drifted 9% of a period against the schedule and left the last tenth of
+    the cycle unsampled."""
+    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
+
+
 def kick_source(node, charge, times):
-    peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
-    for time in times:
+    for time, sign in zip(times, kick_signs(len(times))):
+        peak = 2 * charge * sign / KICK_WIDTH
         points.append(f"{time:.7e} 0 {time + KICK_WIDTH / 2:.7e} {peak:.6g} {time + KICK_WIDTH:.7e} 0")
     return f"Ikick_{node} 0 {net(node)} PWL({' '.join(points)})"
 
@@ -135,7 +142,7 @@ class Kicks:
     @property
     def sensitivity(self):
         """Phase change per injected charge (rad/C) at each kick's phase."""
-        return -2 * math.pi * self.shifts / (self.period * self.charge)
+        return -2 * math.pi * self.shifts / (self.period * self.charge * kick_signs(self.shifts.size))
 
     def on_grid(self, count=KICKS):
         order = np.argsort(self.phases)
@@ -184,6 +191,19 @@ def kick_shifts(crossings, times, recovery=RECOVERY):
             raise BenchError("a kick comes before the first crossing")
         phases[kick] = ((time + KICK_WIDTH / 2 - before[last[-1]]) / period) % 1.0
     return period, phases, shifts, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def free_frequency(band, vctl, guess, folder, label):
+    """The oscillator's frequency just before the kicks would start, from a run without kicks at the kick
+    runs' step. Spread over ten periods, the 0.25% that a table read at 2 ps differs by would move each
+    kick by about a thirtieth of a period and undo the schedule."""
+    name = f"{label}free"
+    spicerun.run_deck(kick_deck(band, vctl, "gp", 0.0, np.array([SETTLE - SPACING]), f"{name}.dat"), name, folder)
+    time, values = spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + 2 * (len(PAIRS) - 1))
+    frequency = waves.differential_frequency(time, values[:, 0], values[:, 1], settle=SETTLE - 2e-9)
+    if abs(frequency / guess - 1) > 0.05:
+        raise BenchError(f"the oscillator runs at {frequency / 1e9:.4f} GHz, over 5% off {guess / 1e9:.4f} GHz")
+    return frequency
 
 
 def run_kicks(band, vctl, frequency, node, charge, folder, label):
@@ -367,6 +387,7 @@ def measure_oscillator(band, vctl, frequency, folder, label=""):
     # and the time grid leave on the fit, and they come off every kicked run's moves.
     jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2), (CHECK_NODE, 0.0)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
+    frequency = free_frequency(band, vctl, frequency, folder, label)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label), jobs))
     free = runs[-1][0]

@@ -35,17 +35,25 @@ def test_known_shifts_and_phases_are_recovered():
 
 
 def test_a_kick_that_retards_gives_a_negative_sensitivity():
-    kicks = noise.Kicks("gp", 1e-16, PERIOD, np.array([0.0, 0.5]), np.array([+0.5e-12, -0.5e-12]), 0.0)
+    # the second kick takes the opposite charge, so the same delay means the opposite sensitivity
+    kicks = noise.Kicks("gp", 1e-16, PERIOD, np.array([0.0, 0.5, 0.7]), np.array([+0.5e-12, +0.5e-12, -0.5e-12]), 0.0)
     sensitivity = kicks.sensitivity
     assert sensitivity[0] == pytest.approx(-2 * math.pi * 0.5e-12 / (PERIOD * 1e-16))
     assert sensitivity[1] == pytest.approx(-sensitivity[0])
+    assert sensitivity[2] == pytest.approx(-sensitivity[0])
     twice = noise.Kicks("gp", 2e-16, PERIOD, kicks.phases, kicks.shifts, 0.0)
     assert twice.sensitivity[0] == pytest.approx(sensitivity[0] / 2)
 
 
+def test_kicks_alternate_in_sign():
+    source = noise.kick_source("gp", 1e-16, np.array([1e-9, 2e-9, 3e-9]))
+    peaks = [float(word) for word in source.split("PWL(")[1].rstrip(")").split()[5::6]]
+    assert peaks == pytest.approx([1e-4, -1e-4, 1e-4])
+
+
 def test_the_grid_takes_the_kicks_in_phase_order():
     phases = np.array([0.75, 0.25, 0.5, 0.0])
-    kicks = noise.Kicks("xp", 1e-15, PERIOD, phases, -phases * 1e-12, 0.0)
+    kicks = noise.Kicks("xp", 1e-15, PERIOD, phases, -phases * 1e-12 * noise.kick_signs(4), 0.0)
     grid = kicks.on_grid(4)
     assert np.all(np.diff(grid) > 0)
 

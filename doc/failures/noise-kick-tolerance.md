@@ -8,3 +8,5 @@ A run without charge, at the same step, wandered by 0.06 ps rms about a smooth l
 
 ## Fix
 The kick runs take their own option set with a relative tolerance of 1e-4, under which the run without charge wandered by 0.007 ps for 6% more CPU time, since the step is set by the maximum step. A run without charge also goes with every set of kicks, at the same kick times, and its moves come off every kicked run's, so a slow drift of the oscillator cannot pass for a kick.
+
+With the tolerance fixed, the same ff point still missed at 22.6%: the kicks at `gp` each delayed the phase by about 0.9 ps, so thirty kicks of one sign drifted 9% of a period against their schedule, and the period taken from the 2 ps table was 0.26% short, which over the ten periods between kicks cancelled most of the thirtieth that each kick was meant to advance. The kicks sampled only 0.21 to 0.42 of the cycle. The kicks now alternate in sign, and their spacing comes from a run without kicks at the kick runs' own step. At the same point they then spread over the whole cycle and the two sizes agree within 0.2%.

@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all test signoff vco mmd pump loop_tran corners clean
+.PHONY: all test signoff vco mmd pump noise loop_tran corners clean
 
 all: cosim
 
@@ -28,7 +28,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # One bench at one corner, e.g. make vco CORNER=ss
-vco mmd pump:
+vco mmd pump noise:
 	$(SIM) $@ --corner $(CORNER)
 
 # The loop model at one corner, e.g. make loop_model CORNER=ss, and the typical parameter file for the
@@ -68,6 +68,59 @@ pump_seeds:
 	  signoff sim build/pump_seeds/pll.toml pump --corner $(CORNER) --out build/pump_seeds/$(CORNER); \
 	  cat build/pump_seeds/$(CORNER)/spec/pump/$(CORNER)/command.log; } \
 	  | tee doc/runs/pump_seeds_$(CORNER).txt
+
+# Each block's shortest bench at each crossing, every run recorded with its failures in doc/runs/cross_BENCH_CROSSING.txt
+CROSS_ss_cold := --corner ss --at temp=-40
+CROSS_ff_hot := --corner ff --at temp=125 --at vdd=0.665
+CROSS_ss_passives := --corner ss --at rfac=0.85 --at cfac=0.85
+CROSS_ff_passives := --corner ff --at rfac=1.15 --at cfac=1.15
+CROSS_ABOUT_ss_cold := slow and cold crossing
+CROSS_ABOUT_ff_hot := fast, hot and low-supply crossing
+CROSS_ABOUT_ss_passives := slow transistors against passives at -15% crossing
+CROSS_ABOUT_ff_passives := fast transistors against passives at +15% crossing
+CROSSINGS := ss_cold ff_hot ss_passives ff_passives
+CROSS_RUNS := $(foreach bench,vco loop_model mmd,$(CROSSINGS:%=$(bench).%)) pump.ss_passives pump.ff_passives
+
+define cross_run
+	out=build/cross/$(1)_$(2); rm -rf $$out; \
+	{ echo "# BENCH_JOBS=2 signoff sim $(CONFIG) $(1) $(CROSS_$(2)) --out $$out, from make crossings (schematic, $(CROSS_ABOUT_$(2)), $$(date +%F))"; \
+	  BENCH_JOBS=2 $(SIM) $(1) $(CROSS_$(2)) --out $$out 2>&1 || echo $(1)_$(2) >> build/cross/failed; \
+	  echo "# full figure list from the bench's own output"; \
+	  cat $$out/spec/$(1)/*/command.log 2>&1 || echo $(1)_$(2) >> build/cross/failed; } \
+	  | tee doc/runs/cross_$(1)_$(2).txt
+
+endef
+
+.PHONY: crossings
+crossings: all $(PACKAGES)
+	mkdir -p build/cross
+	rm -f build/cross/failed
+	$(foreach run,$(CROSS_RUNS),$(call cross_run,$(basename $(run)),$(subst .,,$(suffix $(run)))))
+	if [ -s build/cross/failed ]; then echo "crossing runs that failed: $$(sort -u build/cross/failed | tr '\n' ' ')"; exit 1; fi
+
+# The oscillator's fixed-code drift at tt from -40 C to 125 C and the step each grid channel holds, recorded in doc/runs/vco_drift.txt
+.PHONY: drift
+drift: all $(PACKAGES)
+	rm -rf build/drift
+	{ echo "# make drift (schematic, the vco bench at tt at 25, -40 and 125 C, $$(date +%F))"; \
+	  for temp in 25 -40 125; do \
+	    at=$$([ $$temp = 25 ] || echo "--at temp=$$temp "); \
+	    echo "# BENCH_JOBS=2 signoff sim $(CONFIG) vco --corner tt $$at--out build/drift/$$temp"; \
+	    BENCH_JOBS=2 $(SIM) vco --corner tt $$at--out build/drift/$$temp 2>&1; \
+	  done; \
+	  tables=$$(for temp in 25 -40 125; do echo --table $$temp build/drift/$$temp/spec/vco/*/vco_table.csv; done); \
+	  echo "# $(PYTHON) bench/drift.py" $$tables; \
+	  $(PYTHON) bench/drift.py $$tables 2>&1; } \
+	  | tee doc/runs/vco_drift.txt
+
+# Every bench with the wire load of every net doubled to 0.30 fF, at tt, ss and ff, recorded with its
+# failures in doc/runs/wireload.txt. It takes about as long as CI.
+.PHONY: wireload
+wireload: all $(PACKAGES)
+	rm -rf build/wireload
+	{ echo "# make wireload (schematic, cwire 0.30 fF, $$(date +%F))"; \
+	  $(SIM) loop_tran loop_model noise vco mmd pump --corner tt,ss,ff --at cwire=0.3f --out build/wireload; } \
+	  | tee doc/runs/wireload.txt
 
 # The logic bench around the typical loop model, with the Icarus reset test
 .PHONY: logic

@@ -170,7 +170,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - Loss of lock restarts calibration. The temperature step that a calibrated loop holds is stated.
      - Logic bench: loss of lock and recalibration; ``vco`` bench at the crossings for the drift
-     - logic bench yes; drift at the crossings no
+     - yes; the logic bench recalibrates after loss of lock, and ``make drift`` gives +8.0% and −7.1% at most over the codes that serve 3.2 to 4.8 GHz at tt, with every grid channel holding lock at least 38 °C colder and 76.5 °C hotter than where it was calibrated
    * - R21
      - Oscillator noise. An impulse-sensitivity estimate gives about −70.5 dBc/Hz at 1 MHz from 4.09 GHz at 0.45 mW, about 9 ps rms through the loop before the modulator's share.
      - serious

@@ -111,6 +111,22 @@ The pump's noise is its output current density with both switches on, at the tri
 `loop_model` at tt measures the oscillator at the lock points of 12.8 and 19.2 and takes its noise for the channels between from those two, linearly in the logarithm of each density against the logarithm of the frequency. The `noise` bench measures the oscillator where 12.8 locks at each corner, with the pump trim that puts the crossover nearest 8 MHz, and a straight pump curve.
 
 
+## Crossings and temperature
+
+Each block's shortest bench ran once at four crossings of the corners (`make crossings`, schematic, records in `doc/runs/cross_*.txt`): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and the passives at −15% with slow transistors and at +15% with fast ones.
+
+| Bench | ss, −40 °C | ff, 125 °C, 0.665 V | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|
+| `vco` | met (low end 2.247 GHz, high end 6.380, overlap 0.718) | low end missed, 3.486 GHz | low end missed, 3.792 GHz, codes 0 and 1 fold over | met (1.910, 7.217, 0.603) |
+| `loop_model` | met (margin 55.9°, crossover 6.90 to 7.25 MHz, spur −44.9 dBc) | 12.8 does not calibrate | 12.8 and 13.5 do not calibrate | no rows, the pump's curve deck stops |
+| `mmd` | 0 ratio errors | 0 ratio errors | 0 ratio errors | 0 ratio errors |
+| `pump` | met (earlier record) | met (earlier record) | met (spur −72.4 dBc, static phase 17.2 ps) | no rows, the curve deck stops with a timestep too small |
+
+The two oscillator misses come from its lowest codes, which rise with heat and a low supply at ff and with small passives at ss until the bottom of the served range is lost. They, the pump's stop and `loop_tran` at the crossings stay on the pending list, with notes in `doc/failures/`.
+
+At a fixed band code the oscillator moves by +8.0% and −7.1% at most from 25 °C to −40 °C and to 125 °C over the codes that serve 3.2 to 4.8 GHz, and by +5.7% and −4.6% at code 12 (`make drift`, tt, schematic, `doc/runs/vco_drift.txt`). A loop calibrated at 25 °C holds every grid channel to at least 38 °C colder (19.2) and 76.5 °C hotter (17.75). A larger step loses lock, and the logic then calibrates again.
+
+
 ## Blocks
 
 | Block | File | Ports | Function |
@@ -151,7 +167,7 @@ The tests, which install the Python packages first, as `make loop_tran` does:
 
     make test
 
-`make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
+`make vco`, `make mmd`, `make pump`, `make noise`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make crossings` (each block's shortest bench at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make wireload` (every bench with 0.30 fF a net) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
 
 ## Repository
 
@@ -160,7 +176,7 @@ The tests, which install the Python packages first, as `make loop_tran` does:
 | `spice/` | One subcircuit a block |
 | `bench/` | Bench scripts and their measurement code, and behavioural stand-ins in `bench/behav/` |
 | `rtl/` | The control logic, the modulator and its co-simulation build |
-| `model/` | The real-number loop model, the small-signal loop, the typical parameter file and the bit-exact Python model of the modulator |
+| `model/` | The real-number loop model, the small-signal loop, the noise budget, the typical parameter file and the bit-exact Python model of the modulator |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and notes on each design failure met |
+| `doc/` | Design review table, notes on each design failure met, recorded runs in `doc/runs/`, and the plots and tables with their generators |
 | `tests/` | Unit tests, with inputs written here in `tests/cases/` |

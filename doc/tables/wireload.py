@@ -1,6 +1,6 @@
-"""Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL_VALUES.csv DOUBLED_VALUES.csv
+"""Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL.csv DOUBLED.csv [DOUBLED.csv ...]
 
-Each file is the spec/values.csv that signoff leaves after a run, the first at 0.15 fF a net and the second
+Each file is the spec/values.csv that signoff leaves after a run, the first at 0.15 fF a net and the others
 with --at cwire=0.3f. Prints one markdown row for each row of the specification and corner."""
 
 import csv
@@ -16,15 +16,16 @@ def limits():
     return {row["name"]: row for row in rows}
 
 
-def values(path):
-    """{(row, corner): value} of one values.csv; the corner is the first word of its where column."""
+def values(*paths):
+    """{(row, corner): value} of values.csv files; the corner is the first word of the where column."""
     found = {}
-    with open(path, newline="") as table:
-        for record in csv.DictReader(table):
-            key = (record["row"], record["where"].split()[0])
-            found[key] = float(record["value"])
-    if not found:
-        raise SystemExit(f"{path} holds no figures")
+    for path in paths:
+        with open(path, newline="") as table:
+            records = list(csv.DictReader(table))
+        if not records or not {"row", "where", "value"} <= set(records[0]):
+            raise ValueError(f"{path} holds no figures")
+        for record in records:
+            found[(record["row"], record["where"].split()[0].split("_")[0])] = float(record["value"])
     return found
 
 
@@ -35,8 +36,8 @@ def margin(row, value):
     return min(distances) if distances else None
 
 
-def main(nominal_path, doubled_path):
-    rows, nominal, doubled = limits(), values(nominal_path), values(doubled_path)
+def main(nominal_path, *doubled_paths):
+    rows, nominal, doubled = limits(), values(nominal_path), values(*doubled_paths)
     print("| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |")
     print("|---|---|---|---|---|---|")
     for name, row in rows.items():
@@ -54,4 +55,4 @@ def main(nominal_path, doubled_path):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:])

@@ -176,4 +176,4 @@ The last column says whether that test exists in the repository today.
      - serious
      - Spend the unused power on the oscillator, about ten times at the same figure of merit, aiming its share at 3 ps.
      - ``noise`` bench and noise budget
-     - yes; power 4.6 mW at tt. The ``noise`` bench gives L(1 MHz) = −80.5 dBc/Hz from 3.20 GHz at 4.17 mW at tt (figure of merit −144.4 dB), and 3.19 ps of jitter from the oscillator through the loop at 12.8 (bench run on the working tree after 142a77e, schematic, estimate)
+     - yes; power 4.6 mW at tt. In the clean-clone CI run of 4501295 the ``noise`` bench gives L(1 MHz) = −79.4 dBc/Hz from 3.20 GHz at 4.17 mW at tt (figure of merit −143.3 dB), and ``loop_model`` gives the oscillator 3.4 to 3.9 ps of the 6.1 to 8.4 ps of jitter over the grid channels (schematic noise, estimate)

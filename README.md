@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 4550fd7, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 4501295, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -31,14 +31,15 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 4550fd7
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
 | Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (two runs) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.5% | 12.5% | 22.0% (open) | `loop_tran` | model against schematic |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.4% | 11.9% | 16.0% | `loop_tran` | model against schematic |
 | IP power in lock, analog | ≤ 16 mW | 5.50 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
-| Integrated jitter | ≤ 20 ps | not measured | | | | |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.40 ps | | | `loop_model` | model with measured noise, estimate |
+| Integrated jitter at 12.8, design trim, straight pump curve | ≤ 20 ps | 9.13 ps | | | `noise` | schematic noise through the small-signal loop, estimate |
 
-Integrated jitter is not reported: the noise bench and the noise budget are the next work, and the jitter of a noiseless run is no random jitter. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open too. Every open row is in `signoff/pending` with its reason.
+Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 4550fd7 ended in SIGNOFF OPEN, with every miss on the pending list, and `loop_tran` locked at all three corners. Both of its runs start from the operating points of the bias blocks without `uic`, so the bias block holds its operating point from the first point (with `uic` it had left it in the first picosecond, and the pump ran about half as strong again through the first pair). The stand-in settling run locked at tt (band 12, trim 19) with a mean loop error of 0.31 ps over its 32 judged cycles, a worst 8-cycle mean of 1.99 ps, rms 7.04 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) 0.20 ps, 1.42 ps, 5.57 ps, 220 ns, 0.384 V; at ff (band 6, trim 20) −2.20 ps, −3.38 ps, 8.43 ps, 168 ns, 0.391 V. The ten cycles on transistors, started in lock about 30 ps off (31.2, 31.6 and 28.3 ps), counted every divider period right, gave 0 cycles of the wrong sign out of 8, 8 and 9 judged, answered at 43.7, 44.4 and 45.7 µA a second of phase error, and ended at −28.9, −22.2 and −33.9 ps with a net correction of the right sign (0.98, 3.58 and 0.25 fC). The transistor oscillator started 0.007% off the stand-in's table at tt, +0.245% at ss and −0.225% at ff; at ss and ff the run moved its start by −3.69 and +2.53 mV onto the channel (left −0.010% and +0.050% off). The PFD's `dn` now ends later, which brought the pump's static phase near the loop's control voltage from up to 4.2 ps to 1.4 ps or less; before it the settling run at ff missed with a worst 8-cycle mean of −5.38 ps. The closed-loop decks and the pump decks take a charge tolerance of 0.1 fC, without which the fast corner stopped with a timestep too small. The model, with the nominal pump, differs from the settling run by 13.5%, 12.5% and 22.0% of the step (14.1%, 10.8% and 21.9% with the worst seed's pump); the ff figure stays open. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`). The loop figures of earlier bench runs are in `doc/runs/loop_tran_tt.txt`.
+The clean-clone CI run on commit 4501295 ended in SIGNOFF OPEN (20 of 24 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. Both of its runs start from the operating points of the bias blocks without `uic`. The stand-in settling run locked at tt (band 12, trim 19) with a mean loop error of 0.31 ps over its 32 judged cycles, a worst 8-cycle mean of 2.03 ps, rms 7.23 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) 0.20 ps, 1.46 ps, 5.78 ps, 220 ns, 0.384 V; at ff (band 6, trim 20) −2.17 ps, −3.48 ps, 9.11 ps, 164 ns, 0.393 V. The ten cycles on transistors, started in lock about 30 ps off (31.2, 31.6 and 28.3 ps), counted every divider period right, gave 0 cycles of the wrong sign out of 8 judged at each corner, answered at 43.7, 43.9 and 46.1 µA a second of phase error, and ended at −27.4, −23.4 and −25.1 ps with a net correction of the right sign (1.40, 2.94 and 3.76 fC). The transistor oscillator started 0.004% off the stand-in's table at tt, +0.233% at ss and −0.019% at ff; at ss the run moved its start by −3.43 mV onto the channel (left −0.004% off). The stand-in oscillator is the band's measured table itself, so its gain is the model's; when it was that table resampled at five points, ff missed model agreement at 22.0% (`doc/failures/loop-stand-in-table-resampled.md`). The model, with the nominal pump, differs from the settling run by 13.4%, 11.9% and 16.0% of the step (14.0%, 10.6% and 15.0% with the worst seed's pump). At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`). The loop figures of earlier bench runs are in `doc/runs/loop_tran_tt.txt`.
 
 Other figures of the block benches (schematic, same run):
 
@@ -67,7 +68,7 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 4550fd7 (tt, ss, ff): `loop_tran` 1824, 1812, 2063 (the settling run 689, 667, 735; the transistor run with its probes 351, 241, 422; the model's block measurements 402, 489, 347); `vco` 420, 480, 372; `loop_model` 390, 464, 355; `mmd` 204, 187, 211; `pump` 126, 119, 132; `logic` 43 once. The whole CI run took 2387 s (40 minutes) of wall time on 8 cores, against 1683 s for commit 6a5aaaf: the 0.1 fC charge tolerance costs about a third more in the closed-loop runs. Run times vary two- to threefold between machines, and an earlier note blamed a slower ngspice build in CI, which was wrong: every machine runs the same ngspice 45.
+CPU seconds a corner in the clean-clone CI run of commit 4501295 (tt, ss, ff): `loop_tran` 1981, 1983, 2158 (the settling run 808, 794, 824; the transistor run with its probes 380, 308, 403; the model's block measurements 392, 461, 438); `loop_model` 4143, 579, 426 (at tt it measures the oscillator's noise at two channels); `noise` 2019 at tt, the only corner at which its row is judged; `vco` 508, 584, 460; `mmd` 252, 246, 266; `pump` 155, 162, 169; `logic` 51 once. The whole CI run took 2724 s (45 minutes) of wall time on 8 cores, against 2387 s for commit 4550fd7, which had no noise bench. Run times vary two- to threefold between machines, and every machine runs the same ngspice 45.
 
 ## Control logic and registers
 
@@ -108,8 +109,23 @@ The device noise comes from `.noise` at 30 instants of the cycle. At each instan
 
 The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer are not measured yet.
 
-`loop_model` at tt measures the oscillator at the lock points of 12.8 and 19.2 and takes its noise for the channels between from those two, linearly in the logarithm of each density against the logarithm of the frequency. The `noise` bench measures the oscillator where 12.8 locks at each corner, with the pump trim that puts the crossover nearest 8 MHz, and a straight pump curve.
+`loop_model` at tt measures the oscillator at the lock points of 12.8 and 19.2 and takes its noise for the channels between from those two, linearly in the logarithm of each density against the logarithm of the frequency. The `noise` bench measures the oscillator where 12.8 locks at its corner, with the pump trim that puts the crossover nearest 8 MHz and a straight pump curve, and its jitter is held to the specification's limit at tt (`integrated_jitter_noise_bench`), the only corner at which sign-off runs it.
 
+The figures below are estimates from the clean-clone CI run of commit 4501295 at tt (schematic). `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
+
+| N | Band, trim | Jitter | Oscillator | Modulator | Pump | R1 | Reference |
+|---|---|---|---|---|---|---|---|
+| 12.8 | 6, 16 | 8.40 ps | 3.87 | 7.42 | 0.36 | 0.64 | 0.12 |
+| 13.5 | 7, 17 | 8.10 ps | 3.78 | 7.13 | 0.35 | 0.60 | 0.12 |
+| 16 + 1/3 | 12, 19 | 7.01 ps | 3.56 | 6.01 | 0.30 | 0.54 | 0.12 |
+| 17.75 | 14, 20 | 6.53 ps | 3.47 | 5.49 | 0.30 | 0.52 | 0.12 |
+| 19.2 | 17, 21 | 6.08 ps | 3.38 | 5.02 | 0.28 | 0.49 | 0.12 |
+
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.3 dBc/Hz at 3.19 GHz and −76.7 dBc/Hz at 4.79 GHz, and L(10 MHz) = −100.0 and −97.5 dBc/Hz. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench at the same corner, with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+
+![Phase noise at tt](doc/plots/phase_noise_tt.png)
+
+The plot is made by `doc/plots/phase_noise.py` from the record `phase_noise_n12_8.txt` that `loop_model` wrote at tt in that CI run.
 
 ## Crossings and temperature
 
@@ -125,6 +141,62 @@ Each block's shortest bench ran once at four crossings of the corners (`make cro
 The two oscillator misses come from its lowest codes, which rise with heat and a low supply at ff and with small passives at ss until the bottom of the served range is lost. They, the pump's stop and `loop_tran` at the crossings stay on the pending list, with notes in `doc/failures/`.
 
 At a fixed band code the oscillator moves by +8.0% and −7.1% at most from 25 °C to −40 °C and to 125 °C over the codes that serve 3.2 to 4.8 GHz, and by +5.7% and −4.6% at code 12 (`make drift`, tt, schematic, `doc/runs/vco_drift.txt`). A loop calibrated at 25 °C holds every grid channel to at least 38 °C colder (19.2) and 76.5 °C hotter (17.75). A larger step loses lock, and the logic then calibrates again.
+
+
+## Doubled wire loads
+
+No analog block is drawn on ASAP7, so the layout step of this IP doubles the estimated wire load of every internal net from 0.15 fF to 0.30 fF and measures every row again. The 0.15 fF figures come from the clean-clone CI run of commit 4501295, the 0.30 fF figures from the wire-load runs recorded in `doc/runs/wireload.txt` (`make wireload`, schematic). The margin change is the change in the distance to the limit, negative where the row comes closer to it. The table is made by `doc/tables/wireload.py` from the two runs' `values.csv`, with the divider, reference-spur and jitter figures at 0.30 fF taken from their benches' own output, because the run left them out of its table where another corner gave no value.
+
+| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |
+|---|---|---|---|---|---|
+| band_low_end | ≤ 3.2 GHz | tt | 2.506 | 2.502 | +0.00361 |
+| band_low_end | ≤ 3.2 GHz | ss | 2.416 | 2.411 | +0.00523 |
+| band_low_end | ≤ 3.2 GHz | ff | 2.987 | 2.984 | +0.00354 |
+| band_high_end | ≥ 4.8 GHz | tt | 7.05 | 7.036 | -0.01418 |
+| band_high_end | ≥ 4.8 GHz | ss | 5.013 | 5.001 | -0.01178 |
+| band_high_end | ≥ 4.8 GHz | ff | 9.65 | 9.629 | -0.02033 |
+| band_overlap | ≥ 0.334  | tt | 0.7388 | 0.7359 | -0.002827 |
+| band_overlap | ≥ 0.334  | ss | 0.7926 | 0.7921 | -0.00053 |
+| band_overlap | ≥ 0.334  | ff | 0.6877 | 0.6912 | +0.00352 |
+| divider_ratio | ≤ 0  | tt | 0 | 0 | +0 |
+| divider_ratio | ≤ 0  | ss | 0 | 0 | +0 |
+| divider_ratio | ≤ 0  | ff | 0 | not run |  |
+| reference_spur | ≤ -33 dBc | ss | -77.58 | -72.86 | -4.716 |
+| reference_spur_stretch | ≤ -38 dBc | ss | -77.58 | -72.86 | -4.716 |
+| static_phase_error | ≤ 50 ps | tt | 16.89 | 21.62 | -4.732 |
+| static_phase_error | ≤ 50 ps | ss | 17.23 | 23.13 | -5.9 |
+| static_phase_error | ≤ 50 ps | ff | 16.48 | 21.42 | -4.933 |
+| fractional_spur | ≤ -35 dBc | tt | -43.75 | -43.77 | +0.0241 |
+| fractional_spur | ≤ -35 dBc | ss | -45.08 | -45.14 | +0.0599 |
+| fractional_spur | ≤ -35 dBc | ff | -42.38 | -42.44 | +0.056 |
+| integrated_jitter | ≤ 20 ps | tt | 8.401 | 8.425 | -0.02407 |
+| integrated_jitter_stretch | ≤ 14 ps | tt | 8.401 | 8.425 | -0.02407 |
+| phase_margin | ≥ 50 deg | tt | 56.38 | 56.37 | -0.0033 |
+| phase_margin | ≥ 50 deg | ss | 55.98 | 56 | +0.0166 |
+| phase_margin | ≥ 50 deg | ff | 54.75 | 54.82 | +0.0653 |
+| bandwidth_low | ≥ 6 MHz | tt | 7.311 | 7.299 | -0.01264 |
+| bandwidth_low | ≥ 6 MHz | ss | 6.887 | 6.909 | +0.02225 |
+| bandwidth_low | ≥ 6 MHz | ff | 7.579 | 7.633 | +0.05388 |
+| bandwidth_high | ≤ 10 MHz | tt | 7.598 | 7.525 | +0.0726 |
+| bandwidth_high | ≤ 10 MHz | ss | 7.156 | 7.131 | +0.0242 |
+| bandwidth_high | ≤ 10 MHz | ff | 7.892 | 7.827 | +0.06524 |
+| calibration | ≤ 0  | tt | 0 | 0 | +0 |
+| calibration | ≤ 0  | ss | 0 | 0 | +0 |
+| calibration | ≤ 0  | ff | 0 | 0 | +0 |
+| lock_typical | ≥ 1  | tt | 1 | 1 | +0 |
+| lock_typical | ≥ 1  | ss | not run | 1 |  |
+| lock_typical | ≥ 1  | ff | not run | 1 |  |
+| lock_corners | ≥ 1  | tt | 1 | 1 | +0 |
+| lock_corners | ≥ 1  | ss | 1 | 1 | +0 |
+| lock_corners | ≥ 1  | ff | 1 | 1 | +0 |
+| model_agreement | ≤ 20 % | tt | 13.35 | 13.13 | +0.22 |
+| model_agreement | ≤ 20 % | ss | 11.87 | 11.85 | +0.02 |
+| model_agreement | ≤ 20 % | ff | 16.01 | 16.39 | -0.38 |
+| ip_power | ≤ 16 mW | tt | 5.502 | 5.521 | -0.0191 |
+| ip_power | ≤ 16 mW | ss | not run | 4.978 |  |
+| ip_power | ≤ 16 mW | ff | not run | 6.028 |  |
+
+The largest changes are in the pump: the static phase error grows by about 5 to 6 ps at every corner (to 23.1 ps at ss, of 50), and the reference spur rises from −77.6 to −72.9 dBc at ss (limit −33). The oscillator's bands move by under 0.3%, the loop's margin and crossover by under 1%, and the jitter at 12.8 from 8.40 to 8.43 ps. At ff the divider bench stops with a timestep too small in its warm-up run at 0.30 fF, so `divider_ratio` has no doubled-load figure there (pending). The lock and model rows at ss and ff come from the wire-load runs alone, because CI judges `lock_typical` and `ip_power` at tt only.
 
 
 ## Blocks

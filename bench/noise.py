@@ -41,6 +41,8 @@ AGREE_LIMIT = 0.05
 
 # The n side's sensitivity is the p side's half a period later.
 PAIRS = {"outp": "outn", "xp": "xn", "gp": "gn", "qp": "qn"}
+# a kick run's record: the outputs, the oscillator's supply current, then these inner nodes
+INNER = [name for pair in PAIRS.items() for name in pair if name not in ("outp", "outn")]
 
 # device noise
 # Flicker is read between the two low frequencies, and white at the oscillation frequency, where the
@@ -107,8 +109,7 @@ def kick_source(node, charge, times):
 def kick_deck(band, vctl, node, charge, times, output):
     vdd = spicerun.corner_param("vdd")
     stop = times[-1] + SPACING
-    probes = ["v(outp)", "v(outn)", "i(Vvco)"] + [f"v({net(name)})" for pair in PAIRS.items() for name in pair
-                                                 if name not in ("outp", "outn")]
+    probes = ["v(outp)", "v(outn)", "i(Vvco)"] + [f"v({net(name)})" for name in INNER]
     return "\n".join([
         f"* noise bench, kicks at {node}, band {band}, vctl {vctl:.4f} V",
         spicerun.header_lines().rstrip(),
@@ -198,19 +199,23 @@ def free_frequency(band, vctl, guess, folder, label):
     runs' step. Spread over ten periods, the 0.25% that a table read at 2 ps differs by would move each
     kick by about a thirtieth of a period and undo the schedule."""
     name = f"{label}free"
-    spicerun.run_deck(kick_deck(band, vctl, "gp", 0.0, np.array([SETTLE - SPACING]), f"{name}.dat"), name, folder)
-    time, values = spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + 2 * (len(PAIRS) - 1))
+    time, values = kick_record(band, vctl, "gp", 0.0, np.array([SETTLE - SPACING]), folder, name)
     frequency = waves.differential_frequency(time, values[:, 0], values[:, 1], settle=SETTLE - 2e-9)
     if abs(frequency / guess - 1) > 0.05:
         raise BenchError(f"the oscillator runs at {frequency / 1e9:.4f} GHz, over 5% off {guess / 1e9:.4f} GHz")
     return frequency
 
 
+def kick_record(band, vctl, node, charge, times, folder, name):
+    """Time and the kick run's probes, in kick_deck's order."""
+    spicerun.run_deck(kick_deck(band, vctl, node, charge, times, f"{name}.dat"), name, folder, minutes=30)
+    return spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + len(INNER))
+
+
 def run_kicks(band, vctl, frequency, node, charge, folder, label):
     times = kick_times(frequency)
     name = f"{label}kicks_{node}_{charge * 1e18:.0f}e-18"
-    spicerun.run_deck(kick_deck(band, vctl, node, charge, times, f"{name}.dat"), name, folder, minutes=30)
-    time, values = spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + 2 * (len(PAIRS) - 1))
+    time, values = kick_record(band, vctl, node, charge, times, folder, name)
     crossings = waves.crossings(time, values[:, 0] - values[:, 1], 0.0)
     period, phases, shifts, residual = kick_shifts(crossings, times)
     return Kicks(node, charge, period, phases, shifts, residual), (time, values, crossings, times)
@@ -226,9 +231,7 @@ def held_voltages(record, period, count=KICKS):
     if before.size == 0:
         raise BenchError("no settled period before the first kick")
     instants = before[-1] + np.arange(count) / count * period
-    columns = {"outp": 0, "outn": 1}
-    names = [name for pair in PAIRS.items() for name in pair if name not in ("outp", "outn")]
-    columns.update({name: 3 + index for index, name in enumerate(names)})
+    columns = {"outp": 0, "outn": 1, **{name: 3 + index for index, name in enumerate(INNER)}}
     return {name: np.interp(instants, time, values[:, column]) for name, column in columns.items()}
 
 
@@ -266,7 +269,8 @@ def signed_devices(text):
 
 def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high):
     """The oscillator frozen at one instant: the held nodes sit at their voltages and their noise currents
-    go to ground through 1 ohm sense paths, weighted by the sensitivity into the phase rate v(rate)."""
+    go to ground through a 1 F capacitor and a 0 V source, weighted by the sensitivity into the phase
+    rate v(rate)."""
     vdd = spicerun.corner_param("vdd")
     lines = [f"* noise bench, band {band}, vctl {vctl:.4f} V, one instant of the cycle",
              spicerun.header_lines().rstrip(), *oscillator_lines(band, vdd),

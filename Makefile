@@ -28,17 +28,38 @@ signoff: all
 	signoff run $(CONFIG)
 
 # One bench at one corner, e.g. make vco CORNER=ss
-vco mmd pump noise:
+vco mmd pump:
 	$(SIM) $@ --corner $(CORNER)
 
+# The noise bench at tt, which sign-off does not run. It runs from a copy of the configuration with the
+# bench and its row from bench/noise.toml added, its record, failures too, goes to doc/runs/noise_tt.txt,
+# and the phase-noise plot is drawn again from its record.
+NOISE_OUT := build/noise/tt
+noise: $(PACKAGES)
+	mkdir -p build/noise
+	rm -rf $(NOISE_OUT)
+	cat $(CONFIG) bench/noise.toml > build/noise/pll.toml
+	{ echo "# make noise: signoff sim build/noise/pll.toml noise --corner tt --out $(NOISE_OUT) (schematic run with estimated noise, $$(date +%F))"; \
+	  status=0; \
+	  signoff sim build/noise/pll.toml noise --corner tt --out $(NOISE_OUT) 2>&1 || status=$$?; \
+	  cat $(NOISE_OUT)/spec/noise/tt/command.log 2>&1 || status=1; \
+	  exit $$status; } \
+	  | tee doc/runs/noise_tt.txt
+	$(PYTHON) doc/plots/phase_noise.py $(NOISE_OUT)/spec/noise/tt/phase_noise.txt doc/plots/phase_noise_tt.png \
+	  "tt, N = 12.8, design trim, noise bench, $$(date +%F) (schematic, estimate)"
+
 # The loop model at one corner, e.g. make loop_model CORNER=ss, and the typical parameter file for the
-# logic bench, copied from a tt run of it
+# logic bench, copied from a tt run of it. The logic bench sweeps across band boundaries and needs every
+# oscillator code, so that run takes --full-table from a copy of the configuration.
 .PHONY: loop_model loop_model_params
 loop_model:
 	$(SIM) $@ --corner $(CORNER) --out build/loop_model/$(CORNER)
 
 loop_model_params:
-	$(SIM) loop_model --corner tt --out build/loop_model/tt
+	mkdir -p build/loop_model_params
+	sed -e 's#bench/loop_model.py"#bench/loop_model.py --full-table"#' $(CONFIG) > build/loop_model_params/pll.toml
+	grep -q 'bench/loop_model.py --full-table"' build/loop_model_params/pll.toml
+	signoff sim build/loop_model_params/pll.toml loop_model --corner tt --out build/loop_model/tt
 	$(PYTHON) bench/loop_model.py --params-only build/loop_model/tt/spec/loop_model/tt
 
 loop_tran: all $(PACKAGES)
@@ -119,7 +140,7 @@ drift: all $(PACKAGES)
 wireload: all $(PACKAGES)
 	rm -rf build/wireload
 	{ echo "# make wireload (schematic, cwire 0.30 fF, $$(date +%F))"; \
-	  $(SIM) loop_tran loop_model noise vco mmd pump --corner tt,ss,ff --at cwire=0.3f --out build/wireload; } \
+	  $(SIM) loop_tran loop_model vco mmd pump --corner tt,ss,ff --at cwire=0.3f --out build/wireload; } \
 	  | tee doc/runs/wireload.txt
 
 # The logic bench around the typical loop model, with the Icarus reset test

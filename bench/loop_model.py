@@ -57,19 +57,27 @@ SCALARS = ("ref_period_s", "vdd", "r1_ohm", "c1_f", "c2_f", "window_low_v", "win
 
 
 def write_params(path, values, title):
-    """values: the scalars, taps[4], pump (offsets, charges), vco_volts[4] and vco_hz[32, 4]."""
+    """values: the scalars, taps[4], pump (offsets, charges), and the oscillator either as vco_volts[4] and
+    vco_hz[32, 4] or as vco {code: (volts[4], hz[4])}, which may list only some codes."""
     lines = [f"# {title}"]
     lines += [f"{name} {values[name]:.9g}" for name in SCALARS]
     lines += [f"tap {index} {volts:.6f}" for index, volts in enumerate(values["taps"])]
     lines += [f"pump {offset:.6e} {charge_c:.6e}" for offset, charge_c in zip(*values["pump"])]
-    volts, freq = values["vco_volts"], values["vco_hz"]
-    for code in range(32):
-        lines.append(f"vco {code} " + " ".join(f"{volts[tap]:.6f} {freq[code][tap]:.6e}" for tap in range(4)))
+    table = values.get("vco")
+    if table is None:
+        table = {code: (values["vco_volts"], values["vco_hz"][code]) for code in range(32)}
+    if not table:
+        raise ModelError(f"{path}: no oscillator code to write")
+    for code, (volts, freq) in sorted(table.items()):
+        if len(volts) != 4 or len(freq) != 4:
+            raise ModelError(f"{path}: vco code {code} needs four taps")
+        lines.append(f"vco {code} " + " ".join(f"{volts[tap]:.6f} {freq[tap]:.6e}" for tap in range(4)))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
-    """The parameter file as the model reads it; anything missing or unparsed raises ModelError."""
+def read_params(path, codes=range(32)):
+    """The parameter file as the model reads it; anything missing or unparsed raises ModelError. Every code
+    in `codes` must be in the oscillator table, and other codes may be left out."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no parameter file")
@@ -96,7 +104,9 @@ def read_params(path):
             raise ModelError(f"{path} line {number}: unparsed '{line.strip()}'")
     missing = [name for name in SCALARS if name not in values]
     missing += [f"tap {index}" for index in range(4) if index not in taps]
-    missing += [f"vco {code}" for code in range(32) if code not in table]
+    missing += [f"vco {code}" for code in codes if code not in table]
+    if not table:
+        missing.append("every vco code")
     if missing or len(offsets) < 2:
         raise ModelError(f"{path} lacks {', '.join(missing) or 'pump points'}")
     if np.any(np.diff(offsets) <= 0):
@@ -107,14 +117,14 @@ def read_params(path):
     return values
 
 
-def with_pump(params_path, curve, path, title):
-    """A copy of a parameter file with another pump curve and current a code (pump.measure_curve's keys)."""
-    values = read_params(params_path)
+def with_pump(params_path, curve, path, title, codes=range(32)):
+    """A copy of a parameter file with another pump curve and current a code (pump.measure_curve's keys).
+    The file must list the oscillator codes in `codes`, and the copy lists the same codes."""
+    values = read_params(params_path, codes)
     if int(curve["code"]) != int(values["pump_code"]):
         raise ModelError(f"the pump curve is at code {curve['code']}, the parameter file at {values['pump_code']:g}")
     values.update(icp_lsb_a=float(curve["icp_lsb_a"]),
-                  pump=(np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)),
-                  vco_volts=values["vco"][0][0], vco_hz=[values["vco"][code][1] for code in range(32)])
+                  pump=(np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)))
     write_params(path, values, title)
     return Path(path)
 
@@ -178,7 +188,7 @@ def run_static(params_path, band, trim, vctl0, step_s, n_int, n_frac, cycles, fo
     edge with the k-th divider edge, and loop_error_s is their difference less the modulator's phase.
     """
     folder = Path(folder)
-    values = read_params(params_path)
+    values = read_params(params_path, codes=(band,))
     period = values["ref_period_s"]
     mean_ratio = n_int + n_frac / mash.MODULUS
     vco_period = period / mean_ratio
@@ -266,13 +276,126 @@ def vset_measurements(folder, vdd):
     return taps, float(tau)
 
 
-def measure_blocks(folder, title):
-    """Every block at the corner, into the model's parameter file; returns its path and notes."""
+# The model's search counts divider edges over 128 cycles a tap with the modulator running, so where a code's
+# mid-window mean lies within a count or two of the target its decision can differ from the table's. Every
+# channel is followed 1% either side of its target as well, which is 2.5 counts in 256.
+SEARCH_REACH = 0.01
+
+
+class OscillatorCodes:
+    """Oscillator codes measured at the loop's step, each (code, tap) once, for band search.
+
+    The searches ask for the mid taps a step at a time. Their window-end checks come last, and then every
+    code reached so far is completed at the four taps, together with the code below each one checked,
+    which is the code below each kept code. That last round runs every code it needs in one deck a tap,
+    because a deck's start and every jump between codes that are not next to each other take as long to
+    settle as a few more codes. As in the vco bench, a code's windows are set from its lowest tap read so far.
+    """
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.runs = {}
+
+    def codes(self):
+        return sorted({code for code, _ in self.runs})
+
+    def measure(self, codes, taps):
+        import search
+        import vco
+        codes = {int(code) for code in codes}
+        if tuple(taps) == search.END_TAPS:
+            codes |= {code - 1 for code in codes if code > 0} | set(self.codes())
+            taps = vco.TAPS
+        for tap in sorted(taps):
+            new = sorted(code for code in codes if (code, tap) not in self.runs)
+            floors = {}
+            for code in new:
+                lower = [self.runs[(code, below)].freq for below in range(tap) if (code, below) in self.runs]
+                if lower:
+                    floors[code] = vco.FLOOR_SHARE[0] * min(lower)
+            if new:
+                self.runs.update(vco.measure_codes(new, [tap], self.folder, vco.TABLE_STEP, floors=floors))
+        return {(code, tap): self.runs[(code, tap)].freq for code in codes for tap in taps}
+
+    def table(self):
+        """{code: (tap volts averaged over the codes, Hz at each tap)} for every code measured."""
+        import vco
+        codes = self.codes()
+        missing = [(code, tap) for code in codes for tap in vco.TAPS if (code, tap) not in self.runs]
+        if missing:
+            raise ModelError(f"code {missing[0][0]} was not measured at tap {missing[0][1]}")
+        freq, volts = vco.as_table(self.runs, codes)
+        return {code: (volts, freq[index]) for index, code in enumerate(codes)}
+
+
+def search_targets(ratios=CHANNELS, reach=SEARCH_REACH):
+    """Mid-window frequency of each channel, and the same lowered and raised by `reach`, in Hz."""
+    scales = (1 - reach, 1, 1 + reach)
+    return {(ratio, scale): float(ratio) / REF_PERIOD * scale for ratio in ratios for scale in scales}
+
+
+def search_codes(measure, ratios=CHANNELS, reach=SEARCH_REACH):
+    """The codes that band search visits or checks for each channel at its target and `reach` either side of
+    it, and the code below each kept code, with `measure(codes, taps)` asked for their frequencies as the
+    searches go. Returns the sorted codes and the paths by (ratio, scale)."""
+    import search
+    targets = search_targets(ratios, reach)
+    paths = dict(zip(targets, search.follow_together(measure, targets.values())))
+    codes = set()
+    for path in paths.values():
+        codes.update(path.codes, path.checked, [path.kept - 1] if path.kept > 0 else [])
+    return sorted(codes), paths
+
+
+def check_spur_bands(values, fractions=FRACTIONS):
+    """The band that static_codes takes for each spur fraction among the listed codes, {fraction: band},
+    checked to be the band that it would take among all 32.
+
+    The fractions lie from 2% below the 16 + 1/3 channel to just above 1% over it. The codes step by well
+    over 1% in mid-window frequency, so the kept codes of that channel's three searches and their neighbours bracket every
+    fraction by mid-window frequency, and a band's window holds more than a code step either side of its
+    middle. The band nearest its window middle is then listed, and so is its neighbour on the far side of
+    the middle, which is the only other code that could be nearer. Only a code whose mid-window frequency
+    falls between 16 + 1/2 and the channel's raised target would leave the fraction 16 + 1/2 unbracketed,
+    and then this check stops the bench.
+    """
+    middle = sum(values["taps"][1:3]) / 2
+    listed = values["vco"]
+    bands = {}
+    for ratio in fractions:
+        band, _, preset = static_codes(values, ratio)
+        other = band + 1 if preset > middle else band - 1
+        if preset != middle and 0 <= other < 32 and other not in listed:
+            raise ModelError(f"fraction {label(ratio)} takes band {band} at {preset:.3f} V, but code {other}, "
+                             "which could lie nearer the window middle, was not measured")
+        bands[ratio] = band
+    return bands
+
+
+def measure_blocks(folder, title, full_table=False):
+    """Every block at the corner, into the model's parameter file; returns its path and notes, with the
+    oscillator codes that the file lists under 'table_codes'. The file lists every code with full_table,
+    and otherwise only the codes that band search on the channel grid reaches (search_codes)."""
     import pump
     import vco
     vdd = spicerun.corner_param("vdd")
     notes = {}
-    volts, freq = vco.measure_table(folder, vco.TABLE_STEP)
+    if full_table:
+        volts, freq = vco.measure_table(folder, vco.TABLE_STEP)
+        table = {code: (volts, freq[code]) for code in range(32)}
+        notes["search_lines"] = []
+    else:
+        oscillator = OscillatorCodes(folder)
+        codes, paths = search_codes(oscillator.measure)
+        table = oscillator.table()
+        if sorted(table) != codes:
+            raise ModelError(f"the codes measured, {sorted(table)}, are not those that band search reaches, {codes}")
+        reach = f"{100 * SEARCH_REACH:g}%"
+        notes["search_lines"] = [
+            f"band search at {label(ratio)}: path {' '.join(map(str, paths[(ratio, 1)].codes))}, kept "
+            f"{paths[(ratio, 1)].kept}, and {paths[(ratio, 1 - SEARCH_REACH)].kept} at {reach} below the target and "
+            f"{paths[(ratio, 1 + SEARCH_REACH)].kept} at {reach} above it" for ratio in CHANNELS]
+    notes["table_codes"] = sorted(table)
 
     curve = pump.measure_curve(folder)
     offsets, charges = np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)
@@ -286,53 +409,93 @@ def measure_blocks(folder, title):
               "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
               "window_low_v": CONTROL_WINDOW[0] * vdd / 0.7, "window_high_v": CONTROL_WINDOW[1] * vdd / 0.7,
               "vset_tau_s": tau, "icp_lsb_a": icp_lsb, "pump_code": code, "taps": taps, "pump": (offsets, charges),
-              "vco_volts": volts, "vco_hz": freq}
+              "vco": table}
     path = Path(folder) / "params.txt"
     write_params(path, values, title)
+    check_spur_bands(read_params(path, notes["table_codes"]))
     return path, notes
 
 
 # figures
 
 def channel_jitter(values, locked, folder):
-    """Jitter at each grid channel from the noise budget, with the oscillator's noise measured at the lock
-    points of the lowest and highest channels and taken between them for the others."""
+    """Jitter at each grid channel from the noise budget. The oscillator is measured at the lock point of
+    the lowest channel, whose modulator term is largest, and the other channels take that noise scaled to
+    their carrier. A channel that still comes out worst is measured as well and every figure is computed
+    again, so the worst channel's figure always rests on a measured oscillator."""
     import noise
     import noise_budget
-    lowest, highest = min(locked), max(locked)
-    measured, lines = {}, []
-    os.environ["BENCH_JOBS"] = str(NOISE_JOBS)
-    for ratio in (lowest, highest):
+    hz, temp = noise_budget.offsets(), spicerun.corner_param("temp")
+    on_time = noise.pump_on_time(folder, "noise_")
+    measured, pumps, lines = {}, {}, []
+    ratio = min(locked)
+    while ratio is not None:
         band, _, vctl = locked[ratio]
-        result, kicks, _ = noise.measure_oscillator(band, vctl, float(ratio) / REF_PERIOD, folder,
-                                                    f"noise_{tag(ratio)}_")
+        os.environ["BENCH_JOBS"] = str(NOISE_JOBS)
+        result, _, _ = noise.measure_oscillator(band, vctl, float(ratio) / REF_PERIOD, folder, f"noise_{tag(ratio)}_")
+        os.environ["BENCH_JOBS"] = "1"
         noise.check_kicks(result)
         measured[ratio] = result
-        lines.append(f"oscillator at {label(ratio)}: band {band} vctl {vctl:.3f} V {result.frequency / 1e9:.4f} GHz "
-                     f"L(1 MHz) {result.dbc(1e6):.1f} dBc/Hz L(10 MHz) {result.dbc(1e7):.1f} dBc/Hz "
-                     f"kick sizes agree within {100 * result.agreement:.1f}%")
-    on_time = noise.pump_on_time(folder, "noise_")
-    os.environ["BENCH_JOBS"] = "1"
+        lines.append(f"oscillator measured at {label(ratio)}: band {band} vctl {vctl:.3f} V "
+                     f"{result.frequency / 1e9:.4f} GHz L(1 MHz) {result.dbc(1e6):.1f} dBc/Hz "
+                     f"L(10 MHz) {result.dbc(1e7):.1f} dBc/Hz kick sizes agree within {100 * result.agreement:.1f}%")
 
-    figures, hz = {}, noise_budget.offsets()
-    temp = spicerun.corner_param("temp")
-    for ratio, (band, trim, vctl) in sorted(locked.items()):
-        oscillator = measured.get(ratio) or noise.interpolated(measured[lowest], measured[highest],
-                                                               float(ratio) / REF_PERIOD)
-        pump = noise.pump_on_noise(trim, vctl, folder, f"noise_{tag(ratio)}_")
-        densities = noise.sources(hz, oscillator, pump, noise.on_share(on_time, ratio), values["r1_ohm"], temp)
-        loop = small_signal(values, trim, band, vctl, ratio)
-        budget = noise_budget.budget(loop, REF_PERIOD, ratio, densities, hz, pump_curve=values["pump"])
-        name = tag(ratio)
+        budgets, origins = {}, {}
+        for channel, (band, trim, vctl) in sorted(locked.items()):
+            oscillator, origins[channel] = oscillator_estimate(channel, measured)
+            if channel not in pumps:
+                pumps[channel] = noise.pump_on_noise(trim, vctl, folder, f"noise_{tag(channel)}_")
+            densities = noise.sources(hz, oscillator, pumps[channel], noise.on_share(on_time, channel),
+                                      values["r1_ohm"], temp)
+            loop = small_signal(values, trim, band, vctl, channel)
+            budgets[channel] = noise_budget.budget(loop, REF_PERIOD, channel, densities, hz, pump_curve=values["pump"])
+        ratio = next_channel({channel: budget.total_jitter_s for channel, budget in budgets.items()}, measured)
+        if ratio is not None:
+            lines.append(f"jitter at {label(ratio)} comes out worst at {budgets[ratio].total_jitter_s * 1e12:.2f} ps "
+                         f"with a scaled oscillator, so the oscillator is measured there too")
+
+    figures = {}
+    for channel, budget in budgets.items():
+        name = tag(channel)
         figures[f"jitter_{name}_ps"] = budget.total_jitter_s * 1e12
-        lines.append(f"jitter at {label(ratio)}: {budget.total_jitter_s * 1e12:.2f} ps, "
+        origin = ("oscillator measured" if origins[channel] is None else
+                  f"oscillator scaled from {label(origins[channel])} by the carrier squared, a design estimate")
+        lines.append(f"jitter at {label(channel)}: {budget.total_jitter_s * 1e12:.2f} ps ({origin}), "
                      + ", ".join(f"{source} {value * 1e12:.2f}" for source, value in budget.jitter_s.items()))
         np.savetxt(Path(folder) / f"phase_noise_{name}.txt",
                    np.column_stack([hz, *budget.output.values(), budget.total_psd]),
                    header="offset_hz " + " ".join(budget.output) + " total (single-sided S_phi, rad^2/Hz)")
-    worst = max(figures, key=figures.get)
-    figures["jitter_ps"] = figures[worst]
+    worst = max(budgets, key=lambda channel: budgets[channel].total_jitter_s)
+    figures["jitter_ps"] = budgets[worst].total_jitter_s * 1e12
+    figures["jitter_measured_channel"] = float(worst)
+    others = [label(channel) for channel in budgets if channel not in measured]
+    lines.append(f"jitter: worst channel {label(worst)}, oscillator measured at "
+                 + ", ".join(label(channel) for channel in sorted(measured))
+                 + (f", and at {', '.join(others)} scaled from the nearest measured channel by the carrier squared "
+                    "(design estimate)" if others else ""))
     return figures, lines
+
+
+def oscillator_estimate(ratio, measured):
+    """The oscillator's noise at a channel, and the channel it was scaled from (None when measured there)."""
+    import noise
+    if not measured:
+        raise ModelError("no channel's oscillator has been measured")
+    if ratio in measured:
+        return measured[ratio], None
+    nearest = min(measured, key=lambda channel: abs(math.log(float(channel) / float(ratio))))
+    return noise.scaled(measured[nearest], float(ratio) / REF_PERIOD), nearest
+
+
+def next_channel(jitter, measured):
+    """The channel whose jitter is worst if its oscillator has not been measured yet, else None."""
+    if not jitter:
+        raise ModelError("no channel's jitter to rank")
+    for channel, value in jitter.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ModelError(f"jitter at {label(channel)} is {value!r}")
+    worst = max(jitter, key=jitter.get)
+    return None if worst in measured else worst
 
 
 def static_codes(values, ratio):
@@ -400,6 +563,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params-only", metavar="RUN_FOLDER",
                         help="copy the parameter file of a finished tt run to model/params_tt.txt and stop")
+    parser.add_argument("--full-table", action="store_true",
+                        help="measure the oscillator at all 32 codes, as the logic bench's parameter file needs, "
+                             "rather than at the codes that band search reaches on the channel grid")
     args = parser.parse_args()
     if args.params_only:
         source = Path(args.params_only) / "params.txt"
@@ -416,8 +582,13 @@ def main():
     os.environ["BENCH_JOBS"] = "1"
     folder = spicerun.run_dir().resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    params_path, notes = measure_blocks(folder, f"loop_model bench at {corner}, block measurements (schematic)")
-    values = read_params(params_path)
+    params_path, notes = measure_blocks(folder, f"loop_model bench at {corner}, block measurements (schematic)",
+                                        args.full_table)
+    for line in notes["search_lines"]:
+        print(line, file=sys.stderr)
+    print(f"oscillator codes measured at four taps: {' '.join(map(str, notes['table_codes']))}", file=sys.stderr,
+          flush=True)
+    values = read_params(params_path, notes["table_codes"])
     binary = build(folder)
     figures, lines = {}, []
 
@@ -479,6 +650,7 @@ def main():
     figures["frac_spur_estimate_dbc"] = max(estimates)
     figures["pump_worst_seed"] = notes["pump_seed"]
     figures["pump_mismatch_pct"] = notes["pump_mismatch_pct"]
+    figures["table_codes"] = len(notes["table_codes"])
     # ngspice, the model's build and runs, and the spectra in this process
     figures["cpu_s"] = spicerun.cpu_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import charge
 import cosim
 import lock
 import loop_model
@@ -51,10 +52,15 @@ MAX_STEP = 2e-12
 # against 2 ps and 1 ps runs.
 SETTLING_STEP = 4e-12
 CHECK_STEP = 1e-12
-SETTLE = 640e-9
+# The settling run's judged window opens at SETTLE. In CI the run settled at 184, 220 and 164 ns at tt, ss
+# and ff, so a run that has not settled by its window is run once more with the window at SETTLE_LONG.
+SETTLE = 320e-9
+SETTLE_LONG = 640e-9
 SETTLING_STAND_INS = ("vco", "cml2cmos", "mmd")
 LOCKED_CYCLES = 10
 OFFSET = 30e-12
+# The half-difference of the pair's own phase error must follow the model's within this share of OFFSET.
+PAIR_SHARE = 0.2
 # The transistor run starts in lock only if its oscillator runs at the channel. The stand-in's table came
 # within 0.3% of the transistor oscillator, but 0.25% fast at ss is 10 ps a reference cycle, which
 # outruns the 30 ps offset within ten cycles, so a start that misses by more than this is retuned once.
@@ -63,9 +69,11 @@ TUNE_TOLERANCE = 2e-4
 # comes: 20 uA, the least trim, pulls the 1.3 pF of C2 at ss down by 3 mV in 200 ps.
 TAKEN_DROP = 1e-3
 TAKEN_WINDOW = 200e-12
-SIGN_FLOOR = 10e-12
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vset", "vco", "cml2cmos", "mmd")
+MIDDLE_TAPS = (1, 2)
+# columns of a run's record: refclk, fdiv, clkout, vctl, refcopy, the filter's inner node, fdivclk
+COLUMNS = 7
 REFERENCE_EDGE = 20e-12
 EARLY_WIDTH = REF_PERIOD / 4
 MASH_RESET = 0.2e-9
@@ -75,6 +83,10 @@ COPY_EDGE = 1e-9
 
 
 class LoopError(RuntimeError):
+    pass
+
+
+class NoBandError(LoopError):
     pass
 
 
@@ -109,11 +121,56 @@ def transistors(log):
 
 # oscillator characterization
 
+def bracketing_codes(mid_frequency, target=TARGET, codes=32):
+    """The two neighbouring codes whose mid-window frequencies bracket the target, by a binary search that
+    calls mid_frequency(code) once a step. The frequency rises with the code."""
+    low, high = 0, codes - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        frequency = mid_frequency(middle)
+        if not math.isfinite(frequency):
+            raise LoopError(f"band {middle} gave no frequency at the mid tap")
+        low, high = (middle, high) if frequency < target else (low, middle)
+    return low, high
+
+
 def oscillator_table(folder):
-    """f(code, vctl) of the bands near the channel, fed from bias, loaded as in pll_core and read at the
-    loop's own step: {code: (vctl array, frequency array)}."""
+    """f(code, vctl) of the bands that choose_band needs, fed from bias, loaded as in pll_core and read at
+    the loop's own step: {code: (vctl array, frequency array)}, and the codes measured beyond the two
+    that bracket the channel at the mid tap."""
     import vco
-    return vco.bands_near(TARGET, folder, spread=2, step=MAX_STEP)
+
+    def measure(codes, taps):
+        return vco.measure_codes(codes, taps, folder, MAX_STEP)
+
+    def bands(codes):
+        runs = measure(codes, vco.TAPS)
+        return {code: (np.array([runs[(code, tap)].vctl for tap in vco.TAPS]),
+                       np.array([runs[(code, tap)].freq for tap in vco.TAPS])) for code in codes}
+
+    # Bracketed on the mean of the two middle taps, as band search counts, so that the window's centre
+    # lies between the two codes. On the lower middle tap alone the ss run took band 23 with the channel
+    # at 0.349 V, where band 22 holds it at 0.384 V.
+    def mid_window(code):
+        runs = measure([code], MIDDLE_TAPS)
+        return float(np.mean([runs[(code, tap)].freq for tap in MIDDLE_TAPS]))
+
+    low, high = bracketing_codes(mid_window)
+    table = bands([low, high])
+    try:
+        choose_band(table)
+        return table, []
+    except NoBandError:
+        pass
+
+    # Neither band holds the channel inside the control window, so the next code out on each side is
+    # measured as well, and the bench says so.
+    further = [code for code in (low - 1, high + 1) if 0 <= code < len(vco.CODES)]
+    print(f"# oscillator table: neither band {low} nor band {high} holds {TARGET / 1e9:.4f} GHz inside the "
+          f"control window, so band{'s' if len(further) > 1 else ''} {' and '.join(map(str, further))} "
+          f"{'are' if len(further) > 1 else 'is'} measured too")
+    table.update(bands(further))
+    return table, further
 
 
 def choose_band(table, target=TARGET):
@@ -137,7 +194,7 @@ def choose_band(table, target=TARGET):
             gain = float(np.interp(preset, middles, slopes))
             best = (offset, code, preset, gain)
     if best is None:
-        raise LoopError(f"no band holds {target / 1e9:.4f} GHz inside the control window")
+        raise NoBandError(f"no band holds {target / 1e9:.4f} GHz inside the control window")
     return best[1:]
 
 
@@ -207,6 +264,29 @@ def trim_for_crossover(frequency, impedance, gain):
     results = {code: crossover(frequency, impedance, code * PUMP_LSB, gain) for code in TRIM_CODES}
     code = min(results, key=lambda code: abs(math.log(results[code][0] / CROSSOVER)))
     return (code, *results[code])
+
+
+# the model's parameters
+
+def model_parameters(folder, table, title):
+    """The model's parameter file at the corner with the measured bands alone, the nominal pump, the vset
+    taps and time constant, and the loop filter. The transistor loop has no mismatch draw, so the model
+    that it is held against takes the nominal pump, not the worst seed that the model's own rows take."""
+    vdd = spicerun.corner_param("vdd")
+    curve = pump.nominal_curve(folder)
+    taps, tau = loop_model.vset_measurements(folder, vdd)
+    lpf = charge.subckt_params(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lpf")
+    low, high = loop_model.CONTROL_WINDOW
+    values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
+              "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
+              "window_low_v": low * vdd / 0.7, "window_high_v": high * vdd / 0.7, "vset_tau_s": tau,
+              "icp_lsb_a": float(curve["icp_lsb_a"]), "pump_code": int(curve["code"]), "taps": taps,
+              "pump": (np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)),
+              "vco": dict(table)}
+    path = Path(folder) / "params_nominal.txt"
+    loop_model.write_params(path, values, title)
+    loop_model.read_params(path, codes=sorted(table))
+    return path
 
 
 # decks
@@ -488,12 +568,13 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         f".meas tran vctl_avg avg v(xcore.vctl) from={start:.6g} to={end:.6g}",
         "* Only what the bench reads is kept. With every node kept, the run fills the memory after about",
         "* 240,000 time points and ends with a timestep too small.",
-        f".save v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)}) "
+        f".save v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)}) v(fdivclk) "
         + " ".join(f"i(V{supply})" for supply in supplies),
         "* The analysis is started here and not by a .tran line, which batch mode would run a second time.",
         ".control",
         f"tran 1p {stop:.6g} 0 {max_step:.6g}",
-        f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)})",
+        f"wrdata {data} v(refclk) v(fdiv) v(clkout) v(xcore.vctl) v(refcopy) v(xcore.xlpf.{filter_node(stand_ins)}) "
+        "v(fdivclk)",
         "listing expand",
         "rusage all",
         ".endc",
@@ -508,7 +589,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
 class LoopRun:
     name: str
     time: np.ndarray
-    values: np.ndarray         # refclk, fdiv, clkout, vctl, refcopy and the filter's inner node
+    values: np.ndarray         # refclk, fdiv, clkout, vctl, refcopy, the filter's inner node, the modulator's clock
     log: str
     first_edge: float          # the reference train's first edge at its source (s)
     power_up_edge: float       # the divider's first full edge after it powers up (s)
@@ -519,13 +600,33 @@ class LoopRun:
     vctl_shift: float          # the retune's shift of vctl and the filter's inner node (V)
 
 
-def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase, length, window_cycles, max_step,
-                tune_gain=None):
-    """One closed-loop run that starts with vctl and the filter's inner node at `zero`, the reference train
-    placed so that the loop's own phase error at its first pair is `phase`, and ends `length` after that
-    pair. Supply currents and vctl are averaged over the last `window_cycles` reference cycles. With
-    `tune_gain` (Hz/V), a start whose oscillator misses the channel by more than TUNE_TOLERANCE is moved
-    once along that gain, vctl and the inner node together, so that the run starts in lock."""
+@dataclass
+class Start:
+    """The state from which closed-loop runs start, and what its probes found."""
+    name: str
+    stand_ins: tuple
+    band: int
+    trim: int
+    vco_table: object
+    max_step: float
+    initial: list              # .ic lines
+    power_up_edge: float       # the divider's first edge that the PFD takes (s)
+    first_cycle: float         # from that edge to the divider's next full edge (s)
+    path_delay: float          # reference source to refclk (s)
+    early: float               # the early reference edge at its source (s)
+    answered: float            # the divider's first edge after the early pair (s)
+    index: int                 # the entry of the modulator's sequence whose period that edge starts
+    modulator: float           # the modulator's own phase at the first pair (s)
+    frequency: float           # oscillator before the divider powers up, after any retune (Hz)
+    first_frequency: float     # the same before any retune (Hz)
+    vctl_shift: float          # the retune's shift of vctl and the filter's inner node (V)
+
+
+def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, tune_gain=None):
+    """The start of closed-loop runs with vctl and the filter's inner node at `zero`: the operating points
+    and the two probes that place the reference train, which depend on the state alone. With `tune_gain`
+    (Hz/V), a start whose oscillator misses the channel by more than TUNE_TOLERANCE is moved once along
+    that gain, vctl and the inner node together, so that the runs start in lock."""
     vdd = spicerun.corner_param("vdd")
 
     # First feedback edge, with the reference held back. The deck is the closed loop's own up to its
@@ -538,7 +639,7 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
         deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
                          (DIVIDER_ON, probe_stop), initial, vco_table, early)
         runs.run(deck, f"{name}_{suffix}")
-        return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", 6)
+        return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", COLUMNS)
 
     def following(time, values, edge):
         """The divider's full edges after the one that the PFD took."""
@@ -575,34 +676,59 @@ def closed_loop(runs, name, stand_ins, band, trim, vctl, zero, vco_table, phase,
 
     # The divider's first edge after it powers up reaches the PFD, and alone it would hold the pump
     # down until the first reference edge, so the reference gives one edge against it. The steady train
-    # follows, early against the next feedback edge by `phase` plus the modulator's own phase there,
-    # which a locked loop leaves between the edges. That first edge is the modulator's first clock. The
-    # stand-in divider takes its ratio at once, so the next edge starts the period of the modulator's
-    # second ratio. The transistor divider samples its ratio before the edge that starts a period, so its
-    # first period runs at the reset ratio and the next edge starts the period of the modulator's first
-    # ratio (counted at tt). The PFD's answer to the first pair moves that edge, so a second short run
-    # with the early edge finds it.
-    mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
-    sequence = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, 2), MEAN_RATIO, mean_phase, REF_PERIOD / MEAN_RATIO)
-    own = sequence[1] if "mmd" in stand_ins else sequence[0]
+    # follows, early against the next feedback edge by the run's phase plus the modulator's own phase
+    # there, which a locked loop leaves between the edges. The PFD's answer to the first pair moves that
+    # edge, so a second short run with the early edge finds it.
     early = edges[0] - path_delay
-    answered = following(*probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair",
-                                initial, early), edges[0])
-    first_edge = answered[0] - own - phase - path_delay
-    if first_edge - early < EARLY_WIDTH + 4 * REFERENCE_EDGE:
-        raise LoopError(f"{name}: the divider's first cycle after power-up ({(edges[1] - edges[0]) * 1e9:.3g} ns) "
+    time, values = probe("first_pair", f"bedframe-pll loop, {name} run, feedback edge after the early pair",
+                         initial, early)
+    answered = following(time, values, edges[0])
+    clocks = waves.crossings(time, values[:, 6], vdd / 2)
+    taken = int(np.count_nonzero((clocks > MASH_RESET) & (clocks < answered[0] + REF_PERIOD / 8)))
+    index = sequence_index(taken, "mmd" in stand_ins)
+    mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
+    sequence = lock.modulator_phase(mash.ratios(N_INT, N_FRAC, index + 1), MEAN_RATIO, mean_phase,
+                                    REF_PERIOD / MEAN_RATIO)
+    return Start(name, tuple(stand_ins), band, trim, vco_table, max_step, initial, float(edges[0]),
+                 float(edges[1] - edges[0]), float(path_delay), float(early), float(answered[0]), index,
+                 float(sequence[index]), float(frequency), float(first_frequency), float(shift))
+
+
+def sequence_index(clocks, stand_in):
+    """The entry of the modulator's sequence whose period the divider's edge after the early pair starts,
+    from the modulator's clock edges up to and including that edge. The stand-in divider takes each ratio
+    at once, so the period that an edge starts runs at the ratio that edge clocks out. The transistor
+    divider samples its ratio before the edge that starts a period, so the period that an edge starts
+    runs at the ratio of the edge before, and its first period at the reset ratio (counted at tt). A runt
+    as the transistor divider powers up can clock the modulator without the PFD taking it, which puts the
+    first pair one entry later (ff, a runt of 0.52 V), so the clocks are counted and not assumed."""
+    index = clocks - (1 if stand_in else 2)
+    if not 0 <= index <= 2:
+        raise LoopError(f"the modulator took {clocks} clock edges up to the first pair, which puts it outside the "
+                        f"first three entries of its sequence")
+    return index
+
+
+def run_from(runs, start, name, phase, length, window_cycles):
+    """One closed-loop run from a prepared start, with the reference train placed so that the loop's own
+    phase error at its first pair is `phase`, ending `length` after that pair. Supply currents and vctl
+    are averaged over the last `window_cycles` reference cycles."""
+    first_edge = start.answered - start.modulator - phase - start.path_delay
+    if first_edge - start.early < EARLY_WIDTH + 4 * REFERENCE_EDGE:
+        raise LoopError(f"{name}: the divider's first cycle after power-up ({start.first_cycle * 1e9:.3g} ns) "
                         f"is too short for the reference's first edge against its end")
 
     # A stand-in divider runs the same way without the copy of the reference path, which the run then
     # leaves out. A transistor divider keeps it, so that its power-up resolves as in the probes.
     stop = first_edge + length
     window = (stop - window_cycles * REF_PERIOD, stop)
-    deck = loop_deck(f"bedframe-pll closed loop, {name} run, 16 + 1/3", f"{name}.dat", stand_ins, band, trim,
-                     first_edge, stop, max_step, window, initial, vco_table, early, copy="mmd" not in stand_ins)
+    deck = loop_deck(f"bedframe-pll closed loop, {name} run, 16 + 1/3", f"{name}.dat", start.stand_ins, start.band,
+                     start.trim, first_edge, stop, start.max_step, window, start.initial, start.vco_table, start.early,
+                     copy="mmd" not in start.stand_ins)
     text = runs.run(deck, name)
-    time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", 6)
-    return LoopRun(name, time, values, text, first_edge, edges[0], path_delay, stop, frequency, first_frequency,
-                   shift)
+    time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", COLUMNS)
+    return LoopRun(name, time, values, text, first_edge, start.power_up_edge, start.path_delay, stop, start.frequency,
+                   start.first_frequency, start.vctl_shift)
 
 
 def taken_edge(time, fdiv, vctl, supply, after):
@@ -656,34 +782,20 @@ def idle_levels(run, judgement, column, cycles):
     return np.interp(instants, run.time, run.values[:, column])
 
 
-def filter_capacitors():
-    """C1 and C2 of the loop filter from its cell, scaled for the corner."""
-    text = (ROOT / "spice" / "lpf.sp").read_text()
-    values = {}
-    for name in ("c1", "c2"):
-        found = re.search(rf"\b{name}=([\d.]+)([pfn])\b", text, re.I)
-        if not found:
-            raise LoopError(f"spice/lpf.sp gives no value for {name}")
-        values[name] = float(found[1]) * {"p": 1e-12, "f": 1e-15, "n": 1e-9}[found[2].lower()]
-    scale = spicerun.corner_param("cfac")
-    return values["c1"] * scale, values["c2"] * scale
-
-
 @dataclass
 class Response:
     periods: int               # divider periods counted
     count_errors: int          # periods that differ from the ratio asked
     offset: float              # the loop's own phase error at the first pair (s)
-    judged: int                # cycles whose phase error is beyond SIGN_FLOOR
-    wrong_sign: int            # of those, cycles whose net pump charge has the wrong sign
-    pump_gain: float           # net charge a cycle per second of phase error (A)
-    net_charge: float          # net charge into the filter over the run (C)
-    correction: float          # the same less what the modulator's own phase draws at that gain (C)
-    offset_end: float          # the loop's own phase error at the last pair (s)
+    offset_end: float          # the same at the first pair of the last judged cycle (s)
+    times: np.ndarray          # reference edge of each judged cycle, from the first pair (s)
+    own: np.ndarray            # the loop's own phase error at that edge (s)
+    frequency: np.ndarray      # oscillator frequency from that edge to the next (Hz)
 
 
-def locked_response(run, vdd, mean_phase):
-    """Divider counts and the pump's answer to the phase error in a short run started in lock."""
+def locked_response(run, vdd, mean_phase, cycles=LOCKED_CYCLES):
+    """Divider counts, and over each of the first `cycles` reference cycles of a short run started in lock
+    the loop's own phase error at its first edge and the oscillator's frequency through it."""
     reference, feedback, fin = loop_edges(run, vdd)
     feedback = feedback[feedback <= fin[-1]]
     counted = lock.count_ratios(fin, feedback)
@@ -707,24 +819,88 @@ def locked_response(run, vdd, mean_phase):
         raise LoopError(f"{run.name}: the pairs fall outside the modulator's sequence")
     own = raw - phase[reach]
 
-    # Net charge into the filter in each reference cycle, between instants half a period either side of
-    # the reference edge, when the pump is idle.
-    c1, c2 = filter_capacitors()
-    charge = c1 * run.values[:, 5] + c2 * run.values[:, 3]
-    inside = times + REF_PERIOD / 2 <= run.time[-1]
-    times, raw = times[inside], raw[inside]
-    before = np.interp(times - REF_PERIOD / 2, run.time, charge)
-    after = np.interp(times + REF_PERIOD / 2, run.time, charge)
-    net = after - before
-    judged = np.abs(raw) > SIGN_FLOOR
-    if np.count_nonzero(judged) < 3:
-        raise LoopError(f"{run.name}: fewer than three cycles with a phase error beyond {SIGN_FLOOR * 1e12:.0f} ps")
-    wrong = int(np.count_nonzero(np.sign(net[judged]) != np.sign(raw[judged])))
-    gain = float(np.polyfit(raw, net, 1)[0])
-    own = own[inside]
-    correction = float(np.sum(net) - gain * np.sum(raw - own))
-    return Response(counted.size, errors, float(own[0]), int(np.count_nonzero(judged)), wrong, gain,
-                    float(np.sum(net)), correction, float(own[-1]))
+    # oscillator cycles at each reference edge, interpolated between its output edges
+    if times.size < cycles + 1 or times[0] < fin[0] or times[cycles] > fin[-1]:
+        raise LoopError(f"{run.name}: the output edges do not cover {cycles} reference cycles from the first pair")
+    counts = np.interp(times[:cycles + 1], fin, np.arange(fin.size, dtype=float))
+    frequency = np.diff(counts) / np.diff(times[:cycles + 1])
+    return Response(counted.size, errors, float(own[0]), float(own[cycles - 1]), times[:cycles] - times[0],
+                    own[:cycles], frequency)
+
+
+@dataclass
+class PairVerdict:
+    right: bool
+    start: float               # half-difference of the own phase error, ahead less behind, at the first pair (s)
+    end: float                 # the same at the last cycle (s)
+    frequency_move: float      # mean half-difference of the oscillator frequency over the cycles (Hz)
+    model_start: float         # the model's half-difference at the first pair (s)
+    model_end: float           # and at the last cycle (s)
+    model_difference: float    # largest difference between the two half-differences (s)
+    reasons: list
+
+
+def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=PAIR_SHARE, period=REF_PERIOD):
+    """The loop's answer, judged on half the difference of two runs from the same state and ratio sequence,
+    one started ahead and one behind. ahead and behind are (reference edges from the first pair, own phase
+    error, oscillator frequency over each cycle), and the model's runs are (reference edges from the first
+    pair, loop error), in seconds and hertz, cycle by cycle.
+
+    The half-difference cancels the modulator's charge, a common frequency offset and any common pull.
+    Its frequency must move the way that reduces its phase error. The own error is the feedback edge less
+    the reference edge, so a positive error (reference ahead) needs a faster oscillator. Its own phase
+    error must follow the model's within share times offset at every cycle. A loop that does not answer
+    at all keeps its starting difference, so the model's must move by more than twice that tolerance, or
+    the two could not be told apart. A record that can't be judged raises."""
+    if not offset > 0 or not 0 < share < 0.5:
+        raise LoopError("the pair's offset must be positive and its share between 0 and 0.5")
+    columns = []
+    for label, record, width in (("ahead", ahead, 3), ("behind", behind, 3), ("model ahead", model_ahead, 2),
+                                 ("model behind", model_behind, 2)):
+        try:
+            arrays = [np.asarray(column, float) for column in record]
+        except (TypeError, ValueError):
+            raise LoopError(f"the {label} record is not columns of numbers") from None
+        if len(arrays) != width or any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+            raise LoopError(f"the {label} record needs {width} equal columns")
+        if arrays[0].size < 3 or not all(np.all(np.isfinite(array)) for array in arrays):
+            raise LoopError(f"the {label} record is shorter than three cycles or holds a value that is not finite")
+        if np.any(np.diff(arrays[0]) <= 0):
+            raise LoopError(f"the {label} record's reference edges do not rise")
+        columns.append(arrays)
+    sizes = {arrays[0].size for arrays in columns}
+    if len(sizes) != 1:
+        raise LoopError(f"the pair's records cover {sorted(sizes)} cycles")
+    times = columns[0][0]
+    if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
+        raise LoopError("the pair's records are not aligned cycle by cycle")
+
+    (_, own_ahead, frequency_ahead), (_, own_behind, frequency_behind) = columns[:2]
+    half = (own_ahead - own_behind) / 2
+    move = float(np.mean((frequency_ahead - frequency_behind) / 2))
+    model = (columns[2][1] - columns[3][1]) / 2
+    difference = float(np.max(np.abs(half - model)))
+    moved = float(np.max(np.abs(model - model[0])))
+
+    reasons = []
+    if not abs(half[0]) >= offset / 2:
+        reasons.append(f"the runs start only {2 * half[0] * 1e12:.2f} ps apart")
+    if not np.sign(move) == np.sign(half[0]):
+        reasons.append(f"the frequency moves by {move / 1e6:+.4g} MHz against a start of {half[0] * 1e12:+.2f} ps")
+    if not moved > 2 * share * offset:
+        reasons.append(f"the model moves by {moved * 1e12:.2f} ps, too little to tell a loop from none")
+    if not difference <= share * offset:
+        reasons.append(f"the own phase error leaves the model's by {difference * 1e12:.2f} ps")
+    return PairVerdict(not reasons, float(half[0]), float(half[-1]), move, float(model[0]), float(model[-1]),
+                       difference, reasons)
+
+
+def settling_rerun(judgement, result, vctl):
+    """Whether a settling run's verdict failed only because its loop settled inside or after its judged
+    window, so that the same run with a longer settling can tell."""
+    late = not math.isfinite(result.settle) or result.settle > result.window_start
+    return bool(not result.locked and late and not judgement.slips and not judgement.ratio_errors
+                and CONTROL_WINDOW[0] <= vctl <= CONTROL_WINDOW[1])
 
 
 def powers(run, vdd):
@@ -804,21 +980,38 @@ def main():
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
 
     # band, preset and trim
-    table = oscillator_table(folder)
+    table, further = oscillator_table(folder)
     table_seconds = spicerun.cpu_seconds() - started
     band, preset, gain = choose_band(table)
     frequency, impedance = filter_impedance(runs, ())
     trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
     vco_table = stand_in_table(*table[band])
-    start = dict(band=band, trim=trim, vctl=preset, zero=preset)
+    print(f"# oscillator table: bands {', '.join(map(str, sorted(table)))} at four taps")
+    print(f"table_bands = {len(table)}")
+    print(f"table_bands_added = {len(further)}")
 
     def table_frequency(volts):
         return float(np.interp(volts, *vco_table, left=np.nan, right=np.nan))
 
-    def settling_run(name, stand_ins, step):
-        run = closed_loop(runs, name, stand_ins, **start, vco_table=vco_table, phase=STEP,
-                          length=args.settle + JUDGED_CYCLES * REF_PERIOD, window_cycles=JUDGED_CYCLES, max_step=step)
-        return (run, *settling_verdict(run, vdd, mean_phase))
+    def settling_run(name, stand_ins, step, again=False):
+        """The run from the phase step and its verdict. With `again`, a run whose loop settled inside or
+        after its judged window is run once more from the same start with the window at SETTLE_LONG."""
+        start = prepare(runs, name, stand_ins, band, trim, preset, preset, vco_table, step)
+        print(f"{name}_sequence_index = {start.index}")
+
+        def judged(label, settle):
+            run = run_from(runs, start, label, STEP, settle + JUDGED_CYCLES * REF_PERIOD, JUDGED_CYCLES)
+            return (run, *settling_verdict(run, vdd, mean_phase))
+
+        run, judgement, result = judged(name, args.settle)
+        rerun = again and args.settle < SETTLE_LONG and settling_rerun(
+            judgement, result, spicerun.measured(run.log, "vctl_avg"))
+        if rerun:
+            print(f"# {name} run: {'; '.join(result.reasons)}, with its window at {args.settle * 1e9:.0f} ns, so it "
+                  f"is run again with the window at {SETTLE_LONG * 1e9:.0f} ns")
+            run, judgement, result = judged(f"{name}_long", SETTLE_LONG)
+        print(f"settling_rerun = {int(rerun)}")
+        return run, judgement, result
 
     # the settling run at another step, against earlier runs
     if args.step_check is not None:
@@ -838,7 +1031,7 @@ def main():
 
     # the whole loop on transistors
     if args.full:
-        run, judgement, result = settling_run("full", (), MAX_STEP)
+        run, judgement, result = settling_run("full", (), MAX_STEP, again=True)
         print(f"locked = {int(result.locked)}")
         print_figures("full_", verdict_figures(judgement, result))
         print_figures("full_", {"vctl_v": spicerun.measured(run.log, "vctl_avg")})
@@ -846,78 +1039,95 @@ def main():
 
     # settling run with stand-ins
     else:
-        run, judgement, result = settling_run("settling", SETTLING_STAND_INS, args.settling_step)
+        run, judgement, result = settling_run("settling", SETTLING_STAND_INS, args.settling_step, again=True)
         print_figures("settling_", verdict_figures(judgement, result))
         print_figures("settling_", {"vctl_v": spicerun.measured(run.log, "vctl_avg")})
         for reason in result.reasons:
             print(f"# settling run: {reason}")
         save_record(folder / "settling_phase_error.txt", judgement, args.settling_step)
 
-        # ten cycles on transistors, started in lock from the settling run's state
+        # ten cycles on transistors from the settling run's state, once ahead and once behind
         vctl = float(np.mean(idle_levels(run, judgement, 3, JUDGED_CYCLES)))
         zero = float(np.mean(idle_levels(run, judgement, 5, JUDGED_CYCLES)))
         local_gain = (table_frequency(vctl + 0.01) - table_frequency(vctl - 0.01)) / 0.02
         if not local_gain > 0:
             raise LoopError(f"the oscillator table gives no gain at {vctl:.4f} V")
-        locked_run = closed_loop(runs, "transistor", (), band, trim, vctl, zero, None,
-                                 phase=judgement.phase_error + OFFSET, length=(LOCKED_CYCLES + 0.5) * REF_PERIOD,
-                                 window_cycles=LOCKED_CYCLES, max_step=MAX_STEP, tune_gain=local_gain)
-        answer = locked_response(locked_run, vdd, mean_phase)
-        right = (answer.count_errors == 0 and answer.wrong_sign == 0 and answer.pump_gain > 0
-                 and np.sign(answer.correction) == np.sign(answer.offset))
-        transistor_vctl = spicerun.measured(locked_run.log, "vctl_avg")
-        inside = CONTROL_WINDOW[0] <= transistor_vctl <= CONTROL_WINDOW[1]
-        print(f"locked = {int(result.locked and right and inside)}")
+        start = prepare(runs, "transistor", (), band, trim, vctl, zero, None, MAX_STEP, tune_gain=local_gain)
+        pair = {}
+        for side, sign in (("ahead", 1), ("behind", -1)):
+            locked_run = run_from(runs, start, f"transistor_{side}", judgement.phase_error + sign * OFFSET,
+                                  (LOCKED_CYCLES + 0.5) * REF_PERIOD, LOCKED_CYCLES)
+            pair[side] = (locked_run, locked_response(locked_run, vdd, mean_phase),
+                          spicerun.measured(locked_run.log, "vctl_avg"))
+            np.savetxt(folder / f"transistor_{side}_cycles.txt",
+                       np.column_stack([pair[side][1].times, pair[side][1].own, pair[side][1].frequency]),
+                       header="reference_edge_from_first_pair_s own_phase_error_s oscillator_hz")
         print_figures("transistor_", {
-            "start_vctl_v": vctl + locked_run.vctl_shift,
-            "start_zero_v": zero + locked_run.vctl_shift,
-            "periods": answer.periods,
-            "count_errors": answer.count_errors,
-            "offset_ps": answer.offset * 1e12,
-            "sign_cycles": answer.judged,
-            "wrong_sign_cycles": answer.wrong_sign,
-            "offset_end_ps": answer.offset_end * 1e12,
-            "pump_gain_ua": answer.pump_gain * 1e6,
-            "net_charge_fc": answer.net_charge * 1e15,
-            "correction_fc": answer.correction * 1e15,
-            "correction_right": int(np.sign(answer.correction) == np.sign(answer.offset)),
-            "vctl_v": transistor_vctl,
-            "reference_delay_ps": locked_run.path_delay * 1e12,
-            "start_frequency_ghz": locked_run.start_frequency / 1e9,
-            "start_frequency_error_pct": 100 * (locked_run.first_frequency / table_frequency(vctl) - 1),
-            "vctl_shift_mv": locked_run.vctl_shift * 1e3,
-            "start_channel_error_pct": 100 * (locked_run.start_frequency / TARGET - 1),
+            "start_vctl_v": vctl + start.vctl_shift,
+            "start_zero_v": zero + start.vctl_shift,
+            "reference_delay_ps": start.path_delay * 1e12,
+            "sequence_index": start.index,
+            "start_frequency_ghz": start.frequency / 1e9,
+            "vctl_shift_mv": start.vctl_shift * 1e3,
+            "start_channel_error_pct": 100 * (start.frequency / TARGET - 1),
         })
-        run = locked_run
+        for side, (locked_run, answer, side_vctl) in pair.items():
+            print_figures(f"{side}_", {
+                "periods": answer.periods,
+                "count_errors": answer.count_errors,
+                "offset_ps": answer.offset * 1e12,
+                "offset_end_ps": answer.offset_end * 1e12,
+                "start_frequency_error_pct": 100 * (locked_run.first_frequency / table_frequency(vctl) - 1),
+                "vctl_v": side_vctl,
+            })
+        run = pair["ahead"][0]
         power = powers(run, vdd)
 
-        # the model from the settling run's start, over the settling
+        # the model's parameters at the corner: the measured bands, the nominal pump, vset and the filter
         before = spicerun.cpu_seconds()
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        params, _ = loop_model.measure_blocks(folder, f"loop_tran bench at {corner}, block measurements (schematic)")
-        # The model's rows take the pump of the worst mismatch seed, but the transistor loop has no
-        # mismatch draw, so the model that it is held against takes the nominal pump, measured by the same
-        # deck. The worst seed's figure is printed beside it.
-        nominal = loop_model.with_pump(params, pump.nominal_curve(folder), folder / "params_nominal.txt",
-                                       f"loop_tran bench at {corner}, block measurements with the nominal pump "
-                                       "(schematic)")
+        params = model_parameters(folder, table, f"loop_tran bench at {corner}, bands "
+                                  f"{', '.join(map(str, sorted(table)))} with the nominal pump (schematic)")
         blocks_seconds = spicerun.cpu_seconds() - before
+        binary = loop_model.build(folder)
+
+        # the model from the settling run's start, over the settling
         settled = lock.settle_index(judgement.loop_error, PHASE_LIMIT)
         cycles = (settled if settled is not None else judgement.loop_error.size - JUDGED_CYCLES) + 1
         ours = (judgement.times[:cycles] - judgement.times[0], judgement.loop_error[:cycles])
-        differences, steps = {}, {}
-        for label, path in (("nominal", nominal), ("worst_seed", params)):
-            model = loop_model.run_static(path, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder,
-                                          name=f"static_{label}")
-            theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
-            differences[label] = lock.step_error_pct(ours, theirs, STEP, REF_PERIOD)
-            steps[label] = theirs[1][0]
-            np.savetxt(folder / f"model_phase_error_{label}.txt",
-                       np.column_stack([model["ref_s"], model["loop_error_s"]]),
-                       header="reference_edge_s loop_error_s")
-        print(f"step_error_pct = {differences['nominal']:.2f}")
-        print_figures("model_", {"compared_cycles": cycles, "step_ps": steps["nominal"] * 1e12,
-                                 "step_error_worst_seed_pct": differences["worst_seed"],
+        model = loop_model.run_static(params, band, trim, preset, STEP, N_INT, N_FRAC, cycles + 2, folder, binary,
+                                      name="static_nominal")
+        theirs = (model["ref_s"][:cycles] - model["ref_s"][0], model["loop_error_s"][:cycles])
+        step_error = lock.step_error_pct(ours, theirs, STEP, REF_PERIOD)
+        np.savetxt(folder / "model_phase_error_nominal.txt", np.column_stack([model["ref_s"], model["loop_error_s"]]),
+                   header="reference_edge_s loop_error_s")
+
+        # The model from the transistor pair's start, with the same first-pair phases. The model starts both
+        # filter capacitors at vctl, where the transistor start holds the inner node within about a tenth
+        # of a millivolt of it.
+        modelled = {}
+        for side, (_, answer, _) in pair.items():
+            model = loop_model.run_static(params, band, trim, vctl + start.vctl_shift, answer.offset, N_INT, N_FRAC,
+                                          LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}")
+            modelled[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0],
+                              model["loop_error_s"][:LOCKED_CYCLES])
+        answers = {side: (answer.times, answer.own, answer.frequency) for side, (_, answer, _) in pair.items()}
+        pair_result = pair_verdict(answers["ahead"], answers["behind"], modelled["ahead"], modelled["behind"])
+        for reason in pair_result.reasons:
+            print(f"# transistor pair: {reason}")
+        counted = all(answer.count_errors == 0 for _, answer, _ in pair.values())
+        inside = all(CONTROL_WINDOW[0] <= side_vctl <= CONTROL_WINDOW[1] for _, _, side_vctl in pair.values())
+        print(f"locked = {int(result.locked and counted and pair_result.right and inside)}")
+        print_figures("pair_", {
+            "offset_ps": pair_result.start * 1e12,
+            "offset_end_ps": pair_result.end * 1e12,
+            "frequency_move_mhz": pair_result.frequency_move / 1e6,
+            "model_offset_end_ps": pair_result.model_end * 1e12,
+            "model_difference_ps": pair_result.model_difference * 1e12,
+            "right": int(pair_result.right),
+        })
+        print(f"step_error_pct = {step_error:.2f}")
+        print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
                                  "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})
 
     # power over the measured window of the last run, all transistors
@@ -945,6 +1155,6 @@ if __name__ == "__main__":
     try:
         main()
     except (LoopError, lock.LockError, loop_model.ModelError, spicerun.SimulationError, cosim.CosimError,
-            waves.WaveError) as failure:
+            waves.WaveError, charge.ChargeError) as failure:
         print(f"loop_tran failed: {failure}", file=sys.stderr)
         sys.exit(1)

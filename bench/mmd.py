@@ -1,4 +1,4 @@
-"""mmd testbench: ratio sequences on the transistor divider at 5.28 GHz."""
+"""mmd testbench: ratio sequences on the transistor divider at 5.28 GHz and at band search's fastest clock."""
 
 import os
 import sys
@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+import search
 import spicerun
+import vco
+import waves
 from ratios import (RatioError, capture_instants, counted_ratios, edges_from_wrdata, path_delay, ratio_errors,
                     sampling_lead)
 
@@ -22,6 +25,12 @@ POWER_RAMP = 100e-12
 WARMUP_RATIO = 16
 WARMUP_CYCLES = 1
 TAIL_PERIODS = 3
+
+# band search at the highest grid channel, N = 19.2 at the 250 MHz reference
+# Each 128-cycle count can read up to one edge under the true count, and the oscillator decks' step reads
+# up to 0.23% high, so the path is followed at a target raised by two counts and 0.25%. A higher target
+# visits no slower code.
+SEARCH_TARGET = 19.2 * 250e6 * (1 + 2 / 256) * 1.0025
 
 # The modulator loads its ratio on the fdiv edge and drives the bits through one clock buffer, a flip-flop
 # and an output buffer, so they can change this soon after the divider's output edge.
@@ -73,7 +82,7 @@ def bit_sources(changes):
     return "\n".join(lines)
 
 
-def deck(name, changes, stop, power_window=None):
+def deck(name, changes, stop, power_window=None, period=PERIOD, step=MAX_STEP):
     data = spicerun.run_dir() / f"{name}.txt"
     measure = ""
     if power_window:
@@ -90,7 +99,7 @@ Vmmd vdd_mmd 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})
 * input clock through two kit inverters, loaded like clkout in the loop by a clock-tree buffer
 * A sinusoid would save 6% of the time points, but at ff the inverter that it drives stopped the run
 * with a timestep too small.
-Vclock clock 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})
+Vclock clock 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {period / 2 - CLOCK_EDGE:.6e} {period:.6e})
 Xclock 0 vdd clock clock_b INVx2_ASAP7_75t_L
 Xclock_b 0 vdd clock_b fin INVx2_ASAP7_75t_L
 Xclock_tree 0 vdd fin clock_tree BUFx2_ASAP7_75t_L
@@ -111,7 +120,7 @@ Xmash_clock 0 vdd fout mash_clock BUFx2_ASAP7_75t_L
 .save {" ".join(f"v({node})" for node in PROBES)} i(Vmmd)
 
 .control
-tran 1p {stop:.6e} 0 {MAX_STEP:.4e}
+tran 1p {stop:.6e} 0 {step:.4e}
 wrdata {data} {" ".join(f"v({node})" for node in PROBES)}
 {measure}
 .endc
@@ -129,47 +138,46 @@ def edges(name, level):
     return dict(zip(PROBES, edges_from_wrdata(spicerun.run_dir() / f"{name}.txt", level, len(PROBES))))
 
 
-def warmup(level):
+def warmup(level, name="warmup", period=PERIOD, step=MAX_STEP):
     """Output edges at the warm-up ratio; the last one is the reference for every sequence."""
-    name = "warmup"
-    stop = (WARMUP_CYCLES + 1.25) * WARMUP_RATIO * PERIOD
-    spicerun.run_deck(deck(name, [(0.0, WARMUP_RATIO)], stop), name)
+    stop = (WARMUP_CYCLES + 1.25) * WARMUP_RATIO * period
+    spicerun.run_deck(deck(name, [(0.0, WARMUP_RATIO)], stop, period=period, step=step), name)
     found = edges(name, level)
     fin, fout = found["fin"], found["fout"]
-    fin = fin[fin > POWER_RAMP + PERIOD]
+    fin = fin[fin > POWER_RAMP + period]
     counted = counted_ratios(fin, fout[fout > fin[1]])
     if counted.size < WARMUP_CYCLES or np.any(counted[-WARMUP_CYCLES:] != WARMUP_RATIO):
         raise BenchError(f"the divider does not settle at {WARMUP_RATIO} in the warm-up: {counted.tolist()}")
     return fout[-1]
 
 
-def sequence_job(name, reference, delay, power=False):
+def sequence_job(name, reference, delay, power=False, period=PERIOD, step=MAX_STEP):
     """Deck that changes the bits for each ratio asked at `delay` after the output edge before it."""
     lengths = [WARMUP_RATIO] + SEQUENCE
-    predicted = reference + PERIOD * np.concatenate([[0], np.cumsum(lengths)])
+    predicted = reference + period * np.concatenate([[0], np.cumsum(lengths)])
     changes = [(0.0, WARMUP_RATIO)] + [(predicted[k] + delay, ratio) for k, ratio in enumerate(SEQUENCE)]
-    stop = predicted[-1] + TAIL_PERIODS * PERIOD
+    stop = predicted[-1] + TAIL_PERIODS * period
     window = (predicted[1], predicted[-1]) if power else None
-    return deck(name, changes, stop, window), name
+    return deck(name, changes, stop, window, period, step), name
 
 
-def count_errors(name, reference, level):
+def count_errors(name, reference, level, period=PERIOD):
     found = edges(name, level)
     fin, fout = found["fin"], found["fout"]
     start = np.argmin(np.abs(fout - reference))
-    if abs(fout[start] - reference) > PERIOD / 2:
+    if abs(fout[start] - reference) > period / 2:
         raise BenchError(f"{name}: no output edge at the reference {reference:.4e} s")
-    counted = counted_ratios(fin[fin > reference - 2 * PERIOD], fout[start:])[1:]
+    counted = counted_ratios(fin[fin > reference - 2 * period], fout[start:])[1:]
     wrong, _ = ratio_errors(counted, SEQUENCE)
     return wrong, counted[:len(SEQUENCE)]
 
 
-def measured_lead(name, reference, level):
+def measured_lead(name, reference, level, period=PERIOD):
     """Sampling lead at the bit sources: from the change of a bit at its source to the output edge after
     the flip-flop that takes it in, the longest over the bits and the cycles of one run."""
     time, values = waves(name)
     found = edges(name, level)
-    fout = found["fout"][found["fout"] > reference - PERIOD / 2]
+    fout = found["fout"][found["fout"] > reference - period / 2]
     leads = {}
     for bit, (clock, output, modulus) in SAMPLERS.items():
         captures = capture_instants(time, values[clock], values[output], values[modulus], level)
@@ -181,6 +189,26 @@ def measured_lead(name, reference, level):
     leads[4] = sampling_lead(fout, captures[captures > reference])[0]
     leads[4] += path_delay(time, values["bit4"], values["n4"], level)
     return max(leads.values()), leads
+
+
+def search_frequencies(codes, taps):
+    """{(code, tap): Hz} from the vco bench's decks at its coverage step, as search.follow asks for them."""
+    runs = vco.measure_codes(codes, taps, label="search_")
+    return {key: run.freq for key, run in runs.items()}
+
+
+def search_run(level):
+    """Band search's path at this corner, then the warm-up and the early run at its fastest clock."""
+    path = search.follow(search_frequencies, SEARCH_TARGET)
+    period = 1 / path.top
+
+    # as many steps a cycle as the runs at FREQUENCY
+    step = MAX_STEP * FREQUENCY * period
+    reference = warmup(level, "search_warmup", period, step)
+    spicerun.run_deck(*sequence_job("search_early", reference, EARLY_DELAY, period=period, step=step))
+    wrong, counted = count_errors("search_early", reference, level, period)
+    lead, _ = measured_lead("search_early", reference, level, period)
+    return path, step, wrong, counted, lead
 
 
 def device_counts(deck_text):
@@ -208,14 +236,28 @@ def main():
         raise BenchError(f"a sampling lead of {lead * 1e9:.3f} ns leaves the logic no time on ratio {min(SEQUENCE)}")
     spicerun.run_deck(*sequence_job("late", reference, late_delay))
     late_wrong, late_counted = count_errors("late", reference, level)
+
+    # band search's fastest clock
+    search_start = spicerun.cpu_seconds()
+    path, search_step, search_wrong, search_counted, search_lead = search_run(level)
+    search_cpu = spicerun.cpu_seconds() - search_start
     cpu = spicerun.cpu_seconds() - start
 
     print("asked:   " + " ".join(map(str, SEQUENCE)), file=sys.stderr)
     print("early:   " + " ".join(map(str, early_counted)), file=sys.stderr)
     print("late:    " + " ".join(map(str, late_counted)), file=sys.stderr)
+    print("search:  " + " ".join(map(str, search_counted)), file=sys.stderr)
+    print(f"search codes: {' '.join(map(str, path.codes))}, checked at the window ends: "
+          f"{' '.join(map(str, path.checked))}", file=sys.stderr)
+    print("search path (GHz at taps 1 and 2): " + ", ".join(
+        f"{code} {path.frequencies[(code, 1)] * 1e-9:.4f} {path.frequencies[(code, 2)] * 1e-9:.4f}"
+        for code in path.codes), file=sys.stderr)
+    print("window ends (GHz at taps 0 and 3): " + ", ".join(
+        f"{code} {path.frequencies[(code, 0)] * 1e-9:.4f} {path.frequencies[(code, 3)] * 1e-9:.4f}"
+        for code in path.checked), file=sys.stderr)
     print("lead of each bit (ps): " + " ".join(f"n{bit} {value * 1e12:.1f}" for bit, value in leads.items()),
           file=sys.stderr)
-    print(f"ratio_errors = {early_wrong + late_wrong}")
+    print(f"ratio_errors = {early_wrong + late_wrong + search_wrong}")
     print(f"early_ratio_errors = {early_wrong}")
     print(f"late_ratio_errors = {late_wrong}")
     print(f"periods_checked = {2 * len(SEQUENCE)}")
@@ -225,6 +267,15 @@ def main():
     print(f"mmd_power_mw = {power_mw:.4f}")
     print(f"frequency_ghz = {FREQUENCY * 1e-9:.3f}")
     print(f"max_step_ps = {MAX_STEP * 1e12:.3f}")
+    print(f"search_frequency_ghz = {path.top * 1e-9:.4f}")
+    print(f"search_top_code = {path.top_code}")
+    print(f"search_top_tap = {path.top_tap}")
+    print(f"search_ratio_errors = {search_wrong}")
+    print(f"search_periods_checked = {len(SEQUENCE)}")
+    print(f"search_sampling_lead_ns = {search_lead * 1e9:.4f}")
+    print(f"search_max_step_ps = {search_step * 1e12:.3f}")
+    print(f"search_longer_runs = {len(vco.RERUNS)}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     devices, mmd_devices = device_counts(early_job[0])
     print(f"devices = {devices}")
@@ -234,6 +285,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, RatioError, BenchError) as failure:
+    except (spicerun.SimulationError, RatioError, BenchError, search.SearchError, vco.BenchError,
+            waves.WaveError) as failure:
         print(f"mmd bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -515,18 +515,22 @@ CROSSOVER = 8e6
 REFERENCE_DBC = -150.0
 
 
-def interpolated(low, high, frequency):
-    """The oscillator's noise at a frequency between two measured points, each density taken linearly in
-    its logarithm against the logarithm of the frequency."""
-    share = math.log(frequency / low.frequency) / math.log(high.frequency / low.frequency)
-
-    def between(first, second):
-        first, second = sum(first.values()), sum(second.values())
-        return math.exp(math.log(first) + share * (math.log(second) - math.log(first)))
-
-    return OscillatorNoise(low.band, float("nan"), frequency, float("nan"), {},
-                           {"interpolated": between(low.white, high.white)},
-                           {"interpolated": between(low.flicker, high.flicker)})
+def scaled(measured, frequency):
+    """The oscillator's noise at another carrier, estimated from one measured point. With the same
+    sensitivity and device noise the phase rate's density goes as the carrier squared, and so does the
+    phase noise at a given offset."""
+    try:
+        white, flicker = float(sum(measured.white.values())), float(sum(measured.flicker.values()))
+        carrier, base = float(frequency), float(measured.frequency)
+    except (TypeError, ValueError, AttributeError) as failure:
+        raise BenchError(f"the oscillator's noise cannot be scaled: {failure}") from None
+    if not (all(math.isfinite(value) and value > 0 for value in (carrier, base, white))
+            and math.isfinite(flicker) and flicker >= 0):
+        raise BenchError(f"the oscillator's noise cannot be scaled from {base:g} Hz to {carrier:g} Hz "
+                         f"(white {white:g}, flicker {flicker:g})")
+    ratio = carrier / base
+    return OscillatorNoise(measured.band, float("nan"), float(frequency), float("nan"), {},
+                           {"scaled": white * ratio ** 2}, {"scaled": flicker * ratio ** 2})
 
 
 def on_share(on_time, ratio, ref_period=REF_PERIOD):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates.
 
 The last column says whether that test exists in the repository today.
 
@@ -177,3 +177,63 @@ The last column says whether that test exists in the repository today.
      - Spend the unused power on the oscillator, about ten times at the same figure of merit, aiming its share at 3 ps.
      - ``noise`` bench and noise budget
      - yes; power 4.6 mW at tt. In the clean-clone CI run of 4501295 the ``noise`` bench gives L(1 MHz) = −79.4 dBc/Hz from 3.20 GHz at 4.17 mW at tt (figure of merit −143.3 dB), and ``loop_model`` gives the oscillator 3.4 to 3.9 ps of the 6.1 to 8.4 ps of jitter over the grid channels (schematic noise, estimate)
+   * - R22
+     - Gate lengths that the kit cannot draw. ASAP7 draws every gate 20 nm long (design rule manual, GATE.W.1), but ``bias`` uses 4 µm and 1 µm, ``cp`` 320 nm, the oscillator's legs and ``Nb1`` 150 nm and ``N3p``/``N3n`` 40 nm, all outside the range the model cards were fitted at.
+     - serious
+     - Every transistor at ``l=20n``. A long device becomes a series stack of 20 nm gates, and a mirror that needs a low gm/I takes a degeneration resistor. Every row is measured again.
+     - A unit test that reads every netlist in ``spice/`` and fails on any other length; every bench at every corner
+     - no, later work (the 20 nm rework)
+   * - R23
+     - Lock lost as the die warms. At tt a loop calibrated at −40 °C loses 19.2 at +44.6 °C, and code 15 moves −12.5% from −40 to 125 °C against a 10.9% fine range at 125 °C, so no code can hold 19.2 over the range.
+     - serious
+     - A slow tracking path, ``track``, integrates ``vctl`` less the window midpoint on a large capacitor into a second V-to-I, crossing over at most 1/100 of the main loop, reset to the midpoint while ``hold`` is high.
+     - ``vco`` bench drift to −40 and 125 °C; ``loop_model`` ramp of the table over 1 ms at every corner
+     - no, later work (the tracking path)
+   * - R24
+     - Supply pushing of about −3.5 GHz/V at the 12.8 lock point against a tuning gain near 3 GHz/V. 10 mV of ripple between 1 and 30 MHz gives 67 to 240 ps of peak time deviation.
+     - serious
+     - The ``vco`` bench prints the pushing at the lock points. A regulated oscillator rail and a supply-noise study follow the specification's rows.
+     - ``vco`` bench, MHz/mV at the lock points of 12.8 and 19.2
+     - no, later work (with the tracking path)
+   * - R25
+     - The ten-cycle transistor run's correction showed the pump's polarity and not the loop's answer. It keeps the starting sign whether the oscillator's gain is right, inverted or zero, and at tt the modulator's draw (3.46 fC) exceeded the correction (1.40 fC).
+     - moderate
+     - The output frequency must move the way that reduces the phase error, and the ten cycles must follow the model run from the same state and ratio sequence within 20% of the starting offset.
+     - Unit tests of the verdict with an inverted and a zero oscillator gain; ``loop_tran`` prints the largest difference from the model
+     - R25_EXISTS
+   * - R26
+     - CI did not fit a 2-core machine: 343 CPU minutes and 56 minutes on 8 cores in a clean-clone run, about 170 minutes on 2 cores against CI's 120. The ``noise`` bench measured what ``loop_model`` already measures for the jitter row.
+     - serious
+     - A budget of 150 CPU minutes for the whole of CI. The ``noise`` bench becomes a recorded make target.
+     - The summed ``cpu_s`` of a clean-clone CI run in the README
+     - R26_EXISTS
+   * - R27
+     - The divider never ran at the speed band search drives it. The search counts at the middle taps from code 16, so the first ``div23`` cell sees 6.42 to 6.72 GHz at ff and up to 7.57 GHz at ff, 125 °C, 0.665 V, while the ``mmd`` bench ran at 5.28 GHz.
+     - moderate
+     - The ``mmd`` bench also runs at the highest frequency that the search reaches at its corner, from the oscillator measured in the same bench.
+     - ``mmd`` bench at every corner and at the ff hot crossing
+     - R27_EXISTS
+   * - R28
+     - The tracking path's pull leaves a standing phase error of about 0.44 ps a mV at ff, so a settling run that locks 27 mV below the midpoint would carry about 12 ps against the ±5 ps limit.
+     - serious
+     - The settling run and both transistor runs start with ``vtrack`` where the model settles it, so ``vctl`` starts at the midpoint.
+     - ``loop_tran`` prints ``vctl`` less the midpoint at its start
+     - no, later work (the tracking path)
+   * - R29
+     - The R25 verdict alone fails a correct loop: with the modulator's charge above the correction the frequency moves the same way whichever side the loop starts on, and at ss the transistor oscillator started 0.233% off its table, so the model from the same ``vctl`` drifts about 39 ps in ten cycles.
+     - serious
+     - Judge half the difference of a run 30 ps ahead and one 30 ps behind, for the frequency move and the phase trajectory, against the same half-difference from the model.
+     - Unit tests: a correct pair with a modulator charge 2.5 times the correction and a common 0.25% offset passes, inverted and zero gain fail
+     - R29_EXISTS
+   * - R30
+     - The per-bench budgets summed to 173 CPU minutes against 324 to 343 measured, and two clean-clone runs of the same benches differed by 1.3 times.
+     - serious
+     - One rule: 150 CPU minutes summed over a clean-clone CI run, no bench corner over 45, reached by removing work that gates nothing or that a bench's own rows do not need.
+     - The summed ``cpu_s`` of a clean-clone CI run in the README
+     - R30_EXISTS
+   * - R31
+     - The temperature ramp never checks bandwidth at the far end. At ss the trim for 19.2 is 19 cold and 23 hot, so a channel calibrated at −40 °C (6.90 to 7.25 MHz) runs near 6.0 MHz at 125 °C.
+     - moderate
+     - The ramp prints crossover and margin at its end, held to 6 to 10 MHz and 50°, and the trim constant centres the crossover on 8 MHz.
+     - ``loop_model`` ramp at every corner
+     - no, later work (the tracking path)

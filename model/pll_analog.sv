@@ -35,6 +35,8 @@ module pll_analog (
   real pump_charge_c [MAX_PUMP_POINTS];
   real vco_v [32][4];
   real vco_hz [32][4];
+  bit  seen_vco [32];
+  string params_path;
 
   // knobs for the benches
   real freq_scale = 1.0;
@@ -116,7 +118,7 @@ module pll_analog (
     string path, line, word, key;
     bit seen_scalar [10];
     bit seen_tap [4];
-    bit seen_vco [32];
+    int vco_codes;
     bit whole [MAX_WORDS];
     real numbers [MAX_WORDS];
     int count, file, k, line_number;
@@ -126,6 +128,7 @@ module pll_analog (
     if (!$value$plusargs("params=%s", path)) $fatal(1, "pll_analog: no +params=PATH given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "pll_analog: cannot open the parameter file %s", path);
+    params_path = path;
     for (k = 0; k < 10; k++) seen_scalar[k] = 0;
     for (k = 0; k < 4; k++) seen_tap[k] = 0;
     for (k = 0; k < 32; k++) seen_vco[k] = 0;
@@ -224,12 +227,22 @@ module pll_analog (
       if (!seen_scalar[k]) $fatal(1, "pll_analog: %s lacks one of its single-number items (item %0d)", path, k);
     for (k = 0; k < 4; k++)
       if (!seen_tap[k]) $fatal(1, "pll_analog: %s lacks tap %0d", path, k);
-    for (k = 0; k < 32; k++)
-      if (!seen_vco[k]) $fatal(1, "pll_analog: %s lacks vco code %0d", path, k);
+    vco_codes = 0;
+    for (k = 0; k < 32; k++) vco_codes += int'(seen_vco[k]);
+    if (vco_codes == 0) $fatal(1, "pll_analog: %s lists no vco code", path);
     if (pump_points < 2) $fatal(1, "pll_analog: %s holds fewer than two pump points", path);
     if (r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 || vset_tau_s <= 0.0 || icp_lsb_a <= 0.0 || vdd <= 0.0
         || ref_period_s <= 0.0 || pump_code < 8 || pump_code > 31 || window_low_v >= window_high_v)
       $fatal(1, "pll_analog: %s holds a value out of its range", path);
+  endtask
+
+  // A file may list only the codes that a run uses, so the band is checked from the divider's first edge,
+  // when the oscillator's cycles start to count, and on every change after it. Before that edge the codes
+  // can sit at values that no run uses: the logic drives band 0 until its reset takes effect, and Icarus
+  // drives a static band from an int that starts at zero. The oscillator's cycles on an unlisted band
+  // before that edge are not counted.
+  task automatic check_band();
+    if (!seen_vco[band_now]) $fatal(1, "pll_analog: band %0d is selected but %s does not list it", band_now, params_path);
   endtask
 
   // $realtime is read on its own first, because inside a product Verilator rounds it to the time unit.
@@ -298,7 +311,8 @@ module pll_analog (
     dt = now_s - state_s;
     if (dt < 0.0) $fatal(1, "pll_analog: time ran backwards by %g s", -dt);
     if (dt > 0.0) begin
-      cycles = cycles_between(0.0, dt);
+      if (divider_running) check_band();
+      cycles = seen_vco[band_now] ? cycles_between(0.0, dt) : 0.0;
       osc_cycles += cycles;
       cycles_left -= cycles;
       pulse_charge_c += pump_a * dt;
@@ -307,6 +321,7 @@ module pll_analog (
       vctl = volts;
       state_s = now_s;
     end
+    if (!seen_vco[band_now]) return;
     freq_hz = frequency(vctl);
     if (!(vctl >= 0.0 && vctl <= vdd)) $fatal(1, "pll_analog: vctl %g V is outside the rails at %g s", vctl, now_s);
     if (!(freq_hz > 0.0)) $fatal(1, "pll_analog: the oscillator stopped (%g Hz) at %g s", freq_hz, now_s);
@@ -431,6 +446,7 @@ module pll_analog (
   task automatic code_change();
     advance_to(now_seconds());
     band_now = band;
+    if (divider_running) check_band();
     trim_now = trim;
     tap_now = tap;
     hold_now = hold;
@@ -499,6 +515,7 @@ module pll_analog (
     advance_to(now_seconds());
     cycles_left = 0.0;
     divider_running = 1;
+    check_band();
     schedule_divider();
   end
 

@@ -376,16 +376,17 @@ def square(edges, width, grid):
     return 0.7 * level
 
 
-def started_run(own, gain=40e-6, reset_period=True, cycles=10, slip=None):
+def started_run(own, gain=40e-6, reset_period=True, cycles=10, slip=None, fast=0.0):
     """A LoopRun whose divider powers up at a partial period, runs one period at the reset ratio when
     `reset_period` (as the transistor divider does) and then the modulator's sequence, with the loop's
-    own error `own` (s, per pair) and a pump that puts `gain` times the raw error into the filter."""
+    own error `own` (s, per pair), an oscillator `fast` (a share) above the channel, and a pump that puts
+    `gain` times the raw error into the filter."""
     import loop_tran
     ratios = mash.ratios(N_INT, N_FRAC, cycles + 2)
     periods = ([mash.RESET_RATIO] if reset_period else []) + list(ratios if reset_period else ratios[1:])
     if slip is not None:
         periods[slip] += 1
-    fin = 10.05e-9 + PERIOD * np.arange(8 + sum(periods[:cycles + 2]) + 8)
+    fin = 10.05e-9 + PERIOD / (1 + fast) * np.arange(8 + sum(periods[:cycles + 2]) + 8)
     index = np.concatenate(([0], 8 + np.concatenate(([0], np.cumsum(periods[:cycles])))))
     feedback = fin[index] + 30e-12
     accumulated = np.concatenate(([0.0], np.cumsum(ratios - MEAN_RATIO)))
@@ -408,30 +409,34 @@ def started_run(own, gain=40e-6, reset_period=True, cycles=10, slip=None):
 
 @pytest.mark.parametrize("reset_period", [True, False])
 @pytest.mark.parametrize("start", [25e-12, -40e-12])
-def test_the_response_finds_the_own_error_and_the_pump_gain(monkeypatch, start, reset_period):
+def test_the_response_finds_the_own_error_of_each_cycle(start, reset_period):
     import loop_tran
-    monkeypatch.setenv("SIGNOFF_CFAC", "1")
     own = start * 0.7 ** np.arange(12)
     answer = loop_tran.locked_response(started_run(own, reset_period=reset_period), 0.7, MEAN_PHASE)
     assert answer.count_errors == 0
     assert answer.offset == pytest.approx(start, abs=0.5e-12)
-    assert answer.offset_end == pytest.approx(own[9], abs=0.5e-12)
-    assert answer.pump_gain == pytest.approx(40e-6, rel=0.02)
-    assert answer.wrong_sign == 0
-    assert np.sign(answer.correction) == np.sign(start)
+    assert answer.offset_end == pytest.approx(own[9], abs=0.05e-12)
+    assert answer.own.size == answer.times.size == answer.frequency.size == 10
+    assert np.allclose(answer.own, own[:10], rtol=0, atol=0.05e-12)
+    assert answer.times[0] == 0
+    assert np.allclose(np.diff(answer.times), REF_PERIOD - np.diff(own[:10]), rtol=0, atol=0.05e-12)
 
 
-def test_a_pump_of_the_wrong_sign_is_counted(monkeypatch):
+@pytest.mark.parametrize("fast", [0.0, 0.01, -0.0025])
+def test_the_response_reads_the_oscillator_frequency(fast):
     import loop_tran
-    monkeypatch.setenv("SIGNOFF_CFAC", "1")
-    answer = loop_tran.locked_response(started_run(np.full(12, 25e-12), gain=-40e-6), 0.7, MEAN_PHASE)
-    assert answer.wrong_sign == answer.judged > 3
-    assert answer.pump_gain < 0
+    answer = loop_tran.locked_response(started_run(np.full(12, 20e-12), fast=fast), 0.7, MEAN_PHASE)
+    assert np.allclose(answer.frequency, MEAN_RATIO / REF_PERIOD * (1 + fast), rtol=1e-6, atol=0)
 
 
-def test_counts_outside_the_sequence_fail(monkeypatch):
+def test_a_run_shorter_than_its_cycles_fails():
     import loop_tran
-    monkeypatch.setenv("SIGNOFF_CFAC", "1")
+    with pytest.raises(loop_tran.LoopError):
+        loop_tran.locked_response(started_run(np.full(12, 20e-12)), 0.7, MEAN_PHASE, cycles=11)
+
+
+def test_counts_outside_the_sequence_fail():
+    import loop_tran
     # one oscillator cycle more in the fifth divider period
     with pytest.raises(lock.LockError):
         loop_tran.locked_response(started_run(np.zeros(12), slip=4), 0.7, MEAN_PHASE)

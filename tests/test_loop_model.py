@@ -156,3 +156,198 @@ def test_a_pump_at_another_code_is_refused(tmp_path):
              "icp_lsb_a": 3e-6}
     with pytest.raises(lm.ModelError):
         lm.with_pump(NOMINAL, curve, tmp_path / "other.txt", "other pump")
+
+
+def oscillator(frequency, white):
+    import noise
+    return noise.OscillatorNoise(6, 0.35, frequency, 4e-3, {}, {"a": white}, {"a": 1e12})
+
+
+def test_the_worst_channel_is_measured_next_in_either_order():
+    low, high = Fraction(64, 5), Fraction(96, 5)
+    assert lm.next_channel({low: 8.4e-12, high: 9.1e-12}, {low: None}) == high
+    assert lm.next_channel({high: 9.1e-12, low: 8.4e-12}, {low: None}) == high
+    assert lm.next_channel({low: 9.1e-12, high: 8.4e-12}, {low: None}) is None
+    assert lm.next_channel({high: 8.4e-12, low: 9.1e-12}, {low: None}) is None
+    assert lm.next_channel({low: 8.4e-12, high: 9.1e-12}, {low: None, high: None}) is None
+
+
+def test_a_garbled_jitter_cannot_pick_a_channel():
+    low, high = Fraction(64, 5), Fraction(96, 5)
+    for jitter in ({}, {low: float("nan"), high: 9e-12}, {low: 8e-12, high: None}, {low: 0.0, high: 9e-12},
+                   {low: 8e-12, high: float("inf")}):
+        with pytest.raises(lm.ModelError):
+            lm.next_channel(jitter, {low: None})
+
+
+def test_an_unmeasured_channel_takes_the_nearest_measured_one_scaled():
+    low, middle, high = Fraction(64, 5), Fraction(71, 4), Fraction(96, 5)
+    measured = {low: oscillator(3.2e9, 1e6)}
+    same, origin = lm.oscillator_estimate(low, measured)
+    assert same is measured[low] and origin is None
+    estimate, origin = lm.oscillator_estimate(high, measured)
+    assert origin == low
+    assert sum(estimate.white.values()) == pytest.approx(1e6 * 1.5 ** 2, rel=1e-12)
+
+    measured[high] = oscillator(4.8e9, 5e6)
+    estimate, origin = lm.oscillator_estimate(middle, measured)
+    assert origin == high
+    assert sum(estimate.white.values()) == pytest.approx(5e6 * (4.4375 / 4.8) ** 2, rel=1e-12)
+    with pytest.raises(lm.ModelError):
+        lm.oscillator_estimate(middle, {})
+
+
+def search_table():
+    import bands
+    _, volts, freq = bands.read_table(CASES / "search_table_known.csv")
+    return volts, freq
+
+
+def table_measure(freq, asked=None):
+    def measure(codes, taps):
+        if asked is not None:
+            asked.extend((code, tap) for code in codes for tap in taps)
+        return {(code, tap): freq[code, tap] for code in codes for tap in range(4)}
+    return measure
+
+
+def test_band_search_codes_on_the_grid_and_a_percent_either_side():
+    _, freq = search_table()
+    asked = []
+    codes, paths = lm.search_codes(table_measure(freq, asked))
+    assert codes == [0, 1, 2, 3, 4, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16]
+    assert set(codes) - {code for code, _ in asked} == {7}
+    assert [paths[(ratio, 1)].kept for ratio in lm.CHANNELS] == [0, 2, 8, 11, 13]
+    assert paths[(Fraction(96, 5), 1.01)].checked == [14, 15]
+    assert paths[(Fraction(27, 2), 0.99)].kept == 1
+
+    # code 15 is reached only by the raised target of the top channel
+    alone, _ = lm.search_codes(table_measure(freq), reach=0)
+    assert alone == [0, 1, 2, 3, 4, 7, 8, 9, 10, 11, 12, 13, 14, 16]
+
+
+def near_tie(freq, ratio, code, above):
+    """The code's mid-window mean half a percent above or below the channel's target."""
+    freq = freq.copy()
+    mean = float(ratio) / 4e-9 * (1.005 if above else 0.995)
+    freq[code, 1:3] = [mean - 80e6, mean + 80e6]
+    return freq
+
+
+def off_by_counts(freq, codes, ratios=lm.CHANNELS):
+    """Searches whose target is up to two counts in 256 off the table's that reach an unlisted code."""
+    import search
+    strays = []
+    for ratio in ratios:
+        for error in np.linspace(-2 / 256, 2 / 256, 41):
+            path = search.follow_table(freq, float(ratio) / 4e-9 * (1 + error))
+            if not set(path.codes + path.checked) <= set(codes):
+                strays.append((ratio, error))
+    return strays
+
+
+@pytest.mark.parametrize("above", [True, False])
+def test_a_near_tie_keeps_both_sides_in_the_table(above):
+    _, freq = search_table()
+    channel = Fraction(71, 4)
+    freq = near_tie(freq, channel, 12, above)
+    codes, paths = lm.search_codes(table_measure(freq), ratios=(channel,))
+    kept = [paths[(channel, scale)].kept for scale in (0.99, 1, 1.01)]
+    assert kept == ([10, 11, 12] if above else [10, 12, 12])
+    assert codes == [8, 9, 10, 11, 12, 13, 14, 16]
+    assert off_by_counts(freq, codes, (channel,)) == []
+
+    # the target alone leaves the other side of the tie unmeasured
+    alone, _ = lm.search_codes(table_measure(freq), ratios=(channel,), reach=0)
+    assert off_by_counts(freq, alone, (channel,)) != []
+
+    # and on the whole grid no search strays either
+    codes, _ = lm.search_codes(table_measure(freq))
+    assert off_by_counts(freq, codes) == []
+
+
+def test_the_last_round_completes_every_code_reached_in_one_deck_a_tap(tmp_path, monkeypatch):
+    import vco
+    volts, freq = search_table()
+    decks = []
+
+    def measure_codes(codes, taps, folder, step, floors=None):
+        tap, = taps
+        decks.append((tap, sorted(codes), dict(floors or {})))
+        return {(code, tap): vco.Run(code, tap, freq[code, tap], volts[tap], 0, 0, 0.5, 0) for code in codes}
+
+    monkeypatch.setattr(vco, "measure_codes", measure_codes)
+    oscillator = lm.OscillatorCodes(tmp_path)
+    codes, _ = lm.search_codes(oscillator.measure)
+    assert oscillator.codes() == codes
+    assert sorted(oscillator.table()) == codes
+    assert np.allclose(oscillator.table()[12][1], freq[12])
+
+    # every (code, tap) once, the searches' mid taps a round at a time, then one deck a tap
+    measured = [(code, tap) for tap, part, _ in decks for code in part]
+    assert len(measured) == len(set(measured)) == 4 * len(codes)
+    assert [part for tap, part, _ in decks[:4]] == [[16], [16], [8], [8]]
+    last = decks[-4:]
+    assert [tap for tap, _, _ in last] == [0, 1, 2, 3]
+    assert last[0][1] == last[3][1] == codes
+    assert last[1][1] == last[2][1] == [0, 7]
+
+    # windows from the lowest tap read before, none for a code's first tap
+    assert decks[0] == (1, [16], {}) and decks[2] == (1, [8], {})
+    assert decks[1][2] == {16: pytest.approx(0.97 * freq[16, 1])}
+    assert decks[3][2] == {8: pytest.approx(0.97 * freq[8, 1])}
+    assert last[0][2] == {}
+    assert last[1][2] == {0: pytest.approx(0.97 * freq[0, 0]), 7: pytest.approx(0.97 * freq[7, 0])}
+    assert last[3][2] == {code: pytest.approx(0.97 * freq[code, 0]) for code in codes}
+
+
+def test_a_missing_code_fails():
+    import search
+    _, freq = search_table()
+
+    def without_code_9(codes, taps):
+        return {(code, tap): freq[code, tap] for code in codes for tap in taps if code != 9}
+
+    with pytest.raises(search.SearchError, match="code 9 tap 1"):
+        lm.search_codes(without_code_9)
+    with pytest.raises(lm.ModelError, match="vco 21"):
+        lm.read_params(CASES / "params_partial.txt", [22, 21])
+
+
+def listed_values(tmp_path, codes):
+    """The nominal parameters with the oscillator of the known search table at the listed codes alone."""
+    volts, freq = search_table()
+    values = lm.read_params(NOMINAL)
+    values["vco"] = {code: (volts, freq[code]) for code in codes}
+    path = tmp_path / "listed.txt"
+    lm.write_params(path, values, "known search table, listed codes")
+    return lm.read_params(path, codes)
+
+
+def test_the_parameter_file_lists_only_the_codes_measured(tmp_path):
+    codes, _ = lm.search_codes(table_measure(search_table()[1]))
+    values = listed_values(tmp_path, codes)
+    assert sorted(values["vco"]) == codes
+    with pytest.raises(lm.ModelError, match="vco 5"):
+        lm.read_params(tmp_path / "listed.txt")
+
+
+def test_the_spur_fractions_find_their_band_among_the_listed_codes(tmp_path):
+    codes, _ = lm.search_codes(table_measure(search_table()[1]))
+    bands = lm.check_spur_bands(listed_values(tmp_path, codes))
+    assert [bands[ratio] for ratio in lm.FRACTIONS] == [8, 8, 8, 8, 8, 8, 9]
+    every = lm.check_spur_bands(listed_values(tmp_path, range(32)))
+    assert every == bands
+
+
+@pytest.mark.parametrize("missing, fraction", [(7, "16\\+1/1024"), (9, "16\\+1/8")])
+def test_a_spur_band_without_its_nearer_neighbour_fails(tmp_path, missing, fraction):
+    # 16 + 1/1024 sits below code 8's window middle, so code 7 could be nearer, and 16 + 1/8 above it
+    codes = [code for code in range(32) if code != missing]
+    with pytest.raises(lm.ModelError, match=f"fraction {fraction} takes band 8 .* code {missing}"):
+        lm.check_spur_bands(listed_values(tmp_path, codes))
+
+
+def test_a_spur_fraction_outside_every_listed_band_fails(tmp_path):
+    with pytest.raises(lm.ModelError, match="no band holds"):
+        lm.check_spur_bands(listed_values(tmp_path, [0, 1, 2, 3]))

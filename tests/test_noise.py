@@ -111,14 +111,6 @@ def test_phase_noise_of_known_densities():
     assert result.dbc(1e7) < result.dbc(1e6) - 20
 
 
-def test_interpolation_is_geometric_halfway_in_log_frequency():
-    low = noise.OscillatorNoise(0, 0.4, 3.2e9, 5e-3, {}, {"a": 1e6}, {"a": 1e12})
-    high = noise.OscillatorNoise(0, 0.4, 4.8e9, 5e-3, {}, {"a": 4e6}, {"a": 9e12})
-    middle = noise.interpolated(low, high, math.sqrt(3.2e9 * 4.8e9))
-    assert sum(middle.white.values()) == pytest.approx(2e6)
-    assert sum(middle.flicker.values()) == pytest.approx(3e12)
-
-
 def test_pump_density_scales_white_by_the_share_and_flicker_by_its_square():
     hz = np.array([1e3, 1e6, 1e9])
     on = 1e-24 + 1e-18 / hz
@@ -146,3 +138,35 @@ def test_a_rawfile_is_read_and_a_garbled_one_fails(tmp_path):
     path.write_text("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n")
     with pytest.raises(noise.BenchError):
         noise.read_raw(path)
+
+
+def test_scaling_takes_the_density_with_the_carrier_squared():
+    measured = noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": 1e6, "b": 3e6}, {"a": 2e12})
+    up = noise.scaled(measured, 4.8e9)
+    assert sum(up.white.values()) == pytest.approx(4e6 * 2.25, rel=1e-12)
+    assert sum(up.flicker.values()) == pytest.approx(2e12 * 2.25, rel=1e-12)
+    assert up.frequency == 4.8e9
+    assert up.dbc(1e6) - measured.dbc(1e6) == pytest.approx(20 * math.log10(1.5), abs=1e-9)
+
+    down = noise.scaled(measured, 1.6e9)
+    assert sum(down.white.values()) == pytest.approx(1e6, rel=1e-12)
+    assert sum(down.flicker.values()) == pytest.approx(0.5e12, rel=1e-12)
+
+
+def test_scaling_a_garbled_oscillator_fails():
+    good = noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": 1e6}, {"a": 2e12})
+    broken = [noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {}, {"a": 2e12}),
+              noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": float("nan")}, {"a": 2e12}),
+              noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": 1e6}, {"a": -2e12}),
+              noise.OscillatorNoise(6, 0.35, 0.0, 4e-3, {}, {"a": 1e6}, {"a": 2e12}),
+              noise.OscillatorNoise(6, 0.35, float("nan"), 4e-3, {}, {"a": 1e6}, {"a": 2e12}),
+              noise.OscillatorNoise(6, 0.35, -3.2e9, 4e-3, {}, {"a": 1e6}, {"a": 2e12}),
+              noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": 1e6}, {"a": -0.5}),
+              noise.OscillatorNoise(6, 0.35, 3.2e9, 4e-3, {}, {"a": "1e6"}, {"a": 2e12}),
+              None]
+    for measured in broken:
+        with pytest.raises(noise.BenchError):
+            noise.scaled(measured, 4.8e9)
+    for frequency in (0.0, -4.8e9, float("inf"), None, "carrier"):
+        with pytest.raises(noise.BenchError):
+            noise.scaled(good, frequency)

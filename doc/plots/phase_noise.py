@@ -1,6 +1,8 @@
 """Phase noise by source from a noise budget record: python3 doc/plots/phase_noise.py RECORD OUT.png LABEL
 
-RECORD is a phase_noise_*.txt that loop_model (at tt) or the noise bench writes in its run folder."""
+make noise draws doc/plots/phase_noise_tt.png from the noise bench's record at tt,
+build/noise/tt/spec/noise/tt/phase_noise.txt. A phase_noise_n*.txt that loop_model writes at tt has the
+same columns and can be drawn the same way."""
 
 import math
 import sys

@@ -1,0 +1,391 @@
+import shutil
+import subprocess
+from fractions import Fraction
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import lock
+import loop_model as lm
+import loop_tran as lt
+import mash
+
+CASES = Path(__file__).resolve().parent / "cases"
+PARTIAL = CASES / "params_partial.txt"
+CHANNEL = 16 + Fraction(1, 3)
+
+REF_PERIOD = 4e-9
+MEAN_RATIO = lt.MEAN_RATIO
+CENTRE = MEAN_RATIO / REF_PERIOD
+PERIOD = REF_PERIOD / MEAN_RATIO
+MEAN_PHASE = mash.mean_quantization_phase(lt.N_INT, lt.N_FRAC)
+OFFSET = lt.OFFSET
+CYCLES = lt.LOCKED_CYCLES
+
+# a discrete loop at the bench's trim and filter
+PUMP = 47.5e-6
+R1, CAPACITANCE = 5.8e3, 12.76e-12
+GAIN = 3.3e9
+
+
+def discrete_run(start, gain=GAIN, common=0.0, modulator=0.0, cycles=CYCLES):
+    """One run of a discrete loop from its own phase error `start` (s): the pump puts PUMP times the own
+    error plus the modulator's charge into the filter at each pair, the oscillator runs `common` (a
+    share) off its table, and the proportional path adds R1 times the pump's mean current over the cycle.
+    `modulator` is the modulator's charge over the run, spread over the cycles with the sequence's own
+    swing (none without it). Returns (times from the first pair, own error, frequency over each cycle) and the correction
+    and modulator charges (C)."""
+    phase = lock.modulator_phase(mash.ratios(lt.N_INT, lt.N_FRAC, cycles), MEAN_RATIO, MEAN_PHASE, PERIOD)[:cycles]
+    drawn = PUMP * (phase - phase.mean()) + modulator / cycles if modulator else np.zeros(cycles)
+    own, frequency, times = np.zeros(cycles), np.zeros(cycles), np.zeros(cycles)
+    integral, error, correction = 0.0, start, 0.0
+    for k in range(cycles):
+        own[k] = error
+        times[k] = k * REF_PERIOD - (error - start)
+        charge = PUMP * error + drawn[k]
+        correction += PUMP * error
+        integral += charge / CAPACITANCE
+        frequency[k] = CENTRE * (1 + common) + gain * (integral + R1 * charge / REF_PERIOD)
+        error += MEAN_RATIO / frequency[k] - REF_PERIOD
+    return (times, own, frequency), correction, float(drawn.sum())
+
+
+def model_run(start):
+    (times, own, _), _, _ = discrete_run(start)
+    return REF_PERIOD * np.arange(times.size), own
+
+
+def pair(gain=GAIN, common=0.0, modulator=0.0):
+    ahead, _, _ = discrete_run(OFFSET, gain, common, modulator)
+    behind, _, _ = discrete_run(-OFFSET, gain, common, modulator)
+    return ahead, behind
+
+
+def judge(records, models=None):
+    models = models or (model_run(OFFSET), model_run(-OFFSET))
+    return lt.pair_verdict(*records, *models)
+
+
+# the pair's verdict
+
+def test_a_correct_pair_passes_despite_the_modulator_and_a_common_offset():
+    # the modulator draws 2.5 times the charge with which the loop alone corrects its offset
+    _, correction, _ = discrete_run(OFFSET)
+    ahead_alone, net, drawn = discrete_run(OFFSET, common=0.0025, modulator=-2.5 * correction)
+    assert drawn == pytest.approx(-2.5 * correction)
+
+    # alone, the run ahead ends behind and takes net charge of the wrong sign
+    assert ahead_alone[1][-1] < -OFFSET
+    assert net + drawn < 0
+
+    result = judge(pair(common=0.0025, modulator=-2.5 * correction))
+    assert result.right, result.reasons
+    assert result.start == pytest.approx(OFFSET)
+    assert result.model_start == pytest.approx(OFFSET)
+    assert result.frequency_move > 0
+    assert abs(result.end) < 0.5 * OFFSET
+    assert result.model_difference < 0.05 * OFFSET
+
+
+def test_a_reference_ahead_speeds_the_oscillator_up():
+    (_, own, frequency), _, _ = discrete_run(OFFSET)
+    assert np.mean(frequency) > CENTRE
+    assert own[-1] < own[0]
+    (_, own, frequency), _, _ = discrete_run(-OFFSET)
+    assert np.mean(frequency) < CENTRE
+    assert own[-1] > own[0]
+
+
+def test_the_pair_passes_in_either_order():
+    ahead, behind = pair()
+    result = judge((behind, ahead), (model_run(-OFFSET), model_run(OFFSET)))
+    assert result.right, result.reasons
+    assert result.start == pytest.approx(-OFFSET)
+    assert result.frequency_move < 0
+
+
+def test_an_inverted_gain_fails_both_checks():
+    result = judge(pair(gain=-GAIN, common=0.0025))
+    assert not result.right
+    assert result.frequency_move < 0
+    assert any("frequency moves" in reason for reason in result.reasons)
+    assert result.model_difference > 0.2 * OFFSET
+
+
+def test_a_zero_gain_fails_on_the_model_whatever_its_frequency():
+    ahead, behind = pair(gain=0.0, common=0.0025)
+    assert not judge((ahead, behind)).right
+
+    # a frequency nudged the right way leaves the model check to fail it
+    nudged = (ahead[0], ahead[1], ahead[2] + 50e3)
+    result = judge((nudged, behind))
+    assert not result.right
+    assert not any("frequency moves" in reason for reason in result.reasons)
+    assert any("leaves the model" in reason for reason in result.reasons)
+    assert result.model_difference == pytest.approx(OFFSET - result.model_end, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_a_gain_off_by_two_fails_the_model_check(scale):
+    result = judge(pair(gain=scale * GAIN))
+    assert not result.right
+    assert result.frequency_move > 0
+    assert result.model_difference > 0.2 * OFFSET
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_largest_difference_counts_with_either_sign(sign):
+    ahead, behind = pair()
+    for shift, passes in ((5e-12, True), (7e-12, False)):
+        moved = ahead[1].copy()
+        moved[6] += sign * 2 * shift
+        result = judge(((ahead[0], moved, ahead[2]), behind))
+        assert result.model_difference == pytest.approx(shift, rel=1e-6)
+        assert result.right == passes
+
+
+def test_a_model_that_hardly_moves_cannot_judge():
+    ahead, behind = pair()
+    still = (REF_PERIOD * np.arange(CYCLES), np.full(CYCLES, OFFSET))
+    result = judge((ahead, behind), (still, (still[0], -still[1])))
+    assert not result.right
+    assert any("too little" in reason for reason in result.reasons)
+
+
+def test_runs_that_start_together_fail():
+    ahead, _ = pair()
+    assert not judge((ahead, ahead)).right
+
+
+def broken_records():
+    ahead, behind = pair()
+    models = (model_run(OFFSET), model_run(-OFFSET))
+    nan = ahead[1].copy()
+    nan[3] = np.nan
+    shifted = (models[0][0] + REF_PERIOD / 2, models[0][1])
+    return {
+        "missing": ((None, behind), models),
+        "two columns": (((ahead[0], ahead[1]), behind), models),
+        "not finite": (((ahead[0], nan, ahead[2]), behind), models),
+        "text": (((ahead[0], ["a"] * CYCLES, ahead[2]), behind), models),
+        "short model": ((ahead, behind), ((models[0][0][:-1], models[0][1][:-1]), models[1])),
+        "misaligned": ((ahead, behind), (shifted, models[1])),
+        "falling edges": (((ahead[0][::-1], ahead[1], ahead[2]), behind), models),
+        "unequal columns": (((ahead[0], ahead[1], ahead[2][:-1]), behind), models),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(broken_records()))
+def test_a_missing_garbled_or_misaligned_record_fails(name):
+    records, models = broken_records()[name]
+    with pytest.raises(lt.LoopError):
+        lt.pair_verdict(*records, *models)
+
+
+# the first pair's place in the modulator's sequence
+
+@pytest.mark.parametrize("clocks, stand_in, index", [(2, True, 1), (2, False, 0), (3, False, 1), (3, True, 2)])
+def test_the_first_pair_follows_the_clocks_the_modulator_took(clocks, stand_in, index):
+    assert lt.sequence_index(clocks, stand_in) == index
+
+
+@pytest.mark.parametrize("clocks, stand_in", [(0, True), (1, False), (4, True), (5, False)])
+def test_too_few_or_too_many_clocks_fail(clocks, stand_in):
+    with pytest.raises(lt.LoopError):
+        lt.sequence_index(clocks, stand_in)
+
+
+# a second settling run only where the first settled too late
+
+WINDOW = lt.CONTROL_WINDOW
+
+
+def settling_record(own, slips=0, ratio_errors=0):
+    own = np.asarray(own, float)
+    times = 1e-9 + REF_PERIOD * np.arange(own.size)
+    return lock.Judgement(times, own, own, None, ratio_errors, slips, float(np.mean(own[-32:])), float(times[-32]))
+
+
+def late(size=121):
+    own = np.zeros(size)
+    own[:96] = 12e-12
+    return own
+
+
+def rerun(judgement, vctl=0.40):
+    return lt.settling_rerun(judgement, lock.verdict(judgement, vctl, WINDOW), vctl)
+
+
+def test_a_settled_run_is_not_run_again():
+    assert not rerun(settling_record(200e-12 * np.exp(-np.arange(121) / 10.0)))
+
+
+def test_a_run_that_settles_inside_or_after_its_window_is_run_again():
+    assert rerun(settling_record(late()))
+    assert rerun(settling_record(np.linspace(20e-12, 10e-12, 121)))
+
+
+@pytest.mark.parametrize("other", [dict(slips=1), dict(ratio_errors=2), dict(vctl=0.29), dict(vctl=0.51)])
+def test_a_run_that_also_fails_otherwise_is_not_run_again(other):
+    vctl = other.pop("vctl", 0.40)
+    assert not rerun(settling_record(late(), **other), vctl)
+
+
+def test_a_settled_run_with_too_large_an_rms_is_not_run_again():
+    own = np.zeros(121)
+    own[-32:] = 25e-12 * (-1) ** np.arange(32)
+    judgement = settling_record(own)
+    result = lock.verdict(judgement, 0.40, WINDOW)
+    assert not result.locked and result.settle < result.window_start
+    assert not lt.settling_rerun(judgement, result, 0.40)
+
+
+# the bands that the bench measures
+
+TAP_VOLTS = (0.28, 0.35, 0.45, 0.52)
+
+
+def fake_bands(monkeypatch, gains=None, target=None):
+    """vco.measure_codes over bands 60 MHz apart at the window's centre, 0.40 V, with a gain of 1 GHz/V
+    unless `gains` says otherwise; returns the list of (codes, taps) asked for."""
+    import vco
+    gains = gains or {}
+    asked = []
+
+    def measure_codes(codes, taps, folder=None, step=None, **_):
+        assert step == lt.MAX_STEP
+        asked.append((sorted(codes), list(taps)))
+        return {(code, tap): SimpleNamespace(vctl=TAP_VOLTS[tap], freq=3.2e9 + 60e6 * code
+                                             + gains.get(code, 1e9) * (TAP_VOLTS[tap] - 0.40))
+                for code in codes for tap in taps}
+
+    monkeypatch.setattr(vco, "measure_codes", measure_codes)
+    return asked
+
+
+def test_the_search_brackets_the_target_in_either_direction():
+    frequencies = 3.2e9 + 60e6 * np.arange(32)
+    assert lt.bracketing_codes(lambda code: frequencies[code], frequencies[17] + 30e6) == (17, 18)
+    assert lt.bracketing_codes(lambda code: frequencies[code], frequencies[17] - 30e6) == (16, 17)
+    assert lt.bracketing_codes(lambda code: frequencies[code], 1e9) == (0, 1)
+    assert lt.bracketing_codes(lambda code: frequencies[code], 9e9) == (30, 31)
+    with pytest.raises(lt.LoopError):
+        lt.bracketing_codes(lambda code: float("nan"), 4e9)
+
+
+def test_only_the_two_bracketing_bands_are_measured(monkeypatch, tmp_path, capsys):
+    asked = fake_bands(monkeypatch)
+    table, further = lt.oscillator_table(tmp_path)
+    low = int((lt.TARGET - 3.2e9) // 60e6)
+    assert sorted(table) == [low, low + 1] and further == []
+    assert all(taps == [1, 2] and len(codes) == 1 for codes, taps in asked[:-1])
+    assert asked[-1] == ([low, low + 1], [0, 1, 2, 3])
+    assert "measured too" not in capsys.readouterr().out
+
+
+def test_the_next_bands_out_are_measured_and_said_so(monkeypatch, tmp_path, capsys):
+    probe = fake_bands(monkeypatch)
+    table, _ = lt.oscillator_table(tmp_path)
+    low, high = sorted(table)
+    probe.clear()
+    asked = fake_bands(monkeypatch, {low: 0.1e9, high: 0.1e9, high + 1: 2e9})
+    table, further = lt.oscillator_table(tmp_path)
+    assert further == [low - 1, high + 1]
+    assert asked[-1] == ([low - 1, high + 1], [0, 1, 2, 3])
+    assert "measured too" in capsys.readouterr().out
+    assert lt.choose_band(table)[0] in further
+
+
+def test_no_band_after_the_next_ones_out_fails(monkeypatch, tmp_path):
+    fake_bands(monkeypatch, {code: 0.1e9 for code in range(32)})
+    table, further = lt.oscillator_table(tmp_path)
+    assert len(further) == 2
+    with pytest.raises(lt.NoBandError):
+        lt.choose_band(table)
+
+
+# a parameter file with some bands alone
+
+def test_a_partial_file_loads_when_its_codes_are_named():
+    values = lm.read_params(PARTIAL, codes=(22, 23, 24))
+    assert sorted(values["vco"]) == [22, 23, 24]
+    assert lm.local_gain(values, 23, 0.40) == pytest.approx(3.28e9)
+    assert lm.static_codes(values, CHANNEL)[0] == 23
+
+
+@pytest.mark.parametrize("codes", [range(32), (23, 25)])
+def test_a_partial_file_fails_when_a_named_code_is_missing(codes):
+    with pytest.raises(lm.ModelError, match="vco 25"):
+        lm.read_params(PARTIAL, codes=codes)
+
+
+def test_a_file_with_no_code_fails(tmp_path):
+    path = tmp_path / "none.txt"
+    path.write_text("".join(line + "\n" for line in PARTIAL.read_text().splitlines() if not line.startswith("vco")))
+    with pytest.raises(lm.ModelError):
+        lm.read_params(path, codes=())
+
+
+def test_a_written_partial_file_reads_back(tmp_path):
+    values = lm.read_params(PARTIAL, codes=(22, 23, 24))
+    lm.write_params(tmp_path / "copy.txt", values, "copy")
+    again = lm.read_params(tmp_path / "copy.txt", codes=(22, 23, 24))
+    for code in (22, 23, 24):
+        assert np.allclose(again["vco"][code][1], values["vco"][code][1], rtol=1e-6)
+        assert np.allclose(again["vco"][code][0], values["vco"][code][0])
+    with pytest.raises(lm.ModelError):
+        lm.read_params(tmp_path / "copy.txt")
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not installed")
+    return lm.build(tmp_path_factory.mktemp("model"))
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    target = tmp_path_factory.mktemp("icarus") / "loop_top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(lm.ROOT / source) for source in lm.SOURCES],
+                   check=True)
+    return target
+
+
+def static_arguments(band):
+    return [f"+params={PARTIAL}", f"+band={band}", "+trim=19", "+n_int=16", "+n_frac=5592405", "+first_ref_s=2e-8",
+            "+ref_period_s=4e-9", "+cycles=10", "+first_divider_s=2e-8", "+vctl0=0.40"]
+
+
+def test_the_model_runs_on_a_listed_band(binary, icarus, tmp_path):
+    record = lm.run_static(PARTIAL, 23, 19, 0.40, 30e-12, 16, 5592405, 20, tmp_path, binary)
+    assert record["loop_error_s"][0] == pytest.approx(30e-12, abs=0.1e-12)
+    done = subprocess.run(["vvp", "-n", str(icarus), *static_arguments(23)], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert "FATAL" not in done.stdout + done.stderr
+
+
+def test_the_model_stops_on_an_unlisted_band(binary, icarus, tmp_path):
+    with pytest.raises(lm.ModelError, match="band 25"):
+        lm.simulate(binary, static_arguments(25), tmp_path, "verilator")
+    done = subprocess.run(["vvp", "-n", str(icarus), *static_arguments(25)], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert "FATAL" in done.stdout + done.stderr and "band 25" in done.stdout + done.stderr
+
+
+def test_the_band_search_stops_on_an_unlisted_band(binary, tmp_path):
+    with pytest.raises(lm.ModelError, match="does not list it"):
+        lm.logic_run(binary, PARTIAL, CHANNEL, tmp_path, "logic")
+
+
+def test_the_logic_locks_without_the_band_it_holds_in_reset(binary, tmp_path):
+    # band 0 is the logic's band until its reset takes effect, and no search for 16 + 1/3 visits it
+    path = tmp_path / "without_band_0.txt"
+    path.write_text("".join(line + "\n" for line in (CASES / "params_nominal.txt").read_text().splitlines()
+                            if not line.startswith("vco 0 ")))
+    result = lm.logic_run(binary, path, CHANNEL, tmp_path, "logic")
+    assert result["lock_time_s"] is not None and result["band"] == 23

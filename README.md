@@ -17,6 +17,8 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit 4501295, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
+The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
+
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | Lowest band's low end, worst of 10 seeds | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | `vco` | schematic |

@@ -200,19 +200,19 @@ The last column says whether that test exists in the repository today.
      - moderate
      - The output frequency must move the way that reduces the phase error, and the ten cycles must follow the model run from the same state and ratio sequence within 20% of the starting offset.
      - Unit tests of the verdict with an inverted and a zero oscillator gain; ``loop_tran`` prints the largest difference from the model
-     - R25_EXISTS
+     - yes (``tests/test_loop_tran_pair.py``); in the clean-clone CI run of 59d7187 the pair's half-difference followed the model within 0.60, 0.87 and 2.00 ps at tt, ss and ff
    * - R26
      - CI did not fit a 2-core machine: 343 CPU minutes and 56 minutes on 8 cores in a clean-clone run, about 170 minutes on 2 cores against CI's 120. The ``noise`` bench measured what ``loop_model`` already measures for the jitter row.
      - serious
      - A budget of 150 CPU minutes for the whole of CI. The ``noise`` bench becomes a recorded make target.
      - The summed ``cpu_s`` of a clean-clone CI run in the README
-     - R26_EXISTS
+     - yes; the ``noise`` bench is the recorded target ``make noise`` (``doc/runs/noise_tt.txt``), and the clean-clone CI run of 59d7187 summed 155.7 CPU minutes, 33 minutes of wall time on 8 cores (over the budget, pending)
    * - R27
      - The divider never ran at the speed band search drives it. The search counts at the middle taps from code 16, so the first ``div23`` cell sees 6.42 to 6.72 GHz at ff and up to 7.57 GHz at ff, 125 °C, 0.665 V, while the ``mmd`` bench ran at 5.28 GHz.
      - moderate
      - The ``mmd`` bench also runs at the highest frequency that the search reaches at its corner, from the oscillator measured in the same bench.
      - ``mmd`` bench at every corner and at the ff hot crossing
-     - R27_EXISTS
+     - yes; 0 ratio errors at the search's fastest clock, 6.12, 5.11 and 6.73 GHz at tt, ss and ff, and 5.96 GHz at the ff hot crossing, where the search reaches less than the oscillator's 7.57 GHz top because code 16 is slower hot (``doc/runs/cross_mmd_ff_hot.txt``)
    * - R28
      - The tracking path's pull leaves a standing phase error of about 0.44 ps a mV at ff, so a settling run that locks 27 mV below the midpoint would carry about 12 ps against the ±5 ps limit.
      - serious
@@ -224,13 +224,13 @@ The last column says whether that test exists in the repository today.
      - serious
      - Judge half the difference of a run 30 ps ahead and one 30 ps behind, for the frequency move and the phase trajectory, against the same half-difference from the model.
      - Unit tests: a correct pair with a modulator charge 2.5 times the correction and a common 0.25% offset passes, inverted and zero gain fail
-     - R29_EXISTS
+     - yes (``tests/test_loop_tran_pair.py``); ``loop_tran`` runs the pair and judges the half-difference at every corner
    * - R30
      - The per-bench budgets summed to 173 CPU minutes against 324 to 343 measured, and two clean-clone runs of the same benches differed by 1.3 times.
      - serious
      - One rule: 150 CPU minutes summed over a clean-clone CI run, no bench corner over 45, reached by removing work that gates nothing or that a bench's own rows do not need.
      - The summed ``cpu_s`` of a clean-clone CI run in the README
-     - R30_EXISTS
+     - yes; the README gives the summed ``cpu_s`` of the clean-clone CI run of 59d7187, 9339 s against 9000 (pending)
    * - R31
      - The temperature ramp never checks bandwidth at the far end. At ss the trim for 19.2 is 19 cold and 23 hot, so a channel calibrated at −40 °C (6.90 to 7.25 MHz) runs near 6.0 MHz at 125 °C.
      - moderate

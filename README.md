@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 4501295, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 59d7187, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
 
@@ -24,24 +24,25 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Lowest band's low end, worst of 10 seeds | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | `vco` | schematic |
 | Highest band's high end, worst of 10 seeds | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | `vco` | schematic |
 | Least overlap of adjacent bands, worst of 10 seeds | ≥ 0.334 | 0.739 | 0.793 | 0.688 | `vco` | schematic |
-| Ratio errors at 5.28 GHz, ratios 9 to 23 | 0 | 0 of 28 | 0 of 28 | 0 of 28 | `mmd` | schematic |
+| Ratio errors at 5.28 GHz and at band search's fastest clock, ratios 9 to 23 | 0 | 0 of 42 | 0 of 42 | 0 of 42 | `mmd` | schematic |
 | Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 16.9 | 17.2 | 16.5 | `pump` | schematic |
 | Reference spur, integer channel, worst of 10 seeds | ≤ −33 dBc (ss) | | −77.6 | | `pump` | schematic |
-| Worst fractional spur over the fraction grid | ≤ −35 dBc | −43.7 | −45.1 | −42.4 | `loop_model` | model |
-| Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.8 | `loop_model` | model |
-| Crossover after trim over the channel grid | 6 to 10 MHz | 7.31 to 7.60 | 6.89 to 7.16 | 7.58 to 7.89 | `loop_model` | model |
+| Worst fractional spur over the fraction grid | ≤ −35 dBc | −43.8 | −45.1 | −42.4 | `loop_model` | model |
+| Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.7 | `loop_model` | model |
+| Crossover after trim over the channel grid | 6 to 10 MHz | 7.30 to 7.56 | 6.89 to 7.14 | 7.54 to 7.90 | `loop_model` | model |
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
-| Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (two runs) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.4% | 11.9% | 16.0% | `loop_tran` | model against schematic |
+| Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (settling run and transistor pair) |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.9% | 11.4% | 16.8% | `loop_tran` | model against schematic |
 | IP power in lock, analog | ≤ 16 mW | 5.50 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
-| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.40 ps | | | `loop_model` | model with measured noise, estimate |
-| Integrated jitter at 12.8, design trim, straight pump curve | ≤ 20 ps | 9.13 ps | | | `noise` | schematic noise through the small-signal loop, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.34 ps | | | `loop_model` | model with measured noise, estimate |
 
 Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 4501295 ended in SIGNOFF OPEN (20 of 24 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. Both of its runs start from the operating points of the bias blocks without `uic`. The stand-in settling run locked at tt (band 12, trim 19) with a mean loop error of 0.31 ps over its 32 judged cycles, a worst 8-cycle mean of 2.03 ps, rms 7.23 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) 0.20 ps, 1.46 ps, 5.78 ps, 220 ns, 0.384 V; at ff (band 6, trim 20) −2.17 ps, −3.48 ps, 9.11 ps, 164 ns, 0.393 V. The ten cycles on transistors, started in lock about 30 ps off (31.2, 31.6 and 28.3 ps), counted every divider period right, gave 0 cycles of the wrong sign out of 8 judged at each corner, answered at 43.7, 43.9 and 46.1 µA a second of phase error, and ended at −27.4, −23.4 and −25.1 ps with a net correction of the right sign (1.40, 2.94 and 3.76 fC). The transistor oscillator started 0.004% off the stand-in's table at tt, +0.233% at ss and −0.019% at ff; at ss the run moved its start by −3.43 mV onto the channel (left −0.004% off). The stand-in oscillator is the band's measured table itself, so its gain is the model's; when it was that table resampled at five points, ff missed model agreement at 22.0% (`doc/failures/loop-stand-in-table-resampled.md`). The model, with the nominal pump, differs from the settling run by 13.4%, 11.9% and 16.0% of the step (14.0%, 10.6% and 15.0% with the worst seed's pump). At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`). The loop figures of earlier bench runs are in `doc/runs/loop_tran_tt.txt`.
+The clean-clone CI run on commit 59d7187 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.06 ps over its 32 judged cycles, rms 7.30 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) −1.47 ps, 5.99 ps, 220 ns, 0.384 V; at ff (band 6, trim 21) −3.48 ps, 9.77 ps, 164 ns, 0.393 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
+
+The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.8/−29.1, +31.0/−29.0 and +28.0/−31.8 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0 ps to −1.95, −1.00 and −3.67 ps, against the model's −2.08, −1.08 and −4.11 ps, a largest difference of 0.60, 0.87 and 2.00 ps. The half-difference in output frequency rose by 3.44, 3.37 and 3.60 MHz on average. At ss the start was moved by −3.47 mV onto the channel, at tt by −0.25 mV. The model, with the nominal pump, differs from the settling run by 13.9%, 11.4% and 16.8% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`).
 
 Other figures of the block benches (schematic, same run):
 
@@ -55,10 +56,12 @@ Other figures of the block benches (schematic, same run):
 | Oscillator power | 4.63 mW | 4.35 mW | 5.09 mW | `vco` |
 | Up/down mismatch over the window, worst of 10 seeds (plan 3%) | 1.57% | 1.44% | 1.88% | `pump` |
 | Divider sampling lead before its output edge at 5.28 GHz | 0.569 ns | 0.570 ns | 0.567 ns | `mmd` |
+| Band search's fastest clock (code, tap) | 6.120 GHz (24, 2) | 5.106 GHz (31, 3) | 6.728 GHz (16, 2) | `mmd` |
+| Oscillator codes the model's table lists | 16 | 19 | 12 | `loop_model` |
 | Closed-loop −3 dB bandwidth, widest channel | 12.2 MHz | 11.7 MHz | 12.4 MHz | `loop_model` |
 | Model step answer against the small-signal loop | 8.3% | 7.5% | 8.8% | `loop_model` |
 
-At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 17 and trims 16 to 21 at tt in the model. The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
+At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 16 and trims 16 to 21 at tt in the model (code 16 rather than 17 at 19.2 now that the table lists only the codes the search reaches, which are read in a different order in their decks). The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
 
 The logic bench closes the loops around the model at the typical corner's parameters (`model/params_tt.txt`, made by `make loop_model_params`). It runs cold start to lock on every grid channel, a sweep across two band boundaries in 0.1% steps, a calibration that can't succeed (a band table with a gap around the channel), loss of lock by an oscillator moved 7% and recalibration, lock held for 2000 windows at 16 + 1/3 and 12.8, no lock with the oscillator pinned 1% and 0.3% off, 1000 channel writes at random phases against `fdiv` with a checker for torn words, every bad register input, and a check that the 1/16 sequence does not repeat within 2^20 cycles. The reset test runs the same RTL under Icarus and fails on any unknown output.
 
@@ -70,7 +73,19 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 4501295 (tt, ss, ff): `loop_tran` 1981, 1983, 2158 (the settling run 808, 794, 824; the transistor run with its probes 380, 308, 403; the model's block measurements 392, 461, 438); `loop_model` 4143, 579, 426 (at tt it measures the oscillator's noise at two channels); `noise` 2019 at tt, the only corner at which its row is judged; `vco` 508, 584, 460; `mmd` 252, 246, 266; `pump` 155, 162, 169; `logic` 51 once. The whole CI run took 2724 s (45 minutes) of wall time on 8 cores, against 2387 s for commit 4550fd7, which had no noise bench. Run times vary two- to threefold between machines, and every machine runs the same ngspice 45.
+CPU seconds a corner in the clean-clone CI run of commit 59d7187 (tt, ss, ff):
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| `loop_tran` | 1454 | 1279 | 1505 | 4238 |
+| `loop_model` | 1974 | 312 | 257 | 2543 |
+| `vco` | 400 | 454 | 354 | 1208 |
+| `mmd` | 321 | 302 | 342 | 965 |
+| `pump` | 105 | 101 | 141 | 348 |
+| `logic` | 38 | | | 38 |
+| All | | | | 9339 (155.7 minutes) |
+
+The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The largest corner is `loop_model` at tt (32.9 minutes, most of it the oscillator's noise), and the sum is 5.7 minutes over (pending). In `loop_tran` the settling run took 391, 380 and 397 s and each transistor run of the pair 261 to 372 s. The whole CI run took 1969 s (33 minutes) of wall time on 8 cores, against 2724 s for commit 4501295. Run times vary two- to threefold between machines, and a bench run alone takes about a quarter less CPU than the same bench inside CI.
 
 ## Control logic and registers
 
@@ -98,7 +113,9 @@ The register bus is synchronous to `refclk`. Reads are registered, so `rdata` sh
 
 `model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner, the PFD and pump deliver the measured charge against phase offset of the worst mismatch seed scaled by the trim code, `vset` pulls `vctl` onto the selected tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`, and the next divider edge comes from integrating the oscillator frequency over the filter's trajectory. `model/loop_top.sv` puts it around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from `model/loop_response.py` (python-control) at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench checks them against the model's own answer to a phase step.
 
-`step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench. The settling run's transistors have no mismatch draw, so the model it is held against takes the nominal pump, whose curve and current the same decks measure without a draw; the model's own rows keep the worst seed's pump, and the bench prints the comparison with that model too (`model_step_error_worst_seed_pct`), which gates nothing.
+`step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench. The settling run's transistors have no mismatch draw, so the model it is held against takes the nominal pump, whose curve and current the same decks measure without a draw; the model's own rows keep the worst seed's pump. `loop_tran` writes the model's parameter file itself, with the bands it measured, the nominal pump, the `vset` taps and the filter, and the model stops with an error if a run selects a band that the file does not list.
+
+`loop_model` measures the oscillator only at the codes that band search reaches on the five grid channels, each followed at its target and 1% either side so that a near tie in the model's counts cannot reach an unmeasured code, together with the code below each kept code. That was 19 codes at ss in a bench run (`build/lead/lm_ss`, schematic, 402 CPU s against 636 s for all 32 codes in a run on the same machine). `make loop_model_params` measures all 32 codes (`--full-table`), because the logic bench sweeps across band boundaries. The model checks the band from the divider's first edge on, since the logic drives band 0 until its reset takes effect (`doc/failures/loop-model-unlisted-band-at-reset.md`).
 
 
 ## Noise and jitter
@@ -111,23 +128,25 @@ The device noise comes from `.noise` at 30 instants of the cycle. At each instan
 
 The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer are not measured yet.
 
-`loop_model` at tt measures the oscillator at the lock points of 12.8 and 19.2 and takes its noise for the channels between from those two, linearly in the logarithm of each density against the logarithm of the frequency. The `noise` bench measures the oscillator where 12.8 locks at its corner, with the pump trim that puts the crossover nearest 8 MHz and a straight pump curve, and its jitter is held to the specification's limit at tt (`integrated_jitter_noise_bench`), the only corner at which sign-off runs it.
+`loop_model` at tt measures the oscillator at the lock point of 12.8, where the modulator term is largest, and takes the other grid channels' oscillator noise from that measurement scaled as the square of their carrier, a design estimate. When a channel without a measured oscillator comes out worst, the oscillator is measured there too and every channel is computed again, so the judged figure always rests on a measured oscillator, and the bench prints that channel as `jitter_measured_channel`. The scaling is pessimistic at the upper channels: measured at 19.2 in the earlier CI run, the oscillator's share was 3.38 ps, and scaled from 12.8 it is 3.81 ps.
 
-The figures below are estimates from the clean-clone CI run of commit 4501295 at tt (schematic). `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
+The `noise` bench measures the oscillator where 12.8 locks, with the trim for an 8 MHz crossover and a straight pump curve. Sign-off does not run it, because `integrated_jitter` judges the same kind of estimate at every grid channel. `make noise` runs it at tt from a copy of the configuration with the bench and its row from `bench/noise.toml`, records it in `doc/runs/noise_tt.txt` and draws the plot below.
+
+The figures below are estimates from the clean-clone CI run of commit 59d7187 at tt (schematic), with the oscillator measured at 12.8 and scaled to the other channels. `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
 
 | N | Band, trim | Jitter | Oscillator | Modulator | Pump | R1 | Reference |
 |---|---|---|---|---|---|---|---|
-| 12.8 | 6, 16 | 8.40 ps | 3.87 | 7.42 | 0.36 | 0.64 | 0.12 |
-| 13.5 | 7, 17 | 8.10 ps | 3.78 | 7.13 | 0.35 | 0.60 | 0.12 |
-| 16 + 1/3 | 12, 19 | 7.01 ps | 3.56 | 6.01 | 0.30 | 0.54 | 0.12 |
-| 17.75 | 14, 20 | 6.53 ps | 3.47 | 5.49 | 0.30 | 0.52 | 0.12 |
-| 19.2 | 17, 21 | 6.08 ps | 3.38 | 5.02 | 0.28 | 0.49 | 0.12 |
+| 12.8 | 6, 16 | 8.34 ps | 3.76 (measured) | 7.41 | 0.36 | 0.63 | 0.12 |
+| 13.5 | 7, 17 | 8.09 ps | 3.74 (scaled) | 7.14 | 0.35 | 0.60 | 0.12 |
+| 16 + 1/3 | 12, 19 | 7.09 ps | 3.73 (scaled) | 6.00 | 0.30 | 0.54 | 0.12 |
+| 17.75 | 14, 20 | 6.69 ps | 3.72 (scaled) | 5.53 | 0.30 | 0.52 | 0.12 |
+| 19.2 | 16, 21 | 6.23 ps | 3.73 (scaled) | 4.96 | 0.28 | 0.49 | 0.12 |
 
-The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.3 dBc/Hz at 3.19 GHz and −76.7 dBc/Hz at 4.79 GHz, and L(10 MHz) = −100.0 and −97.5 dBc/Hz. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench at the same corner, with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.2 dBc/Hz at 3.18 GHz. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 
-The plot is made by `doc/plots/phase_noise.py` from the record `phase_noise_n12_8.txt` that `loop_model` wrote at tt in that CI run.
+The plot is made by `doc/plots/phase_noise.py` from the `noise` bench's record `phase_noise.txt` in the `make noise` run of 2026-12-23 (schematic, estimate), at 12.8 with the design trim and a straight pump curve.
 
 ## Crossings and temperature
 
@@ -241,7 +260,7 @@ The tests, which install the Python packages first, as `make loop_tran` does:
 
     make test
 
-`make vco`, `make mmd`, `make pump`, `make noise`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make crossings` (each block's shortest bench at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make wireload` (every bench with 0.30 fF a net) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
+`make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make crossings` (each block's shortest bench at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make wireload` (every bench with 0.30 fF a net), `make noise` (the noise bench at tt outside sign-off, with the phase-noise plot) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
 
 ## Repository
 

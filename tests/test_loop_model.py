@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from fractions import Fraction
 from pathlib import Path
@@ -12,23 +11,6 @@ import loop_response as lr
 CASES = Path(__file__).resolve().parent / "cases"
 NOMINAL = CASES / "params_nominal.txt"
 CHANNEL = 16 + Fraction(1, 3)
-
-
-@pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    if not shutil.which("verilator"):
-        pytest.fail("verilator is not installed")
-    return lm.build(tmp_path_factory.mktemp("model"))
-
-
-@pytest.fixture(scope="module")
-def icarus(tmp_path_factory):
-    if not shutil.which("iverilog"):
-        pytest.fail("iverilog is not installed")
-    target = tmp_path_factory.mktemp("icarus") / "loop_top.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(lm.ROOT / source) for source in lm.SOURCES],
-                   check=True)
-    return target
 
 
 def with_pump(tmp_path, name, change):

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from fractions import Fraction
 from pathlib import Path
@@ -337,23 +336,6 @@ def test_a_written_partial_file_reads_back(tmp_path):
         assert np.allclose(again["vco"][code][0], values["vco"][code][0])
     with pytest.raises(lm.ModelError):
         lm.read_params(tmp_path / "copy.txt")
-
-
-@pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    if not shutil.which("verilator"):
-        pytest.fail("verilator is not installed")
-    return lm.build(tmp_path_factory.mktemp("model"))
-
-
-@pytest.fixture(scope="module")
-def icarus(tmp_path_factory):
-    if not shutil.which("iverilog"):
-        pytest.fail("iverilog is not installed")
-    target = tmp_path_factory.mktemp("icarus") / "loop_top.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(lm.ROOT / source) for source in lm.SOURCES],
-                   check=True)
-    return target
 
 
 def static_arguments(band):

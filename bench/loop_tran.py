@@ -45,8 +45,15 @@ JUDGED_CYCLES = 32
 
 # runs
 # At a 1 ps maximum step every whole transistor run stopped with a timestep too small just past 238 ns
-# (2^-22 s), so the loop runs at 2 ps, and the oscillator table is read at the same step.
+# (2^-22 s), so the whole loop on transistors runs at 2 ps.
 MAX_STEP = 2e-12
+# The transistor pair runs at 3 ps, 82 steps a cycle at the channel, and the oscillator table that fits
+# the stand-in and the model is read at the same step. 3 ps is the coarsest step at which the vco
+# bench's ff decks run (at 4 ps they stop with a timestep too small). With the solver options of
+# "transistor loop" and a 7 ns lead-in, against a run at 2 ps, the closed-loop options and a 10 ns
+# lead-in at tt, the pair's answer scaled to a 30 ps start moved by at most 0.36 ps and its frequency by
+# 0.25 MHz, for a third fewer solver iterations (doc/runs/loop_tran_pair_step_check.txt).
+PAIR_STEP = 3e-12
 # The stand-in oscillator integrates its phase, so its frequency does not depend on the step, and the
 # settling run takes 4 ps to keep within the bench's CPU budget. Its loop error was checked once
 # against 2 ps and 1 ps runs.
@@ -78,7 +85,11 @@ REFERENCE_EDGE = 20e-12
 EARLY_WIDTH = REF_PERIOD / 4
 MASH_RESET = 0.2e-9
 POWER_RAMP = 100e-12
-DIVIDER_ON = 10e-9
+# The oscillator runs alone until DIVIDER_ON, and its frequency is read from FREQUENCY_FROM on, where it
+# has settled: at tt it read 4.08419 GHz from 5 to 7.5 ns and 4.08414 GHz from 7.5 to 10 ns, but 0.046%
+# slow from 2.5 to 5 ns, over the retune's tolerance.
+DIVIDER_ON = 7e-9
+FREQUENCY_FROM = 5e-9
 COPY_EDGE = 1e-9
 
 
@@ -134,14 +145,14 @@ def bracketing_codes(mid_frequency, target=TARGET, codes=32):
     return low, high
 
 
-def oscillator_table(folder):
+def oscillator_table(folder, step=PAIR_STEP):
     """f(code, vctl) of the bands that choose_band needs, fed from bias, loaded as in pll_core and read at
-    the loop's own step: {code: (vctl array, frequency array)}, and the codes measured beyond the two
-    that bracket the channel at the mid tap."""
+    the transistor runs' own step: {code: (vctl array, frequency array)}, and the codes measured beyond
+    the two that bracket the channel at the mid tap."""
     import vco
 
     def measure(codes, taps):
-        return vco.measure_codes(codes, taps, folder, MAX_STEP)
+        return vco.measure_codes(codes, taps, folder, step)
 
     def bands(codes):
         runs = measure(codes, vco.TAPS)
@@ -493,7 +504,7 @@ START_NOTE = ["* The .ic values, from the operating points of the bias blocks, h
 
 
 def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, window, initial, vco_table=None,
-              early=None, copy=True):
+              early=None, copy=True, options="loop"):
     """The closed-loop deck. Kit cells that feed or load only stand-ins are left out, because the extracted
     cells cost more than the blocks around them: the band ties before a stand-in oscillator, the clock
     load after a stand-in buffer, and the ratio buffers and modulator clock buffer around a stand-in
@@ -512,7 +523,7 @@ def loop_deck(title, data, stand_ins, band, trim, first_edge, stop, max_step, wi
         spicerun.header_lines(),
         *includes,
         core,
-        spicerun.option_line("loop"),
+        spicerun.option_line(options),
         "",
         "* supplies: one source for each analog block, one for the logic side",
         "* The divider is powered up only once the oscillator runs. Its power-up edge reaches the PFD, so the",
@@ -620,13 +631,15 @@ class Start:
     frequency: float           # oscillator before the divider powers up, after any retune (Hz)
     first_frequency: float     # the same before any retune (Hz)
     vctl_shift: float          # the retune's shift of vctl and the filter's inner node (V)
+    options: str               # the solver options of its runs (a kind of spicerun.OPTIONS)
 
 
-def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, tune_gain=None):
+def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, tune_gain=None, options="loop"):
     """The start of closed-loop runs with vctl and the filter's inner node at `zero`: the operating points
     and the two probes that place the reference train, which depend on the state alone. With `tune_gain`
     (Hz/V), a start whose oscillator misses the channel by more than TUNE_TOLERANCE is moved once along
-    that gain, vctl and the inner node together, so that the runs start in lock."""
+    that gain, vctl and the inner node together, so that the runs start in lock. `options` names the
+    solver options of every run from this start."""
     vdd = spicerun.corner_param("vdd")
 
     # First feedback edge, with the reference held back. The deck is the closed loop's own up to its
@@ -637,7 +650,7 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
 
     def probe(suffix, title, initial, early=None):
         deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
-                         (DIVIDER_ON, probe_stop), initial, vco_table, early)
+                         (DIVIDER_ON, probe_stop), initial, vco_table, early, options=options)
         runs.run(deck, f"{name}_{suffix}")
         return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", COLUMNS)
 
@@ -658,7 +671,7 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
         taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
         edges = (taken, following(time, values, taken)[0])
         clock = waves.crossings(time, values[:, 2], vdd / 2)
-        clock = clock[(clock > DIVIDER_ON / 2) & (clock < DIVIDER_ON)]
+        clock = clock[(clock > FREQUENCY_FROM) & (clock < DIVIDER_ON)]
         if clock.size < 8:
             raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
         return initial, time, values, edges, (clock.size - 1) / (clock[-1] - clock[0])
@@ -691,7 +704,7 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
                                     REF_PERIOD / MEAN_RATIO)
     return Start(name, tuple(stand_ins), band, trim, vco_table, max_step, initial, float(edges[0]),
                  float(edges[1] - edges[0]), float(path_delay), float(early), float(answered[0]), index,
-                 float(sequence[index]), float(frequency), float(first_frequency), float(shift))
+                 float(sequence[index]), float(frequency), float(first_frequency), float(shift), options)
 
 
 def sequence_index(clocks, stand_in):
@@ -724,7 +737,7 @@ def run_from(runs, start, name, phase, length, window_cycles):
     window = (stop - window_cycles * REF_PERIOD, stop)
     deck = loop_deck(f"bedframe-pll closed loop, {name} run, 16 + 1/3", f"{name}.dat", start.stand_ins, start.band,
                      start.trim, first_edge, stop, start.max_step, window, start.initial, start.vco_table, start.early,
-                     copy="mmd" not in start.stand_ins)
+                     copy="mmd" not in start.stand_ins, options=start.options)
     text = runs.run(deck, name)
     time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", COLUMNS)
     return LoopRun(name, time, values, text, first_edge, start.power_up_edge, start.path_delay, stop, start.frequency,
@@ -943,6 +956,43 @@ def step_check(coarse, fine):
     return float(np.max(np.abs(means))), float(np.max(np.abs(first - second)))
 
 
+def load_pair(folder):
+    """The pair's half-difference from the cycle records that a run of this bench leaves in `folder`:
+    (reference edges from the first pair, half the difference of the own phase error, ahead less behind,
+    and of the oscillator frequency), in seconds and hertz."""
+    columns = []
+    for side in ("ahead", "behind"):
+        path = Path(folder) / f"transistor_{side}_cycles.txt"
+        if not path.is_file():
+            raise LoopError(f"{path} is missing")
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError:
+            raise LoopError(f"{path} holds a line that is not three numbers") from None
+        if data.shape[1] != 3 or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+            raise LoopError(f"{path} is not a whole cycle record of the pair")
+        columns.append(data)
+    ahead, behind = columns
+    if ahead.shape != behind.shape or np.max(np.abs(ahead[:, 0] - behind[:, 0])) > REF_PERIOD / 4:
+        raise LoopError(f"the pair's records in {folder} are not aligned cycle by cycle")
+    return ahead[:, 0], (ahead[:, 1] - behind[:, 1]) / 2, (ahead[:, 2] - behind[:, 2]) / 2
+
+
+def pair_step_check(coarse, fine, offset=OFFSET):
+    """How far two runs of the pair at different steps answer apart: the largest difference of their own
+    phase error half-differences over the cycles, each scaled to a start of `offset` (the loop is linear
+    in it, and the runs start a little apart), and the same of their frequency half-differences (s, Hz).
+    coarse and fine are load_pair's (edges, half own error, half frequency)."""
+    (times, half, move), (fine_times, fine_half, fine_move) = coarse, fine
+    if times.size != fine_times.size or np.max(np.abs(times - fine_times)) > REF_PERIOD / 4:
+        raise LoopError("the two pairs do not cover the same cycles")
+    if not (abs(half[0]) > 0 and abs(fine_half[0]) > 0):
+        raise LoopError("a pair starts with no difference, so its answer can't be scaled")
+    scale, fine_scale = offset / half[0], offset / fine_half[0]
+    return (float(np.max(np.abs(half * scale - fine_half * fine_scale))),
+            float(np.max(np.abs(move * scale - fine_move * fine_scale))))
+
+
 def save_record(path, judgement, step):
     np.savetxt(path, np.column_stack([judgement.times, judgement.raw_error, judgement.loop_error]),
                header=f"maximum step {step:g} s\nreference_edge_s raw_error_s loop_error_s")
@@ -970,7 +1020,19 @@ def main():
     parser.add_argument("--check-step", type=float, default=CHECK_STEP, help="maximum step of the step check")
     parser.add_argument("--settling-step", type=float, default=SETTLING_STEP, help="maximum step of the settling run")
     parser.add_argument("--settle", type=float, default=SETTLE, help="time allowed to settle before the judged cycles")
+    parser.add_argument("--pair-step", type=float, default=PAIR_STEP,
+                        help="maximum step of the transistor pair and of the oscillator table it is fitted to")
+    parser.add_argument("--compare-pairs", nargs=2, metavar=("COARSE", "FINE"),
+                        help="compare the transistor pairs that two runs of this bench left in their folders, "
+                             "and stop")
     args = parser.parse_args()
+
+    if args.compare_pairs:
+        coarse, fine = (load_pair(path) for path in args.compare_pairs)
+        phase, frequency = pair_step_check(coarse, fine)
+        print(f"pair_step_check_ps = {phase * 1e12:.3f}")
+        print(f"pair_step_check_mhz = {frequency / 1e6:.4f}")
+        return
 
     folder = spicerun.run_dir()
     runs = Runs(folder)
@@ -980,7 +1042,8 @@ def main():
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
 
     # band, preset and trim
-    table, further = oscillator_table(folder)
+    step = MAX_STEP if args.full else args.pair_step
+    table, further = oscillator_table(folder, step)
     table_seconds = spicerun.cpu_seconds() - started
     band, preset, gain = choose_band(table)
     frequency, impedance = filter_impedance(runs, ())
@@ -988,6 +1051,7 @@ def main():
     vco_table = stand_in_table(*table[band])
     print(f"# oscillator table: bands {', '.join(map(str, sorted(table)))} at four taps")
     print(f"table_bands = {len(table)}")
+    print(f"transistor_step_ps = {step * 1e12:g}")
     print(f"table_bands_added = {len(further)}")
 
     def table_frequency(volts):
@@ -1052,7 +1116,8 @@ def main():
         local_gain = (table_frequency(vctl + 0.01) - table_frequency(vctl - 0.01)) / 0.02
         if not local_gain > 0:
             raise LoopError(f"the oscillator table gives no gain at {vctl:.4f} V")
-        start = prepare(runs, "transistor", (), band, trim, vctl, zero, None, MAX_STEP, tune_gain=local_gain)
+        start = prepare(runs, "transistor", (), band, trim, vctl, zero, None, step, tune_gain=local_gain,
+                        options="transistor loop")
         pair = {}
         for side, sign in (("ahead", 1), ("behind", -1)):
             locked_run = run_from(runs, start, f"transistor_{side}", judgement.phase_error + sign * OFFSET,

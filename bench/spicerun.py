@@ -50,6 +50,10 @@ OPTIONS = {
     # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference
     # buffer's output fell (stand-in run, band 6, 4 ps step); the same deck runs through at 0.1 fC.
     "loop": "method=trap klu abstol=1e-11 chgtol=1e-16",
+    # The transistor pair of loop_tran: the closed-loop options with the oscillator decks' relative
+    # tolerance of 0.2%, which took a third of the solver iterations off the pair's runs at tt. The pair's
+    # check against a run at the default tolerance is in loop_tran's PAIR_STEP comment.
+    "transistor loop": "method=trap klu abstol=1e-11 chgtol=1e-16 reltol=2e-3",
 }
 
 

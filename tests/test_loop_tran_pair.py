@@ -183,6 +183,91 @@ def test_a_missing_garbled_or_misaligned_record_fails(name):
         lt.pair_verdict(*records, *models)
 
 
+# the pair at two steps
+
+def save_pair(folder, gain=GAIN, start=OFFSET, swap=False):
+    """The cycle records that the bench leaves for a pair of the discrete loop started +-start apart."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ahead, _, _ = discrete_run(start, gain)
+    behind, _, _ = discrete_run(-start, gain)
+    if swap:
+        ahead, behind = behind, ahead
+    for side, record in (("ahead", ahead), ("behind", behind)):
+        np.savetxt(folder / f"transistor_{side}_cycles.txt", np.column_stack(record),
+                   header="reference_edge_from_first_pair_s own_phase_error_s oscillator_hz")
+    return folder
+
+
+def test_the_same_loop_at_another_start_compares_equal(tmp_path):
+    # the runs start 26 and 34 ps apart, which the scaling to 30 ps takes out
+    coarse = lt.load_pair(save_pair(tmp_path / "coarse", start=26e-12))
+    fine = lt.load_pair(save_pair(tmp_path / "fine", start=34e-12))
+    phase, frequency = lt.pair_step_check(coarse, fine)
+    assert phase < 0.05e-12
+    assert frequency < 0.01e6
+
+
+def test_the_half_difference_is_ahead_less_behind(tmp_path):
+    times, half, move = lt.load_pair(save_pair(tmp_path / "pair"))
+    assert half[0] == pytest.approx(OFFSET)
+    assert np.mean(move) > 0
+
+
+@pytest.mark.parametrize("order", ["coarse off", "fine off"])
+def test_a_gain_off_by_two_shows_in_either_order(tmp_path, order):
+    right = lt.load_pair(save_pair(tmp_path / "right"))
+    wrong = lt.load_pair(save_pair(tmp_path / "wrong", gain=2 * GAIN))
+    pairs = (wrong, right) if order == "coarse off" else (right, wrong)
+    phase, frequency = lt.pair_step_check(*pairs)
+    # the loop corrects about 20 ps of the 30 ps in ten cycles at the right gain
+    assert phase > 3e-12
+    assert frequency > 1e6
+
+
+def test_swapped_sides_scale_back_to_the_same_answer(tmp_path):
+    # swapping the runs turns the start's sign and the answer's sign together, so the scaled answers agree;
+    # a swap that turned only one of them would be a sign fault
+    right = lt.load_pair(save_pair(tmp_path / "right"))
+    swapped = lt.load_pair(save_pair(tmp_path / "swapped", swap=True))
+    assert swapped[1][0] == pytest.approx(-OFFSET)
+    assert lt.pair_step_check(right, swapped)[0] < 0.05e-12
+    inverted = (swapped[0], swapped[1], -swapped[2])
+    assert lt.pair_step_check(right, inverted)[1] > 1e6
+
+
+@pytest.mark.parametrize("damage", ["missing", "text", "two columns", "short", "not finite", "misaligned"])
+def test_a_missing_or_garbled_pair_record_fails(tmp_path, damage):
+    folder = save_pair(tmp_path / "pair")
+    path = folder / "transistor_behind_cycles.txt"
+    data = np.loadtxt(path)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "text":
+        path.write_text(path.read_text() + "0 a 1\n")
+    elif damage == "two columns":
+        np.savetxt(path, data[:, :2])
+    elif damage == "short":
+        np.savetxt(path, data[:2])
+    elif damage == "not finite":
+        data[4, 1] = np.nan
+        np.savetxt(path, data)
+    else:
+        data[:, 0] += REF_PERIOD / 2
+        np.savetxt(path, data)
+    with pytest.raises(lt.LoopError):
+        lt.load_pair(folder)
+
+
+def test_pairs_over_different_cycles_fail(tmp_path):
+    coarse = lt.load_pair(save_pair(tmp_path / "coarse"))
+    short = tuple(column[:-1] for column in coarse)
+    with pytest.raises(lt.LoopError):
+        lt.pair_step_check(coarse, short)
+    flat = (coarse[0], np.zeros_like(coarse[1]), coarse[2])
+    with pytest.raises(lt.LoopError):
+        lt.pair_step_check(coarse, flat)
+
+
 # the first pair's place in the modulator's sequence
 
 @pytest.mark.parametrize("clocks, stand_in, index", [(2, True, 1), (2, False, 0), (3, False, 1), (3, True, 2)])
@@ -254,7 +339,7 @@ def fake_bands(monkeypatch, gains=None, target=None):
     asked = []
 
     def measure_codes(codes, taps, folder=None, step=None, **_):
-        assert step == lt.MAX_STEP
+        assert step == lt.PAIR_STEP
         asked.append((sorted(codes), list(taps)))
         return {(code, tap): SimpleNamespace(vctl=TAP_VOLTS[tap], freq=3.2e9 + 60e6 * code
                                              + gains.get(code, 1e9) * (TAP_VOLTS[tap] - 0.40))

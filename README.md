@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 59d7187, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit fdbfe11, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
 
@@ -33,16 +33,18 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
 | Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (settling run and transistor pair) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.9% | 11.4% | 16.8% | `loop_tran` | model against schematic |
-| IP power in lock, analog | ≤ 16 mW | 5.50 | | | `loop_tran` | schematic |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.8% | 11.6% | 15.6% | `loop_tran` | model against schematic |
+| IP power in lock, analog | ≤ 16 mW | 5.49 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.34 ps | | | `loop_model` | model with measured noise, estimate |
 
 Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 59d7187 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.06 ps over its 32 judged cycles, rms 7.30 ps, settled at 184 ns, `vctl` 0.404 V; at ss (band 22, trim 20) −1.47 ps, 5.99 ps, 220 ns, 0.384 V; at ff (band 6, trim 21) −3.48 ps, 9.77 ps, 164 ns, 0.393 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
+The clean-clone CI run on commit fdbfe11 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The benches other than `loop_tran` are unchanged since commit 59d7187 and gave the same figures. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 1.98 ps over its 32 judged cycles, rms 7.34 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) −1.45 ps, 5.98 ps, 220 ns, 0.383 V; at ff (band 6, trim 21) −3.56 ps, 9.76 ps, 164 ns, 0.389 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
 
-The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.8/−29.1, +31.0/−29.0 and +28.0/−31.8 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0 ps to −1.95, −1.00 and −3.67 ps, against the model's −2.08, −1.08 and −4.11 ps, a largest difference of 0.60, 0.87 and 2.00 ps. The half-difference in output frequency rose by 3.44, 3.37 and 3.60 MHz on average. At ss the start was moved by −3.47 mV onto the channel, at tt by −0.25 mV. The model, with the nominal pump, differs from the settling run by 13.9%, 11.4% and 16.8% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`).
+The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.7/−29.3, +31.0/−29.1 and +27.8/−31.9 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0, 30.0 and 29.8 ps to −2.04, −0.99 and −3.43 ps, against the model's −2.12, −1.08 and −4.06 ps, a largest difference of 0.71, 0.85 and 1.39 ps. The half-difference in output frequency rose by 3.48, 3.37 and 3.54 MHz on average. The start was moved onto the channel by −0.68 mV at tt, −3.60 mV at ss and +1.14 mV at ff. The model, with the nominal pump, differs from the settling run by 13.8%, 11.6% and 15.6% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`).
+
+The pair and the oscillator table it is fitted to run at a 3 ps maximum step, 82 steps a cycle at the channel and the coarsest at which the `vco` bench's ff decks run, with a relative tolerance of 0.2%, and the divider powers up at 7 ns, once the oscillator has settled. Against a run at 2 ps, 0.1% and 10 ns at tt, the pair's half-difference, scaled to a 30 ps start, moved by at most 0.36 ps and its frequency by 0.25 MHz, with a third fewer solver iterations in the pair's runs (`doc/runs/loop_tran_pair_step_check.txt`, schematic). ss and ff were not checked against a finer run.
 
 Other figures of the block benches (schematic, same run):
 
@@ -73,19 +75,19 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 59d7187 (tt, ss, ff):
+CPU seconds a corner in the clean-clone CI run of commit fdbfe11 (tt, ss, ff), and in brackets that of commit 59d7187 on an earlier machine:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 1454 | 1279 | 1505 | 4238 |
-| `loop_model` | 1974 | 312 | 257 | 2543 |
-| `vco` | 400 | 454 | 354 | 1208 |
-| `mmd` | 321 | 302 | 342 | 965 |
-| `pump` | 105 | 101 | 141 | 348 |
-| `logic` | 38 | | | 38 |
-| All | | | | 9339 (155.7 minutes) |
+| `loop_tran` | 1451 (1454) | 1196 (1279) | 1626 (1505) | 4273 (4238) |
+| `loop_model` | 2394 (1974) | 412 (312) | 327 (257) | 3133 (2543) |
+| `vco` | 499 (400) | 577 (454) | 442 (354) | 1518 (1208) |
+| `mmd` | 425 (321) | 412 (302) | 463 (342) | 1300 (965) |
+| `pump` | 154 (105) | 137 (101) | 166 (141) | 457 (348) |
+| `logic` | 50 (38) | | | 50 (38) |
+| All | | | | 10730, 178.8 minutes (9339, 155.7 minutes) |
 
-The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The largest corner is `loop_model` at tt (32.9 minutes, most of it the oscillator's noise), and the sum is 5.7 minutes over (pending). In `loop_tran` the settling run took 391, 380 and 397 s and each transistor run of the pair 261 to 372 s. The whole CI run took 1969 s (33 minutes) of wall time on 8 cores, against 2724 s for commit 4501295. Run times vary two- to threefold between machines, and a bench run alone takes about a quarter less CPU than the same bench inside CI.
+The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The run of fdbfe11 summed 178.8 minutes, 28.8 over (pending), and its largest corner was `loop_model` at tt (39.9 minutes, within 45, most of it the oscillator's kick runs). The benches other than `loop_tran` ran the same code as in the run of 59d7187 and took 6492 CPU s against 5101, 1.27 times as long, so this machine ran slower under eight benches at once. `loop_tran` took a third fewer solver iterations in its transistor pair and about a seventh fewer over the whole bench at tt, and at the earlier run's speed its sum would have been about 3360 s; that is a figure scaled by the other benches' ratio, not a measurement. The whole CI run took 2231 s (37 minutes) of wall time on 8 cores, 180 minutes of user time. Run times vary two- to threefold between machines, and a bench run alone takes about a quarter less CPU than the same bench inside CI.
 
 ## Control logic and registers
 

@@ -853,6 +853,16 @@ class PairVerdict:
     reasons: list
 
 
+def half_difference(ahead, behind):
+    """Half the difference, ahead less behind, of each of the pair's per-cycle columns."""
+    return tuple((first - second) / 2 for first, second in zip(ahead, behind))
+
+
+def cycles_path(folder, side):
+    """The cycle record that the bench leaves for one run of the pair."""
+    return Path(folder) / f"transistor_{side}_cycles.txt"
+
+
 def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=PAIR_SHARE, period=REF_PERIOD):
     """The loop's answer, judged on half the difference of two runs from the same state and ratio sequence,
     one started ahead and one behind. ahead and behind are (reference edges from the first pair, own phase
@@ -888,9 +898,8 @@ def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=
     if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
         raise LoopError("the pair's records are not aligned cycle by cycle")
 
-    (_, own_ahead, frequency_ahead), (_, own_behind, frequency_behind) = columns[:2]
-    half = (own_ahead - own_behind) / 2
-    move = float(np.mean((frequency_ahead - frequency_behind) / 2))
+    half, frequency_half = half_difference(columns[0][1:], columns[1][1:])
+    move = float(np.mean(frequency_half))
     model = (columns[2][1] - columns[3][1]) / 2
     difference = float(np.max(np.abs(half - model)))
     moved = float(np.max(np.abs(model - model[0])))
@@ -962,7 +971,7 @@ def load_pair(folder):
     and of the oscillator frequency), in seconds and hertz."""
     columns = []
     for side in ("ahead", "behind"):
-        path = Path(folder) / f"transistor_{side}_cycles.txt"
+        path = cycles_path(folder, side)
         if not path.is_file():
             raise LoopError(f"{path} is missing")
         try:
@@ -975,7 +984,7 @@ def load_pair(folder):
     ahead, behind = columns
     if ahead.shape != behind.shape or np.max(np.abs(ahead[:, 0] - behind[:, 0])) > REF_PERIOD / 4:
         raise LoopError(f"the pair's records in {folder} are not aligned cycle by cycle")
-    return ahead[:, 0], (ahead[:, 1] - behind[:, 1]) / 2, (ahead[:, 2] - behind[:, 2]) / 2
+    return (ahead[:, 0], *half_difference(ahead[:, 1:].T, behind[:, 1:].T))
 
 
 def pair_step_check(coarse, fine, offset=OFFSET):
@@ -1124,7 +1133,7 @@ def main():
                                   (LOCKED_CYCLES + 0.5) * REF_PERIOD, LOCKED_CYCLES)
             pair[side] = (locked_run, locked_response(locked_run, vdd, mean_phase),
                           spicerun.measured(locked_run.log, "vctl_avg"))
-            np.savetxt(folder / f"transistor_{side}_cycles.txt",
+            np.savetxt(cycles_path(folder, side),
                        np.column_stack([pair[side][1].times, pair[side][1].own, pair[side][1].frequency]),
                        header="reference_edge_from_first_pair_s own_phase_error_s oscillator_hz")
         print_figures("transistor_", {

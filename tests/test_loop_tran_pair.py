@@ -193,7 +193,7 @@ def save_pair(folder, gain=GAIN, start=OFFSET, swap=False):
     if swap:
         ahead, behind = behind, ahead
     for side, record in (("ahead", ahead), ("behind", behind)):
-        np.savetxt(folder / f"transistor_{side}_cycles.txt", np.column_stack(record),
+        np.savetxt(lt.cycles_path(folder, side), np.column_stack(record),
                    header="reference_edge_from_first_pair_s own_phase_error_s oscillator_hz")
     return folder
 
@@ -238,7 +238,7 @@ def test_swapped_sides_scale_back_to_the_same_answer(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "text", "two columns", "short", "not finite", "misaligned"])
 def test_a_missing_or_garbled_pair_record_fails(tmp_path, damage):
     folder = save_pair(tmp_path / "pair")
-    path = folder / "transistor_behind_cycles.txt"
+    path = lt.cycles_path(folder, "behind")
     data = np.loadtxt(path)
     if damage == "missing":
         path.unlink()

@@ -9,9 +9,16 @@ SHELL := bash
 
 .PHONY: all test signoff vco mmd pump noise loop_tran corners clean
 
-all: cosim
+all: cosim model
 
 include rtl/cosim.mk
+
+# The loop model's Verilator binary, built once for the loop_model and loop_tran benches
+MODEL_BIN := build/model/model_obj/loop_top
+.PHONY: model
+model: $(MODEL_BIN)
+$(MODEL_BIN): $(wildcard rtl/*.sv model/*.sv) bench/loop_model.py
+	$(PYTHON) bench/loop_model.py --build build/model
 
 # Python packages of the benches and tests, installed as CI installs them
 PACKAGES := build/requirements.stamp
@@ -52,10 +59,10 @@ noise: $(PACKAGES)
 # logic bench, copied from a tt run of it. The logic bench sweeps across band boundaries and needs every
 # oscillator code, so that run takes --full-table from a copy of the configuration.
 .PHONY: loop_model loop_model_params
-loop_model:
+loop_model: all
 	$(SIM) $@ --corner $(CORNER) --out build/loop_model/$(CORNER)
 
-loop_model_params:
+loop_model_params: all
 	mkdir -p build/loop_model_params
 	sed -e 's#bench/loop_model.py"#bench/loop_model.py --full-table"#' $(CONFIG) > build/loop_model_params/pll.toml
 	grep -q 'bench/loop_model.py --full-table"' build/loop_model_params/pll.toml

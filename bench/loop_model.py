@@ -157,6 +157,20 @@ def build(folder):
     return target / "loop_top"
 
 
+# The benches run the binary that 'make model' builds once, where each bench corner built its own.
+BUILT = ROOT / "build" / "model" / "model_obj" / "loop_top"
+
+
+def built():
+    """The model's binary from 'make model', which must be newer than every one of its sources."""
+    if not BUILT.is_file():
+        raise ModelError(f"{BUILT} is missing; run make model")
+    stale = [source for source in SOURCES if (ROOT / source).stat().st_mtime > BUILT.stat().st_mtime]
+    if stale:
+        raise ModelError(f"{BUILT} is older than {stale[0]}; run make model")
+    return BUILT
+
+
 def simulate(binary, arguments, folder, name):
     done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
@@ -561,12 +575,18 @@ def label(ratio):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", metavar="FOLDER", help="build the model's binary in FOLDER and stop")
     parser.add_argument("--params-only", metavar="RUN_FOLDER",
                         help="copy the parameter file of a finished tt run to model/params_tt.txt and stop")
     parser.add_argument("--full-table", action="store_true",
                         help="measure the oscillator at all 32 codes, as the logic bench's parameter file needs, "
                              "rather than at the codes that band search reaches on the channel grid")
     args = parser.parse_args()
+    if args.build:
+        Path(args.build).mkdir(parents=True, exist_ok=True)
+        build(Path(args.build))
+        return
+
     if args.params_only:
         source = Path(args.params_only) / "params.txt"
         read_params(source)
@@ -589,7 +609,7 @@ def main():
     print(f"oscillator codes measured at four taps: {' '.join(map(str, notes['table_codes']))}", file=sys.stderr,
           flush=True)
     values = read_params(params_path, notes["table_codes"])
-    binary = build(folder)
+    binary = built()
     figures, lines = {}, []
 
     # cold start, calibration and lock over the channel grid

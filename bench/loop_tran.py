@@ -50,9 +50,10 @@ MAX_STEP = 2e-12
 # The transistor pair runs at 3 ps, 82 steps a cycle at the channel, and the oscillator table that fits
 # the stand-in and the model is read at the same step. 3 ps is the coarsest step at which the vco
 # bench's ff decks run (at 4 ps they stop with a timestep too small). With the solver options of
-# "transistor loop" and a 7 ns lead-in, against a run at 2 ps, the closed-loop options and a 10 ns
-# lead-in at tt, the pair's answer scaled to a 30 ps start moved by at most 0.36 ps and its frequency by
-# 0.25 MHz, for a third fewer solver iterations (doc/runs/loop_tran_pair_step_check.txt).
+# "transistor loop" (with ngspice's default truncation tolerance) and a 7 ns lead-in, against a run at
+# 2 ps, the closed-loop options at a truncation tolerance of 1 and a 10 ns lead-in at tt, the pair's answer
+# scaled to a 30 ps start moved by at most 0.21 ps and its frequency by 0.21 MHz, for 62% fewer solver
+# iterations (doc/runs/loop_tran_pair_step_check.txt).
 PAIR_STEP = 3e-12
 # The stand-in oscillator integrates its phase, so its frequency does not depend on the step, and the
 # settling run takes 4 ps to keep within the bench's CPU budget. Its loop error was checked once
@@ -1163,7 +1164,7 @@ def main():
         params = model_parameters(folder, table, f"loop_tran bench at {corner}, bands "
                                   f"{', '.join(map(str, sorted(table)))} with the nominal pump (schematic)")
         blocks_seconds = spicerun.cpu_seconds() - before
-        binary = loop_model.build(folder)
+        binary = loop_model.built()
 
         # the model from the settling run's start, over the settling
         settled = lock.settle_index(judgement.loop_error, PHASE_LIMIT)

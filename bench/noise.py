@@ -22,10 +22,13 @@ import waves
 # recovered. The gates gp and qp are AC coupled through about 1 ns, so a kick's phase keeps moving for
 # 2 ns after it.
 KICKS = 30
-# 400 steps a cycle at 4 GHz. At 200 a cycle a kick's phase move read up to 20% high, and half a kick
-# read 20% off the full one; at 400 the two sizes agree within 5% and the moves come within 4% of a
-# 0.5 ps run (tt, band 6, 3.2 GHz, kicks at gp).
-STEP = 0.625e-12
+# 300 steps a cycle at 4 GHz, 375 at the 3.2 GHz where loop_model measures. At 200 a cycle at 4 GHz a
+# kick's phase move read up to 20% high, and half a kick read 20% off the full one; at 400 (0.625 ps) the
+# two sizes agreed within 5% and the moves came within 4% of a 0.5 ps run (tt, band 6, 3.2 GHz, kicks at
+# gp). Against the 0.625 ps run of the same thirty kicks at gp, each less its run without charge, the rms
+# of the moves read 0.3% high at 0.833 ps and 1.8% at 1 ps, their mean 0.5% and 2.3%, and the fit left
+# 6.5 and 11 fs against 3.4 fs, for 22% and 35% fewer iterations (tt, band 6, 3.18 GHz).
+STEP = 0.8333e-12
 # The period still drifts by 0.02% between 4 and 6 ns, which the fit through the crossings would take
 # for kick moves, so the kicks start at 12 ns.
 SETTLE = 12e-9
@@ -283,17 +286,41 @@ def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high)
         after = "0" if index == len(held) - 1 else f"rate{index}"
         lines.append(f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}")
         chain = after
-    for index, device in enumerate(devices):
-        lines.append(f"Iac{index} {device.drain} {device.source} dc 0 ac 0")
+    # Each AC run solves the operating point again, so the gains come from a unit current into each node
+    # that a device's drain or source touches, not from one run a device (device_gains).
+    nodes = gain_nodes(devices)
+    for index, node in enumerate(nodes):
+        lines.append(f"Iac{index} 0 {node} dc 0 ac 0")
     control = [".control", "set sqrnoise", "set filetype=ascii", "op",
                f"noise v(rate) Vctl dec 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[1]:g} 1", "setplot noise1", f"write {raw_low}",
                f"noise v(rate) Vctl lin 2 {frequency:.6e} {frequency * 1.001:.6e} 1", "setplot noise3",
                f"write {raw_high}",
                "alter Vctl acmag=0"]
-    for index in range(len(devices)):
+    for index in range(len(nodes)):
         control += [f"alter Iac{index} acmag=1", f"ac lin 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[0]:g}",
                     f"print real(v(rate))", f"alter Iac{index} acmag=0", "destroy"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def gain_nodes(devices):
+    """Every node other than ground that a device's drain or source touches, in the order first met."""
+    nodes = []
+    for device in devices:
+        for node in (device.drain, device.source):
+            if node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def device_gains(devices, values):
+    """Each device's signed gain into the phase rate, for a current from its drain to its source, from
+    `values`, the answers to a unit current into each of gain_nodes(devices) in turn. By superposition
+    that current's answer is its source node's less its drain node's, and ground answers nothing."""
+    nodes = gain_nodes(devices)
+    if len(values) != len(nodes):
+        raise BenchError(f"{len(values)} node gains for {len(nodes)} nodes")
+    answer = dict(zip(nodes, map(float, values)), **{"0": 0.0})
+    return {device.name: answer[device.source] - answer[device.drain] for device in devices}
 
 
 def read_raw(path):
@@ -320,11 +347,13 @@ class Instant:
 def run_instant(band, vctl, frequency, held, weights, devices, folder, name):
     deck = noise_deck(band, vctl, frequency, held, weights, devices, f"{name}_low.raw", f"{name}_high.raw")
     log = spicerun.run_deck(deck, name, folder, minutes=10)
-    gains = [float(value) for value in re.findall(r"^real\(v\(rate\)\)\s*=\s*(\S+)", log, re.M)]
-    if len(gains) != len(devices):
-        raise BenchError(f"{name}: {len(gains)} signed gains for {len(devices)} devices")
+    values = [float(value) for value in re.findall(r"^real\(v\(rate\)\)\s*=\s*(\S+)", log, re.M)]
+    try:
+        gains = device_gains(devices, values)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
     low, high = read_raw(Path(folder) / f"{name}_low.raw"), read_raw(Path(folder) / f"{name}_high.raw")
-    return Instant(low, high, {device.name: gain for device, gain in zip(devices, gains)})
+    return Instant(low, high, gains)
 
 
 @dataclass

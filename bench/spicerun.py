@@ -49,11 +49,19 @@ OPTIONS = {
     # under the sparse solver and the default 1 pA. A charge tolerance of 0.1 fC, as in the divider decks:
     # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference
     # buffer's output fell (stand-in run, band 6, 4 ps step); the same deck runs through at 0.1 fC.
+    # A deck with an XSPICE device has its truncation tolerance cut from the default 7 to 1 unless xtrtol
+    # sets it. These decks keep 1: there the settling run at 4 ps agrees with one at 2 ps within 0.19 ps
+    # (8-cycle means over its judged window, tt), where at 7, 3 and 2 it moved 0.88, 0.54 and 0.30 ps from
+    # the 2 ps run at 1, for 34%, 16% and 11% fewer iterations (doc/runs/loop_tran_step_check.txt).
     "loop": "method=trap klu abstol=1e-11 chgtol=1e-16",
     # The transistor pair of loop_tran: the closed-loop options with the oscillator decks' relative
-    # tolerance of 0.2%, which took a third of the solver iterations off the pair's runs at tt. The pair's
-    # check against a run at the default tolerance is in loop_tran's PAIR_STEP comment.
-    "transistor loop": "method=trap klu abstol=1e-11 chgtol=1e-16 reltol=2e-3",
+    # tolerance of 0.2%, which took a third of the solver iterations off the pair's runs at tt, and the
+    # default truncation tolerance. The modulator's XSPICE devices are digital, and their events carry no
+    # truncation error. At 1 the pair's 15 ns probe at 3 ps (tt) rejected 1502 of 8258 time points and read
+    # the oscillator at 4.0856 GHz; at 7 it rejected 46, took 35% fewer iterations and read 4.0835 GHz,
+    # against 4.0772 GHz at a 1 ps step under either tolerance. The pair's check against a finer run is in
+    # loop_tran's PAIR_STEP comment.
+    "transistor loop": "method=trap klu abstol=1e-11 chgtol=1e-16 xtrtol=7 reltol=2e-3",
 }
 
 

@@ -170,3 +170,30 @@ def test_scaling_a_garbled_oscillator_fails():
     for frequency in (0.0, -4.8e9, float("inf"), None, "carrier"):
         with pytest.raises(noise.BenchError):
             noise.scaled(good, frequency)
+
+
+# signed gains from one unit current a node
+
+CHAIN = [noise.Device("n.a", "n1", "0"), noise.Device("n.b", "n2", "n1"), noise.Device("n.c", "vdd", "n2")]
+
+
+def test_each_node_a_device_touches_is_driven_once_in_the_order_met():
+    assert noise.gain_nodes(CHAIN) == ["n1", "n2", "vdd"]
+
+
+def test_a_device_gain_is_its_source_node_less_its_drain_node():
+    # answers to 1 A into n1, n2 and vdd
+    gains = noise.device_gains(CHAIN, [3.0, -5.0, 0.5])
+    assert gains == {"n.a": -3.0, "n.b": 8.0, "n.c": -5.5}
+
+
+def test_a_device_drawn_the_other_way_round_has_the_opposite_gain():
+    swapped = [noise.Device("n.b", "n1", "n2"), noise.Device("n.a", "0", "n1")]
+    gains = noise.device_gains(swapped, [3.0, -5.0])
+    assert gains == {"n.b": -8.0, "n.a": 3.0}
+
+
+@pytest.mark.parametrize("values", [[3.0, -5.0], [3.0, -5.0, 0.5, 1.0], []])
+def test_a_missing_or_extra_node_answer_fails(values):
+    with pytest.raises(noise.BenchError, match="node gains"):
+        noise.device_gains(CHAIN, values)

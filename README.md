@@ -124,9 +124,9 @@ The register bus is synchronous to `refclk`. Reads are registered, so `rdata` sh
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter here is an estimate from simulated sensitivities and device noise. The jitter of a noiseless run is never reported as random jitter.
 
-The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge must agree within 5% in rms, or the bench fails. The runs take a 0.625 ps step, 400 steps a cycle at 4 GHz.
+The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge must agree within 5% in rms, or the bench fails. The runs take a 0.833 ps step, 375 steps a cycle at 3.2 GHz; against a 0.625 ps step the rms of the moves at `gp` read 0.3% high (`bench/noise.py`, STEP).
 
-The device noise comes from `.noise` at 30 instants of the cycle. At each instant the tank nodes (`outp`, `outn`, `xp`, `xn`, `gp`, `gn`, `qp`, `qn`) are held at their voltages from the transient while the bias nodes find their own operating point, and each held node's noise current is weighted by its sensitivity into one output, the phase rate. ngspice then gives each device's contribution to it. White noise is read at the oscillation frequency and flicker from its rise between 10 kHz and 1 MHz. An AC run with a current across each transistor gives the sign of its gain into the phase, so that flicker only counts through its mean over the cycle. The free-running phase noise is then S(f) = (W + F/f)/(2πf)², with W and F summed over the devices.
+The device noise comes from `.noise` at 30 instants of the cycle. At each instant the tank nodes (`outp`, `outn`, `xp`, `xn`, `gp`, `gn`, `qp`, `qn`) are held at their voltages from the transient while the bias nodes find their own operating point, and each held node's noise current is weighted by its sensitivity into one output, the phase rate. ngspice then gives each device's contribution to it. White noise is read at the oscillation frequency and flicker from its rise between 10 kHz and 1 MHz. The sign of each transistor's gain into the phase comes from AC runs, one a node with a unit current into each node that a drain or source touches (26 runs for 59 transistors), since a current from drain to source answers as its source node less its drain node; flicker then only counts through its mean over the cycle. The free-running phase noise is then S(f) = (W + F/f)/(2πf)², with W and F summed over the devices.
 
 The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer are not measured yet.
 

@@ -200,13 +200,13 @@ The last column says whether that test exists in the repository today.
      - moderate
      - The output frequency must move the way that reduces the phase error, and the ten cycles must follow the model run from the same state and ratio sequence within 20% of the starting offset.
      - Unit tests of the verdict with an inverted and a zero oscillator gain; ``loop_tran`` prints the largest difference from the model
-     - yes (``tests/test_loop_tran_pair.py``); in the clean-clone CI run of fdbfe11 the pair's half-difference followed the model within 0.71, 0.85 and 1.39 ps at tt, ss and ff
+     - yes (``tests/test_loop_tran_pair.py``); in the clean-clone CI run of 44054d5 the pair's half-difference followed the model within 0.64, 0.91 and 1.85 ps at tt, ss and ff
    * - R26
      - CI did not fit a 2-core machine: 343 CPU minutes and 56 minutes on 8 cores in a clean-clone run, about 170 minutes on 2 cores against CI's 120. The ``noise`` bench measured what ``loop_model`` already measures for the jitter row.
      - serious
      - A budget of 150 CPU minutes for the whole of CI. The ``noise`` bench becomes a recorded make target.
      - The summed ``cpu_s`` of a clean-clone CI run in the README
-     - yes; the ``noise`` bench is the recorded target ``make noise`` (``doc/runs/noise_tt.txt``), and the clean-clone CI run of fdbfe11 summed 178.8 CPU minutes, 37 minutes of wall time on 8 cores, where its unchanged benches took 1.27 times their CPU in the run of 59d7187 (155.7 minutes; over the budget, pending)
+     - yes; the ``noise`` bench is the recorded target ``make noise`` (``doc/runs/noise_tt.txt``), and the clean-clone CI run of 44054d5 summed 151.8 CPU minutes, 29 minutes of wall time on 8 cores (1.8 minutes over the budget after three recorded attempts, pending)
    * - R27
      - The divider never ran at the speed band search drives it. The search counts at the middle taps from code 16, so the first ``div23`` cell sees 6.42 to 6.72 GHz at ff and up to 7.57 GHz at ff, 125 °C, 0.665 V, while the ``mmd`` bench ran at 5.28 GHz.
      - moderate
@@ -230,7 +230,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - One rule: 150 CPU minutes summed over a clean-clone CI run, no bench corner over 45, reached by removing work that gates nothing or that a bench's own rows do not need.
      - The summed ``cpu_s`` of a clean-clone CI run in the README
-     - yes; the README gives the summed ``cpu_s`` of the clean-clone CI run of fdbfe11, 10730 s against 9000, after two recorded attempts at removing work (pending)
+     - yes; the README gives the summed ``cpu_s`` of the clean-clone CI run of 44054d5, 9107 s against 9000, after three recorded attempts at removing work (pending)
    * - R31
      - The temperature ramp never checks bandwidth at the far end. At ss the trim for 19.2 is 19 cold and 23 hot, so a channel calibrated at −40 °C (6.90 to 7.25 MHz) runs near 6.0 MHz at 125 °C.
      - moderate

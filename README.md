@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit fdbfe11, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 44054d5, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
 
@@ -36,15 +36,15 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.8% | 11.6% | 15.6% | `loop_tran` | model against schematic |
 | IP power in lock, analog | ≤ 16 mW | 5.49 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
-| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.34 ps | | | `loop_model` | model with measured noise, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.35 ps | | | `loop_model` | model with measured noise, estimate |
 
 Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit fdbfe11 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The benches other than `loop_tran` are unchanged since commit 59d7187 and gave the same figures. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 1.98 ps over its 32 judged cycles, rms 7.34 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) −1.45 ps, 5.98 ps, 220 ns, 0.383 V; at ff (band 6, trim 21) −3.56 ps, 9.76 ps, 164 ns, 0.389 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
+The clean-clone CI run on commit 44054d5 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The `vco`, `mmd`, `pump` and `logic` benches are unchanged since commit 59d7187 and gave the same figures; `loop_model` gave the same figures except the jitter at tt (8.35 ps against 8.34 ps), whose kick runs now take a 0.833 ps step. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 1.98 ps over its 32 judged cycles, rms 7.34 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) −1.45 ps, 5.98 ps, 220 ns, 0.383 V; at ff (band 6, trim 21) −3.56 ps, 9.76 ps, 164 ns, 0.389 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
 
-The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.7/−29.3, +31.0/−29.1 and +27.8/−31.9 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0, 30.0 and 29.8 ps to −2.04, −0.99 and −3.43 ps, against the model's −2.12, −1.08 and −4.06 ps, a largest difference of 0.71, 0.85 and 1.39 ps. The half-difference in output frequency rose by 3.48, 3.37 and 3.54 MHz on average. The start was moved onto the channel by −0.68 mV at tt, −3.60 mV at ss and +1.14 mV at ff. The model, with the nominal pump, differs from the settling run by 13.8%, 11.6% and 15.6% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window (`doc/runs/loop_tran_step_check.txt`).
+The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.7/−29.3, +31.0/−29.0 and +28.0/−32.0 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0, 30.0 and 30.0 ps to −2.32, −1.00 and −2.71 ps, against the model's −2.10, −1.08 and −4.07 ps, a largest difference of 0.64, 0.91 and 1.85 ps. The half-difference in output frequency rose by 3.47, 3.37 and 3.51 MHz on average. The start was moved onto the channel by −3.44 mV at ss; at tt and ff it was within 0.02% of the channel and stayed. The model, with the nominal pump, differs from the settling run by 13.8%, 11.6% and 15.6% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window, and the 2 and 4 ps runs within 0.19 ps over the judged window (`doc/runs/loop_tran_step_check.txt`).
 
-The pair and the oscillator table it is fitted to run at a 3 ps maximum step, 82 steps a cycle at the channel and the coarsest at which the `vco` bench's ff decks run, with a relative tolerance of 0.2%, and the divider powers up at 7 ns, once the oscillator has settled. Against a run at 2 ps, 0.1% and 10 ns at tt, the pair's half-difference, scaled to a 30 ps start, moved by at most 0.36 ps and its frequency by 0.25 MHz, with a third fewer solver iterations in the pair's runs (`doc/runs/loop_tran_pair_step_check.txt`, schematic). ss and ff were not checked against a finer run.
+The pair and the oscillator table it is fitted to run at a 3 ps maximum step, 82 steps a cycle at the channel and the coarsest at which the `vco` bench's ff decks run, with a relative tolerance of 0.2%, and the divider powers up at 7 ns, once the oscillator has settled. The modulator's XSPICE devices make ngspice cut a deck's truncation tolerance from its default of 7 to 1; the pair's decks keep 7 (`xtrtol`), since those devices are digital, while the settling run keeps 1, at which its 2 and 4 ps runs agree. Against a run at 2 ps, 0.1%, a tolerance of 1 and a 10 ns lead-in at tt, the pair's half-difference, scaled to a 30 ps start, moved by at most 0.21 ps and its frequency by 0.21 MHz, with 62% fewer solver iterations in the pair's runs (`doc/runs/loop_tran_pair_step_check.txt`, schematic). ss and ff were not checked against a finer run.
 
 Other figures of the block benches (schematic, same run):
 
@@ -75,19 +75,19 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit fdbfe11 (tt, ss, ff), and in brackets that of commit 59d7187 on an earlier machine:
+CPU seconds a corner in the clean-clone CI run of commit 44054d5 (tt, ss, ff), and in brackets that of commit fdbfe11:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 1451 (1454) | 1196 (1279) | 1626 (1505) | 4273 (4238) |
-| `loop_model` | 2394 (1974) | 412 (312) | 327 (257) | 3133 (2543) |
-| `vco` | 499 (400) | 577 (454) | 442 (354) | 1518 (1208) |
-| `mmd` | 425 (321) | 412 (302) | 463 (342) | 1300 (965) |
-| `pump` | 154 (105) | 137 (101) | 166 (141) | 457 (348) |
-| `logic` | 50 (38) | | | 50 (38) |
-| All | | | | 10730, 178.8 minutes (9339, 155.7 minutes) |
+| `loop_tran` | 1021 (1451) | 1015 (1196) | 1067 (1626) | 3103 (4273) |
+| `loop_model` | 1809 (2394) | 361 (412) | 279 (327) | 2449 (3133) |
+| `vco` | 538 (499) | 625 (577) | 477 (442) | 1639 (1518) |
+| `mmd` | 441 (425) | 425 (412) | 466 (463) | 1332 (1300) |
+| `pump` | 175 (154) | 167 (137) | 193 (166) | 535 (457) |
+| `logic` | 49 (50) | | | 49 (50) |
+| All | | | | 9107, 151.8 minutes (10730, 178.8 minutes) |
 
-The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The run of fdbfe11 summed 178.8 minutes, 28.8 over (pending), and its largest corner was `loop_model` at tt (39.9 minutes, within 45, most of it the oscillator's kick runs). The benches other than `loop_tran` ran the same code as in the run of 59d7187 and took 6492 CPU s against 5101, 1.27 times as long, so this machine ran slower under eight benches at once. `loop_tran` took a third fewer solver iterations in its transistor pair and about a seventh fewer over the whole bench at tt, and at the earlier run's speed its sum would have been about 3360 s; that is a figure scaled by the other benches' ratio, not a measurement. The whole CI run took 2231 s (37 minutes) of wall time on 8 cores, 180 minutes of user time. Run times vary two- to threefold between machines, and a bench run alone takes about a quarter less CPU than the same bench inside CI.
+The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The run of 44054d5 summed 151.8 minutes, 1.8 over (pending after its third recorded attempt), and its largest corner was `loop_model` at tt (30.1 minutes, within 45). The `vco`, `mmd`, `pump` and `logic` benches ran the same code as in the run of fdbfe11 and took 3555 CPU s against 3325, 1.07 times as long. The third attempt took the modulator's cut of the truncation tolerance off the transistor pair's decks (its runs took 43% fewer iterations at tt), builds the loop model once in `make model` where six bench corners each built it, gives the noise instants their signed gains from one AC run a node (26 runs for 59 transistors, identical gains) and runs the kicks at 0.833 ps. The whole CI run took 1713 s (29 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines.
 
 ## Control logic and registers
 
@@ -134,17 +134,17 @@ The pump's noise is its output current density with both switches on, at the tri
 
 The `noise` bench measures the oscillator where 12.8 locks, with the trim for an 8 MHz crossover and a straight pump curve. Sign-off does not run it, because `integrated_jitter` judges the same kind of estimate at every grid channel. `make noise` runs it at tt from a copy of the configuration with the bench and its row from `bench/noise.toml`, records it in `doc/runs/noise_tt.txt` and draws the plot below.
 
-The figures below are estimates from the clean-clone CI run of commit 59d7187 at tt (schematic), with the oscillator measured at 12.8 and scaled to the other channels. `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
+The figures below are estimates from the clean-clone CI run of commit 44054d5 at tt (schematic), with the oscillator measured at 12.8 and scaled to the other channels. `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
 
 | N | Band, trim | Jitter | Oscillator | Modulator | Pump | R1 | Reference |
 |---|---|---|---|---|---|---|---|
-| 12.8 | 6, 16 | 8.34 ps | 3.76 (measured) | 7.41 | 0.36 | 0.63 | 0.12 |
-| 13.5 | 7, 17 | 8.09 ps | 3.74 (scaled) | 7.14 | 0.35 | 0.60 | 0.12 |
-| 16 + 1/3 | 12, 19 | 7.09 ps | 3.73 (scaled) | 6.00 | 0.30 | 0.54 | 0.12 |
-| 17.75 | 14, 20 | 6.69 ps | 3.72 (scaled) | 5.53 | 0.30 | 0.52 | 0.12 |
-| 19.2 | 16, 21 | 6.23 ps | 3.73 (scaled) | 4.96 | 0.28 | 0.49 | 0.12 |
+| 12.8 | 6, 16 | 8.35 ps | 3.79 (measured) | 7.41 | 0.36 | 0.63 | 0.12 |
+| 13.5 | 7, 17 | 8.11 ps | 3.78 (scaled) | 7.14 | 0.35 | 0.60 | 0.12 |
+| 16 + 1/3 | 12, 19 | 7.11 ps | 3.76 (scaled) | 6.00 | 0.30 | 0.54 | 0.12 |
+| 17.75 | 14, 20 | 6.71 ps | 3.75 (scaled) | 5.53 | 0.30 | 0.52 | 0.12 |
+| 19.2 | 16, 21 | 6.25 ps | 3.76 (scaled) | 4.96 | 0.28 | 0.49 | 0.12 |
 
-The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.2 dBc/Hz at 3.18 GHz. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.1 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.9% in rms at the 0.833 ps step. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 

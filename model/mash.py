@@ -39,24 +39,29 @@ def channel(ratio):
 
 
 def ratios(n_int, n_frac, cycles, dither=1):
-    """Ratio register after each of the first `cycles` rising clock edges that follow reset.
-    The RTL starts the first accumulator at 1 and, on a fractional channel, adds the LSB of a 23-bit
-    LFSR (x^23 + x^18 + 1, seeded with 1) every cycle; dither=0 gives the plain MASH for comparison."""
+    """Ratio register after each of the first `cycles` rising clock edges that follow reset or a hold's
+    release. Each accumulator adds the sum that the one before held ahead of the edge, and the carries
+    reach the sum through delays of two, one and no cycles. The first accumulator starts at twice n_frac
+    plus 1, with the carry of that sum, and on a fractional channel adds the LSB of a 23-bit LFSR
+    (x^23 + x^18 + 1, seeded with 1) every cycle; dither=0 gives the plain MASH for comparison."""
     n_int, n_frac = check_channel(n_int, n_frac)
-    acc1, acc2, acc3 = int(dither), 0, 0
-    carry1 = carry2 = carry3 = 0
-    carry2_last = carry3_last = carry3_prior = 0
+    start = 2 * n_frac + int(dither)
+    acc1, acc2, acc3 = start & (MODULUS - 1), 0, 0
+    carry1, carry2, carry3 = start >> WIDTH, 0, 0
+    carry1_last = carry2_last = carry3_last = 0
+    carry1_prior = carry2_prior = carry3_prior = 0
     lfsr = 1
     random_lsb = bool(dither) and n_frac != 0
     out = np.empty(int(cycles), dtype=np.int64)
 
     for k in range(int(cycles)):
-        out[k] = n_int + carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_prior
+        out[k] = n_int + carry1_prior + carry2_last - carry2_prior + carry3 - 2 * carry3_last + carry3_prior
 
         sum1 = acc1 + n_frac + (lfsr & 1 if random_lsb else 0)
-        sum2 = acc2 + (sum1 & (MODULUS - 1))
-        sum3 = acc3 + (sum2 & (MODULUS - 1))
-        carry2_last, carry3_prior, carry3_last = carry2, carry3_last, carry3
+        sum2 = acc2 + acc1
+        sum3 = acc3 + acc2
+        carry1_prior, carry2_prior, carry3_prior = carry1_last, carry2_last, carry3_last
+        carry1_last, carry2_last, carry3_last = carry1, carry2, carry3
         carry1, carry2, carry3 = sum1 >> WIDTH, sum2 >> WIDTH, sum3 >> WIDTH
         acc1, acc2, acc3 = sum1 & (MODULUS - 1), sum2 & (MODULUS - 1), sum3 & (MODULUS - 1)
         lfsr = ((lfsr << 1) | ((lfsr >> 22 ^ lfsr >> 17) & 1)) & LFSR_MASK

@@ -1,13 +1,12 @@
 `timescale 1ps/1fs
 
-// Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24.
-// Three chained 24-bit accumulators feed their carries to the c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
-// network, so the ratio moves from n_int - 3 to n_int + 4. The first accumulator starts with its LSB
-// set, and on a fractional channel it also takes one pseudo-random LSB a cycle from a 23-bit LFSR,
-// because the reset LSB alone leaves short-period fractions such as 1/4 nearly periodic, with tones near
-// -29 dBc through the loop. The dither moves the mean ratio by half an LSB (2^-25). The carries are registered before they are summed, which keeps
-// the 24-bit adders off the path into the ratio register. The channel word arrives from the refclk
-// domain with a toggle request and is copied into a shadow register on one clk edge.
+// Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24, within n_int - 3
+// to n_int + 4. Each 24-bit accumulator adds the registered sum of the one before, so that a cycle holds
+// one adder at band search's shortest fdiv cycle, and the first two carries are delayed by two and one
+// cycles to keep the noise transfer at (1 - z^-1)^3. Reset and hold load the first accumulator with twice
+// the word and its LSB set, which makes up for the two cycles that its carries wait, and on a fractional
+// channel it adds one LFSR bit a cycle against idle tones. The channel word arrives with a toggle request
+// and is copied on one clk edge.
 
 module mash3 #(
   parameter logic [4:0]  RESET_RATIO  = 5'd16,
@@ -28,6 +27,7 @@ module mash3 #(
   logic        held;
   logic [4:0]  shadow_int;
   logic [23:0] shadow_frac;
+  logic        fractional;
 
   logic [22:0] lfsr;
   logic        dither;
@@ -35,7 +35,8 @@ module mash3 #(
   logic [23:0] acc1_next, acc2_next, acc3_next;
   logic        carry1_next, carry2_next, carry3_next;
   logic        carry1, carry2, carry3;
-  logic        carry2_last, carry3_last, carry3_prior;
+  logic        carry1_last, carry2_last, carry3_last;
+  logic        carry1_prior, carry2_prior, carry3_prior;
   logic [4:0]  ratio_next;
 
   // hold and channel request from the refclk domain
@@ -51,45 +52,52 @@ module mash3 #(
 
   assign held = hold_sync[1];
 
-  // The sender keeps n_int and n_frac still from the request toggle until the acknowledge
-  // returns, so the whole word is copied on the one edge where the synchronized toggle differs.
+  // The sender keeps n_int and n_frac still from the request toggle until the acknowledge returns,
+  // so the whole word is copied on the one edge where the synchronized toggle differs. The dither's
+  // enable is decoded from the same word here, which keeps the 24-input OR off the adder path.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       shadow_int  <= RESET_N_INT;
       shadow_frac <= RESET_N_FRAC;
+      fractional  <= |RESET_N_FRAC;
       channel_ack <= 1'b0;
     end else if (request_sync[1] != channel_ack) begin
       shadow_int  <= n_int;
       shadow_frac <= n_frac;
+      fractional  <= |n_frac;
       channel_ack <= request_sync[1];
     end
   end
 
-  // accumulator chain
-  assign dither = lfsr[0] & (|shadow_frac);
+  // one adder a stage
+  assign dither = lfsr[0] & fractional;
 
   always_comb begin
     {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, shadow_frac} + {24'd0, dither};
-    {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1_next};
-    {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2_next};
+    {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1};
+    {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2};
   end
 
-  // noise-shaping sum, taken modulo 32 because the result is always 9 to 23
+  // noise-shaping sum on aligned carries, taken modulo 32 because the result is always 9 to 23
   always_comb begin
-    ratio_next = shadow_int + {4'd0, carry1} + {4'd0, carry2} + {4'd0, carry3} + {4'd0, carry3_prior}
-               - {4'd0, carry2_last} - {3'd0, carry3_last, 1'b0};
+    ratio_next = shadow_int + {4'd0, carry1_prior} + {4'd0, carry2_last} - {4'd0, carry2_prior}
+               + {4'd0, carry3} - {3'd0, carry3_last, 1'b0} + {4'd0, carry3_prior};
   end
 
   // Hold restarts the sequence from the reset state on its release, and meanwhile passes n_int through.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {acc1, acc2, acc3} <= {24'd1, 48'd0};
-      {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      {carry1, acc1} <= {RESET_N_FRAC, 1'b1};
+      {acc2, acc3} <= '0;
+      {carry2, carry3} <= '0;
+      {carry1_last, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
       lfsr  <= 23'd1;
       ratio <= RESET_RATIO;
     end else if (held) begin
-      {acc1, acc2, acc3} <= {24'd1, 48'd0};
-      {carry1, carry2, carry3, carry2_last, carry3_last, carry3_prior} <= '0;
+      {carry1, acc1} <= {shadow_frac, 1'b1};
+      {acc2, acc3} <= '0;
+      {carry2, carry3} <= '0;
+      {carry1_last, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
       lfsr  <= 23'd1;
       ratio <= shadow_int;
     end else begin
@@ -100,8 +108,11 @@ module mash3 #(
       carry1       <= carry1_next;
       carry2       <= carry2_next;
       carry3       <= carry3_next;
+      carry1_last  <= carry1;
       carry2_last  <= carry2;
       carry3_last  <= carry3;
+      carry1_prior <= carry1_last;
+      carry2_prior <= carry2_last;
       carry3_prior <= carry3_last;
       ratio        <= ratio_next;
     end

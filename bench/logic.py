@@ -7,9 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import mash  # noqa: E402
+
 RTL = [ROOT / "rtl" / name for name in
        ("pll_ctrl.sv", "pll_regs.sv", "pll_seq.sv", "band_search.sv", "cp_trim.sv", "lock_detect.sv", "mash3.sv")]
 MODEL = ROOT / "model" / "pll_analog.sv"
@@ -34,7 +39,13 @@ CASES = [
     ("writes", ["+case=writes"], False),
     ("registers", ["+case=registers", f"+channel={CHANNEL:.10f}"], False),
     ("tones", ["+case=tones"], False),
+    ("grid", ["+case=grid"], False),
 ]
+
+# the fraction grid above 16 that the grid case runs, and the cycles it prints of each
+GRID = [(16, mash.MODULUS >> shift) for shift in (10, 6, 5, 4, 3, 2, 1)]
+GRID_CYCLES = 65536
+GRID_OFFSET = 13
 
 # The model's first divider edge waits until the logic is in reset.
 MODEL_START = "+first_divider_s=3e-8"
@@ -63,6 +74,41 @@ def printed_figure(text, name):
     if len(found) != 1:
         raise LogicBenchError(f"expected one '{name} = N' line, found {len(found)}")
     return int(found[0])
+
+
+def grid_sequences(text, grid=GRID, cycles=GRID_CYCLES):
+    """{(n_int, n_frac): ratios} from the grid case's lines, one digit (ratio - 13) a cycle."""
+    found = {}
+    for n_int, n_frac, digits in re.findall(r"^grid (\d+) (\d+) (\S*)$", text, re.M):
+        word = (int(n_int), int(n_frac))
+        if word not in grid or word in found:
+            raise LogicBenchError(f"the grid case printed an unexpected or repeated channel {word}")
+        if len(digits) != cycles or not digits.isdigit():
+            raise LogicBenchError(f"the grid case printed {len(digits)} ratios for {word}, or a character "
+                                  f"that is not a digit, where {cycles} digits were due")
+        found[word] = np.frombuffer(digits.encode(), dtype=np.uint8).astype(np.int64) - ord("0") + GRID_OFFSET
+    missing = [word for word in grid if word not in found]
+    if missing:
+        raise LogicBenchError(f"the grid case printed no sequence for {missing}")
+    return found
+
+
+def judge_grid(sequences):
+    """Failure lines for the grid: each sequence against the model's from a hold's release, and its mean
+    ratio against the channel. The mean of N ratios from the release is off the channel by the change in
+    quantization phase over the run, which stays within 8 periods, so it is held within 8 / N."""
+    failed = []
+    for (n_int, n_frac), sequence in sequences.items():
+        label = f"16 + 1/{mash.MODULUS // n_frac}" if n_int == 16 and mash.MODULUS % n_frac == 0 else f"{n_int} {n_frac}"
+        reference = mash.ratios(n_int, n_frac, sequence.size)
+        wrong = np.flatnonzero(sequence != reference)
+        if wrong.size:
+            failed.append(f"{label}: the RTL's sequence leaves the model's at cycle {wrong[0]} "
+                          f"({sequence[wrong[0]]} against {reference[wrong[0]]}), {wrong.size} cycles differ")
+        error = sequence.mean() - (n_int + n_frac / mash.MODULUS)
+        if abs(error) > 8 / sequence.size:
+            failed.append(f"{label}: mean ratio {sequence.mean():.6f} is {error:+.2e} off the channel")
+    return failed
 
 
 def last_lines(text, count=3):
@@ -164,6 +210,11 @@ def main():
             print(f"logic {name}: FAIL {line}")
         if name == "calfail":
             cal_fail_flagged = printed_figure(text, "cal_fail_flagged")
+        if name == "grid":
+            grid_failed = judge_grid(grid_sequences(text))
+            failures += len(grid_failed)
+            for line in grid_failed:
+                print(f"logic grid: FAIL {line}")
         for line in re.findall(r"^lock .*$", text, re.M):
             print(f"logic {name}: {line}")
 

@@ -94,6 +94,28 @@ module logic_tb;
     .ratio           (tone_ratio)
   );
 
+  // the fraction grid above 16 on a modulator of its own, clocked only in the grid case
+  logic        grid_clock = 1'b0;
+  logic        grid_hold = 1'b1;
+  logic        grid_request = 1'b0;
+  logic [23:0] grid_frac = 24'd0;
+  logic        grid_ack;
+  logic [4:0]  grid_ratio;
+
+  mash3 #(
+    .RESET_N_INT  (5'd16),
+    .RESET_N_FRAC (24'd0)
+  ) grid_modulator (
+    .clk             (grid_clock),
+    .rst_n           (rst_n),
+    .hold            (grid_hold),
+    .channel_request (grid_request),
+    .n_int           (5'd16),
+    .n_frac          (grid_frac),
+    .channel_ack     (grid_ack),
+    .ratio           (grid_ratio)
+  );
+
   string case_name;
   int    failures = 0;
   int    checks = 0;
@@ -617,14 +639,53 @@ module logic_tb;
     check($sformatf("16 + 1/16 does not repeat within 2^20 cycles (period %0d)", found), found == 0);
   endtask
 
+  // The grid modulator's sequence after a hold's release on each fraction, printed as one digit a cycle
+  // (ratio - 13) for the bench to compare with the model.
+
+  task automatic grid_edge();
+    #500 grid_clock = 1'b1;
+    #500 grid_clock = 1'b0;
+  endtask
+
+  task automatic case_grid(input int cycles);
+    int shifts [7] = '{10, 6, 5, 4, 3, 2, 1};
+    int low, high;
+    foreach (shifts[k]) begin
+      grid_hold = 1'b1;
+      repeat (4) grid_edge();
+      grid_frac = 24'(1 << (24 - shifts[k]));
+      grid_request = !grid_request;
+      repeat (4) grid_edge();
+      check($sformatf("the grid modulator took 16 + 1/%0d", 1 << shifts[k]),
+            grid_ack == grid_request && grid_modulator.shadow_frac == grid_frac);
+
+      // two edges for hold to pass its synchronizer
+      grid_hold = 1'b0;
+      repeat (2) grid_edge();
+      low = 31;
+      high = 0;
+      $write("grid 16 %0d ", grid_frac);
+      for (int n = 0; n < cycles; n++) begin
+        grid_edge();
+        $write("%0d", int'(grid_ratio) - 13);
+        if (grid_ratio < low) low = grid_ratio;
+        if (grid_ratio > high) high = grid_ratio;
+      end
+      $display("");
+      check($sformatf("16 + 1/%0d stays within 13 to 20 (%0d to %0d)", 1 << shifts[k], low, high),
+            low >= 13 && high <= 20);
+    end
+  endtask
+
   // case selection
 
   initial begin
     real channel, offset, scale;
-    int writes;
+    int writes, grid_cycles;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
     if (!$value$plusargs("writes=%d", writes)) writes = 1000;
     if (writes < 1 || writes > 1000) $fatal(1, "logic_tb: +writes must be 1 to 1000");
+    if (!$value$plusargs("grid_cycles=%d", grid_cycles)) grid_cycles = 65536;
     if (!$value$plusargs("channel=%f", channel)) channel = 16.0 + 1.0 / 3.0;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.01;
     if (!$value$plusargs("scale=%f", scale)) scale = 0.93;
@@ -641,6 +702,7 @@ module logic_tb;
     else if (case_name == "writes")    case_writes(writes);
     else if (case_name == "registers") case_registers(channel);
     else if (case_name == "tones")     case_tones();
+    else if (case_name == "grid")      case_grid(grid_cycles);
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("done %s checks %0d failures %0d", case_name, checks, failures);

@@ -1,12 +1,15 @@
-"""Reading the logic bench's case output, the gap table it writes, and the reset test against a broken copy."""
+"""Reading the logic bench's case output, the gap table it writes, the modulator's grid against the model, and
+the reset test against a broken copy."""
 
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import logic
+import mash
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -147,12 +150,14 @@ def test_write_checker_catches_a_word_loaded_in_two_halves(tmp_path):
     old = """    end else if (request_sync[1] != channel_ack) begin
       shadow_int  <= n_int;
       shadow_frac <= n_frac;
+      fractional  <= |n_frac;
       channel_ack <= request_sync[1];
     end"""
     new = """    end else begin
       if (request_sync[0] != channel_ack) shadow_int <= n_int;
       if (request_sync[1] != channel_ack) begin
         shadow_frac <= n_frac;
+        fractional  <= |n_frac;
         channel_ack <= request_sync[1];
       end
     end"""
@@ -169,3 +174,85 @@ def test_write_checker_catches_a_word_loaded_in_two_halves(tmp_path):
     assert any(line.startswith("no fdiv edge took a partly changed word") for line in failed)
     torn = int(re.search(r"partly changed word \((\d+) torn", done.stdout)[1])
     assert torn >= 20
+
+
+# the modulator's sequences on the fraction grid
+
+def grid_text(sequences, cycles):
+    return "".join(f"grid {n_int} {n_frac} " + "".join(str(value - logic.GRID_OFFSET) for value in sequence[:cycles]) + "\n"
+                   for (n_int, n_frac), sequence in sequences.items())
+
+
+GRID_SHORT = 4096
+
+
+@pytest.fixture(scope="module")
+def model_grid():
+    return {word: mash.ratios(*word, GRID_SHORT) for word in logic.GRID}
+
+
+def test_grid_of_the_model_passes(model_grid):
+    sequences = logic.grid_sequences(grid_text(model_grid, GRID_SHORT), cycles=GRID_SHORT)
+    assert sorted(sequences) == sorted(logic.GRID)
+    assert all(np.array_equal(sequences[word], model_grid[word]) for word in logic.GRID)
+    assert logic.judge_grid(sequences) == []
+
+
+def test_grid_sequence_one_edge_late_fails(model_grid):
+    late = dict(model_grid)
+    late[(16, 1 << 20)] = np.concatenate(([16], model_grid[(16, 1 << 20)][:-1]))
+    failed = logic.judge_grid(late)
+    assert len(failed) == 1 and failed[0].startswith("16 + 1/16: the RTL's sequence leaves the model's at cycle 4 (16 against 17)")
+
+
+def test_grid_mean_of_twice_the_fraction_fails():
+    # 1/512 in place of 1/1024, over the bench's own length
+    cycles = logic.GRID_CYCLES
+    failed = logic.judge_grid({(16, 1 << 14): mash.ratios(16, 1 << 15, cycles)})
+    assert any(line.startswith("16 + 1/1024: mean ratio 16.001") for line in failed)
+    assert logic.judge_grid({(16, 1 << 15): mash.ratios(16, 1 << 15, cycles)}) == []
+
+
+def test_grid_mean_of_half_the_fraction_fails():
+    failed = logic.judge_grid({(16, 1 << 21): mash.ratios(16, 1 << 20, 4096)})
+    assert any(line.startswith("16 + 1/8: mean ratio") for line in failed)
+
+
+@pytest.mark.parametrize("broken, message", [
+    (lambda text: re.sub(r"^grid 16 262144 .*\n", "", text, flags=re.M), "no sequence"),
+    (lambda text: re.sub(r"^(grid 16 16384 \d{10})\d", r"\1x", text, flags=re.M), "not a digit"),
+    (lambda text: re.sub(r"^(grid 16 16384 \d+)\d$", r"\1", text, flags=re.M), "4095 ratios"),
+    (lambda text: text + text.splitlines(keepends=True)[0], "repeated"),
+    (lambda text: text.replace("grid 16 8388608", "grid 17 8388608"), "unexpected"),
+])
+def test_garbled_grid_fails(model_grid, broken, message):
+    with pytest.raises(logic.LogicBenchError, match=message):
+        logic.grid_sequences(broken(grid_text(model_grid, GRID_SHORT)), cycles=GRID_SHORT)
+
+
+def run_grid_case(tmp_path, sources, cycles=GRID_SHORT):
+    (tmp_path / "params.txt").write_text(model_params())
+    binary = tmp_path / "grid.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(logic.MODEL), str(logic.BENCH)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary), "+case=grid", f"+grid_cycles={cycles}",
+                           f"+params={tmp_path / 'params.txt'}", logic.MODEL_START],
+                          check=True, capture_output=True, text=True, timeout=300)
+    checks, failures, _ = logic.case_result(done.stdout, "grid")
+    assert checks == 14 and failures == 0
+    return logic.judge_grid(logic.grid_sequences(done.stdout, cycles=cycles))
+
+
+def test_grid_case_of_the_rtl_follows_the_model(tmp_path):
+    assert run_grid_case(tmp_path, logic.RTL) == []
+
+
+def test_grid_case_catches_a_carry_one_edge_early(tmp_path):
+    # a copy of mash3 that takes the first carry after one delay stage instead of two
+    text = (ROOT / "rtl" / "mash3.sv").read_text()
+    broken = text.replace("shadow_int + {4'd0, carry1_prior}", "shadow_int + {4'd0, carry1_last}", 1)
+    assert broken != text
+    (tmp_path / "mash3.sv").write_text(broken)
+    sources = [tmp_path / "mash3.sv" if path.name == "mash3.sv" else path for path in logic.RTL]
+    failed = run_grid_case(tmp_path, sources)
+    assert sum("leaves the model's" in line for line in failed) == len(logic.GRID)

@@ -155,6 +155,27 @@ wireload: all $(PACKAGES)
 logic:
 	$(SIM) $@ --corner tt
 
+# The logic through the stock ASAP7 OpenROAD flow, its work folders in build/flow, then OpenSTA on the routed
+# netlist with one corner's Liberty at a time, recorded in doc/runs/flow_mash3.txt
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_CORES ?= 3
+FLOW_PLACE := asap7/bedframe_pll_ctrl/base
+FLOW_MAKE = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
+.PHONY: flow_run
+flow_run:
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	{ TMPDIR=/tmp /usr/bin/time -v $(FLOW_MAKE) NUM_CORES=$(FLOW_CORES) finish; echo "exit $$?"; } > $(FLOW_WORK)/run.log 2>&1
+	for corner in slow fast; do \
+	  libraries=$$($(FLOW_MAKE) -s print-$${corner^^}_LIB_FILES | sed 's/^[A-Z_]*: //'); \
+	  FLOW_RESULTS=$(abspath $(FLOW_WORK))/results/$(FLOW_PLACE) FLOW_SDC=flow/pll_ctrl.sdc FLOW_CORNER=$$corner \
+	    FLOW_LIBS="$$libraries" sta -no_init -no_splash -exit flow/report.tcl > $(FLOW_WORK)/sta_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) flow/record.py $(FLOW_WORK) $(FLOW_WORK)/logs/$(FLOW_PLACE) $(FLOW_WORK)/reports/$(FLOW_PLACE) \
+	  --command "make flow_run: make -C \$$FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) finish, then sta flow/report.tcl at slow and at fast" \
+	  --date "$$(date -u '+%F %H:%M UTC')" | tee doc/runs/flow_mash3.txt
+
 # Every bench at every corner, recorded with its failures in doc/runs/corners.txt
 corners: all
 	$(SIM) vco mmd pump loop_tran --corner tt,ss,ff --out build/signoff/corners | tee doc/runs/corners.txt

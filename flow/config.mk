@@ -1,0 +1,24 @@
+# pll_ctrl with mash3 through the stock ASAP7 flow (make flow_run)
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM           = asap7
+export DESIGN_NAME        = pll_ctrl
+export DESIGN_NICKNAME    = bedframe_pll_ctrl
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
+
+# synthesis at the slow corner, repair and reports at both
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# The flow repairs hold at both corners but judges it one corner a session apart from sign-off, so it
+# repairs to a small margin.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.60

@@ -38,19 +38,30 @@ def channel(ratio):
     return check_channel(n_int, n_frac)
 
 
+def start_state(n_frac, dither=1):
+    """First and second accumulators and the first carries at reset and while held: the first accumulator
+    two edges ahead of the others, as a MASH with its adders chained in one cycle stands after two edges."""
+    random_lsb = int(bool(dither) and n_frac != 0)
+    first = n_frac + int(dither) + random_lsb
+    second = 2 * n_frac + int(dither) + random_lsb
+    carry1_last = first >> WIDTH
+    carry1 = (second >> WIDTH) - carry1_last
+    return second & (MODULUS - 1), first & (MODULUS - 1), carry1, carry1_last
+
+
 def ratios(n_int, n_frac, cycles, dither=1):
     """Ratio register after each of the first `cycles` rising clock edges that follow reset or a hold's
-    release. Each accumulator adds the sum that the one before held ahead of the edge, and the carries
-    reach the sum through delays of two, one and no cycles. The first accumulator starts at twice n_frac
-    plus 1, with the carry of that sum, and on a fractional channel adds the LSB of a 23-bit LFSR
+    release. Each accumulator adds the sum that the one before held ahead of the edge, and the first
+    two carries reach the sum through two and one delays. The first accumulator starts two edges ahead
+    (start_state), with the LFSR two steps on, so the sequence is exactly that of the chained MASH whose
+    first accumulator starts at 1 and, on a fractional channel, adds the LSB of a 23-bit LFSR
     (x^23 + x^18 + 1, seeded with 1) every cycle; dither=0 gives the plain MASH for comparison."""
     n_int, n_frac = check_channel(n_int, n_frac)
-    start = 2 * n_frac + int(dither)
-    acc1, acc2, acc3 = start & (MODULUS - 1), 0, 0
-    carry1, carry2, carry3 = start >> WIDTH, 0, 0
-    carry1_last = carry2_last = carry3_last = 0
+    acc1, acc2, carry1, carry1_last = start_state(n_frac, dither)
+    acc3 = carry2 = carry3 = 0
+    carry2_last = carry3_last = 0
     carry1_prior = carry2_prior = carry3_prior = 0
-    lfsr = 1
+    lfsr = 4
     random_lsb = bool(dither) and n_frac != 0
     out = np.empty(int(cycles), dtype=np.int64)
 

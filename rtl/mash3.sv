@@ -3,10 +3,10 @@
 // Third-order MASH 1-1-1 that dithers the divider ratio around n_int + n_frac / 2^24, within n_int - 3
 // to n_int + 4. Each 24-bit accumulator adds the registered sum of the one before, so that a cycle holds
 // one adder at band search's shortest fdiv cycle, and the first two carries are delayed by two and one
-// cycles to keep the noise transfer at (1 - z^-1)^3. Reset and hold load the first accumulator with twice
-// the word and its LSB set, which makes up for the two cycles that its carries wait, and on a fractional
-// channel it adds one LFSR bit a cycle against idle tones. The channel word arrives with a toggle request
-// and is copied on one clk edge.
+// cycles to keep the noise transfer at (1 - z^-1)^3. Reset and hold start the first accumulator two
+// edges ahead, so the ratios are exactly those of the same MASH with its adders chained: its first
+// accumulator starting with the LSB set and, on a fractional channel, adding one LFSR bit a cycle.
+// The channel word arrives with a toggle request and is copied on one clk edge.
 
 module mash3 #(
   parameter logic [4:0]  RESET_RATIO  = 5'd16,
@@ -38,6 +38,19 @@ module mash3 #(
   logic        carry1_last, carry2_last, carry3_last;
   logic        carry1_prior, carry2_prior, carry3_prior;
   logic [4:0]  ratio_next;
+  logic [49:0] start;
+
+  // {second carry, first carry, second sum, first sum} of the chained first accumulator from 1. On a
+  // fractional channel it takes the LFSR's first two bits (1 and 0), so the LFSR starts at its third state.
+  function automatic logic [49:0] start_state(input logic [23:0] word, input logic dithered);
+    logic [24:0] first;
+    logic [25:0] second;
+    first  = {1'b0, word} + 25'd1 + {24'd0, dithered};
+    second = {1'b0, word, 1'b1} + {25'd0, dithered};
+    return {second[25] | (second[24] & !first[24]), first[24], second[23:0], first[23:0]};
+  endfunction
+
+  localparam logic [49:0] RESET_START = start_state(RESET_N_FRAC, |RESET_N_FRAC);
 
   // hold and channel request from the refclk domain
   always_ff @(posedge clk or negedge rst_n) begin
@@ -78,6 +91,8 @@ module mash3 #(
     {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2};
   end
 
+  assign start = start_state(shadow_frac, fractional);
+
   // noise-shaping sum on aligned carries, taken modulo 32 because the result is always 9 to 23
   always_comb begin
     ratio_next = shadow_int + {4'd0, carry1_prior} + {4'd0, carry2_last} - {4'd0, carry2_prior}
@@ -87,18 +102,16 @@ module mash3 #(
   // Hold restarts the sequence from the reset state on its release, and meanwhile passes n_int through.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {carry1, acc1} <= {RESET_N_FRAC, 1'b1};
-      {acc2, acc3} <= '0;
-      {carry2, carry3} <= '0;
-      {carry1_last, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
-      lfsr  <= 23'd1;
+      {carry1, carry1_last, acc1, acc2} <= RESET_START;
+      acc3 <= '0;
+      {carry2, carry3, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
+      lfsr  <= 23'd4;
       ratio <= RESET_RATIO;
     end else if (held) begin
-      {carry1, acc1} <= {shadow_frac, 1'b1};
-      {acc2, acc3} <= '0;
-      {carry2, carry3} <= '0;
-      {carry1_last, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
-      lfsr  <= 23'd1;
+      {carry1, carry1_last, acc1, acc2} <= start;
+      acc3 <= '0;
+      {carry2, carry3, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
+      lfsr  <= 23'd4;
       ratio <= shadow_int;
     end else begin
       lfsr         <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};

@@ -42,7 +42,34 @@ def test_offset_reaches_both_ends():
 
 
 def test_first_ratios_of_one_third():
-    assert list(mash.ratios(16, 5592405, 12)) == [16, 16, 16, 18, 15, 17, 15, 18, 16, 16, 16, 16]
+    assert list(mash.ratios(16, 5592405, 12)) == [16, 16, 17, 16, 16, 17, 16, 17, 15, 17, 16, 17]
+
+
+def chained_ratios(n_int, n_frac, cycles, dither=1):
+    """The MASH with its three adders chained in one cycle, from 1 in the first accumulator."""
+    acc, carries, last, out = [int(dither), 0, 0], [0, 0, 0], [0, 0, 0], []
+    bits = dither_bits(cycles) if dither and n_frac else np.zeros(cycles + 1, dtype=np.int64)
+    for edge in range(cycles):
+        out.append(n_int + carries[0] + carries[1] - last[1] + carries[2] - 2 * last[2] + last[0])
+        total = [acc[0] + n_frac + int(bits[edge + 1])]
+        total += [acc[1] + total[0] % 2**24]
+        total += [acc[2] + total[1] % 2**24]
+        # last[0] holds the third carry of two edges before
+        last = [last[2], carries[1], carries[2]]
+        carries = [value >> 24 for value in total]
+        acc = [value % 2**24 for value in total]
+    return out
+
+
+@pytest.mark.parametrize("n_int, n_frac", CHANNELS + [(16, (1 << 24) - 1), (16, (1 << 24) - 2), (16, 1 << 23),
+                                                      (16, (1 << 23) - 1), (16, 1), (17, 0), (16, 9999999)])
+@pytest.mark.parametrize("dither", [1, 0])
+def test_pipeline_gives_the_chained_sequence(n_int, n_frac, dither):
+    assert list(mash.ratios(n_int, n_frac, 1 << 14, dither)) == chained_ratios(n_int, n_frac, 1 << 14, dither)
+
+
+def test_chained_reference_starts_as_recorded():
+    assert chained_ratios(16, 5592405, 12) == [16, 16, 17, 16, 16, 17, 16, 17, 15, 17, 16, 17]
 
 
 def dither_bits(cycles):
@@ -55,18 +82,16 @@ def dither_bits(cycles):
 
 
 def first_carries(n_frac, cycles):
-    """Carries of the first accumulator on edges 0 to `cycles`, edge 0 being the start at 2 n_frac + 1."""
-    total = 2 * n_frac + 1 + n_frac * np.arange(cycles + 1, dtype=np.int64) + np.cumsum(dither_bits(cycles))
+    """Carries of the chained first accumulator on edges 0 to `cycles`, from 1 at edge 0."""
+    total = 1 + n_frac * np.arange(cycles + 1, dtype=np.int64) + np.cumsum(dither_bits(cycles))
     return np.diff(np.concatenate(([0], total // 2**24)))
 
 
 def shaping_residual(sequence, n_int, n_frac):
-    """Triple running sum of the ratio less the dithered word that the first carry of two edges before
-    took, in periods, less its best quadratic. With (1 - z^-1)^3 shaping the sum is the last accumulator's
-    residue, inside one period, plus a quadratic that the start sets."""
-    bits = dither_bits(len(sequence))
-    taken = np.zeros(len(sequence))
-    taken[3:] = bits[1:len(sequence) - 2]
+    """Triple running sum of the ratio less the dithered word that its first carry took, in periods, less
+    its best quadratic. With (1 - z^-1)^3 shaping the sum is the last accumulator's residue, inside one
+    period, plus a quadratic that the start sets."""
+    taken = dither_bits(len(sequence))[:len(sequence)]
     error = np.asarray(sequence, float) - n_int - (n_frac + taken) / 2**24
     total = np.cumsum(np.cumsum(np.cumsum(error)))
     time = np.arange(total.size) / total.size
@@ -81,15 +106,14 @@ def test_noise_is_shaped_third_order(n_int, n_frac):
 
 @pytest.mark.parametrize("n_frac", [5592405, 1 << 14])
 def test_shaping_residual_grows_on_a_first_carry_one_edge_early(n_frac):
-    # The ratio after edge k takes the first carry of edge k - 1 where the RTL takes that of edge k - 2.
-    # That leaves (1 - z^-1)^2 of the first residue, whose sum drifts far on 1/3 and 1/1024 (and stays
-    # within a few periods on fractions such as 1/16, where the first residue is nearly periodic).
+    # The first carry through one delay where the RTL has two, so the ratio after edge k takes the carry
+    # that the chained MASH makes on edge k + 1. That leaves (1 - z^-1)^2 of the first residue, whose sum
+    # drifts far on 1/3 and 1/1024 (and stays within a few periods on fractions such as 1/16, where the
+    # first residue is nearly periodic).
     cycles = 1 << 16
     carry1 = first_carries(n_frac, cycles)
     sequence = mash.ratios(16, n_frac, cycles)
-    early = sequence.copy()
-    early[1:] += carry1[:cycles - 1]
-    early[2:] -= carry1[:cycles - 2]
+    early = sequence - carry1[:cycles] + carry1[1:]
     assert np.ptp(shaping_residual(sequence, 16, n_frac)) < 1.1
     assert np.ptp(shaping_residual(early, 16, n_frac)) > 100
 
@@ -123,8 +147,7 @@ def test_first_repeat_finds_a_known_period():
 
 @pytest.mark.parametrize("n_int, n_frac", [(16, 5592405), (12, 13421773), (19, 3355443), (16, 8388608)])
 def test_mean_phase_lags_by_the_fraction(n_int, n_frac):
-    # The first accumulator's start makes up for its carries' two-cycle delay, so only the ratio
-    # register's cycle is left, as in a MASH without a pipeline.
+    # The ratio register delays the noise-shaped word by one cycle, so the first ratio is n_int alone.
     assert mash.mean_quantization_phase(n_int, n_frac) == pytest.approx(-n_frac / 2**24, abs=2e-3)
 
 
@@ -133,8 +156,7 @@ def test_phase_sums_ratio_error():
     expected = np.cumsum([Fraction(int(r)) - Fraction(16) - Fraction(5592405, 2**24)
                           for r in mash.ratios(16, 5592405, 8)])
     assert np.allclose(phase, [float(value) for value in expected], atol=1e-12)
-    assert phase[2] == pytest.approx(-3 * 5592405 / 2**24)
-    assert phase[3] == pytest.approx(2 - 4 * 5592405 / 2**24)
+    assert phase[2] == pytest.approx(1 - 3 * 5592405 / 2**24)
 
 
 def test_phase_stays_bounded_over_a_long_run():
@@ -173,16 +195,14 @@ def run_testbench(tmp_path, n_int, n_frac, next_word=(17, 4194304)):
 SYNC = 2
 
 
-@pytest.mark.parametrize("n_int, n_frac", CHANNELS)
+@pytest.mark.parametrize("n_int, n_frac", CHANNELS + [(16, (1 << 24) - 1), (16, (1 << 24) - 2), (16, (1 << 23) - 1), (17, 0)])
 def test_rtl_matches_model(tmp_path, n_int, n_frac):
     printed = run_testbench(tmp_path, n_int, n_frac)
     assert printed["reset"] == [mash.RESET_RATIO]
     assert len(printed["run"]) == 4096
     assert printed["run"] == list(mash.ratios(n_int, n_frac, 4096))
-    assert printed["run"][:2] == [n_int] * 2
     assert printed["hold"] == list(mash.ratios(n_int, n_frac, 4096 + SYNC)[-SYNC:]) + [n_int] * (8 - SYNC)
     assert printed["restart"] == [n_int] * SYNC + list(mash.ratios(n_int, n_frac, 64 - SYNC))
-    assert printed["restart"][:SYNC + 2] == [n_int] * (SYNC + 2)
 
 
 def test_channel_word_crosses_whole(tmp_path):

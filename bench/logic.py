@@ -97,7 +97,7 @@ def judge_grid(sequences):
     """Failure lines for the grid: each sequence against the model's from a hold's release, and its mean
     ratio against the channel. The mean of N ratios from the release is off the channel by the change in
     quantization phase over the run, which stays within 8 periods, so it is held within 8 / N."""
-    failed = []
+    failed, summary = [], []
     for (n_int, n_frac), sequence in sequences.items():
         label = f"16 + 1/{mash.MODULUS // n_frac}" if n_int == 16 and mash.MODULUS % n_frac == 0 else f"{n_int} {n_frac}"
         reference = mash.ratios(n_int, n_frac, sequence.size)
@@ -108,7 +108,9 @@ def judge_grid(sequences):
         error = sequence.mean() - (n_int + n_frac / mash.MODULUS)
         if abs(error) > 8 / sequence.size:
             failed.append(f"{label}: mean ratio {sequence.mean():.6f} is {error:+.2e} off the channel")
-    return failed
+        summary.append(f"{label}: {wrong.size} of {sequence.size} ratios differ from the model, "
+                       f"mean ratio {error:+.2e} off the channel")
+    return failed, summary
 
 
 def last_lines(text, count=3):
@@ -211,10 +213,12 @@ def main():
         if name == "calfail":
             cal_fail_flagged = printed_figure(text, "cal_fail_flagged")
         if name == "grid":
-            grid_failed = judge_grid(grid_sequences(text))
+            grid_failed, grid_summary = judge_grid(grid_sequences(text))
             failures += len(grid_failed)
             for line in grid_failed:
                 print(f"logic grid: FAIL {line}")
+            for line in grid_summary:
+                print(f"logic grid: {line}")
         for line in re.findall(r"^lock .*$", text, re.M):
             print(f"logic {name}: {line}")
 

@@ -195,26 +195,28 @@ def test_grid_of_the_model_passes(model_grid):
     sequences = logic.grid_sequences(grid_text(model_grid, GRID_SHORT), cycles=GRID_SHORT)
     assert sorted(sequences) == sorted(logic.GRID)
     assert all(np.array_equal(sequences[word], model_grid[word]) for word in logic.GRID)
-    assert logic.judge_grid(sequences) == []
+    failed, summary = logic.judge_grid(sequences)
+    assert failed == [] and len(summary) == len(logic.GRID)
+    assert summary[0].startswith("16 + 1/1024: 0 of 4096 ratios differ from the model")
 
 
 def test_grid_sequence_one_edge_late_fails(model_grid):
     late = dict(model_grid)
     late[(16, 1 << 20)] = np.concatenate(([16], model_grid[(16, 1 << 20)][:-1]))
-    failed = logic.judge_grid(late)
+    failed, _ = logic.judge_grid(late)
     assert len(failed) == 1 and failed[0].startswith("16 + 1/16: the RTL's sequence leaves the model's at cycle 4 (16 against 17)")
 
 
 def test_grid_mean_of_twice_the_fraction_fails():
     # 1/512 in place of 1/1024, over the bench's own length
     cycles = logic.GRID_CYCLES
-    failed = logic.judge_grid({(16, 1 << 14): mash.ratios(16, 1 << 15, cycles)})
+    failed, _ = logic.judge_grid({(16, 1 << 14): mash.ratios(16, 1 << 15, cycles)})
     assert any(line.startswith("16 + 1/1024: mean ratio 16.001") for line in failed)
-    assert logic.judge_grid({(16, 1 << 15): mash.ratios(16, 1 << 15, cycles)}) == []
+    assert logic.judge_grid({(16, 1 << 15): mash.ratios(16, 1 << 15, cycles)})[0] == []
 
 
 def test_grid_mean_of_half_the_fraction_fails():
-    failed = logic.judge_grid({(16, 1 << 21): mash.ratios(16, 1 << 20, 4096)})
+    failed, _ = logic.judge_grid({(16, 1 << 21): mash.ratios(16, 1 << 20, 4096)})
     assert any(line.startswith("16 + 1/8: mean ratio") for line in failed)
 
 
@@ -240,7 +242,7 @@ def run_grid_case(tmp_path, sources, cycles=GRID_SHORT):
                           check=True, capture_output=True, text=True, timeout=300)
     checks, failures, _ = logic.case_result(done.stdout, "grid")
     assert checks == 14 and failures == 0
-    return logic.judge_grid(logic.grid_sequences(done.stdout, cycles=cycles))
+    return logic.judge_grid(logic.grid_sequences(done.stdout, cycles=cycles))[0]
 
 
 def test_grid_case_of_the_rtl_follows_the_model(tmp_path):

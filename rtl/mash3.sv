@@ -27,6 +27,7 @@ module mash3 #(
   logic        held;
   logic [4:0]  shadow_int;
   logic [23:0] shadow_frac;
+  logic [24:0] frac_step, start_first;
   logic        fractional;
 
   logic [22:0] lfsr;
@@ -38,19 +39,13 @@ module mash3 #(
   logic        carry1_last, carry2_last, carry3_last;
   logic        carry1_prior, carry2_prior, carry3_prior;
   logic [4:0]  ratio_next;
-  logic [49:0] start;
+  logic [25:0] start_second;
+  logic        start_carry;
 
-  // {second carry, first carry, second sum, first sum} of the chained first accumulator from 1. On a
-  // fractional channel it takes the LFSR's first two bits (1 and 0), so the LFSR starts at its third state.
-  function automatic logic [49:0] start_state(input logic [23:0] word, input logic dithered);
-    logic [24:0] first;
-    logic [25:0] second;
-    first  = {1'b0, word} + 25'd1 + {24'd0, dithered};
-    second = {1'b0, word, 1'b1} + {25'd0, dithered};
-    return {second[25] | (second[24] & !first[24]), first[24], second[23:0], first[23:0]};
-  endfunction
-
-  localparam logic [49:0] RESET_START = start_state(RESET_N_FRAC, |RESET_N_FRAC);
+  localparam logic [24:0] RESET_STEP  = {1'b0, RESET_N_FRAC} + 25'd1;
+  localparam logic [24:0] RESET_FIRST = |RESET_N_FRAC ? {1'b0, RESET_N_FRAC} + 25'd2 : 25'd1;
+  localparam logic [25:0] RESET_SECOND = |RESET_N_FRAC ? {RESET_STEP, 1'b0} : {1'b0, RESET_N_FRAC, 1'b1};
+  localparam logic RESET_START_CARRY = RESET_SECOND[25] | (RESET_SECOND[24] & !RESET_FIRST[24]);
 
   // hold and channel request from the refclk domain
   always_ff @(posedge clk or negedge rst_n) begin
@@ -67,16 +62,21 @@ module mash3 #(
 
   // The sender keeps n_int and n_frac still from the request toggle until the acknowledge returns,
   // so the whole word is copied on the one edge where the synchronized toggle differs. The dither's
-  // enable is decoded from the same word here, which keeps the 24-input OR off the adder path.
+  // enable, the word plus one and the start's first sum are decoded from the same word here, which
+  // keeps every adder but the accumulators' own out of the fdiv cycle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       shadow_int  <= RESET_N_INT;
       shadow_frac <= RESET_N_FRAC;
+      frac_step   <= RESET_STEP;
+      start_first <= RESET_FIRST;
       fractional  <= |RESET_N_FRAC;
       channel_ack <= 1'b0;
     end else if (request_sync[1] != channel_ack) begin
       shadow_int  <= n_int;
       shadow_frac <= n_frac;
+      frac_step   <= {1'b0, n_frac} + 25'd1;
+      start_first <= |n_frac ? {1'b0, n_frac} + 25'd2 : 25'd1;
       fractional  <= |n_frac;
       channel_ack <= request_sync[1];
     end
@@ -86,12 +86,16 @@ module mash3 #(
   assign dither = lfsr[0] & fractional;
 
   always_comb begin
-    {carry1_next, acc1_next} = {1'b0, acc1} + {1'b0, shadow_frac} + {24'd0, dither};
+    {carry1_next, acc1_next} = {1'b0, acc1} + (dither ? frac_step : {1'b0, shadow_frac});
     {carry2_next, acc2_next} = {1'b0, acc2} + {1'b0, acc1};
     {carry3_next, acc3_next} = {1'b0, acc3} + {1'b0, acc2};
   end
 
-  assign start = start_state(shadow_frac, fractional);
+  // The chained first accumulator from 1 stands at start_first after one edge (the word, its LSB and
+  // the LFSR's first bit, 1 on a fractional channel) and at start_second after two (the LFSR's second
+  // bit is 0), and start_carry is its carry on the second edge.
+  assign start_second = fractional ? {frac_step, 1'b0} : {1'b0, shadow_frac, 1'b1};
+  assign start_carry  = start_second[25] | (start_second[24] & !start_first[24]);
 
   // noise-shaping sum on aligned carries, taken modulo 32 because the result is always 9 to 23
   always_comb begin
@@ -102,13 +106,15 @@ module mash3 #(
   // Hold restarts the sequence from the reset state on its release, and meanwhile passes n_int through.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {carry1, carry1_last, acc1, acc2} <= RESET_START;
+      {carry1, carry1_last} <= {RESET_START_CARRY, RESET_FIRST[24]};
+      {acc1, acc2} <= {RESET_SECOND[23:0], RESET_FIRST[23:0]};
       acc3 <= '0;
       {carry2, carry3, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
       lfsr  <= 23'd4;
       ratio <= RESET_RATIO;
     end else if (held) begin
-      {carry1, carry1_last, acc1, acc2} <= start;
+      {carry1, carry1_last} <= {start_carry, start_first[24]};
+      {acc1, acc2} <= {start_second[23:0], start_first[23:0]};
       acc3 <= '0;
       {carry2, carry3, carry2_last, carry3_last, carry1_prior, carry2_prior, carry3_prior} <= '0;
       lfsr  <= 23'd4;

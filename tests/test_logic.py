@@ -150,6 +150,8 @@ def test_write_checker_catches_a_word_loaded_in_two_halves(tmp_path):
     old = """    end else if (request_sync[1] != channel_ack) begin
       shadow_int  <= n_int;
       shadow_frac <= n_frac;
+      frac_step   <= {1'b0, n_frac} + 25'd1;
+      start_first <= |n_frac ? {1'b0, n_frac} + 25'd2 : 25'd1;
       fractional  <= |n_frac;
       channel_ack <= request_sync[1];
     end"""
@@ -157,6 +159,8 @@ def test_write_checker_catches_a_word_loaded_in_two_halves(tmp_path):
       if (request_sync[0] != channel_ack) shadow_int <= n_int;
       if (request_sync[1] != channel_ack) begin
         shadow_frac <= n_frac;
+        frac_step   <= {1'b0, n_frac} + 25'd1;
+        start_first <= |n_frac ? {1'b0, n_frac} + 25'd2 : 25'd1;
         fractional  <= |n_frac;
         channel_ack <= request_sync[1];
       end

@@ -9,6 +9,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
 
+# The kit's full-adder cells would chain every adder into a ripple that abc cannot restructure, and
+# the modulator's first stage then misses the 1.34 ns fdiv cycle, so adders are left to abc.
+export ADDER_MAP_FILE =
+
 # synthesis at the slow corner, repair and reports at both
 export CORNER          = WC
 export CORNERS         = slow fast

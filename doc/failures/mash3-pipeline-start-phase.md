@@ -7,4 +7,4 @@ The first pipelined `mash3` (each accumulator adding the registered sum of the o
 The carry delays are two cycles of latency on the word. Started from the chained reset state, the pipeline lets the oscillator run two extra periods at `n_int` before the first carry arrives, so every run that starts the modulator from reset starts about 2f periods off its later mean, and the model's first pairs of edges take that kick.
 
 ## Fix
-Reset and hold now load the first accumulator as the chained modulator stands two edges after its reset (its sum from 1 over two steps of the word, with the LFSR's first two bits), its two carries into the first carry's delay stages, and the second accumulator with the chained second sum of one edge. The LFSR starts two states on. The pipelined modulator then gives exactly the chained sequence from every reset and hold release, which a test checks against a chained reference over 16,384 cycles on 12 channels with and without dither, and the logic bench checks against the model over 65,536 cycles on the fraction grid. A second try that only started the first accumulator at twice the word kept the −f mean but not the sequence, so it was dropped. The start logic is two 24-bit incrementers on the shadow word, off the adder path.
+Reset and hold now load the first accumulator as the chained modulator stands two edges after its reset (its sum from 1 over two steps of the word, with the LFSR's first two bits), its two carries into the first carry's delay stages, and the second accumulator with the chained second sum of one edge. The LFSR starts two states on. The pipelined modulator then gives exactly the chained sequence from every reset and hold release, which a test checks against a chained reference over 16,384 cycles on 12 channels with and without dither, and the logic bench checks against the model over 65,536 cycles on the fraction grid. A second try that only started the first accumulator at twice the word kept the −f mean but not the sequence, so it was dropped. The start's first sum is a register loaded with the shadow word, and its second sum is twice the word plus one or its LSB alone, so the hold path holds no adder.

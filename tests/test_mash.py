@@ -45,6 +45,79 @@ def test_first_ratios_of_one_third():
     assert list(mash.ratios(16, 5592405, 12)) == [16, 16, 17, 16, 16, 17, 16, 17, 15, 17, 16, 17]
 
 
+def chained_ratios(n_int, n_frac, cycles, dither=1):
+    """The MASH with its three adders chained in one cycle, from 1 in the first accumulator."""
+    acc, carries, last, out = [int(dither), 0, 0], [0, 0, 0], [0, 0, 0], []
+    bits = dither_bits(cycles) if dither and n_frac else np.zeros(cycles + 1, dtype=np.int64)
+    for edge in range(cycles):
+        out.append(n_int + carries[0] + carries[1] - last[1] + carries[2] - 2 * last[2] + last[0])
+        total = [acc[0] + n_frac + int(bits[edge + 1])]
+        total += [acc[1] + total[0] % 2**24]
+        total += [acc[2] + total[1] % 2**24]
+        # last[0] holds the third carry of two edges before
+        last = [last[2], carries[1], carries[2]]
+        carries = [value >> 24 for value in total]
+        acc = [value % 2**24 for value in total]
+    return out
+
+
+@pytest.mark.parametrize("n_int, n_frac", CHANNELS + [(16, (1 << 24) - 1), (16, (1 << 24) - 2), (16, 1 << 23),
+                                                      (16, (1 << 23) - 1), (16, 1), (17, 0), (16, 9999999)])
+@pytest.mark.parametrize("dither", [1, 0])
+def test_pipeline_gives_the_chained_sequence(n_int, n_frac, dither):
+    assert list(mash.ratios(n_int, n_frac, 1 << 14, dither)) == chained_ratios(n_int, n_frac, 1 << 14, dither)
+
+
+def test_chained_reference_starts_as_recorded():
+    assert chained_ratios(16, 5592405, 12) == [16, 16, 17, 16, 16, 17, 16, 17, 15, 17, 16, 17]
+
+
+def dither_bits(cycles):
+    """The LFSR bit that the first accumulator adds on edges 1 to `cycles`, drawn apart from the model."""
+    bits, state = np.zeros(cycles + 1, dtype=np.int64), 1
+    for edge in range(1, cycles + 1):
+        bits[edge] = state & 1
+        state = ((state << 1) | ((state >> 22 ^ state >> 17) & 1)) & ((1 << 23) - 1)
+    return bits
+
+
+def first_carries(n_frac, cycles):
+    """Carries of the chained first accumulator on edges 0 to `cycles`, from 1 at edge 0."""
+    total = 1 + n_frac * np.arange(cycles + 1, dtype=np.int64) + np.cumsum(dither_bits(cycles))
+    return np.diff(np.concatenate(([0], total // 2**24)))
+
+
+def shaping_residual(sequence, n_int, n_frac):
+    """Triple running sum of the ratio less the dithered word that its first carry took, in periods, less
+    its best quadratic. With (1 - z^-1)^3 shaping the sum is the last accumulator's residue, inside one
+    period, plus a quadratic that the start sets."""
+    taken = dither_bits(len(sequence))[:len(sequence)]
+    error = np.asarray(sequence, float) - n_int - (n_frac + taken) / 2**24
+    total = np.cumsum(np.cumsum(np.cumsum(error)))
+    time = np.arange(total.size) / total.size
+    return total - np.polyval(np.polyfit(time, total, 2), time)
+
+
+@pytest.mark.parametrize("n_int, n_frac", CHANNELS + [(16, 9999999), (16, 1)])
+def test_noise_is_shaped_third_order(n_int, n_frac):
+    residual = shaping_residual(mash.ratios(n_int, n_frac, 1 << 16), n_int, n_frac)
+    assert np.ptp(residual) < 1.1
+
+
+@pytest.mark.parametrize("n_frac", [5592405, 1 << 14])
+def test_shaping_residual_grows_on_a_first_carry_one_edge_early(n_frac):
+    # The first carry through one delay where the RTL has two, so the ratio after edge k takes the carry
+    # that the chained MASH makes on edge k + 1. That leaves (1 - z^-1)^2 of the first residue, whose sum
+    # drifts far on 1/3 and 1/1024 (and stays within a few periods on fractions such as 1/16, where the
+    # first residue is nearly periodic).
+    cycles = 1 << 16
+    carry1 = first_carries(n_frac, cycles)
+    sequence = mash.ratios(16, n_frac, cycles)
+    early = sequence - carry1[:cycles] + carry1[1:]
+    assert np.ptp(shaping_residual(sequence, 16, n_frac)) < 1.1
+    assert np.ptp(shaping_residual(early, 16, n_frac)) > 100
+
+
 def test_quarter_does_not_repeat():
     # the reset LSB alone leaves 1/4 nearly periodic; the random LSB breaks even the long period
     assert mash.first_repeat(mash.ratios(16, 1 << 22, 1 << 18)) is None
@@ -122,7 +195,7 @@ def run_testbench(tmp_path, n_int, n_frac, next_word=(17, 4194304)):
 SYNC = 2
 
 
-@pytest.mark.parametrize("n_int, n_frac", CHANNELS)
+@pytest.mark.parametrize("n_int, n_frac", CHANNELS + [(16, (1 << 24) - 1), (16, (1 << 24) - 2), (16, (1 << 23) - 1), (17, 0)])
 def test_rtl_matches_model(tmp_path, n_int, n_frac):
     printed = run_testbench(tmp_path, n_int, n_frac)
     assert printed["reset"] == [mash.RESET_RATIO]

@@ -7,9 +7,24 @@ import numpy as np
 
 SERVED = (3.2e9, 4.8e9)
 
+# The control window's ends as shares of the corner's supply, 0.30 to 0.50 V at 0.7 V. Every bench takes
+# its window from here.
+WINDOW_SHARES = (3 / 7, 5 / 7)
+
 
 class BandError(ValueError):
     pass
+
+
+class NoBandError(BandError):
+    pass
+
+
+def control_window(vdd):
+    """The control window's ends (V) at the supply vdd."""
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise BandError(f"a supply of {vdd!r} V gives no control window")
+    return tuple(share * vdd for share in WINDOW_SHARES)
 
 
 def checked(freq, volts=None):
@@ -160,3 +175,36 @@ def read_table(path):
     freq = np.array([[entries[(code, tap)] for tap in taps] for code in codes])
     freq, mean_volts = checked(freq, [np.mean(volts[tap]) for tap in taps])
     return codes, mean_volts, freq
+
+
+def choose_band(table, target, window):
+    """The band whose control window holds the target nearest its centre, the preset vctl in it, and the
+    oscillator gain there (Hz/V). table is {code: (vctl array, frequency array)}, window the window's
+    ends (V)."""
+    low_end, high_end = window
+    if not low_end < high_end:
+        raise BandError(f"the control window {low_end:.4g} to {high_end:.4g} V is empty")
+    best = None
+    for code, (volts, freqs) in sorted(table.items()):
+        volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+        if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2 \
+                or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+            raise BandError(f"band {code}: the table is not two equal columns of numbers")
+        order = np.argsort(volts)
+        volts, freqs = volts[order], freqs[order]
+        if np.any(np.diff(freqs) <= 0):
+            raise BandError(f"band {code}: frequency does not rise with vctl")
+        low, high = np.interp(window, volts, freqs)
+        if not low <= target <= high:
+            continue
+        preset = float(np.interp(target, freqs, volts))
+        offset = abs(preset - (low_end + high_end) / 2)
+        if best is None or offset < best[0]:
+            slopes = np.diff(freqs) / np.diff(volts)
+            middles = (volts[:-1] + volts[1:]) / 2
+            gain = float(np.interp(preset, middles, slopes))
+            best = (offset, code, preset, gain)
+    if best is None:
+        raise NoBandError(f"no band holds {target / 1e9:.4f} GHz inside the control window "
+                          f"{low_end:.3f} to {high_end:.3f} V")
+    return best[1:]

@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import bands  # noqa: E402
 import charge  # noqa: E402
 import loop_response  # noqa: E402
 import mash  # noqa: E402
@@ -27,7 +28,6 @@ REF_PERIOD = 4e-9
 NOISE_JOBS = 5
 CHANNELS = (Fraction(64, 5), Fraction(27, 2), 16 + Fraction(1, 3), Fraction(71, 4), Fraction(96, 5))
 FRACTIONS = tuple(16 + Fraction(1, denominator) for denominator in (1024, 64, 32, 16, 8, 4, 2))
-CONTROL_WINDOW = (0.30, 0.50)
 CROSSOVER = 8e6
 STEP = 200e-12
 
@@ -421,7 +421,7 @@ def measure_blocks(folder, title, full_table=False):
     lpf = charge.subckt_params(library, "lpf")
     values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
               "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
-              "window_low_v": CONTROL_WINDOW[0] * vdd / 0.7, "window_high_v": CONTROL_WINDOW[1] * vdd / 0.7,
+              "window_low_v": bands.control_window(vdd)[0], "window_high_v": bands.control_window(vdd)[1],
               "vset_tau_s": tau, "icp_lsb_a": icp_lsb, "pump_code": code, "taps": taps, "pump": (offsets, charges),
               "vco": table}
     path = Path(folder) / "params.txt"

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import charge
 import cosim
 import lock
@@ -34,7 +35,6 @@ STEP = 200e-12
 CROSSOVER = 8e6
 PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
-CONTROL_WINDOW = (0.30, 0.50)
 # knots of the stand-in oscillator's f(vctl) (bench/behav/vco_behav.sp)
 STAND_IN_POINTS = 5
 PHASE_LIMIT = 5e-12
@@ -98,10 +98,6 @@ class LoopError(RuntimeError):
     pass
 
 
-class NoBandError(LoopError):
-    pass
-
-
 # ngspice runs and their cost
 
 class Runs:
@@ -146,16 +142,16 @@ def bracketing_codes(mid_frequency, target=TARGET, codes=32):
     return low, high
 
 
-def oscillator_table(folder, step=PAIR_STEP):
-    """f(code, vctl) of the bands that choose_band needs, fed from bias, loaded as in pll_core and read at
-    the transistor runs' own step: {code: (vctl array, frequency array)}, and the codes measured beyond
-    the two that bracket the channel at the mid tap."""
+def oscillator_table(folder, window, step=PAIR_STEP):
+    """f(code, vctl) of the bands that band choice needs inside the control window `window` (V), fed from
+    bias, loaded as in pll_core and read at the transistor runs' own step: {code: (vctl array, frequency
+    array)}, and the codes measured beyond the two that bracket the channel at the mid tap."""
     import vco
 
     def measure(codes, taps):
         return vco.measure_codes(codes, taps, folder, step)
 
-    def bands(codes):
+    def whole_bands(codes):
         runs = measure(codes, vco.TAPS)
         return {code: (np.array([runs[(code, tap)].vctl for tap in vco.TAPS]),
                        np.array([runs[(code, tap)].freq for tap in vco.TAPS])) for code in codes}
@@ -168,11 +164,11 @@ def oscillator_table(folder, step=PAIR_STEP):
         return float(np.mean([runs[(code, tap)].freq for tap in MIDDLE_TAPS]))
 
     low, high = bracketing_codes(mid_window)
-    table = bands([low, high])
+    table = whole_bands([low, high])
     try:
-        choose_band(table)
+        bands.choose_band(table, TARGET, window)
         return table, []
-    except NoBandError:
+    except bands.NoBandError:
         pass
 
     # Neither band holds the channel inside the control window, so the next code out on each side is
@@ -181,33 +177,8 @@ def oscillator_table(folder, step=PAIR_STEP):
     print(f"# oscillator table: neither band {low} nor band {high} holds {TARGET / 1e9:.4f} GHz inside the "
           f"control window, so band{'s' if len(further) > 1 else ''} {' and '.join(map(str, further))} "
           f"{'are' if len(further) > 1 else 'is'} measured too")
-    table.update(bands(further))
+    table.update(whole_bands(further))
     return table, further
-
-
-def choose_band(table, target=TARGET):
-    """The band whose control window holds the target nearest its centre, the preset vctl in it, and the
-    oscillator gain there (Hz/V)."""
-    best = None
-    for code, (volts, freqs) in sorted(table.items()):
-        volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
-        order = np.argsort(volts)
-        volts, freqs = volts[order], freqs[order]
-        if np.any(np.diff(freqs) <= 0):
-            raise LoopError(f"band {code}: frequency does not rise with vctl")
-        low, high = np.interp(CONTROL_WINDOW, volts, freqs)
-        if not low <= target <= high:
-            continue
-        preset = float(np.interp(target, freqs, volts))
-        offset = abs(preset - sum(CONTROL_WINDOW) / 2)
-        if best is None or offset < best[0]:
-            slopes = np.diff(freqs) / np.diff(volts)
-            middles = (volts[:-1] + volts[1:]) / 2
-            gain = float(np.interp(preset, middles, slopes))
-            best = (offset, code, preset, gain)
-    if best is None:
-        raise NoBandError(f"no band holds {target / 1e9:.4f} GHz inside the control window")
-    return best[1:]
 
 
 def stand_in_table(volts, freqs, points=STAND_IN_POINTS):
@@ -288,10 +259,10 @@ def model_parameters(folder, table, title):
     curve = pump.nominal_curve(folder)
     taps, tau = loop_model.vset_measurements(folder, vdd)
     lpf = charge.subckt_params(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lpf")
-    low, high = loop_model.CONTROL_WINDOW
+    low, high = bands.control_window(vdd)
     values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
               "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
-              "window_low_v": low * vdd / 0.7, "window_high_v": high * vdd / 0.7, "vset_tau_s": tau,
+              "window_low_v": low, "window_high_v": high, "vset_tau_s": tau,
               "icp_lsb_a": float(curve["icp_lsb_a"]), "pump_code": int(curve["code"]), "taps": taps,
               "pump": (np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)),
               "vco": dict(table)}
@@ -784,7 +755,8 @@ def settling_verdict(run, vdd, mean_phase):
     judgement = lock.judge(reference, feedback, fin, expected_ratios(run), MEAN_RATIO, mean_phase, REF_PERIOD,
                            JUDGED_CYCLES)
     vctl = spicerun.measured(run.log, "vctl_avg")
-    return judgement, lock.verdict(judgement, vctl, CONTROL_WINDOW, PHASE_LIMIT, RMS_LIMIT, window=JUDGED_CYCLES)
+    return judgement, lock.verdict(judgement, vctl, bands.control_window(vdd), PHASE_LIMIT, RMS_LIMIT,
+                                   window=JUDGED_CYCLES)
 
 
 def idle_levels(run, judgement, column, cycles):
@@ -878,26 +850,8 @@ def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=
     the two could not be told apart. A record that can't be judged raises."""
     if not offset > 0 or not 0 < share < 0.5:
         raise LoopError("the pair's offset must be positive and its share between 0 and 0.5")
-    columns = []
-    for label, record, width in (("ahead", ahead, 3), ("behind", behind, 3), ("model ahead", model_ahead, 2),
-                                 ("model behind", model_behind, 2)):
-        try:
-            arrays = [np.asarray(column, float) for column in record]
-        except (TypeError, ValueError):
-            raise LoopError(f"the {label} record is not columns of numbers") from None
-        if len(arrays) != width or any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
-            raise LoopError(f"the {label} record needs {width} equal columns")
-        if arrays[0].size < 3 or not all(np.all(np.isfinite(array)) for array in arrays):
-            raise LoopError(f"the {label} record is shorter than three cycles or holds a value that is not finite")
-        if np.any(np.diff(arrays[0]) <= 0):
-            raise LoopError(f"the {label} record's reference edges do not rise")
-        columns.append(arrays)
-    sizes = {arrays[0].size for arrays in columns}
-    if len(sizes) != 1:
-        raise LoopError(f"the pair's records cover {sorted(sizes)} cycles")
-    times = columns[0][0]
-    if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
-        raise LoopError("the pair's records are not aligned cycle by cycle")
+    columns = checked_records((("ahead", ahead, 3), ("behind", behind, 3), ("model ahead", model_ahead, 2),
+                               ("model behind", model_behind, 2)), period)
 
     half, frequency_half = half_difference(columns[0][1:], columns[1][1:])
     move = float(np.mean(frequency_half))
@@ -918,12 +872,39 @@ def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=
                        difference, reasons)
 
 
-def settling_rerun(judgement, result, vctl):
+def checked_records(records, period):
+    """Each (label, record, width) as `width` float columns, cycle by cycle: equal columns of three or more
+    finite values, reference edges rising, and every record over the same cycles within a quarter period
+    of the first one's edges. A record that can't be judged raises."""
+    columns = []
+    for label, record, width in records:
+        try:
+            arrays = [np.asarray(column, float) for column in record]
+        except (TypeError, ValueError):
+            raise LoopError(f"the {label} record is not columns of numbers") from None
+        if len(arrays) != width or any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+            raise LoopError(f"the {label} record needs {width} equal columns")
+        if arrays[0].size < 3 or not all(np.all(np.isfinite(array)) for array in arrays):
+            raise LoopError(f"the {label} record is shorter than three cycles or holds a value that is not finite")
+        if np.any(np.diff(arrays[0]) <= 0):
+            raise LoopError(f"the {label} record's reference edges do not rise")
+        columns.append(arrays)
+    sizes = {arrays[0].size for arrays in columns}
+    if len(sizes) != 1:
+        raise LoopError(f"the pair's records cover {sorted(sizes)} cycles")
+    times = columns[0][0]
+    if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
+        raise LoopError("the pair's records are not aligned cycle by cycle")
+    return columns
+
+
+def settling_rerun(judgement, result, vctl, window):
     """Whether a settling run's verdict failed only because its loop settled inside or after its judged
-    window, so that the same run with a longer settling can tell."""
+    window, with vctl inside the control window `window` (V), so that the same run with a longer settling
+    can tell."""
     late = not math.isfinite(result.settle) or result.settle > result.window_start
     return bool(not result.locked and late and not judgement.slips and not judgement.ratio_errors
-                and CONTROL_WINDOW[0] <= vctl <= CONTROL_WINDOW[1])
+                and window[0] <= vctl <= window[1])
 
 
 def powers(run, vdd):
@@ -1048,14 +1029,15 @@ def main():
     runs = Runs(folder)
     started = spicerun.cpu_seconds()
     vdd = spicerun.corner_param("vdd")
+    window = bands.control_window(vdd)
     divider_states(folder)
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
 
     # band, preset and trim
     step = MAX_STEP if args.full else args.pair_step
-    table, further = oscillator_table(folder, step)
+    table, further = oscillator_table(folder, window, step)
     table_seconds = spicerun.cpu_seconds() - started
-    band, preset, gain = choose_band(table)
+    band, preset, gain = bands.choose_band(table, TARGET, window)
     frequency, impedance = filter_impedance(runs, ())
     trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
     vco_table = stand_in_table(*table[band])
@@ -1079,7 +1061,7 @@ def main():
 
         run, judgement, result = judged(name, args.settle)
         rerun = again and args.settle < SETTLE_LONG and settling_rerun(
-            judgement, result, spicerun.measured(run.log, "vctl_avg"))
+            judgement, result, spicerun.measured(run.log, "vctl_avg"), window)
         if rerun:
             print(f"# {name} run: {'; '.join(result.reasons)}, with its window at {args.settle * 1e9:.0f} ns, so it "
                   f"is run again with the window at {SETTLE_LONG * 1e9:.0f} ns")
@@ -1180,18 +1162,22 @@ def main():
         # The model from the transistor pair's start, with the same first-pair phases. The model starts both
         # filter capacitors at vctl, where the transistor start holds the inner node within about a tenth
         # of a millivolt of it.
-        modelled = {}
-        for side, (_, answer, _) in pair.items():
-            model = loop_model.run_static(params, band, trim, vctl + start.vctl_shift, answer.offset, N_INT, N_FRAC,
-                                          LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}")
-            modelled[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0],
-                              model["loop_error_s"][:LOCKED_CYCLES])
+        def model_pair(path, tag=""):
+            runs = {}
+            for side, (_, answer, _) in pair.items():
+                model = loop_model.run_static(path, band, trim, vctl + start.vctl_shift, answer.offset, N_INT,
+                                              N_FRAC, LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}{tag}")
+                runs[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0], model["loop_error_s"][:LOCKED_CYCLES])
+            return runs
+
+        modelled = model_pair(params)
         answers = {side: (answer.times, answer.own, answer.frequency) for side, (_, answer, _) in pair.items()}
         pair_result = pair_verdict(answers["ahead"], answers["behind"], modelled["ahead"], modelled["behind"])
+
         for reason in pair_result.reasons:
             print(f"# transistor pair: {reason}")
         counted = all(answer.count_errors == 0 for _, answer, _ in pair.values())
-        inside = all(CONTROL_WINDOW[0] <= side_vctl <= CONTROL_WINDOW[1] for _, _, side_vctl in pair.values())
+        inside = all(window[0] <= side_vctl <= window[1] for _, _, side_vctl in pair.values())
         print(f"locked = {int(result.locked and counted and pair_result.right and inside)}")
         print_figures("pair_", {
             "offset_ps": pair_result.start * 1e12,
@@ -1229,7 +1215,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, lock.LockError, loop_model.ModelError, spicerun.SimulationError, cosim.CosimError,
-            waves.WaveError, charge.ChargeError) as failure:
+    except (LoopError, bands.BandError, lock.LockError, loop_model.ModelError, spicerun.SimulationError,
+            cosim.CosimError, waves.WaveError, charge.ChargeError) as failure:
         print(f"loop_tran failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -616,8 +616,8 @@ def check_kicks(result):
 
 
 def main():
+    import bands
     import charge
-    import loop_tran
     import noise_budget
     import vco
     folder = spicerun.run_dir()
@@ -626,7 +626,7 @@ def main():
     # the oscillator where the lowest grid channel locks
     target = RATIO / REF_PERIOD
     table = vco.bands_near(target, folder, spread=1, step=vco.TABLE_STEP)
-    band, vctl, gain = loop_tran.choose_band(table, target)
+    band, vctl, gain = bands.choose_band(table, target, bands.control_window(spicerun.corner_param("vdd")))
     result, kicks, _ = measure_oscillator(band, vctl, target, folder)
     print(f"# oscillator at band {band}, vctl {vctl:.4f} V, {result.frequency / 1e9:.4f} GHz", file=sys.stderr)
     print_oscillator("osc_", result, kicks)

@@ -157,3 +157,72 @@ def test_oscillator_record_garbled_fails(tmp_path):
         vco.read_segments(tmp_path / "run.dat", 1, [11, 12], 1, 0.7)
     with pytest.raises(spicerun.SimulationError):
         vco.read_segments(tmp_path / "absent.dat", 1, [11, 12], 1, 0.7)
+
+
+# band choice inside the control window
+
+WINDOW = (0.30, 0.50)
+BAND_VOLTS = np.array([0.28, 0.35, 0.45, 0.52])
+
+
+def rising(centre, gain=1.0e9):
+    """A band through `centre` at 0.40 V with `gain` Hz/V."""
+    return BAND_VOLTS, centre + gain * (BAND_VOLTS - 0.40)
+
+
+def test_the_band_nearest_its_window_centre_is_chosen():
+    # 4.08 GHz sits at 0.38 V on band 5 and at 0.44 V on band 6
+    table = {5: rising(4.10e9), 6: rising(4.04e9, 1.0e9)}
+    code, preset, gain = bands.choose_band(table, 4.08e9, WINDOW)
+    assert code == 5
+    assert preset == pytest.approx(0.38)
+    assert gain == pytest.approx(1.0e9)
+    reversed_table = {5: rising(4.12e9), 6: rising(4.07e9)}
+    assert bands.choose_band(reversed_table, 4.08e9, WINDOW)[0] == 6
+
+
+def test_the_gain_is_the_slope_where_the_preset_lies():
+    volts = BAND_VOLTS
+    freqs = np.array([3.90e9, 3.97e9, 4.17e9, 4.24e9])
+    code, preset, gain = bands.choose_band({3: (volts, freqs)}, 4.07e9, WINDOW)
+    assert preset == pytest.approx(0.40)
+    assert gain == pytest.approx(2.0e9)
+    assert bands.choose_band({3: (volts[::-1], freqs[::-1])}, 4.07e9, WINDOW)[1] == pytest.approx(0.40)
+
+
+def test_the_slow_corner_s_window_leaves_out_a_band_that_holds_the_channel_only_above_it():
+    # band 7 holds 4.09 GHz at 0.49 V, inside 0.30 to 0.50 V but above the ss window's 0.475 V
+    table = {7: rising(4.0e9), 8: rising(4.22e9)}
+    assert bands.choose_band(table, 4.09e9, WINDOW)[:2] == (7, pytest.approx(0.49))
+    with pytest.raises(bands.NoBandError):
+        bands.choose_band(table, 4.09e9, bands.control_window(0.665))
+
+
+def test_the_preset_is_centred_on_the_corner_s_window():
+    # two bands hold the channel 20 mV either side of 0.39 V; the ss window's centre is 0.38 V
+    table = {1: rising(4.0e9 - 0.01e9), 2: rising(4.0e9 + 0.03e9)}
+    assert bands.choose_band(table, 4.0e9, WINDOW)[0] == 1
+    assert bands.choose_band(table, 4.0e9, bands.control_window(0.665))[0] == 2
+
+
+@pytest.mark.parametrize("broken", ["falling", "nan", "unequal", "empty window"])
+def test_a_broken_band_or_window_fails(broken):
+    volts, freqs = rising(4.0e9)
+    window = WINDOW
+    if broken == "falling":
+        freqs = freqs[::-1]
+    elif broken == "nan":
+        freqs = freqs.copy()
+        freqs[2] = np.nan
+    elif broken == "unequal":
+        freqs = freqs[:3]
+    else:
+        window = (0.50, 0.30)
+    with pytest.raises(BandError):
+        bands.choose_band({4: (volts, freqs)}, 4.0e9, window)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -0.7, float("nan")])
+def test_no_supply_gives_no_window(vdd):
+    with pytest.raises(BandError):
+        bands.control_window(vdd)

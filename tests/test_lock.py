@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bands
 import lock
 import mash
 
@@ -224,11 +225,11 @@ def test_a_garbled_or_oversized_table_fails(broken):
 
 # lock verdict
 
-WINDOW = (0.30, 0.50)
+WINDOW = bands.control_window(0.7)
 
 
-def verdict(own, vctl=0.40):
-    return lock.verdict(judge(*fractional_loop(own)[:3]), vctl, WINDOW)
+def verdict(own, vctl=0.40, window=WINDOW):
+    return lock.verdict(judge(*fractional_loop(own)[:3]), vctl, window)
 
 
 def test_a_settled_loop_locks():
@@ -282,6 +283,27 @@ def test_vctl_outside_the_window_fails(vctl):
     result = verdict(np.zeros(121), vctl)
     assert not result.locked
     assert verdict(np.zeros(121)).locked
+
+
+def test_the_window_follows_the_supply():
+    assert WINDOW == pytest.approx((0.30, 0.50))
+    assert bands.control_window(0.665) == pytest.approx((0.285, 0.475))
+    assert bands.control_window(0.735) == pytest.approx((0.315, 0.525))
+
+
+def test_a_lock_above_the_slow_corner_s_window_fails():
+    # 0.49 V lies inside the window at 0.7 V but above the top of the window at ss
+    slow = bands.control_window(0.665)
+    result = verdict(np.zeros(121), 0.49, slow)
+    assert not result.locked
+    assert any("outside the control window" in reason for reason in result.reasons)
+    assert verdict(np.zeros(121), 0.49).locked
+    assert verdict(np.zeros(121), 0.38, slow).locked
+
+
+@pytest.mark.parametrize("vctl", [0.284, 0.476])
+def test_either_end_of_the_slow_corner_s_window_fails(vctl):
+    assert not verdict(np.zeros(121), vctl, bands.control_window(0.665)).locked
 
 
 def test_a_slip_fails_the_verdict():

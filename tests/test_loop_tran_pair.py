@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import bands
 import lock
 import loop_model as lm
 import loop_tran as lt
@@ -283,7 +284,7 @@ def test_too_few_or_too_many_clocks_fail(clocks, stand_in):
 
 # a second settling run only where the first settled too late
 
-WINDOW = lt.CONTROL_WINDOW
+WINDOW = bands.control_window(0.7)
 
 
 def settling_record(own, slips=0, ratio_errors=0):
@@ -299,7 +300,7 @@ def late(size=121):
 
 
 def rerun(judgement, vctl=0.40):
-    return lt.settling_rerun(judgement, lock.verdict(judgement, vctl, WINDOW), vctl)
+    return lt.settling_rerun(judgement, lock.verdict(judgement, vctl, WINDOW), vctl, WINDOW)
 
 
 def test_a_settled_run_is_not_run_again():
@@ -317,13 +318,21 @@ def test_a_run_that_also_fails_otherwise_is_not_run_again(other):
     assert not rerun(settling_record(late(), **other), vctl)
 
 
+def test_the_slow_corner_reruns_only_inside_its_own_window():
+    # at ss the window is 0.285 to 0.475 V, so 0.49 V, inside the window at 0.7 V, is no late settling
+    window = bands.control_window(0.665)
+    judgement = settling_record(late())
+    for vctl, again in ((0.40, True), (0.49, False), (0.28, False)):
+        assert lt.settling_rerun(judgement, lock.verdict(judgement, vctl, window), vctl, window) == again
+
+
 def test_a_settled_run_with_too_large_an_rms_is_not_run_again():
     own = np.zeros(121)
     own[-32:] = 25e-12 * (-1) ** np.arange(32)
     judgement = settling_record(own)
     result = lock.verdict(judgement, 0.40, WINDOW)
     assert not result.locked and result.settle < result.window_start
-    assert not lt.settling_rerun(judgement, result, 0.40)
+    assert not lt.settling_rerun(judgement, result, 0.40, WINDOW)
 
 
 # the bands that the bench measures
@@ -361,7 +370,7 @@ def test_the_search_brackets_the_target_in_either_direction():
 
 def test_only_the_two_bracketing_bands_are_measured(monkeypatch, tmp_path, capsys):
     asked = fake_bands(monkeypatch)
-    table, further = lt.oscillator_table(tmp_path)
+    table, further = lt.oscillator_table(tmp_path, WINDOW)
     low = int((lt.TARGET - 3.2e9) // 60e6)
     assert sorted(table) == [low, low + 1] and further == []
     assert all(taps == [1, 2] and len(codes) == 1 for codes, taps in asked[:-1])
@@ -371,23 +380,23 @@ def test_only_the_two_bracketing_bands_are_measured(monkeypatch, tmp_path, capsy
 
 def test_the_next_bands_out_are_measured_and_said_so(monkeypatch, tmp_path, capsys):
     probe = fake_bands(monkeypatch)
-    table, _ = lt.oscillator_table(tmp_path)
+    table, _ = lt.oscillator_table(tmp_path, WINDOW)
     low, high = sorted(table)
     probe.clear()
     asked = fake_bands(monkeypatch, {low: 0.1e9, high: 0.1e9, high + 1: 2e9})
-    table, further = lt.oscillator_table(tmp_path)
+    table, further = lt.oscillator_table(tmp_path, WINDOW)
     assert further == [low - 1, high + 1]
     assert asked[-1] == ([low - 1, high + 1], [0, 1, 2, 3])
     assert "measured too" in capsys.readouterr().out
-    assert lt.choose_band(table)[0] in further
+    assert bands.choose_band(table, lt.TARGET, WINDOW)[0] in further
 
 
 def test_no_band_after_the_next_ones_out_fails(monkeypatch, tmp_path):
     fake_bands(monkeypatch, {code: 0.1e9 for code in range(32)})
-    table, further = lt.oscillator_table(tmp_path)
+    table, further = lt.oscillator_table(tmp_path, WINDOW)
     assert len(further) == 2
-    with pytest.raises(lt.NoBandError):
-        lt.choose_band(table)
+    with pytest.raises(bands.NoBandError):
+        bands.choose_band(table, lt.TARGET, WINDOW)
 
 
 # a parameter file with some bands alone
@@ -456,3 +465,4 @@ def test_the_logic_locks_without_the_band_it_holds_in_reset(binary, tmp_path):
                             if not line.startswith("vco 0 ")))
     result = lm.logic_run(binary, path, CHANNEL, tmp_path, "logic")
     assert result["lock_time_s"] is not None and result["band"] == 23
+

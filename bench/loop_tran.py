@@ -69,6 +69,12 @@ LOCKED_CYCLES = 10
 OFFSET = 30e-12
 # The half-difference of the pair's own phase error must follow the model's within this share of OFFSET.
 PAIR_SHARE = 0.2
+# The model runs the pair again with its oscillator's slope scaled by each of these factors, and the
+# transistor loop's gain is the factor whose answer fits the pair's best. A fit must land strictly
+# inside them.
+GAIN_FACTORS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
+# A model whose half-difference moves by less than this share of the start over the factors can't fit one.
+GAIN_SPREAD = 0.05
 # The transistor run starts in lock only if its oscillator runs at the channel. The stand-in's table came
 # within 0.3% of the transistor oscillator, but 0.25% fast at ss is 10 ps a reference cycle, which
 # outruns the 30 ps offset within ten cycles, so a start that misses by more than this is retuned once.
@@ -898,6 +904,98 @@ def checked_records(records, period):
     return columns
 
 
+# the loop's gain against the model's
+
+def scaled_band(volts, freqs, start, factor):
+    """One band of the model's table with its slope scaled by `factor` about its frequency at `start` (V).
+    The table is piecewise linear, so scaling its points scales the slope everywhere, and the model starts
+    on the same frequency.
+
+    The factor goes on the oscillator and not on the pump. The pump's curve also holds its charge at zero
+    offset (reset overlap and mismatch), which a scaled pump would scale with it."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2 or np.any(np.diff(volts) <= 0) \
+            or not np.all(np.isfinite(freqs)):
+        raise LoopError("the band's table is not a rising column of vctl and one of frequencies")
+    if not (math.isfinite(factor) and factor > 0):
+        raise LoopError(f"a gain factor of {factor!r} is not positive")
+    if not volts[0] <= start <= volts[-1]:
+        raise LoopError(f"the start {start:.4f} V lies outside the band's table")
+    centre = float(np.interp(start, volts, freqs))
+    scaled = centre + factor * (freqs - centre)
+    if np.any(scaled <= 0):
+        raise LoopError(f"a gain factor of {factor:g} takes the band's table below zero hertz")
+    return volts, scaled
+
+
+def gain_params(params, band, start, factor, path):
+    """A copy of the model's parameter file with band `band` scaled by `factor` about `start`."""
+    values = loop_model.read_params(params, codes=(band,))
+    values["vco"][band] = scaled_band(*values["vco"][band], start, factor)
+    loop_model.write_params(path, values, f"{Path(params).name} with band {band}'s slope times {factor:g} "
+                                          f"about {start:.6f} V")
+    return path
+
+
+@dataclass
+class GainFit:
+    ratio: float               # the transistor loop's gain over the model's
+    residual: float            # rms difference of the half-differences at that ratio (s)
+    sensitivity: float         # rms move of the model's half-difference for 0.1 of gain there (s)
+    error_move: float          # largest move of the ratio that a difference of 1 s at every cycle can make
+
+
+def fit_gain(ahead, behind, models, period=REF_PERIOD):
+    """The ratio of the transistor loop's gain to the model's, from the pair's half-difference of own phase
+    error. ahead and behind are as in pair_verdict, and models maps each gain factor to the model's
+    (ahead, behind) runs from the same start at that factor, each (reference edges from the first pair,
+    loop error). Between two neighbouring factors the model's half-difference is taken as linear in the
+    factor, cycle by cycle, and the ratio is the factor that fits the pair's half-difference least squares
+    over the cycles. An answer at or beyond the factors run, or a record that can't be judged, raises."""
+    try:
+        factors = sorted(float(factor) for factor in models)
+    except (TypeError, ValueError):
+        raise LoopError("the gain factors are not numbers") from None
+    if len(factors) < 3 or len(set(factors)) != len(factors) or not all(math.isfinite(factor) and factor > 0
+                                                                          for factor in factors):
+        raise LoopError("the fit needs three or more distinct positive gain factors")
+    records = [("ahead", ahead, 3), ("behind", behind, 3)]
+    for factor in factors:
+        runs = models[factor]
+        if not isinstance(runs, (tuple, list)) or len(runs) != 2:
+            raise LoopError(f"the model at gain {factor:g} needs an ahead and a behind run")
+        records += [(f"model ahead at gain {factor:g}", runs[0], 2), (f"model behind at gain {factor:g}", runs[1], 2)]
+    columns = checked_records(records, period)
+
+    half = half_difference(columns[0][1:2], columns[1][1:2])[0]
+    model = np.array([(columns[index][1] - columns[index + 1][1]) / 2 for index in range(2, len(columns), 2)])
+    if not abs(half[0]) > 0:
+        raise LoopError("the pair starts with no difference")
+    if np.max(np.abs(model[:, 0] - half[0])) > 0.05 * abs(half[0]):
+        raise LoopError("the model's runs do not start where the pair does")
+    if not np.max(np.abs(model[-1] - model[0])) > GAIN_SPREAD * abs(half[0]):
+        raise LoopError("the model's half-difference hardly moves with its gain, so no gain can be fitted")
+
+    # closed form on each segment between factors, where the residual is quadratic in the share
+    best = None
+    for index in range(len(factors) - 1):
+        slope = model[index + 1] - model[index]
+        share = float(np.clip(np.dot(slope, half - model[index]) / np.dot(slope, slope), 0, 1)) \
+            if np.dot(slope, slope) > 0 else 0.0
+        residual = float(np.sum((half - model[index] - share * slope) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, index, share, slope)
+    residual, index, share, slope = best
+    width = factors[index + 1] - factors[index]
+    ratio = factors[index] + share * width
+    if not factors[0] < ratio < factors[-1]:
+        raise LoopError(f"the pair fits a gain of {ratio:g}, at the end of the factors run "
+                        f"({factors[0]:g} to {factors[-1]:g}), so the answer may lie beyond them")
+    derivative = slope / width
+    return GainFit(ratio, math.sqrt(residual / half.size), 0.1 * float(np.sqrt(np.mean(derivative ** 2))),
+                   float(np.sum(np.abs(derivative)) / np.dot(derivative, derivative)))
+
+
 def settling_rerun(judgement, result, vctl, window):
     """Whether a settling run's verdict failed only because its loop settled inside or after its judged
     window, with vctl inside the control window `window` (V), so that the same run with a longer settling
@@ -1174,6 +1272,25 @@ def main():
         answers = {side: (answer.times, answer.own, answer.frequency) for side, (_, answer, _) in pair.items()}
         pair_result = pair_verdict(answers["ahead"], answers["behind"], modelled["ahead"], modelled["behind"])
 
+        # the pair against the model at each gain factor
+        try:
+            scaled = {}
+            for factor in GAIN_FACTORS:
+                path = params if factor == 1 else gain_params(params, band, vctl + start.vctl_shift, factor,
+                                                              folder / f"params_gain_{factor:g}.txt")
+                runs = model_pair(path, f"_gain_{factor:g}")
+                scaled[factor] = (runs["ahead"], runs["behind"])
+            fitted = fit_gain(answers["ahead"], answers["behind"], scaled)
+            np.savetxt(folder / "gain_fit.txt", np.column_stack(
+                [answers["ahead"][0], (answers["ahead"][1] - answers["behind"][1]) / 2,
+                 *((ahead[1] - behind[1]) / 2 for ahead, behind in scaled.values())]),
+                header="reference_edge_from_first_pair_s pair_half_s "
+                       + " ".join(f"model_half_at_{factor:g}_s" for factor in scaled))
+        except (LoopError, loop_model.ModelError) as failure:
+            # The lock rows keep their verdict, and the gain's row fails on its missing figure.
+            fitted = None
+            print(f"# gain fit: {failure}")
+            print(f"loop_tran gain fit: {failure}", file=sys.stderr)
         for reason in pair_result.reasons:
             print(f"# transistor pair: {reason}")
         counted = all(answer.count_errors == 0 for _, answer, _ in pair.values())
@@ -1187,6 +1304,10 @@ def main():
             "model_difference_ps": pair_result.model_difference * 1e12,
             "right": int(pair_result.right),
         })
+        if fitted is not None:
+            print_figures("", {"gain_ratio": fitted.ratio, "gain_fit_residual_ps": fitted.residual * 1e12,
+                               "gain_sensitivity_ps": fitted.sensitivity * 1e12,
+                               "gain_ratio_per_ps": fitted.error_move * 1e-12})
         print(f"step_error_pct = {step_error:.2f}")
         print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
                                  "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})

@@ -466,3 +466,145 @@ def test_the_logic_locks_without_the_band_it_holds_in_reset(binary, tmp_path):
     result = lm.logic_run(binary, path, CHANNEL, tmp_path, "logic")
     assert result["lock_time_s"] is not None and result["band"] == 23
 
+
+# the loop's gain against the model's
+
+def discrete_pair(gain, starts=(OFFSET, -OFFSET)):
+    """The discrete loop's pair at `gain`, as the bench's model runs: (reference edges, own error) each."""
+    runs = []
+    for start in starts:
+        (times, own, _), _, _ = discrete_run(start, gain)
+        runs.append((REF_PERIOD * np.arange(times.size), own))
+    return tuple(runs)
+
+
+def discrete_models(factors=lt.GAIN_FACTORS):
+    return {factor: discrete_pair(factor * GAIN) for factor in factors}
+
+
+@pytest.mark.parametrize("factor", [0.75, 1.0, 1.15, 1.45])
+def test_the_fit_finds_the_discrete_loop_s_gain(factor):
+    # a common offset and the modulator's charge leave the half-difference, and so the fit, alone
+    _, correction, _ = discrete_run(OFFSET)
+    ahead, behind = pair(gain=factor * GAIN, common=0.0025, modulator=-2.5 * correction)
+    fitted = lt.fit_gain(ahead, behind, discrete_models())
+    assert fitted.ratio == pytest.approx(factor, abs=0.01)
+    assert fitted.residual < 0.1e-12
+    assert fitted.sensitivity > 0.3e-12
+
+
+def test_the_fit_takes_the_runs_in_either_order():
+    ahead, behind = pair(gain=1.15 * GAIN)
+    models = {factor: (runs[1], runs[0]) for factor, runs in discrete_models().items()}
+    assert lt.fit_gain(behind, ahead, models).ratio == pytest.approx(1.15, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, 0.3, -1.0, 0.0])
+def test_a_gain_at_or_beyond_the_factors_run_fails(scale):
+    ahead, behind = pair(gain=scale * GAIN)
+    with pytest.raises(lt.LoopError, match="end of the factors|start where"):
+        lt.fit_gain(ahead, behind, discrete_models())
+
+
+def test_a_pair_with_its_sides_swapped_fails():
+    ahead, behind = pair()
+    with pytest.raises(lt.LoopError, match="start where"):
+        lt.fit_gain(behind, ahead, discrete_models())
+
+
+def test_the_fit_sees_a_tenth_of_gain():
+    ahead, behind = pair(gain=1.1 * GAIN)
+    fitted = lt.fit_gain(ahead, behind, discrete_models())
+    assert fitted.ratio > 1.09
+    moved = (ahead[0], ahead[1] + 0.21e-12, ahead[2])
+    assert abs(lt.fit_gain(moved, behind, discrete_models()).ratio - fitted.ratio) <= 0.21 * fitted.error_move * 1e-12 + 1e-9
+
+
+def broken_fits():
+    ahead, behind = pair()
+    models = discrete_models()
+    nan = (models[1.0][0][0], models[1.0][0][1].copy())
+    nan[1][4] = np.nan
+    flat = {factor: discrete_pair(GAIN) for factor in lt.GAIN_FACTORS}
+    shifted = (models[1.0][0][0] + REF_PERIOD / 2, models[1.0][0][1])
+    return {
+        "missing pair": (None, behind, models),
+        "missing factor run": (ahead, behind, {**models, 1.0: (models[1.0][0],)}),
+        "two factors": (ahead, behind, {factor: models[factor] for factor in (0.5, 1.6)}),
+        "a factor that is no number": (ahead, behind, {**models, "x": models[1.0]}),
+        "a factor of zero": (ahead, behind, {**models, 0.0: models[0.5]}),
+        "not finite": (ahead, behind, {**models, 1.0: (nan, models[1.0][1])}),
+        "misaligned": (ahead, behind, {**models, 1.0: (shifted, models[1.0][1])}),
+        "short": (ahead, behind, {**models, 1.0: tuple((run[0][:-1], run[1][:-1]) for run in models[1.0])}),
+        "a model blind to gain": (ahead, behind, flat),
+        "text": ((ahead[0], ["a"] * CYCLES, ahead[2]), behind, models),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(broken_fits()))
+def test_a_missing_garbled_or_misaligned_fit_record_fails(name):
+    with pytest.raises(lt.LoopError):
+        lt.fit_gain(*broken_fits()[name])
+
+
+def test_a_scaled_band_keeps_its_start_and_scales_its_slope():
+    volts, freqs = np.array([0.30, 0.36, 0.44, 0.50]), np.array([3.9e9, 4.1e9, 4.3e9, 4.4e9])
+    scaled_volts, scaled = lt.scaled_band(volts, freqs, 0.40, 1.3)
+    assert np.array_equal(scaled_volts, volts)
+    assert np.interp(0.40, volts, scaled) == pytest.approx(4.2e9)
+    assert np.diff(scaled) / np.diff(volts) == pytest.approx(1.3 * np.diff(freqs) / np.diff(volts))
+    for start, factor in ((0.25, 1.0), (0.40, 0.0), (0.40, -0.7), (0.40, float("nan")), (0.40, 40.0)):
+        with pytest.raises(lt.LoopError):
+            lt.scaled_band(volts, freqs, start, factor)
+    with pytest.raises(lt.LoopError):
+        lt.scaled_band(volts[::-1], freqs, 0.40, 1.3)
+
+
+def test_a_scaled_parameter_file_moves_its_band_alone(tmp_path):
+    path = lt.gain_params(PARTIAL, 23, 0.40, 0.7, tmp_path / "scaled.txt")
+    before, after = lm.read_params(PARTIAL, codes=(22, 23, 24)), lm.read_params(path, codes=(22, 23, 24))
+    assert lm.local_gain(after, 23, 0.40) == pytest.approx(0.7 * lm.local_gain(before, 23, 0.40), rel=1e-5)
+    assert np.interp(0.40, *after["vco"][23]) == pytest.approx(np.interp(0.40, *before["vco"][23]), rel=1e-6)
+    for code in (22, 24):
+        assert np.allclose(after["vco"][code][1], before["vco"][code][1], rtol=1e-6)
+
+
+# The model at the known-answer parameters stands for the transistor loop, at gain factors of 0.7, 1.0 and
+# 1.3, with a common 0.25% offset added to both runs of the pair.
+
+def model_pair(binary, folder, path, factor, starts=(30.7e-12, -29.3e-12)):
+    band, trim, preset = lm.static_codes(lm.read_params(path), CHANNEL)
+    if factor != 1:
+        path = lt.gain_params(path, band, preset, factor, folder / f"params_{factor:g}.txt")
+    runs = []
+    for side, start in zip(("ahead", "behind"), starts):
+        record = lm.run_static(path, band, trim, preset, start, lt.N_INT, lt.N_FRAC, CYCLES + 4, folder, binary,
+                               name=f"{side}_{factor:g}")
+        runs.append((record["ref_s"][:CYCLES] - record["ref_s"][0], record["loop_error_s"][:CYCLES]))
+    return tuple(runs)
+
+
+def gain_row():
+    import tomllib
+    text = (Path(__file__).resolve().parent.parent / "signoff" / "pll.toml").read_text()
+    rows = [row for row in tomllib.loads(text).get("spec", []) if row["name"] == "loop_gain_ratio"]
+    assert len(rows) == 1 and rows[0]["figure"] == "loop_tran.gain_ratio"
+    return rows[0]["min"], rows[0]["max"]
+
+
+@pytest.fixture(scope="module")
+def model_factors(binary, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gain")
+    return {factor: model_pair(binary, folder, CASES / "params_nominal.txt", factor) for factor in lt.GAIN_FACTORS}
+
+
+@pytest.mark.parametrize("factor, passes", [(0.7, False), (1.0, True), (1.3, False)])
+def test_the_model_s_own_gain_is_found_and_judged(binary, tmp_path, model_factors, factor, passes):
+    drift = 0.0025 * REF_PERIOD * np.arange(CYCLES)
+    ahead, behind = (
+        (times, error + drift, np.full(CYCLES, CENTRE))
+        for times, error in model_pair(binary, tmp_path, CASES / "params_nominal.txt", factor))
+    fitted = lt.fit_gain(ahead, behind, model_factors)
+    assert fitted.ratio == pytest.approx(factor, abs=0.01)
+    low, high = gain_row()
+    assert (low <= fitted.ratio <= high) == passes

@@ -1261,12 +1261,12 @@ def main():
         # filter capacitors at vctl, where the transistor start holds the inner node within about a tenth
         # of a millivolt of it.
         def model_pair(path, tag=""):
-            runs = {}
+            sides = {}
             for side, (_, answer, _) in pair.items():
                 model = loop_model.run_static(path, band, trim, vctl + start.vctl_shift, answer.offset, N_INT,
                                               N_FRAC, LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}{tag}")
-                runs[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0], model["loop_error_s"][:LOCKED_CYCLES])
-            return runs
+                sides[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0], model["loop_error_s"][:LOCKED_CYCLES])
+            return sides
 
         modelled = model_pair(params)
         answers = {side: (answer.times, answer.own, answer.frequency) for side, (_, answer, _) in pair.items()}
@@ -1278,8 +1278,8 @@ def main():
             for factor in GAIN_FACTORS:
                 path = params if factor == 1 else gain_params(params, band, vctl + start.vctl_shift, factor,
                                                               folder / f"params_gain_{factor:g}.txt")
-                runs = model_pair(path, f"_gain_{factor:g}")
-                scaled[factor] = (runs["ahead"], runs["behind"])
+                sides = model_pair(path, f"_gain_{factor:g}")
+                scaled[factor] = (sides["ahead"], sides["behind"])
             fitted = fit_gain(answers["ahead"], answers["behind"], scaled)
             np.savetxt(folder / "gain_fit.txt", np.column_stack(
                 [answers["ahead"][0], (answers["ahead"][1] - answers["behind"][1]) / 2,

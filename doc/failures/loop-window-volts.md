@@ -1,0 +1,10 @@
+# Closed loop: control window fixed in volts
+
+## Seen
+`loop_tran` took the control window as 0.30 to 0.50 V in band choice, the preset, the lock verdict and the rerun rule, and the `noise` bench took its band choice from `loop_tran`, while `vset`, the `pump` bench and the model's parameter files scale the window with the supply. At ss (0.665 V) the window is 0.285 to 0.475 V, so a loop that locked at 0.49 V, above the top tap, would have passed, and the preset was centred on 0.40 V rather than 0.38 V. At ff (0.735 V) the window is 0.315 to 0.525 V. The CI locks (0.383 V at ss in band 22, 0.389 V at ff in band 6) lie inside both windows, so no recorded verdict was wrong.
+
+## Cause
+The window was typed in at its tt values in `loop_tran`, which scaled it with the supply only where it wrote the model's parameter file. The `pump` bench had the same fault before (see the note on the pump's window).
+
+## Fix
+The window is defined once, as 3/7 to 5/7 of the corner's supply, in `bench/bands.py` (`control_window`), and band choice moved there too. `loop_tran`, `loop_model` and `noise` take it from there (the `pump` bench keeps its own shares of the supply, the same ends and the midpoint), and the lock verdict at ss with `vctl` at 0.49 V fails in `tests/test_lock.py`. The choice of band at ss and ff can move with the window's centre, and has not been rerun at those corners.

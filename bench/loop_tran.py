@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import charge
 import cosim
 import lock
@@ -34,7 +35,6 @@ STEP = 200e-12
 CROSSOVER = 8e6
 PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
-CONTROL_WINDOW = (0.30, 0.50)
 # knots of the stand-in oscillator's f(vctl) (bench/behav/vco_behav.sp)
 STAND_IN_POINTS = 5
 PHASE_LIMIT = 5e-12
@@ -69,6 +69,12 @@ LOCKED_CYCLES = 10
 OFFSET = 30e-12
 # The half-difference of the pair's own phase error must follow the model's within this share of OFFSET.
 PAIR_SHARE = 0.2
+# The model runs the pair again with its oscillator's slope scaled by each of these factors, and the
+# transistor loop's gain is the factor whose answer fits the pair's best. A fit must land strictly
+# inside them.
+GAIN_FACTORS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
+# A model whose half-difference moves by less than this share of the start over the factors can't fit one.
+GAIN_SPREAD = 0.05
 # The transistor run starts in lock only if its oscillator runs at the channel. The stand-in's table came
 # within 0.3% of the transistor oscillator, but 0.25% fast at ss is 10 ps a reference cycle, which
 # outruns the 30 ps offset within ten cycles, so a start that misses by more than this is retuned once.
@@ -95,10 +101,6 @@ COPY_EDGE = 1e-9
 
 
 class LoopError(RuntimeError):
-    pass
-
-
-class NoBandError(LoopError):
     pass
 
 
@@ -146,16 +148,16 @@ def bracketing_codes(mid_frequency, target=TARGET, codes=32):
     return low, high
 
 
-def oscillator_table(folder, step=PAIR_STEP):
-    """f(code, vctl) of the bands that choose_band needs, fed from bias, loaded as in pll_core and read at
-    the transistor runs' own step: {code: (vctl array, frequency array)}, and the codes measured beyond
-    the two that bracket the channel at the mid tap."""
+def oscillator_table(folder, window, step=PAIR_STEP):
+    """f(code, vctl) of the bands that band choice needs inside the control window `window` (V), fed from
+    bias, loaded as in pll_core and read at the transistor runs' own step: {code: (vctl array, frequency
+    array)}, and the codes measured beyond the two that bracket the channel at the mid tap."""
     import vco
 
     def measure(codes, taps):
         return vco.measure_codes(codes, taps, folder, step)
 
-    def bands(codes):
+    def whole_bands(codes):
         runs = measure(codes, vco.TAPS)
         return {code: (np.array([runs[(code, tap)].vctl for tap in vco.TAPS]),
                        np.array([runs[(code, tap)].freq for tap in vco.TAPS])) for code in codes}
@@ -168,11 +170,11 @@ def oscillator_table(folder, step=PAIR_STEP):
         return float(np.mean([runs[(code, tap)].freq for tap in MIDDLE_TAPS]))
 
     low, high = bracketing_codes(mid_window)
-    table = bands([low, high])
+    table = whole_bands([low, high])
     try:
-        choose_band(table)
+        bands.choose_band(table, TARGET, window)
         return table, []
-    except NoBandError:
+    except bands.NoBandError:
         pass
 
     # Neither band holds the channel inside the control window, so the next code out on each side is
@@ -181,33 +183,8 @@ def oscillator_table(folder, step=PAIR_STEP):
     print(f"# oscillator table: neither band {low} nor band {high} holds {TARGET / 1e9:.4f} GHz inside the "
           f"control window, so band{'s' if len(further) > 1 else ''} {' and '.join(map(str, further))} "
           f"{'are' if len(further) > 1 else 'is'} measured too")
-    table.update(bands(further))
+    table.update(whole_bands(further))
     return table, further
-
-
-def choose_band(table, target=TARGET):
-    """The band whose control window holds the target nearest its centre, the preset vctl in it, and the
-    oscillator gain there (Hz/V)."""
-    best = None
-    for code, (volts, freqs) in sorted(table.items()):
-        volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
-        order = np.argsort(volts)
-        volts, freqs = volts[order], freqs[order]
-        if np.any(np.diff(freqs) <= 0):
-            raise LoopError(f"band {code}: frequency does not rise with vctl")
-        low, high = np.interp(CONTROL_WINDOW, volts, freqs)
-        if not low <= target <= high:
-            continue
-        preset = float(np.interp(target, freqs, volts))
-        offset = abs(preset - sum(CONTROL_WINDOW) / 2)
-        if best is None or offset < best[0]:
-            slopes = np.diff(freqs) / np.diff(volts)
-            middles = (volts[:-1] + volts[1:]) / 2
-            gain = float(np.interp(preset, middles, slopes))
-            best = (offset, code, preset, gain)
-    if best is None:
-        raise NoBandError(f"no band holds {target / 1e9:.4f} GHz inside the control window")
-    return best[1:]
 
 
 def stand_in_table(volts, freqs, points=STAND_IN_POINTS):
@@ -288,10 +265,10 @@ def model_parameters(folder, table, title):
     curve = pump.nominal_curve(folder)
     taps, tau = loop_model.vset_measurements(folder, vdd)
     lpf = charge.subckt_params(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lpf")
-    low, high = loop_model.CONTROL_WINDOW
+    low, high = bands.control_window(vdd)
     values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
               "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
-              "window_low_v": low * vdd / 0.7, "window_high_v": high * vdd / 0.7, "vset_tau_s": tau,
+              "window_low_v": low, "window_high_v": high, "vset_tau_s": tau,
               "icp_lsb_a": float(curve["icp_lsb_a"]), "pump_code": int(curve["code"]), "taps": taps,
               "pump": (np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)),
               "vco": dict(table)}
@@ -784,7 +761,8 @@ def settling_verdict(run, vdd, mean_phase):
     judgement = lock.judge(reference, feedback, fin, expected_ratios(run), MEAN_RATIO, mean_phase, REF_PERIOD,
                            JUDGED_CYCLES)
     vctl = spicerun.measured(run.log, "vctl_avg")
-    return judgement, lock.verdict(judgement, vctl, CONTROL_WINDOW, PHASE_LIMIT, RMS_LIMIT, window=JUDGED_CYCLES)
+    return judgement, lock.verdict(judgement, vctl, bands.control_window(vdd), PHASE_LIMIT, RMS_LIMIT,
+                                   window=JUDGED_CYCLES)
 
 
 def idle_levels(run, judgement, column, cycles):
@@ -878,26 +856,8 @@ def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=
     the two could not be told apart. A record that can't be judged raises."""
     if not offset > 0 or not 0 < share < 0.5:
         raise LoopError("the pair's offset must be positive and its share between 0 and 0.5")
-    columns = []
-    for label, record, width in (("ahead", ahead, 3), ("behind", behind, 3), ("model ahead", model_ahead, 2),
-                                 ("model behind", model_behind, 2)):
-        try:
-            arrays = [np.asarray(column, float) for column in record]
-        except (TypeError, ValueError):
-            raise LoopError(f"the {label} record is not columns of numbers") from None
-        if len(arrays) != width or any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
-            raise LoopError(f"the {label} record needs {width} equal columns")
-        if arrays[0].size < 3 or not all(np.all(np.isfinite(array)) for array in arrays):
-            raise LoopError(f"the {label} record is shorter than three cycles or holds a value that is not finite")
-        if np.any(np.diff(arrays[0]) <= 0):
-            raise LoopError(f"the {label} record's reference edges do not rise")
-        columns.append(arrays)
-    sizes = {arrays[0].size for arrays in columns}
-    if len(sizes) != 1:
-        raise LoopError(f"the pair's records cover {sorted(sizes)} cycles")
-    times = columns[0][0]
-    if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
-        raise LoopError("the pair's records are not aligned cycle by cycle")
+    columns = checked_records((("ahead", ahead, 3), ("behind", behind, 3), ("model ahead", model_ahead, 2),
+                               ("model behind", model_behind, 2)), period)
 
     half, frequency_half = half_difference(columns[0][1:], columns[1][1:])
     move = float(np.mean(frequency_half))
@@ -918,12 +878,131 @@ def pair_verdict(ahead, behind, model_ahead, model_behind, offset=OFFSET, share=
                        difference, reasons)
 
 
-def settling_rerun(judgement, result, vctl):
+def checked_records(records, period):
+    """Each (label, record, width) as `width` float columns, cycle by cycle: equal columns of three or more
+    finite values, reference edges rising, and every record over the same cycles within a quarter period
+    of the first one's edges. A record that can't be judged raises."""
+    columns = []
+    for label, record, width in records:
+        try:
+            arrays = [np.asarray(column, float) for column in record]
+        except (TypeError, ValueError):
+            raise LoopError(f"the {label} record is not columns of numbers") from None
+        if len(arrays) != width or any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+            raise LoopError(f"the {label} record needs {width} equal columns")
+        if arrays[0].size < 3 or not all(np.all(np.isfinite(array)) for array in arrays):
+            raise LoopError(f"the {label} record is shorter than three cycles or holds a value that is not finite")
+        if np.any(np.diff(arrays[0]) <= 0):
+            raise LoopError(f"the {label} record's reference edges do not rise")
+        columns.append(arrays)
+    sizes = {arrays[0].size for arrays in columns}
+    if len(sizes) != 1:
+        raise LoopError(f"the pair's records cover {sorted(sizes)} cycles")
+    times = columns[0][0]
+    if any(np.max(np.abs(arrays[0] - times)) > period / 4 for arrays in columns[1:]):
+        raise LoopError("the pair's records are not aligned cycle by cycle")
+    return columns
+
+
+# the loop's gain against the model's
+
+def scaled_band(volts, freqs, start, factor):
+    """One band of the model's table with its slope scaled by `factor` about its frequency at `start` (V).
+    The table is piecewise linear, so scaling its points scales the slope everywhere, and the model starts
+    on the same frequency.
+
+    The factor goes on the oscillator and not on the pump. The pump's curve also holds its charge at zero
+    offset (reset overlap and mismatch), which a scaled pump would scale with it."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2 or np.any(np.diff(volts) <= 0) \
+            or not np.all(np.isfinite(freqs)):
+        raise LoopError("the band's table is not a rising column of vctl and one of frequencies")
+    if not (math.isfinite(factor) and factor > 0):
+        raise LoopError(f"a gain factor of {factor!r} is not positive")
+    if not volts[0] <= start <= volts[-1]:
+        raise LoopError(f"the start {start:.4f} V lies outside the band's table")
+    centre = float(np.interp(start, volts, freqs))
+    scaled = centre + factor * (freqs - centre)
+    if np.any(scaled <= 0):
+        raise LoopError(f"a gain factor of {factor:g} takes the band's table below zero hertz")
+    return volts, scaled
+
+
+def gain_params(params, band, start, factor, path):
+    """A copy of the model's parameter file with band `band` scaled by `factor` about `start`."""
+    values = loop_model.read_params(params, codes=(band,))
+    values["vco"][band] = scaled_band(*values["vco"][band], start, factor)
+    loop_model.write_params(path, values, f"{Path(params).name} with band {band}'s slope times {factor:g} "
+                                          f"about {start:.6f} V")
+    return path
+
+
+@dataclass
+class GainFit:
+    ratio: float               # the transistor loop's gain over the model's
+    residual: float            # rms difference of the half-differences at that ratio (s)
+    sensitivity: float         # rms move of the model's half-difference for 0.1 of gain there (s)
+    error_move: float          # largest move of the ratio that a difference of 1 s at every cycle can make
+
+
+def fit_gain(ahead, behind, models, period=REF_PERIOD):
+    """The ratio of the transistor loop's gain to the model's, from the pair's half-difference of own phase
+    error. ahead and behind are as in pair_verdict, and models maps each gain factor to the model's
+    (ahead, behind) runs from the same start at that factor, each (reference edges from the first pair,
+    loop error). Between two neighbouring factors the model's half-difference is taken as linear in the
+    factor, cycle by cycle, and the ratio is the factor that fits the pair's half-difference least squares
+    over the cycles. An answer at or beyond the factors run, or a record that can't be judged, raises."""
+    try:
+        factors = sorted(float(factor) for factor in models)
+    except (TypeError, ValueError):
+        raise LoopError("the gain factors are not numbers") from None
+    if len(factors) < 3 or len(set(factors)) != len(factors) or not all(math.isfinite(factor) and factor > 0
+                                                                          for factor in factors):
+        raise LoopError("the fit needs three or more distinct positive gain factors")
+    records = [("ahead", ahead, 3), ("behind", behind, 3)]
+    for factor in factors:
+        runs = models[factor]
+        if not isinstance(runs, (tuple, list)) or len(runs) != 2:
+            raise LoopError(f"the model at gain {factor:g} needs an ahead and a behind run")
+        records += [(f"model ahead at gain {factor:g}", runs[0], 2), (f"model behind at gain {factor:g}", runs[1], 2)]
+    columns = checked_records(records, period)
+
+    half = half_difference(columns[0][1:2], columns[1][1:2])[0]
+    model = np.array([(columns[index][1] - columns[index + 1][1]) / 2 for index in range(2, len(columns), 2)])
+    if not abs(half[0]) > 0:
+        raise LoopError("the pair starts with no difference")
+    if np.max(np.abs(model[:, 0] - half[0])) > 0.05 * abs(half[0]):
+        raise LoopError("the model's runs do not start where the pair does")
+    if not np.max(np.abs(model[-1] - model[0])) > GAIN_SPREAD * abs(half[0]):
+        raise LoopError("the model's half-difference hardly moves with its gain, so no gain can be fitted")
+
+    # closed form on each segment between factors, where the residual is quadratic in the share
+    best = None
+    for index in range(len(factors) - 1):
+        slope = model[index + 1] - model[index]
+        share = float(np.clip(np.dot(slope, half - model[index]) / np.dot(slope, slope), 0, 1)) \
+            if np.dot(slope, slope) > 0 else 0.0
+        residual = float(np.sum((half - model[index] - share * slope) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, index, share, slope)
+    residual, index, share, slope = best
+    width = factors[index + 1] - factors[index]
+    ratio = factors[index] + share * width
+    if not factors[0] < ratio < factors[-1]:
+        raise LoopError(f"the pair fits a gain of {ratio:g}, at the end of the factors run "
+                        f"({factors[0]:g} to {factors[-1]:g}), so the answer may lie beyond them")
+    derivative = slope / width
+    return GainFit(ratio, math.sqrt(residual / half.size), 0.1 * float(np.sqrt(np.mean(derivative ** 2))),
+                   float(np.sum(np.abs(derivative)) / np.dot(derivative, derivative)))
+
+
+def settling_rerun(judgement, result, vctl, window):
     """Whether a settling run's verdict failed only because its loop settled inside or after its judged
-    window, so that the same run with a longer settling can tell."""
+    window, with vctl inside the control window `window` (V), so that the same run with a longer settling
+    can tell."""
     late = not math.isfinite(result.settle) or result.settle > result.window_start
     return bool(not result.locked and late and not judgement.slips and not judgement.ratio_errors
-                and CONTROL_WINDOW[0] <= vctl <= CONTROL_WINDOW[1])
+                and window[0] <= vctl <= window[1])
 
 
 def powers(run, vdd):
@@ -1048,14 +1127,15 @@ def main():
     runs = Runs(folder)
     started = spicerun.cpu_seconds()
     vdd = spicerun.corner_param("vdd")
+    window = bands.control_window(vdd)
     divider_states(folder)
     mean_phase = mash.mean_quantization_phase(N_INT, N_FRAC)
 
     # band, preset and trim
     step = MAX_STEP if args.full else args.pair_step
-    table, further = oscillator_table(folder, step)
+    table, further = oscillator_table(folder, window, step)
     table_seconds = spicerun.cpu_seconds() - started
-    band, preset, gain = choose_band(table)
+    band, preset, gain = bands.choose_band(table, TARGET, window)
     frequency, impedance = filter_impedance(runs, ())
     trim, bandwidth, margin = trim_for_crossover(frequency, impedance, gain)
     vco_table = stand_in_table(*table[band])
@@ -1079,7 +1159,7 @@ def main():
 
         run, judgement, result = judged(name, args.settle)
         rerun = again and args.settle < SETTLE_LONG and settling_rerun(
-            judgement, result, spicerun.measured(run.log, "vctl_avg"))
+            judgement, result, spicerun.measured(run.log, "vctl_avg"), window)
         if rerun:
             print(f"# {name} run: {'; '.join(result.reasons)}, with its window at {args.settle * 1e9:.0f} ns, so it "
                   f"is run again with the window at {SETTLE_LONG * 1e9:.0f} ns")
@@ -1180,18 +1260,41 @@ def main():
         # The model from the transistor pair's start, with the same first-pair phases. The model starts both
         # filter capacitors at vctl, where the transistor start holds the inner node within about a tenth
         # of a millivolt of it.
-        modelled = {}
-        for side, (_, answer, _) in pair.items():
-            model = loop_model.run_static(params, band, trim, vctl + start.vctl_shift, answer.offset, N_INT, N_FRAC,
-                                          LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}")
-            modelled[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0],
-                              model["loop_error_s"][:LOCKED_CYCLES])
+        def model_pair(path, tag=""):
+            sides = {}
+            for side, (_, answer, _) in pair.items():
+                model = loop_model.run_static(path, band, trim, vctl + start.vctl_shift, answer.offset, N_INT,
+                                              N_FRAC, LOCKED_CYCLES + 4, folder, binary, name=f"pair_{side}{tag}")
+                sides[side] = (model["ref_s"][:LOCKED_CYCLES] - model["ref_s"][0], model["loop_error_s"][:LOCKED_CYCLES])
+            return sides
+
+        modelled = model_pair(params)
         answers = {side: (answer.times, answer.own, answer.frequency) for side, (_, answer, _) in pair.items()}
         pair_result = pair_verdict(answers["ahead"], answers["behind"], modelled["ahead"], modelled["behind"])
+
+        # the pair against the model at each gain factor
+        try:
+            scaled = {}
+            for factor in GAIN_FACTORS:
+                path = params if factor == 1 else gain_params(params, band, vctl + start.vctl_shift, factor,
+                                                              folder / f"params_gain_{factor:g}.txt")
+                sides = model_pair(path, f"_gain_{factor:g}")
+                scaled[factor] = (sides["ahead"], sides["behind"])
+            fitted = fit_gain(answers["ahead"], answers["behind"], scaled)
+            np.savetxt(folder / "gain_fit.txt", np.column_stack(
+                [answers["ahead"][0], (answers["ahead"][1] - answers["behind"][1]) / 2,
+                 *((ahead[1] - behind[1]) / 2 for ahead, behind in scaled.values())]),
+                header="reference_edge_from_first_pair_s pair_half_s "
+                       + " ".join(f"model_half_at_{factor:g}_s" for factor in scaled))
+        except (LoopError, loop_model.ModelError) as failure:
+            # The lock rows keep their verdict, and the gain's row fails on its missing figure.
+            fitted = None
+            print(f"# gain fit: {failure}")
+            print(f"loop_tran gain fit: {failure}", file=sys.stderr)
         for reason in pair_result.reasons:
             print(f"# transistor pair: {reason}")
         counted = all(answer.count_errors == 0 for _, answer, _ in pair.values())
-        inside = all(CONTROL_WINDOW[0] <= side_vctl <= CONTROL_WINDOW[1] for _, _, side_vctl in pair.values())
+        inside = all(window[0] <= side_vctl <= window[1] for _, _, side_vctl in pair.values())
         print(f"locked = {int(result.locked and counted and pair_result.right and inside)}")
         print_figures("pair_", {
             "offset_ps": pair_result.start * 1e12,
@@ -1201,6 +1304,10 @@ def main():
             "model_difference_ps": pair_result.model_difference * 1e12,
             "right": int(pair_result.right),
         })
+        if fitted is not None:
+            print_figures("", {"gain_ratio": fitted.ratio, "gain_fit_residual_ps": fitted.residual * 1e12,
+                               "gain_sensitivity_ps": fitted.sensitivity * 1e12,
+                               "gain_ratio_per_ps": fitted.error_move * 1e-12})
         print(f"step_error_pct = {step_error:.2f}")
         print_figures("model_", {"compared_cycles": cycles, "step_ps": theirs[1][0] * 1e12,
                                  "cpu_s_blocks": blocks_seconds, "cpu_s": spicerun.cpu_seconds() - before - blocks_seconds})
@@ -1229,7 +1336,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, lock.LockError, loop_model.ModelError, spicerun.SimulationError, cosim.CosimError,
-            waves.WaveError, charge.ChargeError) as failure:
+    except (LoopError, bands.BandError, lock.LockError, loop_model.ModelError, spicerun.SimulationError,
+            cosim.CosimError, waves.WaveError, charge.ChargeError) as failure:
         print(f"loop_tran failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -116,21 +117,38 @@ def corner_param(name, default=None):
 
 
 def run_deck(deck, name, folder=None, minutes=30):
-    """Run one deck in batch mode; return the log text. Any fatal line raises."""
+    """Run one deck in batch mode; return the log text. Any fatal line raises. The log ends with the run's
+    own CPU seconds."""
     folder = Path(folder or run_dir())
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    streams = [folder / f"{name}.stdout", folder / f"{name}.stderr"]
+    expired = threading.Event()
+    with open(streams[0], "w") as out, open(streams[1], "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        # The child is reaped here rather than by subprocess, so that its own CPU time can be read.
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = "".join(stream.read_text(errors="replace") for stream in streams)
+    for stream in streams:
+        stream.unlink()
+    log.write_text(text + f"\n* deck cpu_s {usage.ru_utime + usage.ru_stime:.2f}\n")
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     bad = fatal_lines(text)
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {log}")
     return text
 
 

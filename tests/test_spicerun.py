@@ -1,6 +1,9 @@
+import os
+import re
+
 import pytest
 
-from spicerun import SimulationError, count_transistors, fatal_lines
+from spicerun import SimulationError, count_transistors, fatal_lines, measured, run_deck
 
 LIBRARY = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=1
@@ -74,3 +77,37 @@ def test_singular_matrix_after_the_operating_point_fails():
 
 def test_other_fatal_lines_still_fail():
     assert fatal_lines("Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice stand-in on PATH that runs `body` as a shell script."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+def test_a_deck_returns_its_output_and_logs_its_own_cpu(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'tpd = 1.5e-11'\necho 'Note: done' >&2\n"
+                                        "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\n")
+    text = run_deck("* deck\n.end\n", "probe", tmp_path)
+    assert measured(text, "tpd") == 1.5e-11
+    assert "Note: done" in text
+    log = (tmp_path / "probe.log").read_text()
+    used = float(re.search(r"^\* deck cpu_s (\S+)$", log, re.M)[1])
+    assert 0.01 < used < 30
+    assert not list(tmp_path.glob("probe.std*"))
+
+
+def test_a_failing_or_overlong_deck_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'tpd = 1.5e-11'\nexit 1\n")
+    with pytest.raises(SimulationError, match="exit 1"):
+        run_deck("* deck\n.end\n", "broken", tmp_path)
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\necho 'Error: no such vector v(x)'\n")
+    with pytest.raises(SimulationError, match="no such vector"):
+        run_deck("* deck\n.end\n", "garbled", tmp_path)
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\nexec sleep 30\n")
+    with pytest.raises(SimulationError, match="ran past"):
+        run_deck("* deck\n.end\n", "hung", tmp_path, minutes=0.005)

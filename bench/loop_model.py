@@ -23,8 +23,12 @@ import mash  # noqa: E402
 import spicerun  # noqa: E402
 
 REF_PERIOD = 4e-9
-# The noise runs go side by side, because one after another they would take half an hour.
-NOISE_JOBS = 5
+# The noise runs go side by side, because one after another they would take half an hour. A BENCH_JOBS
+# set by the caller caps them.
+NOISE_JOBS = min(5, int(os.environ.get("BENCH_JOBS", 5)))
+# The kit's model cards leave their noise section empty, so the devices' flicker is BSIM-CMG's default. The
+# worst channel's jitter is also given with the oscillator's flicker at this many times.
+FLICKER_SENSITIVITY = 10
 CHANNELS = (Fraction(64, 5), Fraction(27, 2), 16 + Fraction(1, 3), Fraction(71, 4), Fraction(96, 5))
 FRACTIONS = tuple(16 + Fraction(1, denominator) for denominator in (1024, 64, 32, 16, 8, 4, 2))
 CONTROL_WINDOW = (0.30, 0.50)
@@ -482,6 +486,20 @@ def channel_jitter(values, locked, folder):
     worst = max(budgets, key=lambda channel: budgets[channel].total_jitter_s)
     figures["jitter_ps"] = budgets[worst].total_jitter_s * 1e12
     figures["jitter_measured_channel"] = float(worst)
+
+    # flicker sensitivity at the worst channel, whose oscillator is measured
+    band, trim, vctl = locked[worst]
+    oscillator = measured[worst]
+    densities = noise.sources(hz, oscillator, pumps[worst], noise.on_share(on_time, worst), values["r1_ohm"], temp)
+    flicker = noise_budget.flicker_sensitivity(small_signal(values, trim, band, vctl, worst), REF_PERIOD, worst,
+                                               densities, sum(oscillator.white.values()),
+                                               sum(oscillator.flicker.values()), FLICKER_SENSITIVITY, hz,
+                                               pump_curve=values["pump"])
+    figures[f"jitter_ps_flicker{FLICKER_SENSITIVITY}"] = flicker.total_jitter_s * 1e12
+    lines.append(f"jitter at {label(worst)} with the oscillator's flicker at {FLICKER_SENSITIVITY} times: "
+                 f"{flicker.total_jitter_s * 1e12:.2f} ps (oscillator {flicker.jitter_s['oscillator'] * 1e12:.2f} ps), "
+                 f"against {budgets[worst].total_jitter_s * 1e12:.2f} ps "
+                 f"(oscillator {budgets[worst].jitter_s['oscillator'] * 1e12:.2f} ps)")
     others = [label(channel) for channel in budgets if channel not in measured]
     lines.append(f"jitter: worst channel {label(worst)}, oscillator measured at "
                  + ", ".join(label(channel) for channel in sorted(measured))

@@ -137,6 +137,19 @@ def oscillator_phase_noise_sum(hz, sources):
     return total
 
 
+def oscillator_psd(hz, white, flicker, flicker_scale=1.0):
+    """Free-running single-sided S_phi(f) (rad^2/Hz) from the phase rate's white density W ((rad/s)^2/Hz)
+    and flicker coefficient F ((rad/s)^2), with F taken flicker_scale times: (W + k F / f) / (2 pi f)^2."""
+    single = np.ndim(hz) == 0
+    hz = _frequencies(np.atleast_1d(hz))
+    values = {"white density": white, "flicker coefficient": flicker, "flicker scale": flicker_scale}
+    for name, value in values.items():
+        if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value) and value >= 0):
+            raise BudgetError(f"the oscillator's {name} must be zero or more, not {value!r}")
+    psd = (white + flicker_scale * flicker / hz) / (2 * math.pi * hz) ** 2
+    return psd[0] if single else psd
+
+
 # other sources
 
 def reference_floor(dbc_per_hz=-150.0):
@@ -303,3 +316,12 @@ def budget(loop, ref_period_s, ratio, sources, hz=None, pump_curve=None, cycles=
     total_psd = sum(output.values())
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
     return Budget(hz, output, jitter, total_psd, total, f_out_hz)
+
+
+def flicker_sensitivity(loop, ref_period_s, ratio, sources, white, flicker, scale, hz=None, pump_curve=None,
+                        cycles=1 << 16):
+    """budget() with the oscillator's density rebuilt from its white density and its flicker coefficient
+    taken `scale` times (oscillator_psd). The other sources are as given."""
+    hz = offsets() if hz is None else _frequencies(hz)
+    scaled = dict(sources, oscillator=oscillator_psd(hz, white, flicker, scale))
+    return budget(loop, ref_period_s, ratio, scaled, hz, pump_curve, cycles)

@@ -179,6 +179,41 @@ def test_an_unmeasured_channel_takes_the_nearest_measured_one_scaled():
         lm.oscillator_estimate(middle, {})
 
 
+def stub_noise(monkeypatch, flicker):
+    """channel_jitter with the oscillator's and the pump's simulations replaced by known densities."""
+    import noise
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("BENCH_JOBS", "2")
+
+    def measure(band, vctl, frequency, folder, label=""):
+        result = noise.OscillatorNoise(band, vctl, frequency, 4e-3, {}, {"a": 2e6 * (frequency / 3.2e9) ** 2},
+                                       {"a": flicker}, agreement=0.01, largest_move=0.004)
+        return result, {}, None
+
+    hz = np.logspace(3, 9, 31)
+    monkeypatch.setattr(noise, "measure_oscillator", measure)
+    monkeypatch.setattr(noise, "pump_on_time", lambda folder, label="": 60e-12)
+    monkeypatch.setattr(noise, "pump_on_noise", lambda trim, vctl, folder, label="": (hz, 3e-23 + 1e-18 / hz))
+
+
+def grid_jitter(monkeypatch, tmp_path, flicker):
+    stub_noise(monkeypatch, flicker)
+    values = lm.read_params(NOMINAL)
+    locked = {ratio: lm.static_codes(values, ratio) for ratio in lm.CHANNELS}
+    return lm.channel_jitter(values, locked, tmp_path)
+
+
+def test_the_flicker_sensitivity_is_the_worst_channel_with_more_flicker(monkeypatch, tmp_path):
+    figures, lines = grid_jitter(monkeypatch, tmp_path, 4e12)
+    assert figures["jitter_ps_flicker10"] > figures["jitter_ps"]
+    worst = lm.label(Fraction(figures["jitter_measured_channel"]).limit_denominator(100))
+    assert any(line.startswith(f"jitter at {worst} with the oscillator's flicker at 10 times") for line in lines)
+
+    # without flicker the sensitivity is the worst channel's own figure
+    figures, _ = grid_jitter(monkeypatch, tmp_path, 0.0)
+    assert figures["jitter_ps_flicker10"] == pytest.approx(figures["jitter_ps"], rel=1e-12)
+
+
 def search_table():
     import bands
     _, volts, freq = bands.read_table(CASES / "search_table_known.csv")

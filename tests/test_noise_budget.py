@@ -275,3 +275,43 @@ def test_floor_and_resistor_noise():
     assert nb.resistor_noise(1e3, 26.85) == near(4 * 1.380649e-23 * 300 * 1e3)
     with pytest.raises(nb.BudgetError):
         nb.resistor_noise(-1e3, 27)
+
+
+# flicker sensitivity
+
+def test_oscillator_density_of_known_white_and_flicker():
+    hz = np.array([1e5, 1e6])
+    expected = (4e6 + np.array([4e7, 4e6])) / (2 * math.pi * hz) ** 2
+    assert nb.oscillator_psd(hz, 4e6, 4e12) == near(expected, rel=1e-12)
+    assert nb.oscillator_psd(hz, 4e6, 4e12, 10) == near((4e6 + np.array([4e8, 4e7])) / (2 * math.pi * hz) ** 2)
+    assert nb.oscillator_psd(1e6, 4e6, 0.0, 10) == near(4e6 / (2 * math.pi * 1e6) ** 2)
+
+
+def test_ten_times_the_flicker_raises_only_the_oscillator_flicker_term_tenfold():
+    loop, hz = trimmed(12.8), nb.offsets()
+    white, flicker = 2e6, 4e12
+    runs = {scale: nb.flicker_sensitivity(loop, REF_PERIOD, 12.8, sources(hz), white, flicker, scale, hz,
+                                          cycles=1 << 15)
+            for scale in (0, 1, 10)}
+    flicker_part = {scale: runs[scale].output["oscillator"] - runs[0].output["oscillator"] for scale in (1, 10)}
+    assert np.all(flicker_part[1] > 0)
+    assert flicker_part[10] == near(10 * flicker_part[1], rel=1e-9)
+    squared = {scale: run.jitter_s["oscillator"] ** 2 for scale, run in runs.items()}
+    assert squared[10] - squared[0] == near(10 * (squared[1] - squared[0]), rel=1e-9)
+    assert runs[10].jitter_s["oscillator"] > runs[1].jitter_s["oscillator"]
+    for name in ("reference", "modulator", "pump", "filter"):
+        assert runs[10].jitter_s[name] == runs[1].jitter_s[name] == runs[0].jitter_s[name]
+
+    # white alone moves nothing when the flicker is scaled
+    plain = {scale: nb.flicker_sensitivity(loop, REF_PERIOD, 12.8, sources(hz), white, 0.0, scale, hz, cycles=1 << 15)
+             for scale in (1, 10)}
+    assert plain[10].output["oscillator"] == near(plain[1].output["oscillator"], rel=1e-12)
+    assert plain[1].output["oscillator"] == near(runs[0].output["oscillator"], rel=1e-12)
+
+
+@pytest.mark.parametrize("white, flicker, scale", [
+    (2e6, 4e12, -10), (2e6, 4e12, float("nan")), (2e6, -4e12, 10), (float("nan"), 4e12, 10), (2e6, "4e12", 10),
+])
+def test_a_garbled_flicker_sensitivity_fails(white, flicker, scale):
+    with pytest.raises(nb.BudgetError):
+        nb.flicker_sensitivity(trimmed(12.8), REF_PERIOD, 12.8, sources(nb.offsets()), white, flicker, scale)

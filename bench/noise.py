@@ -22,13 +22,14 @@ import waves
 # recovered. The gates gp and qp are AC coupled through about 1 ns, so a kick's phase keeps moving for
 # 2 ns after it.
 KICKS = 30
-# 300 steps a cycle at 4 GHz, 375 at the 3.2 GHz where loop_model measures. At 200 a cycle at 4 GHz a
-# kick's phase move read up to 20% high, and half a kick read 20% off the full one; at 400 (0.625 ps) the
-# two sizes agreed within 5% and the moves came within 4% of a 0.5 ps run (tt, band 6, 3.2 GHz, kicks at
-# gp). Against the 0.625 ps run of the same thirty kicks at gp, each less its run without charge, the rms
-# of the moves read 0.3% high at 0.833 ps and 1.8% at 1 ps, their mean 0.5% and 2.3%, and the fit left
-# 6.5 and 11 fs against 3.4 fs, for 22% and 35% fewer iterations (tt, band 6, 3.18 GHz).
-STEP = 0.8333e-12
+# Steps a cycle of the kick runs, at the frequency asked for. Against 375 a cycle (0.833 ps at 3.2 GHz),
+# with each run less its run without charge, 200 read the rms of the moves within 0.1% at outp and gp, 1.1%
+# low at qp and 2.9% low at xp, their means within 1.4% of the rms, and the oscillator's share of the
+# jitter at 12.8 1.7% low (3.686 against 3.751 ps, 8.953 against 8.980 ps in all), for 35% less CPU time
+# in the kick runs (tt, band 6, vctl 0.393 V, doc/runs/noise_kick_step_check.txt). The two kick sizes
+# agreed within 0.03% and no move reached 0.41% of a period. The moves that read up to 20% high at 1.25 ps
+# (doc/failures/noise-kick-step.md) came from an earlier form of these runs.
+STEPS_PER_CYCLE = 200
 # The period still drifts by 0.02% between 4 and 6 ns, which the fit through the crossings would take
 # for kick moves, so the kicks start at 12 ns.
 SETTLE = 12e-9
@@ -109,7 +110,7 @@ def kick_source(node, charge, times):
     return f"Ikick_{node} 0 {net(node)} PWL({' '.join(points)})"
 
 
-def kick_deck(band, vctl, node, charge, times, output):
+def kick_deck(band, vctl, node, charge, times, output, step):
     vdd = spicerun.corner_param("vdd")
     stop = times[-1] + SPACING
     probes = ["v(outp)", "v(outn)", "i(Vvco)"] + [f"v({net(name)})" for name in INNER]
@@ -127,7 +128,7 @@ def kick_deck(band, vctl, node, charge, times, output):
         kick_source(node, charge, times),
         f".save {' '.join(probes)}",
         ".control",
-        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"tran {step:g} {stop:.6e} 0 {step:g}",
         f"wrdata {output} {' '.join(probes)}",
         ".endc",
         ".end",
@@ -197,28 +198,28 @@ def kick_shifts(crossings, times, recovery=RECOVERY):
     return period, phases, shifts, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def free_frequency(band, vctl, guess, folder, label):
+def free_frequency(band, vctl, guess, folder, label, step):
     """The oscillator's frequency just before the kicks would start, from a run without kicks at the kick
     runs' step. Spread over ten periods, the 0.25% that a table read at 2 ps differs by would move each
     kick by about a thirtieth of a period and undo the schedule."""
     name = f"{label}free"
-    time, values = kick_record(band, vctl, "gp", 0.0, np.array([SETTLE - SPACING]), folder, name)
+    time, values = kick_record(band, vctl, "gp", 0.0, np.array([SETTLE - SPACING]), folder, name, step)
     frequency = waves.differential_frequency(time, values[:, 0], values[:, 1], settle=SETTLE - 2e-9)
     if abs(frequency / guess - 1) > 0.05:
         raise BenchError(f"the oscillator runs at {frequency / 1e9:.4f} GHz, over 5% off {guess / 1e9:.4f} GHz")
     return frequency
 
 
-def kick_record(band, vctl, node, charge, times, folder, name):
+def kick_record(band, vctl, node, charge, times, folder, name, step):
     """Time and the kick run's probes, in kick_deck's order."""
-    spicerun.run_deck(kick_deck(band, vctl, node, charge, times, f"{name}.dat"), name, folder, minutes=30)
+    spicerun.run_deck(kick_deck(band, vctl, node, charge, times, f"{name}.dat", step), name, folder, minutes=30)
     return spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + len(INNER))
 
 
-def run_kicks(band, vctl, frequency, node, charge, folder, label):
+def run_kicks(band, vctl, frequency, node, charge, folder, label, step):
     times = kick_times(frequency)
     name = f"{label}kicks_{node}_{charge * 1e18:.0f}e-18"
-    time, values = kick_record(band, vctl, node, charge, times, folder, name)
+    time, values = kick_record(band, vctl, node, charge, times, folder, name, step)
     crossings = waves.crossings(time, values[:, 0] - values[:, 1], 0.0)
     period, phases, shifts, residual = kick_shifts(crossings, times)
     return Kicks(node, charge, period, phases, shifts, residual), (time, values, crossings, times)
@@ -371,8 +372,8 @@ class OscillatorNoise:
 
     def phase_noise(self, hz):
         """Free-running single-sided phase noise S_phi (rad^2/Hz)."""
-        hz = np.asarray(hz, float)
-        return (sum(self.white.values()) + sum(self.flicker.values()) / hz) / (2 * math.pi * hz) ** 2
+        import noise_budget
+        return noise_budget.oscillator_psd(hz, sum(self.white.values()), sum(self.flicker.values()))
 
     def dbc(self, hz):
         return 10 * math.log10(float(self.phase_noise(hz)) / 2)
@@ -412,17 +413,19 @@ def contributions(instants, devices):
     return white, flicker
 
 
-def measure_oscillator(band, vctl, frequency, folder, label=""):
-    """The oscillator's phase noise at one band and control voltage, from kicks and frozen-instant noise."""
+def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_CYCLE):
+    """The oscillator's phase noise at one band and control voltage, from kicks and frozen-instant noise.
+    The kick runs take `steps` time steps a cycle at `frequency`."""
     folder = Path(folder)
     text = netlist_text()
     # The run without charge has the same kick times and breakpoints. Its moves are what a slow drift
     # and the time grid leave on the fit, and they come off every kicked run's moves.
     jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2), (CHECK_NODE, 0.0)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
-    frequency = free_frequency(band, vctl, frequency, folder, label)
+    step = 1 / (steps * frequency)
+    frequency = free_frequency(band, vctl, frequency, folder, label, step)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label), jobs))
+        runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label, step), jobs))
     free = runs[-1][0]
     runs = [(replace(run, shifts=run.shifts - free.shifts), record) for run, record in runs[:-1]]
     kicks = {node: run for (run, _), (node, _) in zip(runs[:len(PAIRS)], jobs)}
@@ -655,8 +658,57 @@ def main():
     print(f"cpu_s = {spicerun.cpu_seconds() - started:.1f}")
 
 
+def step_check(band, vctl, fine):
+    """The oscillator's kicks and noise at `fine` steps a cycle and at the bench's count, at one lock point
+    of 12.8, and the jitter there through the loop of the typical parameter file (model/params_tt.txt)."""
+    import loop_model
+    import loop_response
+    import noise_budget
+    folder = spicerun.run_dir()
+    values = loop_model.read_params(ROOT / "model" / "params_tt.txt", codes=(band,))
+    crossovers = {trim: loop_response.crossover(loop_model.small_signal(values, trim, band, vctl, RATIO))[0]
+                  for trim in TRIM_CODES}
+    trim = min(crossovers, key=lambda code: abs(math.log(crossovers[code] / CROSSOVER)))
+    loop = loop_model.small_signal(values, trim, band, vctl, RATIO)
+    pump = pump_on_noise(trim, vctl, folder)
+    share = on_share(pump_on_time(folder), RATIO)
+    hz = noise_budget.offsets()
+    print(f"band {band}, vctl {vctl:.4f} V, trim {trim}, crossover {crossovers[trim] / 1e6:.2f} MHz")
+
+    results = {}
+    for steps in (fine, STEPS_PER_CYCLE):
+        started = spicerun.cpu_seconds()
+        result, kicks, check = measure_oscillator(band, vctl, RATIO / REF_PERIOD, Path(folder), f"s{steps}_", steps)
+        cpu = spicerun.cpu_seconds() - started
+        densities = sources(hz, result, pump, share, values["r1_ohm"], spicerun.corner_param("temp"))
+        budget = noise_budget.budget(loop, REF_PERIOD, RATIO, densities, hz, pump_curve=values["pump"])
+        results[steps] = (result, {**kicks, "half": check}, budget, cpu)
+
+    def moves(run):
+        sensitivity = run.sensitivity
+        return float(np.sqrt(np.mean(sensitivity ** 2))), float(np.mean(sensitivity))
+
+    (fine_result, fine_kicks, fine_budget, _), (result, kicks, budget, _) = results.values()
+    print(f"kick moves (rad/C), {fine} steps a cycle against {STEPS_PER_CYCLE}: rms, mean (mean as a share of rms)")
+    for node in kicks:
+        (fine_rms, fine_mean), (rms, mean) = moves(fine_kicks[node]), moves(kicks[node])
+        print(f"  {node:5s} rms {fine_rms:.5g} {rms:.5g} ({100 * (rms / fine_rms - 1):+.2f}%), "
+              f"mean {fine_mean:+.4g} {mean:+.4g} ({100 * (mean - fine_mean) / fine_rms:+.2f}% of rms)")
+    for steps, (result, _, budget, cpu) in results.items():
+        print(f"{steps} steps a cycle ({1e12 / (steps * RATIO / REF_PERIOD):.4f} ps): {result.frequency / 1e9:.5f} GHz, "
+              f"L(1 MHz) {result.dbc(1e6):.2f} dBc/Hz, L(10 MHz) {result.dbc(1e7):.2f} dBc/Hz, "
+              f"kick sizes within {100 * result.agreement:.2f}%, largest move {100 * result.largest_move:.3f}% of a period, "
+              f"fit residual {result.residual * 1e15:.2f} fs, jitter {budget.total_jitter_s * 1e12:.3f} ps "
+              f"(oscillator {budget.jitter_s['oscillator'] * 1e12:.3f} ps), cpu {cpu:.0f} s")
+        check_kicks(result)
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--step-check"]:
+            step_check(int(sys.argv[2]), float(sys.argv[3]), int(sys.argv[4]))
+            sys.exit(0)
         main()
     except (BenchError, spicerun.SimulationError, waves.WaveError, ValueError, OSError) as failure:
         print(f"noise failed: {failure}", file=sys.stderr)

@@ -36,8 +36,11 @@ OPTIONS = {
     # step and at ff the next step then fails with a timestep too small.
     # Kick runs. A relative tolerance of 1e-4: at the default the crossings of a free-running oscillator
     # wandered by 0.06 ps rms about a smooth line (ff, band 1), as much as a small kick moves them, and at
-    # 1e-4 by 0.007 ps, for 6% more CPU time at the same step.
-    "kicks": "method=trap rshunt=1e8 reltol=1e-4",
+    # 1e-4 by 0.007 ps, for 6% more CPU time at the same step. The current and charge tolerances of the
+    # divider decks, for the divider cell and kit buffer on the output: without them the run without
+    # charge stopped with a timestep too small at the end of a kick's breakpoints (tt, band 6, 0.833 ps,
+    # vctl 0.393 and 0.404 V), and with them it ran through with 3% more time points.
+    "kicks": "method=trap rshunt=1e8 reltol=1e-4 abstol=1e-11 chgtol=1e-16",
     "divider": "method=trap abstol=1e-11 chgtol=1e-16",
     # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'

@@ -1,4 +1,4 @@
-"""mmd testbench: ratio sequences on the transistor divider at 5.28 GHz and at band search's fastest clock."""
+"""mmd testbench: ratio sequences on the transistor divider at 5.28 GHz or at band search's fastest clock."""
 
 import os
 import sys
@@ -197,18 +197,11 @@ def search_frequencies(codes, taps):
     return {key: run.freq for key, run in runs.items()}
 
 
-def search_run(level):
-    """Band search's path at this corner, then the warm-up and the early run at its fastest clock."""
-    path = search.follow(search_frequencies, SEARCH_TARGET)
-    period = 1 / path.top
-
-    # as many steps a cycle as the runs at FREQUENCY
-    step = MAX_STEP * FREQUENCY * period
-    reference = warmup(level, "search_warmup", period, step)
-    spicerun.run_deck(*sequence_job("search_early", reference, EARLY_DELAY, period=period, step=step))
-    wrong, counted = count_errors("search_early", reference, level, period)
-    lead, _ = measured_lead("search_early", reference, level, period)
-    return path, step, wrong, counted, lead
+def bench_clock(search_top, floor=FREQUENCY):
+    """The clock the sequences run at: band search's fastest, or `floor` where that is faster."""
+    if not (np.isfinite(search_top) and search_top > 0):
+        raise BenchError(f"band search's fastest clock {search_top!r} is not a frequency")
+    return max(float(floor), float(search_top))
 
 
 def device_counts(deck_text):
@@ -221,32 +214,36 @@ def main():
     start = spicerun.cpu_seconds()
     vdd = spicerun.corner_param("vdd")
     level = vdd / 2
-    reference = warmup(level)
+
+    # band search's path, for the fastest clock it hands the divider
+    path = search.follow(search_frequencies, SEARCH_TARGET)
+    search_cpu = spicerun.cpu_seconds() - start
+
+    # The sequences run once, at the faster of the top frequency plus 10% and band search's fastest clock,
+    # at 50 steps a cycle. An MMD_FREQUENCY given for a record runs them there instead.
+    frequency = FREQUENCY if "MMD_FREQUENCY" in os.environ else bench_clock(path.top)
+    period = 1 / frequency
+    step = MAX_STEP * FREQUENCY * period
+    reference = warmup(level, period=period, step=step)
 
     # early run, bits changed just after each output edge, and the sampling instants read from it
-    early_job = sequence_job("early", reference, EARLY_DELAY, power=True)
+    early_job = sequence_job("early", reference, EARLY_DELAY, power=True, period=period, step=step)
     log = spicerun.run_deck(*early_job)
-    early_wrong, early_counted = count_errors("early", reference, level)
+    early_wrong, early_counted = count_errors("early", reference, level, period)
     power_mw = -spicerun.measured(log, "mmd_current") * vdd * 1e3
-    lead, leads = measured_lead("early", reference, level)
+    lead, leads = measured_lead("early", reference, level, period)
 
     # late run, bits changed at the latest time that the logic's timing allows
-    late_delay = min(SEQUENCE) * PERIOD - LOGIC_SLACK - lead
+    late_delay = min(SEQUENCE) * period - LOGIC_SLACK - lead
     if late_delay <= EARLY_DELAY:
         raise BenchError(f"a sampling lead of {lead * 1e9:.3f} ns leaves the logic no time on ratio {min(SEQUENCE)}")
-    spicerun.run_deck(*sequence_job("late", reference, late_delay))
-    late_wrong, late_counted = count_errors("late", reference, level)
-
-    # band search's fastest clock
-    search_start = spicerun.cpu_seconds()
-    path, search_step, search_wrong, search_counted, search_lead = search_run(level)
-    search_cpu = spicerun.cpu_seconds() - search_start
+    spicerun.run_deck(*sequence_job("late", reference, late_delay, period=period, step=step))
+    late_wrong, late_counted = count_errors("late", reference, level, period)
     cpu = spicerun.cpu_seconds() - start
 
     print("asked:   " + " ".join(map(str, SEQUENCE)), file=sys.stderr)
     print("early:   " + " ".join(map(str, early_counted)), file=sys.stderr)
     print("late:    " + " ".join(map(str, late_counted)), file=sys.stderr)
-    print("search:  " + " ".join(map(str, search_counted)), file=sys.stderr)
     print(f"search codes: {' '.join(map(str, path.codes))}, checked at the window ends: "
           f"{' '.join(map(str, path.checked))}", file=sys.stderr)
     print("search path (GHz at taps 1 and 2): " + ", ".join(
@@ -255,25 +252,21 @@ def main():
     print("window ends (GHz at taps 0 and 3): " + ", ".join(
         f"{code} {path.frequencies[(code, 0)] * 1e-9:.4f} {path.frequencies[(code, 3)] * 1e-9:.4f}"
         for code in path.checked), file=sys.stderr)
-    print("lead of each bit (ps): " + " ".join(f"n{bit} {value * 1e12:.1f}" for bit, value in leads.items()),
-          file=sys.stderr)
-    print(f"ratio_errors = {early_wrong + late_wrong + search_wrong}")
+    print("lead of each bit (ps, periods): " + " ".join(f"n{bit} {value * 1e12:.1f} {value / period:.3f}"
+                                                        for bit, value in leads.items()), file=sys.stderr)
+    print(f"ratio_errors = {early_wrong + late_wrong}")
     print(f"early_ratio_errors = {early_wrong}")
     print(f"late_ratio_errors = {late_wrong}")
     print(f"periods_checked = {2 * len(SEQUENCE)}")
     print(f"sampling_lead_ns = {lead * 1e9:.4f}")
-    print(f"sampling_lead_periods = {lead / PERIOD:.3f}")
+    print(f"sampling_lead_periods = {lead / period:.3f}")
     print(f"late_delay_ns = {late_delay * 1e9:.4f}")
     print(f"mmd_power_mw = {power_mw:.4f}")
-    print(f"frequency_ghz = {FREQUENCY * 1e-9:.3f}")
-    print(f"max_step_ps = {MAX_STEP * 1e12:.3f}")
+    print(f"frequency_ghz = {frequency * 1e-9:.4f}")
+    print(f"max_step_ps = {step * 1e12:.3f}")
     print(f"search_frequency_ghz = {path.top * 1e-9:.4f}")
     print(f"search_top_code = {path.top_code}")
     print(f"search_top_tap = {path.top_tap}")
-    print(f"search_ratio_errors = {search_wrong}")
-    print(f"search_periods_checked = {len(SEQUENCE)}")
-    print(f"search_sampling_lead_ns = {search_lead * 1e9:.4f}")
-    print(f"search_max_step_ps = {search_step * 1e12:.3f}")
     print(f"search_longer_runs = {len(vco.RERUNS)}")
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")

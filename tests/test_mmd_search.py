@@ -209,3 +209,18 @@ def test_searches_together_fail_on_a_missing_or_invalid_frequency():
         search.follow_together(recording(known(), []), [])
     with pytest.raises(SearchError, match="target"):
         search.follow_together(recording(known(), []), [TARGET, np.nan])
+
+
+def test_the_sequences_run_at_the_faster_clock_in_either_order():
+    import mmd
+    assert mmd.bench_clock(6.12e9, 5.28e9) == 6.12e9
+    assert mmd.bench_clock(5.106e9, 5.28e9) == 5.28e9
+    assert mmd.bench_clock(5.28e9, 6.12e9) == 6.12e9
+    assert mmd.bench_clock(6.12e9) == 6.12e9
+
+
+@pytest.mark.parametrize("top", [float("nan"), 0.0, -6e9, float("inf")])
+def test_a_garbled_search_clock_fails(top):
+    import mmd
+    with pytest.raises(mmd.BenchError):
+        mmd.bench_clock(top)

@@ -218,16 +218,21 @@ def curve_charges(path):
     return charge.charges_per_cycle(time, data[:, 0], FIRST_EDGE + PERIOD - CURVE_LEAD, PERIOD, len(CURVE_OFFSETS))
 
 
-def run_curve(folder=None):
-    """The curve of measure_curve, with every seed's netlist and currents for the rest of the bench."""
-    folder = Path(folder or spicerun.run_dir())
+def seed_sweeps(folder):
+    """Every seed's netlist and currents over the window, their mismatch, and the worst seed by it."""
     vdd = spicerun.corner_param("vdd")
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     netlists = seed_netlists(folder, library)
     currents = seed_currents(folder, netlists, vdd)
     mismatch = {seed: charge.worst(charge.mismatch_pct(up, down)) for seed, (_, up, down) in currents.items()}
-    worst_seed = charge.worst_key(mismatch)
+    return netlists, currents, mismatch, charge.worst_key(mismatch)
 
+
+def run_curve(folder=None):
+    """The curve of measure_curve, with every seed's netlist and currents."""
+    folder = Path(folder or spicerun.run_dir())
+    vdd = spicerun.corner_param("vdd")
+    netlists, currents, mismatch, worst_seed = seed_sweeps(folder)
     spicerun.run_deck(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", folder)
     _, up, down = currents[worst_seed]
     result = {**curve_record(folder / "curve.txt", up, down), "mismatch_pct": mismatch[worst_seed],
@@ -324,8 +329,9 @@ def main():
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     started = spicerun.cpu_seconds()
 
-    # worst seed and its curve, as the loop model reads them
-    curve, netlists, seed_sweeps, seed_mismatch = run_curve(folder)
+    # mismatch seeds and the worst of them
+    # No row here reads the worst seed's charge curve, and loop_model measures its own, so it is not run.
+    netlists, sweeps, seed_mismatch, worst_seed = seed_sweeps(folder)
 
     # nominal currents, statics of every seed, hold, vset
     currents, probes = current_deck((8, 16, 31), vdd)
@@ -348,7 +354,7 @@ def main():
            for code in (8, 16, 31)}
     points = [0, middle, SWEEP_POINTS - 1]
     nominal_icp = 0.5 * (np.abs(column[f"i(Vup{CODE})"]) + np.abs(column[f"i(Vdn{CODE})"]))[points]
-    seed_icp = {seed: 0.5 * (up + down)[points] for seed, (_, up, down) in seed_sweeps.items()}
+    seed_icp = {seed: 0.5 * (up + down)[points] for seed, (_, up, down) in sweeps.items()}
 
     # static phase at zero offset, each seed against its own current
     nominal_charge, supply = static_charges(folder / "static0.txt")
@@ -372,12 +378,6 @@ def main():
     if spur_wanted:
         spur_nominal = max(spurs("static0"))
         spur = max([spur_nominal] + [max(spurs(f"static{seed}")) for seed in SEEDS])
-
-    # charge against phase offset of the worst seed
-    offsets, charges = curve["offsets_s"], curve["charge_c"]
-    with open(folder / "pump_curve_worst_seed.csv", "w") as out:
-        out.write(f"offset_ps,charge_fc_at_{window(vdd)[1]:.3f}V_seed{curve['worst_seed']}\n")
-        out.writelines(f"{round(offset * 1e12)},{value * 1e15:.5f}\n" for offset, value in zip(offsets, charges))
 
     # vset
     taps = [spicerun.measured(logs["taps"], f"v(vctl{code})") for code in range(4)]
@@ -404,18 +404,15 @@ def main():
         "icp_ua": icp[16] * 1e6,
         "icp_code8_ua": icp[8] * 1e6,
         "icp_code31_ua": icp[31] * 1e6,
-        "icp_lsb_worst_seed_ua": curve["icp_lsb_a"] * 1e6,
+        "icp_lsb_worst_seed_ua": 0.5 * (sweeps[worst_seed][1][middle] + sweeps[worst_seed][2][middle]) / CODE * 1e6,
         "mismatch_pct": abs(charge.worst(np.concatenate(mismatch))),
         "mismatch_code16_pct": abs(charge.worst(mismatch[1])),
-        "mismatch_seed_pct": abs(curve["mismatch_pct"]),
-        "mismatch_worst_seed": curve["worst_seed"],
+        "mismatch_seed_pct": abs(seed_mismatch[worst_seed]),
+        "mismatch_worst_seed": worst_seed,
         "static_phase_nominal_ps": abs(charge.worst(nominal)) * 1e12,
         "static_phase_ps": abs(charge.worst([charge.worst(nominal)] + list(static_worst.values()))) * 1e12,
         "static_phase_worst_seed": charge.worst_key(static_worst),
         "hold_charge_fc": abs(charge.worst(held)) * 1e15,
-        "gain_zero_ua": charge.slope(offsets, charges, 0.0, 50e-12) * 1e6,
-        "gain_plus200_ua": charge.slope(offsets, charges, 200e-12, 50e-12) * 1e6,
-        "gain_minus200_ua": charge.slope(offsets, charges, -200e-12, 50e-12) * 1e6,
         "pump_power_mw": sum(supply) * vdd / len(WINDOW) * 1e3,
         "cp_power_mw": supply[0] * vdd / len(WINDOW) * 1e3,
         "pfd_power_mw": supply[1] * vdd / len(WINDOW) * 1e3,

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -23,12 +23,12 @@ import waves
 # 2 ns after it.
 KICKS = 30
 # Steps a cycle of the kick runs, at the frequency asked for. Against 375 a cycle (0.833 ps at 3.2 GHz),
-# with each run less its run without charge, 200 read the rms of the moves within 0.1% at outp and gp, 1.1%
-# low at qp and 2.9% low at xp, their means within 1.4% of the rms, and the oscillator's share of the
-# jitter at 12.8 1.7% low (3.686 against 3.751 ps, 8.953 against 8.980 ps in all), for 35% less CPU time
-# in the kick runs (tt, band 6, vctl 0.393 V, doc/runs/noise_kick_step_check.txt). The two kick sizes
-# agreed within 0.03% and no move reached 0.41% of a period. The moves that read up to 20% high at 1.25 ps
-# (doc/failures/noise-kick-step.md) came from an earlier form of these runs.
+# with each run then taken less a run without charge, 200 read the rms of the moves within 0.1% at outp
+# and gp, 1.1% low at qp and 2.9% low at xp, their means within 1.4% of the rms, and the oscillator's
+# share of the jitter at 12.8 1.7% low (3.686 against 3.751 ps, 8.953 against 8.980 ps in all), for 35%
+# less CPU time in the kick runs (tt, band 6, vctl 0.393 V, doc/runs/noise_kick_step_check.txt). The two
+# kick sizes agreed within 0.03% and no move reached 0.41% of a period. The moves that read up to 20% high
+# at 1.25 ps (doc/failures/noise-kick-step.md) came from an earlier form of these runs.
 STEPS_PER_CYCLE = 200
 # The period still drifts by 0.02% between 4 and 6 ns, which the fit through the crossings would take
 # for kick moves, so the kicks start at 12 ns.
@@ -418,16 +418,16 @@ def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_
     The kick runs take `steps` time steps a cycle at `frequency`."""
     folder = Path(folder)
     text = netlist_text()
-    # The run without charge has the same kick times and breakpoints. Its moves are what a slow drift
-    # and the time grid leave on the fit, and they come off every kicked run's moves.
-    jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2), (CHECK_NODE, 0.0)]
+    # No run without charge is taken off the kicked runs' moves. At 200 steps a cycle its moves, what a
+    # slow drift and the time grid leave on the fit, were 31 fs rms against 260 to 800 fs for the kicks,
+    # and taking them off moved the rms of each node's sensitivity by at most 0.8% and its mean by at most
+    # 0.4% of the rms (tt, band 6, doc/runs/noise_kick_step_check.txt).
+    jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
     step = 1 / (steps * frequency)
     frequency = free_frequency(band, vctl, frequency, folder, label, step)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label, step), jobs))
-    free = runs[-1][0]
-    runs = [(replace(run, shifts=run.shifts - free.shifts), record) for run, record in runs[:-1]]
     kicks = {node: run for (run, _), (node, _) in zip(runs[:len(PAIRS)], jobs)}
     check = runs[-1][0]
     first, record = runs[0]
@@ -462,7 +462,7 @@ def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_
         instants = list(pool.map(instant_run, range(0, KICKS, KICKS // INSTANTS)))
     white, flicker = contributions(instants, devices)
     result = OscillatorNoise(band, vctl, 1 / period, power, full, white, flicker, agreement, largest,
-                             max(run.residual for run in [*kicks.values(), check, free]))
+                             max(run.residual for run in [*kicks.values(), check]))
     return result, kicks, check
 
 

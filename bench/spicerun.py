@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,8 +36,11 @@ OPTIONS = {
     # step and at ff the next step then fails with a timestep too small.
     # Kick runs. A relative tolerance of 1e-4: at the default the crossings of a free-running oscillator
     # wandered by 0.06 ps rms about a smooth line (ff, band 1), as much as a small kick moves them, and at
-    # 1e-4 by 0.007 ps, for 6% more CPU time at the same step.
-    "kicks": "method=trap rshunt=1e8 reltol=1e-4",
+    # 1e-4 by 0.007 ps, for 6% more CPU time at the same step. The current and charge tolerances of the
+    # divider decks, for the divider cell and kit buffer on the output: without them the run without
+    # charge stopped with a timestep too small at the end of a kick's breakpoints (tt, band 6, 0.833 ps,
+    # vctl 0.393 and 0.404 V), and with them it ran through with 3% more time points.
+    "kicks": "method=trap rshunt=1e8 reltol=1e-4 abstol=1e-11 chgtol=1e-16",
     "divider": "method=trap abstol=1e-11 chgtol=1e-16",
     # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
@@ -116,21 +120,38 @@ def corner_param(name, default=None):
 
 
 def run_deck(deck, name, folder=None, minutes=30):
-    """Run one deck in batch mode; return the log text. Any fatal line raises."""
+    """Run one deck in batch mode; return the log text. Any fatal line raises. The log ends with the run's
+    own CPU seconds."""
     folder = Path(folder or run_dir())
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    streams = [folder / f"{name}.stdout", folder / f"{name}.stderr"]
+    expired = threading.Event()
+    with open(streams[0], "w") as out, open(streams[1], "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        # The child is reaped here rather than by subprocess, so that its own CPU time can be read.
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = "".join(stream.read_text(errors="replace") for stream in streams)
+    for stream in streams:
+        stream.unlink()
+    log.write_text(text + f"\n* deck cpu_s {usage.ru_utime + usage.ru_stime:.2f}\n")
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     bad = fatal_lines(text)
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {log}")
     return text
 
 

@@ -13,13 +13,6 @@ all: cosim model
 
 include rtl/cosim.mk
 
-# The loop model's Verilator binary, built once for the loop_model and loop_tran benches
-MODEL_BIN := build/model/model_obj/loop_top
-.PHONY: model
-model: $(MODEL_BIN)
-$(MODEL_BIN): $(wildcard rtl/*.sv model/*.sv) bench/loop_model.py
-	$(PYTHON) bench/loop_model.py --build build/model
-
 # Python packages of the benches and tests, installed as CI installs them
 PACKAGES := build/requirements.stamp
 
@@ -27,6 +20,13 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	mkdir -p $(@D)
 	touch $@
+
+# The loop model's Verilator binary, built once for the loop_model and loop_tran benches
+MODEL_BIN := build/model/model_obj/loop_top
+.PHONY: model
+model: $(MODEL_BIN)
+$(MODEL_BIN): $(wildcard rtl/*.sv model/*.sv) bench/loop_model.py | $(PACKAGES)
+	$(PYTHON) bench/loop_model.py --build build/model
 
 test: all $(PACKAGES)
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates. R32 to R36 came from a review of the loop after the two-core CI work, with numbers from clean-clone CI runs on 8 and 2 cores, short ngspice decks copied from them, one run of the stock OpenROAD flow on the logic, and a reading of the kit's model cards.
 
 The last column says whether that test exists in the repository today.
 
@@ -237,3 +237,33 @@ The last column says whether that test exists in the repository today.
      - The ramp prints crossover and margin at its end, held to 6 to 10 MHz and 50°, and the trim constant centres the crossover on 8 MHz.
      - ``loop_model`` ramp at every corner
      - no, later work (the tracking path)
+   * - R32
+     - The modulator cannot run at band search's speed. At ff the search counts 12.8 on code 16 at 6.73 GHz, so the shortest ``fdiv`` cycle is 9 periods, 1.34 ns. With three 24-bit adders chained in one cycle the stock flow left −448 ps of setup slack at its slow corner (``shadow_frac`` to ``acc3[23]``, 1.87 ns), which the 2.6 ns constraint of R12 would have passed.
+     - serious
+     - ``mash3`` is pipelined so that a cycle holds one 24-bit adder, with the carries delayed to match and the noise transfer kept at (1 − z⁻¹)³. One SDC constrains ``fdiv`` at 1.34 ns at both corners, with the divider's sampling lead as output delay on the ratio bits.
+     - The logic bench's modulator sequence against the Python model and its mean ratio on the fraction grid; a recorded run of the stock flow at 1.34 ns at its slow and fast corners with a 5% derate
+     - yes (the logic bench's modulator check; the flow run is a record until the flow bench exists)
+   * - R33
+     - Converting the bias to 20 nm gates moves every copied current: stacked, ``ivco`` falls from 343 to 255 µA at ss, and single devices raise ``icp`` from 9.9 to 14.0 µA at ff. ``band_high_end`` at ss and ``band_low_end`` at ff then miss, and the pump's error reaches the crossover directly.
+     - serious
+     - ``bias`` is redesigned rather than converted, with cascoded or drain-matched mirrors, the ``iref`` input at least 150 mV under the supply at ss, and each copied current within ±5% at every corner.
+     - A bias figure in the ``pump`` and ``vco`` benches at every corner and on the worst seed
+     - no, later work (the 20 nm rework)
+   * - R34
+     - The pair verdict cannot tell the loop's gain. A 30 ps pair stays within 6 ps of the nominal half-difference for any gain from 0.7 to 1.4 times the model's, so at ss a factor of 0.7 (crossover near 5.3 MHz) passes both lock rows.
+     - moderate
+     - ``loop_tran`` fits the ratio of the transistor loop's gain to the model's from the pair's half-difference against model runs at a few gain factors, and the project row ``loop_gain_ratio`` holds it within 0.9 to 1.1.
+     - Unit tests on records made with gain factors 0.7 and 1.3, which fail, and 1.0, which passes; the ratio at tt, ss and ff in CI
+     - yes
+   * - R35
+     - ``loop_tran`` took the control window as 0.30 to 0.50 V while ``vset``, ``pump`` and ``loop_model`` scale it with the supply (0.285 to 0.475 V at ss), so a lock at 0.49 V at ss would have passed.
+     - minor
+     - One window, 3/7 to 5/7 of the corner's supply, from one definition that every bench takes.
+     - A unit test of the lock verdict at ss with ``vctl`` at 0.49 V, which fails
+     - yes
+   * - R36
+     - The noise figures rest on the simulator's default noise parameters, because the kit's model cards leave their noise section empty, while the README named the oscillator's flicker source as if it were a kit fact.
+     - minor
+     - The README says that device noise takes BSIM-CMG's defaults, and ``loop_model`` at tt prints the jitter with the oscillator's flicker at ten times as a sensitivity.
+     - ``noise_budget.py`` with the flicker scaled, in ``loop_model`` at tt
+     - yes

@@ -38,7 +38,7 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.35 ps | | | `loop_model` | model with measured noise, estimate |
 
-Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has not been through the OpenROAD flow yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
+Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has one recorded run of the stock OpenROAD flow (Control logic below) but no flow bench yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
 The clean-clone CI run on commit 44054d5 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The `vco`, `mmd`, `pump` and `logic` benches are unchanged since commit 59d7187 and gave the same figures; `loop_model` gave the same figures except the jitter at tt (8.35 ps against 8.34 ps), whose kick runs now take a 0.833 ps step. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 1.98 ps over its 32 judged cycles, rms 7.34 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) −1.45 ps, 5.98 ps, 220 ns, 0.383 V; at ff (band 6, trim 21) −3.56 ps, 9.76 ps, 164 ns, 0.389 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
 
@@ -93,6 +93,8 @@ The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minute
 
 The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `enable` is written, the sequencer presets the loop, searches the band, trims the pump and closes the loop. The band search counts `fdiv` against the reference with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search on the count at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. When neither holds it, `cal_fail` is set and the sequencer holds. Every tap change is followed by a wait of 320 reference cycles (1.28 µs) for `vctl` to settle. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the code to round(constant / difference), clamped to 8 to 31, so that Icp × Kvco / N stays constant. The lock detector sums the `fdiv` count error over 64-cycle windows as a phase count, reports lock after 32 windows within ±2 and loss beyond ±4, and a loss restarts calibration.
 
+The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with the divider's sampling lead as output delay on the ratio bits. One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,949 CPU s. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
+
 The register bus is synchronous to `refclk`. Reads are registered, so `rdata` shows the address of the previous cycle.
 
 | Address | Field | Bits | Access | Reset | Meaning |
@@ -124,7 +126,7 @@ The register bus is synchronous to `refclk`. Reads are registered, so `rdata` sh
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter here is an estimate from simulated sensitivities and device noise. The jitter of a noiseless run is never reported as random jitter.
 
-The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge must agree within 5% in rms, or the bench fails. The runs take a 0.833 ps step, 375 steps a cycle at 3.2 GHz; against a 0.625 ps step the rms of the moves at `gp` read 0.3% high (`bench/noise.py`, STEP).
+The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge must agree within 5% in rms, or the bench fails. The runs take 200 steps a cycle at the frequency asked for (1.57 ps at 3.18 GHz). Against 375 a cycle, the oscillator's share of the jitter at 12.8 read 1.7% low (3.686 against 3.751 ps) for 35% less CPU in the kick runs, and the rms of the moves within 0.1% at `outp` and `gp`, 1.1% low at `qp` and 2.9% low at `xp` (`doc/runs/noise_kick_step_check.txt`, schematic, tt). No run without charge is taken off the kicked runs, since at 200 steps a cycle it changed their moves by under 0.9% in rms.
 
 The device noise comes from `.noise` at 30 instants of the cycle. At each instant the tank nodes (`outp`, `outn`, `xp`, `xn`, `gp`, `gn`, `qp`, `qn`) are held at their voltages from the transient while the bias nodes find their own operating point, and each held node's noise current is weighted by its sensitivity into one output, the phase rate. ngspice then gives each device's contribution to it. White noise is read at the oscillation frequency and flicker from its rise between 10 kHz and 1 MHz. The sign of each transistor's gain into the phase comes from AC runs, one a node with a unit current into each node that a drain or source touches (26 runs for 59 transistors), since a current from drain to source answers as its source node less its drain node; flicker then only counts through its mean over the cycle. The free-running phase noise is then S(f) = (W + F/f)/(2πf)², with W and F summed over the devices.
 
@@ -144,7 +146,7 @@ The figures below are estimates from the clean-clone CI run of commit 44054d5 at
 | 17.75 | 14, 20 | 6.71 ps | 3.75 (scaled) | 5.53 | 0.30 | 0.52 | 0.12 |
 | 19.2 | 16, 21 | 6.25 ps | 3.76 (scaled) | 4.96 | 0.28 | 0.49 | 0.12 |
 
-The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.1 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.9% in rms at the 0.833 ps step. Its white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, its flicker mostly from the reference diode `Nref` whose noise reaches the pair's gates. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.1 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.9% in rms at the 0.833 ps step. The kit's model cards leave their noise section empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters, and the sources below are what that default model gives, not fitted figures. With those defaults the oscillator's white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, and its flicker mostly from the reference diode `Nref`, whose noise reaches the pair's gates. Because the flicker coefficients are not the kit's, `loop_model` at tt also prints the jitter with the oscillator's flicker at ten times its default (`jitter_ps_flicker10`), as a sensitivity. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 

@@ -1,6 +1,7 @@
 """mmd testbench: ratio sequences on the transistor divider at 5.28 GHz or at band search's fastest clock."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,9 +37,10 @@ SEARCH_TARGET = 19.2 * 250e6 * (1 + 2 / 256) * 1.0025
 # and an output buffer, so they can change this soon after the divider's output edge.
 EARLY_DELAY = 50e-12
 
-# The logic's output is timed at 2.6 ns against the shortest fdiv cycle of 2.81 ns (ratio 9 at 3.2 GHz).
-# The late run keeps only that slack ahead of the measured sampling lead on this bench's shortest cycle.
-LOGIC_SLACK = 2.81e-9 - 2.6e-9
+# The logic's timing of the ratio bits is the flow's SDC: fdiv's period and the output delay on the ratio
+# bits, so the bits may change as late as the period less that delay after an fdiv edge. The late run
+# changes them there.
+SDC = ROOT / "flow" / "pll_ctrl.sdc"
 
 # steps across 15/16, the range ends, and a stretch like 16 + 1/1024 with every change among 15, 16 and 17
 SEQUENCE = ([17, 13, 12, 17]
@@ -57,6 +59,29 @@ SAMPLERS = {0: ("fin", "xmmd.div1", "xmmd.mod1"),
 
 class BenchError(RuntimeError):
     pass
+
+
+def ratio_timing(text):
+    """fdiv's period and the ratio bits' largest output delay in seconds, from the SDC's text in ps."""
+    period = re.findall(r"^create_clock -name fdiv -period ([0-9.]+) \[get_ports fdiv\]$", text, re.M)
+    delay = re.findall(r"^set_output_delay -clock fdiv -max ([0-9.]+) \[get_ports \{ratio\[\*\]\}\]$", text, re.M)
+    if len(period) != 1 or len(delay) != 1:
+        raise BenchError(f"the SDC gives {len(period)} fdiv periods and {len(delay)} largest output delays on the "
+                         f"ratio bits, where the late run needs one of each")
+    period, delay = float(period[0]) * 1e-12, float(delay[0]) * 1e-12
+    if not 0 < delay < period:
+        raise BenchError(f"the SDC's output delay on the ratio bits ({delay * 1e12:g} ps) is not within fdiv's "
+                         f"period ({period * 1e12:g} ps)")
+    return period, delay
+
+
+def late_delay(fdiv_period, output_delay, early=EARLY_DELAY):
+    """Time after an fdiv edge at which the late run changes the bits: the latest that the SDC allows."""
+    delay = fdiv_period - output_delay
+    if delay <= early:
+        raise BenchError(f"the SDC leaves the logic {delay * 1e12:.0f} ps after an fdiv edge, no later than the "
+                         f"early run's {early * 1e12:.0f} ps")
+    return delay
 
 
 def bits(ratio):
@@ -234,10 +259,9 @@ def main():
     lead, leads = measured_lead("early", reference, level, period)
 
     # late run, bits changed at the latest time that the logic's timing allows
-    late_delay = min(SEQUENCE) * period - LOGIC_SLACK - lead
-    if late_delay <= EARLY_DELAY:
-        raise BenchError(f"a sampling lead of {lead * 1e9:.3f} ns leaves the logic no time on ratio {min(SEQUENCE)}")
-    spicerun.run_deck(*sequence_job("late", reference, late_delay, period=period, step=step))
+    fdiv_period, output_delay = ratio_timing(SDC.read_text())
+    late = late_delay(fdiv_period, output_delay)
+    spicerun.run_deck(*sequence_job("late", reference, late, period=period, step=step))
     late_wrong, late_counted = count_errors("late", reference, level, period)
     cpu = spicerun.cpu_seconds() - start
 
@@ -260,7 +284,11 @@ def main():
     print(f"periods_checked = {2 * len(SEQUENCE)}")
     print(f"sampling_lead_ns = {lead * 1e9:.4f}")
     print(f"sampling_lead_periods = {lead / period:.3f}")
-    print(f"late_delay_ns = {late_delay * 1e9:.4f}")
+    print(f"late_delay_ns = {late * 1e9:.4f}")
+    # what the bits keep ahead of the divider's sampling on the bench's shortest cycle, and the SDC's
+    # output delay against the measured lead
+    print(f"late_margin_ps = {(min(SEQUENCE) * period - lead - late) * 1e12:.1f}")
+    print(f"output_delay_over_lead_ps = {(output_delay - lead) * 1e12:.1f}")
     print(f"mmd_power_mw = {power_mw:.4f}")
     print(f"frequency_ghz = {frequency * 1e-9:.4f}")
     print(f"max_step_ps = {step * 1e12:.3f}")

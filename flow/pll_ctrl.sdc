@@ -18,8 +18,10 @@ set_output_delay -clock refclk -max 800 $refclk_outputs
 set_output_delay -clock refclk -min 0 $refclk_outputs
 
 # The divider samples n[4:0] three of its input periods before fdiv rises (3.01 periods at every corner
-# in the mmd bench), and the 1.34 ns cycle is nine periods at 6.73 GHz, so its lead is 447 ps.
-set_output_delay -clock fdiv -max 450 [get_ports {ratio[*]}]
+# in the mmd bench), and the 1.34 ns cycle is nine periods at 6.73 GHz, so its lead is 447 ps. Its
+# swallow flip-flop also needs the bit ahead of that edge: with 450 ps the mmd bench's late run at ff,
+# bits changed 2.8 ps ahead of the sampling edge, took 23 as 19, so the delay holds 55 ps more.
+set_output_delay -clock fdiv -max 500 [get_ports {ratio[*]}]
 set_output_delay -clock fdiv -min 0 [get_ports {ratio[*]}]
 
 # Every crossing between refclk and fdiv ends in a two-flop synchronizer or takes a word that the

@@ -85,5 +85,5 @@ def test_configuration_and_constraint_hold_the_search_cycle():
     assert "SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)" in config and "FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)" in config
     assert "create_clock -name fdiv -period 1340 [get_ports fdiv]" in sdc
     assert "create_clock -name refclk -period 4000 [get_ports refclk]" in sdc
-    assert "set_output_delay -clock fdiv -max 450 [get_ports {ratio[*]}]" in sdc
+    assert "set_output_delay -clock fdiv -max 500 [get_ports {ratio[*]}]" in sdc
     assert "set_timing_derate -early 0.95" in sdc and "set_timing_derate -late 1.05" in sdc

@@ -298,10 +298,15 @@ def vset_measurements(folder, vdd):
 # mid-window mean lies within a count or two of the target its decision can differ from the table's. Every
 # channel is followed 1% either side of its target as well, which is 2.5 counts in 256.
 SEARCH_REACH = 0.01
+# The codes that band search reaches are read at 3 ps, 50 steps a cycle at the fastest code it counts
+# (6.73 GHz at ff), as loop_tran reads the table that its model comparison takes. The vco bench's step
+# check has 3 ps up to 0.23% high against 1 ps, and 2 ps up to 0.07%. The full table for the logic bench's
+# band-boundary sweep (make loop_model_params) stays at 2 ps.
+SEARCH_TABLE_STEP = 3e-12
 
 
 class OscillatorCodes:
-    """Oscillator codes measured at the loop's step, each (code, tap) once, for band search.
+    """Oscillator codes measured at SEARCH_TABLE_STEP, each (code, tap) once, for band search.
 
     The searches ask for the mid taps a step at a time. Their window-end checks come last, and then every
     code reached so far is completed at the four taps, together with the code below each one checked,
@@ -332,7 +337,7 @@ class OscillatorCodes:
                 if lower:
                     floors[code] = vco.FLOOR_SHARE[0] * min(lower)
             if new:
-                self.runs.update(vco.measure_codes(new, [tap], self.folder, vco.TABLE_STEP, floors=floors))
+                self.runs.update(vco.measure_codes(new, [tap], self.folder, SEARCH_TABLE_STEP, floors=floors))
         return {(code, tap): self.runs[(code, tap)].freq for code in codes for tap in taps}
 
     def table(self):

@@ -40,6 +40,9 @@ KICK_WIDTH = 2e-12
 # the least, because their 1 ns recovery turns a small charge into a large move.
 KICK_CHARGE = {"outp": 0.4e-15, "xp": 0.3e-15, "gp": 0.1e-15, "qp": 0.25e-15}
 CHECK_NODE = "gp"
+# The half charge runs at every third kick phase, ten kicks in a run 40% as long, and its moves are held
+# against the full charge's at the phases where it lands.
+CHECK_STRIDE = 3
 MOVE_LIMIT = 0.01
 AGREE_LIMIT = 0.05
 
@@ -88,11 +91,11 @@ def oscillator_lines(band, vdd):
 
 # kick runs
 
-def kick_times(frequency):
-    """Kick k lands k/KICKS of a period later in the cycle than kick 0."""
+def kick_times(frequency, stride=1):
+    """Kick k lands k * stride / KICKS of a period later in the cycle than kick 0, over one cycle."""
     period = 1 / frequency
-    spacing = round(SPACING / period) * period + period / KICKS
-    return SETTLE + np.arange(KICKS) * spacing
+    spacing = round(SPACING / period) * period + stride * period / KICKS
+    return SETTLE + np.arange(KICKS // stride) * spacing
 
 
 def kick_signs(count):
@@ -150,10 +153,20 @@ class Kicks:
         return -2 * math.pi * self.shifts / (self.period * self.charge * kick_signs(self.shifts.size))
 
     def on_grid(self, count=KICKS):
+        return self.at(np.arange(count) / count)
+
+    def at(self, phases):
+        """Sensitivity at phases of the cycle, interpolated between the kicks around the cycle."""
         order = np.argsort(self.phases)
-        phases, values = self.phases[order], self.sensitivity[order]
-        grid = np.arange(count) / count
-        return np.interp(grid, phases, values, period=1.0)
+        return np.interp(phases, self.phases[order], self.sensitivity[order], period=1.0)
+
+
+def agreement(full, check):
+    """How far the rms of the check run's sensitivity lies from the full run's at the same phases."""
+    reference = np.sqrt(np.mean(full.at(check.phases) ** 2))
+    if not reference > 0:
+        raise BenchError(f"the full charge at {full.node} moved nothing")
+    return abs(float(np.sqrt(np.mean(check.sensitivity ** 2)) / reference) - 1)
 
 
 def kick_shifts(crossings, times, recovery=RECOVERY):
@@ -216,8 +229,8 @@ def kick_record(band, vctl, node, charge, times, folder, name, step):
     return spicerun.read_wrdata(Path(folder) / f"{name}.dat", 3 + len(INNER))
 
 
-def run_kicks(band, vctl, frequency, node, charge, folder, label, step):
-    times = kick_times(frequency)
+def run_kicks(band, vctl, frequency, node, charge, folder, label, step, stride=1):
+    times = kick_times(frequency, stride)
     name = f"{label}kicks_{node}_{charge * 1e18:.0f}e-18"
     time, values = kick_record(band, vctl, node, charge, times, folder, name, step)
     crossings = waves.crossings(time, values[:, 0] - values[:, 1], 0.0)
@@ -422,13 +435,14 @@ def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_
     # slow drift and the time grid leave on the fit, were 31 fs rms against 260 to 800 fs for the kicks,
     # and taking them off moved the rms of each node's sensitivity by at most 0.8% and its mean by at most
     # 0.4% of the rms (tt, band 6, doc/runs/noise_kick_step_check.txt).
-    jobs = [(node, KICK_CHARGE[node]) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2)]
+    jobs = [(node, KICK_CHARGE[node], 1) for node in PAIRS] + [(CHECK_NODE, KICK_CHARGE[CHECK_NODE] / 2, CHECK_STRIDE)]
     workers = int(os.environ.get("BENCH_JOBS", 2))
     step = 1 / (steps * frequency)
     frequency = free_frequency(band, vctl, frequency, folder, label, step)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, *job, folder, label, step), jobs))
-    kicks = {node: run for (run, _), (node, _) in zip(runs[:len(PAIRS)], jobs)}
+        runs = list(pool.map(lambda job: run_kicks(band, vctl, frequency, job[0], job[1], folder, label, step,
+                                                          stride=job[2]), jobs))
+    kicks = {node: run for (run, _), (node, _, _) in zip(runs[:len(PAIRS)], jobs)}
     check = runs[-1][0]
     first, record = runs[0]
     period = first.period
@@ -446,8 +460,7 @@ def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_
             weights[node] = full[node][instant]
             weights[partner] = full[node][half[instant]]
         weights_by_instant.append(weights)
-    rms = np.sqrt(np.mean(full[CHECK_NODE] ** 2))
-    agreement = abs(np.sqrt(np.mean(check.on_grid() ** 2)) / rms - 1)
+    agreed = agreement(kicks[CHECK_NODE], check)
     largest = max(float(np.max(np.abs(run.shifts))) / run.period for run in [*kicks.values(), check])
 
     held = held_voltages(record, period)
@@ -461,7 +474,7 @@ def measure_oscillator(band, vctl, frequency, folder, label="", steps=STEPS_PER_
     with ThreadPoolExecutor(max_workers=workers) as pool:
         instants = list(pool.map(instant_run, range(0, KICKS, KICKS // INSTANTS)))
     white, flicker = contributions(instants, devices)
-    result = OscillatorNoise(band, vctl, 1 / period, power, full, white, flicker, agreement, largest,
+    result = OscillatorNoise(band, vctl, 1 / period, power, full, white, flicker, agreed, largest,
                              max(run.residual for run in [*kicks.values(), check]))
     return result, kicks, check
 

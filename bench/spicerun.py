@@ -41,7 +41,10 @@ OPTIONS = {
     # charge stopped with a timestep too small at the end of a kick's breakpoints (tt, band 6, 0.833 ps,
     # vctl 0.393 and 0.404 V), and with them it ran through with 3% more time points.
     "kicks": "method=trap rshunt=1e8 reltol=1e-4 abstol=1e-11 chgtol=1e-16",
-    "divider": "method=trap abstol=1e-11 chgtol=1e-16",
+    # A relative tolerance of 0.2%, as in the oscillator decks: at ff on band search's fastest clock it took
+    # 20% off the mmd bench's CPU time, moved the sampling lead by 0.4 ps and counted every period as
+    # before (doc/runs/mmd_late_sdc_ff.txt).
+    "divider": "method=trap abstol=1e-11 chgtol=1e-16 reltol=2e-3",
     # Pump decks. With the default iteration limits the operating point failed at ss -40 C under some
     # mismatch seeds, so source stepping may take 5000 steps, and without the 1 Tohm shunts the transistors'
     # internal thermal nodes can make the matrix singular on the way. The first Newton solve of a static run
@@ -57,7 +60,10 @@ OPTIONS = {
     # sets it. These decks keep 1: there the settling run at 4 ps agrees with one at 2 ps within 0.19 ps
     # (8-cycle means over its judged window, tt), where at 7, 3 and 2 it moved 0.88, 0.54 and 0.30 ps from
     # the 2 ps run at 1, for 34%, 16% and 11% fewer iterations (doc/runs/loop_tran_step_check.txt).
-    "loop": "method=trap klu abstol=1e-11 chgtol=1e-16",
+    # A relative tolerance of 0.2%, as in the pair's decks, moved the settling run's 8-cycle means over
+    # the judged window by at most 0.23 ps from the CI run at 0.1% for 23% less CPU time (tt, 4 ps,
+    # doc/runs/loop_tran_settling_reltol.txt). A maximum step of 4.9 ps, 50 steps a cycle, saved 4%.
+    "loop": "method=trap klu abstol=1e-11 chgtol=1e-16 reltol=2e-3",
     # The transistor pair of loop_tran: the closed-loop options with the oscillator decks' relative
     # tolerance of 0.2%, which took a third of the solver iterations off the pair's runs at tt, and the
     # default truncation tolerance. The modulator's XSPICE devices are digital, and their events carry no

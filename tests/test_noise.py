@@ -1,4 +1,5 @@
 import math
+import threading
 
 import numpy as np
 import pytest
@@ -197,3 +198,74 @@ def test_a_device_drawn_the_other_way_round_has_the_opposite_gain():
 def test_a_missing_or_extra_node_answer_fails(values):
     with pytest.raises(noise.BenchError, match="node gains"):
         noise.device_gains(CHAIN, values)
+
+
+# the half-charge check at every third phase
+
+def sensitivity_run(charge, phases, scale=1.0):
+    """Kicks whose sensitivity is scale * (1 + sin) of the phase, in rad/C, with alternating charges."""
+    wanted = scale * (1 + np.sin(2 * math.pi * phases)) * 1e9
+    shifts = -wanted * PERIOD * charge * noise.kick_signs(phases.size) / (2 * math.pi)
+    return noise.Kicks("gp", charge, PERIOD, phases, shifts, 0.0)
+
+
+def test_check_kicks_cover_the_cycle_at_a_third_of_the_count():
+    times = noise.kick_times(1 / PERIOD, noise.CHECK_STRIDE)
+    assert times.size == noise.KICKS // noise.CHECK_STRIDE
+    steps = np.diff(times) % PERIOD / PERIOD
+    assert np.allclose(steps, noise.CHECK_STRIDE / noise.KICKS)
+    assert noise.kick_times(1 / PERIOD).size == noise.KICKS
+
+
+def test_a_linear_oscillator_agrees_at_half_the_charge():
+    full = sensitivity_run(1e-16, np.arange(noise.KICKS) / noise.KICKS)
+    check = sensitivity_run(0.5e-16, (np.arange(10) * 3 + 0.4) / noise.KICKS)
+    assert noise.agreement(full, check) < 0.01
+
+
+def test_a_factor_of_two_fails_in_both_directions():
+    full = sensitivity_run(1e-16, np.arange(noise.KICKS) / noise.KICKS)
+    phases = np.arange(10) * 3 / noise.KICKS
+    assert noise.agreement(full, sensitivity_run(0.5e-16, phases, 2.0)) == pytest.approx(1.0, rel=0.02)
+    assert noise.agreement(full, sensitivity_run(0.5e-16, phases, 0.5)) == pytest.approx(0.5, rel=0.02)
+    assert noise.agreement(full, sensitivity_run(0.5e-16, phases, 2.0)) > noise.AGREE_LIMIT
+
+
+def test_the_check_is_held_at_its_own_phases():
+    # a check that lands only where the sensitivity is largest must not be read against the whole cycle
+    full = sensitivity_run(1e-16, np.arange(noise.KICKS) / noise.KICKS)
+    peaks = np.full(10, 0.25) + np.arange(10) * 1e-3
+    assert noise.agreement(full, sensitivity_run(0.5e-16, peaks)) < 0.01
+
+
+def test_a_full_run_that_moved_nothing_fails():
+    full = noise.Kicks("gp", 1e-16, PERIOD, np.arange(4) / 4, np.zeros(4), 0.0)
+    with pytest.raises(noise.BenchError):
+        noise.agreement(full, sensitivity_run(0.5e-16, np.arange(4) / 4))
+
+
+def test_each_kick_run_gets_its_node_charge_and_stride(monkeypatch, tmp_path):
+    calls = []
+
+    class Stop(Exception):
+        pass
+
+    jobs = len(noise.PAIRS) + 1
+    together = threading.Barrier(jobs, timeout=10)
+
+    def run_kicks(band, vctl, frequency, node, charge, folder, label, step, stride=1):
+        calls.append((node, charge, folder, label, step, stride))
+        together.wait()
+        raise Stop()
+
+    monkeypatch.setenv("BENCH_JOBS", str(jobs))
+    monkeypatch.setattr(noise, "free_frequency", lambda band, vctl, guess, folder, label, step: guess)
+    monkeypatch.setattr(noise, "run_kicks", run_kicks)
+    monkeypatch.setattr(noise, "netlist_text", lambda: "")
+    with pytest.raises(Stop):
+        noise.measure_oscillator(6, 0.4, 3.2e9, tmp_path, "x_")
+    found = {(node, charge, stride) for node, charge, _, _, _, stride in calls}
+    assert found == {*((node, noise.KICK_CHARGE[node], 1) for node in noise.PAIRS),
+                     (noise.CHECK_NODE, noise.KICK_CHARGE[noise.CHECK_NODE] / 2, noise.CHECK_STRIDE)}
+    assert all(folder == tmp_path and label == "x_" and step == pytest.approx(1 / (200 * 3.2e9))
+               for _, _, folder, label, step, _ in calls)

@@ -93,7 +93,7 @@ The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minute
 
 The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `enable` is written, the sequencer presets the loop, searches the band, trims the pump and closes the loop. The band search counts `fdiv` against the reference with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search on the count at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. When neither holds it, `cal_fail` is set and the sequencer holds. Every tap change is followed by a wait of 320 reference cycles (1.28 µs) for `vctl` to settle. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the code to round(constant / difference), clamped to 8 to 31, so that Icp × Kvco / N stays constant. The lock detector sums the `fdiv` count error over 64-cycle windows as a phase count, reports lock after 32 windows within ±2 and loss beyond ±4, and a loss restarts calibration.
 
-The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with the divider's sampling lead as output delay on the ratio bits. One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,949 CPU s. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
+The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with 500 ps of output delay on the ratio bits: the divider's sampling lead of 445 ps at ff and 55 ps for its swallow flip-flop's setup. The `mmd` bench's late run reads both numbers from the SDC and changes the bits at the latest time they allow; with 450 ps it miscounted at ff (`doc/failures/mmd-late-run-sdc-setup.md`). One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,123 CPU s on 3 threads beside two single-threaded ngspice runs; the earlier run with 450 ps took 1,949 CPU s for the same slacks. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
 
 The register bus is synchronous to `refclk`. Reads are registered, so `rdata` shows the address of the previous cycle.
 
@@ -119,14 +119,14 @@ The register bus is synchronous to `refclk`. Reads are registered, so `rdata` sh
 
 `step_error_pct` compares the settling run of `loop_tran` with the model (`run_static`) started from the same band, trim, preset `vctl` and 200 ps phase step. Each trajectory is the phase error at each reference edge less the modulator's own quantization phase, paired cycle by cycle from the step. The figure is the largest difference between the two over the settling, as a percentage of the step. A missing, non-finite or misaligned record fails the bench. The settling run's transistors have no mismatch draw, so the model it is held against takes the nominal pump, whose curve and current the same decks measure without a draw; the model's own rows keep the worst seed's pump. `loop_tran` writes the model's parameter file itself, with the bands it measured, the nominal pump, the `vset` taps and the filter, and the model stops with an error if a run selects a band that the file does not list.
 
-`loop_model` measures the oscillator only at the codes that band search reaches on the five grid channels, each followed at its target and 1% either side so that a near tie in the model's counts cannot reach an unmeasured code, together with the code below each kept code. That was 19 codes at ss in a bench run (`build/lead/lm_ss`, schematic, 402 CPU s against 636 s for all 32 codes in a run on the same machine). `make loop_model_params` measures all 32 codes (`--full-table`), because the logic bench sweeps across band boundaries. The model checks the band from the divider's first edge on, since the logic drives band 0 until its reset takes effect (`doc/failures/loop-model-unlisted-band-at-reset.md`).
+`loop_model` measures the oscillator only at the codes that band search reaches on the five grid channels, each followed at its target and 1% either side so that a near tie in the model's counts cannot reach an unmeasured code, together with the code below each kept code. That was 19 codes at ss in a bench run (`build/lead/lm_ss`, schematic, 402 CPU s against 636 s for all 32 codes in a run on the same machine). These codes are read at 3 ps, 50 steps a cycle at the fastest code that band search counts (6.73 GHz at ff), the step at which `loop_tran` reads the table that its model comparison takes; the `vco` bench's step check has 3 ps reading up to 0.23% high against 1 ps, and 2 ps up to 0.07%. `make loop_model_params` measures all 32 codes at 2 ps (`--full-table`), because the logic bench sweeps across band boundaries. The model checks the band from the divider's first edge on, since the logic drives band 0 until its reset takes effect (`doc/failures/loop-model-unlisted-band-at-reset.md`).
 
 
 ## Noise and jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter here is an estimate from simulated sensitivities and device noise. The jitter of a noiseless run is never reported as random jitter.
 
-The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge must agree within 5% in rms, or the bench fails. The runs take 200 steps a cycle at the frequency asked for (1.57 ps at 3.18 GHz). Against 375 a cycle, the oscillator's share of the jitter at 12.8 read 1.7% low (3.686 against 3.751 ps) for 35% less CPU in the kick runs, and the rms of the moves within 0.1% at `outp` and `gp`, 1.1% low at `qp` and 2.9% low at `xp` (`doc/runs/noise_kick_step_check.txt`, schematic, tt). No run without charge is taken off the kicked runs, since at 200 steps a cycle it changed their moves by under 0.9% in rms.
+The oscillator's impulse sensitivity is measured with charge kicks. One transient a node runs the oscillator as the loop builds it (fed from `bias`, loaded by `cml2cmos`, the divider's first cell and a clock buffer, `vctl` held at the lock point) and puts 30 kicks into it, each landing a thirtieth of a period later in the cycle than the one before and 2.25 ns after its predecessor has settled. A least-squares fit through the zero crossings of `outp - outn` gives each kick's phase move, and the move over the kick's charge is the sensitivity in rad/C at that phase. The p side's nodes are kicked (`outp`, `xp` and the AC-coupled gates `gp` and `qp`), and the n side takes the same sensitivity half a period later. Every kick moves the phase by under 1% of a period, and a second run at `gp` with half the charge, ten kicks at every third phase of the cycle, must agree within 5% in rms with the full charge's sensitivity at the phases where its kicks land, or the bench fails. The runs take 200 steps a cycle at the frequency asked for (1.57 ps at 3.18 GHz). Against 375 a cycle, the oscillator's share of the jitter at 12.8 read 1.7% low (3.686 against 3.751 ps) for 35% less CPU in the kick runs, and the rms of the moves within 0.1% at `outp` and `gp`, 1.1% low at `qp` and 2.9% low at `xp` (`doc/runs/noise_kick_step_check.txt`, schematic, tt). No run without charge is taken off the kicked runs, since at 200 steps a cycle it changed their moves by under 0.9% in rms.
 
 The device noise comes from `.noise` at 30 instants of the cycle. At each instant the tank nodes (`outp`, `outn`, `xp`, `xn`, `gp`, `gn`, `qp`, `qn`) are held at their voltages from the transient while the bias nodes find their own operating point, and each held node's noise current is weighted by its sensitivity into one output, the phase rate. ngspice then gives each device's contribution to it. White noise is read at the oscillation frequency and flicker from its rise between 10 kHz and 1 MHz. The sign of each transistor's gain into the phase comes from AC runs, one a node with a unit current into each node that a drain or source touches (26 runs for 59 transistors), since a current from drain to source answers as its source node less its drain node; flicker then only counts through its mean over the cycle. The free-running phase noise is then S(f) = (W + F/f)/(2πf)², with W and F summed over the devices.
 

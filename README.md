@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 44054d5, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit efc4b48, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
 
@@ -24,27 +24,30 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Lowest band's low end, worst of 10 seeds | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | `vco` | schematic |
 | Highest band's high end, worst of 10 seeds | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | `vco` | schematic |
 | Least overlap of adjacent bands, worst of 10 seeds | ≥ 0.334 | 0.739 | 0.793 | 0.688 | `vco` | schematic |
-| Ratio errors at 5.28 GHz and at band search's fastest clock, ratios 9 to 23 | 0 | 0 of 42 | 0 of 42 | 0 of 42 | `mmd` | schematic |
+| Ratio errors at the faster of 5.28 GHz and band search's fastest clock, with the bits changed early and at the SDC's latest, ratios 9 to 23 | 0 | 0 of 28 | 0 of 28 | 0 of 28 | `mmd` | schematic |
 | Static phase error before trim, worst of 10 seeds | ≤ 50 ps | 16.9 | 17.2 | 16.5 | `pump` | schematic |
 | Reference spur, integer channel, worst of 10 seeds | ≤ −33 dBc (ss) | | −77.6 | | `pump` | schematic |
 | Worst fractional spur over the fraction grid | ≤ −35 dBc | −43.8 | −45.1 | −42.4 | `loop_model` | model |
-| Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.7 | `loop_model` | model |
-| Crossover after trim over the channel grid | 6 to 10 MHz | 7.30 to 7.56 | 6.89 to 7.14 | 7.54 to 7.90 | `loop_model` | model |
+| Least phase margin after trim over the channel grid | ≥ 50° | 56.4 | 56.0 | 54.8 | `loop_model` | model |
+| Crossover after trim over the channel grid | 6 to 10 MHz | 7.34 to 7.60 | 6.78 to 7.15 | 7.61 to 7.86 | `loop_model` | model |
 | Grid channels where calibration fails | 0 | 0 | 0 | 0 | `loop_model` | model with the logic |
 | Longest time from enable to lock (stretch) | | 55.7 µs | 55.8 µs | 55.7 µs | `loop_model` | model with the logic |
 | Closed loop locks on 16 + 1/3 | 1 | 1 | 1 | 1 | `loop_tran` | schematic (settling run and transistor pair) |
-| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.8% | 11.6% | 15.6% | `loop_tran` | model against schematic |
+| Model against the transistor loop, largest difference over the settling | ≤ 20% of the step | 13.3% | 11.3% | 17.4% | `loop_tran` | model against schematic |
+| Transistor loop's gain against the model's, from the pair (project row) | 0.9 to 1.1 | 0.986 | 0.966 | 1.043 | `loop_tran` | model against schematic |
 | IP power in lock, analog | ≤ 16 mW | 5.49 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
-| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.35 ps | | | `loop_model` | model with measured noise, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.39 ps | | | `loop_model` | model with measured noise, estimate |
 
 Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has one recorded run of the stock OpenROAD flow (Control logic below) but no flow bench yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit 44054d5 ended in SIGNOFF OPEN (19 of 23 specification rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. The `vco`, `mmd`, `pump` and `logic` benches are unchanged since commit 59d7187 and gave the same figures; `loop_model` gave the same figures except the jitter at tt (8.35 ps against 8.34 ps), whose kick runs now take a 0.833 ps step. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 1.98 ps over its 32 judged cycles, rms 7.34 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) −1.45 ps, 5.98 ps, 220 ns, 0.383 V; at ff (band 6, trim 21) −3.56 ps, 9.76 ps, 164 ns, 0.389 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it).
+The clean-clone CI run on commit efc4b48 ended in SIGNOFF OPEN (20 of 24 specification and project rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. Against the run of 44054d5, the `vco`, `pump` and `logic` benches gave the same figures; `loop_model` reads band search's codes at 3 ps and gave the same bands and trims with the crossover within 0.11 MHz, the margin within 0.1° and the jitter at 8.39 ps against 8.35 ps. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.00 ps over its 32 judged cycles, rms 7.33 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) 1.49 ps, 5.91 ps, 220 ns, 0.383 V; at ff (band 5, trim 19) 2.36 ps, 8.51 ps, 164 ns, 0.447 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it). At ff the band moved from 6 to 5 when the control window became 3/7 to 5/7 of the supply, whose centre there is 0.42 V (`doc/failures/loop-window-volts.md`).
 
-The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.7/−29.3, +31.0/−29.0 and +28.0/−32.0 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0, 30.0 and 30.0 ps to −2.32, −1.00 and −2.71 ps, against the model's −2.10, −1.08 and −4.07 ps, a largest difference of 0.64, 0.91 and 1.85 ps. The half-difference in output frequency rose by 3.47, 3.37 and 3.51 MHz on average. The start was moved onto the channel by −3.44 mV at ss; at tt and ff it was within 0.02% of the channel and stayed. The model, with the nominal pump, differs from the settling run by 13.8%, 11.6% and 15.6% of the step. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window, and the 2 and 4 ps runs within 0.19 ps over the judged window (`doc/runs/loop_tran_step_check.txt`).
+The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.8/−29.2, +31.1/−28.9 and +30.0/−30.0 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0 ps to −2.02, −0.99 and −3.13 ps, against the model's −2.10, −1.08 and −2.81 ps, a largest difference of 0.57, 0.91 and 1.00 ps. The half-difference in output frequency rose by 3.46, 3.37 and 3.56 MHz on average. The start was moved onto the channel by −3.44 mV at ss and −0.46 mV at ff; at tt it was within 0.02% of the channel and stayed. The model, with the nominal pump, differs from the settling run by 13.3%, 11.3% and 17.4% of the step.
 
-The pair and the oscillator table it is fitted to run at a 3 ps maximum step, 82 steps a cycle at the channel and the coarsest at which the `vco` bench's ff decks run, with a relative tolerance of 0.2%, and the divider powers up at 7 ns, once the oscillator has settled. The modulator's XSPICE devices make ngspice cut a deck's truncation tolerance from its default of 7 to 1; the pair's decks keep 7 (`xtrtol`), since those devices are digital, while the settling run keeps 1, at which its 2 and 4 ps runs agree. Against a run at 2 ps, 0.1%, a tolerance of 1 and a 10 ns lead-in at tt, the pair's half-difference, scaled to a 30 ps start, moved by at most 0.21 ps and its frequency by 0.21 MHz, with 62% fewer solver iterations in the pair's runs (`doc/runs/loop_tran_pair_step_check.txt`, schematic). ss and ff were not checked against a finer run.
+The 6 ps tolerance alone passes a loop whose gain is anywhere from 0.7 to 1.4 times the model's (`doc/failures/loop-pair-gain-blind.md`), so `loop_tran` also fits the ratio of the two. It runs the model's pair again from the same state with the band's slope scaled about the pair's start by factors from 0.5 to 1.6, and takes the factor whose half-difference matches the transistor pair's, least squares over the ten cycles with the model linear between factors (`gain_ratio`). The project row `loop_gain_ratio` holds it within 0.9 to 1.1; a fit at or past the ends of the factors, or a record that can't be judged, prints no ratio, and the row fails. Records made with gain factors 0.7 and 1.3 fail and 1.0 passes (`tests/test_loop_tran_pair.py`). In the CI run the ratio was 0.986, 0.966 and 1.043 (tt, ss, ff), with a fit residual of 0.21, 0.37 and 0.19 ps rms; a change of 0.1 in the factor moves the half-difference by about 1.3 ps rms over the ten cycles, against the pair's error of 0.21 ps against a 2 ps run at tt. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened run's window, and the 2 and 4 ps runs within 0.19 ps over the judged window (`doc/runs/loop_tran_step_check.txt`).
+
+The pair and the oscillator table it is fitted to run at a 3 ps maximum step, 82 steps a cycle at the channel and the coarsest at which the `vco` bench's ff decks run, with a relative tolerance of 0.2%, and the divider powers up at 7 ns, once the oscillator has settled. The modulator's XSPICE devices make ngspice cut a deck's truncation tolerance from its default of 7 to 1; the pair's decks keep 7 (`xtrtol`), since those devices are digital, while the settling run keeps 1, at which its 2 and 4 ps runs agree. The settling run takes the pair's relative tolerance of 0.2% too: against the CI run of 0714abc at 0.1% its 8-cycle means over the judged window moved by at most 0.23 ps at tt, for 23% less CPU time (`doc/runs/loop_tran_settling_reltol.txt`); the 1, 2 and 4 ps step checks above were run at 0.1%. Against a run at 2 ps, 0.1%, a tolerance of 1 and a 10 ns lead-in at tt, the pair's half-difference, scaled to a 30 ps start, moved by at most 0.21 ps and its frequency by 0.21 MHz, with 62% fewer solver iterations in the pair's runs (`doc/runs/loop_tran_pair_step_check.txt`, schematic). ss and ff were not checked against a finer run.
 
 Other figures of the block benches (schematic, same run):
 
@@ -57,11 +60,12 @@ Other figures of the block benches (schematic, same run):
 | Frequency change for a 3% lower `iref` | −1.38% | −1.33% | −1.48% | `vco` |
 | Oscillator power | 4.63 mW | 4.35 mW | 5.09 mW | `vco` |
 | Up/down mismatch over the window, worst of 10 seeds (plan 3%) | 1.57% | 1.44% | 1.88% | `pump` |
-| Divider sampling lead before its output edge at 5.28 GHz | 0.569 ns | 0.570 ns | 0.567 ns | `mmd` |
+| Divider sampling lead before its output edge, at the bench's clock | 0.491 ns at 6.120 GHz | 0.570 ns at 5.280 GHz | 0.444 ns at 6.728 GHz | `mmd` |
+| Ratio bits ahead of the sampling edge when changed at the SDC's latest, on ratio 9 | 139.8 ps | 294.3 ps | 53.2 ps | `mmd` |
 | Band search's fastest clock (code, tap) | 6.120 GHz (24, 2) | 5.106 GHz (31, 3) | 6.728 GHz (16, 2) | `mmd` |
 | Oscillator codes the model's table lists | 16 | 19 | 12 | `loop_model` |
 | Closed-loop −3 dB bandwidth, widest channel | 12.2 MHz | 11.7 MHz | 12.4 MHz | `loop_model` |
-| Model step answer against the small-signal loop | 8.3% | 7.5% | 8.8% | `loop_model` |
+| Model step answer against the small-signal loop | 8.2% | 7.4% | 8.8% | `loop_model` |
 
 At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 16 and trims 16 to 21 at tt in the model (code 16 rather than 17 at 19.2 now that the table lists only the codes the search reaches, which are read in a different order in their decks). The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
 
@@ -75,19 +79,19 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 44054d5 (tt, ss, ff), and in brackets that of commit fdbfe11:
+CPU seconds a corner in the clean-clone CI run of commit efc4b48 (tt, ss, ff), and in brackets that of commit 0714abc an hour earlier on the same machine:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 1021 (1451) | 1015 (1196) | 1067 (1626) | 3103 (4273) |
-| `loop_model` | 1809 (2394) | 361 (412) | 279 (327) | 2449 (3133) |
-| `vco` | 538 (499) | 625 (577) | 477 (442) | 1639 (1518) |
-| `mmd` | 441 (425) | 425 (412) | 466 (463) | 1332 (1300) |
-| `pump` | 175 (154) | 167 (137) | 193 (166) | 535 (457) |
-| `logic` | 49 (50) | | | 49 (50) |
-| All | | | | 9107, 151.8 minutes (10730, 178.8 minutes) |
+| `loop_tran` | 856 (1073) | 874 (1069) | 947 (1129) | 2677 (3271) |
+| `loop_model` | 1050 (1348) | 248 (398) | 208 (311) | 1506 (2056) |
+| `vco` | 447 (536) | 517 (604) | 389 (482) | 1353 (1623) |
+| `mmd` | 230 (314) | 227 (288) | 242 (324) | 699 (926) |
+| `pump` | 87 (111) | 85 (106) | 130 (154) | 302 (372) |
+| `logic` | 46 (50) | | | 46 (50) |
+| All | | | | 6583, 109.7 minutes (8298, 138.3 minutes) |
 
-The plan's budget is 150 CPU minutes summed, with no bench corner over 45 minutes, so that CI fits a 2-core machine. The run of 44054d5 summed 151.8 minutes, 1.8 over (pending after its third recorded attempt), and its largest corner was `loop_model` at tt (30.1 minutes, within 45). The `vco`, `mmd`, `pump` and `logic` benches ran the same code as in the run of fdbfe11 and took 3555 CPU s against 3325, 1.07 times as long. The third attempt took the modulator's cut of the truncation tolerance off the transistor pair's decks (its runs took 43% fewer iterations at tt), builds the loop model once in `make model` where six bench corners each built it, gives the noise instants their signed gains from one AC run a node (26 runs for 59 transistors, identical gains) and runs the kicks at 0.833 ps. The whole CI run took 1713 s (29 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines.
+The plan's budget is 150 CPU minutes summed with the flow's, with no bench corner over 45 minutes, so that CI fits a 2-core machine, and the benches other than the flow are held to 125 minutes. The run of efc4b48 summed 109.7 minutes and its largest corner was `loop_model` at tt (17.5 minutes). That figure flatters the changes: the `vco`, `pump` and `logic` benches ran the same code in both runs and took 0.83 times their CPU of the run of 0714abc, so at that run's speed the sum would be about 132 minutes, over 125. The run of 0714abc had taken the kicks to 200 steps a cycle, dropped the kick run without charge, run the `mmd` sequences once at the faster clock and dropped the pump bench's unread charge curve (138.3 minutes, against 151.8 for 44054d5). The run of efc4b48 added a relative tolerance of 0.2% on the settling run and the divider decks, band search's codes in `loop_model` at 3 ps and the half-charge kick check on ten kicks. The stock flow on the logic took 1,123 and 1,949 CPU s in its two recorded runs, so with the flow the sum lies between about 128 and 164 minutes against the 150 of the plan, which stays pending until the flow runs in CI. The whole CI run took about 1,430 s (24 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines.
 
 ## Control logic and registers
 
@@ -136,17 +140,17 @@ The pump's noise is its output current density with both switches on, at the tri
 
 The `noise` bench measures the oscillator where 12.8 locks, with the trim for an 8 MHz crossover and a straight pump curve. Sign-off does not run it, because `integrated_jitter` judges the same kind of estimate at every grid channel. `make noise` runs it at tt from a copy of the configuration with the bench and its row from `bench/noise.toml`, records it in `doc/runs/noise_tt.txt` and draws the plot below.
 
-The figures below are estimates from the clean-clone CI run of commit 44054d5 at tt (schematic), with the oscillator measured at 12.8 and scaled to the other channels. `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
+The figures below are estimates from the clean-clone CI run of commit efc4b48 at tt (schematic), with the oscillator measured at 12.8 and scaled to the other channels. `loop_model` takes the logic's own trim and the worst mismatch seed's pump curve at each grid channel:
 
 | N | Band, trim | Jitter | Oscillator | Modulator | Pump | R1 | Reference |
 |---|---|---|---|---|---|---|---|
-| 12.8 | 6, 16 | 8.35 ps | 3.79 (measured) | 7.41 | 0.36 | 0.63 | 0.12 |
-| 13.5 | 7, 17 | 8.11 ps | 3.78 (scaled) | 7.14 | 0.35 | 0.60 | 0.12 |
-| 16 + 1/3 | 12, 19 | 7.11 ps | 3.76 (scaled) | 6.00 | 0.30 | 0.54 | 0.12 |
-| 17.75 | 14, 20 | 6.71 ps | 3.75 (scaled) | 5.53 | 0.30 | 0.52 | 0.12 |
-| 19.2 | 16, 21 | 6.25 ps | 3.76 (scaled) | 4.96 | 0.28 | 0.49 | 0.12 |
+| 12.8 | 6, 16 | 8.39 ps | 3.77 (measured) | 7.46 | 0.36 | 0.64 | 0.12 |
+| 13.5 | 7, 17 | 8.14 ps | 3.74 (scaled) | 7.19 | 0.35 | 0.61 | 0.12 |
+| 16 + 1/3 | 12, 19 | 7.16 ps | 3.72 (scaled) | 6.09 | 0.31 | 0.55 | 0.12 |
+| 17.75 | 14, 20 | 6.67 ps | 3.74 (scaled) | 5.48 | 0.30 | 0.52 | 0.12 |
+| 19.2 | 16, 21 | 6.21 ps | 3.75 (scaled) | 4.91 | 0.28 | 0.49 | 0.12 |
 
-The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.1 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.9% in rms at the 0.833 ps step. The kit's model cards leave their noise section empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters, and the sources below are what that default model gives, not fitted figures. With those defaults the oscillator's white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, and its flicker mostly from the reference diode `Nref`, whose noise reaches the pair's gates. Because the flicker coefficients are not the kit's, `loop_model` at tt also prints the jitter with the oscillator's flicker at ten times its default (`jitter_ps_flicker10`), as a sensitivity. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.2 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.8% in rms. With the oscillator's flicker at ten times its default, the worst channel's jitter is 8.60 ps (oscillator 4.22 ps) against 8.39 ps. The kit's model cards leave their noise section empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters, and the sources below are what that default model gives, not fitted figures. With those defaults the oscillator's white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, and its flicker mostly from the reference diode `Nref`, whose noise reaches the pair's gates. Because the flicker coefficients are not the kit's, `loop_model` at tt also prints the jitter with the oscillator's flicker at ten times its default (`jitter_ps_flicker10`), as a sensitivity. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 

@@ -428,9 +428,10 @@ def measure_blocks(folder, title, full_table=False):
     taps, tau = vset_measurements(folder, vdd)
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lpf = charge.subckt_params(library, "lpf")
+    window = bands.control_window(vdd)
     values = {"ref_period_s": REF_PERIOD, "vdd": vdd, "r1_ohm": lpf["r1"] * spicerun.corner_param("rfac"),
               "c1_f": lpf["c1"] * spicerun.corner_param("cfac"), "c2_f": lpf["c2"] * spicerun.corner_param("cfac"),
-              "window_low_v": bands.control_window(vdd)[0], "window_high_v": bands.control_window(vdd)[1],
+              "window_low_v": window[0], "window_high_v": window[1],
               "vset_tau_s": tau, "icp_lsb_a": icp_lsb, "pump_code": code, "taps": taps, "pump": (offsets, charges),
               "vco": table}
     path = Path(folder) / "params.txt"

@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import charge
 import spicerun
 import vco as oscillator
 
-# Control window as shares of vdd, and its three points
-WINDOW = (3 / 7, 4 / 7, 5 / 7)
+# Control window as shares of vdd, and its three points: the ends that every bench takes and the midpoint
+WINDOW = (bands.WINDOW_SHARES[0], sum(bands.WINDOW_SHARES) / 2, bands.WINDOW_SHARES[1])
 SWEEP_POINTS = 9
 PERIOD = 4e-9
 FIRST_EDGE = 0.5e-9

@@ -107,24 +107,27 @@ CROSS_ABOUT_ff_hot := fast, hot and low-supply crossing
 CROSS_ABOUT_ss_passives := slow transistors against passives at -15% crossing
 CROSS_ABOUT_ff_passives := fast transistors against passives at +15% crossing
 CROSSINGS := ss_cold ff_hot ss_passives ff_passives
-CROSS_RUNS := $(foreach bench,vco loop_model mmd,$(CROSSINGS:%=$(bench).%)) pump.ss_passives pump.ff_passives
+CROSS_RUNS := $(foreach bench,vco loop_model mmd loop_tran,$(CROSSINGS:%=$(bench).%)) pump.ss_passives pump.ff_passives
+CROSS_TARGETS := $(addprefix cross-,$(CROSS_RUNS))
 
 define cross_run
-	out=build/cross/$(1)_$(2); rm -rf $$out; \
-	{ echo "# BENCH_JOBS=2 signoff sim $(CONFIG) $(1) $(CROSS_$(2)) --out $$out, from make crossings (schematic, $(CROSS_ABOUT_$(2)), $$(date +%F))"; \
-	  BENCH_JOBS=2 $(SIM) $(1) $(CROSS_$(2)) --out $$out 2>&1 || echo $(1)_$(2) >> build/cross/failed; \
+	mkdir -p build/cross
+	out=build/cross/$(1)_$(2); rm -rf $$out $$out.failed; \
+	{ echo "# BENCH_JOBS=2 signoff sim $(CONFIG) $(1) $(CROSS_$(2)) --out $$out, from make crossings (schematic, $(CROSS_ABOUT_$(2)), commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
+	  BENCH_JOBS=2 $(SIM) $(1) $(CROSS_$(2)) --out $$out 2>&1 || touch $$out.failed; \
 	  echo "# full figure list from the bench's own output"; \
-	  cat $$out/spec/$(1)/*/command.log 2>&1 || echo $(1)_$(2) >> build/cross/failed; } \
+	  cat $$out/spec/$(1)/*/command.log 2>&1 || touch $$out.failed; } \
 	  | tee doc/runs/cross_$(1)_$(2).txt
-
 endef
 
-.PHONY: crossings
-crossings: all $(PACKAGES)
-	mkdir -p build/cross
-	rm -f build/cross/failed
-	$(foreach run,$(CROSS_RUNS),$(call cross_run,$(basename $(run)),$(subst .,,$(suffix $(run)))))
-	if [ -s build/cross/failed ]; then echo "crossing runs that failed: $$(sort -u build/cross/failed | tr '\n' ' ')"; exit 1; fi
+# make -j4 crossings runs four at a time; make cross-vco.ff_hot runs one
+.PHONY: crossings $(CROSS_TARGETS)
+crossings: $(CROSS_TARGETS)
+	failed=$$(cd build/cross && ls *.failed 2>/dev/null | sed 's/\.failed$$//'); \
+	if [ -n "$$failed" ]; then echo "crossing runs that failed: $$failed"; exit 1; fi
+
+$(CROSS_TARGETS): cross-%: all $(PACKAGES)
+	$(call cross_run,$(basename $*),$(subst .,,$(suffix $*)))
 
 # The oscillator's fixed-code drift at tt from -40 C to 125 C and the step each grid channel holds, recorded in doc/runs/vco_drift.txt
 .PHONY: drift

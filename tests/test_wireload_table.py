@@ -39,3 +39,18 @@ def test_an_empty_or_garbled_file_fails(tmp_path):
     for path in (empty, garbled):
         with pytest.raises(ValueError):
             wireload.values(path)
+
+
+def test_rows_come_from_the_limits_and_the_project_rows(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "phase_margin"\nfigure = "loop_model.pm"\nmin = 50\n')
+    project = tmp_path / "project.toml"
+    project.write_text('include = "locked.toml"\n[[spec]]\nname = "loop_gain_ratio"\nfigure = "loop_tran.g"\nmin = 0.9\nmax = 1.1\n')
+    rows = wireload.limits((locked, project))
+    assert list(rows) == ["phase_margin", "loop_gain_ratio"]
+    assert rows["loop_gain_ratio"]["max"] == 1.1
+    assert "loop_gain_ratio" in wireload.limits()
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(ValueError):
+        wireload.limits((empty,))

@@ -8,11 +8,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "pll.limits.toml"
+SIGNOFF = Path(__file__).resolve().parents[2] / "signoff"
+# the specification's rows, then the project's own
+CONFIGS = (SIGNOFF / "pll.limits.toml", SIGNOFF / "pll.toml")
 
 
-def limits():
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+def limits(paths=CONFIGS):
+    rows = [row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
+    if not rows:
+        raise ValueError("no rows in " + ", ".join(map(str, paths)))
     return {row["name"]: row for row in rows}
 
 

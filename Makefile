@@ -144,14 +144,22 @@ drift: all $(PACKAGES)
 	  $(PYTHON) bench/drift.py $$tables 2>&1; } \
 	  | tee doc/runs/vco_drift.txt
 
-# Every bench with the wire load of every net doubled to 0.30 fF, at tt, ss and ff, recorded with its
-# failures in doc/runs/wireload.txt. It takes about as long as CI.
-.PHONY: wireload
-wireload: all $(PACKAGES)
-	rm -rf build/wireload
-	{ echo "# make wireload (schematic, cwire 0.30 fF, $$(date +%F))"; \
-	  $(SIM) loop_tran loop_model vco mmd pump --corner tt,ss,ff --at cwire=0.3f --out build/wireload; } \
-	  | tee doc/runs/wireload.txt
+# Every bench with the wire load of every net doubled to 0.30 fF, at tt, ss and ff, each bench's record with
+# its failures in doc/runs/wireload_BENCH.txt. make -j3 wireload runs three benches at a time.
+WIRE_BENCHES := loop_tran loop_model vco mmd pump
+WIRE_TARGETS := $(addprefix wireload-,$(WIRE_BENCHES))
+.PHONY: wireload $(WIRE_TARGETS)
+wireload: $(WIRE_TARGETS)
+	failed=$$(cd build/wireload && ls *.failed 2>/dev/null | sed 's/\.failed$$//'); \
+	if [ -n "$$failed" ]; then echo "wire-load runs that failed: $$failed"; exit 1; fi
+
+$(WIRE_TARGETS): wireload-%: all $(PACKAGES)
+	mkdir -p build/wireload
+	out=build/wireload/$*; rm -rf $$out $$out.failed; \
+	{ echo "# BENCH_JOBS=2 signoff sim $(CONFIG) $* --corner tt,ss,ff --at cwire=0.3f --out $$out, from make wireload (schematic, commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
+	  BENCH_JOBS=2 $(SIM) $* --corner tt,ss,ff --at cwire=0.3f --out $$out 2>&1 || touch $$out.failed; \
+	  for log in $$out/spec/$*/*/command.log; do echo "# $$log"; cat $$log; done 2>&1 || touch $$out.failed; } \
+	  | tee doc/runs/wireload_$*.txt
 
 # The logic bench around the typical loop model, with the Icarus reset test
 .PHONY: logic

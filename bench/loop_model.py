@@ -423,7 +423,8 @@ def measure_blocks(folder, title, full_table=False):
     curve = pump.measure_curve(folder)
     offsets, charges = np.asarray(curve["offsets_s"], float), np.asarray(curve["charge_c"], float)
     code, icp_lsb = int(curve["code"]), float(curve["icp_lsb_a"])
-    notes.update(pump_seed=curve["worst_seed"], pump_mismatch_pct=abs(curve["mismatch_pct"]))
+    notes.update(pump_seed=curve["worst_seed"], pump_mismatch_pct=abs(curve["mismatch_pct"]),
+                 pump_curve_retried=int(curve["retried"]))
 
     taps, tau = vset_measurements(folder, vdd)
     library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -694,6 +695,7 @@ def main():
     figures["frac_spur_estimate_dbc"] = max(estimates)
     figures["pump_worst_seed"] = notes["pump_seed"]
     figures["pump_mismatch_pct"] = notes["pump_mismatch_pct"]
+    figures["pump_curve_retried"] = notes["pump_curve_retried"]
     figures["table_codes"] = len(notes["table_codes"])
     # ngspice, the model's build and runs, and the spectra in this process
     figures["cpu_s"] = spicerun.cpu_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])

@@ -1,6 +1,7 @@
 """Bench for the PFD, charge pump, tap source and bias at one corner."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -234,10 +235,11 @@ def run_curve(folder=None):
     folder = Path(folder or spicerun.run_dir())
     vdd = spicerun.corner_param("vdd")
     netlists, currents, mismatch, worst_seed = seed_sweeps(folder)
-    spicerun.run_deck(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", folder)
+    _, kind = spicerun.run_retried(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", "pump",
+                                   "pump retry", folder)
     _, up, down = currents[worst_seed]
     result = {**curve_record(folder / "curve.txt", up, down), "mismatch_pct": mismatch[worst_seed],
-              "worst_seed": worst_seed}
+              "worst_seed": worst_seed, "retried": kind != "pump"}
     return result, netlists, currents, mismatch
 
 
@@ -255,7 +257,8 @@ def measure_curve(folder=None):
 
     Offsets are the divider edge less the reference edge, positive when the reference leads, and charge is
     positive when it raises vctl. icp_lsb_a is that seed's current a trim code, the mean of up and down at mid
-    window, and mismatch_pct its up less down over their mean at the window point where they differ most."""
+    window, and mismatch_pct its up less down over their mean at the window point where they differ most.
+    retried is true where the curve comes from the deck's second run after a timestep failure."""
     return run_curve(folder)[0]
 
 
@@ -512,12 +515,52 @@ def step_check(fine):
         print(f"{name} = {value:.6g}")
 
 
+def retry_check():
+    """The worst seed's curve under the pump options and under the retry options, at a corner where both run."""
+    folder = spicerun.run_dir()
+    vdd = spicerun.corner_param("vdd")
+    started = spicerun.cpu_seconds()
+    netlists, _, _, worst_seed = seed_sweeps(folder)
+    first = curve_deck(netlists[worst_seed], vdd, "curve_first.txt")
+    second = curve_deck(netlists[worst_seed], vdd, "curve_second.txt").replace(spicerun.option_line("pump") + "\n",
+                                                                              spicerun.option_line("pump retry") + "\n")
+    if second.count(spicerun.option_line("pump retry")) != 1:
+        raise spicerun.SimulationError("the retry deck does not hold the retry options")
+    spicerun.run_many([(first, "curve_first", folder), (second, "curve_second", folder)])
+    curves = [curve_charges(folder / f"curve_{name}.txt") for name in ("first", "second")]
+    deck_cpu = []
+    for name in ("first", "second"):
+        found = re.search(r"^\* deck cpu_s (\S+)$", (folder / f"curve_{name}.log").read_text(), re.M)
+        if not found:
+            raise spicerun.SimulationError(f"curve_{name}.log holds no deck cpu_s line")
+        deck_cpu.append(float(found[1]))
+
+    print(f"worst seed {worst_seed}, curve charge at mid window (fC), offset_ps pump retry:")
+    for offset, a, b in zip(CURVE_OFFSETS, *curves):
+        print(f"  {round(offset * 1e12):+5d} {a * 1e15:+9.4f} {b * 1e15:+9.4f}")
+    gain = abs(charge.slope(CURVE_OFFSETS, curves[0], 0.0, 50e-12))
+    difference = abs(charge.worst(curves[1] - curves[0]))
+    figures = {
+        "worst_seed": worst_seed,
+        "retry_difference_fc": difference * 1e15,
+        "retry_difference_ps": difference / gain * 1e12,
+        "gain_zero_ua": gain * 1e6,
+        "cpu_first_s": deck_cpu[0],
+        "cpu_retry_s": deck_cpu[1],
+        "cpu_s": spicerun.cpu_seconds() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--seeds"]:
             sweep(int(sys.argv[2]))
         elif sys.argv[1:2] == ["--step-check"]:
             step_check(float(sys.argv[2]) * 1e-12)
+        elif sys.argv[1:2] == ["--retry-check"]:
+            retry_check()
         else:
             main()
     except (spicerun.SimulationError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,

@@ -15,6 +15,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"|unable to open|no such command|undefined parameter|too (few|many) parameters|singular matrix"
                    r"|failed to load simulation binary",
                    re.I | re.M)
+TIMESTEP = re.compile(r"timestep too small", re.I)
 SINGULAR = re.compile(r"singular matrix", re.I)
 STEPPING_END = re.compile(r"(gmin|source) stepping (completed|failed)", re.I)
 SEARCH_NOTE = re.compile(r"\s*(warning|note):", re.I)
@@ -52,6 +53,13 @@ OPTIONS = {
     # A charge tolerance of 0.1 fC, as in the divider decks: at ss, with the PFD's later end of dn, the curve
     # deck stopped with a timestep too small at a falling edge of the divider-side source under the default.
     "pump": "method=trap itl1=500 itl6=5000 rshunt=1e12 chgtol=1e-16",
+    # The pump's curve deck once more after a timestep failure, with the trapezoidal rule damped a little
+    # (xmu 0.49 for 0.5). At ff with the passives at +15% the worst seed's curve stopped on the step after the
+    # divider-side inverter's output fell 0.50 V in one 4 ps step, and ref and fb had rung point to point by
+    # 20 uV from the start. Damped, it runs through. Where both run, the damped curve moves by at most
+    # 0.008 fC at tt, 0.004 fC at ss and 0.032 fC at ff, against the 0.022 fC that the 4 ps step moves the
+    # curve from a 1 ps run at tt (doc/runs/pump_curve_retry.txt).
+    "pump retry": "method=trap itl1=500 itl6=5000 rshunt=1e12 chgtol=1e-16 xmu=0.49",
     # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
     # under the sparse solver and the default 1 pA. A charge tolerance of 0.1 fC, as in the divider decks:
     # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference
@@ -159,6 +167,20 @@ def run_deck(deck, name, folder=None, minutes=30):
     if process.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {log}")
     return text
+
+
+def run_retried(deck, name, kind, retry, folder=None, minutes=30):
+    """run_deck for a deck under the options of `kind`. A timestep failure, and only that, runs it once more
+    as NAME_retry under the options of `retry`. Returns the log text and the kind that finished."""
+    first = option_line(kind)
+    if deck.count(first + "\n") != 1:
+        raise SimulationError(f"{name}: the deck does not hold the {kind} options exactly once")
+    try:
+        return run_deck(deck, name, folder, minutes), kind
+    except SimulationError as failure:
+        if not TIMESTEP.search(str(failure)):
+            raise
+    return run_deck(deck.replace(first + "\n", option_line(retry) + "\n"), f"{name}_retry", folder, minutes), retry
 
 
 def fatal_lines(text):

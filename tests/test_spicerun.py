@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from spicerun import SimulationError, count_transistors, fatal_lines, measured, run_deck
+from spicerun import OPTIONS, SimulationError, count_transistors, fatal_lines, measured, option_line, run_deck, run_retried
 
 LIBRARY = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=1
@@ -111,3 +111,58 @@ def test_a_failing_or_overlong_deck_raises(tmp_path, monkeypatch):
     (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\nexec sleep 30\n")
     with pytest.raises(SimulationError, match="ran past"):
         run_deck("* deck\n.end\n", "hung", tmp_path, minutes=0.005)
+
+
+# second solver path of the pump's curve deck
+
+TIMESTEP_LOG = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.41131e-08, timestep = 5e-24'\n"
+
+
+def curve_like(kind="pump"):
+    return f"* curve\n{option_line(kind)}\nVdd vdd 0 0.7\n.end\n"
+
+
+def test_a_timestep_failure_runs_once_more_on_the_second_path(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "if grep -q 'xmu=0.49' \"$2\"; then echo 'q = 2.5'; else\n" + TIMESTEP_LOG + "fi\n")
+    text, kind = run_retried(curve_like(), "curve", "pump", "pump retry", tmp_path)
+    assert kind == "pump retry"
+    assert measured(text, "q") == 2.5
+    assert "Timestep too small" in (tmp_path / "curve.log").read_text()
+    retried = (tmp_path / "curve_retry.sp").read_text()
+    assert option_line("pump retry") in retried and option_line("pump") + "\n" not in retried
+
+
+def test_a_deck_that_runs_takes_the_first_path_only(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'q = 1.5'\n")
+    text, kind = run_retried(curve_like(), "curve", "pump", "pump retry", tmp_path)
+    assert (kind, measured(text, "q")) == ("pump", 1.5)
+    assert not (tmp_path / "curve_retry.sp").exists()
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: singular matrix:  check node a'\n")
+    with pytest.raises(SimulationError, match="singular matrix"):
+        run_retried(curve_like(), "curve", "pump", "pump retry", tmp_path)
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\nexec sleep 30\n")
+    with pytest.raises(SimulationError, match="ran past"):
+        run_retried(curve_like(), "hung", "pump", "pump retry", tmp_path, minutes=0.005)
+    assert not list(tmp_path.glob("*_retry.sp"))
+
+
+def test_a_second_timestep_failure_still_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, TIMESTEP_LOG)
+    with pytest.raises(SimulationError, match="curve_retry: .*Timestep too small"):
+        run_retried(curve_like(), "curve", "pump", "pump retry", tmp_path)
+
+
+def test_a_deck_without_the_first_options_fails_unrun(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'q = 1.5'\n")
+    for deck in (curve_like("divider"), curve_like() + option_line("pump") + "\n"):
+        with pytest.raises(SimulationError, match="exactly once"):
+            run_retried(deck, "curve", "pump", "pump retry", tmp_path)
+    assert not (tmp_path / "curve.sp").exists()
+
+
+def test_the_second_path_keeps_every_pump_option():
+    assert OPTIONS["pump retry"].startswith(OPTIONS["pump"] + " ")
+    assert OPTIONS["pump retry"] != OPTIONS["pump"]

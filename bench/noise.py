@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
+import edge_noise
 import spicerun
 import waves
 
@@ -631,6 +632,25 @@ def check_kicks(result):
                          f"over {100 * AGREE_LIMIT:g}%")
 
 
+def print_edge(measured):
+    name = measured.noise.name
+    figures = {f"{name}_sigma_fs": math.sqrt(measured.noise.variance) * 1e15,
+               f"{name}_flicker_s2": measured.noise.flicker,
+               f"{name}_kick_agreement_pct": 100 * measured.agreement,
+               f"{name}_kick_move_max_pct": 100 * measured.largest_move,
+               f"{name}_rise_ps": measured.rise_time * 1e12,
+               f"{name}_cpu_s": measured.cpu}
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    ranked = sorted(measured.noise.sources, key=lambda source: -measured.noise.sources[source])[:6]
+    print(f"# {name} white by source: " + ", ".join(f"{source} {100 * measured.noise.sources[source] / measured.noise.variance:.0f}%"
+                                         for source in ranked), file=sys.stderr)
+    for node, sensitivity in measured.sensitivities.items():
+        print(f"# {name} kicks at {node} ({sensitivity.charge * 1e18:g} aC), delay per charge (s/C) from "
+              f"{sensitivity.taus[0] * 1e12:.1f} to {sensitivity.taus[-1] * 1e12:.1f} ps: "
+              + " ".join(f"{value:.3g}" for value in sensitivity.values), file=sys.stderr)
+
+
 def main():
     import bands
     import charge
@@ -648,6 +668,15 @@ def main():
     print_oscillator("osc_", result, kicks)
     check_kicks(result)
 
+    # the buffer and the divider on the oscillator's own waveform
+    edges = {}
+    drive = edge_noise.drive_from_record(*edge_noise.free_record(folder))
+    for block in (edge_noise.BUFFER, edge_noise.DIVIDER):
+        measured = edge_noise.measure(block, drive, folder, "edge_")
+        print_edge(measured)
+        edge_noise.check(measured)
+        edges[block.name] = (measured.noise.variance, measured.noise.flicker)
+
     # pump, filter and the loop at the design's trim
     lpf = charge.subckt_params(netlist_text(), "lpf")
     r1 = lpf["r1"] * spicerun.corner_param("rfac")
@@ -658,7 +687,7 @@ def main():
     share = on_share(on_time, RATIO)
     hz = noise_budget.offsets()
     densities = sources(hz, result, pump, share, r1, spicerun.corner_param("temp"))
-    budget = noise_budget.budget(loop, REF_PERIOD, RATIO, densities, hz)
+    budget = noise_budget.budget(loop, REF_PERIOD, RATIO, densities, hz, edges=edges)
     np.savetxt(folder / "phase_noise.txt", np.column_stack([hz, *budget.output.values(), budget.total_psd]),
                header="offset_hz " + " ".join(budget.output) + " total (single-sided S_phi, rad^2/Hz)")
 
@@ -723,6 +752,6 @@ if __name__ == "__main__":
             step_check(int(sys.argv[2]), float(sys.argv[3]), int(sys.argv[4]))
             sys.exit(0)
         main()
-    except (BenchError, spicerun.SimulationError, waves.WaveError, ValueError, OSError) as failure:
+    except (BenchError, spicerun.SimulationError, waves.WaveError, ValueError, OSError, edge_noise.EdgeError) as failure:
         print(f"noise failed: {failure}", file=sys.stderr)
         sys.exit(1)

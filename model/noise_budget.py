@@ -14,6 +14,7 @@ HIGH_HZ = 125e6
 BOLTZMANN = 1.380649e-23
 SOURCES = ("oscillator", "reference", "modulator", "pump", "filter")
 INPUTS = ("oscillator", "reference", "pump", "filter")
+EDGES = ("divider", "buffer")
 SEGMENT = 1 << 12
 SETTLE = 1024
 
@@ -256,6 +257,49 @@ def modulator_psd(loop, n_int, n_frac, ref_period_s, hz, pump_curve=None, cycles
     return sequence_psd(parts, ref_period_s, hz)
 
 
+# divider and buffer edges
+
+def _edge(name, value):
+    try:
+        variance, flicker = (float(part) for part in value)
+    except (TypeError, ValueError):
+        raise BudgetError(f"{name}: an edge's noise is (white variance s^2, flicker coefficient s^2), "
+                          f"not {value!r}") from None
+    if not (math.isfinite(variance) and variance >= 0 and math.isfinite(flicker) and flicker >= 0):
+        raise BudgetError(f"{name}: the edge's variance {variance!r} and flicker {flicker!r} must be zero or more")
+    return variance, flicker
+
+
+def edge_psd(loop, ref_period_s, ratio, hz, edges):
+    """Output S_phi(f) (rad^2/Hz) of the divider's and the buffer's edge noise, by name.
+
+    Each edge is (sigma^2, F): white timing jitter of variance sigma^2 an edge and a slow part whose
+    single-sided density is F / f (s^2/Hz). The divider's output edge enters where the reference does, once
+    a reference cycle. The buffer's clock is the IP's output and the divider's input. Its white jitter
+    reaches the output directly at every carrier edge, while the loop sees only the one edge in N that ends
+    a divider cycle and takes it off that edge alone, so the output sees |1 - T|^2 + (N - 1) |T|^2 of it,
+    T = G / (1 + G). Its slow part moves every edge alike, so the loop takes it off as it does the
+    oscillator's phase.
+    """
+    hz = _frequencies(hz)
+    ref_period_s = _positive("reference period", ref_period_s)
+    ratio = _positive("ratio", float(ratio))
+    unknown = sorted(set(edges) - set(EDGES))
+    missing = [name for name in EDGES if name not in edges]
+    if unknown or missing:
+        raise BudgetError(f"edges unknown: {unknown}, missing: {missing}")
+    divider, buffer = _edge("divider", edges["divider"]), _edge("buffer", edges["buffer"])
+    ref_hz, carrier = 1 / ref_period_s, ratio / ref_period_s
+    gain = np.asarray(open_loop(loop)(2j * math.pi * hz), complex)
+    tracked = np.abs(gain / (1 + gain)) ** 2
+    error = np.abs(1 / (1 + gain)) ** 2
+    return {
+        "divider": (2 * math.pi * ref_hz) ** 2 * (2 * divider[0] / ref_hz + divider[1] / hz) * ratio ** 2 * tracked,
+        "buffer": (2 * math.pi * carrier) ** 2 * (2 * buffer[0] / carrier * (error + (ratio - 1) * tracked)
+                                                  + buffer[1] / hz * error),
+    }
+
+
 # integration
 
 def jitter_s(hz, psd_rad2_per_hz, f_out_hz, low=LOW_HZ, high=HIGH_HZ):
@@ -287,12 +331,13 @@ class Budget:
     f_out_hz: float
 
 
-def budget(loop, ref_period_s, ratio, sources, hz=None, pump_curve=None, cycles=1 << 16):
+def budget(loop, ref_period_s, ratio, sources, hz=None, pump_curve=None, cycles=1 << 16, edges=None):
     """Output phase noise and jitter by source and in total at one channel.
 
     sources holds the single-sided density of each source at its own input on hz: "oscillator" and
     "reference" in rad^2/Hz, "pump" in A^2/Hz, "filter" in V^2/Hz. The modulator's share comes from the
-    channel's sequence. The loop must be the one trimmed at this channel's ratio.
+    channel's sequence. edges, when given, holds the divider's and the buffer's edge noise as edge_psd
+    takes it. The loop must be the one trimmed at this channel's ratio.
     """
     hz = offsets() if hz is None else _frequencies(hz)
     ref_period_s = _positive("reference period", ref_period_s)
@@ -311,17 +356,19 @@ def budget(loop, ref_period_s, ratio, sources, hz=None, pump_curve=None, cycles=
     output = {name: _density(name, sources[name], hz.size) * gains[name] for name in INPUTS}
     output["modulator"] = modulator_psd(loop, n_int, n_frac, ref_period_s, hz, pump_curve, cycles)
     output = {name: output[name] for name in SOURCES}
+    if edges is not None:
+        output.update(edge_psd(loop, ref_period_s, exact, hz, edges))
 
-    jitter = {name: jitter_s(hz, output[name], f_out_hz) for name in SOURCES}
+    jitter = {name: jitter_s(hz, output[name], f_out_hz) for name in output}
     total_psd = sum(output.values())
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
     return Budget(hz, output, jitter, total_psd, total, f_out_hz)
 
 
 def flicker_sensitivity(loop, ref_period_s, ratio, sources, white, flicker, scale, hz=None, pump_curve=None,
-                        cycles=1 << 16):
+                        cycles=1 << 16, edges=None):
     """budget() with the oscillator's density rebuilt from its white density and its flicker coefficient
     taken `scale` times (oscillator_psd). The other sources are as given."""
     hz = offsets() if hz is None else _frequencies(hz)
     scaled = dict(sources, oscillator=oscillator_psd(hz, white, flicker, scale))
-    return budget(loop, ref_period_s, ratio, scaled, hz, pump_curve, cycles)
+    return budget(loop, ref_period_s, ratio, scaled, hz, pump_curve, cycles, edges)

@@ -134,7 +134,9 @@ The oscillator's impulse sensitivity is measured with charge kicks. One transien
 
 The device noise comes from `.noise` at 30 instants of the cycle. At each instant the tank nodes (`outp`, `outn`, `xp`, `xn`, `gp`, `gn`, `qp`, `qn`) are held at their voltages from the transient while the bias nodes find their own operating point, and each held node's noise current is weighted by its sensitivity into one output, the phase rate. ngspice then gives each device's contribution to it. White noise is read at the oscillation frequency and flicker from its rise between 10 kHz and 1 MHz. The sign of each transistor's gain into the phase comes from AC runs, one a node with a unit current into each node that a drain or source touches (26 runs for 59 transistors), since a current from drain to source answers as its source node less its drain node; flicker then only counts through its mean over the cycle. The free-running phase noise is then S(f) = (W + F/f)/(2πf)², with W and F summed over the devices.
 
-The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer are not measured yet.
+The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer add edge jitter of their own, described next.
+
+The output buffer's clk edge and the divider's fdiv edge are measured the same way in `bench/edge_noise.py`, with the buffer driven by one period of the oscillator's own waveform at the 12.8 lock point and loaded by the divider (at 8), the clock load, the PFD and the modulator's clock buffer. Kicks at each node across the edge's transition window give its delay per charge, and `.noise` with every node of the block held at its voltage gives the edge's white variance as the integral of half the weighted density over the window. Both enter `noise_budget` as timing noise: the divider's like the reference's, and the buffer's, whose clock is the IP's output, directly at every carrier edge less the one edge in N that the loop corrects, so |1/(1+G)|² + (N − 1)|G/(1+G)|² of its white density and |1/(1+G)|² of its slow part. The run in `doc/runs/edge_noise_tt.txt` (schematic, tt) gives 182 fs an edge for the divider and 107 fs for the buffer, which come to 0.066 ps and 0.049 ps of jitter at 12.8 (flicker adds under 0.001 ps), an estimate. It costs about 1840 CPU seconds, so it runs in `make noise` only and `loop_model`'s jitter leaves both terms out.
 
 `loop_model` at tt measures the oscillator at the lock point of 12.8, where the modulator term is largest, and takes the other grid channels' oscillator noise from that measurement scaled as the square of their carrier, a design estimate. When a channel without a measured oscillator comes out worst, the oscillator is measured there too and every channel is computed again, so the judged figure always rests on a measured oscillator, and the bench prints that channel as `jitter_measured_channel`. The scaling is pessimistic at the upper channels: measured at 19.2 in the earlier CI run, the oscillator's share was 3.38 ps, and scaled from 12.8 it is 3.81 ps.
 

@@ -228,7 +228,7 @@ No analog block is drawn on ASAP7, so the layout step of this IP doubles the est
 | ip_power | ≤ 16 mW | ss | not run | 4.978 |  |
 | ip_power | ≤ 16 mW | ff | not run | 6.028 |  |
 
-The largest changes are in the pump: the static phase error grows by about 5 to 6 ps at every corner (to 23.1 ps at ss, of 50), and the reference spur rises from −77.6 to −72.9 dBc at ss (limit −33). The oscillator's bands move by under 0.3%, the loop's margin and crossover by under 1%, and the jitter at 12.8 from 8.40 to 8.43 ps. At ff the divider bench stops with a timestep too small in its warm-up run at 0.30 fF, so `divider_ratio` has no doubled-load figure there (pending). The lock and model rows at ss and ff come from the wire-load runs alone, because CI judges `lock_typical` and `ip_power` at tt only.
+The largest changes are in the pump: the static phase error grows by about 5 to 6 ps at every corner (to 23.1 ps at ss, of 50), and the reference spur rises from −77.6 to −72.9 dBc at ss (limit −33). The oscillator's bands move by under 0.3%, the loop's margin and crossover by under 1%, and the jitter at 12.8 from 8.40 to 8.43 ps. The table's ff divider cell comes from that older run, where the divider bench stopped with a timestep too small in its warm-up run. On the current bench it runs through at ff with 0.30 fF and counts every one of 28 periods right at 6.722 GHz (`doc/runs/mmd_ff_cwire.txt`, schematic). The wire-load runs of 2026-12-24 (`doc/runs/wireload_vco.txt`, `wireload_mmd.txt`, `wireload_pump.txt` and `wireload_loop_tran.txt`, schematic) are recorded, but the table has not yet been made again from them, and `loop_model` has not run at 0.30 fF on the current bench. The lock and model rows at ss and ff come from the wire-load runs alone, because CI judges `lock_typical` and `ip_power` at tt only.
 
 
 ## Blocks
@@ -271,7 +271,7 @@ The tests, which install the Python packages first, as `make loop_tran` does:
 
     make test
 
-`make all` builds the modulator's `d_cosim` library and the loop model's Verilator binary (`make model`), which the `loop_model` and `loop_tran` benches take and refuse when it is missing or older than a source; `make loop_model` and `make loop_tran` build them first. `make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make crossings` (each block's shortest bench at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make wireload` (every bench with 0.30 fF a net), `make noise` (the noise bench at tt outside sign-off, with the phase-noise plot) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
+`make all` builds the modulator's `d_cosim` library and the loop model's Verilator binary (`make model`), which the `loop_model` and `loop_tran` benches take and refuse when it is missing or older than a source; `make loop_model` and `make loop_tran` build them first. `make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), and `make logic` runs the logic bench. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make -j4 crossings` (each block's shortest bench and `loop_tran` at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make -j3 wireload` (every bench with 0.30 fF a net, one record a bench), `make noise` (the noise bench at tt outside sign-off, with the phase-noise plot) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads).
 
 ## Repository
 

@@ -241,23 +241,11 @@ def agreement(full, half):
 # device noise at frozen instants
 
 def read_raw(path):
-    """{vector: array} of an ASCII ngspice rawfile with one plot; a file without values raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise EdgeError(f"{path} was not written")
-    text = path.read_text()
-    head, _, body = text.partition("Values:")
-    count = re.search(r"No\. Variables:\s*(\d+)", head)
-    points = re.search(r"No\. Points:\s*(\d+)", head)
-    if not body.strip() or not count or not points:
-        raise EdgeError(f"{path} holds no values")
-    count, points = int(count[1]), int(points[1])
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
-    numbers = [float(value.split(",")[0]) for value in body.split()]
-    if len(names) != count or len(numbers) != points * (count + 1):
-        raise EdgeError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
-    rows = np.array([number for index, number in enumerate(numbers) if index % (count + 1) != 0])
-    return {name.lower(): rows.reshape(points, count)[:, column] for column, name in enumerate(names)}
+    import noise
+    try:
+        return noise.read_raw(path)
+    except noise.BenchError as failure:
+        raise EdgeError(str(failure)) from None
 
 
 def noise_lines(block, held, weights):

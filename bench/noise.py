@@ -339,17 +339,23 @@ def device_gains(devices, values):
 
 
 def read_raw(path):
-    """{vector: array} of an ASCII ngspice rawfile with one plot."""
-    text = Path(path).read_text()
+    """{vector: array} of an ASCII ngspice rawfile with one plot; a file without values raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    text = path.read_text()
     head, _, body = text.partition("Values:")
-    if not body:
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    if not body.strip() or not count or not points:
         raise BenchError(f"{path} holds no values")
-    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    count, points = int(count[1]), int(points[1])
     names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
     numbers = [float(value.split(",")[0]) for value in body.split()]
-    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
-    rows = np.array([number for index, number in enumerate(numbers) if index % (count + 1) != 0]).reshape(points, count)
-    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    rows = np.array([number for index, number in enumerate(numbers) if index % (count + 1) != 0])
+    return {name.lower(): rows.reshape(points, count)[:, column] for column, name in enumerate(names)}
 
 
 @dataclass

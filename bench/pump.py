@@ -522,10 +522,8 @@ def retry_check():
     started = spicerun.cpu_seconds()
     netlists, _, _, worst_seed = seed_sweeps(folder)
     first = curve_deck(netlists[worst_seed], vdd, "curve_first.txt")
-    second = curve_deck(netlists[worst_seed], vdd, "curve_second.txt").replace(spicerun.option_line("pump") + "\n",
-                                                                              spicerun.option_line("pump retry") + "\n")
-    if second.count(spicerun.option_line("pump retry")) != 1:
-        raise spicerun.SimulationError("the retry deck does not hold the retry options")
+    second = spicerun.swap_options(curve_deck(netlists[worst_seed], vdd, "curve_second.txt"), "pump", "pump retry",
+                                   "curve_second")
     spicerun.run_many([(first, "curve_first", folder), (second, "curve_second", folder)])
     curves = [curve_charges(folder / f"curve_{name}.txt") for name in ("first", "second")]
     deck_cpu = []

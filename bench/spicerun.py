@@ -172,15 +172,21 @@ def run_deck(deck, name, folder=None, minutes=30):
 def run_retried(deck, name, kind, retry, folder=None, minutes=30):
     """run_deck for a deck under the options of `kind`. A timestep failure, and only that, runs it once more
     as NAME_retry under the options of `retry`. Returns the log text and the kind that finished."""
-    first = option_line(kind)
-    if deck.count(first + "\n") != 1:
-        raise SimulationError(f"{name}: the deck does not hold the {kind} options exactly once")
+    second = swap_options(deck, kind, retry, name)
     try:
         return run_deck(deck, name, folder, minutes), kind
     except SimulationError as failure:
         if not TIMESTEP.search(str(failure)):
             raise
-    return run_deck(deck.replace(first + "\n", option_line(retry) + "\n"), f"{name}_retry", folder, minutes), retry
+    return run_deck(second, f"{name}_retry", folder, minutes), retry
+
+
+def swap_options(deck, kind, other, name="deck"):
+    """The deck with its options of `kind`, which it must hold exactly once, replaced by those of `other`."""
+    line = option_line(kind) + "\n"
+    if deck.count(line) != 1:
+        raise SimulationError(f"{name}: the deck does not hold the {kind} options exactly once")
+    return deck.replace(line, option_line(other) + "\n")
 
 
 def fatal_lines(text):

@@ -54,3 +54,33 @@ def test_rows_come_from_the_limits_and_the_project_rows(tmp_path):
     empty.write_text('kind = "models"\n')
     with pytest.raises(ValueError):
         wireload.limits((empty,))
+
+
+def command_log(tmp_path, bench, folder, text):
+    path = tmp_path / "spec" / bench / folder / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
+
+
+ROWS = {"reference_spur": {"figure": "pump.ref_spur_dbc", "max": -33, "corners": ["ss"]},
+        "static_phase_error": {"figure": "pump.static_phase_ps", "max": 50},
+        "phase_margin": {"figure": "loop_model.pm_deg", "min": 50}}
+
+
+def test_a_log_gives_the_rows_of_its_bench_at_the_corners_they_bind(tmp_path):
+    ss = command_log(tmp_path, "pump", "ss_cwire_0.3f", "icp_ua = 36.7\nref_spur_dbc = -72.86\nstatic_phase_ps = 23.13\npm_deg = 1\n")
+    tt = command_log(tmp_path, "pump", "tt_cwire_0.3f", "ref_spur_dbc = -70.0\nstatic_phase_ps = 21.62\n")
+    for order in ((ss, tt), (tt, ss)):
+        assert wireload.logged(ROWS, *order) == {("reference_spur", "ss"): -72.86, ("static_phase_error", "ss"): 23.13,
+                                                 ("static_phase_error", "tt"): 21.62}
+
+
+def test_a_log_without_figures_or_with_a_garbled_one_fails(tmp_path):
+    empty = command_log(tmp_path, "pump", "ss_cwire_0.3f", "ngspice stopped\n")
+    garbled = command_log(tmp_path, "pump", "tt_cwire_0.3f", "ref_spur_dbc = nan?\n")
+    for path in (empty, garbled):
+        with pytest.raises(ValueError):
+            wireload.logged(ROWS, path)
+    with pytest.raises(OSError):
+        wireload.logged(ROWS, tmp_path / "missing.log")

@@ -1,9 +1,12 @@
-"""Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL.csv DOUBLED.csv [DOUBLED.csv ...]
+"""Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL.csv DOUBLED [DOUBLED ...]
 
-Each file is the spec/values.csv that signoff leaves after a run, the first at 0.15 fF a net and the others
-with --at cwire=0.3f. Prints one markdown row for each row of the specification and corner."""
+NOMINAL is the spec/values.csv that signoff leaves after a run at 0.15 fF a net. Each DOUBLED is the
+values.csv of a run with --at cwire=0.3f, or one of its spec/BENCH/CORNER/command.log files: signoff leaves
+a row out of values.csv when one of the run's corners gave no value, and the log gives that row's figure at
+the corners that the row binds. Prints one markdown row for each row of the specification and corner."""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -33,6 +36,29 @@ def values(*paths):
     return found
 
 
+def logged(rows, *paths):
+    """{(row, corner): value} from command logs, for each row whose figure is the log's bench's and which
+    binds the log's corner; a figure that the log does not print is left out, a garbled one fails."""
+    found = {}
+    for path in map(Path, paths):
+        bench, corner = path.parent.parent.name, path.parent.name.split("_")[0]
+        printed = {}
+        for line in path.read_text().splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                try:
+                    printed[match[1]] = float(match[2])
+                except ValueError:
+                    raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+        if not printed:
+            raise ValueError(f"{path} prints no figures")
+        for name, row in rows.items():
+            source, _, key = row.get("figure", "").partition(".")
+            if source == bench and corner in row.get("corners", ("tt", "ss", "ff")) and key in printed:
+                found[(name, corner)] = printed[key]
+    return found
+
+
 def margin(row, value):
     """Distance from the nearer limit, positive where the row is met."""
     distances = [value - row["min"]] if "min" in row else []
@@ -41,7 +67,10 @@ def margin(row, value):
 
 
 def main(nominal_path, *doubled_paths):
-    rows, nominal, doubled = limits(), values(nominal_path), values(*doubled_paths)
+    rows, nominal = limits(), values(nominal_path)
+    logs = [path for path in doubled_paths if path.endswith(".log")]
+    doubled = logged(rows, *logs)
+    doubled.update(values(*[path for path in doubled_paths if path not in logs]))
     print("| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |")
     print("|---|---|---|---|---|---|")
     for name, row in rows.items():

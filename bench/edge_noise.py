@@ -272,6 +272,7 @@ def noise_deck(block, held, weights, raw_white, raw_flicker):
     return "\n".join([
         f"* edge noise, {block.name} frozen at one instant",
         spicerun.header_lines().rstrip(),
+        spicerun.option_line("frozen"),
         f"Vbuf vdd_buf 0 {vdd:g}", f"Vmmd vdd_mmd 0 {vdd:g}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
         *body[block.name],
         *noise_lines(block, held, weights),

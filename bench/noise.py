@@ -291,7 +291,7 @@ def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high)
     rate v(rate)."""
     vdd = spicerun.corner_param("vdd")
     lines = [f"* noise bench, band {band}, vctl {vctl:.4f} V, one instant of the cycle",
-             spicerun.header_lines().rstrip(), *oscillator_lines(band, vdd),
+             spicerun.header_lines().rstrip(), spicerun.option_line("frozen"), *oscillator_lines(band, vdd),
              f"Vctl vctl 0 dc {vctl:.6g} ac 1",
              "Xclkload 0 vdd_buf clk clkbuf BUFx2_ASAP7_75t_L"]
     chain = "rate"

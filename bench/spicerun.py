@@ -80,6 +80,12 @@ OPTIONS = {
     # against 4.0772 GHz at a 1 ps step under either tolerance. The pair's check against a finer run is in
     # loop_tran's PAIR_STEP comment.
     "transistor loop": "method=trap klu abstol=1e-11 chgtol=1e-16 xtrtol=7 reltol=2e-3",
+    # Frozen-instant .noise decks of the oscillator, buffer and divider. Every node gets 1 Tohm to ground,
+    # as in the pump decks. Without it, at one of the 30 instants of the noise bench's cycle (tt, band 6,
+    # vctl 0.404 V, design trim), Newton went to NaN on a transistor's internal thermal node and the deck's
+    # last operating point failed after 188 CPU s. With it that deck solves every operating point in 3.5 s,
+    # and at the instant before it every source's density moves by under 2e-7 of itself (doc/runs/noise_tt.txt).
+    "frozen": "rshunt=1e12",
 }
 
 

@@ -84,3 +84,16 @@ def test_a_log_without_figures_or_with_a_garbled_one_fails(tmp_path):
             wireload.logged(ROWS, path)
     with pytest.raises(OSError):
         wireload.logged(ROWS, tmp_path / "missing.log")
+
+
+def test_a_record_gives_each_printed_log_under_its_header(tmp_path):
+    record = tmp_path / "wireload_pump.txt"
+    record.write_text("# BENCH_JOBS=2 signoff sim ... (schematic)\npump ss cwire=0.3f: ref_spur_dbc=-72.86\n"
+                      "# build/wireload/pump/spec/pump/ff_cwire_0.3f/command.log\nstatic_phase_ps = 21.42\nref_spur_dbc = -60\n"
+                      "# build/wireload/pump/spec/pump/ss_cwire_0.3f/command.log\nstatic_phase_ps = 23.13\nref_spur_dbc = -72.86\n")
+    assert wireload.logged(ROWS, record) == {("static_phase_error", "ff"): 21.42, ("static_phase_error", "ss"): 23.13,
+                                             ("reference_spur", "ss"): -72.86}
+    headless = tmp_path / "wireload_vco.txt"
+    headless.write_text("vco tt: band_low_ghz=2.5\n")
+    with pytest.raises(ValueError):
+        wireload.logged(ROWS, headless)

@@ -1,9 +1,10 @@
 """Wire-load table for the README: python3 doc/tables/wireload.py NOMINAL.csv DOUBLED [DOUBLED ...]
 
 NOMINAL is the spec/values.csv that signoff leaves after a run at 0.15 fF a net. Each DOUBLED is the
-values.csv of a run with --at cwire=0.3f, or one of its spec/BENCH/CORNER/command.log files: signoff leaves
-a row out of values.csv when one of the run's corners gave no value, and the log gives that row's figure at
-the corners that the row binds. Prints one markdown row for each row of the specification and corner."""
+values.csv of a run with --at cwire=0.3f, one of its spec/BENCH/CORNER/command.log files, or a record of
+make wireload (doc/runs/wireload_BENCH.txt), which prints those logs. signoff leaves a row out of
+values.csv when one of the run's corners gave no value; a log gives each row's figure at the corners that
+the row binds. A values.csv wins over a log. Prints one markdown row for each row of the specification and corner."""
 
 import csv
 import re
@@ -36,26 +37,51 @@ def values(*paths):
     return found
 
 
+# a record of make wireload heads each command log that it prints with the log's path
+HEADER = re.compile(r"# \S*/spec/(\w+)/([^/\s]+)/command\.log")
+FIGURE = re.compile(r"(\w+) = (\S+)")
+
+
+def sections(path):
+    """[(bench, corner, lines)] of a command log (.../spec/BENCH/CORNER_.../command.log) or of a record
+    that prints such logs, each under a header line giving its path."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if path.name == "command.log":
+        return [(path.parent.parent.name, path.parent.name.split("_")[0], lines)]
+    found = []
+    for line in lines:
+        header = HEADER.fullmatch(line.strip())
+        if header:
+            found.append((header[1], header[2].split("_")[0], []))
+        elif found:
+            found[-1][2].append(line)
+    if not found:
+        raise ValueError(f"{path} prints no command log")
+    return found
+
+
 def logged(rows, *paths):
-    """{(row, corner): value} from command logs, for each row whose figure is the log's bench's and which
-    binds the log's corner; a figure that the log does not print is left out, a garbled one fails."""
+    """{(row, corner): value} from command logs or the records that print them, for each row whose figure
+    is the log's bench's and which binds the log's corner; a figure that a log does not print is left out,
+    a garbled one fails, and so does a log that prints none."""
     found = {}
-    for path in map(Path, paths):
-        bench, corner = path.parent.parent.name, path.parent.name.split("_")[0]
-        printed = {}
-        for line in path.read_text().splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                try:
-                    printed[match[1]] = float(match[2])
-                except ValueError:
-                    raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
-        if not printed:
-            raise ValueError(f"{path} prints no figures")
-        for name, row in rows.items():
-            source, _, key = row.get("figure", "").partition(".")
-            if source == bench and corner in row.get("corners", ("tt", "ss", "ff")) and key in printed:
-                found[(name, corner)] = printed[key]
+    for path in paths:
+        for bench, corner, lines in sections(path):
+            printed = {}
+            for line in lines:
+                match = FIGURE.fullmatch(line.strip())
+                if match:
+                    try:
+                        printed[match[1]] = float(match[2])
+                    except ValueError:
+                        raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+            if not printed:
+                raise ValueError(f"{path}: the log of {bench} at {corner} prints no figures")
+            for name, row in rows.items():
+                source, _, key = row.get("figure", "").partition(".")
+                if source == bench and corner in row.get("corners", ("tt", "ss", "ff")) and key in printed:
+                    found[(name, corner)] = printed[key]
     return found
 
 
@@ -68,7 +94,7 @@ def margin(row, value):
 
 def main(nominal_path, *doubled_paths):
     rows, nominal = limits(), values(nominal_path)
-    logs = [path for path in doubled_paths if path.endswith(".log")]
+    logs = [path for path in doubled_paths if not path.endswith(".csv")]
     doubled = logged(rows, *logs)
     doubled.update(values(*[path for path in doubled_paths if path not in logs]))
     print("| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |")

@@ -177,7 +177,7 @@ At a fixed band code the oscillator moves by +8.0% and −7.1% at most from 25 �
 
 ## Doubled wire loads
 
-No analog block is drawn on ASAP7, so the layout step of this IP doubles the estimated wire load of every internal net from 0.15 fF to 0.30 fF and measures every row again. The 0.15 fF figures come from the clean-clone CI run of commit 4501295, the 0.30 fF figures from the wire-load runs recorded in `doc/runs/wireload.txt` (`make wireload`, schematic). The margin change is the change in the distance to the limit, negative where the row comes closer to it. The table is made by `doc/tables/wireload.py` from the two runs' `values.csv`, with the divider, reference-spur and jitter figures at 0.30 fF taken from their benches' own output, because the run left them out of its table where another corner gave no value.
+No analog block is drawn on ASAP7, so the layout step of this IP doubles the estimated wire load of every internal net from 0.15 fF to 0.30 fF and measures every row again. The 0.15 fF figures come from the clean-clone CI run of commit f3b6826, the 0.30 fF figures from the wire-load runs of 2026-12-24 (`make -j3 wireload`, schematic), one record a bench: `doc/runs/wireload_vco.txt`, `wireload_mmd.txt` and `wireload_loop_tran.txt` of commit 2261fb1, `wireload_pump.txt` of fb1d22e and `wireload_loop_model.txt` of f3c4d00. Between f3b6826 and those commits the benches changed only in the pump's retried curve deck, which none of these runs needed (`pump_curve_retried` 0), in the line of `loop_model` that says so, and in the noise bench's edge terms, which `loop_model` does not take. The margin change is the change in the distance to the limit, negative where the row comes closer to it. The table is made by `doc/tables/wireload.py` from the CI run's `values.csv` and the five records, whose command logs give each row's figure at the corners that the row binds.
 
 | Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |
 |---|---|---|---|---|---|
@@ -192,43 +192,48 @@ No analog block is drawn on ASAP7, so the layout step of this IP doubles the est
 | band_overlap | ≥ 0.334  | ff | 0.6877 | 0.6912 | +0.00352 |
 | divider_ratio | ≤ 0  | tt | 0 | 0 | +0 |
 | divider_ratio | ≤ 0  | ss | 0 | 0 | +0 |
-| divider_ratio | ≤ 0  | ff | 0 | not run |  |
+| divider_ratio | ≤ 0  | ff | 0 | 0 | +0 |
 | reference_spur | ≤ -33 dBc | ss | -77.58 | -72.86 | -4.716 |
 | reference_spur_stretch | ≤ -38 dBc | ss | -77.58 | -72.86 | -4.716 |
 | static_phase_error | ≤ 50 ps | tt | 16.89 | 21.62 | -4.732 |
 | static_phase_error | ≤ 50 ps | ss | 17.23 | 23.13 | -5.9 |
 | static_phase_error | ≤ 50 ps | ff | 16.48 | 21.42 | -4.933 |
-| fractional_spur | ≤ -35 dBc | tt | -43.75 | -43.77 | +0.0241 |
-| fractional_spur | ≤ -35 dBc | ss | -45.08 | -45.14 | +0.0599 |
-| fractional_spur | ≤ -35 dBc | ff | -42.38 | -42.44 | +0.056 |
-| integrated_jitter | ≤ 20 ps | tt | 8.401 | 8.425 | -0.02407 |
-| integrated_jitter_stretch | ≤ 14 ps | tt | 8.401 | 8.425 | -0.02407 |
-| phase_margin | ≥ 50 deg | tt | 56.38 | 56.37 | -0.0033 |
-| phase_margin | ≥ 50 deg | ss | 55.98 | 56 | +0.0166 |
-| phase_margin | ≥ 50 deg | ff | 54.75 | 54.82 | +0.0653 |
-| bandwidth_low | ≥ 6 MHz | tt | 7.311 | 7.299 | -0.01264 |
-| bandwidth_low | ≥ 6 MHz | ss | 6.887 | 6.909 | +0.02225 |
-| bandwidth_low | ≥ 6 MHz | ff | 7.579 | 7.633 | +0.05388 |
-| bandwidth_high | ≤ 10 MHz | tt | 7.598 | 7.525 | +0.0726 |
-| bandwidth_high | ≤ 10 MHz | ss | 7.156 | 7.131 | +0.0242 |
-| bandwidth_high | ≤ 10 MHz | ff | 7.892 | 7.827 | +0.06524 |
+| fractional_spur | ≤ -35 dBc | tt | -43.81 | -43.8 | -0.0028 |
+| fractional_spur | ≤ -35 dBc | ss | -45.11 | -45.13 | +0.0165 |
+| fractional_spur | ≤ -35 dBc | ff | -42.35 | -42.34 | -0.0073 |
+| integrated_jitter | ≤ 20 ps | tt | 8.388 | 8.395 | -0.00676 |
+| integrated_jitter_stretch | ≤ 14 ps | tt | 8.388 | 8.395 | -0.00676 |
+| phase_margin | ≥ 50 deg | tt | 56.38 | 56.37 | -0.0156 |
+| phase_margin | ≥ 50 deg | ss | 55.98 | 56 | +0.0196 |
+| phase_margin | ≥ 50 deg | ff | 54.78 | 54.9 | +0.1196 |
+| bandwidth_low | ≥ 6 MHz | tt | 7.342 | 7.281 | -0.06145 |
+| bandwidth_low | ≥ 6 MHz | ss | 6.785 | 6.894 | +0.1093 |
+| bandwidth_low | ≥ 6 MHz | ff | 7.606 | 7.707 | +0.101 |
+| bandwidth_high | ≤ 10 MHz | tt | 7.601 | 7.498 | +0.1032 |
+| bandwidth_high | ≤ 10 MHz | ss | 7.149 | 7.12 | +0.02877 |
+| bandwidth_high | ≤ 10 MHz | ff | 7.862 | 7.92 | -0.05859 |
 | calibration | ≤ 0  | tt | 0 | 0 | +0 |
 | calibration | ≤ 0  | ss | 0 | 0 | +0 |
 | calibration | ≤ 0  | ff | 0 | 0 | +0 |
+| lock_time |  us | tt | 55.75 | 55.75 |  |
+| lock_time |  us | ss | 55.75 | 55.76 |  |
+| lock_time |  us | ff | 55.75 | 55.75 |  |
 | lock_typical | ≥ 1  | tt | 1 | 1 | +0 |
-| lock_typical | ≥ 1  | ss | not run | 1 |  |
-| lock_typical | ≥ 1  | ff | not run | 1 |  |
 | lock_corners | ≥ 1  | tt | 1 | 1 | +0 |
 | lock_corners | ≥ 1  | ss | 1 | 1 | +0 |
 | lock_corners | ≥ 1  | ff | 1 | 1 | +0 |
-| model_agreement | ≤ 20 % | tt | 13.35 | 13.13 | +0.22 |
-| model_agreement | ≤ 20 % | ss | 11.87 | 11.85 | +0.02 |
-| model_agreement | ≤ 20 % | ff | 16.01 | 16.39 | -0.38 |
-| ip_power | ≤ 16 mW | tt | 5.502 | 5.521 | -0.0191 |
-| ip_power | ≤ 16 mW | ss | not run | 4.978 |  |
-| ip_power | ≤ 16 mW | ff | not run | 6.028 |  |
+| model_agreement | ≤ 20 % | tt | 13.34 | 13.42 | -0.08 |
+| model_agreement | ≤ 20 % | ss | 11.31 | 11.64 | -0.33 |
+| model_agreement | ≤ 20 % | ff | 17.36 | 17.61 | -0.25 |
+| ip_power | ≤ 16 mW | tt | 5.492 | 5.51 | -0.0182 |
+| logic_bench | ≤ 0  | tt | 0 | not run |  |
+| logic_calibration_failure | ≥ 1  | tt | 1 | not run |  |
+| logic_reset | ≤ 0  | tt | 0 | not run |  |
+| loop_gain_ratio | ≥ 0.9 and ≤ 1.1  | tt | 0.9864 | 0.9892 | +0.002855 |
+| loop_gain_ratio | ≥ 0.9 and ≤ 1.1  | ss | 0.9659 | 0.9552 | -0.01067 |
+| loop_gain_ratio | ≥ 0.9 and ≤ 1.1  | ff | 1.043 | 1.01 | +0.03282 |
 
-The largest changes are in the pump: the static phase error grows by about 5 to 6 ps at every corner (to 23.1 ps at ss, of 50), and the reference spur rises from −77.6 to −72.9 dBc at ss (limit −33). The oscillator's bands move by under 0.3%, the loop's margin and crossover by under 1%, and the jitter at 12.8 from 8.40 to 8.43 ps. The table's ff divider cell comes from that older run, where the divider bench stopped with a timestep too small in its warm-up run. On the current bench it runs through at ff with 0.30 fF and counts every one of 28 periods right at 6.722 GHz (`doc/runs/mmd_ff_cwire.txt`, schematic). The wire-load runs of 2026-12-24 (`doc/runs/wireload_vco.txt`, `wireload_mmd.txt`, `wireload_pump.txt` and `wireload_loop_tran.txt`, schematic) are recorded, but the table has not yet been made again from them, and `loop_model` has not run at 0.30 fF on the current bench. The lock and model rows at ss and ff come from the wire-load runs alone, because CI judges `lock_typical` and `ip_power` at tt only.
+Every row is met at 0.30 fF at every corner. The largest changes are in the pump: the static phase error grows by 4.7 to 5.9 ps at every corner (to 23.1 ps at ss, of 50), and the reference spur rises from −77.6 to −72.9 dBc at ss (limit −33). The oscillator's bands move by under 0.3%, the loop's margin by under 0.2° and its crossover by under 0.11 MHz, the jitter at 12.8 from 8.39 to 8.40 ps, and `model_agreement` by under 0.4 points (to 17.61% at ff, of 20). The logic rows have no 0.30 fF figure, because the logic bench runs the RTL, which holds no wire. The earlier wire-load run of commit 4501295 (`doc/runs/wireload.txt`) stopped in the divider bench's warm-up run at ff with a timestep too small; the divider decks have since taken a charge tolerance of 0.1 fC (the failure note on the divider bench's timestep at ff), and at ff with 0.30 fF it now counts every one of 28 periods right at 6.722 GHz (`doc/runs/mmd_ff_cwire.txt` and `wireload_mmd.txt`, schematic).
 
 
 ## Blocks

@@ -31,7 +31,11 @@ POWER_RAMP = 100e-12
 # kicks
 # One kick a judged edge, at instants stepped across the edge's transition window, which runs from where
 # the first node of the block starts to take noise to just past the judged crossing, where nothing moves
-# the edge any more.
+# the edge any more. The divider's runs take 200 steps an oscillator period, and the buffer's 400: at 200
+# its delay per charge at xbuf.zp jumped from point to point, up to 1.4e4 s/C where the run at 400 reads
+# 8.9e3, and the half-charge check failed at 6.5% on the noise bench's drive (tt, band 6, design trim),
+# where at 400 it passes at 4.2% and the edge's sigma reads 103.3 fs against 108.3 fs at 200
+# (doc/runs/edge_noise_step_check.txt).
 STEPS_PER_PERIOD = 200
 KICK_WIDTH = 1e-12
 INSTANTS = 12
@@ -62,6 +66,7 @@ class Block:
     periods: int
     prefix: str
     held: tuple
+    steps: int = STEPS_PER_PERIOD
 
 
 # The buffer's clk edge follows the falling zero crossing of outp - outn by 18 ps. yp starts to rise 20 ps
@@ -71,7 +76,7 @@ class Block:
 BUFFER = Block("buffer", "clk", None,
                {"xbuf.yp": 2.5e-18, "xbuf.yn": 2.5e-18, "xbuf.zp": 2.5e-18, "clk": 5e-18},
                "xbuf.zp", (-24e-12, 4e-12), 1, "xbuf.",
-               ("outp", "outn", "clk", "xbuf.ap", "xbuf.an", "xbuf.yp", "xbuf.yn", "xbuf.zp", "xbuf.zn"))
+               ("outp", "outn", "clk", "xbuf.ap", "xbuf.an", "xbuf.yp", "xbuf.yn", "xbuf.zp", "xbuf.zn"), 400)
 # The divider's fdiv crossing follows clk's by 25 ps, and mod_b in the first cell takes noise from 40 ps
 # before it, at tt. Each charge keeps its node's largest move under 1% of the 7.9 ps rise of fdiv.
 DIVIDER = Block("divider", "fdiv", "clk",
@@ -411,9 +416,10 @@ def rise_time(time, value, supply, edge):
     return float(high[0] - low[-1])
 
 
-def measure(block, drive, folder, label="", steps=STEPS_PER_PERIOD, workers=None):
+def measure(block, drive, folder, label="", steps=None, workers=None):
     """The block's edge noise: kicks at every node of block.charges and at half charge at block.check, and
-    .noise at the instants of the kicks."""
+    .noise at the instants of the kicks, at `steps` time steps an oscillator period (default block.steps)."""
+    steps = steps or block.steps
     folder = Path(folder)
     started = spicerun.cpu_seconds()
     supply = spicerun.corner_param("vdd")
@@ -497,14 +503,15 @@ def main():
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("record", help="the oscillator's free.dat from a noise or loop_model run")
     parser.add_argument("--block", choices=("buffer", "divider"), default="buffer")
-    parser.add_argument("--steps", type=int, default=STEPS_PER_PERIOD, help="time steps an oscillator period")
+    parser.add_argument("--steps", type=int, help="time steps an oscillator period (default: the block's)")
     args = parser.parse_args()
     import noise
     time, values = spicerun.read_wrdata(args.record, 3 + len(noise.INNER))
     drive = drive_from_record(time, values[:, 0], values[:, 1])
     block = {"buffer": BUFFER, "divider": DIVIDER}[args.block]
-    measured = measure(block, drive, spicerun.run_dir(), f"s{args.steps}_", args.steps)
-    print(f"drive period {drive.period * 1e12:.3f} ps, {args.steps} steps a period ({drive.period / args.steps * 1e12:.4f} ps)")
+    steps = args.steps or block.steps
+    measured = measure(block, drive, spicerun.run_dir(), f"s{steps}_", steps)
+    print(f"drive period {drive.period * 1e12:.3f} ps, {steps} steps a period ({drive.period / steps * 1e12:.4f} ps)")
     noise.print_edge(measured)
     print(f"{block.name}: half charge at {block.check} at taus (ps) "
           + " ".join(f"{tau * 1e12:.1f}" for tau in measured.half.taus) + ", delay per charge (s/C) "

@@ -31,11 +31,11 @@ POWER_RAMP = 100e-12
 # kicks
 # One kick a judged edge, at instants stepped across the edge's transition window, which runs from where
 # the first node of the block starts to take noise to just past the judged crossing, where nothing moves
-# the edge any more. The divider's runs take 200 steps an oscillator period, and the buffer's 400: at 200
-# its delay per charge at xbuf.zp jumped from point to point, up to 1.4e4 s/C where the run at 400 reads
-# 8.9e3, and the half-charge check failed at 6.5% on the noise bench's drive (tt, band 6, design trim),
-# where at 400 it passes at 4.2% and the edge's sigma reads 103.3 fs against 108.3 fs at 200
-# (doc/runs/edge_noise_step_check.txt).
+# the edge any more. The divider's runs take 200 steps an oscillator period, and the buffer's 800. At 200
+# the buffer's delay per charge at xbuf.zp jumped from point to point, up to 1.4e4 s/C where the run at 800
+# reads 9.4e3, and the half-charge check failed at 6.5% on the noise bench's drive (tt, band 6, design
+# trim). At 400 and 800 that check passes at 4.2% and 0.14%, and the edge's sigma reads 108.3, 103.3 and
+# 107.5 fs at 200, 400 and 800, for 407, 495 and 626 CPU s (doc/runs/edge_noise_step_check.txt).
 STEPS_PER_PERIOD = 200
 KICK_WIDTH = 1e-12
 INSTANTS = 12
@@ -76,7 +76,7 @@ class Block:
 BUFFER = Block("buffer", "clk", None,
                {"xbuf.yp": 2.5e-18, "xbuf.yn": 2.5e-18, "xbuf.zp": 2.5e-18, "clk": 5e-18},
                "xbuf.zp", (-24e-12, 4e-12), 1, "xbuf.",
-               ("outp", "outn", "clk", "xbuf.ap", "xbuf.an", "xbuf.yp", "xbuf.yn", "xbuf.zp", "xbuf.zn"), 400)
+               ("outp", "outn", "clk", "xbuf.ap", "xbuf.an", "xbuf.yp", "xbuf.yn", "xbuf.zp", "xbuf.zn"), 800)
 # The divider's fdiv crossing follows clk's by 25 ps, and mod_b in the first cell takes noise from 40 ps
 # before it, at tt. Each charge keeps its node's largest move under 1% of the 7.9 ps rise of fdiv.
 DIVIDER = Block("divider", "fdiv", "clk",

@@ -31,12 +31,12 @@ POWER_RAMP = 100e-12
 # kicks
 # One kick a judged edge, at instants stepped across the edge's transition window, which runs from where
 # the first node of the block starts to take noise to just past the judged crossing, where nothing moves
-# the edge any more. The divider's runs take 200 steps an oscillator period, and the buffer's 800. At 200
-# the buffer's delay per charge at xbuf.zp jumped from point to point, up to 1.4e4 s/C where the run at 800
-# reads 9.4e3, and the half-charge check failed at 6.5% on the noise bench's drive (tt, band 6, design
-# trim). At 400 and 800 that check passes at 4.2% and 0.14%, and the edge's sigma reads 108.3, 103.3 and
-# 107.5 fs at 200, 400 and 800, for 407, 495 and 626 CPU s. At 1600 it reads 106.8 fs, 0.6% from 800
-# (doc/runs/edge_noise_step_check.txt).
+# the edge any more. The divider's runs take 200 steps an oscillator period, where its sigma reads 178.7 fs
+# against 183.3 fs at 400, and the buffer's 800. At 200 the buffer's delay per charge at xbuf.zp jumped
+# from point to point, up to 1.4e4 s/C where the run at 800 reads 9.4e3, and the half-charge check failed
+# at 6.5% on the noise bench's drive (tt, band 6, design trim). At 400 and 800 that check passes at 4.2%
+# and 0.14%, and the edge's sigma reads 108.3, 103.3 and 107.5 fs at 200, 400 and 800, for 407, 495 and
+# 626 CPU s. At 1600 it reads 106.8 fs, 0.6% from 800 (doc/runs/edge_noise_step_check.txt).
 STEPS_PER_PERIOD = 200
 KICK_WIDTH = 1e-12
 INSTANTS = 12

@@ -136,7 +136,7 @@ The device noise comes from `.noise` at 30 instants of the cycle. At each instan
 
 The pump's noise is its output current density with both switches on, at the trim and `vctl` of the lock point, times the share of the reference cycle in which it drives the filter: the PFD's reset pulse (measured at zero offset) plus half the modulator's mean phase swing. R1's noise is 4kTR at the corner. The reference is assumed to have a flat −150 dBc/Hz floor, since it is not part of this IP. `model/noise_budget.py` takes each source through the closed loop at the trimmed point, adds the modulator's quantization phase from the RTL-exact sequence with the measured pump curve, and integrates from 10 kHz to 125 MHz. The divider and the output buffer add edge jitter of their own, described next.
 
-The output buffer's clk edge and the divider's fdiv edge are measured the same way in `bench/edge_noise.py`, with the buffer driven by one period of the oscillator's own waveform at the 12.8 lock point and loaded by the divider (at 8), the clock load, the PFD and the modulator's clock buffer. Kicks at each node across the edge's transition window give its delay per charge, and `.noise` with every node of the block held at its voltage gives the edge's white variance as the integral of half the weighted density over the window. Both enter `noise_budget` as timing noise: the divider's like the reference's, and the buffer's, whose clock is the IP's output, directly at every carrier edge less the one edge in N that the loop corrects, so |1/(1+G)|² + (N − 1)|G/(1+G)|² of its white density and |1/(1+G)|² of its slow part. The run in `doc/runs/edge_noise_tt.txt` (schematic, tt) gives 182 fs an edge for the divider and 107 fs for the buffer, which come to 0.066 ps and 0.049 ps of jitter at 12.8 (flicker adds under 0.001 ps), an estimate. It costs about 1840 CPU seconds, so it runs in `make noise` only and `loop_model`'s jitter leaves both terms out.
+The output buffer's clk edge and the divider's fdiv edge are measured the same way in `bench/edge_noise.py`, with the buffer driven by one period of the oscillator's own waveform at the 12.8 lock point and loaded by the divider (at 8), the clock load, the PFD and the modulator's clock buffer. Kicks at each node across the edge's transition window give its delay per charge, and `.noise` with every node of the block held at its voltage gives the edge's white variance as the integral of half the weighted density over the window. Both enter `noise_budget` as timing noise: the divider's like the reference's, and the buffer's, whose clock is the IP's output, directly at every carrier edge less the one edge in N that the loop corrects, so |1/(1+G)|² + (N − 1)|G/(1+G)|² of its white density and |1/(1+G)|² of its slow part. The divider's kicks take 200 steps an oscillator period and the buffer's 800. At 200 the buffer's sensitivity jumped from point to point and its half-charge check failed at 6.5%; at 800 it agrees within 0.14%, and the buffer's sigma reads 107.5 fs against 106.8 fs at 1600, the divider's 178.7 fs against 183.3 fs at 400 (`doc/runs/edge_noise_step_check.txt`, schematic, tt). In the `make noise` run of 2d6c10a (`doc/runs/noise_tt.txt`) the divider gives 179 fs an edge and the buffer 108 fs, which come to 0.068 ps and 0.051 ps of jitter at 12.8, an estimate; together they add 0.0004 ps to that run's 9.13 ps. The measurement costs about 2200 CPU seconds, so it runs in `make noise` only, and `loop_model`'s jitter, which `integrated_jitter` judges, leaves both terms out; the pending list says so.
 
 `loop_model` at tt measures the oscillator at the lock point of 12.8, where the modulator term is largest, and takes the other grid channels' oscillator noise from that measurement scaled as the square of their carrier, a design estimate. When a channel without a measured oscillator comes out worst, the oscillator is measured there too and every channel is computed again, so the judged figure always rests on a measured oscillator, and the bench prints that channel as `jitter_measured_channel`. The scaling is pessimistic at the upper channels: measured at 19.2 in the earlier CI run, the oscillator's share was 3.38 ps, and scaled from 12.8 it is 3.81 ps.
 
@@ -152,11 +152,11 @@ The figures below are estimates from the clean-clone CI run of commit efc4b48 at
 | 17.75 | 14, 20 | 6.67 ps | 3.74 (scaled) | 5.48 | 0.30 | 0.52 | 0.12 |
 | 19.2 | 16, 21 | 6.21 ps | 3.75 (scaled) | 4.91 | 0.28 | 0.49 | 0.12 |
 
-The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.2 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.8% in rms. With the oscillator's flicker at ten times its default, the worst channel's jitter is 8.60 ps (oscillator 4.22 ps) against 8.39 ps. The kit's model cards leave their noise section empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters, and the sources below are what that default model gives, not fitted figures. With those defaults the oscillator's white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, and its flicker mostly from the reference diode `Nref`, whose noise reaches the pair's gates. Because the flicker coefficients are not the kit's, `loop_model` at tt also prints the jitter with the oscillator's flicker at ten times its default (`jitter_ps_flicker10`), as a sensitivity. The `noise` bench (`make noise`, 2026-12-23, `doc/runs/noise_tt.txt`), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35), a figure of merit of −143.3 dB at 4.17 mW, kick moves up to 0.39% of a period and the two kick sizes within 0.01% in rms; that run took the earlier 0.625 ps kick step, and the bench has not been run at 0.833 ps. The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
+The shares are in ps rms and add in power. The oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.2 dBc/Hz at 3.18 GHz, and its two kick sizes agreed within 0.8% in rms. With the oscillator's flicker at ten times its default, the worst channel's jitter is 8.60 ps (oscillator 4.22 ps) against 8.39 ps. The kit's model cards leave their noise section empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters, and the sources below are what that default model gives, not fitted figures. With those defaults the oscillator's white noise comes mostly from the cross-coupled pair's gate resistors, the pair and the followers, and its flicker mostly from the reference diode `Nref`, whose noise reaches the pair's gates. Because the flicker coefficients are not the kit's, `loop_model` at tt also prints the jitter with the oscillator's flicker at ten times its default (`jitter_ps_flicker10`), as a sensitivity. The `noise` bench (`make noise` of commit 2d6c10a, 2026-12-24, `doc/runs/noise_tt.txt`, schematic), with the design trim (17) and a straight pump curve at 12.8, gives 9.13 ps (oscillator 3.63, modulator 8.35, R1 0.59, pump 0.34, reference 0.12, divider 0.068, buffer 0.051), a figure of merit of −143.4 dB at 4.14 mW, kick moves up to 0.41% of a period and the two kick sizes within 0.23% in rms, at 200 steps a cycle. Its first run on 2026-12-24 stopped at one of the oscillator's frozen instants, whose operating point went to NaN on a transistor's thermal node; those decks now take 1 Tohm shunts (failure note on the noise instant's thermal node). The pump drives the filter for 3.7% of the cycle (a 62 ps reset pulse and half the modulator's swing).
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 
-The plot is made by `doc/plots/phase_noise.py` from the `noise` bench's record `phase_noise.txt` in the `make noise` run of 2026-12-23 (schematic, estimate), at 12.8 with the design trim and a straight pump curve.
+The plot is made by `doc/plots/phase_noise.py` from the `noise` bench's record `phase_noise.txt` in the `make noise` run of commit 2d6c10a, 2026-12-24 (schematic, estimate), at 12.8 with the design trim and a straight pump curve.
 
 ## Crossings and temperature
 

@@ -254,21 +254,14 @@ def read_raw(path):
         raise EdgeError(str(failure)) from None
 
 
-def noise_lines(block, held, weights):
+def noise_lines(held, weights):
     """The block frozen at one instant. Every node of the block is held at its voltage; a kicked node
-    through 1 H, with its noise current read through a 1 F capacitor and a 0 V source and weighted by its
-    sensitivity into v(rate), and every other node directly."""
-    lines, chain = [], "rate"
-    weighted = [node for node in held if node in weights]
-    for index, node in enumerate(weighted):
-        after = "0" if index == len(weighted) - 1 else f"rate{index}"
-        lines += [f"Vh{index} h{index} 0 {held[node]:.6g}", f"Lh{index} {node} h{index} 1",
-                  f"Cs{index} {node} s{index} 1", f"Vs{index} s{index} 0 0",
-                  f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}"]
-        chain = after
-    lines += [f"Vq{index} {node} 0 {volts:.6g}" for index, (node, volts) in enumerate(held.items())
-              if node not in weights]
-    return lines
+    through 1 H, with its noise current weighted by its sensitivity into v(rate) (noise.weighted_lines),
+    and every other node directly."""
+    import noise
+    weighted = {node: volts for node, volts in held.items() if node in weights}
+    return noise.weighted_lines(weighted, weights) + [
+        f"Vq{index} {node} 0 {volts:.6g}" for index, (node, volts) in enumerate(held.items()) if node not in weights]
 
 
 def noise_deck(block, held, weights, raw_white, raw_flicker):
@@ -281,7 +274,7 @@ def noise_deck(block, held, weights, raw_white, raw_flicker):
         spicerun.option_line("frozen"),
         f"Vbuf vdd_buf 0 {vdd:g}", f"Vmmd vdd_mmd 0 {vdd:g}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
         *body[block.name],
-        *noise_lines(block, held, weights),
+        *noise_lines(held, weights),
         ".control", "set sqrnoise", "set filetype=ascii", "op",
         f"noise v(rate) Vin lin 2 {WHITE_HZ:.6e} {WHITE_HZ * 1.001:.6e} 1", "setplot noise1", f"write {raw_white}",
         f"noise v(rate) Vin dec 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[1]:g} 1", "setplot noise3", f"write {raw_flicker}",

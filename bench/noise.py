@@ -294,13 +294,8 @@ def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high)
              spicerun.header_lines().rstrip(), spicerun.option_line("frozen"), *oscillator_lines(band, vdd),
              f"Vctl vctl 0 dc {vctl:.6g} ac 1",
              "Xclkload 0 vdd_buf clk clkbuf BUFx2_ASAP7_75t_L"]
-    chain = "rate"
-    for index, (node, volts) in enumerate(held.items()):
-        lines += [f"Vh{index} h{index} 0 {volts:.6g}", f"Lh{index} {net(node)} h{index} 1",
-                  f"Cs{index} {net(node)} s{index} 1", f"Vs{index} s{index} 0 0"]
-        after = "0" if index == len(held) - 1 else f"rate{index}"
-        lines.append(f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}")
-        chain = after
+    lines += weighted_lines({net(node): volts for node, volts in held.items()},
+                            {net(node): weights[node] for node in held})
     # Each AC run solves the operating point again, so the gains come from a unit current into each node
     # that a device's drain or source touches, not from one run a device (device_gains).
     nodes = gain_nodes(devices)
@@ -315,6 +310,25 @@ def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high)
         control += [f"alter Iac{index} acmag=1", f"ac lin 1 {FLICKER_HZ[0]:g} {FLICKER_HZ[0]:g}",
                     f"print real(v(rate))", f"alter Iac{index} acmag=0", "destroy"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def weighted_lines(held, weights):
+    """Each node of `held` (top-level name: volts) held at its voltage through 1 H, with its noise current
+    read through a 1 F capacitor and a 0 V source and weighted by weights[node] into v(rate), in order."""
+    lines, chain = [], "rate"
+    for index, (node, volts) in enumerate(held.items()):
+        after = "0" if index == len(held) - 1 else f"rate{index}"
+        lines += [f"Vh{index} h{index} 0 {volts:.6g}", f"Lh{index} {node} h{index} 1",
+                  f"Cs{index} {node} s{index} 1", f"Vs{index} s{index} 0 0",
+                  f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}"]
+        chain = after
+    return lines
+
+
+def shares(values, total):
+    """The six largest of `values` (name: part of `total`), as 'name N%' by size."""
+    ranked = sorted(values, key=lambda name: -values[name])[:6]
+    return ", ".join(f"{name} {100 * values[name] / total:.0f}%" for name in ranked)
 
 
 def gain_nodes(devices):
@@ -621,12 +635,8 @@ def print_oscillator(prefix, result, kicks):
         figures[f"{prefix}isf_rms_{node}"] = float(np.sqrt(np.mean(run.on_grid() ** 2)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    ranked = sorted(result.white, key=lambda name: -result.white[name])[:6]
-    print(f"# {prefix}white: " + ", ".join(f"{name} {100 * result.white[name] / sum(result.white.values()):.0f}%"
-                                          for name in ranked), file=sys.stderr)
-    ranked = sorted(result.flicker, key=lambda name: -result.flicker[name])[:6]
-    print(f"# {prefix}flicker: " + ", ".join(f"{name} {100 * result.flicker[name] / sum(result.flicker.values()):.0f}%"
-                                            for name in ranked), file=sys.stderr)
+    print(f"# {prefix}white: " + shares(result.white, sum(result.white.values())), file=sys.stderr)
+    print(f"# {prefix}flicker: " + shares(result.flicker, sum(result.flicker.values())), file=sys.stderr)
 
 
 def check_kicks(result):
@@ -648,9 +658,7 @@ def print_edge(measured):
                f"{name}_cpu_s": measured.cpu}
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
-    ranked = sorted(measured.noise.sources, key=lambda source: -measured.noise.sources[source])[:6]
-    print(f"# {name} white by source: " + ", ".join(f"{source} {100 * measured.noise.sources[source] / measured.noise.variance:.0f}%"
-                                         for source in ranked), file=sys.stderr)
+    print(f"# {name} white by source: " + shares(measured.noise.sources, measured.noise.variance), file=sys.stderr)
     for node, sensitivity in measured.sensitivities.items():
         print(f"# {name} kicks at {node} ({sensitivity.charge * 1e18:g} aC), delay per charge (s/C) from "
               f"{sensitivity.taus[0] * 1e12:.1f} to {sensitivity.taus[-1] * 1e12:.1f} ps: "

@@ -92,7 +92,7 @@ pump_seeds:
 	mkdir -p build/pump_seeds
 	sed -e 's#bench/pump.py"#bench/pump.py --seeds 30"#' \
 	  -e '/^name = "pump"/,/^minutes/s/^minutes = .*/minutes = 60/' $(CONFIG) > build/pump_seeds/pll.toml
-	{ echo "# make pump_seeds CORNER=$(CORNER) (schematic, mismatch seeds 1 to 30, $$(date +%F))"; \
+	{ echo "# make pump_seeds CORNER=$(CORNER) (schematic, mismatch seeds 1 to 30, commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
 	  signoff sim build/pump_seeds/pll.toml pump --corner $(CORNER) --out build/pump_seeds/$(CORNER); \
 	  cat build/pump_seeds/$(CORNER)/spec/pump/$(CORNER)/command.log; } \
 	  | tee doc/runs/pump_seeds_$(CORNER).txt

@@ -159,12 +159,36 @@ class Lock:
     worst_mean: float          # largest span-cycle mean of the loop error inside the judged window (s), signed
     rms: float                 # rms of the loop error over the judged window (s)
     reasons: list
+    offset: float              # steady offset, the loop error's mean over the judged window (s)
+    wander: float              # worst_mean less the offset (s), signed
+    wander_rms: float          # rms of the loop error about the offset over that window (s)
+    drift: float               # offset less the mean of the window's length of cycles before it (s), NaN if unknown
+    steady: bool               # the wander settled about the offset before the window and the offset holds
+
+
+def steady_offset(loop_error, limit, span=8, window=32):
+    """Whether the loop error has settled about the judged window's mean: every `span`-cycle mean from
+    before the window on stays within limit of that mean, and the `window` cycles before the window
+    average within half the limit of it. Returns that and the drift between the two means (s)."""
+    loop = np.asarray(loop_error, float)
+    first = loop.size - window
+    offset = float(np.mean(loop[first:]))
+    index = settle_index(loop - offset, limit, span)
+    before = loop[max(0, first - window):first]
+    before = before[np.isfinite(before)]
+    if before.size < span:
+        return False, float("nan")
+    drift = offset - float(np.mean(before))
+
+    # A loop still moving by half the limit a window may pass in a later one, so it is not yet steady.
+    return index is not None and index <= first and abs(drift) <= limit / 2, drift
 
 
 def verdict(judgement, vctl, control_window, limit=5e-12, rms_limit=20e-12, span=8, window=32):
     """Lock needs no slip, the divider counting every ratio asked, a finite settling time that ends
     before the judged window, every `span`-cycle mean inside that window within limit, its rms within
-    rms_limit, and vctl inside the control window. A record that can't be judged raises."""
+    rms_limit, and vctl inside the control window. The window's error is also split into its steady
+    offset and the wander about it. A record that can't be judged raises."""
     loop = np.asarray(judgement.loop_error, float)
     if loop.size < window + span:
         raise LockError(f"{loop.size} reference cycles are too few to settle and judge {window}")
@@ -180,22 +204,40 @@ def verdict(judgement, vctl, control_window, limit=5e-12, rms_limit=20e-12, span
     index = settle_index(loop, limit, span)
     settle = float("nan") if index is None else float(judgement.times[index] - judgement.times[0])
 
+    # offset and wander
+    offset = float(np.mean(judged))
+    wander = worst - offset
+    wander_rms = float(np.sqrt(np.mean((judged - offset) ** 2)))
+    steady, drift = steady_offset(loop, limit, span, window)
+
     reasons = []
     if judgement.slips:
         reasons.append(f"{judgement.slips} cycle slips")
     if judgement.ratio_errors:
         reasons.append(f"{judgement.ratio_errors} divider periods off the ratio asked")
-    if index is None:
-        reasons.append("the loop error never settles")
-    elif index > first:
-        reasons.append("the loop settles inside the judged window")
-    if abs(worst) > limit:
-        reasons.append(f"an {span}-cycle mean of {worst * 1e12:.2f} ps in the judged window")
+
+    # A loop settled about an offset near the limit crosses it on its wander, so its settling time about
+    # zero comes late or never and the offset is given as the reason instead.
+    late = index is None or index > first
+    if steady and abs(worst) > limit:
+        reasons.append(f"a steady offset of {offset * 1e12:.2f} ps, with a wander of {wander * 1e12:+.2f} ps "
+                       f"that takes its {span}-cycle means to {worst * 1e12:.2f} ps in the judged window")
+    elif steady and late:
+        reasons.append(f"a steady offset of {offset * 1e12:.2f} ps, whose {span}-cycle means come within "
+                       f"{limit * 1e12:g} ps only inside the judged window")
+    elif not steady:
+        if index is None:
+            reasons.append("the loop error never settles")
+        elif late:
+            reasons.append("the loop settles inside the judged window")
+        if abs(worst) > limit:
+            reasons.append(f"an {span}-cycle mean of {worst * 1e12:.2f} ps in the judged window")
     if rms > rms_limit:
         reasons.append(f"rms {rms * 1e12:.2f} ps over the judged window")
     if not control_window[0] <= vctl <= control_window[1]:
         reasons.append(f"vctl {vctl:.4f} V outside the control window")
-    return Lock(not reasons, settle, float(judgement.times[first] - judgement.times[0]), worst, rms, reasons)
+    return Lock(not reasons, settle, float(judgement.times[first] - judgement.times[0]), worst, rms, reasons,
+                offset, wander, wander_rms, drift, steady)
 
 
 def step_error_pct(first, second, step, period):

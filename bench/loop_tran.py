@@ -997,12 +997,13 @@ def fit_gain(ahead, behind, models, period=REF_PERIOD):
 
 
 def settling_rerun(judgement, result, vctl, window):
-    """Whether a settling run's verdict failed only because its loop settled inside or after its judged
-    window, with vctl inside the control window `window` (V), so that the same run with a longer settling
-    can tell."""
+    """Whether a settling run's verdict failed only because its loop had not settled by its judged window,
+    with vctl inside the control window `window` (V), so that the same run with a longer settling can tell.
+    A loop whose wander has settled about a steady offset is not run again, because a later window cannot
+    move the offset."""
     late = not math.isfinite(result.settle) or result.settle > result.window_start
-    return bool(not result.locked and late and not judgement.slips and not judgement.ratio_errors
-                and window[0] <= vctl <= window[1])
+    return bool(not result.locked and late and not result.steady and not judgement.slips
+                and not judgement.ratio_errors and window[0] <= vctl <= window[1])
 
 
 def powers(run, vdd):
@@ -1018,6 +1019,10 @@ def verdict_figures(judgement, result):
     figures = {
         "locked": int(result.locked),
         "phase_error_ps": judgement.phase_error * 1e12,
+        "offset_ps": result.offset * 1e12,
+        "wander_ps": result.wander * 1e12,
+        "wander_rms_ps": result.wander_rms * 1e12,
+        "steady": int(result.steady),
         "worst_mean_ps": result.worst_mean * 1e12,
         "rms_ps": result.rms * 1e12,
         "window_start_ns": result.window_start * 1e9,
@@ -1028,6 +1033,8 @@ def verdict_figures(judgement, result):
     # A run that never settles prints no settling time, which fails any row that reads it.
     if math.isfinite(result.settle):
         figures["settle_ns"] = result.settle * 1e9
+    if math.isfinite(result.drift):
+        figures["drift_ps"] = result.drift * 1e12
     return figures
 
 
@@ -1148,8 +1155,9 @@ def main():
         return float(np.interp(volts, *vco_table, left=np.nan, right=np.nan))
 
     def settling_run(name, stand_ins, step, again=False):
-        """The run from the phase step and its verdict. With `again`, a run whose loop settled inside or
-        after its judged window is run once more from the same start with the window at SETTLE_LONG."""
+        """The run from the phase step and its verdict. With `again`, a run whose loop had not settled by
+        its judged window (settling_rerun) is run once more from the same start with the window at
+        SETTLE_LONG."""
         start = prepare(runs, name, stand_ins, band, trim, preset, preset, vco_table, step)
         print(f"{name}_sequence_index = {start.index}")
 

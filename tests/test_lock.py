@@ -318,6 +318,82 @@ def test_too_short_a_record_cannot_be_judged():
         lock.verdict(judge(reference, feedback, fin), 0.40, WINDOW)
 
 
+# steady offset and the wander about it
+
+CYCLES = np.arange(121)
+STEP_DECAY = 200e-12 * np.exp(-CYCLES / 10.0)
+# a ripple of 32 cycles takes the 8-cycle means about 1 ps either side of the window's mean
+RIPPLE = 1.5e-12 * np.sin(2 * np.pi * CYCLES / 32)
+
+
+def verdict_and_rerun(own, vctl=0.40):
+    import loop_tran
+    judgement = judge(*fractional_loop(own)[:3])
+    result = lock.verdict(judgement, vctl, WINDOW)
+    return result, loop_tran.settling_rerun(judgement, result, vctl, WINDOW)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_settled_offset_of_4_4_ps_fails_on_its_offset_and_is_not_run_again(sign):
+    result, rerun = verdict_and_rerun(STEP_DECAY + sign * (4.4e-12 + RIPPLE))
+    assert not result.locked
+    assert not rerun
+    assert result.steady
+    assert result.offset == pytest.approx(sign * 4.4e-12, abs=0.05e-12)
+    assert result.worst_mean == pytest.approx(sign * 5.75e-12, abs=0.05e-12)
+    assert result.wander == pytest.approx(result.worst_mean - result.offset)
+    assert np.sign(result.wander) == sign
+    assert result.wander_rms == pytest.approx(1.5e-12 / np.sqrt(2), rel=0.05)
+    assert abs(result.drift) < 0.5e-12
+    assert len(result.reasons) == 1
+    assert result.reasons[0].startswith(f"a steady offset of {result.offset * 1e12:.2f} ps")
+    assert f"means to {result.worst_mean * 1e12:.2f} ps" in result.reasons[0]
+
+
+def test_a_settled_offset_of_1_ps_locks():
+    result, rerun = verdict_and_rerun(STEP_DECAY + 1e-12 + RIPPLE)
+    assert result.locked, result.reasons
+    assert not rerun
+    assert result.steady
+    assert result.offset == pytest.approx(1e-12, abs=0.05e-12)
+    assert result.worst_mean == pytest.approx(2.35e-12, abs=0.05e-12)
+
+
+def test_a_steady_offset_still_over_the_limit_before_the_window_fails():
+    # the window's means sit at -4.9 ps, but those that reach back before it lie beyond -5 ps
+    own = STEP_DECAY - 5.3e-12
+    own[-32:] = -4.9e-12
+    result, rerun = verdict_and_rerun(own)
+    assert result.steady
+    assert abs(result.worst_mean) < 5e-12
+    assert not result.locked
+    assert not rerun
+    assert result.settle > result.window_start
+    assert result.reasons == ["a steady offset of -4.90 ps, whose 8-cycle means come within 5 ps only inside the "
+                              "judged window"]
+
+
+@pytest.mark.parametrize("own", [
+    30e-12 * np.sin(2 * np.pi * CYCLES * REF_PERIOD / 64e-9),
+    np.where(CYCLES < 96, 12e-12, 0.0),
+    np.linspace(0, 20e-12, 121),
+    -4.4e-12 + 40e-12 * np.exp(-CYCLES / 60.0),
+], ids=["ringing", "late", "drifting", "slow"])
+def test_an_unsettled_loop_fails_and_is_run_again(own):
+    result, rerun = verdict_and_rerun(own)
+    assert not result.locked
+    assert not result.steady
+    assert rerun
+    assert not any("steady offset" in reason for reason in result.reasons)
+
+
+def test_a_drifting_offset_is_not_steady_in_either_direction():
+    for sign in (1, -1):
+        result, _ = verdict_and_rerun(sign * np.linspace(0, 20e-12, 121))
+        assert result.drift == pytest.approx(sign * 5.33e-12, rel=0.01)
+        assert not result.steady
+
+
 # model agreement
 
 STEP = 200e-12

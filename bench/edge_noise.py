@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import frozen
 import spicerun
 import waves
 
@@ -247,20 +248,18 @@ def agreement(full, half):
 # device noise at frozen instants
 
 def read_raw(path):
-    import noise
     try:
-        return noise.read_raw(path)
-    except noise.BenchError as failure:
+        return frozen.read_raw(path)
+    except frozen.RawError as failure:
         raise EdgeError(str(failure)) from None
 
 
 def noise_lines(held, weights):
     """The block frozen at one instant. Every node of the block is held at its voltage; a kicked node
-    through 1 H, with its noise current weighted by its sensitivity into v(rate) (noise.weighted_lines),
+    through 1 H, with its noise current weighted by its sensitivity into v(rate) (frozen.weighted_lines),
     and every other node directly."""
-    import noise
     weighted = {node: volts for node, volts in held.items() if node in weights}
-    return noise.weighted_lines(weighted, weights) + [
+    return frozen.weighted_lines(weighted, weights) + [
         f"Vq{index} {node} 0 {volts:.6g}" for index, (node, volts) in enumerate(held.items()) if node not in weights]
 
 
@@ -486,9 +485,25 @@ def check(measured):
 
 def free_record(folder, label=""):
     """outp and outn of the noise bench's run without kicks (noise.free_frequency)."""
-    import noise
-    time, values = spicerun.read_wrdata(Path(folder) / f"{label}free.dat", 3 + len(noise.INNER))
+    time, values = spicerun.read_wrdata(Path(folder) / f"{label}free.dat", 3 + len(frozen.INNER))
     return time, values[:, 0], values[:, 1]
+
+
+def print_edge(measured):
+    name = measured.noise.name
+    figures = {f"{name}_sigma_fs": math.sqrt(measured.noise.variance) * 1e15,
+               f"{name}_flicker_s2": measured.noise.flicker,
+               f"{name}_kick_agreement_pct": 100 * measured.agreement,
+               f"{name}_kick_move_max_pct": 100 * measured.largest_move,
+               f"{name}_rise_ps": measured.rise_time * 1e12,
+               f"{name}_cpu_s": measured.cpu}
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    print(f"# {name} white by source: " + frozen.shares(measured.noise.sources, measured.noise.variance), file=sys.stderr)
+    for node, sensitivity in measured.sensitivities.items():
+        print(f"# {name} kicks at {node} ({sensitivity.charge * 1e18:g} aC), delay per charge (s/C) from "
+              f"{sensitivity.taus[0] * 1e12:.1f} to {sensitivity.taus[-1] * 1e12:.1f} ps: "
+              + " ".join(f"{value:.3g}" for value in sensitivity.values), file=sys.stderr)
 
 
 def main():
@@ -499,14 +514,13 @@ def main():
     parser.add_argument("--block", choices=("buffer", "divider"), default="buffer")
     parser.add_argument("--steps", type=int, help="time steps an oscillator period (default: the block's)")
     args = parser.parse_args()
-    import noise
-    time, values = spicerun.read_wrdata(args.record, 3 + len(noise.INNER))
+    time, values = spicerun.read_wrdata(args.record, 3 + len(frozen.INNER))
     drive = drive_from_record(time, values[:, 0], values[:, 1])
     block = {"buffer": BUFFER, "divider": DIVIDER}[args.block]
     steps = args.steps or block.steps
     measured = measure(block, drive, spicerun.run_dir(), f"s{steps}_", steps)
     print(f"drive period {drive.period * 1e12:.3f} ps, {steps} steps a period ({drive.period / steps * 1e12:.4f} ps)")
-    noise.print_edge(measured)
+    print_edge(measured)
     print(f"{block.name}: half charge at {block.check} at taus (ps) "
           + " ".join(f"{tau * 1e12:.1f}" for tau in measured.half.taus) + ", delay per charge (s/C) "
           + " ".join(f"{value:.3g}" for value in measured.half.values))

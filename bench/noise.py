@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import edge_noise
+import frozen
 import spicerun
 import waves
+from frozen import INNER, PAIRS, shares, weighted_lines
 
 # kicks
 # A charge kick's phase move is read from the zero crossings once the swing and the pair's gate bias have
@@ -46,11 +48,6 @@ CHECK_NODE = "gp"
 CHECK_STRIDE = 3
 MOVE_LIMIT = 0.01
 AGREE_LIMIT = 0.05
-
-# The n side's sensitivity is the p side's half a period later.
-PAIRS = {"outp": "outn", "xp": "xn", "gp": "gn", "qp": "qn"}
-# a kick run's record: the outputs, the oscillator's supply current, then these inner nodes
-INNER = [name for pair in PAIRS.items() for name in pair if name not in ("outp", "outn")]
 
 # device noise
 # Flicker is read between the two low frequencies, and white at the oscillation frequency, where the
@@ -312,25 +309,6 @@ def noise_deck(band, vctl, frequency, held, weights, devices, raw_low, raw_high)
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def weighted_lines(held, weights):
-    """Each node of `held` (top-level name: volts) held at its voltage through 1 H, with its noise current
-    read through a 1 F capacitor and a 0 V source and weighted by weights[node] into v(rate), in order."""
-    lines, chain = [], "rate"
-    for index, (node, volts) in enumerate(held.items()):
-        after = "0" if index == len(held) - 1 else f"rate{index}"
-        lines += [f"Vh{index} h{index} 0 {volts:.6g}", f"Lh{index} {node} h{index} 1",
-                  f"Cs{index} {node} s{index} 1", f"Vs{index} s{index} 0 0",
-                  f"Hs{index} {chain} {after} Vs{index} {weights[node]:.6e}"]
-        chain = after
-    return lines
-
-
-def shares(values, total):
-    """The six largest of `values` (name: part of `total`), as 'name N%' by size."""
-    ranked = sorted(values, key=lambda name: -values[name])[:6]
-    return ", ".join(f"{name} {100 * values[name] / total:.0f}%" for name in ranked)
-
-
 def gain_nodes(devices):
     """Every node other than ground that a device's drain or source touches, in the order first met."""
     nodes = []
@@ -353,23 +331,10 @@ def device_gains(devices, values):
 
 
 def read_raw(path):
-    """{vector: array} of an ASCII ngspice rawfile with one plot; a file without values raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    text = path.read_text()
-    head, _, body = text.partition("Values:")
-    count = re.search(r"No\. Variables:\s*(\d+)", head)
-    points = re.search(r"No\. Points:\s*(\d+)", head)
-    if not body.strip() or not count or not points:
-        raise BenchError(f"{path} holds no values")
-    count, points = int(count[1]), int(points[1])
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
-    numbers = [float(value.split(",")[0]) for value in body.split()]
-    if len(names) != count or len(numbers) != points * (count + 1):
-        raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
-    rows = np.array([number for index, number in enumerate(numbers) if index % (count + 1) != 0])
-    return {name.lower(): rows.reshape(points, count)[:, column] for column, name in enumerate(names)}
+    try:
+        return frozen.read_raw(path)
+    except frozen.RawError as failure:
+        raise BenchError(str(failure)) from None
 
 
 @dataclass
@@ -648,23 +613,6 @@ def check_kicks(result):
                          f"over {100 * AGREE_LIMIT:g}%")
 
 
-def print_edge(measured):
-    name = measured.noise.name
-    figures = {f"{name}_sigma_fs": math.sqrt(measured.noise.variance) * 1e15,
-               f"{name}_flicker_s2": measured.noise.flicker,
-               f"{name}_kick_agreement_pct": 100 * measured.agreement,
-               f"{name}_kick_move_max_pct": 100 * measured.largest_move,
-               f"{name}_rise_ps": measured.rise_time * 1e12,
-               f"{name}_cpu_s": measured.cpu}
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    print(f"# {name} white by source: " + shares(measured.noise.sources, measured.noise.variance), file=sys.stderr)
-    for node, sensitivity in measured.sensitivities.items():
-        print(f"# {name} kicks at {node} ({sensitivity.charge * 1e18:g} aC), delay per charge (s/C) from "
-              f"{sensitivity.taus[0] * 1e12:.1f} to {sensitivity.taus[-1] * 1e12:.1f} ps: "
-              + " ".join(f"{value:.3g}" for value in sensitivity.values), file=sys.stderr)
-
-
 def main():
     import bands
     import charge
@@ -687,7 +635,7 @@ def main():
     drive = edge_noise.drive_from_record(*edge_noise.free_record(folder))
     for block in (edge_noise.BUFFER, edge_noise.DIVIDER):
         measured = edge_noise.measure(block, drive, folder, "edge_")
-        print_edge(measured)
+        edge_noise.print_edge(measured)
         edge_noise.check(measured)
         edges[block.name] = (measured.noise.variance, measured.noise.flicker)
 
@@ -717,15 +665,15 @@ def main():
 def step_check(band, vctl, fine):
     """The oscillator's kicks and noise at `fine` steps a cycle and at the bench's count, at one lock point
     of 12.8, and the jitter there through the loop of the typical parameter file (model/params_tt.txt)."""
-    import loop_model
+    import loop_params
     import loop_response
     import noise_budget
     folder = spicerun.run_dir()
-    values = loop_model.read_params(ROOT / "model" / "params_tt.txt", codes=(band,))
-    crossovers = {trim: loop_response.crossover(loop_model.small_signal(values, trim, band, vctl, RATIO))[0]
+    values = loop_params.read_params(ROOT / "model" / "params_tt.txt", codes=(band,))
+    crossovers = {trim: loop_response.crossover(loop_params.small_signal(values, trim, band, vctl, RATIO))[0]
                   for trim in TRIM_CODES}
     trim = min(crossovers, key=lambda code: abs(math.log(crossovers[code] / CROSSOVER)))
-    loop = loop_model.small_signal(values, trim, band, vctl, RATIO)
+    loop = loop_params.small_signal(values, trim, band, vctl, RATIO)
     pump = pump_on_noise(trim, vctl, folder)
     share = on_share(pump_on_time(folder), RATIO)
     hz = noise_budget.offsets()

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import loop_model as lm
+import loop_params
 import loop_response as lr
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -36,7 +37,7 @@ def static_start(params):
 def test_nominal_parameters_read():
     values = lm.read_params(NOMINAL)
     assert values["r1_ohm"] == 5800 and values["pump_code"] == 19
-    assert lm.local_gain(values, 23, 0.40) == pytest.approx(3.28e9)
+    assert loop_params.local_gain(values, 23, 0.40) == pytest.approx(3.28e9)
 
 
 @pytest.mark.parametrize("name", ["params_missing.txt", "params_garbled.txt", "params_absent.txt"])
@@ -124,7 +125,7 @@ def test_another_pump_replaces_only_the_pump(tmp_path):
     after = lm.read_params(lm.with_pump(NOMINAL, curve, tmp_path / "other.txt", "other pump"))
     assert after["icp_lsb_a"] == pytest.approx(3e-6)
     assert np.allclose(after["pump"][0], offsets) and np.allclose(after["pump"][1], 80e-6 * offsets)
-    for name in lm.SCALARS:
+    for name in loop_params.SCALARS:
         if name != "icp_lsb_a":
             assert after[name] == pytest.approx(before[name])
     assert after["taps"] == pytest.approx(before["taps"])

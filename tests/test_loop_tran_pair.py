@@ -9,6 +9,7 @@ import pytest
 import bands
 import lock
 import loop_model as lm
+import loop_params
 import loop_tran as lt
 import mash
 
@@ -404,7 +405,7 @@ def test_no_band_after_the_next_ones_out_fails(monkeypatch, tmp_path):
 def test_a_partial_file_loads_when_its_codes_are_named():
     values = lm.read_params(PARTIAL, codes=(22, 23, 24))
     assert sorted(values["vco"]) == [22, 23, 24]
-    assert lm.local_gain(values, 23, 0.40) == pytest.approx(3.28e9)
+    assert loop_params.local_gain(values, 23, 0.40) == pytest.approx(3.28e9)
     assert lm.static_codes(values, CHANNEL)[0] == 23
 
 
@@ -563,7 +564,7 @@ def test_a_scaled_band_keeps_its_start_and_scales_its_slope():
 def test_a_scaled_parameter_file_moves_its_band_alone(tmp_path):
     path = lt.gain_params(PARTIAL, 23, 0.40, 0.7, tmp_path / "scaled.txt")
     before, after = lm.read_params(PARTIAL, codes=(22, 23, 24)), lm.read_params(path, codes=(22, 23, 24))
-    assert lm.local_gain(after, 23, 0.40) == pytest.approx(0.7 * lm.local_gain(before, 23, 0.40), rel=1e-5)
+    assert loop_params.local_gain(after, 23, 0.40) == pytest.approx(0.7 * loop_params.local_gain(before, 23, 0.40), rel=1e-5)
     assert np.interp(0.40, *after["vco"][23]) == pytest.approx(np.interp(0.40, *before["vco"][23]), rel=1e-6)
     for code in (22, 24):
         assert np.allclose(after["vco"][code][1], before["vco"][code][1], rtol=1e-6)

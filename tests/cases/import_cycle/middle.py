@@ -1,0 +1,5 @@
+"""Planted import circle, middle of three."""
+
+import os
+
+from base import lowest

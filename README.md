@@ -168,9 +168,9 @@ Each block's shortest bench and `loop_tran` ran once at four crossings of the co
 | `loop_model` | met (margin 55.9°, crossover 6.90 to 7.23 MHz, spur −44.9 dBc) | 12.8 does not calibrate, the rest met (55.1°, 7.90 to 8.52 MHz, −42.3 dBc) | stops, band 0's buffer output runs 1% off the oscillator at the lowest tap | met (55.9°, 6.94 to 7.21 MHz, −45.1 dBc, curve deck retried) |
 | `mmd` | 0 ratio errors at 5.42 GHz | 0 at 5.96 GHz | 0 at 5.28 GHz | 0 at 6.12 GHz |
 | `pump` | met (earlier record) | met (earlier record) | met (spur −72.4 dBc, static phase 17.2 ps) | met (static phase 16.6 ps) |
-| `loop_tran` | locked (worst 8-cycle mean 4.25 ps, gain ratio 1.067, agreement 10.8%) | not locked, a steady −4.35 ps offset puts 8-cycle means to −5.77 ps against 5 | locked (2.99 ps, 0.928, 19.45%) | locked (−2.37 ps, 0.991, 9.95%) |
+| `loop_tran` | locked (worst 8-cycle mean 4.25 ps, gain ratio 1.067, agreement 10.8%) | not locked, a steady −4.40 ps offset puts 8-cycle means to −5.77 ps against 5 | locked (2.99 ps, 0.928, 19.45%) | locked (−2.37 ps, 0.991, 9.95%) |
 
-The two oscillator misses come from its lowest codes, which rise with heat and a low supply at ff and with small passives at ss until the bottom of the served range is lost, and at ss with small passives the lowest code no longer runs cleanly, so `loop_model` stops on its table there. `loop_tran` at ff_hot settles by 190 ns to a static offset of −4.35 ps, which leaves the modulator's residue no room under the lock verdict's 5 ps. At ff with the passives at +15% the worst seed's pump curve deck stops with a timestep too small on its first path and runs through on the second (trapezoidal integration damped with `xmu` 0.49). That path moved the curve by 0.21 ps at tt, 0.12 ps at ss and 0.84 ps at ff against the first (`doc/runs/pump_curve_retry.txt`), where the pump's step check against a 1 ps run found 0.6 ps at tt, so the crossing's loop figures carry a spread of that size. The oscillator misses and `loop_tran` at ff_hot stay on the pending list, with notes in `doc/failures/`. `loop_model` exits 1 at every crossing because the jitter rows are judged at tt alone, and the pump at the ff crossing prints no reference spur because that row is bound at ss.
+The two oscillator misses come from its lowest codes, which rise with heat and a low supply at ff and with small passives at ss until the bottom of the served range is lost, and at ss with small passives the lowest code no longer runs cleanly, so `loop_model` stops on its table there. `loop_tran` at ff_hot settles by 190 ns to a static offset of −4.40 ps (the judged window's mean), which leaves the modulator's residue no room under the lock verdict's 5 ps. At ff with the passives at +15% the worst seed's pump curve deck stops with a timestep too small on its first path and runs through on the second (trapezoidal integration damped with `xmu` 0.49). That path moved the curve by 0.21 ps at tt, 0.12 ps at ss and 0.84 ps at ff against the first (`doc/runs/pump_curve_retry.txt`), where the pump's step check against a 1 ps run found 0.6 ps at tt, so the crossing's loop figures carry a spread of that size. The oscillator misses and `loop_tran` at ff_hot stay on the pending list, with notes in `doc/failures/`. `loop_model` exits 1 at every crossing because the jitter rows are judged at tt alone, and the pump at the ff crossing prints no reference spur because that row is bound at ss.
 
 At a fixed band code the oscillator moves by +8.0% and −7.1% at most from 25 °C to −40 °C and to 125 °C over the codes that serve 3.2 to 4.8 GHz, and by +5.7% and −4.6% at code 12 (`make drift`, tt, schematic, `doc/runs/vco_drift.txt`). A loop calibrated at 25 °C holds every grid channel to at least 38 °C colder (19.2) and 76.5 °C hotter (17.75). A larger step loses lock, and the logic then calibrates again.
 

@@ -24,6 +24,10 @@ RESET_BENCH = ROOT / "bench" / "logic_reset_tb.sv"
 
 CHANNEL = 16 + 1 / 3
 
+# restarts made by the restarts case, and the ratios it prints after each release
+RESTARTS = 400
+RESTART_CYCLES = 64
+
 # case name, plusargs, and whether it runs on the table with a gap
 CASES = [
     ("hold_16.333", ["+case=hold", f"+channel={CHANNEL:.10f}"], False),
@@ -40,6 +44,7 @@ CASES = [
     ("registers", ["+case=registers", f"+channel={CHANNEL:.10f}"], False),
     ("tones", ["+case=tones"], False),
     ("grid", ["+case=grid"], False),
+    ("restarts", ["+case=restarts", f"+channel={CHANNEL:.10f}", f"+restarts={RESTARTS}", "+fdiv_ps=4800"], False),
 ]
 
 # the fraction grid above 16 that the grid case runs, and the cycles it prints of each
@@ -110,6 +115,45 @@ def judge_grid(sequences):
             failed.append(f"{label}: mean ratio {sequence.mean():.6f} is {error:+.2e} off the channel")
         summary.append(f"{label}: {wrong.size} of {sequence.size} ratios differ from the model, "
                        f"mean ratio {error:+.2e} off the channel")
+    return failed, summary
+
+
+def restart_sequences(text, count=RESTARTS, cycles=RESTART_CYCLES):
+    """{restart: ((n_int, n_frac), ratios)} from the restarts case's lines, one digit (ratio - n_int + 3) a cycle.
+    A restart that printed no line is left out, since the case fails its own check for it."""
+    found = {}
+    for index, n_int, n_frac, digits in re.findall(r"^restart (\d+) (\d+) (\d+) (\S*)$", text, re.M):
+        index = int(index)
+        if index >= count or index in found:
+            raise LogicBenchError(f"the restarts case printed an unexpected or repeated restart {index}")
+        if len(digits) != cycles or not digits.isdigit():
+            raise LogicBenchError(f"the restarts case printed {len(digits)} ratios for restart {index}, or a character "
+                                  f"that is not a digit, where {cycles} digits were due")
+        word = mash.check_channel(int(n_int), int(n_frac))
+        ratios = np.frombuffer(digits.encode(), dtype=np.uint8).astype(np.int64) - ord("0") + word[0] - 3
+        found[index] = (word, ratios)
+    if not found:
+        raise LogicBenchError("the restarts case printed no ratios")
+    return found
+
+
+def judge_restarts(sequences, count=RESTARTS):
+    """Failure lines for the restarts: each one's ratios from its release against the model's from a hold's
+    release, and each restart that printed none."""
+    failed = []
+    reference = {}
+    for index in range(count):
+        if index not in sequences:
+            failed.append(f"restart {index}: no ratios after the release")
+            continue
+        word, sequence = sequences[index]
+        if word not in reference:
+            reference[word] = mash.ratios(*word, sequence.size)
+        wrong = np.flatnonzero(sequence != reference[word])
+        if wrong.size:
+            failed.append(f"restart {index}: the RTL's sequence leaves the model's at cycle {wrong[0]} "
+                          f"({sequence[wrong[0]]} against {reference[word][wrong[0]]}), {wrong.size} cycles differ")
+    summary = f"{count - len(failed)} of {count} restarts follow the model from the release"
     return failed, summary
 
 
@@ -202,6 +246,7 @@ def main():
     failures = lint_warnings
     cases = 0
     cal_fail_flagged = 0
+    restart_figures = {}
     for name, plusargs, with_gap in CASES:
         table = gap_params if with_gap else params
         text = run([str(binary), *plusargs, f"+params={table}", MODEL_START], folder, 5, f"case_{name}")
@@ -219,6 +264,14 @@ def main():
                 print(f"logic grid: FAIL {line}")
             for line in grid_summary:
                 print(f"logic grid: {line}")
+        if name == "restarts":
+            restart_failed, restart_summary = judge_restarts(restart_sequences(text))
+            failures += len(restart_failed)
+            for line in restart_failed:
+                print(f"logic restarts: FAIL {line}")
+            print(f"logic restarts: {restart_summary}")
+            restart_figures = {"restart_holds_missed": printed_figure(text, "holds_missed"),
+                               "restart_sequences_wrong": len(restart_failed)}
         for line in re.findall(r"^lock .*$", text, re.M):
             print(f"logic {name}: {line}")
 
@@ -235,6 +288,7 @@ def main():
         "reset_unknowns": reset_unknowns,
         "cases": cases,
         "lint_warnings": lint_warnings,
+        **restart_figures,
     }
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -38,6 +38,32 @@ module logic_tb;
   logic [1:0]  tap;
   logic        hold, locked, cal_fail;
 
+  // The restarts case clocks the logic's fdiv from the bench at a fixed cycle instead of the model's divider.
+  bit   bench_clock = 1'b0;
+  logic bench_fdiv = 1'b0;
+  logic logic_fdiv;
+  real  bench_fdiv_ps = 4800.0;
+  int   stretch_ps = 0;
+
+  assign logic_fdiv = bench_clock ? bench_fdiv : fdiv;
+
+  // The bench clock's edges sit half a picosecond off the reference's, so that no edges of the two
+  // coincide. The case moves its phase by stretching one low half by stretch_ps.
+  initial begin
+    real low_ps;
+    wait (bench_clock);
+    /* verilator lint_off ZERODLY */
+    #0.5;
+    forever begin
+      bench_fdiv = 1'b1;
+      #(bench_fdiv_ps / 2.0);
+      bench_fdiv = 1'b0;
+      low_ps = bench_fdiv_ps / 2.0 + stretch_ps;
+      stretch_ps = 0;
+      #(low_ps);
+    end
+  end
+
   // The pump is held off while the oscillator is pinned. Pinned, vctl has no effect on fdiv, and left
   // to the pump it would run into a rail, where the model stops.
   logic        pump_off = 1'b0;
@@ -45,7 +71,7 @@ module logic_tb;
   pll_ctrl #(.SETTLE_CYCLES(SETTLE)) dut (
     .refclk   (refclk),
     .rst_n    (rst_n),
-    .fdiv     (fdiv),
+    .fdiv     (logic_fdiv),
     .addr     (addr),
     .wdata    (wdata),
     .we       (we),
@@ -506,6 +532,96 @@ module logic_tb;
     check("the modulator took new words", loads > count / 4);
   endtask
 
+  // restarts with the channel loaded, at random phases against a fixed fdiv cycle
+
+  // Each restart is watched from its write: whether an fdiv edge ran the modulator held, the phase of
+  // the hold's rise in the fdiv cycle, and the ratios after each edge from the third after the hold
+  // falls on the refclk side, which is the first that the release reaches through the synchronizer.
+  localparam int RESTART_CYCLES = 64;
+
+  bit         restart_watch = 1'b0;
+  bit         hold_taken, hold_fell, hold_rose;
+  int         edges_after_fall, recorded;
+  real        last_fdiv_rise_ps = 0.0;
+  real        hold_rise_phase;
+  logic [4:0] restart_ratios [RESTART_CYCLES];
+
+  always @(posedge logic_fdiv) begin
+    last_fdiv_rise_ps = $realtime;
+    if (restart_watch) begin
+      if (dut.modulator.held) hold_taken = 1'b1;
+      if (hold_fell) edges_after_fall++;
+    end
+  end
+
+  always @(negedge logic_fdiv) begin
+    if (restart_watch && edges_after_fall >= 3 && recorded < RESTART_CYCLES) begin
+      restart_ratios[recorded] = ratio;
+      recorded++;
+    end
+  end
+
+  always @(posedge dut.modulator_hold) begin
+    if (restart_watch && !hold_rose) begin
+      hold_rose = 1'b1;
+      hold_rise_phase = ($realtime - last_fdiv_rise_ps) / bench_fdiv_ps;
+    end
+  end
+
+  always @(negedge dut.modulator_hold) if (restart_watch && hold_rose) hold_fell = 1'b1;
+
+  task automatic case_restarts(input real channel, input int count);
+    logic [31:0] word;
+    logic [4:0] lowest;
+    int phase_bins [8];
+    int bins_hit, waited, taken;
+    bit reached;
+
+    word = channel_word(channel);
+    lowest = word[28:24] - 5'd3;
+    write(CHANNEL, word);
+    write(CONTROL, 32'h0013_1001);
+    wait_state(PRESET, 8, reached);
+    for (waited = 0; waited < 1000 && dut.modulator_hold; waited++) @(negedge refclk);
+    check("the first hold is released", reached && !dut.modulator_hold);
+    foreach (phase_bins[k]) phase_bins[k] = 0;
+    taken = 0;
+
+    // A write of the trim constant or of control with enable set restarts calibration. The stretch
+    // ends well before the write, so the hold meets an unstretched cycle.
+    for (int r = 0; r < count; r++) begin
+      repeat (4 + draw() % 400) @(negedge refclk);
+      stretch_ps = int'(draw() % int'(bench_fdiv_ps));
+      repeat (8) @(negedge refclk);
+      hold_taken = 1'b0;
+      hold_rose = 1'b0;
+      hold_fell = 1'b0;
+      edges_after_fall = 0;
+      recorded = 0;
+      restart_watch = 1'b1;
+      if (draw() % 2 == 0) write(CONSTANT, 32'd2500);
+      else write(CONTROL, 32'h0013_1001);
+      for (waited = 0; waited < 400 && recorded < RESTART_CYCLES; waited++) @(negedge refclk);
+      restart_watch = 1'b0;
+
+      check($sformatf("restart %0d: the hold reached the modulator and was released", r),
+            hold_rose && hold_taken && recorded == RESTART_CYCLES);
+      if (hold_rose) phase_bins[$rtoi(8.0 * hold_rise_phase) % 8]++;
+      taken += hold_taken;
+      if (recorded == RESTART_CYCLES) begin
+        $write("restart %0d %0d %0d ", r, word[28:24], word[23:0]);
+        foreach (restart_ratios[k]) $write("%0d", int'(restart_ratios[k]) - int'(lowest));
+        $display("");
+      end
+    end
+
+    bins_hit = 0;
+    foreach (phase_bins[k]) bins_hit += phase_bins[k] > 0;
+    check($sformatf("%0d restarts in all %0d eighths of the fdiv cycle, %0d holds taken", count, bins_hit, taken),
+          bins_hit == 8);
+    $display("holds_missed = %0d", count - taken);
+  endtask
+
   // bad register inputs while locked
 
   task automatic case_registers(input real channel);
@@ -681,8 +797,13 @@ module logic_tb;
 
   initial begin
     real channel, offset, scale;
-    int writes, grid_cycles;
+    int writes, grid_cycles, restarts;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
+    bench_clock = case_name == "restarts";
+    if (!$value$plusargs("fdiv_ps=%f", bench_fdiv_ps)) bench_fdiv_ps = 4800.0;
+    if (bench_fdiv_ps < 1000.0 || bench_fdiv_ps > 20000.0) $fatal(1, "logic_tb: +fdiv_ps must be 1000 to 20000");
+    if (!$value$plusargs("restarts=%d", restarts)) restarts = 400;
+    if (restarts < 1 || restarts > 1000) $fatal(1, "logic_tb: +restarts must be 1 to 1000");
     if (!$value$plusargs("writes=%d", writes)) writes = 1000;
     if (writes < 1 || writes > 1000) $fatal(1, "logic_tb: +writes must be 1 to 1000");
     if (!$value$plusargs("grid_cycles=%d", grid_cycles)) grid_cycles = 65536;
@@ -703,6 +824,7 @@ module logic_tb;
     else if (case_name == "registers") case_registers(channel);
     else if (case_name == "tones")     case_tones();
     else if (case_name == "grid")      case_grid(grid_cycles);
+    else if (case_name == "restarts")  case_restarts(channel, restarts);
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("done %s checks %0d failures %0d", case_name, checks, failures);

@@ -103,7 +103,7 @@ module logic_tb;
 
   // 1/16 above 16 on a modulator of its own, clocked only in the tones case
   logic       tone_clock = 1'b0;
-  logic       tone_ack;
+  logic       tone_ack, tone_hold_ack;
   logic [4:0] tone_ratio;
 
   mash3 #(
@@ -117,6 +117,7 @@ module logic_tb;
     .n_int           (5'd16),
     .n_frac          (24'd1048576),
     .channel_ack     (tone_ack),
+    .hold_ack        (tone_hold_ack),
     .ratio           (tone_ratio)
   );
 
@@ -125,7 +126,7 @@ module logic_tb;
   logic        grid_hold = 1'b1;
   logic        grid_request = 1'b0;
   logic [23:0] grid_frac = 24'd0;
-  logic        grid_ack;
+  logic        grid_ack, grid_hold_ack;
   logic [4:0]  grid_ratio;
 
   mash3 #(
@@ -139,6 +140,7 @@ module logic_tb;
     .n_int           (5'd16),
     .n_frac          (grid_frac),
     .channel_ack     (grid_ack),
+    .hold_ack        (grid_hold_ack),
     .ratio           (grid_ratio)
   );
 

@@ -42,12 +42,12 @@ module loop_top;
   logic       early_clock = 1'b0;
   logic       static_hold = 1'b1;
   logic       channel_request = 1'b0;
-  logic       channel_ack;
+  logic       channel_ack, hold_ack;
   logic [4:0] static_ratio;
 
   mash3 modulator (
     .clk(fdiv | early_clock), .rst_n(rst_n), .hold(static_hold), .channel_request(channel_request),
-    .n_int(n_int), .n_frac(n_frac), .channel_ack(channel_ack), .ratio(static_ratio)
+    .n_int(n_int), .n_frac(n_frac), .channel_ack(channel_ack), .hold_ack(hold_ack), .ratio(static_ratio)
   );
 
   assign band  = with_logic ? logic_band  : band_code[4:0];
@@ -100,7 +100,8 @@ module loop_top;
     repeat (4) early_edge();
     static_hold = 1'b0;
     repeat (3) early_edge();
-    if (channel_ack !== 1'b1 || static_ratio !== n_int) $fatal(1, "loop_top: the modulator did not take its word");
+    if (channel_ack !== 1'b1 || hold_ack !== 1'b0 || static_ratio !== n_int)
+      $fatal(1, "loop_top: the modulator did not take its word and its release");
   end
 
   task automatic early_edge();

@@ -6,7 +6,8 @@
 // cycles to keep the noise transfer at (1 - z^-1)^3. Reset and hold start the first accumulator two
 // edges ahead, so the ratios are exactly those of the same MASH with its adders chained: its first
 // accumulator starting with the LSB set and, on a fractional channel, adding one LFSR bit a cycle.
-// The channel word arrives with a toggle request and is copied on one clk edge.
+// The channel word arrives with a toggle request and is copied on one clk edge, and hold_ack returns the
+// synchronized hold so that the sender can keep it up until it has been seen.
 
 module mash3 #(
   parameter logic [4:0]  RESET_RATIO  = 5'd16,
@@ -20,6 +21,7 @@ module mash3 #(
   input  logic [4:0]  n_int,
   input  logic [23:0] n_frac,
   output logic        channel_ack,
+  output logic        hold_ack,
   output logic [4:0]  ratio
 );
 
@@ -58,7 +60,8 @@ module mash3 #(
     end
   end
 
-  assign held = hold_sync[1];
+  assign held     = hold_sync[1];
+  assign hold_ack = held;
 
   // The sender keeps n_int and n_frac still from the request toggle until the acknowledge returns,
   // so the whole word is copied on the one edge where the synchronized toggle differs. The dither's

@@ -12,7 +12,7 @@ module mash3_cosim #(
 
   // The shadow copy starts at the built channel and no request ever toggles, so the
   // sequence runs from the first edge after reset exactly as without the handshake.
-  logic unused_ack;
+  logic unused_ack, unused_hold_ack;
 
   // vlnggen reorders ports, so the pins travel as one vector each way (control = {rst_n, clk})
   mash3 #(
@@ -26,6 +26,7 @@ module mash3_cosim #(
     .n_int           (5'(N_INT)),
     .n_frac          (24'(N_FRAC)),
     .channel_ack     (unused_ack),
+    .hold_ack        (unused_hold_ack),
     .ratio           (ratio)
   );
 

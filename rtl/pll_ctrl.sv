@@ -3,7 +3,8 @@
 // Control logic of the PLL. Everything runs on refclk except the modulator and the divider edge
 // counter, which run on fdiv. The counter crosses to refclk in Gray code, so each sample is within
 // one edge of the true count, and the band search, the pump trim and the lock detector take their
-// counts as differences of those samples. The channel word crosses with a toggle handshake.
+// counts as differences of those samples. The channel word crosses with a toggle handshake, and the
+// modulator's hold stays up until the modulator's acknowledge has come back through two flip-flops.
 
 module pll_ctrl #(
   parameter int SETTLE_CYCLES = 320
@@ -51,7 +52,7 @@ module pll_ctrl #(
   logic [15:0] trim_difference;
   logic        lock_run, lock_locked, lock_lost;
   logic signed [7:0] lock_phase;
-  logic        modulator_hold;
+  logic        modulator_hold, hold_ack, hold_ack_meta, modulator_held;
 
   // reset synchronizers, asynchronous assert
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -117,6 +118,17 @@ module pll_ctrl #(
     end
   end
 
+  // modulator hold acknowledge
+  always_ff @(posedge refclk or negedge reset_n) begin
+    if (!reset_n) begin
+      hold_ack_meta  <= 1'b0;
+      modulator_held <= 1'b0;
+    end else begin
+      hold_ack_meta  <= hold_ack;
+      modulator_held <= hold_ack_meta;
+    end
+  end
+
   pll_regs registers (
     .clk           (refclk),
     .rst_n         (reset_n),
@@ -152,6 +164,7 @@ module pll_ctrl #(
     .band_value     (band_value),
     .trim_value     (trim_value),
     .channel_loaded (channel_loaded),
+    .modulator_held (modulator_held),
     .search_run     (search_run),
     .search_band    (search_band),
     .search_tap     (search_tap),
@@ -218,6 +231,7 @@ module pll_ctrl #(
     .n_int           (staged_int),
     .n_frac          (staged_frac),
     .channel_ack     (channel_ack),
+    .hold_ack        (hold_ack),
     .ratio           (ratio)
   );
 

@@ -3,8 +3,10 @@
 // Start-up sequencer. With enable set it holds the PFD and the modulator at the preset band and trim
 // while the channel word crosses to the fdiv domain, releases the modulator, then runs the band search
 // and the pump trim (each skipped when its code is forced), closes the loop and waits for lock.
-// A band search that finds no band holding the channel raises cal_fail and holds the loop open.
-// Loss of lock, or a restart from the register block, calibrates again from the preset.
+// A band search that finds no band holding the channel raises cal_fail and holds the loop open, and loss
+// of lock or a restart from the register block calibrates again from the preset. The modulator's hold is a
+// four-phase handshake with the fdiv side, raised once the last release has been seen there and dropped
+// once the hold itself has been seen, so no fdiv cycle is too long for it.
 
 module pll_seq #(
   parameter int SETTLE_CYCLES = 320
@@ -18,6 +20,7 @@ module pll_seq #(
   input  logic [4:0] band_value,
   input  logic [4:0] trim_value,
   input  logic       channel_loaded,
+  input  logic       modulator_held,
 
   output logic       search_run,
   input  logic [4:0] search_band,
@@ -62,8 +65,10 @@ module pll_seq #(
   state_t      current;
   logic [15:0] timer;
   logic [4:0]  band_chosen, trim_chosen;
+  logic        hold_wanted, hold_taken;
 
-  assign state = current;
+  assign state       = current;
+  assign hold_wanted = current == IDLE || (current == PRESET && timer == '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -78,6 +83,7 @@ module pll_seq #(
       hold           <= 1'b1;
       tap            <= 2'd1;
       modulator_hold <= 1'b1;
+      hold_taken     <= 1'b0;
       lock_run       <= 1'b0;
       locked         <= 1'b0;
       cal_fail       <= 1'b0;
@@ -87,13 +93,16 @@ module pll_seq #(
       end else if (restart || (current == LOCKED && lock_lost) || current == IDLE) begin
         current     <= PRESET;
         timer       <= '0;
+        hold_taken  <= 1'b0;
         band_chosen <= band_force ? band_value : PRESET_BAND;
         trim_chosen <= trim_force ? (trim_value < TRIM_LOW ? TRIM_LOW : trim_value) : PRESET_TRIM;
       end else begin
+        if (modulator_hold && modulator_held) hold_taken <= 1'b1;
+
         case (current)
-          // modulator held until the channel word has crossed, then a settling wait
+          // modulator held until the hold and the channel word have crossed, then a settling wait
           PRESET: begin
-            if (channel_loaded || timer != '0) timer <= timer + 16'd1;
+            if ((channel_loaded && hold_taken) || timer != '0) timer <= timer + 16'd1;
             if (timer == 16'(SETTLE_CYCLES - 1)) begin
               timer <= '0;
               if (!band_force) begin
@@ -142,7 +151,7 @@ module pll_seq #(
       endcase
       trim           <= trim_chosen;
       hold           <= !(current == CLOSE || current == LOCK_WAIT || current == LOCKED);
-      modulator_hold <= current == IDLE || (current == PRESET && timer == '0);
+      modulator_hold <= hold_wanted && (modulator_hold || !modulator_held);
       search_run     <= current == SEARCH;
       trim_run       <= current == TRIM;
       lock_run       <= current == LOCK_WAIT || current == LOCKED;

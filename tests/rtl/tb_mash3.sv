@@ -18,7 +18,7 @@ module tb_mash3;
   logic        request = 1'b0;
   logic [4:0]  n_int = 5'(N_INT);
   logic [23:0] n_frac = 24'(N_FRAC);
-  logic        ack;
+  logic        ack, hold_ack;
   logic [4:0]  ratio;
 
   mash3 #(
@@ -32,6 +32,7 @@ module tb_mash3;
     .n_int           (n_int),
     .n_frac          (n_frac),
     .channel_ack     (ack),
+    .hold_ack        (hold_ack),
     .ratio           (ratio)
   );
 

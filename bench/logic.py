@@ -120,7 +120,7 @@ def judge_grid(sequences):
 
 def restart_sequences(text, count=RESTARTS, cycles=RESTART_CYCLES):
     """{restart: ((n_int, n_frac), ratios)} from the restarts case's lines, one digit (ratio - n_int + 3) a cycle.
-    A restart that printed no line is left out, since the case fails its own check for it."""
+    A restart that printed no line is left out here, and judge_restarts fails it."""
     found = {}
     for index, n_int, n_frac, digits in re.findall(r"^restart (\d+) (\d+) (\d+) (\S*)$", text, re.M):
         index = int(index)
@@ -129,7 +129,10 @@ def restart_sequences(text, count=RESTARTS, cycles=RESTART_CYCLES):
         if len(digits) != cycles or not digits.isdigit():
             raise LogicBenchError(f"the restarts case printed {len(digits)} ratios for restart {index}, or a character "
                                   f"that is not a digit, where {cycles} digits were due")
-        word = mash.check_channel(int(n_int), int(n_frac))
+        try:
+            word = mash.check_channel(int(n_int), int(n_frac))
+        except mash.ChannelError as error:
+            raise LogicBenchError(f"the restarts case printed a bad channel for restart {index}: {error}") from None
         ratios = np.frombuffer(digits.encode(), dtype=np.uint8).astype(np.int64) - ord("0") + word[0] - 3
         found[index] = (word, ratios)
     if not found:

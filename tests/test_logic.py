@@ -262,3 +262,111 @@ def test_grid_case_catches_a_carry_one_edge_early(tmp_path):
     sources = [tmp_path / "mash3.sv" if path.name == "mash3.sv" else path for path in logic.RTL]
     failed = run_grid_case(tmp_path, sources)
     assert sum("leaves the model's" in line for line in failed) == len(logic.GRID)
+
+
+# the restarts case: each release against the model
+
+RESTART_WORD = mash.channel(logic.CHANNEL)
+
+
+def restarts_text(sequences, word=RESTART_WORD):
+    return "".join(f"restart {index} {word[0]} {word[1]} " + "".join(str(value - word[0] + 3) for value in sequence) + "\n"
+                   for index, sequence in sequences.items())
+
+
+@pytest.fixture(scope="module")
+def model_restarts():
+    sequence = mash.ratios(*RESTART_WORD, logic.RESTART_CYCLES)
+    return {index: sequence for index in range(logic.RESTARTS)}
+
+
+def test_restart_line_reads_its_ratios():
+    # one digit a cycle, ratio - n_int + 3
+    found = logic.restart_sequences("check restarts pass: restart 0: released\nrestart 0 16 5592405 0347\n",
+                                    count=1, cycles=4)
+    assert list(found) == [0]
+    word, ratios = found[0]
+    assert word == (16, 5592405)
+    assert ratios.tolist() == [13, 16, 17, 20]
+
+
+def test_restarts_of_the_model_pass(model_restarts):
+    sequences = logic.restart_sequences(restarts_text(model_restarts))
+    assert sorted(sequences) == list(range(logic.RESTARTS))
+    failed, summary = logic.judge_restarts(sequences)
+    assert failed == []
+    assert summary == "400 of 400 restarts follow the model from the release"
+
+
+def test_missed_hold_is_caught(model_restarts):
+    # Restart 7 missed its hold, so its modulator ran on from the release before it, 40 edges earlier.
+    running = mash.ratios(*RESTART_WORD, 40 + logic.RESTART_CYCLES)[40:]
+    first = int(np.flatnonzero(running != model_restarts[7])[0])
+    missed = dict(model_restarts)
+    missed[7] = running
+    failed, summary = logic.judge_restarts(logic.restart_sequences(restarts_text(missed)))
+    assert len(failed) == 1
+    assert failed[0].startswith(f"restart 7: the RTL's sequence leaves the model's at cycle {first} "
+                                f"({running[first]} against {model_restarts[7][first]})")
+    assert summary.startswith("399 of 400")
+
+
+def test_release_one_edge_late_is_caught(model_restarts):
+    late = dict(model_restarts)
+    late[399] = np.concatenate(([RESTART_WORD[0]], model_restarts[399][:-1]))
+    failed, _ = logic.judge_restarts(logic.restart_sequences(restarts_text(late)))
+    assert len(failed) == 1 and failed[0].startswith("restart 399: the RTL's sequence leaves the model's")
+
+
+def test_restart_without_ratios_fails(model_restarts):
+    text = re.sub(r"^restart 12 .*\n", "", restarts_text(model_restarts), flags=re.M)
+    failed, summary = logic.judge_restarts(logic.restart_sequences(text))
+    assert failed == ["restart 12: no ratios after the release"]
+    assert summary.startswith("399 of 400")
+
+
+@pytest.mark.parametrize("broken, message", [
+    (lambda text: "", "no ratios"),
+    (lambda text: "check restarts pass: restart 0: released\n", "no ratios"),
+    (lambda text: re.sub(r"^(restart 3 16 5592405 \d{10})\d", r"\1x", text, flags=re.M), "not a digit"),
+    (lambda text: re.sub(r"^(restart 3 16 5592405 \d+)\d$", r"\1", text, flags=re.M), "63 ratios"),
+    (lambda text: text + text.splitlines(keepends=True)[5], "repeated restart 5"),
+    (lambda text: text.replace("restart 399 ", "restart 400 "), "unexpected"),
+    (lambda text: text.replace("restart 9 16 ", "restart 9 40 "), "bad channel"),
+])
+def test_garbled_restarts_fail(model_restarts, broken, message):
+    with pytest.raises(logic.LogicBenchError, match=message):
+        logic.restart_sequences(broken(restarts_text(model_restarts)))
+
+
+def run_restarts_case(tmp_path, sources, count):
+    (tmp_path / "params.txt").write_text(model_params())
+    binary = tmp_path / "restarts.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(logic.MODEL), str(logic.BENCH)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary), "+case=restarts", f"+restarts={count}", "+fdiv_ps=4800",
+                           f"+channel={logic.CHANNEL:.10f}", f"+params={tmp_path / 'params.txt'}", logic.MODEL_START],
+                          check=True, capture_output=True, text=True, timeout=300)
+    checks, failures, _ = logic.case_result(done.stdout, "restarts")
+    assert checks == count + 2
+    missed = logic.printed_figure(done.stdout, "holds_missed")
+    failed, _ = logic.judge_restarts(logic.restart_sequences(done.stdout, count=count), count=count)
+    return failures, missed, failed
+
+
+def test_restarts_case_of_the_rtl_takes_every_hold(tmp_path):
+    assert run_restarts_case(tmp_path, logic.RTL, 40) == (0, 0, [])
+
+
+def test_restarts_case_catches_a_one_cycle_hold(tmp_path):
+    # a copy of the sequencer that drops the hold after one refclk cycle, without waiting for its acknowledge
+    broken = (ROOT / "rtl" / "pll_seq.sv").read_text()
+    for old, new in [("modulator_hold <= hold_wanted && (modulator_hold || !modulator_held);", "modulator_hold <= hold_wanted;"),
+                     ("if ((channel_loaded && hold_taken) || timer != '0)", "if (channel_loaded || timer != '0)")]:
+        assert old in broken
+        broken = broken.replace(old, new, 1)
+    (tmp_path / "pll_seq.sv").write_text(broken)
+    sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    failures, missed, failed = run_restarts_case(tmp_path, sources, 40)
+    assert missed >= 2 and failures == missed
+    assert len(failed) == missed and all("leaves the model's" in line for line in failed)

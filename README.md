@@ -69,7 +69,7 @@ Other figures of the block benches (schematic, same run):
 
 At 12.8, 13.5, 16 + 1/3, 17.75 and 19.2 the logic chose bands 6, 7, 12, 14 and 16 and trims 16 to 21 at tt in the model (code 16 rather than 17 at 19.2 now that the table lists only the codes the search reaches, which are read in a different order in their decks). The trim constant of 2500 centres the crossover near 7.4 MHz rather than 8 MHz, because the pump delivers 2.34 µA a code rather than 2.5 µA. A crossover printed by `loop_tran` is a design estimate from its oscillator table and the nominal pump current, and says so in its name.
 
-The logic bench closes the loops around the model at the typical corner's parameters (`model/params_tt.txt`, made by `make loop_model_params`). It runs cold start to lock on every grid channel, a sweep across two band boundaries in 0.1% steps, a calibration that can't succeed (a band table with a gap around the channel), loss of lock by an oscillator moved 7% and recalibration, lock held for 2000 windows at 16 + 1/3 and 12.8, no lock with the oscillator pinned 1% and 0.3% off, 1000 channel writes at random phases against `fdiv` with a checker for torn words, every bad register input, and a check that the 1/16 sequence does not repeat within 2^20 cycles. The reset test runs the same RTL under Icarus and fails on any unknown output.
+The logic bench closes the loops around the model at the typical corner's parameters (`model/params_tt.txt`, made by `make loop_model_params`). It runs cold start to lock on every grid channel, a sweep across two band boundaries in 0.1% steps, a calibration that can't succeed (a band table with a gap around the channel), loss of lock by an oscillator moved 7% and recalibration, lock held for 2000 windows at 16 + 1/3 and 12.8, no lock with the oscillator pinned 1% and 0.3% off, 1000 channel writes at random phases against `fdiv` with a checker for torn words, every bad register input, a check that the 1/16 sequence does not repeat within 2^20 cycles, and 400 restarts at random phases against an `fdiv` that the bench clocks at 4.8 ns, where each hold must reach the modulator and the 64 ratios after each release must equal `model/mash.py`'s. The reset test runs the same RTL under Icarus and fails on any unknown output.
 
 ![Bands at tt](doc/plots/tuning_tt.png)
 
@@ -96,6 +96,8 @@ The plan's budget is 150 CPU minutes summed with the flow's, with no bench corne
 ## Control logic and registers
 
 The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `enable` is written, the sequencer presets the loop, searches the band, trims the pump and closes the loop. The band search counts `fdiv` against the reference with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search on the count at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. When neither holds it, `cal_fail` is set and the sequencer holds. Every tap change is followed by a wait of 320 reference cycles (1.28 µs) for `vctl` to settle. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the code to round(constant / difference), clamped to 8 to 31, so that Icp × Kvco / N stays constant. The lock detector sums the `fdiv` count error over 64-cycle windows as a phase count, reports lock after 32 windows within ±2 and loss beyond ±4, and a loss restarts calibration.
+
+The sequencer holds the modulator through a four-phase handshake. `mash3` returns its synchronized hold as `hold_ack`, which `pll_ctrl` brings back to `refclk` through two flip-flops, and the sequencer keeps `modulator_hold` asserted until that acknowledge is seen, and raises it again only after the acknowledge of the last release has fallen. A hold of one reference cycle had been missed by 60 of 400 restarts with `fdiv` at 4.8 ns (`doc/runs/logic_restarts_before.txt`), since in lock the `fdiv` cycle runs up to 5.0 ns at 12.8; with the handshake the logic bench's restarts case takes every hold (`doc/failures/logic-modulator-hold-missed.md`).
 
 The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with 500 ps of output delay on the ratio bits: the divider's sampling lead of 445 ps at ff and 55 ps for its swallow flip-flop's setup. The `mmd` bench's late run reads both numbers from the SDC and changes the bits at the latest time they allow; with 450 ps it miscounted at ff (`doc/failures/mmd-late-run-sdc-setup.md`). One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,123 CPU s on 3 threads beside two single-threaded ngspice runs; the earlier run with 450 ps took 1,949 CPU s for the same slacks. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
 
@@ -250,7 +252,7 @@ Every row is met at 0.30 fF at every corner. The largest changes are in the pump
 | `lpf` | `spice/lpf.sp` | `vctl vss` | R1 in series with C1, and C2, scaled by `rfac` and `cfac`. |
 | `bias` | `spice/bias.sp` | `iref ivco icp ivset vdd vss` | Copies the SoC's 10 µA `iref` to the oscillator, the pump and `vset`. |
 | `pll_core` | `spice/pll_core.sp` | `refclk clkout fdiv n0..n4 b0..b4 t0..t4 hold s0 s1 iref vdd vss` | The loop's top. |
-| `mash3` | `rtl/mash3.sv` | `clk rst_n hold channel_request n_int[4:0] n_frac[23:0] channel_ack ratio[4:0]` | MASH 1-1-1 with 24-bit accumulators, clocked by `fdiv`. The channel word is copied into a shadow register on one `fdiv` edge after a toggle handshake. The first accumulator starts with its LSB set and, on a fractional channel, takes one pseudo-random LSB a cycle from a 23-bit LFSR. |
+| `mash3` | `rtl/mash3.sv` | `clk rst_n hold channel_request n_int[4:0] n_frac[23:0] channel_ack hold_ack ratio[4:0]` | MASH 1-1-1 with 24-bit accumulators, clocked by `fdiv`. The channel word is copied into a shadow register on one `fdiv` edge after a toggle handshake. The first accumulator starts with its LSB set and, on a fractional channel, takes one pseudo-random LSB a cycle from a 23-bit LFSR. |
 | `pll_ctrl` | `rtl/pll_ctrl.sv` | `refclk rst_n fdiv addr[3:0] wdata[31:0] we rdata[31:0] band[4:0] trim[4:0] hold tap[1:0] ratio[4:0] locked cal_fail` | Top of the logic: `pll_regs`, `pll_seq`, `band_search`, `cp_trim`, `lock_detect` and `mash3`. |
 | `pll_analog` | `model/pll_analog.sv` | `refclk band[4:0] trim[4:0] hold tap[1:0] ratio[4:0] fdiv` | Real-number model of the analog side, parameters from `+params=FILE`. |
 

@@ -97,7 +97,7 @@ The plan's budget is 150 CPU minutes summed with the flow's, with no bench corne
 
 The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `enable` is written, the sequencer presets the loop, searches the band, trims the pump and closes the loop. The band search counts `fdiv` against the reference with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search on the count at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. When neither holds it, `cal_fail` is set and the sequencer holds. Every tap change is followed by a wait of 320 reference cycles (1.28 µs) for `vctl` to settle. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the code to round(constant / difference), clamped to 8 to 31, so that Icp × Kvco / N stays constant. The lock detector sums the `fdiv` count error over 64-cycle windows as a phase count, reports lock after 32 windows within ±2 and loss beyond ±4, and a loss restarts calibration.
 
-The sequencer holds the modulator through a four-phase handshake. `mash3` returns its synchronized hold as `hold_ack`, which `pll_ctrl` brings back to `refclk` through two flip-flops, and the sequencer keeps `modulator_hold` asserted until that acknowledge is seen, and raises it again only after the acknowledge of the last release has fallen. A hold of one reference cycle had been missed by 60 of 400 restarts with `fdiv` at 4.8 ns (`doc/runs/logic_restarts_before.txt`), since in lock the `fdiv` cycle runs up to 5.0 ns at 12.8; with the handshake the logic bench's restarts case takes every hold (`doc/failures/logic-modulator-hold-missed.md`).
+The sequencer holds the modulator through a four-phase handshake. `mash3` returns its synchronized hold as `hold_ack`, which `pll_ctrl` brings back to `refclk` through two flip-flops, and the sequencer keeps `modulator_hold` asserted until that acknowledge is seen, and raises it again only after the acknowledge of the last release has fallen. The hold used to last one reference cycle, which the modulator missed on 60 of 400 restarts with `fdiv` at 4.8 ns (logic bench of commit 06cfff0, RTL, `doc/runs/logic_restarts_before.txt`), and in lock the `fdiv` cycle runs up to 5.0 ns at 12.8. With the handshake the restarts case takes all 400 holds and every sequence follows the model (logic bench of commit 68f5265, `doc/runs/logic_tt.txt`), and so do 100 restarts each at 1.34, 3.1, 7.2 and 12 ns (`doc/runs/logic_restarts_cycles.txt`).
 
 The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with 500 ps of output delay on the ratio bits: the divider's sampling lead of 445 ps at ff and 55 ps for its swallow flip-flop's setup. The `mmd` bench's late run reads both numbers from the SDC and changes the bits at the latest time they allow; with 450 ps it miscounted at ff (`doc/failures/mmd-late-run-sdc-setup.md`). One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,123 CPU s on 3 threads beside two single-threaded ngspice runs; the earlier run with 450 ps took 1,949 CPU s for the same slacks. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
 

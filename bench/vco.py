@@ -66,6 +66,9 @@ OPERATING_POINT = ("", ".option gminsteps=0",
 # codes run again for longer, as (tap, code, stretch)
 RERUNS = []
 
+# The band-order check takes the two codes on either side of the top bit, where every bit changes.
+ORDER_CODES = (15, 16)
+
 
 class BenchError(RuntimeError):
     pass
@@ -397,6 +400,18 @@ def step_check(codes=(0, 12, 31), taps=(0, 3)):
     print(f"cpu_s = {spicerun.cpu_seconds():.6g}")
 
 
+def band_order(codes=ORDER_CODES, tap=MID_TAP):
+    """Two codes at one tap in one deck, each frequency as a figure."""
+    folder = spicerun.run_dir()
+    runs = measure_codes(codes, [tap], folder)
+    for code in codes:
+        print(f"f_band{code}_ghz = {runs[(code, tap)].freq / 1e9:.6g}")
+    low, high = sorted(codes)
+    print(f"order_rise_pct = {100 * (runs[(high, tap)].freq / runs[(low, tap)].freq - 1):.6g}")
+    print(f"tap = {tap}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.6g}")
+
+
 def main():
     folder = spicerun.run_dir()
     runs = measure_all(folder)
@@ -468,8 +483,11 @@ if __name__ == "__main__":
             settling_check(int(sys.argv[2]), int(sys.argv[3]))
         elif sys.argv[1:2] == ["step"]:
             step_check()
+        elif sys.argv[1:2] == ["order"]:
+            band_order()
         else:
             main()
-    except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError) as error:
+    except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError,
+            ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

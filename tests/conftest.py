@@ -30,3 +30,8 @@ def icarus(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(loop_model.ROOT / source)
                                                                   for source in loop_model.SOURCES], check=True)
     return target
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "transistor: runs ngspice on the kit's transistors, tens of CPU seconds; "
+                                       "part of the ordinary suite")

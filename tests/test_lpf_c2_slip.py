@@ -10,7 +10,6 @@ import pytest
 import charge
 import loop_model as lm
 import loop_response as lr
-import mash
 import noise
 import noise_budget as nb
 
@@ -31,18 +30,18 @@ LOCKED = {
 
 # noise at the lock point of 12.8 at tt
 # The oscillator is fitted to the two offsets that loop_model prints for it (3.1841 GHz, -79.4 and
-# -100.0 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt_kicks_200.txt), the pump's on-state density and
-# reset pulse are the noise bench's (doc/runs/noise_tt.txt).
+# -100.0 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt_kicks_200.txt), and the pump's on-state density
+# and reset pulse come from the noise bench (doc/runs/noise_tt.txt).
 OSCILLATOR_HZ = 3.1841e9
 OSCILLATOR_DBC = {1e6: -79.4, 1e7: -100.0}
 PUMP_ON_DENSITY = 2.95e-23
 PUMP_ON_TIME = 61.8e-12
-TEMP = 25.0
+LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+TEMP = next(corner["temp"] for corner in LIMITS["corner"] if corner["name"] == "tt")
 
 
 def limit(row, bound):
-    rows = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]
-    return next(entry[bound] for entry in rows if entry["name"] == row)
+    return next(entry[bound] for entry in LIMITS["spec"] if entry["name"] == row)
 
 
 def with_c2(c2_f):
@@ -55,7 +54,7 @@ def loop_at(values, ratio):
 
 
 def oscillator():
-    (low, low_dbc), (high, high_dbc) = sorted(OSCILLATOR_DBC.items())
+    low, high = sorted(OSCILLATOR_DBC)
     rates = {hz: 2 * 10 ** (dbc / 10) * (2 * math.pi * hz) ** 2 for hz, dbc in OSCILLATOR_DBC.items()}
     flicker = (rates[low] - rates[high]) / (1 / low - 1 / high)
     white = rates[high] - flicker / high

@@ -37,7 +37,8 @@ OSCILLATOR_DBC = {1e6: -79.4, 1e7: -100.0}
 PUMP_ON_DENSITY = 2.95e-23
 PUMP_ON_TIME = 61.8e-12
 LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-TEMP = next(corner["temp"] for corner in LIMITS["corner"] if corner["name"] == "tt")
+TT = next(corner for corner in LIMITS["corner"] if corner["name"] == "tt")
+TEMP = TT["temp"]
 
 
 def limit(row, bound):
@@ -72,10 +73,18 @@ def jitter(values, ratio):
     return nb.budget(loop_at(values, ratio), REF_PERIOD, ratio, densities, hz, pump_curve=values["pump"])
 
 
-def test_the_filter_is_the_schematic_one():
+def schematic_filter():
+    """The parameter file with R1, C1 and C2 as loop_model reads them from the schematic at tt."""
     lpf = charge.subckt_params((ROOT / "spice" / "lpf.sp").read_text(), "lpf")
-    assert (PARAMS["r1_ohm"], PARAMS["c1_f"], PARAMS["c2_f"]) == pytest.approx((lpf["r1"], lpf["c1"], lpf["c2"]))
-    assert lpf["c2"] == pytest.approx(1.16e-12)
+    spread = TT["params"]
+    return dict(PARAMS, r1_ohm=lpf["r1"] * spread["rfac"], c1_f=lpf["c1"] * spread["cfac"],
+                c2_f=lpf["c2"] * spread["cfac"])
+
+
+def test_the_parameter_file_holds_the_schematic_filter():
+    values = schematic_filter()
+    assert [PARAMS[name] for name in ("r1_ohm", "c1_f", "c2_f")] == pytest.approx(
+        [values[name] for name in ("r1_ohm", "c1_f", "c2_f")])
 
 
 def test_oscillator_fit_gives_back_its_two_offsets():
@@ -84,14 +93,25 @@ def test_oscillator_fit_gives_back_its_two_offsets():
         assert measured.dbc(hz) == pytest.approx(dbc, abs=1e-6)
 
 
-def test_nominal_c2_meets_the_margin_and_the_jitter():
+def test_the_schematic_filter_meets_the_margin_and_the_jitter():
+    values = schematic_filter()
+    margin = min(lr.crossover(loop_at(values, ratio))[1] for ratio in LOCKED)
+    assert margin >= limit("phase_margin", "min"), f"phase margin {margin:.1f} deg with the schematic's filter"
+    budgets = {ratio: jitter(values, ratio) for ratio in LOCKED}
+    worst = max(budgets, key=lambda ratio: budgets[ratio].total_jitter_s)
+    total = budgets[worst].total_jitter_s * 1e12
+    assert total <= limit("integrated_jitter", "max"), (
+        f"integrated jitter at {lm.label(worst)} is {total:.2f} ps with the schematic's filter, over "
+        f"{limit('integrated_jitter', 'max'):g} ps")
+
+
+def test_nominal_c2_figures():
+    assert PARAMS["c2_f"] == pytest.approx(1.16e-12)
     margins = [lr.crossover(loop_at(PARAMS, ratio))[1] for ratio in LOCKED]
-    assert min(margins) >= limit("phase_margin", "min")
     assert min(margins) == pytest.approx(56.4, abs=0.5)
     budgets = {ratio: jitter(PARAMS, ratio) for ratio in LOCKED}
     worst = max(budgets, key=lambda ratio: budgets[ratio].total_jitter_s)
     assert worst == LOWEST
-    assert budgets[worst].total_jitter_s * 1e12 <= limit("integrated_jitter", "max")
     assert budgets[worst].total_jitter_s == pytest.approx(8.6e-12, rel=0.05, abs=0)
     assert budgets[worst].jitter_s["modulator"] == pytest.approx(7.67e-12, rel=0.05, abs=0)
 

@@ -54,6 +54,10 @@ class ModelError(RuntimeError):
     pass
 
 
+class RailError(ModelError):
+    """The model's rail assertion: vctl left 0 to vdd, so the loop ran away in that run."""
+
+
 # parameter file
 
 SCALARS = ("ref_period_s", "vdd", "r1_ohm", "c1_f", "c2_f", "window_low_v", "window_high_v", "vset_tau_s",
@@ -181,6 +185,8 @@ def simulate(binary, arguments, folder, name):
     (Path(folder) / f"{name}.log").write_text(text)
     fatal = [line for line in text.splitlines() if re.search(r"%(Fatal|Error)|FATAL", line)]
     if done.returncode != 0 or fatal:
+        if fatal and re.search(r"pll_analog: vctl \S+ V is outside the rails", fatal[0]):
+            raise RailError(f"{name}: {fatal[0].strip()}")
         raise ModelError(f"{name}: {fatal[0].strip() if fatal else f'exit {done.returncode}'}")
     return text
 
@@ -638,15 +644,16 @@ def main():
     figures, lines = {}, []
 
     # cold start, calibration and lock over the channel grid
-    failures, lock_times, margins, crossovers, closed, differences = 0, [], [], [], [], []
+    # A run whose vctl leaves the rails is a failing figure. Any other model failure stops the bench.
+    failures, step_failures, lock_times, margins, crossovers, closed, differences = 0, 0, [], [], [], [], []
     locked = {}
     for ratio in CHANNELS:
         name = tag(ratio)
         try:
             result = logic_run(binary, params_path, ratio, folder, name)
-        except ModelError as failure:
+        except RailError as failure:
             failures += 1
-            lines.append(f"channel {label(ratio)}: {failure}")
+            lines.append(f"channel {label(ratio)}: no lock, {failure}")
             continue
         if result["lock_time_s"] is None or result["lost"]:
             failures += 1
@@ -663,25 +670,38 @@ def main():
         margins.append(margin)
         crossovers.append(hz)
         closed.append(loop_response.closed_loop_3db(loop))
-        differences.append(step_difference(values, params_path, binary, folder, ratio, band, trim, vctl, f"step_{name}"))
+        try:
+            differences.append(step_difference(values, params_path, binary, folder, ratio, band, trim, vctl,
+                                               f"step_{name}"))
+            step = f"step difference {differences[-1]:.1f} %"
+        except RailError as failure:
+            step_failures += 1
+            step = f"step run failed, {failure}"
         lines.append(f"channel {label(ratio)}: band {band} trim {trim} vctl {vctl:.3f} V lock {result['lock_time_s'] * 1e6:.2f} us "
-                     f"crossover {hz / 1e6:.2f} MHz margin {margin:.1f} deg step difference {differences[-1]:.1f} %")
+                     f"crossover {hz / 1e6:.2f} MHz margin {margin:.1f} deg {step}")
     figures["cal_failures"] = failures
+    figures["step_failures"] = step_failures
     if lock_times:
-        figures["lock_time_us"] = max(lock_times) * 1e6
         figures["pm_deg"] = min(margins)
         figures["bw_min_mhz"] = min(crossovers) / 1e6
         figures["bw_max_mhz"] = max(crossovers) / 1e6
         figures["bw_3db_mhz"] = max(closed) / 1e6
+    # The longest lock time and the worst step are left unmeasured when a channel never locked or its
+    # step run failed, because the others would understate them.
+    if lock_times and not failures:
+        figures["lock_time_us"] = max(lock_times) * 1e6
+    if differences and not step_failures:
         figures["step_difference_pct"] = max(differences)
 
-    # jitter over the channel grid, at the typical corner that binds it
+    # jitter over the locked grid channels, at the typical corner that binds it
     if corner == "tt":
-        if len(locked) < len(CHANNELS):
-            raise ModelError("jitter needs every grid channel locked")
-        jitter, jitter_lines = channel_jitter(values, locked, folder)
-        figures.update(jitter)
-        lines += jitter_lines
+        figures["jitter_channels"] = len(locked)
+        if locked:
+            jitter, jitter_lines = channel_jitter(values, locked, folder)
+            figures.update(jitter)
+            lines += jitter_lines
+        else:
+            lines.append("jitter: no grid channel locked, so no jitter figure")
 
     # fractional spurs with the measured pump curve
     spurs, estimates = [], []

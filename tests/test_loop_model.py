@@ -368,3 +368,132 @@ def test_a_spur_band_without_its_nearer_neighbour_fails(tmp_path, missing, fract
 def test_a_spur_fraction_outside_every_listed_band_fails(tmp_path):
     with pytest.raises(lm.ModelError, match="no band holds"):
         lm.check_spur_bands(listed_values(tmp_path, [0, 1, 2, 3]))
+
+
+# runs that leave the rails
+
+RAIL_LINE = ("[20000000] %Fatal: pll_analog.sv:326: Assertion failed in loop_top.analog.advance_to: pll_analog: "
+             "vctl 0.777342 V is outside the rails at 2e-08 s")
+
+
+def fake_binary(tmp_path, text, code):
+    path = tmp_path / "fake_loop_top"
+    path.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_only_the_rail_assertion_is_a_rail_failure(tmp_path):
+    with pytest.raises(lm.RailError, match="outside the rails"):
+        lm.logic_run(fake_binary(tmp_path, RAIL_LINE, 1), NOMINAL, CHANNEL, tmp_path, "rail")
+    stopped = "%Fatal: pll_analog.sv:341: pll_analog: no divider edge within 1e-07 s"
+    garbled = "enable_s 2e-07\nlocked_s 5.6e-05 band 12 trim nineteen\n"
+    for text, code in ((stopped, 1), (garbled, 0), ("", 3)):
+        with pytest.raises(lm.ModelError) as failure:
+            lm.logic_run(fake_binary(tmp_path, text, code), NOMINAL, CHANNEL, tmp_path, "other")
+        assert not isinstance(failure.value, lm.RailError)
+
+
+def test_the_model_with_c2_a_thousand_times_small_leaves_the_rails(binary, tmp_path):
+    # each pump pulse then drops Icp R1 straight onto vctl, about 0.28 V at trim 19
+    params = tmp_path / "c2_slip.txt"
+    params.write_text(NOMINAL.read_text().replace("c2_f 1.16e-12", "c2_f 1.16e-15"))
+    values = lm.read_params(params)
+    band, trim, _ = lm.static_codes(values, CHANNEL)
+    n_int, n_frac = lm.channel_word(CHANNEL)
+    with pytest.raises(lm.RailError):
+        lm.run_static(params, band, trim, 0.55, lm.STEP, n_int, n_frac, 60, tmp_path, binary)
+    record = lm.run_static(NOMINAL, band, trim, 0.55, lm.STEP, n_int, n_frac, 60, tmp_path, binary, name="nominal")
+    assert np.max(record["vctl_v"]) < 0.7
+
+
+def fake_bench(monkeypatch, tmp_path, logic_rails=(), step_rails=(), logic_garbled=(), step_garbled=()):
+    """main() with the block measurements, the model's runs and the noise simulations replaced: the
+    channels listed fail their logic or step run with the rail assertion or with a garbled output."""
+    import sys
+    # without flicker a measured oscillator and one scaled by the carrier squared agree exactly
+    stub_noise(monkeypatch, 0.0)
+    values = lm.read_params(NOMINAL)
+    notes = {"search_lines": [], "table_codes": list(range(32)), "pump_seed": 3, "pump_mismatch_pct": 1.2,
+             "pump_curve_retried": 0}
+    monkeypatch.setattr(sys, "argv", ["loop_model.py"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(lm, "measure_blocks", lambda folder, title, full_table=False: (NOMINAL, notes))
+    monkeypatch.setattr(lm, "built", lambda: tmp_path / "loop_top")
+
+    def logic_run(binary, params_path, ratio, folder, name, after_lock=lm.AFTER_LOCK):
+        if ratio in logic_rails:
+            raise lm.RailError(f"{name}: {RAIL_LINE}")
+        if ratio in logic_garbled:
+            raise lm.ModelError(f"{name}: the run printed no enable or end line")
+        band, trim, vctl = lm.static_codes(values, ratio)
+        return {"lock_time_s": 55e-6 + float(ratio) * 1e-8, "band": band, "trim": trim, "vctl": vctl,
+                "locked_at_end": True, "lost": 0, "cal_fail": False}
+
+    def step_difference(values, params_path, binary, folder, ratio, band, trim, vctl, name):
+        if ratio in step_rails:
+            raise lm.RailError(f"{name}: {RAIL_LINE}")
+        if ratio in step_garbled:
+            raise lm.ModelError(f"{name}_edges.txt: unparsed line 'X 1e-9'")
+        return 5 + float(ratio) / 10
+
+    monkeypatch.setattr(lm, "logic_run", logic_run)
+    monkeypatch.setattr(lm, "step_difference", step_difference)
+    monkeypatch.setattr(lm, "spur_run", lambda values, params_path, binary, folder, ratio: (-41.0, 1e6, -42.0, 8, 17))
+
+
+def bench_figures(capsys):
+    lm.main()
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures, err
+
+
+@pytest.mark.parametrize("logic_fails, step_fails, worst", [
+    (Fraction(96, 5), Fraction(71, 4), Fraction(64, 5)),
+    (Fraction(64, 5), Fraction(96, 5), Fraction(27, 2))])
+def test_a_rail_failure_fails_its_figures_and_the_jitter_covers_the_rest(monkeypatch, tmp_path, capsys,
+                                                                         logic_fails, step_fails, worst):
+    fake_bench(monkeypatch, tmp_path)
+    every, _ = bench_figures(capsys)
+    assert every["cal_failures"] == 0 and every["step_failures"] == 0 and every["jitter_channels"] == 5
+    assert every["step_difference_pct"] == pytest.approx(5 + 19.2 / 10, rel=1e-5)
+    assert every["lock_time_us"] == pytest.approx(55 + 19.2e-2, rel=1e-5)
+
+    fake_bench(monkeypatch, tmp_path, logic_rails=(logic_fails,), step_rails=(step_fails,))
+    figures, err = bench_figures(capsys)
+    assert figures["cal_failures"] == 1 and figures["step_failures"] == 1 and figures["jitter_channels"] == 4
+    assert "lock_time_us" not in figures and "step_difference_pct" not in figures
+    assert f"jitter_{lm.tag(logic_fails)}_ps" not in figures
+    assert f"band_{lm.tag(logic_fails)}" not in figures and f"band_{lm.tag(step_fails)}" in figures
+    others = [ratio for ratio in lm.CHANNELS if ratio != logic_fails]
+    for ratio in others:
+        name = f"jitter_{lm.tag(ratio)}_ps"
+        assert figures[name] == pytest.approx(every[name], rel=1e-5)
+    assert figures["jitter_ps"] == pytest.approx(max(every[f"jitter_{lm.tag(ratio)}_ps"] for ratio in others), rel=1e-5)
+    assert figures["jitter_measured_channel"] == pytest.approx(float(worst), rel=1e-5)
+    assert f"channel {lm.label(logic_fails)}: no lock" in err and "step run failed" in err
+    assert figures["frac_spur_dbc"] == -41
+
+
+def test_no_channel_locked_leaves_the_jitter_unmeasured(monkeypatch, tmp_path, capsys):
+    # the bench still exits 0, so integrated_jitter reads as not measured and calibration fails
+    fake_bench(monkeypatch, tmp_path, logic_rails=lm.CHANNELS)
+    figures, err = bench_figures(capsys)
+    assert figures["cal_failures"] == 5 and figures["jitter_channels"] == 0 and figures["step_failures"] == 0
+    for name in ("jitter_ps", "pm_deg", "lock_time_us", "step_difference_pct", "jitter_ps_flicker10"):
+        assert name not in figures
+    assert "no grid channel locked" in err
+    assert figures["frac_spur_dbc"] == -41 and "cpu_s" in figures
+
+
+@pytest.mark.parametrize("where", ["logic_garbled", "step_garbled"])
+def test_a_garbled_model_output_still_stops_the_bench(monkeypatch, tmp_path, capsys, where):
+    fake_bench(monkeypatch, tmp_path, **{where: (Fraction(71, 4),)})
+    with pytest.raises(lm.ModelError) as failure:
+        lm.main()
+    assert not isinstance(failure.value, lm.RailError)

@@ -129,15 +129,34 @@ crossings: $(CROSS_TARGETS)
 $(CROSS_TARGETS): cross-%: all $(PACKAGES)
 	$(call cross_run,$(basename $*),$(subst .,,$(suffix $*)))
 
+# The oscillator bench with every code at the four vset taps, which the gain linearity and the drift need,
+# e.g. make vco_gain CORNER=ss. It runs from a copy of the configuration whose vco bench takes --all-taps,
+# and its record, failures too, goes to doc/runs/vco_gain_CORNER.txt.
+VCO_ALL_TAPS := build/vco_gain/pll.toml
+$(VCO_ALL_TAPS): $(CONFIG)
+	mkdir -p $(@D)
+	sed -e 's#bench/vco.py"#bench/vco.py --all-taps"#' $(CONFIG) > $@
+	grep -q 'bench/vco.py --all-taps"' $@
+
+.PHONY: vco_gain
+vco_gain: $(VCO_ALL_TAPS)
+	rm -rf build/vco_gain/$(CORNER)
+	{ echo "# make vco_gain CORNER=$(CORNER): signoff sim $(VCO_ALL_TAPS) vco --corner $(CORNER) --out build/vco_gain/$(CORNER) (schematic, every code at the four vset taps, commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
+	  status=0; \
+	  signoff sim $(VCO_ALL_TAPS) vco --corner $(CORNER) --out build/vco_gain/$(CORNER) 2>&1 || status=$$?; \
+	  cat build/vco_gain/$(CORNER)/spec/vco/$(CORNER)/command.log 2>&1 || status=1; \
+	  exit $$status; } \
+	  | tee doc/runs/vco_gain_$(CORNER).txt
+
 # The oscillator's fixed-code drift at tt from -40 C to 125 C and the step each grid channel holds, recorded in doc/runs/vco_drift.txt
 .PHONY: drift
-drift: all $(PACKAGES)
+drift: all $(PACKAGES) $(VCO_ALL_TAPS)
 	rm -rf build/drift
 	{ echo "# make drift (schematic, the vco bench at tt at 25, -40 and 125 C, $$(date +%F))"; \
 	  for temp in 25 -40 125; do \
 	    at=$$([ $$temp = 25 ] || echo "--at temp=$$temp "); \
-	    echo "# BENCH_JOBS=2 signoff sim $(CONFIG) vco --corner tt $$at--out build/drift/$$temp"; \
-	    BENCH_JOBS=2 $(SIM) vco --corner tt $$at--out build/drift/$$temp 2>&1; \
+	    echo "# BENCH_JOBS=2 signoff sim $(VCO_ALL_TAPS) vco --corner tt $$at--out build/drift/$$temp"; \
+	    BENCH_JOBS=2 signoff sim $(VCO_ALL_TAPS) vco --corner tt $$at--out build/drift/$$temp 2>&1; \
 	  done; \
 	  tables=$$(for temp in 25 -40 125; do echo --table $$temp build/drift/$$temp/spec/vco/*/vco_table.csv; done); \
 	  echo "# $(PYTHON) bench/drift.py" $$tables; \

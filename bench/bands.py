@@ -134,15 +134,19 @@ def average_gain(freq, volts, code):
     return float((freq[code, -1] - freq[code, 0]) / (volts[-1] - volts[0]))
 
 
-def write_table(path, codes, volts, freq):
-    """One row per code and tap: code, tap, vctl in volts, frequency in Hz."""
+def write_table(path, codes, volts, freq, taps=None):
+    """One row per code and tap: code, tap, vctl in volts, frequency in Hz. The taps are numbered from 0
+    unless `taps` names the vset tap of each column."""
     freq, volts = checked(freq, volts)
+    taps = list(range(len(volts)) if taps is None else taps)
+    if len(taps) != len(volts) or len(set(taps)) != len(taps):
+        raise BandError(f"tap numbers {taps} do not name each of the {len(volts)} columns once")
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["code", "tap", "vctl_v", "f_hz"])
         for row, code in enumerate(codes):
-            for tap, volt in enumerate(volts):
-                out.writerow([code, tap, f"{volt:.5f}", f"{freq[row, tap]:.6e}"])
+            for column, (tap, volt) in enumerate(zip(taps, volts)):
+                out.writerow([code, tap, f"{volt:.5f}", f"{freq[row, column]:.6e}"])
 
 
 def read_table(path):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band code at the four vset taps, fed from bias and loaded as in pll_core."""
+"""Oscillator bench: every band code at the window ends (with --all-taps at the four vset taps), fed from bias
+and loaded as in pll_core."""
 
 import os
 import re
@@ -19,6 +20,10 @@ import waves
 CODES = range(32)
 TAPS = range(4)
 MID_TAP = 1
+# Coverage and overlap take each band at the window ends alone. A band that rises across the window has its
+# lowest and highest frequency there, and the middle taps, which only the gain linearity needs, run in
+# make vco_gain.
+END_TAPS = (TAPS[0], TAPS[-1])
 KVCO_TARGET = 4.1e9
 IREF = 10e-6
 IREF_LOW = 0.97 * IREF
@@ -296,12 +301,12 @@ def as_table(runs, codes, taps=TAPS):
     return bands.checked(freq, volts)
 
 
-def measure_all(folder=None, step=COVERAGE_STEP):
-    """{(code, tap): Run} for every code and tap. The lowest tap runs first, and its frequencies, which
-    are the lowest of each band, set the other taps' windows."""
-    runs = measure_codes(CODES, TAPS[:1], folder, step)
-    floors = {code: FLOOR_SHARE[0] * runs[(code, TAPS[0])].freq for code in CODES}
-    runs.update(measure_codes(CODES, TAPS[1:], folder, step, floors=floors))
+def measure_all(folder=None, step=COVERAGE_STEP, taps=TAPS):
+    """{(code, tap): Run} for every code at each of `taps`. The lowest tap runs first, and its frequencies,
+    which are the lowest of each band, set the other taps' windows."""
+    runs = measure_codes(CODES, taps[:1], folder, step)
+    floors = {code: FLOOR_SHARE[0] * runs[(code, taps[0])].freq for code in CODES}
+    runs.update(measure_codes(CODES, taps[1:], folder, step, floors=floors))
     return runs
 
 
@@ -397,16 +402,18 @@ def step_check(codes=(0, 12, 31), taps=(0, 3)):
     print(f"cpu_s = {spicerun.cpu_seconds():.6g}")
 
 
-def main():
+def main(all_taps=False):
     folder = spicerun.run_dir()
-    runs = measure_all(folder)
-    freq, volts = as_table(runs, CODES)
-    bands.write_table(folder / "vco_table.csv", list(CODES), volts, freq)
+    taps = TAPS if all_taps else END_TAPS
+    runs = measure_all(folder, taps=taps)
+    freq, volts = as_table(runs, CODES, taps)
+    bands.write_table(folder / "vco_table.csv", list(CODES), volts, freq, taps)
 
     # coverage and overlap
     share, pair = bands.least_overlap(freq)
-    ratios = bands.gain_ratios(freq, volts)
     kvco_code = bands.nearest_code(freq, KVCO_TARGET)
+    if (kvco_code, MID_TAP) not in runs:
+        runs.update(measure_codes([kvco_code], [MID_TAP], folder, label="mid_"))
     mid = runs[(kvco_code, MID_TAP)]
     duties = [run.duty for run in runs.values() if bands.SERVED[0] <= run.freq <= bands.SERVED[1]]
     if not np.isfinite(mid.duty) or not duties:
@@ -442,8 +449,6 @@ def main():
         "fine_range_min_pct": bands.least_fine_range_pct(freq),
         "kvco_code": kvco_code,
         "kvco_mhz_per_v": bands.average_gain(freq, volts, kvco_code) / 1e6,
-        "gain_ratio_max": ratios.max(),
-        "gain_ratio_min": ratios.min(),
         "iref_sensitivity_pct": 100 * (lower.freq / mid.freq - 1),
         "vco_power_mw": mid.vco_power * 1e3,
         "cml2cmos_power_mw": mid.buffer_power * 1e3,
@@ -453,7 +458,10 @@ def main():
         "settle_drift_max_pct": 100 * max(abs(run.drift) for run in runs.values()),
         "longer_runs": len(RERUNS),
     }
-    figures.update({f"tap{tap}_v": volt for tap, volt in enumerate(volts)})
+    if all_taps:
+        ratios = bands.gain_ratios(freq, volts)
+        figures.update({"gain_ratio_max": ratios.max(), "gain_ratio_min": ratios.min()})
+    figures.update({f"tap{tap}_v": volt for tap, volt in zip(taps, volts)})
     counts = devices()
     figures.update({f"{cell}_devices": count for cell, count in counts.items()})
     figures["devices"] = sum(counts.values())
@@ -468,8 +476,10 @@ if __name__ == "__main__":
             settling_check(int(sys.argv[2]), int(sys.argv[3]))
         elif sys.argv[1:2] == ["step"]:
             step_check()
+        elif sys.argv[1:] in ([], ["--all-taps"]):
+            main(all_taps=bool(sys.argv[1:]))
         else:
-            main()
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
     except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,6 +35,9 @@ STEP = 200e-12
 CROSSOVER = 8e6
 PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
+# Frequency ratio of neighbouring codes that the band search assumes until two codes are measured. The
+# vco bench's band ends give about 1.036 at tt, 1.026 at ss and 1.041 at ff.
+CODE_STEP = 1.035
 # knots of the stand-in oscillator's f(vctl) (bench/behav/vco_behav.sp)
 STAND_IN_POINTS = 5
 PHASE_LIMIT = 5e-12
@@ -97,6 +100,8 @@ POWER_RAMP = 100e-12
 # slow from 2.5 to 5 ns, over the retune's tolerance.
 DIVIDER_ON = 7e-9
 FREQUENCY_FROM = 5e-9
+# off the grid of the divider supply's breakpoints, as the other probes' stop
+FREQUENCY_STOP = DIVIDER_ON + POWER_RAMP + 0.2037e-9
 COPY_EDGE = 1e-9
 
 
@@ -136,16 +141,38 @@ def transistors(log):
 # oscillator characterization
 
 def bracketing_codes(mid_frequency, target=TARGET, codes=32):
-    """The two neighbouring codes whose mid-window frequencies bracket the target, by a binary search that
-    calls mid_frequency(code) once a step. The frequency rises with the code."""
+    """The two neighbouring codes whose mid-window frequencies bracket the target, by a search that calls
+    mid_frequency(code) once a step. The frequency rises with the code.
+
+    The search keeps a bisection's bracket, so it ends on the same pair, but it measures the code where the
+    target is expected on a log scale from the codes measured so far. That takes three or four steps
+    where bisection takes five.
+    """
     low, high = 0, codes - 1
+    measured = {}
     while high - low > 1:
-        middle = (low + high) // 2
-        frequency = mid_frequency(middle)
-        if not math.isfinite(frequency):
-            raise LoopError(f"band {middle} gave no frequency at the mid tap")
-        low, high = (middle, high) if frequency < target else (low, middle)
+        code = expected_code(measured, target, low, high)
+        frequency = mid_frequency(code)
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise LoopError(f"band {code} gave no frequency at the mid tap")
+        measured[code] = frequency
+        low, high = (code, high) if frequency < target else (low, code)
     return low, high
+
+
+def expected_code(measured, target, low, high):
+    """The code strictly inside (low, high) nearest where the target falls: the bracket's middle at first,
+    then on the line through the two measured codes nearest the target, in log frequency over code."""
+    if not measured:
+        return (low + high) // 2
+    nearest = sorted(measured, key=lambda code: abs(math.log(measured[code] / target)))[:2]
+    slope = math.log(CODE_STEP)
+    if len(nearest) == 2 and nearest[0] != nearest[1]:
+        fitted = math.log(measured[nearest[1]] / measured[nearest[0]]) / (nearest[1] - nearest[0])
+        if fitted > 0:
+            slope = fitted
+    where = nearest[0] + math.log(target / measured[nearest[0]]) / slope
+    return min(max(round(where), low + 1), high - 1)
 
 
 def oscillator_table(folder, window, step=PAIR_STEP):
@@ -626,9 +653,9 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
     # timestep too small at its very last point.
     probe_stop = DIVIDER_ON + 8.0037e-9
 
-    def probe(suffix, title, initial, early=None):
-        deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
-                         (DIVIDER_ON, probe_stop), initial, vco_table, early, options=options)
+    def probe(suffix, title, initial, early=None, stop=probe_stop):
+        deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, stop, max_step,
+                         (DIVIDER_ON, stop), initial, vco_table, early, options=options)
         runs.run(deck, f"{name}_{suffix}")
         return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", COLUMNS)
 
@@ -640,25 +667,40 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
             raise LoopError(f"{name}: the divider gave no full edge after its power-up edge in the probe")
         return found
 
-    def start(vctl, zero, tag=""):
+    def state(vctl, zero, tag=""):
         operating = {}
         for group in BIAS_GROUPS:
             operating.update(operating_point(runs, name + tag, group, stand_ins, band, trim, vctl))
-        initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
-        time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
-        taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
-        edges = (taken, following(time, values, taken)[0])
+        return initial_lines(vctl, zero, stand_ins, operating, band, trim)
+
+    def oscillator_frequency(time, values):
         clock = waves.crossings(time, values[:, 2], vdd / 2)
         clock = clock[(clock > FREQUENCY_FROM) & (clock < DIVIDER_ON)]
         if clock.size < 8:
             raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
-        return initial, time, values, edges, (clock.size - 1) / (clock[-1] - clock[0])
+        return (clock.size - 1) / (clock[-1] - clock[0])
 
-    initial, time, values, edges, frequency = start(vctl, zero)
-    first_frequency, shift = frequency, 0.0
-    if tune_gain is not None and abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
-        shift = (TARGET - frequency) / tune_gain
-        initial, time, values, edges, frequency = start(vctl + shift, zero + shift, "_tuned")
+    def first_edges(initial, tag=""):
+        time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
+        edges = (taken, following(time, values, taken)[0])
+        return time, values, edges, oscillator_frequency(time, values)
+
+    initial = state(vctl, zero)
+    if tune_gain is None:
+        time, values, edges, frequency = first_edges(initial)
+        first_frequency, shift = frequency, 0.0
+    else:
+        # The retune reads the oscillator alone, so its probe stops just after the divider powers up. Up to
+        # there it is the first-edge probe's run, and a start that needs no retune runs that probe in full.
+        time, values = probe("frequency", f"bedframe-pll loop, {name} run, oscillator before the divider",
+                             initial, stop=FREQUENCY_STOP)
+        first_frequency = oscillator_frequency(time, values)
+        shift, tag = 0.0, ""
+        if abs(first_frequency / TARGET - 1) > TUNE_TOLERANCE:
+            shift, tag = (TARGET - first_frequency) / tune_gain, "_tuned"
+            initial = state(vctl + shift, zero + shift, tag)
+        time, values, edges, frequency = first_edges(initial, tag)
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:

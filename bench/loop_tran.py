@@ -100,8 +100,6 @@ POWER_RAMP = 100e-12
 # slow from 2.5 to 5 ns, over the retune's tolerance.
 DIVIDER_ON = 7e-9
 FREQUENCY_FROM = 5e-9
-# off the grid of the divider supply's breakpoints, as the other probes' stop
-FREQUENCY_STOP = DIVIDER_ON + POWER_RAMP + 0.2037e-9
 COPY_EDGE = 1e-9
 
 
@@ -167,7 +165,7 @@ def expected_code(measured, target, low, high):
         return (low + high) // 2
     nearest = sorted(measured, key=lambda code: abs(math.log(measured[code] / target)))[:2]
     slope = math.log(CODE_STEP)
-    if len(nearest) == 2 and nearest[0] != nearest[1]:
+    if len(nearest) == 2:
         fitted = math.log(measured[nearest[1]] / measured[nearest[0]]) / (nearest[1] - nearest[0])
         if fitted > 0:
             slope = fitted
@@ -653,9 +651,9 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
     # timestep too small at its very last point.
     probe_stop = DIVIDER_ON + 8.0037e-9
 
-    def probe(suffix, title, initial, early=None, stop=probe_stop):
-        deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, stop, max_step,
-                         (DIVIDER_ON, stop), initial, vco_table, early, options=options)
+    def probe(suffix, title, initial, early=None):
+        deck = loop_deck(title, f"{name}_{suffix}.dat", stand_ins, band, trim, 1e-6, probe_stop, max_step,
+                         (DIVIDER_ON, probe_stop), initial, vco_table, early, options=options)
         runs.run(deck, f"{name}_{suffix}")
         return spicerun.read_wrdata(runs.folder / f"{name}_{suffix}.dat", COLUMNS)
 
@@ -667,40 +665,25 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
             raise LoopError(f"{name}: the divider gave no full edge after its power-up edge in the probe")
         return found
 
-    def state(vctl, zero, tag=""):
+    def start(vctl, zero, tag=""):
         operating = {}
         for group in BIAS_GROUPS:
             operating.update(operating_point(runs, name + tag, group, stand_ins, band, trim, vctl))
-        return initial_lines(vctl, zero, stand_ins, operating, band, trim)
-
-    def oscillator_frequency(time, values):
+        initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
+        time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
+        edges = (taken, following(time, values, taken)[0])
         clock = waves.crossings(time, values[:, 2], vdd / 2)
         clock = clock[(clock > FREQUENCY_FROM) & (clock < DIVIDER_ON)]
         if clock.size < 8:
             raise LoopError(f"{name}: the oscillator gave fewer than 8 cycles before the divider powered up")
-        return (clock.size - 1) / (clock[-1] - clock[0])
+        return initial, time, values, edges, (clock.size - 1) / (clock[-1] - clock[0])
 
-    def first_edges(initial, tag=""):
-        time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
-        taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
-        edges = (taken, following(time, values, taken)[0])
-        return time, values, edges, oscillator_frequency(time, values)
-
-    initial = state(vctl, zero)
-    if tune_gain is None:
-        time, values, edges, frequency = first_edges(initial)
-        first_frequency, shift = frequency, 0.0
-    else:
-        # The retune reads the oscillator alone, so its probe stops just after the divider powers up. Up to
-        # there it is the first-edge probe's run, and a start that needs no retune runs that probe in full.
-        time, values = probe("frequency", f"bedframe-pll loop, {name} run, oscillator before the divider",
-                             initial, stop=FREQUENCY_STOP)
-        first_frequency = oscillator_frequency(time, values)
-        shift, tag = 0.0, ""
-        if abs(first_frequency / TARGET - 1) > TUNE_TOLERANCE:
-            shift, tag = (TARGET - first_frequency) / tune_gain, "_tuned"
-            initial = state(vctl + shift, zero + shift, tag)
-        time, values, edges, frequency = first_edges(initial, tag)
+    initial, time, values, edges, frequency = start(vctl, zero)
+    first_frequency, shift = frequency, 0.0
+    if tune_gain is not None and abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
+        shift = (TARGET - frequency) / tune_gain
+        initial, time, values, edges, frequency = start(vctl + shift, zero + shift, "_tuned")
     copies = waves.crossings(time, values[:, 4], vdd / 2)
     copies = copies[copies > COPY_EDGE]
     if copies.size == 0:

@@ -36,7 +36,7 @@ def test_a_smooth_table_takes_fewer_steps_than_bisection(step, offset):
         assert len(asked) <= 4, (low, asked)
 
 
-def test_codes_that_fall_still_end_on_a_bracketing_pair():
+def test_codes_that_do_not_rise_still_end_on_a_bracketing_pair():
     frequencies = 3.0e9 * 1.035 ** np.arange(32)
     frequencies[14:17] = frequencies[13]
     low, high = lt.bracketing_codes(lambda code: frequencies[code], frequencies[13] * 1.01)

@@ -35,6 +35,9 @@ STEP = 200e-12
 CROSSOVER = 8e6
 PUMP_LSB = 2.5e-6
 TRIM_CODES = range(8, 32)
+# Frequency ratio of neighbouring codes that the band search assumes until two codes are measured. The
+# vco bench's band ends give about 1.036 at tt, 1.026 at ss and 1.041 at ff.
+CODE_STEP = 1.035
 # knots of the stand-in oscillator's f(vctl) (bench/behav/vco_behav.sp)
 STAND_IN_POINTS = 5
 PHASE_LIMIT = 5e-12
@@ -136,16 +139,38 @@ def transistors(log):
 # oscillator characterization
 
 def bracketing_codes(mid_frequency, target=TARGET, codes=32):
-    """The two neighbouring codes whose mid-window frequencies bracket the target, by a binary search that
-    calls mid_frequency(code) once a step. The frequency rises with the code."""
+    """The two neighbouring codes whose mid-window frequencies bracket the target, by a search that calls
+    mid_frequency(code) once a step. The frequency rises with the code.
+
+    The search keeps a bisection's bracket, so it ends on the same pair, but it measures the code where the
+    target is expected on a log scale from the codes measured so far. That takes three or four steps
+    where bisection takes five.
+    """
     low, high = 0, codes - 1
+    measured = {}
     while high - low > 1:
-        middle = (low + high) // 2
-        frequency = mid_frequency(middle)
-        if not math.isfinite(frequency):
-            raise LoopError(f"band {middle} gave no frequency at the mid tap")
-        low, high = (middle, high) if frequency < target else (low, middle)
+        code = expected_code(measured, target, low, high)
+        frequency = mid_frequency(code)
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise LoopError(f"band {code} gave no frequency at the mid tap")
+        measured[code] = frequency
+        low, high = (code, high) if frequency < target else (low, code)
     return low, high
+
+
+def expected_code(measured, target, low, high):
+    """The code strictly inside (low, high) nearest where the target falls: the bracket's middle at first,
+    then on the line through the two measured codes nearest the target, in log frequency over code."""
+    if not measured:
+        return (low + high) // 2
+    nearest = sorted(measured, key=lambda code: abs(math.log(measured[code] / target)))[:2]
+    slope = math.log(CODE_STEP)
+    if len(nearest) == 2:
+        fitted = math.log(measured[nearest[1]] / measured[nearest[0]]) / (nearest[1] - nearest[0])
+        if fitted > 0:
+            slope = fitted
+    where = nearest[0] + math.log(target / measured[nearest[0]]) / slope
+    return min(max(round(where), low + 1), high - 1)
 
 
 def oscillator_table(folder, window, step=PAIR_STEP):

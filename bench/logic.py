@@ -173,11 +173,31 @@ def run(command, folder, minutes, name, failing_exit=False):
     return done.stdout + done.stderr
 
 
+def locked_vcd(vcd, params, folder, window_ns=4000):
+    """The locked case at 16 + 1/3 with the logic's signals dumped over a window after lock."""
+    run(["verilator", "--binary", "--timing", "--trace", "-Wno-WIDTHEXPAND", "-Wno-fatal", "-j", "2",
+         "--top-module", "logic_tb", "-Mdir", "verilated_vcd", "-o", "logic_tb", *map(str, RTL), str(MODEL),
+         str(BENCH)], folder, 10, "build_vcd")
+    name, plusargs, _ = CASES[0]
+    vcd.unlink(missing_ok=True)
+    text = run([str(folder / "verilated_vcd" / "logic_tb"), *plusargs, f"+params={params}", MODEL_START,
+                f"+vcd={vcd}", f"+vcd_ns={window_ns}"], folder, 5, f"case_{name}_vcd")
+    window = re.findall(rf"^vcd window {window_ns} ns from (\d+) ns, locked 1$", text, re.M)
+    if len(window) != 1 or not vcd.is_file() or vcd.stat().st_size == 0:
+        raise LogicBenchError(f"the locked case wrote no VCD window in lock: {last_lines(text)}")
+    print(f"vcd {vcd}: {window_ns} ns of the {name} case from {window[0]} ns")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file (default: the typical one)")
-    params = parser.parse_args().params.resolve()
+    parser.add_argument("--vcd", type=Path, help="only dump the logic's activity after lock in the locked case to this file")
+    arguments = parser.parse_args()
+    params = arguments.params.resolve()
     folder = spicerun.run_dir().resolve()
+    if arguments.vcd:
+        locked_vcd(arguments.vcd.resolve(), params, folder)
+        return
     started = spicerun.cpu_seconds()
     for path in [*RTL, MODEL, BENCH, RESET_BENCH, params]:
         if not path.is_file():

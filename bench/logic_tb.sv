@@ -677,6 +677,23 @@ module logic_tb;
     end
   endtask
 
+  // The logic's activity over a window after lock (+vcd=FILE, +vcd_ns=N), for the flow's power. The run
+  // ends with the window, so the case prints no done line.
+  initial begin
+    string vcd_file;
+    int vcd_ns;
+    if ($value$plusargs("vcd=%s", vcd_file)) begin
+      if (!$value$plusargs("vcd_ns=%d", vcd_ns)) vcd_ns = 4000;
+      wait (locked);
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+      #(vcd_ns * 1000.0);
+      $dumpflush;
+      $display("vcd window %0d ns from %.0f ns, locked %0d", vcd_ns, $realtime / 1000.0 - vcd_ns, locked);
+      $finish;
+    end
+  end
+
   // case selection
 
   initial begin

@@ -1,4 +1,4 @@
-# pll_ctrl with mash3 through the stock ASAP7 flow (make flow_run)
+# pll_ctrl with mash3 through the stock ASAP7 flow (the flow bench, bench/flow.py)
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 
@@ -8,6 +8,9 @@ export DESIGN_NICKNAME    = bedframe_pll_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
+
+# the setup slack after global route's repair, which the flow bench reads before detailed routing
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_slack.tcl
 
 # The kit's full-adder cells would chain every adder into a ripple that abc cannot restructure, and
 # the modulator's first stage then misses the 1.34 ns fdiv cycle, so adders are left to abc.

@@ -166,26 +166,27 @@ $(WIRE_TARGETS): wireload-%: all $(PACKAGES)
 logic:
 	$(SIM) $@ --corner tt
 
-# The logic through the stock ASAP7 OpenROAD flow, its work folders in build/flow, then OpenSTA on the routed
-# netlist with one corner's Liberty at a time, recorded in doc/runs/flow_mash3.txt
+# The flow bench: the logic through the stock ASAP7 OpenROAD flow, OpenSTA at slow and fast, and power at
+# typical on the logic bench's activity. Its record, failures too, goes to doc/runs/flow_bench.txt.
 FLOW_HOME ?= /opt/orfs/flow
-FLOW_WORK := build/flow
-FLOW_CORES ?= 3
-FLOW_PLACE := asap7/bedframe_pll_ctrl/base
-FLOW_MAKE = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
-.PHONY: flow_run
+FLOW_OUT ?= build/flow
+FLOW_RESULTS = $(wildcard $(FLOW_OUT)/spec/flow/*/orfs/results/asap7/bedframe_pll_ctrl/base)
+.PHONY: flow_run routed_plot
 flow_run:
-	rm -rf $(FLOW_WORK)
-	mkdir -p $(FLOW_WORK)
-	{ TMPDIR=/tmp /usr/bin/time -v $(FLOW_MAKE) NUM_CORES=$(FLOW_CORES) finish; echo "exit $$?"; } > $(FLOW_WORK)/run.log 2>&1
-	for corner in slow fast; do \
-	  libraries=$$($(FLOW_MAKE) -s print-$${corner^^}_LIB_FILES | sed 's/^[A-Z_]*: //'); \
-	  FLOW_RESULTS=$(abspath $(FLOW_WORK))/results/$(FLOW_PLACE) FLOW_SDC=flow/pll_ctrl.sdc FLOW_CORNER=$$corner \
-	    FLOW_LIBS="$$libraries" sta -no_init -no_splash -exit flow/report.tcl > $(FLOW_WORK)/sta_$$corner.log 2>&1 || exit 1; \
-	done
-	$(PYTHON) flow/record.py $(FLOW_WORK) $(FLOW_WORK)/logs/$(FLOW_PLACE) $(FLOW_WORK)/reports/$(FLOW_PLACE) \
-	  --command "make flow_run: make -C \$$FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) finish, then sta flow/report.tcl at slow and at fast" \
-	  --date "$$(date -u '+%F %H:%M UTC')" | tee doc/runs/flow_mash3.txt
+	rm -rf $(FLOW_OUT)
+	{ echo "# BENCH_JOBS=2 signoff sim $(CONFIG) flow --out $(FLOW_OUT), from make flow_run (routed logic, commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
+	  status=0; \
+	  BENCH_JOBS=2 $(SIM) flow --out $(FLOW_OUT) 2>&1 || status=$$?; \
+	  echo "# full figure list from the bench's own output"; \
+	  cat $(FLOW_OUT)/spec/flow/*/command.log 2>&1 || status=1; \
+	  exit $$status; } \
+	  | tee doc/runs/flow_bench.txt
+
+# The routed logic's plot from the GDS of the last make flow_run, drawn with KLayout's Python module
+routed_plot:
+	test -f "$(FLOW_RESULTS)/6_final.gds"
+	$(PYTHON_EXE) doc/plots/routed_logic.py $(FLOW_RESULTS)/6_final.gds $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp \
+	  doc/plots/routed_logic.png
 
 # Every bench at every corner, recorded with its failures in doc/runs/corners.txt
 corners: all

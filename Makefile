@@ -204,8 +204,7 @@ flow_run:
 # The routed logic's plot from the GDS of the last make flow_run, drawn with KLayout's Python module
 routed_plot:
 	test -f "$(FLOW_RESULTS)/6_final.gds"
-	$(PYTHON_EXE) doc/plots/routed_logic.py $(FLOW_RESULTS)/6_final.gds $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp \
-	  doc/plots/routed_logic.png
+	$(PYTHON_EXE) doc/plots/routed_logic.py $(FLOW_RESULTS)/6_final.gds doc/plots/routed_logic.png
 
 # Every bench at every corner, recorded with its failures in doc/runs/corners.txt
 corners: all

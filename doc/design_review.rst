@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates. R32 to R36 came from a review of the loop after the two-core CI work, with numbers from clean-clone CI runs on 8 and 2 cores, short ngspice decks copied from them, one run of the stock OpenROAD flow on the logic, and a reading of the kit's model cards.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates. R32 to R36 came from a review of the loop after the two-core CI work, with numbers from clean-clone CI runs on 8 and 2 cores, short ngspice decks copied from them, one run of the stock OpenROAD flow on the logic, and a reading of the kit's model cards. R37 to R42 came from a review of the plan for the flow, the faults and the datasheet, with numbers from clean-clone CI runs on 8 and 2 cores, Icarus runs of the logic, the project's loop and noise models, and runs of the stock OpenROAD flow.
 
 The last column says whether that test exists in the repository today.
 
@@ -25,7 +25,7 @@ The last column says whether that test exists in the repository today.
      - Trim on the wrong gain. An undegenerated square-law V-to-I has a local gain from 0.15 to 2.1 times the window secant, so a loop locked near the top of the window reaches 14 MHz and 46° at ss. A ladder from vdd also moves the taps at 0.665 V.
      - serious
      - Degenerated V-to-I (local gain within ±10% of its average), window 0.30 to 0.50 V, trim from counts at mid ± 40 mV, the ±40 mV offsets made as ``iref`` times a resistor of the filter's kind so that the spreads of ``iref`` and R1 cancel.
-     - ``vco`` bench prints the worst ratio of local to average gain; ``loop_model`` sweeps the lock point after the logic's own trim
+     - ``make vco_gain`` (the ``vco`` bench with every code at the four taps, outside sign-off) prints the worst ratio of local to average gain; ``loop_model`` sweeps the lock point after the logic's own trim
      - yes
    * - R3
      - Band search aimed at the integer channel. N = 12.8 is searched at 3.0 GHz, 6.7% low, so the loop rails and ``cal_fail`` never rises. At 17.75 the wrong band is picked in about half of the alignments, and a plain binary search ends one code low.
@@ -241,8 +241,8 @@ The last column says whether that test exists in the repository today.
      - The modulator cannot run at band search's speed. At ff the search counts 12.8 on code 16 at 6.73 GHz, so the shortest ``fdiv`` cycle is 9 periods, 1.34 ns. With three 24-bit adders chained in one cycle the stock flow left −448 ps of setup slack at its slow corner (``shadow_frac`` to ``acc3[23]``, 1.87 ns), which the 2.6 ns constraint of R12 would have passed.
      - serious
      - ``mash3`` is pipelined so that a cycle holds one 24-bit adder, with the carries delayed to match and the noise transfer kept at (1 − z⁻¹)³. One SDC constrains ``fdiv`` at 1.34 ns at both corners, with the divider's sampling lead as output delay on the ratio bits.
-     - The logic bench's modulator sequence against the Python model and its mean ratio on the fraction grid; a recorded run of the stock flow at 1.34 ns at its slow and fast corners with a 5% derate
-     - yes (the logic bench's modulator check; the flow run is a record until the flow bench exists)
+     - The logic bench's modulator sequence against the Python model and its mean ratio on the fraction grid; the ``flow`` bench, the stock flow with ``fdiv`` at 1.34 ns at its slow and fast corners with a 5% derate
+     - yes (the logic bench's modulator check; the flow bench in CI)
    * - R33
      - Converting the bias to 20 nm gates moves every copied current: stacked, ``ivco`` falls from 343 to 255 µA at ss, and single devices raise ``icp`` from 9.9 to 14.0 µA at ff. ``band_high_end`` at ss and ``band_low_end`` at ff then miss, and the pump's error reaches the crossover directly.
      - serious
@@ -267,3 +267,39 @@ The last column says whether that test exists in the repository today.
      - The README says that device noise takes BSIM-CMG's defaults, and ``loop_model`` at tt prints the jitter with the oscillator's flicker at ten times as a sensitivity.
      - ``noise_budget.py`` with the flicker scaled, in ``loop_model`` at tt
      - yes
+   * - R37
+     - The four faults as planned put CI past its budget. A fault reruns its row's bench at every corner the row binds: the C2 slip on ``phase_margin`` reruns ``loop_model`` three times (1506 to 1639 CPU s), the band bits on ``band_overlap`` rerun ``vco`` three times (1353 to 1635 s), and the period slip reruns the flow (1123 to 1949 s, more at an impossible clock). With the benches (6583 to 7908 s) and the flow that is 196 to 252 CPU minutes, 98 to 142 minutes on 2 cores, against 150 and 120.
+     - serious
+     - The faults count in the budget, within 30 CPU minutes for the four, and each is aimed at the shortest check that catches it. The whole clean-clone run on 2 cores ends within 100 minutes.
+     - The README's CPU table with a column for the faults, from a clean-clone CI run restricted to 2 cores
+     - yes (the closing CI run of the flow and fault work)
+   * - R38
+     - ``signoff`` starts the benches in the order of their first row in the locked limits, which listed the oscillator first and the transistor loop and the flow last. On 2 cores ``loop_tran``'s three corners started after every other bench, so 127 CPU minutes took 76 minutes of wall time (1.67 busy cores), and a flow bench would start last of all.
+     - moderate
+     - The locked limits list the transistor loop, the routed logic, the loop model, then the oscillator, divider, pump and logic bench rows. No row or limit changed.
+     - A clean-clone run on 2 cores with the reordered rows
+     - yes (the closing CI run of the flow and fault work)
+   * - R39
+     - No unit slip of C2 fails ``phase_margin``. Through the loop and noise models at the tt trims, 1.16f lifts the crossover to 7.45 to 8.42 MHz and the margin to 72 to 74°, which passes. 1160p stops the ``vset`` preset, so ``loop_model`` exits at every corner before computing a margin, and a crash is no catch. With 1.16f the modulator's share of the jitter at 12.8 rises from 7.54 to 21.55 ps, about 21.9 ps in all against 20.
+     - serious
+     - The ``lpf`` fault plants 1.16f and fails ``integrated_jitter``, which binds tt alone, so it reruns one ``loop_model`` corner. A model run whose ``vctl`` leaves the rails is a failing calibration or step figure, not a crash of the bench, and the jitter is taken over the grid channels that locked, with their count.
+     - ``tests/test_lpf_c2_slip.py`` works both slips through ``model/loop_response.py`` and ``model/noise_budget.py``; ``tests/test_loop_model.py`` covers the rail failures; the ``lpf_c2_units`` fault in CI
+     - @R39@
+   * - R40
+     - A flow bench built on the old flow record can't give a failing figure: it exits 1 whenever a slack is negative or the router left violations, so the period fault and any real timing miss become a crash with no figures. ``logic_power`` asks for the typical corner at 250 MHz on the logic bench's activity, while the recorded run gave power at slow and fast with default activity. A routed run with a 1.34 ps clock costs the whole flow again.
+     - serious
+     - ``bench/flow.py`` prints each figure as ``name = number`` and exits 0 whenever the flow and OpenSTA ran and their reports parsed. Power comes from OpenSTA at the typical Liberty with both clocks at 4 ns and a VCD of the logic bench's locked case. The bench stops after the global route's repair when the setup slack there is worse than −10% of the ``fdiv`` cycle. The flow's ``make lvs`` fails as installed and is left out.
+     - ``tests/test_flow_reader.py``: a report with negative slack prints its figure and exits 0, a missing report or a power section without the typical corner exits 1; the ``flow_period_units`` fault in CI with its CPU
+     - yes
+   * - R41
+     - The modulator's restart can be missed. ``pll_seq`` raised ``modulator_hold`` for one ``refclk`` cycle and ``mash3`` samples it through two flip-flops on ``fdiv``. In Icarus, 400 restarts at random phases missed the hold 0 times at a 3.5 ns ``fdiv`` cycle, 25 at 4.2 ns, 68 at 4.8 ns and 64 at 5.0 ns.
+     - moderate
+     - ``modulator_hold`` is a four-phase handshake: ``pll_seq`` keeps it up until ``mash3``'s synchronised hold (``hold_ack``) comes back to ``refclk`` through two flip-flops, and raises it again only after that acknowledge has fallen.
+     - The logic bench's ``restarts`` case: 400 restarts at random phases with ``fdiv`` at 4.8 ns, each hold and the ratios checked against ``model/mash.py`` (60 of 400 missed before the fix, none after; the case also passes at 1.34, 3.1, 7.2 and 12 ns)
+     - yes
+   * - R42
+     - The lock verdict fails a loop that settles to a steady offset. At ff, 125 °C and 0.665 V the settling run shows no slip, no ratio error, ``vctl`` 0.373 V and a correct pair, and settles to −4.40 ps, whose 8-cycle means reach −5.77 ps, so ``locked`` is 0 and the later-window rerun adds 596 CPU s for nothing.
+     - moderate
+     - The verdict keeps its ±5 ps bound, but its record gives the steady offset (the judged window's mean) apart from the wander about it, and the later-window rerun happens only when the wander has not settled. Holding the nominal loop's static offset within 3 ps at every corner and crossing belongs to the 20 nm rework.
+     - ``tests/test_lock.py``: a settled record with a −4.4 ps offset fails on its offset and is not rerun, a ringing or unsettled record still fails; ``loop_tran`` at the four crossings after the 20 nm rework
+     - yes for the verdict's tests; the 3 ps target and the crossings belong to the 20 nm rework

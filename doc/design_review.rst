@@ -284,7 +284,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - The ``lpf`` fault plants 1.16f and fails ``integrated_jitter``, which binds tt alone, so it reruns one ``loop_model`` corner. A model run whose ``vctl`` leaves the rails is a failing calibration or step figure, not a crash of the bench, and the jitter is taken over the grid channels that locked, with their count.
      - ``tests/test_lpf_c2_slip.py`` works both slips through ``model/loop_response.py`` and ``model/noise_budget.py``; ``tests/test_loop_model.py`` covers the rail failures; the ``lpf_c2_units`` fault in CI
-     - @R39@
+     - yes
    * - R40
      - A flow bench built on the old flow record can't give a failing figure: it exits 1 whenever a slack is negative or the router left violations, so the period fault and any real timing miss become a crash with no figures. ``logic_power`` asks for the typical corner at 250 MHz on the logic bench's activity, while the recorded run gave power at slow and fast with default activity. A routed run with a 1.34 ps clock costs the whole flow again.
      - serious

@@ -39,7 +39,7 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.39 ps | | | `loop_model` | model with measured noise, estimate |
 
-Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic has one recorded run of the stock OpenROAD flow (Control logic below) but no flow bench yet, so its slack, routing and power rows are open. Every open row is in `signoff/pending` with its reason.
+Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic's slack, routing and power rows come from the `flow` bench, the stock OpenROAD flow on the logic with OpenSTA on the routed netlist (Control logic below). Every open row is in `signoff/pending` with its reason.
 
 The clean-clone CI run on commit efc4b48 ended in SIGNOFF OPEN (20 of 24 specification and project rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. Against the run of 44054d5, the `vco`, `pump` and `logic` benches gave the same figures; `loop_model` reads band search's codes at 3 ps and gave the same bands and trims with the crossover within 0.11 MHz, the margin within 0.1° and the jitter at 8.39 ps against 8.35 ps. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.00 ps over its 32 judged cycles, rms 7.33 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) 1.49 ps, 5.91 ps, 220 ns, 0.383 V; at ff (band 5, trim 19) 2.36 ps, 8.51 ps, 164 ns, 0.447 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it). At ff the band moved from 6 to 5 when the control window became 3/7 to 5/7 of the supply, whose centre there is 0.42 V (`doc/failures/loop-window-volts.md`).
 
@@ -99,7 +99,11 @@ The logic runs on `refclk` except the modulator, which runs on `fdiv`. After `en
 
 The sequencer holds the modulator through a four-phase handshake. `mash3` returns its synchronized hold as `hold_ack`, which `pll_ctrl` brings back to `refclk` through two flip-flops, and the sequencer keeps `modulator_hold` asserted until that acknowledge is seen, and raises it again only after the acknowledge of the last release has fallen. The hold used to last one reference cycle, which the modulator missed on 60 of 400 restarts with `fdiv` at 4.8 ns (logic bench of commit 06cfff0, RTL, `doc/runs/logic_restarts_before.txt`), and in lock the `fdiv` cycle runs up to 5.0 ns at 12.8. With the handshake the restarts case takes all 400 holds and every sequence follows the model (logic bench of commit 68f5265, `doc/runs/logic_tt.txt`), and so do 100 restarts each at 1.34, 3.1, 7.2 and 12 ns (`doc/runs/logic_restarts_cycles.txt`).
 
-The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with 500 ps of output delay on the ratio bits: the divider's sampling lead of 445 ps at ff and 55 ps for its swallow flip-flop's setup. The `mmd` bench's late run reads both numbers from the SDC and changes the bits at the latest time they allow; with 450 ps it miscounted at ff (`doc/failures/mmd-late-run-sdc-setup.md`). One run of the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate (`make flow_run`, `doc/runs/flow_mash3.txt`, 2026-12-24, routed netlist timed by OpenSTA) left +104.6 ps of setup slack at the slow corner and +537.4 ps at the fast corner, +48.7 ps and +21.3 ps of hold slack, no route violations, 5,493 cells and 1,278 µm² of core, and took 1,123 CPU s on 3 threads beside two single-threaded ngspice runs; the earlier run with 450 ps took 1,949 CPU s for the same slacks. The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`). That run is a record, not a bench: the flow's rows stay pending until the flow bench exists.
+The modulator `mash3` is a third-order MASH 1-1-1 pipelined so that each `fdiv` cycle holds one 24-bit adder: each accumulator adds the registered sum of the one before, and the first two carries are delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators as the same modulator with chained adders stands two edges after its reset, so the ratio sequence is exactly the chained one from every reset and hold release (`doc/failures/mash3-pipeline-start-phase.md`). `model/mash.py` follows the RTL cycle for cycle, and the logic bench holds the two against each other over 65,536 cycles on each grid fraction, with the mean ratio on the grid. The pipeline is there because band search drives the modulator at the oscillator's fastest counted frequency: at ff it counts 12.8 on code 16 at 6.73 GHz, so the shortest `fdiv` cycle is 9 periods, 1.34 ns. `flow/pll_ctrl.sdc` constrains `fdiv` at 1.34 ns at both of the flow's corners, with 500 ps of output delay on the ratio bits: the divider's sampling lead of 445 ps at ff and 55 ps for its swallow flip-flop's setup. The `mmd` bench's late run reads both numbers from the SDC and changes the bits at the latest time they allow; with 450 ps it miscounted at ff (`doc/failures/mmd-late-run-sdc-setup.md`). The `flow` bench (`bench/flow.py`) runs the stock ASAP7 OpenROAD flow on `pll_ctrl` with that SDC and a 5% derate, on as many cores as the bench is given, then OpenSTA on the routed netlist at the slow and fast corners and, for power, at the typical corner with both clocks at 4 ns (250 MHz) and the activity of a VCD that the logic bench dumps over 4 µs after lock at 16 + 1/3. It prints each figure as a `name = number` line and exits 0 whenever the flow and OpenSTA ran and their reports parsed, so a timing miss is a failing row, not a crash; a missing or unreadable report exits 1. When the setup slack after the global route's repair is worse than a tenth of the `fdiv` cycle below zero, it stops there and prints that slack with its stage, since detailed routing, 70% of the flow's CPU, repairs nothing. In `make flow_run` of commit 40ee06f (`doc/runs/flow_bench.txt`, routed netlist timed by OpenSTA, 2 cores) the routed logic left +135.0 ps of setup slack at the slow corner (+87.9 ps after the global route) and +537.1 ps at the fast corner, +48.3 ps and +20.9 ps of hold slack, no route violations, 0.513 mW at the typical corner, 5,466 cells and 1,279.8 µm² of core, in 1,199 CPU s; the VCD set 692 of its 696 flip-flops. The flow's `make lvs` fails as installed and is left out, so the routed logic has no LVS. `make routed_plot` draws the routed GDS of the last `make flow_run` with KLayout (`doc/plots/routed_logic.py`). The flow configuration leaves the platform's adder map empty, because the kit's full-adder cells chained into a ripple that missed the cycle (`doc/failures/flow-mash3-first-stage-ripple.md`).
+
+![Routed logic](doc/plots/routed_logic.png)
+
+The routed logic of `make flow_run` at commit 40ee06f, 38 × 38 µm, drawn from its GDS by `doc/plots/routed_logic.py` (the routed layout, metals M1 to M6 over the cells).
 
 The register bus is synchronous to `refclk`. Reads are registered, so `rdata` shows the address of the previous cycle.
 

@@ -15,7 +15,7 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit efc4b48, run as `signoff run signoff/pll.toml` on a machine with 8 cores. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 49a9b26, run as `signoff run signoff/pll.toml` on 2 cores of an 8-core machine (`taskset -c 0,1`, empty HOME), unless a row names another run. "Schematic" means transistors simulated from the SPICE netlists with 0.15 fF on every internal net, and no extracted layout. "Model" means the real-number loop model fed from that corner's own block simulations. Each row's bench can be run alone as `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The specification's ±15% spread of resistors and capacitors rides on the parameters `rfac` and `cfac`, which every netlist reads: 1.15 at ss and 0.85 at ff. On ASAP7 a corner's `res` can only be `typ`, so sign-off prints "no corner sets res", and that note is expected.
 
@@ -38,10 +38,15 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −4
 | IP power in lock, analog | ≤ 16 mW | 5.49 | | | `loop_tran` | schematic |
 | Logic bench failures, calibration-failure case, unknowns after reset | 0, 1, 0 | 0, 1, 0 | | | `logic` | RTL around the model |
 | Integrated jitter, 10 kHz to 125 MHz, worst grid channel (12.8) | ≤ 20 ps (stretch 14) | 8.39 ps | | | `loop_model` | model with measured noise, estimate |
+| Logic setup slack, worst of the flow's slow and fast corners, `fdiv` at 1.34 ns | ≥ 0 | +135.0 ps (slow; +537.1 fast) | | | `flow` | routed logic, OpenSTA |
+| Logic hold slack, worst of the flow's slow and fast corners | ≥ 0 | +20.9 ps (fast; +48.3 slow) | | | `flow` | routed logic, OpenSTA |
+| Logic route violations | 0 | 0 | | | `flow` | routed logic |
+| Logic power at the typical corner, 250 MHz, logic bench's activity | ≤ 16 mW | 0.513 mW | | | `flow` | routed logic, OpenSTA |
+| IP power in lock, analog and logic (goal) | ≤ 16 mW | 6.00 | | | `loop_tran`, `flow` | sum of the two rows |
 
 Integrated jitter is an estimate from simulated impulse sensitivities and device noise, described under Noise and jitter below. The logic's slack, routing and power rows come from the `flow` bench, the stock OpenROAD flow on the logic with OpenSTA on the routed netlist (Control logic below). Every open row is in `signoff/pending` with its reason.
 
-The clean-clone CI run on commit efc4b48 ended in SIGNOFF OPEN (20 of 24 specification and project rows passed), with every miss on the pending list, and `loop_tran` locked at all three corners. Against the run of 44054d5, the `vco`, `pump` and `logic` benches gave the same figures; `loop_model` reads band search's codes at 3 ps and gave the same bands and trims with the crossover within 0.11 MHz, the margin within 0.1° and the jitter at 8.39 ps against 8.35 ps. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.00 ps over its 32 judged cycles, rms 7.33 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) 1.49 ps, 5.91 ps, 220 ns, 0.383 V; at ff (band 5, trim 19) 2.36 ps, 8.51 ps, 164 ns, 0.447 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it). At ff the band moved from 6 to 5 when the control window became 3/7 to 5/7 of the supply, whose centre there is 0.42 V (`doc/failures/loop-window-volts.md`).
+The clean-clone CI run on commit 49a9b26 ended in SIGNOFF PASS: 24 of 24 specification and project rows, the one goal and 4 of 4 planted faults, with `loop_tran` locked at all three corners. Every row's figure equals that of the run of efc4b48 to the digits shown, except the flow's rows, which that run did not have; the `vco` bench now reads each band at the window ends alone, which moved two figures below that no row judges. The settling run, with the oscillator, buffer and divider as stand-ins fitted at the corner, locked at tt (band 12, trim 19) with a worst 8-cycle mean of 2.00 ps over its 32 judged cycles, rms 7.33 ps, settled at 184 ns, `vctl` 0.403 V; at ss (band 22, trim 20) 1.49 ps, 5.91 ps, 220 ns, 0.383 V; at ff (band 5, trim 19) 2.36 ps, 8.51 ps, 164 ns, 0.447 V. Its judged window runs from 320 to 448 ns, and a run that has not settled by 320 ns is run once more with the window at 640 ns (none needed it). At ff the band moved from 6 to 5 when the control window became 3/7 to 5/7 of the supply, whose centre there is 0.42 V (`doc/failures/loop-window-volts.md`).
 
 The transistor loop is judged on a pair of ten-cycle runs from the settling run's state and the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. That half-difference must speed the oscillator up when the reference leads, and its own phase error must follow the model's half-difference, run from the same state and first-pair phases, within 6 ps (20% of the offset) at every cycle. A loop with an inverted or zero oscillator gain fails that verdict (`tests/test_loop_tran_pair.py`). In the CI run the pair started at +30.8/−29.2, +31.1/−28.9 and +30.0/−30.0 ps (tt, ss, ff), counted every divider period right, and its half-difference went from 30.0 ps to −2.02, −0.99 and −3.13 ps, against the model's −2.10, −1.08 and −2.81 ps, a largest difference of 0.57, 0.91 and 1.00 ps. The half-difference in output frequency rose by 3.46, 3.37 and 3.56 MHz on average. The start was moved onto the channel by −3.44 mV at ss and −0.46 mV at ff; at tt it was within 0.02% of the channel and stayed. The model, with the nominal pump, differs from the settling run by 13.3%, 11.3% and 17.4% of the step.
 
@@ -56,9 +61,9 @@ Other figures of the block benches (schematic, same run):
 | Largest step between adjacent codes | 4.33% | 3.09% | 5.33% | `vco` |
 | Narrowest fine range | 12.7% | 10.1% | 15.0% | `vco` |
 | Fine-tuning gain near 4.1 GHz | 2.98 GHz/V | 2.67 GHz/V | 3.42 GHz/V | `vco` |
-| Local gain against the window average (plan ±10%) | 0.87 to 1.12 | 0.71 to 1.15 | 0.78 to 1.14 | `vco` |
-| Frequency change for a 3% lower `iref` | −1.38% | −1.33% | −1.48% | `vco` |
-| Oscillator power | 4.63 mW | 4.35 mW | 5.09 mW | `vco` |
+| Local gain against the window average (plan ±10%) | 0.87 to 1.12 | 0.71 to 1.15 | 0.78 to 1.14 | `vco` of efc4b48; now `make vco_gain` (tt: `doc/runs/vco_gain_tt.txt`) |
+| Frequency change for a 3% lower `iref` | −1.43% | −1.30% | −1.47% | `vco` |
+| Oscillator power | 4.66 mW | 4.32 mW | 5.15 mW | `vco` |
 | Up/down mismatch over the window, worst of 10 seeds (plan 3%) | 1.57% | 1.44% | 1.88% | `pump` |
 | Divider sampling lead before its output edge, at the bench's clock | 0.491 ns at 6.120 GHz | 0.570 ns at 5.280 GHz | 0.444 ns at 6.728 GHz | `mmd` |
 | Ratio bits ahead of the sampling edge when changed at the SDC's latest, on ratio 9 | 139.8 ps | 294.3 ps | 53.2 ps | `mmd` |
@@ -79,19 +84,30 @@ The plots are made by `doc/plots/tuning.py` from the `vco_table.csv` of the `vco
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit efc4b48 (tt, ss, ff), and in brackets that of commit 0714abc an hour earlier on the same machine:
+CPU seconds a corner in the clean-clone CI run of commit 49a9b26, on 2 cores (`taskset -c 0,1`, empty HOME), as each bench printed its `cpu_s`, and in brackets that of the 8-core run of commit efc4b48:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 856 (1073) | 874 (1069) | 947 (1129) | 2677 (3271) |
-| `loop_model` | 1050 (1348) | 248 (398) | 208 (311) | 1506 (2056) |
-| `vco` | 447 (536) | 517 (604) | 389 (482) | 1353 (1623) |
-| `mmd` | 230 (314) | 227 (288) | 242 (324) | 699 (926) |
-| `pump` | 87 (111) | 85 (106) | 130 (154) | 302 (372) |
-| `logic` | 46 (50) | | | 46 (50) |
-| All | | | | 6583, 109.7 minutes (8298, 138.3 minutes) |
+| `loop_tran` | 935 (856) | 937 (874) | 1092 (947) | 2964 (2677) |
+| `loop_model` | 1186 (1050) | 295 (248) | 227 (208) | 1709 (1506) |
+| `vco` | 358 (447) | 384 (517) | 347 (389) | 1090 (1353) |
+| `mmd` | 282 (230) | 264 (227) | 304 (242) | 850 (699) |
+| `pump` | 113 (87) | 130 (85) | 157 (130) | 400 (302) |
+| `logic` | 59 (46) | | | 59 (46) |
+| `flow` (2 threads, one corner) | 1358 | | | 1358 |
+| All benches and the flow | | | | 8428, 140.5 minutes |
 
-The plan's budget is 150 CPU minutes summed with the flow's, with no bench corner over 45 minutes, so that CI fits a 2-core machine, and the benches other than the flow are held to 125 minutes. The run of efc4b48 summed 109.7 minutes and its largest corner was `loop_model` at tt (17.5 minutes). That figure flatters the changes: the `vco`, `pump` and `logic` benches ran the same code in both runs and took 0.83 times their CPU of the run of 0714abc, so at that run's speed the sum would be about 132 minutes, over 125. The run of 0714abc had taken the kicks to 200 steps a cycle, dropped the kick run without charge, run the `mmd` sequences once at the faster clock and dropped the pump bench's unread charge curve (138.3 minutes, against 151.8 for 44054d5). The run of efc4b48 added a relative tolerance of 0.2% on the settling run and the divider decks, band search's codes in `loop_model` at 3 ps and the half-charge kick check on ten kicks. The stock flow on the logic took 1,123 and 1,949 CPU s in its two recorded runs, so with the flow the sum lies between about 128 and 164 minutes against the 150 of the plan, which stays pending until the flow runs in CI. The whole CI run took about 1,430 s (24 minutes) of wall time on 8 cores. Run times vary two- to threefold between machines.
+The four planted faults in the same run, each the `cpu_s` of its rerun on the patched copy:
+
+| Fault | Slip | Caught by | CPU s |
+|---|---|---|---|
+| `lpf_c2_units` | C2 written as 1.16f | `integrated_jitter` at 21.43 ps (one `loop_model` corner, tt) | 1162 |
+| `flow_period_units` | `fdiv`'s period written as 1.34, which ASAP7 reads in ps | `logic_setup_slack` at −1115.1 ps, the bench stopped after global route | 428 |
+| `band_search_half` | band search keeps the wrong half | `logic_bench` with 10 failures | 52 |
+| `vco_band_bits` | the band bits wired in reverse | `tests/test_vco_band_order.py` says "band order falls" (codes 15 and 16 on transistors at tt) | 12 |
+| All | | | 1654, 27.6 minutes |
+
+The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 49a9b26 summed 140.5 minutes over the benches and the flow, its largest corner was the flow (22.6 minutes), its faults summed 27.6 minutes, and the whole `.ci/run` took 88.1 minutes of wall time (1:28:06 by `/usr/bin/time`, 195% of a core on average): 3.2 minutes to install, build and run the tests, 70.5 for the rows, 14.4 for the faults. Against the 8-core run of efc4b48, `loop_tran`, `mmd` and `pump` took 1.11 to 1.32 times their CPU with the same decks, so two busy cores run slower than eight lightly loaded ones; `vco` took 0.81 times, since it now reads each band at the window ends alone and leaves the local gain to `make vco_gain`. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
 
 ## Control logic and registers
 

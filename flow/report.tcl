@@ -1,19 +1,6 @@
 # Slack of the routed logic at one corner, with only that corner's Liberty loaded (sta flow/report.tcl)
-foreach name {FLOW_RESULTS FLOW_SDC FLOW_CORNER FLOW_LIBS} {
-  if {![info exists ::env($name)]} {
-    puts "report: $name is not set"
-    exit 1
-  }
-}
-
-foreach library $::env(FLOW_LIBS) {
-  read_liberty $library
-}
-read_verilog $::env(FLOW_RESULTS)/6_final.v
-link_design pll_ctrl
-read_sdc $::env(FLOW_SDC)
-read_spef $::env(FLOW_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
+read_routed report {}
 
 set corner $::env(FLOW_CORNER)
 puts "corner $corner"

@@ -206,6 +206,17 @@ routed_plot:
 	test -f "$(FLOW_RESULTS)/6_final.gds"
 	$(PYTHON_EXE) doc/plots/routed_logic.py $(FLOW_RESULTS)/6_final.gds doc/plots/routed_logic.png
 
+# The datasheet, the README's results and the tuning and lock plots from one sign-off run folder, e.g.
+# make datasheet RUN=/tmp/ci/build/signoff/pll RUN_NAME="clean-clone CI run of commit 49a9b26 on 2 cores"
+RUN ?= build/signoff/pll
+.PHONY: datasheet
+datasheet: $(PACKAGES)
+	test -n '$(RUN_NAME)' || { echo "RUN_NAME must name the run" >&2; exit 1; }
+	$(PYTHON) doc/tables/datasheet.py $(RUN) '$(RUN_NAME)'
+	$(PYTHON) doc/plots/tuning.py $(RUN)/spec/vco/tt/vco_table.csv doc/plots/tuning_tt.png \
+	  "tt, window ends, $(RUN_NAME) (schematic)"
+	$(PYTHON) doc/plots/lock.py $(RUN)/spec/loop_tran/tt doc/plots/lock_tt.png "tt, $(RUN_NAME) (schematic, stand-ins)"
+
 # Every bench at every corner, recorded with its failures in doc/runs/corners.txt
 corners: all
 	$(SIM) vco mmd pump loop_tran --corner tt,ss,ff --out build/signoff/corners | tee doc/runs/corners.txt

@@ -38,7 +38,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - Bandwidth is the open-loop crossover. The datasheet gives the −3 dB frequency beside it.
      - Known-answer test of the noise budget: the nominal loop gives 8.0 MHz and 56°
-     - yes; the ``loop_response`` test gives 7.98 MHz and 56.4°, and the noise budget takes its loops from ``loop_response``
+     - yes; the ``loop_response`` test gives 7.98 MHz and 56.4°, and the noise budget takes its loops from ``loop_response``. The datasheet gives the −3 dB bandwidth of the widest channel beside the crossover at each corner, from ``loop_model``
    * - R5
      - Modulator jitter under-budgeted. Through this filter the MASH term integrates to about 8 ps at 3.2 GHz, and it grows as the square of the crossover.
      - moderate
@@ -170,7 +170,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - Loss of lock restarts calibration. The temperature step that a calibrated loop holds is stated.
      - Logic bench: loss of lock and recalibration; ``vco`` bench at the crossings for the drift
-     - yes; the logic bench recalibrates after loss of lock, and ``make drift`` gives +8.0% and −7.1% at most over the codes that serve 3.2 to 4.8 GHz at tt, with every grid channel holding lock at least 38 °C colder and 76.5 °C hotter than where it was calibrated
+     - yes; the logic bench recalibrates after loss of lock, and ``make drift`` gives +8.0% and −7.1% at most over the codes that serve 3.2 to 4.8 GHz at tt, with every grid channel holding lock at least 38 °C colder and 76.5 °C hotter than where it was calibrated, as the datasheet states
    * - R21
      - Oscillator noise. An impulse-sensitivity estimate gives about −70.5 dBc/Hz at 1 MHz from 4.09 GHz at 0.45 mW, about 9 ps rms through the loop before the modulator's share.
      - serious
@@ -264,7 +264,7 @@ The last column says whether that test exists in the repository today.
    * - R36
      - The noise figures rest on the simulator's default noise parameters, because the kit's model cards leave their noise section empty, while the README named the oscillator's flicker source as if it were a kit fact.
      - minor
-     - The README says that device noise takes BSIM-CMG's defaults, and ``loop_model`` at tt prints the jitter with the oscillator's flicker at ten times as a sensitivity.
+     - The datasheet says that device noise takes BSIM-CMG's defaults, and ``loop_model`` at tt prints the jitter with the oscillator's flicker at ten times as a sensitivity, which the datasheet gives.
      - ``noise_budget.py`` with the flicker scaled, in ``loop_model`` at tt
      - yes
    * - R37

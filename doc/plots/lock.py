@@ -20,7 +20,7 @@ def main(folder, output, label):
     keep = waves[:, 0] >= start - 5e-9
     top.plot((waves[keep, 0] - start) * 1e9, waves[keep, 1], linewidth=0.6)
     top.set_ylabel("vctl (V)")
-    top.set_title(f"Settling run, 16 + 1/3, 200 ps phase step, {label}", fontsize=10)
+    top.set_title(f"Settling run, 16 + 1/3, 200 ps phase step\n{label}", fontsize=9)
     top.grid(alpha=0.3)
 
     bottom.plot((error[:, 0] - start) * 1e9, error[:, 1] * 1e12, ".", markersize=2, color="0.6",

@@ -18,9 +18,9 @@ def main(table, output, label):
         axes.plot(band["vctl_v"], band["f_hz"] / 1e9, marker=".", linewidth=0.8,
                   color=plt.cm.viridis(code / 31))
     axes.axhspan(3.2, 4.8, color="0.9", zorder=0)
-    axes.set_xlabel("vctl (V), at the four vset taps, fed from bias and read once settled")
+    axes.set_xlabel("vctl (V) at the vset taps that the table holds, read once settled")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator bands 0 to 31, {label}", fontsize=10)
+    axes.set_title(f"Oscillator bands 0 to 31\n{label}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -1,0 +1,347 @@
+<!-- Made by doc/tables/datasheet.py from doc/datasheet.md.in and the run folder of the clean-clone CI run of commit 49a9b26 on 2 cores. Edit the template and run make datasheet. -->
+# bedframe-pll datasheet
+
+bedframe-pll is a fractional-N clock generator for the core and fabric clocks of a system-on-chip, on ASAP7 low-threshold FinFETs. It multiplies a 250 MHz reference by any N from 12.8 to 19.2 in steps of 2^-24, so its output covers 3.2 to 4.8 GHz. The oscillator is a gyrator-C active inductor with no spiral: 32 coarse bands come from binary-weighted triode legs, and the loop tunes within a band through the gyrator's bias current. The loop is third order and type II, with an 8 MHz crossover set by the logic's own pump trim. The IP calibrates itself after `enable` is written and reports lock through a register and a pin.
+
+```
+ refclk ──►┌─────┐ up/dn ┌────┐ vctl ┌─────┐ outp/n ┌──────────┐   clkout
+           │ pfd ├──────►│ cp ├──┬──►│ vco ├───────►│ cml2cmos ├──┬──────►
+   ┌──────►└──▲──┘       └─▲──┘  │   └──▲──┘        └──────────┘  │
+   │ fdiv  hold            │trim │ lpf  │ band                      │
+   │                       │     │ vset │                           │
+   │   ┌───────────────────┴─────┴──────┴─── pll_ctrl ◄── register bus
+   └───┤ mmd (4 × div23 + extension) ◄── n[4:0] ◄── mash3 ◄─ fdiv  │
+       └───────────────────────────────────────────────────────────┘
+```
+
+The analog blocks are transistor-level SPICE subcircuits and the control logic is SystemVerilog. This is a pre-layout design: no analog block is drawn, and every figure below comes from simulation of the schematic, from the real-number loop model fed by those simulations, or from the routed logic. Each table says which. Unless a figure names another run, it comes from the clean-clone CI run of commit 49a9b26 on 2 cores.
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 0.70 V | 25 °C | nominal |
+| ss | slow | 0.665 V | 125 °C | +15% |
+| ff | fast | 0.735 V | −40 °C | −15% |
+
+The reference is a 250 MHz clock and `iref` a 10 µA current into the IP. Every internal net carries an estimated 0.15 fF of wire. Mismatch is drawn as a threshold offset of σ = 15 mV/√nfin on every transistor, with 10 fixed seeds wherever matching sets a row.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| `refclk` | in | | 250 MHz reference. Clocks the logic and the register bus |
+| `rst_n` | in | async | Active-low reset. Released into `refclk` through two flip-flops |
+| `addr[3:0]`, `wdata[31:0]`, `we` | in | `refclk` | Register write port |
+| `rdata[31:0]` | out | `refclk` | Register read data, one cycle after `addr` |
+| `locked` | out | `refclk` | High while the lock detector reports lock |
+| `cal_fail` | out | `refclk` | High when no band covers the channel. The sequencer holds until the next restart |
+| `clkout` | out | | 3.2 to 4.8 GHz, rail to rail. Not valid until `locked` |
+| `iref` | in | | 10 µA bias current, sunk by the IP |
+| `vdd`, `vss` | supply | | 0.7 V ±5% |
+
+## Registers
+
+The register bus is synchronous to `refclk`. Reads are registered, so `rdata` shows the address of the previous cycle.
+
+| Address | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 control | `enable` | 0 | RW | 0 | 1 calibrates and locks, 0 holds the loop open. A write with `enable` set restarts calibration |
+| 0 | `band_force` | 1 | RW | 0 | Skip the band search and use `band_value` |
+| 0 | `trim_force` | 2 | RW | 0 | Skip the trim and use `trim_value` (below 8 is applied as 8) |
+| 0 | `band_value` | 12:8 | RW | 16 | Forced band code |
+| 0 | `trim_value` | 20:16 | RW | 19 | Forced trim code |
+| 1 channel | `n_frac` | 23:0 | RW | 0 | Fraction of N in units of 2^-24 |
+| 1 | `n_int` | 28:24 | RW | 16 | Integer part of N. A word outside 12.8 to 19.2, or with bits 31:29 set, sets `chan_err` and is not applied. A good word clears `chan_err` and, when enabled, restarts calibration |
+| 2 status | `locked`, `cal_fail`, `chan_err` | 0, 1, 2 | RO | 0 | Lock, calibration failure, rejected channel |
+| 2 | `state` | 6:4 | RO | 0 | 0 idle, 1 preset, 2 band search, 3 trim, 4 close, 5 lock wait, 6 locked, 7 fail |
+| 2 | `band`, `trim` | 12:8, 20:16 | RO | 16, 19 | Codes driven to the oscillator and the pump |
+| 3 | `trim_constant` | 15:0 | RW | 2500 | Trim = round(constant / count difference). A write while enabled restarts calibration |
+| 4 measure | `difference`, `phase` | 15:0, 23:16 | RO | 0 | Last trim count difference, and the lock detector's signed phase count |
+| 5 to 15 | | | | 0 | Read zero, writes ignored |
+
+## Start-up and calibration
+
+After reset the loop is open, with band 16 and `vctl` held 40 mV below the window's midpoint, and the channel is N = 16. A typical start is:
+
+1. Release `rst_n` with `refclk` running and `iref` applied.
+2. Write the channel (address 1). Read the status word: `chan_err` set means the word was refused and the previous channel still stands.
+3. Write `enable` (address 0, bit 0).
+4. Wait for `locked`. From the `enable` write to `locked` takes at most 55.7 µs at tt, 55.8 µs at ss and 55.7 µs at ff over the channel grid (model with the logic).
+5. If `cal_fail` rises instead, no band covers the channel at this corner. The loop stays open until the next restart.
+
+The sequencer first holds `vctl` on the tap 40 mV below the window's midpoint and the modulator at its start. Band search then counts `fdiv` against the reference, with the modulator running on the channel word, and keeps the band that holds the channel with two counts of margin nearer its centre. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the pump current so that the loop gain, and with it the crossover, is the same on every band. The loop then closes, and the lock detector reports lock after 32 windows of 64 cycles whose phase count stays within ±2. During band search and trim `clkout` steps through bands from below 3.2 GHz up to band search's fastest clock, 6.73 GHz at ff, so it must be gated until `locked` is high.
+
+A channel write while enabled, or a phase count beyond ±4 in lock, starts calibration again, and `locked` falls on the next reference cycle. The control window of `vctl` is 3/7 to 5/7 of the supply, so it follows the supply.
+
+## Performance
+
+Every row of the specification and of the project at each corner, from the clean-clone CI run of commit 49a9b26 on 2 cores. "Schematic" means the transistors of the SPICE netlists with 0.15 fF on every internal net. "Model" means the real-number loop model around the real logic, fed from that corner's own block simulations. Limits marked stretch are printed and gate nothing, and "reported" rows have no limit.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest band's low end, worst of 10 seeds (`band_low_end`) | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | schematic |
+| Highest band's high end, worst of 10 seeds (`band_high_end`) | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | schematic |
+| Least overlap of adjacent bands, worst of 10 seeds (`band_overlap`) | ≥ 0.334 | 0.7388 | 0.7926 | 0.6877 | schematic |
+| Divider ratio errors, ratios 9 to 23 at band search's fastest clock (`divider_ratio`) | ≤ 0 | 0 | 0 | 0 | schematic |
+| Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 16.9 | 17.2 | 16.5 | schematic |
+| Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −77.6 |  | schematic |
+| Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −77.6 |  | schematic |
+| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.8 | −45.1 | −42.4 | model |
+| Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 56.0 | 54.8 | model |
+| Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 7.34 | 6.78 | 7.61 | model |
+| Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 7.60 | 7.15 | 7.86 | model |
+| Grid channels where calibration fails (`calibration`) | ≤ 0 | 0 | 0 | 0 | model with the logic |
+| Longest time from enable to lock (`lock_time`) | reported | 55.7 | 55.8 | 55.7 | model with the logic |
+| Closed loop locks on 16 + 1/3, typical corner (`lock_typical`) | ≥ 1 | 1 |  |  | schematic |
+| Closed loop locks on 16 + 1/3 (`lock_corners`) | ≥ 1 | 1 | 1 | 1 | schematic |
+| Model against the transistor loop after a phase step (`model_agreement`) | ≤ 20 % | 13.3 | 11.3 | 17.4 | model against schematic |
+| Transistor loop's gain against the model's (project row) (`loop_gain_ratio`) | 0.9 to 1.1 | 0.9864 | 0.9659 | 1.043 | model against schematic |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (`integrated_jitter`) | ≤ 20 ps | 8.39 |  |  | model, estimate |
+| Integrated jitter, stretch (`integrated_jitter_stretch`) | ≤ 14 ps, stretch | 8.39 |  |  | model, estimate |
+| IP power in lock, analog (`ip_power`) | ≤ 16 mW | 5.49 |  |  | schematic |
+| Logic power, 250 MHz, activity of the locked loop (`logic_power`) | ≤ 16 mW | 0.513 |  |  | routed logic |
+| Logic setup slack, worst of slow and fast, fdiv at 1.34 ns (`logic_setup_slack`) | ≥ 0 ps | +135.0 |  |  | routed logic |
+| Logic hold slack, worst of slow and fast (`logic_hold_slack`) | ≥ 0 ps | +20.9 |  |  | routed logic |
+| Logic route violations (`logic_route_violations`) | ≤ 0 | 0 |  |  | routed logic |
+| Logic core area (`logic_area`) | reported | 1279.8 |  |  | routed logic |
+| Logic bench failures (`logic_bench`) | ≤ 0 | 0 |  |  | RTL around the model |
+| Calibration failure flagged where no band covers the channel (`logic_calibration_failure`) | ≥ 1 | 1 |  |  | RTL around the model |
+| Unknown outputs after reset, Icarus (`logic_reset`) | ≤ 0 | 0 |  |  | RTL |
+
+Integrated jitter is an estimate from simulated impulse sensitivities and device noise (Noise and jitter below). The closed loop on transistors is shown by two runs at each corner: a settling run from a 200 ps phase step with the oscillator and divider as stand-ins fitted at that corner, and ten reference cycles on transistors alone from lock, started 30 ps ahead and 30 ps behind. `model_agreement` is the largest difference between the settling run and the model from the same start, as a share of the step. The loop's bandwidth is its open-loop crossover. The closed-loop −3 dB bandwidth is about 1.6 times higher:
+
+| Bandwidth | tt | ss | ff |
+|---|---|---|---|
+| Crossover, open loop, over the channel grid (MHz) | 7.34 to 7.60 | 6.78 to 7.15 | 7.61 to 7.86 |
+| Closed-loop −3 dB, widest channel (MHz) | 12.20 | 11.68 | 12.36 |
+
+In the settling run the loop locked on band 12 with trim 19 at tt, with a worst 8-cycle mean phase error of 2.00 ps and 7.33 ps rms over the 32 judged cycles, and `vctl` at 0.403 V. At ss the figures were 1.49 ps, 5.91 ps and 0.383 V, and at ff 2.36 ps, 8.51 ps and 0.447 V. The transistor pair's half-difference fell from 30.0 ps to −2.02 ps at tt in ten cycles, against −2.10 ps in the model.
+
+Other block figures, schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest frequency step between adjacent codes (%) | 4.33 | 3.09 | 5.33 |
+| Narrowest fine range (%) | 12.7 | 10.1 | 15.0 |
+| Fine-tuning gain near 4.1 GHz (MHz/V) | 2983 | 2665 | 3417 |
+| Frequency change for a 3% lower `iref` (%) | −1.43 | −1.30 | −1.47 |
+| `clkout` duty cycle (%) | 49.9 | 49.9 | 50.0 |
+| Pump current at the preset trim (µA) | 39.1 | 36.7 | 39.8 |
+| Pump up against down, worst of 10 seeds (%) | 1.57 | 1.44 | 1.88 |
+| Band search's fastest clock (GHz) | 6.120 | 5.106 | 6.728 |
+| Divider sampling lead before its output edge (ns) | 0.491 | 0.570 | 0.444 |
+
+The fine-tuning gain is not linear across the window. Its local value runs from 0.87 to 1.12 of its average at tt (`make vco_gain`, schematic), against a design target of ±10%, which is an open item below.
+
+## Power
+
+Supply power at tt in lock on 16 + 1/3, read in the transistor pair's run that starts 30 ps ahead, and the routed logic's power at 250 MHz with the switching activity of the locked loop:
+
+| Block | Power at tt (mW) | Source |
+|---|---|---|
+| Oscillator (`vco`) | 4.967 | schematic, transistor pair |
+| Output buffer (`cml2cmos`) | 0.013 | schematic, transistor pair |
+| Divider (`mmd`) | 0.016 | schematic, transistor pair |
+| Charge pump (`cp`) | 0.095 | schematic, transistor pair |
+| Phase detector (`pfd`) | 0.002 | schematic, transistor pair |
+| Tap source (`vset`) | 0.049 | schematic, transistor pair |
+| Bias (`bias`) | 0.350 | schematic, transistor pair |
+| Control logic (`pll_ctrl`) | 0.513 | routed logic, OpenSTA |
+| All, against the 16 mW goal | 6.00 | |
+
+The specification's power row takes the analog blocks alone, 5.49 mW against 16 mW. The oscillator takes most of it, because it is impedance-scaled for its share of the jitter.
+
+## Area
+
+Devices by block, counted from the netlists by `doc/tables/area.py`, with resistors and capacitors at their nominal values. None of them is drawn. The kit draws every gate 20 nm long, and the longer gates here are to be redrawn as series stacks of 20 nm gates (open item `gate_length_20n`).
+
+| Block | Transistors | Fins | Longest gate | Capacitors | Resistors |
+|---|---|---|---|---|---|
+| Oscillator (`vco`) | 39 | 3418 | 150 nm | 4.52 pF in 6 | 12.4 kΩ in 5 |
+| Output buffer (`cml2cmos`) | 14 | 32 | 20 nm | 0.04 pF in 2 | 200 kΩ in 2 |
+| Divider (`mmd`) | 223 | 324 | 80 nm |  |  |
+| Phase detector (`pfd`) | 52 | 110 | 80 nm |  |  |
+| Charge pump (`cp`) | 39 | 19480 | 320 nm | 9 pF in 2 | 188 kΩ in 15 |
+| Tap source (`vset`) | 25 | 164 | 40 nm |  | 22 kΩ in 6 |
+| Bias (`bias`) | 6 | 2368 | 4000 nm |  |  |
+| Loop filter (`lpf`) | 0 | 0 |  | 12.8 pF in 2 | 5.8 kΩ in 1 |
+| All | 398 | 25896 | 4000 nm | 26.3 pF in 12 | 429 kΩ in 29 |
+
+The loop filter is R1 = 5.8 kΩ in series with C1 = 11.6 pF, and C2 = 1.16 pF across it. Its 12.8 pF and the pump's 9 pF of compensation and dump capacitors make up most of the analog area once they are drawn.
+
+The routed control logic has 5466 cells with 721.7 µm² of cell area in a core of 1279.8 µm² (stock ASAP7 OpenROAD flow).
+
+## Doubled wire loads
+
+With no analog layout, every internal net's estimated wire load is doubled from 0.15 fF to 0.30 fF and every row is measured again. The 0.15 fF figures are the clean-clone CI run of commit 49a9b26 on 2 cores, and the 0.30 fF figures come from `make -j3 wireload`, one record a bench: `doc/runs/wireload_vco.txt`, `wireload_mmd.txt` and `wireload_loop_tran.txt` of commit 2261fb1, `wireload_pump.txt` of fb1d22e and `wireload_loop_model.txt` of f3c4d00 (schematic). The benches changed after those commits only in a pump deck that none of these runs needed. The margin change is the change in the distance to the nearer limit, negative where the row comes closer to it.
+
+| Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |
+|---|---|---|---|---|---|
+| `band_low_end` | ≤ 3.2 GHz | tt | 2.506 | 2.502 | +0.0036 |
+| `band_low_end` | ≤ 3.2 GHz | ss | 2.416 | 2.411 | +0.0052 |
+| `band_low_end` | ≤ 3.2 GHz | ff | 2.987 | 2.984 | +0.0035 |
+| `band_high_end` | ≥ 4.8 GHz | tt | 7.050 | 7.036 | −0.014 |
+| `band_high_end` | ≥ 4.8 GHz | ss | 5.013 | 5.001 | −0.012 |
+| `band_high_end` | ≥ 4.8 GHz | ff | 9.650 | 9.629 | −0.02 |
+| `band_overlap` | ≥ 0.334 | tt | 0.7388 | 0.7359 | −0.0028 |
+| `band_overlap` | ≥ 0.334 | ss | 0.7926 | 0.7921 | −0.00053 |
+| `band_overlap` | ≥ 0.334 | ff | 0.6877 | 0.6912 | +0.0035 |
+| `divider_ratio` | ≤ 0 | tt | 0 | 0 | +0 |
+| `divider_ratio` | ≤ 0 | ss | 0 | 0 | +0 |
+| `divider_ratio` | ≤ 0 | ff | 0 | 0 | +0 |
+| `static_phase_error` | ≤ 50 ps | tt | 16.9 | 21.6 | −4.7 |
+| `static_phase_error` | ≤ 50 ps | ss | 17.2 | 23.1 | −5.9 |
+| `static_phase_error` | ≤ 50 ps | ff | 16.5 | 21.4 | −4.9 |
+| `reference_spur` | ≤ −33 dBc | ss | −77.6 | −72.9 | −4.7 |
+| `reference_spur_stretch` | ≤ −38 dBc, stretch | ss | −77.6 | −72.9 | −4.7 |
+| `fractional_spur` | ≤ −35 dBc | tt | −43.8 | −43.8 | −0.0028 |
+| `fractional_spur` | ≤ −35 dBc | ss | −45.1 | −45.1 | +0.017 |
+| `fractional_spur` | ≤ −35 dBc | ff | −42.4 | −42.3 | −0.0073 |
+| `phase_margin` | ≥ 50° | tt | 56.4 | 56.4 | −0.016 |
+| `phase_margin` | ≥ 50° | ss | 56.0 | 56.0 | +0.02 |
+| `phase_margin` | ≥ 50° | ff | 54.8 | 54.9 | +0.12 |
+| `bandwidth_low` | ≥ 6 MHz | tt | 7.34 | 7.28 | −0.061 |
+| `bandwidth_low` | ≥ 6 MHz | ss | 6.78 | 6.89 | +0.11 |
+| `bandwidth_low` | ≥ 6 MHz | ff | 7.61 | 7.71 | +0.1 |
+| `bandwidth_high` | ≤ 10 MHz | tt | 7.60 | 7.50 | +0.1 |
+| `bandwidth_high` | ≤ 10 MHz | ss | 7.15 | 7.12 | +0.029 |
+| `bandwidth_high` | ≤ 10 MHz | ff | 7.86 | 7.92 | −0.059 |
+| `calibration` | ≤ 0 | tt | 0 | 0 | +0 |
+| `calibration` | ≤ 0 | ss | 0 | 0 | +0 |
+| `calibration` | ≤ 0 | ff | 0 | 0 | +0 |
+| `lock_time` | reported | tt | 55.7 | 55.7 |  |
+| `lock_time` | reported | ss | 55.8 | 55.8 |  |
+| `lock_time` | reported | ff | 55.7 | 55.7 |  |
+| `lock_typical` | ≥ 1 | tt | 1 | 1 | +0 |
+| `lock_corners` | ≥ 1 | tt | 1 | 1 | +0 |
+| `lock_corners` | ≥ 1 | ss | 1 | 1 | +0 |
+| `lock_corners` | ≥ 1 | ff | 1 | 1 | +0 |
+| `model_agreement` | ≤ 20 % | tt | 13.3 | 13.4 | −0.08 |
+| `model_agreement` | ≤ 20 % | ss | 11.3 | 11.6 | −0.33 |
+| `model_agreement` | ≤ 20 % | ff | 17.4 | 17.6 | −0.25 |
+| `loop_gain_ratio` | 0.9 to 1.1 | tt | 0.9864 | 0.9892 | +0.0029 |
+| `loop_gain_ratio` | 0.9 to 1.1 | ss | 0.9659 | 0.9552 | −0.011 |
+| `loop_gain_ratio` | 0.9 to 1.1 | ff | 1.043 | 1.01 | +0.033 |
+| `integrated_jitter` | ≤ 20 ps | tt | 8.39 | 8.39 | −0.0068 |
+| `integrated_jitter_stretch` | ≤ 14 ps, stretch | tt | 8.39 | 8.39 | −0.0068 |
+| `ip_power` | ≤ 16 mW | tt | 5.49 | 5.51 | −0.018 |
+| `logic_power` | ≤ 16 mW | tt | 0.51 | not run | |
+| `logic_setup_slack` | ≥ 0 ps | tt | 135.0 | not run | |
+| `logic_hold_slack` | ≥ 0 ps | tt | 20.9 | not run | |
+| `logic_route_violations` | ≤ 0 | tt | 0 | not run | |
+| `logic_area` | reported | tt | 1279.8 | not run | |
+| `logic_bench` | ≤ 0 | tt | 0 | not run | |
+| `logic_calibration_failure` | ≥ 1 | tt | 1 | not run | |
+| `logic_reset` | ≤ 0 | tt | 0 | not run | |
+
+Every row is met with the doubled loads. The pump moves most: its static phase error grows by 5 to 6 ps at every corner and the reference spur rises by about 5 dB, both far from their limits. The logic rows have no 0.30 fF figure, because they come from the RTL and the routed logic, whose wires are its own.
+
+## Crossings
+
+Each block's shortest bench and `loop_tran` ran once at four crossings of the corners (`make -j4 crossings`, schematic, records `doc/runs/cross_BENCH_CROSSING.txt`). The vco, mmd and `loop_tran` runs are of commit cb5eb0b, and the `loop_model` and pump runs of fb1d22e.
+
+| Bench | ss, −40 °C | ff, 125 °C, 0.665 V | ss, passives −15% | ff, passives +15% |
+|---|---|---|---|---|
+| `vco` low end, high end (GHz), overlap | 2.247, 6.380, 0.718 | 3.486 (missed), 7.572, 0.738 | 3.792 (missed), 6.690, −1.29 (missed) | 1.910, 7.217, 0.603 |
+| `loop_model` margin (°), crossover (MHz), fractional spur (dBc) | 55.9, 6.90 to 7.23, −44.9 | 12.8 fails to calibrate, the others 55.1, 7.90 to 8.52, −42.3 | stops on band 0, whose buffer output runs 1% off the oscillator | 55.9, 6.94 to 7.21, −45.1 |
+| `mmd` ratio errors at the clock (GHz) | 0 at 5.42 | 0 at 5.96 | 0 at 5.28 | 0 at 6.12 |
+| `pump` static phase error (ps), reference spur (dBc) | 12.5, −80.4 (earlier PFD) | 18.9, not bound (earlier PFD) | 17.2, −72.4 | 16.6, not bound |
+| `loop_tran` worst 8-cycle mean (ps), gain ratio, agreement (%) | 4.25, 1.067, 10.8 | −5.77 (not locked), 0.953, 17.1 | 2.99, 0.928, 19.4 | −2.37, 0.991, 9.9 |
+
+The pump's cold and hot figures come from `doc/runs/pump_ss_cold.txt` and `pump_ff_hot.txt` of commit c540b74, before the PFD's reset path was changed in 53ab833, and were not run again. Two crossings miss. Hot and fast at low supply, the lowest codes rise until the bottom of the range is lost, so 12.8 cannot be calibrated, and the transistor loop settles to a steady −4.40 ps offset that leaves no room for the modulator's residue under the ±5 ps lock verdict. Slow with small passives, the lowest codes rise and the two lowest fold over. Both are open items below, for the rework that draws every gate at 20 nm.
+
+## Temperature
+
+At a fixed band code the oscillator drifts with temperature (`make drift`, tt, schematic, `doc/runs/vco_drift.txt`, where the drift of every code is listed). A loop calibrated at 25 °C holds every grid channel at least 38 °C colder and 76.5 °C hotter. A larger change loses lock, and the logic then calibrates again, which takes the lock time above with `clkout` sweeping the bands. A tracking path that holds lock over the whole range is not built yet.
+
+## Noise and jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter here is an estimate from simulated sensitivities and device noise, and no figure is the jitter of a noiseless run. The oscillator's impulse sensitivity comes from charge kicks at 30 phases of its cycle and its device noise from `.noise` at 30 instants of the cycle. The pump's noise is its output current density while it drives the filter, R1's is 4kTR, the reference has an assumed −150 dBc/Hz floor, and the modulator's quantization phase comes from the RTL-exact sequence through the measured pump curve. `model/noise_budget.py` takes each source through the closed loop at the trimmed point and integrates from 10 kHz to 125 MHz.
+
+The ASAP7 model cards leave their noise parameters empty, so every device's channel and flicker noise takes BSIM-CMG's default parameters. The figures are what those defaults give, not fitted noise.
+
+Jitter by source at tt, ps rms, shares adding in power (`loop_model`, model with measured noise, estimate). The oscillator is measured at the worst channel and scaled to the others as the square of the carrier, a design estimate:
+
+| N | Band, trim | Jitter (ps) | Oscillator | Modulator | Pump | R1 | Reference |
+|---|---|---|---|---|---|---|---|
+| 12 + 4/5 | 6, 16 | 8.39 | 3.77 (measured) | 7.46 | 0.36 | 0.64 | 0.12 |
+| 13 + 1/2 | 7, 17 | 8.14 | 3.74 (scaled) | 7.19 | 0.35 | 0.61 | 0.12 |
+| 16 + 1/3 | 12, 19 | 7.16 | 3.72 (scaled) | 6.09 | 0.31 | 0.55 | 0.12 |
+| 17 + 3/4 | 14, 20 | 6.67 | 3.74 (scaled) | 5.48 | 0.30 | 0.52 | 0.12 |
+| 19 + 1/5 | 16, 21 | 6.21 | 3.75 (scaled) | 4.91 | 0.28 | 0.49 | 0.12 |
+
+The worst channel's jitter is 8.39 ps, and 8.60 ps with the oscillator's flicker at ten times the default. The divider's and the output buffer's own edge jitter are left out of these figures. `make noise` measures them at 179 fs and 108 fs an edge, 0.068 ps and 0.051 ps at 12.8, which raise that run's 9.13 ps by under 0.001 ps (`doc/runs/noise_tt.txt` of commit 2d6c10a, schematic, estimate, with the design trim and a straight pump curve). In that run the oscillator reads L(1 MHz) = −79.5 dBc/Hz and L(10 MHz) = −100.1 dBc/Hz at 3.20 GHz, a figure of merit of −143.4 dB at 4.14 mW.
+
+## Plots
+
+![Bands at tt](plots/tuning_tt.png)
+
+The oscillator's bands at tt from the `vco` bench's table in the clean-clone CI run of commit 49a9b26 on 2 cores, at the two ends of the control window (schematic).
+
+![Settling at tt](plots/lock_tt.png)
+
+The settling run of `loop_tran` at tt from the clean-clone CI run of commit 49a9b26 on 2 cores (schematic, with the oscillator and divider as stand-ins fitted at tt).
+
+![Phase noise at tt](plots/phase_noise_tt.png)
+
+Phase noise by source at 12.8 from the `noise` bench (`make noise` of commit 2d6c10a, schematic, estimate).
+
+![Routed logic](plots/routed_logic.png)
+
+The routed control logic of `make flow_run` at commit 40ee06f, 38 × 38 µm, metals M1 to M6 over the cells.
+
+## Design notes
+
+### Blocks
+
+| Block | File | Ports | Function |
+|---|---|---|---|
+| `vco` | `spice/vco.sp` | `vctl b0 b1 b2 b3 b4 outp outn iref vdd vss` | Active-inductor oscillator. Source followers with a gate capacitor and PMOS triode legs on their gates make the inductor. An AC-coupled cross-coupled pair and a second pair fed by the fine current restore Q, and crossed common-gate devices complete the gyrator. The band code b4..b0 switches five binary-weighted triode legs beside an always-on base leg |
+| `cml2cmos` | `spice/cml2cmos.sp` | `inp inn out vdd vss` | AC-coupled self-biased inverters with a weak keeper, to rail to rail |
+| `div23` | `spice/div23.sp` | `fin fout modin modout p vdd vss` | TSPC 2/3 cell |
+| `mmd` | `spice/mmd.sp` | `fin fout n0 n1 n2 n3 n4 vdd vss` | Four `div23` cells and the extension, ratios 8 to 31. The fourth cell is stopped in its start state while `n4` is low |
+| `pfd` | `spice/pfd.sp` | `ref fb hold up upb dn dnb vdd vss` | Tri-state PFD with about 40 ps in the reset path. `hold` keeps both flip-flops reset |
+| `cp` | `spice/cp.sp` | `up upb dn dnb out iref t0 t1 t2 t3 t4 vdd vss` | Current-steering pump with a dump-node buffer and a replica amplifier. Icp = 2.5 µA × code, code 8 to 31 |
+| `vset` | `spice/vset.sp` | `vctl hold s0 s1 iref vdd vss` | Transmission gate onto `vctl` from four taps, the window ends at 3/7 and 5/7 of `vdd` and the midpoint ± 40 mV |
+| `lpf` | `spice/lpf.sp` | `vctl vss` | R1 in series with C1, and C2 |
+| `bias` | `spice/bias.sp` | `iref ivco icp ivset vdd vss` | Copies the 10 µA `iref` to the oscillator (400 µA), the pump and `vset` |
+| `pll_core` | `spice/pll_core.sp` | `refclk clkout fdiv n0..n4 b0..b4 t0..t4 hold s0 s1 iref vdd vss` | The loop's analog top |
+| `mash3` | `rtl/mash3.sv` | `clk rst_n hold channel_request n_int[4:0] n_frac[23:0] channel_ack hold_ack ratio[4:0]` | MASH 1-1-1 with 24-bit accumulators, clocked by `fdiv` |
+| `pll_ctrl` | `rtl/pll_ctrl.sv` | `refclk rst_n fdiv addr[3:0] wdata[31:0] we rdata[31:0] band[4:0] trim[4:0] hold tap[1:0] ratio[4:0] locked cal_fail` | Registers, sequencer, band search, pump trim, lock detector and the modulator |
+
+The filter is R1 = 5.8 kΩ, C1 = 11.6 pF and C2 = 1.16 pF. The oscillator's fine-tuning gain is near 3.3 GHz/V, and these values put an 8 MHz crossover at about 56° with the trim near mid-range (code 19 at N = 16). The trim holds Icp × Kvco / N constant, so R1's spread cancels through the taps. The PFD has a `hold` input because the pump must be off while `vset` drives `vctl` during band search and trim, or the loop cancels the tap through its own phase error and the trim reads no gain.
+
+### Control logic
+
+The logic runs on `refclk` except the modulator, which runs on `fdiv`. The divider's edge count crosses to `refclk` in Gray code, and band search, trim and the lock detector take their counts as differences of its samples. Band search counts with the modulator running on the whole channel word, so the target count is exactly the number of reference cycles. A binary search at mid-window finds the two codes that bracket the channel, both are counted at the window ends, and the code that holds the channel with two counts of margin nearer its centre is kept. Every tap change is followed by 320 reference cycles (1.28 µs) for `vctl` to settle.
+
+The channel word reaches the modulator through a toggle handshake and a shadow register loaded on one `fdiv` edge. The sequencer holds the modulator through a four-phase handshake, keeping the hold up until the modulator's acknowledge has come back through two flip-flops, since in lock the `fdiv` cycle runs up to 5.0 ns. A one-cycle hold was missed on 60 of 400 restarts with `fdiv` at 4.8 ns (`doc/runs/logic_restarts_before.txt`, RTL). With the handshake every hold is taken (`doc/runs/logic_tt.txt` and `logic_restarts_cycles.txt`).
+
+`mash3` is pipelined so that each `fdiv` cycle holds one 24-bit adder, with the first two carries delayed by two and one cycles, so the noise transfer stays (1 − z⁻¹)³ and the ratio stays within `n_int` − 3 to + 4. Reset and hold load the accumulators so that the sequence is exactly that of the chained modulator from every start, and `model/mash.py` follows it cycle for cycle. On fractional channels the first accumulator takes one pseudo-random LSB a cycle from a 23-bit LFSR, because short-period fractions such as 1/4 otherwise gave lines up to −28 dBc through the loop. The dither moves the mean ratio by 2^-25, 7.5 Hz at the output. The pipeline is needed because band search drives the modulator at the oscillator's fastest counted frequency, 9 periods at 6.73 GHz at ff, 1.34 ns.
+
+The routed logic comes from the stock ASAP7 OpenROAD flow with `flow/pll_ctrl.sdc`: `fdiv` at 1.34 ns at both corners with 500 ps of output delay on the ratio bits (the divider's sampling lead at ff and its swallow flip-flop's setup), `refclk` at 4 ns and a 5% derate. The `mmd` bench reads both numbers from the SDC and changes the ratio bits at the latest time they allow. The flow leaves the platform's adder map empty, since the kit's full-adder cells chained into a ripple that missed the cycle. The routed logic had 0.135 ns of setup slack at the slow corner and 0.5371 ns at the fast one, and 0.0209 ns and 0.0483 ns of hold slack at fast and slow. The flow's LVS target fails as installed, so the routed logic has no LVS.
+
+### Loop model
+
+`model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner. The PFD and pump deliver the measured charge against phase offset of the worst mismatch seed, scaled by the trim code. `vset` pulls `vctl` onto its tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`. `model/loop_top.sv` places the model around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from the small-signal loop at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench checks them against the model's own answer to a phase step (8.2% at tt).
+
+### Transistor loop
+
+The transistor loop is judged on a pair of ten-cycle runs from the settling run's state with the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. It must speed the oscillator up when the reference leads, and it must follow the model's half-difference, run from the same state, within 6 ps at every cycle. The largest difference was 0.57, 0.91 and 1.00 ps at tt, ss and ff. Since that tolerance alone passes a loop with 0.7 to 1.4 times the model's gain, the pair also gives the ratio of the two gains: the model's pair is run again with the band's slope scaled from 0.5 to 1.6, and the factor whose half-difference matches the transistors' by least squares is `loop_gain_ratio`. Its fit residual was 0.21, 0.37 and 0.19 ps rms, where a change of 0.1 in the factor moves the half-difference by about 1.3 ps rms.
+
+The pair runs at a 3 ps maximum step, 82 steps a cycle at the channel, and the settling run at 4 ps. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened window (`doc/runs/loop_tran_step_check.txt`), and the pair's half-difference moved by at most 0.21 ps against a finer run (`doc/runs/loop_tran_pair_step_check.txt`). ss and ff were not checked against a finer run.
+
+## Open items
+
+Items that are not met or not built yet, as the pending list gives them:
+
+| Item | Why it is open |
+|---|---|
+| `crossing_loop_tran_ff_hot` | at ff, 125 C and 0.665 V loop_tran does not lock: its settling run settles to a steady offset of -4.40 ps (the judged window's mean), and the wander about it takes the worst 8-cycle mean to -5.77 ps against the lock verdict's 5 ps (rms 9.18 ps against 20, no slip, no ratio error, vctl 0.373 V); holding the static offset within 3 ps at every corner and crossing belongs to the 20 nm rework, which redraws the pump and runs the crossings again (crossing run of loop_tran at ff_hot, commit cb5eb0b, before the verdict printed the offset apart from the wander) |
+| `crossing_vco_ff_hot` | at ff, 125 C and 0.665 V the lowest band starts at 3.486 GHz on the worst seed (3.337 GHz without mismatch) against 3.2 GHz, because the lowest codes rise with heat and low supply there, and loop_model cannot calibrate 12.8 (crossing runs of vco and loop_model at ff_hot; the legs are redrawn in the gate-length rework, which runs the crossings again) |
+| `crossing_vco_ss_passives` | at ss with the passives at 0.85 the lowest band starts at 3.792 GHz on the worst seed and codes 0 and 1 fold over (overlap -1.29), and loop_model stops on band 0, whose buffer output runs 1% off the oscillator at the lowest tap (crossing runs at ss_passives); the legs are redrawn in the gate-length rework, which runs the crossings again |
+| `gate_length_20n` | 60 transistors in bias, cp, div23, mmd, pfd, vco and vset are drawn at 40 nm to 4 um against the kit's one gate length of 20 nm (design review R22); they are redrawn at l=20n in later work, and every figure above comes from the longer devices |
+| `noise_divider_buffer` | loop_model's jitter, which integrated_jitter judges, leaves out the divider's and the output buffer's edge jitter, because measuring them (bench/edge_noise.py) costs about 2200 CPU s against the CI budget; make noise measures them, 179 and 108 fs an edge, 0.068 and 0.051 ps at 12.8, adding 0.0004 ps to its 9.13 ps (doc/runs/noise_tt.txt of 2d6c10a, schematic, estimate), with the time steps checked against finer runs (doc/runs/edge_noise_step_check.txt) |
+| `vco_gain_linearity` | local V-to-I gain is 0.87 to 1.12 of its average at tt, 0.71 to 1.15 at ss and 0.78 to 1.14 at ff, against the plan's 10 percent; the sign-off vco bench reads each band at the window ends only, and make vco_gain gives these figures (1.116 and 0.866 at tt, doc/runs/vco_gain_tt.txt) |
+| `loop_step_check` | at tt the 1, 2 and 4 ps settling runs agree within 0.18 ps (8-cycle means) over a shortened run's window, 80 to 208 ns after the step, and over the judged window of the CI run (320 to 448 ns) the 2 and 4 ps runs agree within 0.19 ps, but that window has not been reached at 1 ps, where ngspice stopped with a timestep too small at 241.8 ns; these runs were at a relative tolerance of 0.1%, and the CI settling run now takes 0.2%, which moved its 8-cycle means by at most 0.23 ps at tt (doc/runs/loop_tran_settling_reltol.txt) |

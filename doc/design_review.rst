@@ -146,7 +146,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - Lock needs a finite settling time before the judged window, the worst 8-cycle mean within ±5 ps, an rms bound and ``vctl`` in the window. The 1 ps and 2 ps runs must agree within 1 ps over the window.
      - Unit tests of the verdict on ringing, unsettled and settled records; ``loop_tran`` prints the worst mean and rms
-     - yes; at tt the 1, 2 and 4 ps settling runs agree within 0.18 ps (8-cycle means) over a shortened run's window, 80 to 208 ns after the step (``doc/runs/loop_tran_step_check.txt``); the CI run's window is out of reach at 1 ps and 2 ps, where ngspice stops near 2^-22 s and 2^-21 s (pending)
+     - yes; at tt the 1, 2 and 4 ps settling runs agree within 0.24 ps (8-cycle means) over a shortened run's window, 80 to 208 ns after the step (``doc/runs/loop_tran_step_check.txt``); the CI run's window is out of reach at 1 ps and 2 ps, where ngspice stops near 2^-22 s and 2^-21 s (pending)
    * - R17
      - Crossover, margin and gain in the loop table were arithmetic on the ideal-bias table, and gave 8.01 MHz and 55.3° at ss for a run that slipped.
      - moderate

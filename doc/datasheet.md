@@ -1,7 +1,7 @@
 <!-- Made by doc/tables/datasheet.py from doc/datasheet.md.in and the run folder of the clean-clone CI run of commit 49a9b26 on 2 cores. Edit the template and run make datasheet. -->
 # bedframe-pll datasheet
 
-bedframe-pll is a fractional-N clock generator for the core and fabric clocks of a system-on-chip, on ASAP7 low-threshold FinFETs. It multiplies a 250 MHz reference by any N from 12.8 to 19.2 in steps of 2^-24, so its output covers 3.2 to 4.8 GHz. The oscillator is a gyrator-C active inductor with no spiral: 32 coarse bands come from binary-weighted triode legs, and the loop tunes within a band through the gyrator's bias current. The loop is third order and type II, with an 8 MHz crossover set by the logic's own pump trim. The IP calibrates itself after `enable` is written and reports lock through a register and a pin.
+bedframe-pll is a fractional-N clock generator for the core and fabric clocks of a system-on-chip, on ASAP7 low-threshold FinFETs. It multiplies a 250 MHz reference by any N from 12.8 to 19.2 in steps of 2^-24, so its output covers 3.2 to 4.8 GHz. The oscillator is a gyrator-C active inductor with no spiral: 32 coarse bands come from binary-weighted triode legs, and the loop tunes within a band through the gyrator's bias current. The loop is third order and type II, and the logic trims the pump current to bring its crossover towards 8 MHz on every band. The IP calibrates itself after `enable` is written and reports lock through a register and a pin.
 
 ```
  refclk ──►┌─────┐ up/dn ┌────┐ vctl ┌─────┐ outp/n ┌──────────┐   clkout
@@ -72,7 +72,7 @@ After reset the loop is open, with band 16 and `vctl` held 40 mV below the windo
 
 The sequencer first holds `vctl` on the tap 40 mV below the window's midpoint and the modulator at its start. Band search then counts `fdiv` against the reference, with the modulator running on the channel word, and keeps the band that holds the channel with two counts of margin nearer its centre. The trim counts 2048 reference cycles at mid − 40 mV and mid + 40 mV and sets the pump current so that the loop gain, and with it the crossover, is the same on every band. The loop then closes, and the lock detector reports lock after 32 windows of 64 cycles whose phase count stays within ±2. During band search and trim `clkout` steps through bands from below 3.2 GHz up to band search's fastest clock, 6.73 GHz at ff, so it must be gated until `locked` is high.
 
-A channel write while enabled, or a phase count beyond ±4 in lock, starts calibration again, and `locked` falls on the next reference cycle. The control window of `vctl` is 3/7 to 5/7 of the supply, so it follows the supply.
+An accepted channel write or a `trim_constant` write while enabled, a control write with `enable` set, or a phase count beyond ±4 in lock starts calibration again, and `locked` falls two reference cycles later. The control window of `vctl` is 3/7 to 5/7 of the supply, so it follows the supply.
 
 ## Performance
 
@@ -109,7 +109,7 @@ Every row of the specification and of the project at each corner, from the clean
 | Calibration failure flagged where no band covers the channel (`logic_calibration_failure`) | ≥ 1 | 1 |  |  | RTL around the model |
 | Unknown outputs after reset, Icarus (`logic_reset`) | ≤ 0 | 0 |  |  | RTL |
 
-Integrated jitter is an estimate from simulated impulse sensitivities and device noise (Noise and jitter below). The closed loop on transistors is shown by two runs at each corner: a settling run from a 200 ps phase step with the oscillator and divider as stand-ins fitted at that corner, and ten reference cycles on transistors alone from lock, started 30 ps ahead and 30 ps behind. `model_agreement` is the largest difference between the settling run and the model from the same start, as a share of the step. The loop's bandwidth is its open-loop crossover. The closed-loop −3 dB bandwidth is about 1.6 times higher:
+Integrated jitter is an estimate from simulated impulse sensitivities and device noise (Noise and jitter below). The closed loop on transistors is shown by two runs at each corner: a settling run from a 200 ps phase step with the oscillator, its output buffer and the divider as stand-ins fitted at that corner, and ten reference cycles on transistors alone from lock, started 30 ps ahead and 30 ps behind. `model_agreement` is the largest difference between the settling run and the model from the same start, as a share of the step. The loop's bandwidth is its open-loop crossover. The closed-loop −3 dB bandwidth is about 1.6 times higher:
 
 | Bandwidth | tt | ss | ff |
 |---|---|---|---|
@@ -127,7 +127,7 @@ Other block figures, schematic:
 | Fine-tuning gain near 4.1 GHz (MHz/V) | 2983 | 2665 | 3417 |
 | Frequency change for a 3% lower `iref` (%) | −1.43 | −1.30 | −1.47 |
 | `clkout` duty cycle (%) | 49.9 | 49.9 | 50.0 |
-| Pump current at the preset trim (µA) | 39.1 | 36.7 | 39.8 |
+| Pump current at trim code 16 (µA) | 39.1 | 36.7 | 39.8 |
 | Pump up against down, worst of 10 seeds (%) | 1.57 | 1.44 | 1.88 |
 | Band search's fastest clock (GHz) | 6.120 | 5.106 | 6.728 |
 | Divider sampling lead before its output edge (ns) | 0.491 | 0.570 | 0.444 |
@@ -174,7 +174,7 @@ The routed control logic has 5466 cells with 721.7 µm² of cell area in a core 
 
 ## Doubled wire loads
 
-With no analog layout, every internal net's estimated wire load is doubled from 0.15 fF to 0.30 fF and every row is measured again. The 0.15 fF figures are the clean-clone CI run of commit 49a9b26 on 2 cores, and the 0.30 fF figures come from `make -j3 wireload`, one record a bench: `doc/runs/wireload_vco.txt`, `wireload_mmd.txt` and `wireload_loop_tran.txt` of commit 2261fb1, `wireload_pump.txt` of fb1d22e and `wireload_loop_model.txt` of f3c4d00 (schematic). The benches changed after those commits only in a pump deck that none of these runs needed. The margin change is the change in the distance to the nearer limit, negative where the row comes closer to it.
+With no analog layout, every internal net's estimated wire load is doubled from 0.15 fF to 0.30 fF and every row is measured again. The 0.15 fF figures are the clean-clone CI run of commit 49a9b26 on 2 cores, and the 0.30 fF figures come from `make -j3 wireload`, one record a bench: `doc/runs/wireload_vco.txt`, `wireload_mmd.txt` and `wireload_loop_tran.txt` of commit 2261fb1, `wireload_pump.txt` of fb1d22e and `wireload_loop_model.txt` of f3c4d00 (schematic). The `vco`, `loop_tran` and `loop_model` benches and the control logic changed after those commits, but every row's 0.15 fF figure in the run above equals, to four digits, that of the clean-clone CI run of commit f3b6826, which the records were made against. The margin change is the change in the distance to the nearer limit, negative where the row comes closer to it.
 
 | Row | Limit | Corner | 0.15 fF | 0.30 fF | Margin change |
 |---|---|---|---|---|---|
@@ -235,11 +235,11 @@ With no analog layout, every internal net's estimated wire load is doubled from 
 | `logic_calibration_failure` | ≥ 1 | tt | 1 | not run | |
 | `logic_reset` | ≤ 0 | tt | 0 | not run | |
 
-Every row is met with the doubled loads. The pump moves most: its static phase error grows by 5 to 6 ps at every corner and the reference spur rises by about 5 dB, both far from their limits. The logic rows have no 0.30 fF figure, because they come from the RTL and the routed logic, whose wires are its own.
+Every row is met with the doubled loads. The pump moves most, in its static phase error and its reference spur, and both stay far from their limits. The logic rows have no 0.30 fF figure, because they come from the RTL and the routed logic, whose wires are its own.
 
 ## Crossings
 
-Each block's shortest bench and `loop_tran` ran once at four crossings of the corners (`make -j4 crossings`, schematic, records `doc/runs/cross_BENCH_CROSSING.txt`). The vco, mmd and `loop_tran` runs are of commit cb5eb0b, and the `loop_model` and pump runs of fb1d22e.
+Each block's shortest bench and `loop_tran` ran once at four crossings of the corners (`make -j4 crossings`, schematic, records `doc/runs/cross_BENCH_CROSSING.txt`). The `vco` and `mmd` runs and the cold and hot `loop_tran` runs are of commit cb5eb0b, the two `loop_tran` runs with changed passives of 2261fb1, and the `loop_model` and `pump` runs of fb1d22e.
 
 | Bench | ss, −40 °C | ff, 125 °C, 0.665 V | ss, passives −15% | ff, passives +15% |
 |---|---|---|---|---|
@@ -249,7 +249,7 @@ Each block's shortest bench and `loop_tran` ran once at four crossings of the co
 | `pump` static phase error (ps), reference spur (dBc) | 12.5, −80.4 (earlier PFD) | 18.9, not bound (earlier PFD) | 17.2, −72.4 | 16.6, not bound |
 | `loop_tran` worst 8-cycle mean (ps), gain ratio, agreement (%) | 4.25, 1.067, 10.8 | −5.77 (not locked), 0.953, 17.1 | 2.99, 0.928, 19.4 | −2.37, 0.991, 9.9 |
 
-The pump's cold and hot figures come from `doc/runs/pump_ss_cold.txt` and `pump_ff_hot.txt` of commit c540b74, before the PFD's reset path was changed in 53ab833, and were not run again. Two crossings miss. Hot and fast at low supply, the lowest codes rise until the bottom of the range is lost, so 12.8 cannot be calibrated, and the transistor loop settles to a steady −4.40 ps offset that leaves no room for the modulator's residue under the ±5 ps lock verdict. Slow with small passives, the lowest codes rise and the two lowest fold over. Both are open items below, for the rework that draws every gate at 20 nm.
+The pump's cold and hot figures come from `doc/runs/pump_ss_cold.txt` of commit c540b74 and `pump_ff_hot.txt` of 8130478, before the PFD's reset path was changed in 53ab833, and were not run again. Two crossings miss. Hot and fast at low supply, the lowest codes rise until the bottom of the range is lost, so 12.8 cannot be calibrated, and the transistor loop settles to a steady −4.40 ps offset that leaves no room for the modulator's residue under the ±5 ps lock verdict. Slow with small passives, the lowest codes rise and the two lowest fold over. Both are open items below, for the rework that draws every gate at 20 nm.
 
 ## Temperature
 
@@ -281,7 +281,7 @@ The oscillator's bands at tt from the `vco` bench's table in the clean-clone CI 
 
 ![Settling at tt](plots/lock_tt.png)
 
-The settling run of `loop_tran` at tt from the clean-clone CI run of commit 49a9b26 on 2 cores (schematic, with the oscillator and divider as stand-ins fitted at tt).
+The settling run of `loop_tran` at tt from the clean-clone CI run of commit 49a9b26 on 2 cores (schematic, with the oscillator, its output buffer and the divider as stand-ins fitted at tt).
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
@@ -300,7 +300,7 @@ The routed control logic of `make flow_run` at commit 40ee06f, 38 × 38 µm, met
 | `vco` | `spice/vco.sp` | `vctl b0 b1 b2 b3 b4 outp outn iref vdd vss` | Active-inductor oscillator. Source followers with a gate capacitor and PMOS triode legs on their gates make the inductor. An AC-coupled cross-coupled pair and a second pair fed by the fine current restore Q, and crossed common-gate devices complete the gyrator. The band code b4..b0 switches five binary-weighted triode legs beside an always-on base leg |
 | `cml2cmos` | `spice/cml2cmos.sp` | `inp inn out vdd vss` | AC-coupled self-biased inverters with a weak keeper, to rail to rail |
 | `div23` | `spice/div23.sp` | `fin fout modin modout p vdd vss` | TSPC 2/3 cell |
-| `mmd` | `spice/mmd.sp` | `fin fout n0 n1 n2 n3 n4 vdd vss` | Four `div23` cells and the extension, ratios 8 to 31. The fourth cell is stopped in its start state while `n4` is low |
+| `mmd` | `spice/mmd.sp` | `fin fout n0 n1 n2 n3 n4 vdd vss` | Four `div23` cells and the extension, ratios 8 to 31. The fourth cell is stopped in its start state while the extension flip-flop, which takes `n4` at the third cell's end of cycle, is low |
 | `pfd` | `spice/pfd.sp` | `ref fb hold up upb dn dnb vdd vss` | Tri-state PFD with about 40 ps in the reset path. `hold` keeps both flip-flops reset |
 | `cp` | `spice/cp.sp` | `up upb dn dnb out iref t0 t1 t2 t3 t4 vdd vss` | Current-steering pump with a dump-node buffer and a replica amplifier. Icp = 2.5 µA × code, code 8 to 31 |
 | `vset` | `spice/vset.sp` | `vctl hold s0 s1 iref vdd vss` | Transmission gate onto `vctl` from four taps, the window ends at 3/7 and 5/7 of `vdd` and the midpoint ± 40 mV |
@@ -324,13 +324,13 @@ The routed logic comes from the stock ASAP7 OpenROAD flow with `flow/pll_ctrl.sd
 
 ### Loop model
 
-`model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner. The PFD and pump deliver the measured charge against phase offset of the worst mismatch seed, scaled by the trim code. `vset` pulls `vctl` onto its tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`. `model/loop_top.sv` places the model around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from the small-signal loop at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench checks them against the model's own answer to a phase step (8.2% at tt).
+`model/pll_analog.sv` is the analog side in real numbers, event-driven at the reference and divider edges. The oscillator is f(band, vctl) interpolated in the table that `loop_model` measures at its corner. The PFD and pump deliver the measured charge against phase offset of the worst mismatch seed, scaled by the trim code. `vset` pulls `vctl` onto its tap with the measured time constant, and the filter is updated exactly between events. The divider is cycle-accurate with the real `mash3`. `model/loop_top.sv` places the model around `pll_ctrl`, or around static codes for the comparison with the transistor loop. Crossover and margin come from the small-signal loop at the codes that the logic chose and the local oscillator gain at the locked `vctl`, and the bench prints their difference from the model's own answer to a phase step (8.2% at tt).
 
 ### Transistor loop
 
 The transistor loop is judged on a pair of ten-cycle runs from the settling run's state with the same ratio sequence, one started about 30 ps ahead and one about 30 ps behind. Half their difference cancels the modulator's charge and any common frequency offset of the oscillator against its table. It must speed the oscillator up when the reference leads, and it must follow the model's half-difference, run from the same state, within 6 ps at every cycle. The largest difference was 0.57, 0.91 and 1.00 ps at tt, ss and ff. Since that tolerance alone passes a loop with 0.7 to 1.4 times the model's gain, the pair also gives the ratio of the two gains: the model's pair is run again with the band's slope scaled from 0.5 to 1.6, and the factor whose half-difference matches the transistors' by least squares is `loop_gain_ratio`. Its fit residual was 0.21, 0.37 and 0.19 ps rms, where a change of 0.1 in the factor moves the half-difference by about 1.3 ps rms.
 
-The pair runs at a 3 ps maximum step, 82 steps a cycle at the channel, and the settling run at 4 ps. At tt the settling runs at 1, 2 and 4 ps agree within 0.18 ps over a shortened window (`doc/runs/loop_tran_step_check.txt`), and the pair's half-difference moved by at most 0.21 ps against a finer run (`doc/runs/loop_tran_pair_step_check.txt`). ss and ff were not checked against a finer run.
+The pair runs at a 3 ps maximum step, 82 steps a cycle at the channel, and the settling run at 4 ps. At tt the settling runs at 1, 2 and 4 ps agree within 0.24 ps over a shortened window, and the 2 and 4 ps runs within 0.19 ps over the judged window (`doc/runs/loop_tran_step_check.txt`), and the pair's half-difference moved by at most 0.21 ps against a finer run (`doc/runs/loop_tran_pair_step_check.txt`). ss and ff were not checked against a finer run.
 
 ## Open items
 
@@ -344,4 +344,4 @@ Items that are not met or not built yet, as the pending list gives them:
 | `gate_length_20n` | 60 transistors in bias, cp, div23, mmd, pfd, vco and vset are drawn at 40 nm to 4 um against the kit's one gate length of 20 nm (design review R22); they are redrawn at l=20n in later work, and every figure above comes from the longer devices |
 | `noise_divider_buffer` | loop_model's jitter, which integrated_jitter judges, leaves out the divider's and the output buffer's edge jitter, because measuring them (bench/edge_noise.py) costs about 2200 CPU s against the CI budget; make noise measures them, 179 and 108 fs an edge, 0.068 and 0.051 ps at 12.8, adding 0.0004 ps to its 9.13 ps (doc/runs/noise_tt.txt of 2d6c10a, schematic, estimate), with the time steps checked against finer runs (doc/runs/edge_noise_step_check.txt) |
 | `vco_gain_linearity` | local V-to-I gain is 0.87 to 1.12 of its average at tt, 0.71 to 1.15 at ss and 0.78 to 1.14 at ff, against the plan's 10 percent; the sign-off vco bench reads each band at the window ends only, and make vco_gain gives these figures (1.116 and 0.866 at tt, doc/runs/vco_gain_tt.txt) |
-| `loop_step_check` | at tt the 1, 2 and 4 ps settling runs agree within 0.18 ps (8-cycle means) over a shortened run's window, 80 to 208 ns after the step, and over the judged window of the CI run (320 to 448 ns) the 2 and 4 ps runs agree within 0.19 ps, but that window has not been reached at 1 ps, where ngspice stopped with a timestep too small at 241.8 ns; these runs were at a relative tolerance of 0.1%, and the CI settling run now takes 0.2%, which moved its 8-cycle means by at most 0.23 ps at tt (doc/runs/loop_tran_settling_reltol.txt) |
+| `loop_step_check` | at tt the 1, 2 and 4 ps settling runs agree within 0.24 ps (8-cycle means) over a shortened run's window, 80 to 208 ns after the step, and over the judged window of the CI run (320 to 448 ns) the 2 and 4 ps runs agree within 0.19 ps, but that window has not been reached at 1 ps, where ngspice stopped with a timestep too small at 241.8 ns; these runs were at a relative tolerance of 0.1%, and the CI settling run now takes 0.2%, which moved its 8-cycle means by at most 0.23 ps at tt (doc/runs/loop_tran_settling_reltol.txt) |

@@ -135,24 +135,14 @@ def rows_table(rows, values, pending=()):
     return lines
 
 
-# one command log's NAME = value lines
-FIGURE = re.compile(r"(\w+) = (\S+)")
-
-
 def figures(path):
     """{name: [values]} of a log's or record's NAME = value lines; a garbled value fails."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
     found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        if not match:
-            continue
-        try:
-            found.setdefault(match[1], []).append(float(match[2]))
-        except ValueError:
-            raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+    for name, value in wireload.printed_figures(path.read_text().splitlines(), path):
+        found.setdefault(name, []).append(value)
     if not found:
         raise ValueError(f"{path} prints no figures")
     return found

@@ -42,6 +42,19 @@ HEADER = re.compile(r"# \S*/spec/(\w+)/([^/\s]+)/command\.log")
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
+def printed_figures(lines, source):
+    """[(name, value)] of the NAME = value lines among lines; a value that is not a number fails."""
+    found = []
+    for line in lines:
+        match = FIGURE.fullmatch(line.strip())
+        if match:
+            try:
+                found.append((match[1], float(match[2])))
+            except ValueError:
+                raise ValueError(f"{source}: {line.strip()!r} is not a number") from None
+    return found
+
+
 def sections(path):
     """[(bench, corner, lines)] of a command log (.../spec/BENCH/CORNER_.../command.log) or of a record
     that prints such logs, each under a header line giving its path."""
@@ -68,14 +81,7 @@ def logged(rows, *paths):
     found = {}
     for path in paths:
         for bench, corner, lines in sections(path):
-            printed = {}
-            for line in lines:
-                match = FIGURE.fullmatch(line.strip())
-                if match:
-                    try:
-                        printed[match[1]] = float(match[2])
-                    except ValueError:
-                        raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+            printed = dict(printed_figures(lines, path))
             if not printed:
                 raise ValueError(f"{path}: the log of {bench} at {corner} prints no figures")
             for name, row in rows.items():

@@ -1,17 +1,31 @@
 * Bias distribution from the SoC reference current
 .subckt bias iref ivco icp ivset vdd vss
+.param rn=15k rp=1k
 
 * input diode and PMOS reference
-* Long devices keep every mirror here near 10 per volt of gm/I rather than 30 in weak inversion, because
-* the oscillator's frequency follows its current and a threshold offset moves the current by gm/I times it.
-Nin iref iref vss vss nmos_lvt l=4u nfin=64 $ takes the 10 uA iref near 0.45 V
-Nturn pgate iref vss vss nmos_lvt l=4u nfin=640 $ 100 uA into the PMOS diode, so the PMOS side matches at ten times the current
-Npdiode pgate pgate vdd vdd pmos_lvt l=1u nfin=320 $ 100 uA near 0.45 V source-gate
+* Each mirror sits in weak inversion over about 100 to 150 mV of source degeneration, which brings its gm/I
+* from about 28 down to near 7 per volt. The oscillator's frequency follows its current, and a threshold
+* offset moves the current by gm/I times it.
+Nin iref iref sin vss nmos_lvt l=20n nfin=32
+Rin sin vss {rn*rfac}
+Nturn pgate iref sturn vss nmos_lvt l=20n nfin=320 $ 100 uA into the PMOS diode, so the PMOS side matches at ten times the current
+Rturn sturn vss {rn/10*rfac}
+Npdiode pgate pgate spdiode vdd pmos_lvt l=20n nfin=320
+Rpdiode vdd spdiode {rp*rfac}
 
 * outputs
-Nvco ivco pgate vdd vdd pmos_lvt l=1u nfin=1280 $ 400 uA to the vco
-Ncp icp pgate vdd vdd pmos_lvt l=1u nfin=32 $ 10 uA to the pump
-Nvset ivset pgate vdd vdd pmos_lvt l=1u nfin=32 $ 10 uA to the tap source
+Nvco ivco pgate svco vdd pmos_lvt l=20n nfin=1280 $ 400 uA to the vco
+Rvco vdd svco {rp/4*rfac}
+Ncp icp pgate scp vdd pmos_lvt l=20n nfin=32 $ 10 uA to the pump
+Rcp vdd scp {rp*10*rfac}
+Nvset ivset pgate svset vdd pmos_lvt l=20n nfin=32 $ 10 uA to the tap source
+Rvset vdd svset {rp*10*rfac}
 
 Cw_pgate pgate vss {cwire}
+Cw_sin sin vss {cwire}
+Cw_sturn sturn vss {cwire}
+Cw_spdiode spdiode vss {cwire}
+Cw_svco svco vss {cwire}
+Cw_scp scp vss {cwire}
+Cw_svset svset vss {cwire}
 .ends bias

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import bands
+import bias_currents
 import charge
 import spicerun
 import vco as oscillator
@@ -345,6 +346,7 @@ def main():
     jobs += [(static_deck("pump held off with a 200 ps phase offset", None, vdd, "hold.txt", "hi", 200e-12), "hold"),
              (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps")]
     logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+    bias_runs = bias_currents.measure({0: header(), **{seed: header(netlists[seed]) for seed in SEEDS}}, folder)
     spur_wanted = corner in SPUR_CORNERS
     if spur_wanted:
         kvco_code, kvco = oscillator_gain(folder)
@@ -430,6 +432,7 @@ def main():
         "devices": devices,
     }
     figures.update({f"mismatch_seed{seed}_pct": value for seed, value in seed_mismatch.items()})
+    figures.update(bias_currents.figures(bias_runs))
     if spur_wanted:
         figures.update({"ref_spur_dbc": spur, "ref_spur_nominal_dbc": spur_nominal, "kvco_mhz_per_v": kvco / 1e6,
                         "kvco_code": kvco_code})
@@ -561,7 +564,7 @@ if __name__ == "__main__":
             retry_check()
         else:
             main()
-    except (spicerun.SimulationError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,
+    except (spicerun.SimulationError, bias_currents.BiasError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,
             OSError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

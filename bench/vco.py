@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_currents
 import bands
 import charge
 import spicerun
@@ -124,6 +125,14 @@ def segment_starts(codes, stretch=1, floors=None):
     return starts
 
 
+def seeded_header(netlist=None):
+    """Signoff's header, with `netlist` (a mismatch draw) in place of its netlist."""
+    header = spicerun.header_lines()
+    if netlist is not None:
+        header = re.sub(r'(?m)^\.include "[^"]*"\n\Z', f'.include "{netlist}"\n', header)
+    return header
+
+
 def deck(tap, codes, data, step, stretch=1, netlist=None, iref=IREF, start="", floors=None):
     """Band codes one after another at one vset tap, the oscillator fed from bias and loaded as in pll_core.
 
@@ -133,9 +142,7 @@ def deck(tap, codes, data, step, stretch=1, netlist=None, iref=IREF, start="", f
     vdd = spicerun.corner_param("vdd")
     starts = segment_starts(codes, stretch, floors)
     stop = starts[-1]
-    header = spicerun.header_lines()
-    if netlist is not None:
-        header = re.sub(r'(?m)^\.include "[^"]*"\n\Z', f'.include "{netlist}"\n', header)
+    header = seeded_header(netlist)
     pins = []
     for bit in range(5):
         pins += bit_source(f"b{bit}", [code >> bit & 1 for code in codes], starts, vdd)
@@ -445,6 +452,11 @@ def main(all_taps=False):
     # bias sensitivity
     lower = measure_codes([kvco_code], [MID_TAP], folder, iref=IREF_LOW, label="iref_low_")[(kvco_code, MID_TAP)]
 
+    # bias currents into their loads, nominal and under every draw
+    headers = {0: seeded_header()}
+    headers.update({seed: seeded_header(folder / f"mismatch_seed{seed}.spice") for seed in SEEDS})
+    bias_runs = bias_currents.measure(headers, folder)
+
     f_low, f_high = freq[0].min(), freq[-1].max()
     figures = {
         "f_low_ghz": max(f_low, seeds[low_seed][0]) / 1e9,
@@ -477,6 +489,7 @@ def main(all_taps=False):
         ratios = bands.gain_ratios(freq, volts)
         figures.update({"gain_ratio_max": ratios.max(), "gain_ratio_min": ratios.min()})
     figures.update({f"tap{tap}_v": volt for tap, volt in zip(taps, volts)})
+    figures.update(bias_currents.figures(bias_runs))
     counts = devices()
     figures.update({f"{cell}_devices": count for cell, count in counts.items()})
     figures["devices"] = sum(counts.values())
@@ -497,7 +510,7 @@ if __name__ == "__main__":
             main(all_taps=bool(sys.argv[1:]))
         else:
             raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
-    except (BenchError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError,
+    except (BenchError, bias_currents.BiasError, bands.BandError, charge.ChargeError, spicerun.SimulationError, waves.WaveError,
             ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

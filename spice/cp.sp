@@ -1,18 +1,18 @@
 * Replica-fed current-steering charge pump with five-bit trim
 .subckt cp up upb dn dnb out iref t0 t1 t2 t3 t4 vdd vss
-.param ccomp=8p cdump=1p rdeg=10k rsource=500
+.param ccomp=8p cdump=1p rdeg=10k rsource=1000
 
 * sink bias and trim legs
 * Up and down match only as well as each output device matches its replica, so the legs run in weak inversion
 * on many fins over 100 mV of degeneration. The resistors carry no mismatch, and the degeneration divides the
 * current error of a pair's threshold offset by about four.
-Nin iref iref sin vss nmos_lvt l=320n nfin=512 $ same fins a microampere as the legs
+Nin iref iref sin vss nmos_lvt l=20n nfin=512 $ same fins a microampere as the legs
 Rin sin vss {rdeg*rfac}
-Nleg0 sink0 iref deg0 vss nmos_lvt l=320n nfin=128
-Nleg1 sink1 iref deg1 vss nmos_lvt l=320n nfin=256
-Nleg2 sink2 iref deg2 vss nmos_lvt l=320n nfin=512
-Nleg3 sink3 iref deg3 vss nmos_lvt l=320n nfin=1024
-Nleg4 sink4 iref deg4 vss nmos_lvt l=320n nfin=2048
+Nleg0 sink0 iref deg0 vss nmos_lvt l=20n nfin=128
+Nleg1 sink1 iref deg1 vss nmos_lvt l=20n nfin=256
+Nleg2 sink2 iref deg2 vss nmos_lvt l=20n nfin=512
+Nleg3 sink3 iref deg3 vss nmos_lvt l=20n nfin=1024
+Nleg4 sink4 iref deg4 vss nmos_lvt l=20n nfin=2048
 Rleg0 deg0 vss {rdeg*4*rfac}
 Rleg1 deg1 vss {rdeg*2*rfac}
 Rleg2 deg2 vss {rdeg*rfac}
@@ -25,23 +25,25 @@ Nen3 tail t3 sink3 vss nmos_lvt l=20n nfin=32
 Nen4 tail t4 sink4 vss nmos_lvt l=20n nfin=64
 
 * down steering
-Ndnout out dn tail vss nmos_lvt l=20n nfin=16 $ 25 mV drop at code 31
+Ndnout out dn tail vss nmos_lvt l=20n nfin=16
 Ndndump dump dnb tail vss nmos_lvt l=20n nfin=16
 
 * source and up steering
-* The source is wide for matching and long, so that it still takes a controllable gate voltage at 125 C.
-* Its degeneration is as much as keeps it saturated at code 31 at the top of the window at ss.
-Nsource head vbp shead vdd pmos_lvt l=320n nfin=4096
+* The source is as wide as leaves its gate in control at code 8 and 125 C. At ff and 125 C a 20 nm PMOS of
+* 2048 fins carries half of that current with no gate drive, and 4096 fins ran the replica amplifier out of range.
+* Its degeneration is as much as code 31 takes at the top of the window at ss with 32-fin up switches, and
+* it does more for the pair's match than further fins would.
+Nsource head vbp shead vdd pmos_lvt l=20n nfin=2048
 Rsource vdd shead {rsource*rfac}
-Nupout out upb head vdd pmos_lvt l=20n nfin=16 $ 25 mV drop at code 31
-Nupdump dump up head vdd pmos_lvt l=20n nfin=16
+Nupout out upb head vdd pmos_lvt l=20n nfin=32 $ wide for the source's headroom at the window's top end
+Nupdump dump up head vdd pmos_lvt l=20n nfin=32
 
 * replica of the output branch
-Nrleg0 rsink0 iref rdeg0 vss nmos_lvt l=320n nfin=128
-Nrleg1 rsink1 iref rdeg1 vss nmos_lvt l=320n nfin=256
-Nrleg2 rsink2 iref rdeg2 vss nmos_lvt l=320n nfin=512
-Nrleg3 rsink3 iref rdeg3 vss nmos_lvt l=320n nfin=1024
-Nrleg4 rsink4 iref rdeg4 vss nmos_lvt l=320n nfin=2048
+Nrleg0 rsink0 iref rdeg0 vss nmos_lvt l=20n nfin=128
+Nrleg1 rsink1 iref rdeg1 vss nmos_lvt l=20n nfin=256
+Nrleg2 rsink2 iref rdeg2 vss nmos_lvt l=20n nfin=512
+Nrleg3 rsink3 iref rdeg3 vss nmos_lvt l=20n nfin=1024
+Nrleg4 rsink4 iref rdeg4 vss nmos_lvt l=20n nfin=2048
 Rrleg0 rdeg0 vss {rdeg*4*rfac}
 Rrleg1 rdeg1 vss {rdeg*2*rfac}
 Rrleg2 rdeg2 vss {rdeg*rfac}
@@ -53,13 +55,13 @@ Nren2 rtail t2 rsink2 vss nmos_lvt l=20n nfin=16
 Nren3 rtail t3 rsink3 vss nmos_lvt l=20n nfin=32
 Nren4 rtail t4 rsink4 vss nmos_lvt l=20n nfin=64
 Nrdn replica vdd rtail vss nmos_lvt l=20n nfin=16 $ always on
-Nrsource rhead vbp srhead vdd pmos_lvt l=320n nfin=4096
+Nrsource rhead vbp srhead vdd pmos_lvt l=20n nfin=2048
 Rrsource vdd srhead {rsource*rfac}
-Nrup replica vss rhead vdd pmos_lvt l=20n nfin=16 $ always on
+Nrup replica vss rhead vdd pmos_lvt l=20n nfin=32 $ always on
 
 * replica amplifier
 * It drives vbp until the replica node sits at out, where the replica's source equals its sink.
-Nreptail amptail iref reptaildeg vss nmos_lvt l=320n nfin=256 $ 5 uA tail
+Nreptail amptail iref reptaildeg vss nmos_lvt l=20n nfin=256 $ 5 uA tail
 Rreptail reptaildeg vss {rdeg*2*rfac}
 Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=32 $ wide for a low offset between replica and out
 Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=32
@@ -68,7 +70,7 @@ Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=16
 Ccomp vbp vdd {ccomp*cfac}
 
 * dump buffer
-Nbuftail buftail iref buftaildeg vss nmos_lvt l=320n nfin=2048 $ 40 uA, so that the dump node holds through a 500 ps pulse at code 16
+Nbuftail buftail iref buftaildeg vss nmos_lvt l=20n nfin=2048 $ 40 uA, so that the dump node holds through a 500 ps pulse at code 16
 Rbuftail buftaildeg vss {rdeg/4*rfac}
 Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=32 $ wide for a low offset and for the tail's headroom at the window's low end
 Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=32

@@ -1,5 +1,6 @@
 * Tri-state phase-frequency detector with hold
 .subckt pfd ref fb hold up upb dn dnb vdd vss
+.param cdelay=0.7f cdndelay=0.3f
 
 * ref flip-flop
 Nrefpre refseries rst vdd vdd pmos_lvt l=20n nfin=2 $ series precharge, off during reset so it never fights the discharge
@@ -8,8 +9,8 @@ Nrefclear refstore rst vss vss nmos_lvt l=20n nfin=2 $ clears the store node on 
 Nrefhigh refout refstore vdd vdd pmos_lvt l=20n nfin=2 $ returns the output high after reset
 Nrefclock refout ref refstack vss nmos_lvt l=20n nfin=3 $ fast pull-down on the ref edge
 Nreflow refstack refstore vss vss nmos_lvt l=20n nfin=3 $ fast pull-down on the ref edge
-Nrefkeepp refout upint vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper, overridden by the edge stack
-Nrefkeepn refout upint vss vss nmos_lvt l=40n nfin=1 $ weak keeper, overridden by the reset pull-up
+Nrefkeepp refout upint vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper, overridden by the edge stack
+Nrefkeepn refout upint vss vss nmos_lvt l=20n nfin=1 $ weak keeper, overridden by the reset pull-up
 
 * fb flip-flop
 Nfbpre fbseries rst vdd vdd pmos_lvt l=20n nfin=2 $ series precharge, off during reset so it never fights the discharge
@@ -18,8 +19,8 @@ Nfbclear fbstore rst vss vss nmos_lvt l=20n nfin=2 $ clears the store node on re
 Nfbhigh fbout fbstore vdd vdd pmos_lvt l=20n nfin=2 $ returns the output high after reset
 Nfbclock fbout fb fbstack vss nmos_lvt l=20n nfin=3 $ fast pull-down on the fb edge
 Nfblow fbstack fbstore vss vss nmos_lvt l=20n nfin=3 $ fast pull-down on the fb edge
-Nfbkeepp fbout dnint vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper, overridden by the edge stack
-Nfbkeepn fbout dnint vss vss nmos_lvt l=40n nfin=1 $ weak keeper, overridden by the reset pull-up
+Nfbkeepp fbout dnint vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper, overridden by the edge stack
+Nfbkeepn fbout dnint vss vss nmos_lvt l=20n nfin=1 $ weak keeper, overridden by the reset pull-up
 
 * up drivers
 * The NOR pair keeps up and upb from being high together, so both PMOS switches conduct through every edge.
@@ -38,8 +39,11 @@ Nupbp2 upb up upbmid vdd pmos_lvt l=20n nfin=4 $ series pull-up sized for 16 swi
 * The NAND pair keeps dn and dnb from being low together, so both NMOS switches conduct through every edge.
 Ndnintn dnint fbout vss vss nmos_lvt l=20n nfin=2 $ drives the reset gate, the dnb NAND and one inverter
 Ndnintp dnint fbout vdd vdd pmos_lvt l=20n nfin=2 $ drives the reset gate, the dnb NAND and one inverter
-Ndndelayn dndelay dnint vss vss nmos_lvt l=20n nfin=1 $ one gate of delay, so the dn pulse matches the upb pulse
-Ndndelayp dndelay dnint vdd vdd pmos_lvt l=60n nfin=1 $ long, so dn ends later: static phase near vctl 0.39 V within 1.4 ps at tt, ss and ff, against 4.2 ps
+* The load on dndelay makes dn end 5 to 9 ps after upb rises, which centres the static phase error over the
+* window. The pull-down is doubled so that dn still starts on time.
+Ndndelayn dndelay dnint vss vss nmos_lvt l=20n nfin=2
+Ndndelayp dndelay dnint vdd vdd pmos_lvt l=20n nfin=1
+Cdndelay dndelay vss {cdndelay*cfac}
 Ndnn1 dn dndelay dnstack vss nmos_lvt l=20n nfin=4 $ series pull-down sized for 16 switch fins
 Ndnn2 dnstack dnb vss vss nmos_lvt l=20n nfin=4 $ series pull-down sized for 16 switch fins
 Ndnp1 dn dndelay vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up, dn rises three gates after the edge
@@ -56,10 +60,14 @@ Nandp1 both upint vdd vdd pmos_lvt l=20n nfin=1 $ minimum NAND, load is one inve
 Nandp2 both dnint vdd vdd pmos_lvt l=20n nfin=1 $ minimum NAND, load is one inverter
 
 * reset delay
-Ndelay1n delay1 both vss vss nmos_lvt l=80n nfin=1 $ long and narrow, 40 ps from the later edge to reset
-Ndelay1p delay1 both vdd vdd pmos_lvt l=80n nfin=1 $ long and narrow, 40 ps from the later edge to reset
-Ndelay2n delay2 delay1 vss vss nmos_lvt l=80n nfin=1 $ long and narrow, 40 ps from the later edge to reset
-Ndelay2p delay2 delay1 vdd vdd pmos_lvt l=80n nfin=1 $ long and narrow, 40 ps from the later edge to reset
+* Load capacitors on both inverters keep the 40 ps from the later edge to reset, which 20 nm devices
+* alone would cut by 20 ps.
+Ndelay1n delay1 both vss vss nmos_lvt l=20n nfin=1
+Ndelay1p delay1 both vdd vdd pmos_lvt l=20n nfin=1
+Ndelay2n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
+Ndelay2p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=1
+Cdelay1 delay1 vss {cdelay*cfac}
+Cdelay2 delay2 vss {cdelay*cfac}
 
 * hold gate
 * Hold keeps both flip-flops in reset, so the pump stays off while vset drives vctl.

@@ -1,6 +1,6 @@
 * Control voltage taps for band search and pump trim
 .subckt vset vctl hold s0 s1 iref vdd vss
-.param rstring=14k roffset=4k
+.param rstring=14k roffset=4k rdegeneration=5k
 
 * divider for the window ends and midpoint, 3/7 to 5/7 of vdd
 Rtop vdd high {rstring*2/7*rfac}
@@ -10,11 +10,16 @@ Rbottom low vss {rstring*3/7*rfac}
 
 * offset current around the midpoint
 * The 10 uA enters at plus and leaves at minus, so the divider only carries the source-sink mismatch.
-Nin iref iref vss vss nmos_lvt l=40n nfin=8 $ takes the 10 uA iref near 0.3 V
-Nsink minus iref vss vss nmos_lvt l=40n nfin=8 $ 10 uA out of the lower offset tap
-Nturn pgate iref vss vss nmos_lvt l=40n nfin=8 $ 10 uA into the PMOS diode
-Npdiode pgate pgate vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA at about 0.3 V source-gate
-Nsource plus pgate vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA into the upper offset tap, 0.2 V drop at ss
+* The NMOS mirrors sit on 50 mV of degeneration, which holds the sink to the diode's current although its
+* drain sits 30 to 70 mV higher. The PMOS pair needs none, as the source's drain is within 20 mV of the diode's.
+Nin iref iref insource vss nmos_lvt l=20n nfin=8 $ takes the 10 uA iref near 0.3 V
+Nsink minus iref sinksource vss nmos_lvt l=20n nfin=8 $ 10 uA out of the lower offset tap
+Nturn pgate iref turnsource vss nmos_lvt l=20n nfin=8 $ 10 uA into the PMOS diode
+Rin insource vss {rdegeneration*rfac}
+Rsink sinksource vss {rdegeneration*rfac}
+Rturn turnsource vss {rdegeneration*rfac}
+Npdiode pgate pgate vdd vdd pmos_lvt l=20n nfin=8 $ 10 uA at about 0.28 V source-gate
+Nsource plus pgate vdd vdd pmos_lvt l=20n nfin=8 $ 10 uA into the upper offset tap, 0.24 V drop at ss
 Rplus plus mid {roffset*rfac}
 Rminus mid minus {roffset*rfac}
 
@@ -43,9 +48,12 @@ Npairhighn tap s1 highpair vss nmos_lvt l=20n nfin=8 $ low on-resistance over th
 Npairhighp tap s1b highpair vdd pmos_lvt l=20n nfin=8 $ low on-resistance over the window
 
 * hold switch onto vctl
-* Long devices here because their off leakage becomes a pump offset while the loop is closed.
-Nholdpassn vctl hold tap vss nmos_lvt l=40n nfin=8 $ on-resistance near the tree's, little leakage when off
-Nholdpassp vctl holdb tap vdd pmos_lvt l=40n nfin=8 $ on-resistance near the tree's, little leakage when off
+* Two devices in series here, because their off leakage becomes a pump offset while the loop is closed.
+* The stack holds it under 0.1 nA at ss, where a single 20 nm pair leaks 0.16 nA.
+Nholdpassn1 vctl hold holdmid vss nmos_lvt l=20n nfin=8 $ on-resistance near the tree's
+Nholdpassp1 vctl holdb holdmid vdd pmos_lvt l=20n nfin=8 $ on-resistance near the tree's
+Nholdpassn2 holdmid hold tap vss nmos_lvt l=20n nfin=8
+Nholdpassp2 holdmid holdb tap vdd pmos_lvt l=20n nfin=8
 
 Cw_high high vss {cwire}
 Cw_mid mid vss {cwire}
@@ -53,10 +61,14 @@ Cw_low low vss {cwire}
 Cw_plus plus vss {cwire}
 Cw_minus minus vss {cwire}
 Cw_pgate pgate vss {cwire}
+Cw_insource insource vss {cwire}
+Cw_sinksource sinksource vss {cwire}
+Cw_turnsource turnsource vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_s0b s0b vss {cwire}
 Cw_s1b s1b vss {cwire}
 Cw_lowpair lowpair vss {cwire}
 Cw_highpair highpair vss {cwire}
 Cw_tap tap vss {cwire}
+Cw_holdmid holdmid vss {cwire}
 .ends vset

@@ -2,10 +2,11 @@
 
 .subckt div23 fin fout modin modout p vdd vss
 
-* Each flip-flop holds stage two with a weak keeper (one fin at 80 nm) while its clock is stopped low, and
-* its two-fin stage-two stacks override that keeper. The clock PMOS of every stage one sits next to the
-* stage-one node, with the data devices between it and the supply, so that their shared node can't charge
-* stage one while the clock is high.
+* Each flip-flop holds stage two with a one-fin keeper while its clock is stopped low, and its two-fin
+* stage-two devices override that keeper. At 20 nm that override ends only about 60 mV past the output
+* inverter's switching point at ff with three sigma of mismatch against it, so the keepers stay at one fin.
+* The clock PMOS of every stage one sits next to the stage-one node, with the data devices between it and
+* the supply, so that their shared node can't charge stage one while the clock is high.
 
 * prescaler flip-flop, fout = nor(fout, swallow)
 Ncount_pc count_x fin count_xp vdd pmos_lvt l=20n nfin=1
@@ -19,8 +20,8 @@ Ncount_yc count_yn fin vss vss nmos_lvt l=20n nfin=2
 Ncount_bp count_b count_y vdd vdd pmos_lvt l=20n nfin=2
 Ncount_bc count_b fin count_bn vss nmos_lvt l=20n nfin=2
 Ncount_bd count_bn count_y vss vss nmos_lvt l=20n nfin=2
-Ncount_kp count_b fout vdd vdd pmos_lvt l=80n nfin=1
-Ncount_kn count_b fout vss vss nmos_lvt l=80n nfin=1
+Ncount_kp count_b fout vdd vdd pmos_lvt l=20n nfin=1
+Ncount_kn count_b fout vss vss nmos_lvt l=20n nfin=1
 Nfout_p fout count_b vdd vdd pmos_lvt l=20n nfin=3 $ clocks the next cell, about 20 fins of gate
 Nfout_n fout count_b vss vss nmos_lvt l=20n nfin=3
 
@@ -38,8 +39,8 @@ Nswallow_yc swallow_yn fin vss vss nmos_lvt l=20n nfin=2
 Nswallow_bp swallow_b swallow_y vdd vdd pmos_lvt l=20n nfin=2
 Nswallow_bc swallow_b fin swallow_bn vss nmos_lvt l=20n nfin=2
 Nswallow_bd swallow_bn swallow_y vss vss nmos_lvt l=20n nfin=2
-Nswallow_kp swallow_b swallow vdd vdd pmos_lvt l=80n nfin=1
-Nswallow_kn swallow_b swallow vss vss nmos_lvt l=80n nfin=1
+Nswallow_kp swallow_b swallow vdd vdd pmos_lvt l=20n nfin=1
+Nswallow_kn swallow_b swallow vss vss nmos_lvt l=20n nfin=1
 Nswallow_op swallow swallow_b vdd vdd pmos_lvt l=20n nfin=1
 Nswallow_on swallow swallow_b vss vss nmos_lvt l=20n nfin=1
 
@@ -55,8 +56,8 @@ Nmod_yc mod_yn fin vss vss nmos_lvt l=20n nfin=2
 Nmod_bp mod_b mod_y vdd vdd pmos_lvt l=20n nfin=2
 Nmod_bc mod_b fin mod_bn vss nmos_lvt l=20n nfin=2
 Nmod_bd mod_bn mod_y vss vss nmos_lvt l=20n nfin=2
-Nmod_kp mod_b modout vdd vdd pmos_lvt l=80n nfin=1
-Nmod_kn mod_b modout vss vss nmos_lvt l=80n nfin=1
+Nmod_kp mod_b modout vdd vdd pmos_lvt l=20n nfin=1
+Nmod_kn mod_b modout vss vss nmos_lvt l=20n nfin=1
 Nmodout_p modout mod_b vdd vdd pmos_lvt l=20n nfin=2 $ drives the previous cell's stage one and the extension
 Nmodout_n modout mod_b vss vss nmos_lvt l=20n nfin=2
 

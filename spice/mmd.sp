@@ -21,8 +21,8 @@ Next_yc ext_yn mod2 vss vss nmos_lvt l=20n nfin=2
 Next_bp ext_b ext_y vdd vdd pmos_lvt l=20n nfin=2
 Next_bc ext_b mod2 ext_bn vss nmos_lvt l=20n nfin=2
 Next_bd ext_bn ext_y vss vss nmos_lvt l=20n nfin=2
-Next_kp ext_b ext vdd vdd pmos_lvt l=80n nfin=1
-Next_kn ext_b ext vss vss nmos_lvt l=80n nfin=1
+Next_kp ext_b ext vdd vdd pmos_lvt l=20n nfin=1
+Next_kn ext_b ext vss vss nmos_lvt l=20n nfin=1
 Next_op ext ext_b vdd vdd pmos_lvt l=20n nfin=1
 Next_on ext ext_b vss vss nmos_lvt l=20n nfin=1
 

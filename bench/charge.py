@@ -1,6 +1,7 @@
 """Charge, static phase and current mismatch of the charge pump, and the mismatch draw for its devices."""
 
 import re
+import zlib
 
 import numpy as np
 
@@ -104,9 +105,9 @@ DEVICE = re.compile(r"^(N\S*)\s.*\bnfin\s*=\s*(\d+)", re.I)
 def with_mismatch(netlist, cells, seed):
     """Copy of a netlist whose transistors inside the listed subcircuits carry a seeded delvtrand.
 
-    The draws follow the order of the device lines, so a seed gives the same offsets to the same devices on every
-    run. Returns the new text and the number of devices that got an offset."""
-    rng = np.random.default_rng(seed)
+    Each device's draw is seeded by the seed, its subcircuit and its name, so a seed gives a device the same
+    offset on every run whatever devices are added or removed around it. Returns the new text and the number
+    of devices that got an offset."""
     cells = {cell.lower() for cell in cells}
     inside, lines, count, seen = None, [], 0, set()
     for line in netlist.splitlines():
@@ -124,6 +125,7 @@ def with_mismatch(netlist, cells, seed):
                 raise ChargeError(f"device line without nfin in {inside}: {line.strip()}")
             if "delvtrand" in line.lower():
                 raise ChargeError(f"device already carries delvtrand: {line.strip()}")
+            rng = np.random.default_rng([seed, zlib.crc32(f"{inside}.{found.group(1).lower()}".encode())])
             line = f"{line.split(' $')[0].rstrip()} delvtrand={rng.normal(0.0, sigma_vt(int(found.group(2)))):.6e}"
             count += 1
         lines.append(line)

@@ -87,8 +87,9 @@ def current_deck(codes, vdd, netlist=None, output="currents.txt"):
             # vco and vset input diodes.
             lines += [f"Iref{name} vbench iref{name} 10u",
                       f"Xbias{name} iref{name} vco{name} icp{name} vset{name} vbias 0 bias",
-                      f"Nvco{name} vco{name} vco{name} 0 0 nmos_lvt l=40n nfin=8",
-                      f"Nvset{name} vset{name} vset{name} 0 0 nmos_lvt l=40n nfin=8",
+                      f"Nvco{name} vco{name} vco{name} 0 0 nmos_lvt l=20n nfin=40",
+                      f"Nvset{name} vset{name} vset{name} svset{name} 0 nmos_lvt l=20n nfin=8",
+                      f"Rvset{name} svset{name} 0 {{5k*rfac}}",
                       f"Xcp{name} {switches} out{name} icp{name} {trim_pins(code)} vdd 0 cp",
                       f"V{name} out{name} vout 0"]
             probes.append(f"i(V{name})")
@@ -109,19 +110,18 @@ def read_currents(path, probes, vdd):
 
 
 def point_subckt(code):
-    return f"""* one window point: drivers, PFD, bias, pump and filter on a preset capacitor
+    return f"""* one window point: drivers, PFD, bias and pump into a fixed control voltage
 .subckt point rsrc fsrc out hold vdd vpfd vbias vbench hi lo
 Xir 0 vbench rsrc ref INVx2_ASAP7_75t_L
 Xif 0 vbench fsrc fb INVx2_ASAP7_75t_L
 Xpfd ref fb hold up upb dn dnb vpfd 0 pfd
 Iref vbench iref 10u
 Xbias iref vco icp vset vbias 0 bias
-Nvco vco vco 0 0 nmos_lvt l=40n nfin=8
-Nvset vset vset 0 0 nmos_lvt l=40n nfin=8
+Nvco vco vco 0 0 nmos_lvt l=20n nfin=40
+Nvset vset vset svset 0 nmos_lvt l=20n nfin=8
+Rvset svset 0 {{5k*rfac}}
 Xcp up upb dn dnb pump icp {trim_pins(code)} vdd 0 cp
 Vsense pump out 0
-Xlpf out 0 lpf
-Cpreset out 0 1n
 .ends point
 """
 
@@ -135,8 +135,10 @@ def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold
              f"Vr rsrc 0 {ref_source}", f"Vf fsrc 0 {fb_source}", point_subckt(CODE)]
     lines += [f"{name} rsrc fsrc out{index} {hold} vdd vpfd vbias vbench hi lo point"
               for index, name in enumerate(names)]
-    lines.append(".ic " + " ".join(f"v(out{index})={volts:.5f} v({name}.xlpf.zero)={volts:.5f}"
-                                   for index, (name, volts) in enumerate(zip(names, points))))
+    # Each point's control voltage comes from a source rather than an .ic on a large capacitor, because
+    # where the operating point falls back to a transient (optran) the .ic is lost and the point starts
+    # near 0 V. A cycle's charge would move a 1 nF preset by microvolts, so the source changes nothing else.
+    lines += [f"Vpoint{index} out{index} 0 {volts:.5f}" for index, volts in enumerate(points)]
     lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
     probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"] + list(extra)
     lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",

@@ -17,7 +17,8 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    re.I | re.M)
 TIMESTEP = re.compile(r"timestep too small", re.I)
 SINGULAR = re.compile(r"singular matrix", re.I)
-STEPPING_END = re.compile(r"(gmin|source) stepping (completed|failed)", re.I)
+STEPPING_END = re.compile(r"(gmin|source) stepping (completed|failed)|transient op (finished successfully|failed)",
+                          re.I)
 SEARCH_NOTE = re.compile(r"\s*(warning|note):", re.I)
 
 
@@ -198,7 +199,8 @@ def swap_options(deck, kind, other, name="deck"):
 def fatal_lines(text):
     """Lines of an ngspice log that make its results worthless. A singular matrix met while the operating
     point is sought is forgiven only where the search that follows it, a run of notes and warnings in
-    which dynamic gmin, true gmin and source stepping are tried in turn, ends with one of them completed."""
+    which dynamic gmin, true gmin and source stepping and then a transient (optran) are tried in turn, ends
+    with one of them completed."""
     lines = text.splitlines()
     bad = []
     for index, line in enumerate(lines):
@@ -214,7 +216,7 @@ def recovered(following):
     """Whether the operating-point search in these lines completes before anything else is printed."""
     for line in following:
         ending = STEPPING_END.search(line)
-        if ending and ending[2].lower() == "completed":
+        if ending and (ending[2] or ending[3]).lower() in ("completed", "finished successfully"):
             return True
         if line.strip() and not SEARCH_NOTE.match(line):
             return False

@@ -166,7 +166,8 @@ Iref vdd_bias iref {iref:g}
 
 * bias, as in pll_core, with the pump's input diode on icp
 Xbias iref ivco icp ivset vdd_bias 0 bias
-Npump icp icp 0 0 nmos_lvt l=320n nfin=16
+Npump icp icp spump 0 nmos_lvt l=20n nfin=512
+Rpump spump 0 {{10k*rfac}}
 
 * control voltage from the vset taps, with the loop filter on it
 Xtap vctl hold s0 s1 ivset vdd_tap 0 vset

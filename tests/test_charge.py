@@ -1,4 +1,5 @@
 from pathlib import Path
+import re
 
 import numpy as np
 import pytest
@@ -230,3 +231,25 @@ def test_current_sweep_must_span_the_window(tmp_path):
         pump.read_currents(tmp_path / "short.txt", ["i(Vup16)", "i(Vdn16)"], 0.7)
     with pytest.raises(pump.spicerun.SimulationError):
         pump.read_currents(tmp_path / "good.txt", ["i(Vup16)", "i(Vdn16)"], 0.735)
+
+
+def offsets(text):
+    return dict(re.findall(r"^(N\S+) .* delvtrand=(\S+)$", text, re.M))
+
+
+def test_a_device_keeps_its_draw_when_others_are_added():
+    text = (CASES / "pump_netlist.sp").read_text()
+    before = offsets(with_mismatch(text, ["pfd", "cp"], seed=3)[0])
+    grown = text.replace("Nrefclear refstore", "Nrefextra refstore rst vss vss nmos_lvt l=20n nfin=2\nNrefclear refstore")
+    after = offsets(with_mismatch(grown, ["pfd", "cp"], seed=3)[0])
+    assert set(after) == set(before) | {"Nrefextra"}
+    assert all(after[name] == before[name] for name in before)
+    assert len(set(before.values())) == len(before)
+
+
+def test_draws_spread_as_the_fins_give():
+    lines = "\n".join(f"Nd{index} a b vss vss nmos_lvt l=20n nfin=4" for index in range(2000))
+    text = f".subckt cp a b vss\n{lines}\n.ends cp\n"
+    values = np.array([float(value) for value in offsets(with_mismatch(text, ["cp"], seed=1)[0]).values()])
+    assert np.std(values) == pytest.approx(0.0075, rel=0.08)
+    assert abs(np.mean(values)) < 0.0075 * 4 / np.sqrt(len(values))

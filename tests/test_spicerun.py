@@ -70,6 +70,24 @@ No. of Data Rows : 4035
     assert len(fatal_lines(failed)) == 2
 
 
+def test_singular_matrix_forgiven_where_the_transient_operating_point_finishes():
+    log = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: singular matrix:  check node n.x1.xbias.nturn#di
+
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 1812
+"""
+    assert fatal_lines(log) == []
+    assert len(fatal_lines(log.replace("Note: Transient op finished successfully\n", ""))) == 1
+    assert len(fatal_lines(log.replace("finished successfully", "failed"))) == 1
+
+
 def test_singular_matrix_after_the_operating_point_fails():
     late = RECOVERED_LOG + "Warning: singular matrix:  check node b\ndoAnalyses: TRAN:  Timestep too small\n"
     assert fatal_lines(late) == ["Warning: singular matrix:  check node b", "doAnalyses: TRAN:  Timestep too small"]

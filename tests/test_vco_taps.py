@@ -18,6 +18,7 @@ def frequency(code, tap, iref=10e-6):
 @pytest.fixture
 def fake_bench(monkeypatch, tmp_path):
     """The vco bench with its decks replaced by the table above; returns the (codes, taps, label) asked for."""
+    import bias_currents
     import spicerun
     import vco
 
@@ -32,6 +33,9 @@ def fake_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(vco, "measure_codes", measure_codes)
     monkeypatch.setattr(vco, "seed_figures", lambda folder, seed, pair, floors: (2.0e9, 9.0e9, 0.9))
     monkeypatch.setattr(vco, "devices", lambda: {"vco": 40})
+    monkeypatch.setattr(vco, "seeded_header", lambda netlist=None: "")
+    monkeypatch.setattr(bias_currents, "measure",
+                        lambda headers, folder: {seed: dict(bias_currents.DESIGN) for seed in headers})
     monkeypatch.setattr(spicerun, "run_dir", lambda: tmp_path)
     monkeypatch.setattr(spicerun, "cpu_seconds", lambda: 0.0)
     return asked

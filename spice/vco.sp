@@ -9,35 +9,41 @@ Nref iref iref vss vss nmos_lvt l=20n nfin=40 $ 400 uA from bias, 10 uA per fin 
 * across each follower's gate and source, where it works as a larger Cgs.
 N2p vdd xp outp vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about twice the largest leg conductance
 N2n vdd xn outn vss nmos_lvt l=20n nfin=400 $ gm near 37 mS, about twice the largest leg conductance
-Cxp xp outp {2p*cfac}
-Cxn xn outn {2p*cfac}
+Cxp xp outp {1.8p*cfac}
+Cxn xn outn {1.8p*cfac}
+
+* x node hold
+* We tie 30 fF from each x node to vdd. The 20 nm legs leave the x nodes almost no capacitance to ground,
+* and without it the fast corner's 3 ps transient stops with a timestep too small.
+Cxp_vdd xp vdd {30f*cfac}
+Cxn_vdd xn vdd {30f*cfac}
 
 * common-gate half, crossed to the far output
 * Each common-gate device pulls on its own x node as the opposite output falls, which adds its gm to the
 * leg conductance in the gyrator's 1/L. Its current also flows through the legs, which pulls xp down
 * at low codes.
-N3p xp vdd outn vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 1.6 LSB, long to halve the current it pulls through the legs at low codes
-N3n xn vdd outp vss nmos_lvt l=40n nfin=10 $ 0.8 mS or 1.6 LSB, long to halve the current it pulls through the legs at low codes
+N3p xp vdd outn vss nmos_lvt l=20n nfin=5 $ 0.5 mS or 1.3 LSB, small because more current through the legs folds the lowest codes over at ss
+N3n xn vdd outp vss nmos_lvt l=20n nfin=5 $ 0.5 mS or 1.3 LSB, small because more current through the legs folds the lowest codes over at ss
 
 * leg gate bias
 * A selected leg's gate goes to vb1 rather than vss. vb1 is one PMOS diode drop below vdd at 400 uA, so
 * a leg's conductance depends much less on the supply and the threshold.
-Nb1 vb1 vb1 vdd vdd pmos_lvt l=150n nfin=40 $ same length as the legs so the two track
+Nb1 vb1 vb1 vdd vdd pmos_lvt l=20n nfin=5 $ scaled with the legs, so vb1 follows their threshold
 Nb1s vb1 iref vss vss nmos_lvt l=20n nfin=40 $ wide for matching, because its offset moves every leg
 
 * band legs, always-on base leg first
-Nbasep xp vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
-Nbasen xn vb1 vdd vdd pmos_lvt l=150n nfin=80 $ 5.3 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
-Nl0p xp s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.5 mS in triode, long to keep it small
-Nl0n xn s0 vdd vdd pmos_lvt l=150n nfin=15 $ LSB of about 0.5 mS in triode, long to keep it small
-Nl1p xp s1 vdd vdd pmos_lvt l=150n nfin=30
-Nl1n xn s1 vdd vdd pmos_lvt l=150n nfin=30
-Nl2p xp s2 vdd vdd pmos_lvt l=150n nfin=60
-Nl2n xn s2 vdd vdd pmos_lvt l=150n nfin=60
-Nl3p xp s3 vdd vdd pmos_lvt l=150n nfin=120
-Nl3n xn s3 vdd vdd pmos_lvt l=150n nfin=120
-Nl4p xp s4 vdd vdd pmos_lvt l=150n nfin=240
-Nl4n xn s4 vdd vdd pmos_lvt l=150n nfin=240
+Nbasep xp vb1 vdd vdd pmos_lvt l=20n nfin=20 $ 6.7 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
+Nbasen xn vb1 vdd vdd pmos_lvt l=20n nfin=20 $ 6.7 LSB, which puts code 0 at ff below 3.2 GHz, and fewer lets the lowest codes fold over at ss
+Nl0p xp s0 vdd vdd pmos_lvt l=20n nfin=3 $ LSB of about 0.4 mS in triode
+Nl0n xn s0 vdd vdd pmos_lvt l=20n nfin=3 $ LSB of about 0.4 mS in triode
+Nl1p xp s1 vdd vdd pmos_lvt l=20n nfin=6
+Nl1n xn s1 vdd vdd pmos_lvt l=20n nfin=6
+Nl2p xp s2 vdd vdd pmos_lvt l=20n nfin=12
+Nl2n xn s2 vdd vdd pmos_lvt l=20n nfin=12
+Nl3p xp s3 vdd vdd pmos_lvt l=20n nfin=24
+Nl3n xn s3 vdd vdd pmos_lvt l=20n nfin=24
+Nl4p xp s4 vdd vdd pmos_lvt l=20n nfin=48
+Nl4n xn s4 vdd vdd pmos_lvt l=20n nfin=48
 
 * bit inverters, a set bit turns its leg on
 Ni0n s0 b0 vb1 vss nmos_lvt l=20n nfin=10 $ pulls a selected leg's gate down to vb1

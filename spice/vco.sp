@@ -26,7 +26,7 @@ N3p xp vdd outn vss nmos_lvt l=20n nfin=5 $ 0.5 mS or 1.3 LSB, small because mor
 N3n xn vdd outp vss nmos_lvt l=20n nfin=5 $ 0.5 mS or 1.3 LSB, small because more current through the legs folds the lowest codes over at ss
 
 * leg gate bias
-* A selected leg's gate goes to vb1 rather than vss. vb1 is one PMOS diode drop below vdd at 400 uA, so
+* A selected leg's gate goes to vb1 rather than vss. vb1 sits one PMOS diode drop below vdd at 400 uA, near 0.1 V, so
 * a leg's conductance depends much less on the supply and the threshold.
 Nb1 vb1 vb1 vdd vdd pmos_lvt l=20n nfin=5 $ scaled with the legs, so vb1 follows their threshold
 Nb1s vb1 iref vss vss nmos_lvt l=20n nfin=40 $ wide for matching, because its offset moves every leg

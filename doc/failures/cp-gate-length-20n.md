@@ -7,7 +7,7 @@ With every device of the pump at l=20n and the fins and resistors unchanged, the
 At the same gate voltage one fin of a 20 nm device carries about 16 times the subthreshold current of a 320 nm one. The sink legs and tails follow their own diode, so they simply sit at a lower gate voltage. The source's gate is the amplifier's output, which cannot rise above vdd, and 4096 fins of 20 nm PMOS carry about 17 µA at ss and 27 µA at ff and 125 °C with no gate drive, which is close to code 8's 22 µA.
 
 ## Fix
-The trim legs, their replicas, the input diode and both amplifier tails keep their old fins and degeneration at l=20n. They sit deeper in weak inversion, which leaves their gm/I and their share of the mismatch as before. The source and its replica went to 2048 fins over 1 kΩ in place of 4096 fins over 500 Ω. At 2048 fins the amplifier keeps its gate in control at code 8 at 125 °C, and the extra degeneration keeps one sigma of the source at 0.56% of up against down at ff, against 0.58% with the long source. The larger drop across the resistor left code 31 short of headroom at the top of the window at ss, so the up switches and their replica went from 16 to 32 fins. The replica loop also settles better than before. A 20 mV step on `out` at ff now overshoots by 25% and dies out within two swings, where the long pump overshot by 49% and rang for five (hand runs of the bench's current deck, as are the sensitivities here).
+The trim legs, their replicas, the input diode and both amplifier tails keep their old fins and degeneration at l=20n. They sit deeper in weak inversion, which leaves their gm/I and their share of the mismatch as before. The source and its replica went to 2048 fins over 1 kΩ in place of 4096 fins over 500 Ω. At 2048 fins the amplifier keeps its gate in control at code 8 at 125 °C, and the extra degeneration keeps one sigma of the source at 0.56% of up against down at ff, against 0.58% with the long source. The larger drop across the resistor left code 31 short of headroom at the top of the window at ss, so the up switches and their replica went from 16 to 32 fins. The replica loop also settles better than before. A 20 mV step on `out` at ff now overshoots by 25% and dies out within two swings, where the long pump overshot by 49% and rang for five (short runs of the bench's current deck, as are the sensitivities here).
 
 ## Figures
 The figures come from the schematic. "Before" is the long-gate pump of f0bc667 (the same pump as 49a9b26) and "after" is commit 0ae4e3d, each from `signoff sim signoff/pll.toml pump` at the corner named, and at ff, 125 °C and 0.665 V from the same bench with `--at temp=125 --at vdd=0.665`, the column named ff hot. Both ran with the 20 nm draft of the bias block that was then in the tree. The draft delivers 10.15 µA to the long pump at tt, and that is one reason why the before figures differ from the CI run of 49a9b26.

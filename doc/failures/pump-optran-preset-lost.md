@@ -4,4 +4,4 @@ At ff, with the PFD redrawn at the 20 nm gate, `static_phase_error` read 33.9 ps
 
 Each window point is now driven by its own voltage source, with the filter and the preset capacitor removed from the point. Over a cycle the pump's charge moved the 1 nF preset by microvolts, so nothing else changes. A singular matrix met during the failed stepping is now forgiven when the transient operating point finishes, as it already was when a stepping method completed.
 
-With the window points driven and the mismatch draws keyed to each device's name, the pump bench at ff gives a static phase of 11.8 ps on the worst seed (seed 2) and 7.19 ps without mismatch (schematic, pump bench at ff on the g20 branch after 882c707).
+With the window points driven and the mismatch draws keyed to each device's name, the pump bench at ff gives a static phase of 11.8 ps on the worst seed (seed 2) and 7.19 ps without mismatch (schematic, pump bench at ff, commit ede758e).

@@ -1,7 +1,7 @@
 # vco: bands, fine range and gain moved by the redraw at the 20 nm gate
 
 ## Seen
-The legs, their gate-bias diode Nb1 and the common-gate devices N3p and N3n were drawn at 150 nm and 40 nm, which the kit cannot build. Redrawn at 20 nm with the fins scaled by the brief's 1/7.5, the bands ran far too wide, because a 20 nm leg in deep triode gives about 3.6 times the conductance per fin of a 150 nm one at the same vb1, not 7.5 times. With the legs at 3.6 times fewer fins, the first `vco` bench run at ff stopped with "Timestep too small ... trouble with node iref" at 37 ns of the tap 0 deck, just after the step from code 17 to 16, where the outputs jumped by 0.14 V within one 3 ps step. The old netlist runs those decks clean.
+The legs, their gate-bias diode Nb1 and the common-gate devices N3p and N3n were drawn at 150 nm and 40 nm, which the kit cannot build. Redrawn at 20 nm with the fins scaled by the ratio of the gate lengths, 1/7.5, the bands ran far too wide, because a 20 nm leg in deep triode gives about 3.6 times the conductance per fin of a 150 nm one at the same vb1, not 7.5 times. With the legs at 3.6 times fewer fins, the first `vco` bench run at ff stopped with "Timestep too small ... trouble with node iref" at 37 ns of the tap 0 deck, just after the step from code 17 to 16, where the outputs jumped by 0.14 V within one 3 ps step. The old netlist runs those decks clean.
 
 ## Cause
 The fin count follows from the conductance per fin. With the legs at 20 nm the spread of the leg conductance from ss to ff drops from 2.6 to 2.2 times, so the corners need less range than before. N3 at 20 nm gives about 13 uA per fin against 9.5 at 40 nm, and at 7 fins its current through the legs folded codes 0 and 1 over at ss, so it went down to 5 fins. The timestep failure comes from the x nodes. The 150 nm legs put a large gate capacitance from xp and xn to vdd and the bit lines, and the 20 nm legs almost none, so the x nodes hang on the 2 pF across the followers alone. Scratch runs of the oscillator alone at ff and a 3 ps step failed in 3 of 16 decks with only the legs redrawn and in none with either the base leg or the bit legs left long. With 10 fF from each x node to vdd 4 of 24 failed, and with 30 fF none of 34.

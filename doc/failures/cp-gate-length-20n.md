@@ -35,4 +35,4 @@ At ff, 125 °C and 0.665 V code 8 carries 1.7% more up than down current at the 
 The time points of every deck are the same as before and so is the device count. The CPU times were taken on a shared machine, where a repeat of the same deck varied by up to 25%. Two runs of the long pump at tt gave 66 and 83 s.
 
 ## Static offset
-The pump's own static offset at zero phase offset runs from about +3 ps at the window's low end to −7 ps at its top at tt, ss and ff, before and after the redraw. At mid window, where the loop sits, it is −2.1, −1.8 and −1.2 ps at tt, ss and ff, and +0.8 ps at ff, 125 °C and 0.665 V, against +2.2 ps with the long pump. The slope comes from the dump buffer. It holds `dump` 5.5 mV above `out` at the low end and 3.7 mV below at the top at tt, and every switching event shares that difference between `out` and the head and tail nodes. With an ideal buffer in its place, the offset is flat at −2.2, −2.7 and −3.4 ps over the window at tt (hand runs of the bench's nominal static deck, as are the trials below). Stacking the buffer's input pair and loads in 20 nm gates moved its offset by at most 3 mV, so a buffer that tracks `out` across the window is still to be designed. The up switches' width also tilts the offset. At 64 fins the top end fell to −12 ps, which is why they stop at 32. Down switches of 32 fins in place of 16 raise the whole curve by about 2.7 ps. With the ideal buffer and 32-fin down switches together, the offset stays within 0.9 ps over the window at tt and at ff, 125 °C and 0.665 V. The down switches are left at 16 fins here, because without such a buffer they move the low end to +5 ps.
+The pump's own static offset at zero phase offset runs from about +3 ps at the window's low end to −7 ps at its top at tt, ss and ff, before and after the redraw. At mid window, where the loop sits, it is −2.1, −1.8 and −1.2 ps at tt, ss and ff, and +0.8 ps at ff, 125 °C and 0.665 V, against +2.2 ps with the long pump. The slope comes from the dump buffer. It holds `dump` 5.5 mV above `out` at the low end and 3.7 mV below at the top at tt, and every switching event shares that difference between `out` and the head and tail nodes. With an ideal buffer in its place, the offset is flat at −2.2, −2.7 and −3.4 ps over the window at tt (short runs of the bench's nominal static deck, as are the trials below). Stacking the buffer's input pair and loads in 20 nm gates moved its offset by at most 3 mV, so a buffer that tracks `out` across the window is still to be designed. The up switches' width also tilts the offset. At 64 fins the top end fell to −12 ps, which is why they stop at 32. Down switches of 32 fins in place of 16 raise the whole curve by about 2.7 ps. With the ideal buffer and 32-fin down switches together, the offset stays within 0.9 ps over the window at tt and at ff, 125 °C and 0.665 V. The down switches are left at 16 fins here, because without such a buffer they move the low end to +5 ps.

@@ -107,7 +107,7 @@ CROSS_ABOUT_ff_hot := fast, hot and low-supply crossing
 CROSS_ABOUT_ss_passives := slow transistors against passives at -15% crossing
 CROSS_ABOUT_ff_passives := fast transistors against passives at +15% crossing
 CROSSINGS := ss_cold ff_hot ss_passives ff_passives
-CROSS_RUNS := $(foreach bench,vco loop_model mmd loop_tran,$(CROSSINGS:%=$(bench).%)) pump.ss_passives pump.ff_passives
+CROSS_RUNS := $(foreach bench,vco loop_model mmd loop_tran pump,$(CROSSINGS:%=$(bench).%))
 CROSS_TARGETS := $(addprefix cross-,$(CROSS_RUNS))
 
 define cross_run

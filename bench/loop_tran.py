@@ -288,6 +288,7 @@ def model_parameters(folder, table, title):
     that it is held against takes the nominal pump, not the worst seed that the model's own rows take."""
     vdd = spicerun.corner_param("vdd")
     curve = pump.nominal_curve(folder)
+    print(f"pump_curve_retried = {curve['retried']}")
     taps, tau = loop_model.vset_measurements(folder, vdd)
     lpf = charge.subckt_params(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lpf")
     low, high = bands.control_window(vdd)

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -270,11 +271,16 @@ def nominal_curve(folder=None):
     folder = Path(folder or spicerun.run_dir())
     vdd = spicerun.corner_param("vdd")
     currents, probes = current_deck((CODE,), vdd, None, "currents_nominal.txt")
-    spicerun.run_many([(curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal", folder),
-                       (currents, "currents_nominal", folder)])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        curve = pool.submit(spicerun.run_retried, curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal", "pump",
+                            "pump retry", folder)
+        pool.submit(spicerun.run_deck, currents, "currents_nominal", folder).result()
+        _, kind = curve.result()
     _, column = read_currents(folder / "currents_nominal.txt", probes, vdd)
-    return curve_record(folder / "curve_nominal.txt", np.abs(column[f"i(Vup{CODE})"]),
-                        np.abs(column[f"i(Vdn{CODE})"]))
+    record = curve_record(folder / "curve_nominal.txt", np.abs(column[f"i(Vup{CODE})"]),
+                          np.abs(column[f"i(Vdn{CODE})"]))
+    record["retried"] = int(kind != "pump")
+    return record
 
 
 # Tap voltages, leakage and power of vset

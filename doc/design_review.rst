@@ -182,7 +182,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - Every transistor at ``l=20n``. A long device becomes a series stack of 20 nm gates, and a mirror that needs a low gm/I takes a degeneration resistor. Every row is measured again.
      - A unit test that reads every netlist in ``spice/`` and fails on any other length; every bench at every corner
-     - no, later work (the 20 nm rework)
+     - yes (``tests/test_gate_length.py``, with its own cases of long, missing, doubled and garbled lengths; every bench at tt, ss and ff in CI)
    * - R23
      - Lock lost as the die warms. At tt a loop calibrated at −40 °C loses 19.2 at +44.6 °C, and code 15 moves −12.5% from −40 to 125 °C against a 10.9% fine range at 125 °C, so no code can hold 19.2 over the range.
      - serious
@@ -248,7 +248,7 @@ The last column says whether that test exists in the repository today.
      - serious
      - ``bias`` is redesigned rather than converted, with cascoded or drain-matched mirrors, the ``iref`` input at least 150 mV under the supply at ss, and each copied current within ±5% at every corner.
      - A bias figure in the ``pump`` and ``vco`` benches at every corner and on the worst seed
-     - no, later work (the 20 nm rework)
+     - yes. ``bias`` is 20 nm mirrors in weak inversion over 150 mV (NMOS) and 100 mV (PMOS) of source degeneration, and both benches print each copied current into its own block's input with its worst error over the ten seeds (``bench/bias_currents.py``). The nominal currents are within 5% at every corner, but the worst seed takes ``icp`` up to 9% high at ff, which the CI figures show
    * - R34
      - The pair verdict cannot tell the loop's gain. A 30 ps pair stays within 6 ps of the nominal half-difference for any gain from 0.7 to 1.4 times the model's, so at ss a factor of 0.7 (crossover near 5.3 MHz) passes both lock rows.
      - moderate

@@ -130,9 +130,12 @@ Vsense pump out 0
 def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=()):
     """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents."""
     names = [f"x{index}" for index in range(len(points))]
+    # The static pins come from sources, not the kit's tie cells. At ff the 20 nm pump's switching kicked
+    # the tie cell's internal gate node through the trim switches' gates until the curve deck stopped with
+    # a timestep too small there, under either set of pump options.
     lines = [title, header(netlist), spicerun.option_line("pump"),
              "Vdd vdd 0 {vdd}", "Vpfd vpfd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}",
-             "Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L", "Xlo 0 vbench lo TIELOx1_ASAP7_75t_L",
+             "Vhi hi 0 {vdd}", "Vlo lo 0 0",
              f"Vr rsrc 0 {ref_source}", f"Vf fsrc 0 {fb_source}", point_subckt(CODE)]
     lines += [f"{name} rsrc fsrc out{index} {hold} vdd vpfd vbias vbench hi lo point"
               for index, name in enumerate(names)]

@@ -21,19 +21,19 @@ LOWEST = Fraction(64, 5)
 # The logic's band, trim and lock vctl on this parameter file at tt (doc/runs/logic_tt.txt). The trim is
 # counted from the oscillator's gain alone, so a slip in C2 leaves it where it is.
 LOCKED = {
-    Fraction(64, 5): (6, 17, 0.3965),
-    Fraction(27, 2): (7, 17, 0.4154),
-    16 + Fraction(1, 3): (12, 19, 0.4109),
-    Fraction(71, 4): (14, 20, 0.4253),
-    Fraction(96, 5): (17, 21, 0.3872),
+    Fraction(64, 5): (8, 20, 0.4188),
+    Fraction(27, 2): (10, 20, 0.3889),
+    16 + Fraction(1, 3): (15, 22, 0.4037),
+    Fraction(71, 4): (18, 23, 0.3787),
+    Fraction(96, 5): (20, 23, 0.4221),
 }
 
 # noise at the lock point of 12.8 at tt
-# The oscillator is fitted to the two offsets that loop_model prints for it (3.1841 GHz, -79.4 and
-# -100.0 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt_kicks_200.txt), and the pump's on-state density
-# and reset pulse come from the noise bench (doc/runs/noise_tt.txt).
-OSCILLATOR_HZ = 3.1841e9
-OSCILLATOR_DBC = {1e6: -79.4, 1e7: -100.0}
+# The oscillator is fitted to the two offsets that loop_model prints for it (3.1972 GHz, -80.6 and
+# -101.2 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt.txt), and the pump's on-state density and reset
+# pulse come from the noise bench on the long-gate pump (doc/runs/noise_tt.txt).
+OSCILLATOR_HZ = 3.1972e9
+OSCILLATOR_DBC = {1e6: -80.6, 1e7: -101.2}
 PUMP_ON_DENSITY = 2.95e-23
 PUMP_ON_TIME = 61.8e-12
 LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
@@ -60,7 +60,7 @@ def oscillator():
     flicker = (rates[low] - rates[high]) / (1 / low - 1 / high)
     white = rates[high] - flicker / high
     assert white > 0 and flicker > 0
-    return noise.OscillatorNoise(6, 0.3965, OSCILLATOR_HZ, float("nan"), {}, {"fit": white}, {"fit": flicker})
+    return noise.OscillatorNoise(8, 0.412, OSCILLATOR_HZ, float("nan"), {}, {"fit": white}, {"fit": flicker})
 
 
 def jitter(values, ratio):
@@ -112,8 +112,8 @@ def test_nominal_c2_figures():
     budgets = {ratio: jitter(PARAMS, ratio) for ratio in LOCKED}
     worst = max(budgets, key=lambda ratio: budgets[ratio].total_jitter_s)
     assert worst == LOWEST
-    assert budgets[worst].total_jitter_s == pytest.approx(8.6e-12, rel=0.05, abs=0)
-    assert budgets[worst].jitter_s["modulator"] == pytest.approx(7.67e-12, rel=0.05, abs=0)
+    assert budgets[worst].total_jitter_s == pytest.approx(9.14e-12, rel=0.05, abs=0)
+    assert budgets[worst].jitter_s["modulator"] == pytest.approx(8.55e-12, rel=0.05, abs=0)
 
 
 def test_c2_in_femtofarads_passes_the_margin_and_fails_the_jitter():
@@ -126,7 +126,7 @@ def test_c2_in_femtofarads_passes_the_margin_and_fails_the_jitter():
     budget = jitter(slipped, LOWEST)
     assert budget.jitter_s["modulator"] * 1e12 > limit("integrated_jitter", "max")
     assert budget.total_jitter_s * 1e12 > limit("integrated_jitter", "max")
-    assert budget.jitter_s["modulator"] == pytest.approx(21.7e-12, rel=0.05, abs=0)
+    assert budget.jitter_s["modulator"] == pytest.approx(24.2e-12, rel=0.05, abs=0)
 
 
 def pole_over_zero(values):

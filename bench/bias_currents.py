@@ -28,6 +28,7 @@ Xcp 0 hi 0 hi vctl icp 0 0 0 0 hi vdd 0 cp
 Xtap vctl hi 0 0 ivset vdd 0 vset
 Xlpf vctl 0 lpf
 .control
+{spicerun.OPTRAN}
 op
 print {probes}
 .endc

@@ -509,7 +509,7 @@ def pump_on_time(folder, label=""):
     deck = pump.static_deck(f"* noise bench, reset pulse at zero offset", None, vdd, f"{name}.dat", extra=probes)
     spicerun.run_deck(deck, name, folder, minutes=10)
     time, data = pump.read_run(Path(folder) / f"{name}.dat", len(pump.WINDOW) + 2 + len(probes))
-    start = pump.FIRST_EDGE - pump.STATIC_LEAD
+    start = pump.STATIC_START
     widths = []
     for column in (-2, -1):
         rise = waves.crossings(time, data[:, column], vdd / 2)

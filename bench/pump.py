@@ -19,9 +19,12 @@ WINDOW = (bands.WINDOW_SHARES[0], sum(bands.WINDOW_SHARES) / 2, bands.WINDOW_SHA
 SWEEP_POINTS = 9
 PERIOD = 4e-9
 FIRST_EDGE = 0.5e-9
-# A static run judges its first edge, over a cycle that opens this long before it. Against the next edges of a
-# 1 ps run its net charge differs by at most 0.009 fC (0.2 ps).
+# A static run judges its second edge, over a cycle that opens this long before it. Where the operating point
+# falls back to a transient (optran), the PFD's starting state from .ic is lost, and the first edges then
+# read several hundred ps (ss at -40 C, mismatch seed 9); one whole cycle resets it. The step was checked
+# on the first edge, where the net charge differed from a 1 ps run's by at most 0.009 fC (0.2 ps).
 STATIC_LEAD = 0.4e-9
+STATIC_START = FIRST_EDGE + PERIOD - STATIC_LEAD
 # A curve cycle opens this long before its reference edge, so it holds both pulses at +-500 ps.
 CURVE_LEAD = 1.5e-9
 CODE = 16
@@ -33,9 +36,7 @@ CHANNEL = 16 * F_REF
 # The specification binds the reference spur at the slow corner only, and the oscillator run that it needs is
 # left out elsewhere so that an oscillator failure at another corner cannot hide the pump's own figures.
 SPUR_CORNERS = ("ss",)
-# Where gmin and source stepping still fail (ff and ss at -40 C), ngspice finds the operating point by a
-# transient. Its default 100 ns step makes the transistor model return NaN, so the step is 10 ps.
-OPTRAN = "optran 1 1 1 10p 100n 0"
+OPTRAN = spicerun.OPTRAN
 
 # Time step by count. The pump's pulses are its fast events, about 50 ps wide with edges of about 15 ps, so
 # a 4 ps step puts four points on an edge. Against a 1 ps run at tt the net charge of a cycle moves by at most
@@ -165,7 +166,7 @@ def stepped_source(vdd, offsets):
 
 
 def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0, extra=()):
-    stop = FIRST_EDGE - STATIC_LEAD + PERIOD + 50e-12
+    stop = STATIC_START + PERIOD + 50e-12
     return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold,
                       extra)
 
@@ -183,7 +184,7 @@ def read_run(path, columns):
 def static_charges(path):
     """Net charge into each window point over the judged cycle, and the mean supply currents of pump and PFD."""
     time, data = read_run(path, len(WINDOW) + 2)
-    start = FIRST_EDGE - STATIC_LEAD
+    start = STATIC_START
     charges = [charge.net_charge(time, data[:, index], start, start + PERIOD) for index in range(len(WINDOW))]
     inside = (time >= start) & (time <= start + PERIOD)
     span = time[inside][-1] - time[inside][0]
@@ -387,8 +388,8 @@ def main():
 
     def spurs(name):
         time, data = read_run(folder / f"{name}.txt", len(WINDOW) + 2)
-        start = FIRST_EDGE - STATIC_LEAD
-        edge = FIRST_EDGE + 10e-12
+        start = STATIC_START
+        edge = FIRST_EDGE + PERIOD + 10e-12
         return [charge.spur_dbc(charge.locked_fundamental(time, data[:, index], start, PERIOD, edge), impedance,
                                 kvco, F_REF) for index in range(len(WINDOW))]
 

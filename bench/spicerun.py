@@ -90,6 +90,12 @@ OPTIONS = {
 }
 
 
+# Where gmin and source stepping still fail (the pump decks at ff and at ss and -40 C, the bias operating
+# point under some mismatch draws), ngspice finds the operating point by a transient. Its default 100 ns step
+# makes the transistor model return NaN, so the step is 10 ps.
+OPTRAN = "optran 1 1 1 10p 100n 0"
+
+
 def option_line(kind):
     return f".option {OPTIONS[kind]}"
 

@@ -302,4 +302,4 @@ The last column says whether that test exists in the repository today.
      - moderate
      - The verdict keeps its ±5 ps bound, but its record gives the steady offset (the judged window's mean) apart from the wander about it, and the later-window rerun happens only when the wander has not settled. Holding the nominal loop's static offset within 3 ps at every corner and crossing belongs to the 20 nm rework.
      - ``tests/test_lock.py``: a settled record with a −4.4 ps offset fails on its offset and is not rerun, a ringing or unsettled record still fails; ``loop_tran`` at the four crossings after the 20 nm rework
-     - yes for the verdict's tests; the 3 ps target and the crossings belong to the 20 nm rework
+     - yes for the verdict's tests and the crossings. After the 20 nm rework the settling run's steady offset is within 3 ps at three crossings (−2.29 ps hot and fast at low supply, +0.17 and −0.38 ps with the passives at −15% and +15%), but +3.48 ps at ss and −40 °C, where the wander takes the worst 8-cycle mean to +5.28 ps and the loop is not judged locked (``make crossings`` of 8c7ed71); that crossing stays open

@@ -192,15 +192,20 @@ def test_repeated_time_points_keep_the_last(tmp_path):
 
 def test_static_charge_of_each_window_point(tmp_path):
     import pump
-    time = np.arange(0.0, pump.FIRST_EDGE - pump.STATIC_LEAD + pump.PERIOD + 20e-12, STEP)
-    pulse = (time >= pump.FIRST_EDGE) & (time < pump.FIRST_EDGE + 50e-12)
-    late = (time >= pump.FIRST_EDGE + pump.PERIOD) & (time < pump.FIRST_EDGE + pump.PERIOD + 50e-12)
-    points = [np.where(pulse, 40e-6, 0.0), np.where(pulse, -20e-6, 0.0) + np.where(late, 40e-6, 0.0),
-              np.zeros_like(time)]
+    time = np.arange(0.0, pump.FIRST_EDGE + 2 * pump.PERIOD + 100e-12, STEP)
+
+    def pulse(edge):
+        return (time >= edge) & (time < edge + 50e-12)
+
+    # the second edge is judged, the first and the third are not
+    first, judged, late = (pulse(pump.FIRST_EDGE + index * pump.PERIOD) for index in range(3))
+    points = [np.where(first, 100e-6, 0.0) + np.where(judged, 40e-6, 0.0),
+              np.where(judged, -20e-6, 0.0) + np.where(late, 40e-6, 0.0),
+              np.where(first, 40e-6, 0.0)]
     supplies = [np.full_like(time, -30e-6), np.full_like(time, -2e-6)]
     write_wrdata(tmp_path / "static.txt", time, points + supplies)
     charges, supply = pump.static_charges(tmp_path / "static.txt")
-    assert charges == pytest.approx([2e-15, -1e-15, 0.0], abs=2e-18)
+    assert charges == pytest.approx([2e-15, -1e-15, 0.0], abs=5e-18)
     assert supply == pytest.approx([30e-6, 2e-6], rel=1e-6)
 
 

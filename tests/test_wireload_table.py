@@ -97,3 +97,14 @@ def test_a_record_gives_each_printed_log_under_its_header(tmp_path):
     headless.write_text("vco tt: band_low_ghz=2.5\n")
     with pytest.raises(ValueError):
         wireload.logged(ROWS, headless)
+
+
+def test_a_log_of_a_failed_bench_gives_no_figures(tmp_path):
+    failed = command_log(tmp_path, "loop_model", "ss_cwire_0.3f", "band search at 12+4/5: path 16 8\n"
+                         "loop_model failed: curve_retry: ngspice failed (timestep too small)\n")
+    tt = command_log(tmp_path, "loop_model", "tt_cwire_0.3f", "pm_deg = 56.4\n")
+    for order in ((failed, tt), (tt, failed)):
+        assert wireload.logged(ROWS, *order) == {("phase_margin", "tt"): 56.4}
+    quiet = command_log(tmp_path, "loop_model", "ff_cwire_0.3f", "band search at 12+4/5: path 16 8\npump failed: elsewhere\n")
+    with pytest.raises(ValueError):
+        wireload.logged(ROWS, quiet)

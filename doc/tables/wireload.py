@@ -40,6 +40,8 @@ def values(*paths):
 # a record of make wireload heads each command log that it prints with the log's path
 HEADER = re.compile(r"# \S*/spec/(\w+)/([^/\s]+)/command\.log")
 FIGURE = re.compile(r"(\w+) = (\S+)")
+# a bench that stops prints its own failure, e.g. "loop_model failed: ..." or "vco bench failed: ..."
+FAILED = r"^{bench}( bench)? failed: "
 
 
 def printed_figures(lines, source):
@@ -77,13 +79,16 @@ def sections(path):
 def logged(rows, *paths):
     """{(row, corner): value} from command logs or the records that print them, for each row whose figure
     is the log's bench's and which binds the log's corner; a figure that a log does not print is left out,
-    a garbled one fails, and so does a log that prints none."""
+    and so are all of a log whose bench printed its own failure, a garbled one fails, and so does a log that
+    prints neither figures nor a failure."""
     found = {}
     for path in paths:
         for bench, corner, lines in sections(path):
             printed = dict(printed_figures(lines, path))
             if not printed:
-                raise ValueError(f"{path}: the log of {bench} at {corner} prints no figures")
+                if any(re.search(FAILED.format(bench=re.escape(bench)), line) for line in lines):
+                    continue
+                raise ValueError(f"{path}: the log of {bench} at {corner} prints no figures and no failure")
             for name, row in rows.items():
                 source, _, key = row.get("figure", "").partition(".")
                 if source == bench and corner in row.get("corners", ("tt", "ss", "ff")) and key in printed:

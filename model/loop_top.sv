@@ -167,7 +167,7 @@ module loop_top;
           @(posedge locked);
           locked_s = $realtime;
           locked_s = locked_s * PS;
-          $display("locked_s %.12e band %0d trim %0d vctl %.6f", locked_s, band, trim, analog.vctl);
+          $display("locked_s %.12e band %0d trim %0d vctl %.6f", locked_s, band, trim, analog.settled_vctl(locked_s));
         end
         forever begin
           @(negedge locked);
@@ -190,7 +190,7 @@ module loop_top;
           wait (locked === 1'b1);
           #(after_lock_s / PS);
           $display("end_s %.12e locked %0d band %0d trim %0d vctl %.6f", $realtime * 1.0 * PS, locked, band, trim,
-                   analog.vctl);
+                   analog.settled_vctl($realtime * 1.0 * PS));
           @(negedge refclk);
           addr = 4'd2;
           repeat (2) @(negedge refclk);
@@ -199,7 +199,7 @@ module loop_top;
         begin
           #(limit_s / PS - 1.0);
           $display("limit_s %.12e locked %0d cal_fail %0d band %0d trim %0d vctl %.6f", $realtime * 1.0 * PS,
-                   locked, cal_fail, band, trim, analog.vctl);
+                   locked, cal_fail, band, trim, analog.settled_vctl($realtime * 1.0 * PS));
         end
       join_any
       /* verilator lint_on ZERODLY */

@@ -288,6 +288,14 @@ module pll_analog (
     return (total_charge_after(dt) - c2_f * difference_after(dt)) / (c1_f + c2_f);
   endfunction
 
+  // The voltage the filter settles to with the pump off, its charge over its capacitance, at now_s. This
+  // is the locked loop's mean control voltage: vctl itself carries each pulse's Icp R1 step and its Q / C2
+  // after the pulse, which a slipped C2 makes tens of millivolts.
+  function automatic real settled_vctl(input real now_s);
+    if (hold_now) return vctl_after(now_s - state_s);
+    return total_charge_after(now_s - state_s) / (c1_f + c2_f);
+  endfunction
+
   function automatic real frequency_after(input real dt);
     return frequency(vctl_after(dt));
   endfunction

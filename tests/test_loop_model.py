@@ -498,3 +498,18 @@ def test_a_garbled_model_output_still_stops_the_bench(monkeypatch, tmp_path, cap
     with pytest.raises(lm.ModelError) as failure:
         lm.main()
     assert not isinstance(failure.value, lm.RailError)
+
+
+@pytest.mark.parametrize("c2_f", [1.16e-12, 1.16e-15])
+def test_the_lock_point_is_the_filter_mean_not_its_ripple(binary, tmp_path, c2_f):
+    # With C2 a thousand times small each pulse leaves Q / C2 on vctl, which put the control node 0.22 V
+    # under the lock point at 12.8 at the instant the end line was printed. The filter's settled voltage
+    # is where the table gives the carrier, within 2 mV at either C2.
+    params = tmp_path / "c2.txt"
+    params.write_text(NOMINAL.read_text().replace("c2_f 1.16e-12", f"c2_f {c2_f:.6e}"))
+    values = lm.read_params(params)
+    ratio = Fraction(64, 5)
+    result = lm.logic_run(binary, params, ratio, tmp_path, "logic")
+    assert result["lock_time_s"] is not None and result["lost"] == 0
+    volts, freq = values["vco"][result["band"]]
+    assert result["vctl"] == pytest.approx(np.interp(float(ratio) / values["ref_period_s"], freq, volts), abs=2e-3)

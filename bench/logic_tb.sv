@@ -277,7 +277,7 @@ module logic_tb;
 
   task automatic start_and_lock(input real channel, output bit reached, output real lock_us);
     logic [31:0] value;
-    real start_ps, now_ps, difference;
+    real start_ps, now_ps, difference, settled;
     int searched;
 
     write(CHANNEL, channel_word(channel));
@@ -303,11 +303,13 @@ module logic_tb;
           trim == expected_trim(value[15:0])
           && trim >= expected_trim(difference) - 1 && trim <= expected_trim(difference) + 1
           && value[15:0] >= difference - 2.0 && value[15:0] <= difference + 2.0);
-    check($sformatf("%.4f vctl %.4f V inside the window", channel, analog.vctl),
-          analog.vctl >= analog.window_low_v && analog.vctl <= analog.window_high_v);
+    // the lock point is the filter's settled voltage; vctl itself carries the last pulse's ripple
+    settled = analog.settled_vctl($realtime * PS);
+    check($sformatf("%.4f vctl %.4f V inside the window", channel, settled),
+          settled >= analog.window_low_v && settled <= analog.window_high_v);
     check($sformatf("%.4f kept band %0d", channel, band), band == searched);
     $display("lock %.6f band %0d trim %0d difference %0d lock_us %.2f vctl %.4f", channel, band, trim,
-             value[15:0], lock_us, analog.vctl);
+             value[15:0], lock_us, settled);
   endtask
 
   task automatic hold_lock(input string label, input int windows);

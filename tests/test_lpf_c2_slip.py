@@ -18,14 +18,15 @@ PARAMS = lm.read_params(ROOT / "model" / "params_tt.txt")
 REF_PERIOD = PARAMS["ref_period_s"]
 LOWEST = Fraction(64, 5)
 
-# The logic's band, trim and lock vctl on this parameter file at tt (doc/runs/logic_tt.txt). The trim is
-# counted from the oscillator's gain alone, so a slip in C2 leaves it where it is.
+# The logic's band, trim and lock vctl (the filter's settled voltage) on this parameter file at tt
+# (doc/runs/logic_tt.txt). The trim is counted from the oscillator's gain alone, so a slip in C2 leaves it
+# where it is.
 LOCKED = {
-    Fraction(64, 5): (8, 20, 0.4188),
-    Fraction(27, 2): (10, 20, 0.3889),
-    16 + Fraction(1, 3): (15, 22, 0.4037),
-    Fraction(71, 4): (18, 23, 0.3787),
-    Fraction(96, 5): (20, 23, 0.4221),
+    Fraction(64, 5): (8, 20, 0.4128),
+    Fraction(27, 2): (10, 20, 0.3837),
+    16 + Fraction(1, 3): (15, 22, 0.4068),
+    Fraction(71, 4): (18, 23, 0.3892),
+    Fraction(96, 5): (20, 23, 0.4186),
 }
 
 # noise at the lock point of 12.8 at tt

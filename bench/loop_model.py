@@ -624,15 +624,24 @@ def main():
             lines.append("jitter: no grid channel locked, so no jitter figure")
 
     # fractional spurs with the measured pump curve
-    spurs, estimates = [], []
+    # A fraction whose run leaves the rails leaves the worst spur unmeasured, because the others would
+    # understate it.
+    spurs, estimates, spur_failures = [], [], 0
     for ratio in FRACTIONS:
-        spur, where, estimate, band, trim = spur_run(values, params_path, binary, folder, ratio)
+        try:
+            spur, where, estimate, band, trim = spur_run(values, params_path, binary, folder, ratio)
+        except RailError as failure:
+            spur_failures += 1
+            lines.append(f"fraction {label(ratio)}: spur run failed, {failure}")
+            continue
         spurs.append(spur)
         estimates.append(estimate)
         lines.append(f"fraction {label(ratio)}: band {band} trim {trim} spur {spur:.1f} dBc at {where / 1e6:.3f} MHz, "
                      f"small-signal estimate {estimate:.1f} dBc")
-    figures["frac_spur_dbc"] = max(spurs)
-    figures["frac_spur_estimate_dbc"] = max(estimates)
+    figures["spur_failures"] = spur_failures
+    if spurs and not spur_failures:
+        figures["frac_spur_dbc"] = max(spurs)
+        figures["frac_spur_estimate_dbc"] = max(estimates)
     figures["pump_worst_seed"] = notes["pump_seed"]
     figures["pump_mismatch_pct"] = notes["pump_mismatch_pct"]
     figures["pump_curve_retried"] = notes["pump_curve_retried"]

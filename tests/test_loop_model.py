@@ -408,7 +408,8 @@ def test_the_model_with_c2_a_thousand_times_small_leaves_the_rails(binary, tmp_p
     assert np.max(record["vctl_v"]) < 0.7
 
 
-def fake_bench(monkeypatch, tmp_path, logic_rails=(), step_rails=(), logic_garbled=(), step_garbled=()):
+def fake_bench(monkeypatch, tmp_path, logic_rails=(), step_rails=(), logic_garbled=(), step_garbled=(),
+               spur_rails=()):
     """main() with the block measurements, the model's runs and the noise simulations replaced: the
     channels listed fail their logic or step run with the rail assertion or with a garbled output."""
     import sys
@@ -441,7 +442,13 @@ def fake_bench(monkeypatch, tmp_path, logic_rails=(), step_rails=(), logic_garbl
 
     monkeypatch.setattr(lm, "logic_run", logic_run)
     monkeypatch.setattr(lm, "step_difference", step_difference)
-    monkeypatch.setattr(lm, "spur_run", lambda values, params_path, binary, folder, ratio: (-41.0, 1e6, -42.0, 8, 17))
+    def spur_run(values, params_path, binary, folder, ratio):
+        if ratio in spur_rails:
+            raise lm.RailError(f"spur_{lm.tag(ratio)}: {RAIL_LINE}")
+        # the finer the fraction, the lower its spur: -40 dBc at 16 + 1/2, -59.96 dBc at 16 + 1/1024
+        return -60.0 + 40.0 * float(ratio - 16), 1e6, -61.0 + 40.0 * float(ratio - 16), 8, 17
+
+    monkeypatch.setattr(lm, "spur_run", spur_run)
 
 
 def bench_figures(capsys):
@@ -478,7 +485,7 @@ def test_a_rail_failure_fails_its_figures_and_the_jitter_covers_the_rest(monkeyp
     assert figures["jitter_ps"] == pytest.approx(max(every[f"jitter_{lm.tag(ratio)}_ps"] for ratio in others), rel=1e-5)
     assert figures["jitter_measured_channel"] == pytest.approx(float(worst), rel=1e-5)
     assert f"channel {lm.label(logic_fails)}: no lock" in err and "step run failed" in err
-    assert figures["frac_spur_dbc"] == -41
+    assert figures["frac_spur_dbc"] == -40
 
 
 def test_no_channel_locked_leaves_the_jitter_unmeasured(monkeypatch, tmp_path, capsys):
@@ -489,7 +496,7 @@ def test_no_channel_locked_leaves_the_jitter_unmeasured(monkeypatch, tmp_path, c
     for name in ("jitter_ps", "pm_deg", "lock_time_us", "step_difference_pct", "jitter_ps_flicker10"):
         assert name not in figures
     assert "no grid channel locked" in err
-    assert figures["frac_spur_dbc"] == -41 and "cpu_s" in figures
+    assert figures["frac_spur_dbc"] == -40 and figures["spur_failures"] == 0 and "cpu_s" in figures
 
 
 @pytest.mark.parametrize("where", ["logic_garbled", "step_garbled"])
@@ -513,3 +520,15 @@ def test_the_lock_point_is_the_filter_mean_not_its_ripple(binary, tmp_path, c2_f
     assert result["lock_time_s"] is not None and result["lost"] == 0
     volts, freq = values["vco"][result["band"]]
     assert result["vctl"] == pytest.approx(np.interp(float(ratio) / values["ref_period_s"], freq, volts), abs=2e-3)
+
+
+@pytest.mark.parametrize("fails", [Fraction(33, 2), 16 + Fraction(1, 1024)])
+def test_a_spur_run_off_the_rails_leaves_the_spur_unmeasured_and_the_jitter_stands(monkeypatch, tmp_path, capsys,
+                                                                                  fails):
+    # the worst fraction in one case, the mildest in the other: either way the worst is not known
+    fake_bench(monkeypatch, tmp_path, spur_rails=(fails,))
+    figures, err = bench_figures(capsys)
+    assert figures["spur_failures"] == 1
+    assert "frac_spur_dbc" not in figures and "frac_spur_estimate_dbc" not in figures
+    assert f"fraction {lm.label(fails)}: spur run failed" in err
+    assert figures["jitter_channels"] == 5 and figures["jitter_ps"] > 0 and figures["cal_failures"] == 0

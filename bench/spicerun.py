@@ -86,7 +86,12 @@ OPTIONS = {
     # vctl 0.404 V, design trim), Newton went to NaN on a transistor's internal thermal node and the deck's
     # last operating point failed after 188 CPU s. With it that deck solves every operating point in 3.5 s,
     # and at the instant before it every source's density moves by under 2e-7 of itself (doc/runs/noise_tt.txt).
-    "frozen": "rshunt=1e12",
+    # Dynamic gmin stepping takes steps of 3 rather than ngspice's 10. On the 20 nm bias, loop_model's tenth
+    # instant at 12.8 (tt, band 8, vctl 0.410 V) went singular on the bias's PMOS gate through every
+    # stepping method and the transient operating point, after 158 CPU s. With the smaller steps it solves
+    # in 1.9 s, and at the instant before it every gain and every source's density that is over 1e-10 of
+    # their sum moves by under 1e-8 of itself.
+    "frozen": "rshunt=1e12 gminfactor=3",
 }
 
 

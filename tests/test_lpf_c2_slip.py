@@ -30,11 +30,11 @@ LOCKED = {
 }
 
 # noise at the lock point of 12.8 at tt
-# The oscillator is fitted to the two offsets that loop_model prints for it (3.1972 GHz, -80.6 and
-# -101.2 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt.txt), and the pump's on-state density and reset
+# The oscillator is fitted to the two offsets that loop_model prints for it (3.1926 GHz, -81.0 and
+# -101.6 dBc/Hz at 1 and 10 MHz, doc/runs/loop_model_tt.txt), and the pump's on-state density and reset
 # pulse come from the noise bench on the long-gate pump (doc/runs/noise_tt.txt).
-OSCILLATOR_HZ = 3.1972e9
-OSCILLATOR_DBC = {1e6: -80.6, 1e7: -101.2}
+OSCILLATOR_HZ = 3.1926e9
+OSCILLATOR_DBC = {1e6: -81.0, 1e7: -101.6}
 PUMP_ON_DENSITY = 2.95e-23
 PUMP_ON_TIME = 61.8e-12
 LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())

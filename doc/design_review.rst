@@ -272,13 +272,13 @@ The last column says whether that test exists in the repository today.
      - serious
      - The faults count in the budget, within 30 CPU minutes for the four, and each is aimed at the shortest check that catches it. The whole clean-clone run on 2 cores ends within 100 minutes.
      - The README's CPU table with a column for the faults, from a clean-clone CI run restricted to 2 cores
-     - yes (clean-clone CI run of 49a9b26 on 2 cores: 140.5 CPU minutes for the benches and the flow, 27.6 for the faults, 88.1 minutes of wall time)
+     - partly (clean-clone CI run of 408f75c on 2 cores: 28.8 CPU minutes for the faults and 97.9 minutes of wall time, but 158.8 CPU minutes for the benches and the flow, over the 150, on a run where the same decks took 1.3 to 1.4 times their CPU in the run of 989b802, which summed 114.4; pending as ``ci_cpu_budget``)
    * - R38
      - ``signoff`` starts the benches in the order of their first row in the locked limits, which listed the oscillator first and the transistor loop and the flow last. On 2 cores ``loop_tran``'s three corners started after every other bench, so 127 CPU minutes took 76 minutes of wall time (1.67 busy cores), and a flow bench would start last of all.
      - moderate
      - The locked limits list the transistor loop, the routed logic, the loop model, then the oscillator, divider, pump and logic bench rows. No row or limit changed.
      - A clean-clone run on 2 cores with the reordered rows
-     - yes (clean-clone CI run of 49a9b26 on 2 cores: ``loop_tran`` at tt and ss started first, then its ff corner with the flow)
+     - yes (clean-clone CI run of 408f75c on 2 cores: ``loop_tran`` and the flow started first)
    * - R39
      - No unit slip of C2 fails ``phase_margin``. Through the loop and noise models at the tt trims, 1.16f lifts the crossover to 7.45 to 8.42 MHz and the margin to 72 to 74°, which passes. 1160p stops the ``vset`` preset, so ``loop_model`` exits at every corner before computing a margin, and a crash is no catch. With 1.16f the modulator's share of the jitter at 12.8 rises from 7.54 to 21.55 ps, about 21.9 ps in all against 20.
      - serious

@@ -16,31 +16,31 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 ## Results
 
 <!-- results: made by doc/tables/datasheet.py from the run that it names; make datasheet writes it again -->
-Every figure below comes from the clean-clone CI run of commit 49a9b26 on 2 cores, whose sign-off ended in SIGNOFF PASS. Integrated jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the clean-clone CI run of commit 408f75c on 2 cores, whose sign-off ended in SIGNOFF PASS. Integrated jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest band's low end, worst of 10 seeds (`band_low_end`) | ≤ 3.2 GHz | 2.506 | 2.416 | 2.987 | schematic |
-| Highest band's high end, worst of 10 seeds (`band_high_end`) | ≥ 4.8 GHz | 7.050 | 5.013 | 9.650 | schematic |
-| Least overlap of adjacent bands, worst of 10 seeds (`band_overlap`) | ≥ 0.334 | 0.7388 | 0.7926 | 0.6877 | schematic |
+| Lowest band's low end, worst of 10 seeds (`band_low_end`) | ≤ 3.2 GHz | 2.164 | 2.156 | 2.820 | schematic |
+| Highest band's high end, worst of 10 seeds (`band_high_end`) | ≥ 4.8 GHz | 6.632 | 5.237 | 9.881 | schematic |
+| Least overlap of adjacent bands, worst of 10 seeds (`band_overlap`) | ≥ 0.334 | 0.7091 | 0.7801 | 0.6657 | schematic |
 | Divider ratio errors, ratios 9 to 23 at band search's fastest clock (`divider_ratio`) | ≤ 0 | 0 | 0 | 0 | schematic |
-| Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 16.9 | 17.2 | 16.5 | schematic |
-| Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −77.6 |  | schematic |
-| Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −77.6 |  | schematic |
-| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.8 | −45.1 | −42.4 | model |
-| Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 56.0 | 54.8 | model |
-| Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 7.34 | 6.78 | 7.61 | model |
-| Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 7.60 | 7.15 | 7.86 | model |
+| Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 11.6 | 11.3 | 12.0 | schematic |
+| Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −78.6 |  | schematic |
+| Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −78.6 |  | schematic |
+| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.8 | −45.1 | −42.3 | model |
+| Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 55.3 | 55.6 | model |
+| Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 8.13 | 7.92 | 8.47 | model |
+| Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 8.32 | 8.01 | 8.76 | model |
 | Grid channels where calibration fails (`calibration`) | ≤ 0 | 0 | 0 | 0 | model with the logic |
-| Longest time from enable to lock (`lock_time`) | reported | 55.7 | 55.8 | 55.7 | model with the logic |
+| Longest time from enable to lock (`lock_time`) | reported | 55.8 | 55.7 | 55.8 | model with the logic |
 | Closed loop locks on 16 + 1/3, typical corner (`lock_typical`) | ≥ 1 | 1 |  |  | schematic |
 | Closed loop locks on 16 + 1/3 (`lock_corners`) | ≥ 1 | 1 | 1 | 1 | schematic |
-| Model against the transistor loop after a phase step (`model_agreement`) | ≤ 20 % | 13.3 | 11.3 | 17.4 | model against schematic |
-| Transistor loop's gain against the model's (project row) (`loop_gain_ratio`) | 0.9 to 1.1 | 0.9864 | 0.9659 | 1.043 | model against schematic |
-| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (`integrated_jitter`) | ≤ 20 ps | 8.39 |  |  | model, estimate |
-| Integrated jitter, stretch (`integrated_jitter_stretch`) | ≤ 14 ps, stretch | 8.39 |  |  | model, estimate |
-| IP power in lock, analog (`ip_power`) | ≤ 16 mW | 5.49 |  |  | schematic |
-| Logic power, 250 MHz, activity of the locked loop (`logic_power`) | ≤ 16 mW | 0.513 |  |  | routed logic |
+| Model against the transistor loop after a phase step (`model_agreement`) | ≤ 20 % | 14.2 | 12.8 | 18.8 | model against schematic |
+| Transistor loop's gain against the model's (project row) (`loop_gain_ratio`) | 0.9 to 1.1 | 0.9822 | 0.9657 | 0.9247 | model against schematic |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (`integrated_jitter`) | ≤ 20 ps | 9.10 |  |  | model, estimate |
+| Integrated jitter, stretch (`integrated_jitter_stretch`) | ≤ 14 ps, stretch | 9.10 |  |  | model, estimate |
+| IP power in lock, analog (`ip_power`) | ≤ 16 mW | 5.57 |  |  | schematic |
+| Logic power, 250 MHz, activity of the locked loop (`logic_power`) | ≤ 16 mW | 0.512 |  |  | routed logic |
 | Logic setup slack, worst of slow and fast, fdiv at 1.34 ns (`logic_setup_slack`) | ≥ 0 ps | +135.0 |  |  | routed logic |
 | Logic hold slack, worst of slow and fast (`logic_hold_slack`) | ≥ 0 ps | +20.9 |  |  | routed logic |
 | Logic route violations (`logic_route_violations`) | ≤ 0 | 0 |  |  | routed logic |
@@ -56,30 +56,30 @@ The datasheet, `doc/datasheet.md`, describes the IP for integration: ports, regi
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 49a9b26, on 2 cores (`taskset -c 0,1`, empty HOME), as each bench printed its `cpu_s`, and in brackets that of the 8-core run of commit efc4b48:
+CPU seconds a corner in the clean-clone CI run of commit 408f75c, on 2 cores (`taskset -c 0,1`, empty HOME), as each bench printed its `cpu_s`, and in brackets that of the clean-clone 2-core run of commit 989b802 earlier the same day, whose benches differ only in `loop_model`'s lock point and the frozen-instant solver option:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 935 (856) | 937 (874) | 1092 (947) | 2964 (2677) |
-| `loop_model` | 1186 (1050) | 295 (248) | 227 (208) | 1709 (1506) |
-| `vco` | 358 (447) | 384 (517) | 347 (389) | 1090 (1353) |
-| `mmd` | 282 (230) | 264 (227) | 304 (242) | 850 (699) |
-| `pump` | 113 (87) | 130 (85) | 157 (130) | 400 (302) |
-| `logic` | 59 (46) | | | 59 (46) |
-| `flow` (2 threads, one corner) | 1358 | | | 1358 |
-| All benches and the flow | | | | 8428, 140.5 minutes |
+| `loop_tran` | 1075 (791) | 1085 (818) | 1184 (864) | 3344 (2473) |
+| `loop_model` | 1333 (947) | 296 (207) | 280 (194) | 1909 (1348) |
+| `vco` | 512 (362) | 452 (321) | 477 (321) | 1441 (1004) |
+| `mmd` | 313 (196) | 282 (192) | 293 (203) | 888 (591) |
+| `pump` | 131 (92) | 156 (113) | 199 (134) | 486 (339) |
+| `logic` | 54 (40) | | | 54 (40) |
+| `flow` (2 threads, one corner) | 1404 (1067) | | | 1404 (1067) |
+| All benches and the flow | | | | 9526, 158.8 minutes (6862, 114.4 minutes) |
 
 The four planted faults in the same run, each the `cpu_s` of its rerun on the patched copy:
 
 | Fault | Slip | Caught by | CPU s |
 |---|---|---|---|
-| `lpf_c2_units` | C2 written as 1.16f | `integrated_jitter` at 21.43 ps (one `loop_model` corner, tt) | 1162 |
-| `flow_period_units` | `fdiv`'s period written as 1.34, which ASAP7 reads in ps | `logic_setup_slack` at −1115.1 ps, the bench stopped after global route | 428 |
-| `band_search_half` | band search keeps the wrong half | `logic_bench` with 10 failures | 52 |
-| `vco_band_bits` | the band bits wired in reverse | `tests/test_vco_band_order.py` says "band order falls" (codes 15 and 16 on transistors at tt) | 12 |
-| All | | | 1654, 27.6 minutes |
+| `lpf_c2_units` | C2 written as 1.16f | `integrated_jitter` at 22.31 ps (one `loop_model` corner, tt) | 1247 |
+| `flow_period_units` | `fdiv`'s period written as 1.34, which ASAP7 reads in ps | `logic_setup_slack` at −1115.1 ps, the bench stopped after global route | 412 |
+| `band_search_half` | band search keeps the wrong half | `logic_bench` with 10 failures | 55 |
+| `vco_band_bits` | the band bits wired in reverse | `tests/test_vco_band_order.py` says "band order falls" (codes 15 and 16 on transistors at tt) | 14 |
+| All | | | 1727, 28.8 minutes |
 
-The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 49a9b26 summed 140.5 minutes over the benches and the flow, its largest corner was the flow (22.6 minutes), its faults summed 27.6 minutes, and the whole `.ci/run` took 88.1 minutes of wall time (1:28:06 by `/usr/bin/time`, 195% of a core on average): 3.2 minutes to install, build and run the tests, 70.5 for the rows, 14.4 for the faults. Against the 8-core run of efc4b48, `loop_tran`, `mmd` and `pump` took 1.11 to 1.32 times their CPU with the same decks, so two busy cores run slower than eight lightly loaded ones; `vco` took 0.81 times, since it now reads each band at the window ends alone and leaves the local gain to `make vco_gain`. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
+The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 408f75c misses the first of these: its benches and the flow summed 158.8 minutes. Its largest corner was the flow (23.4 minutes), its faults summed 28.8 minutes, and the whole `.ci/run` took 97.9 minutes of wall time (1:37:54 by `/usr/bin/time`, 195% of a core on average). The same decks ran 1.3 to 1.4 times slower than in the run of 989b802 on the same machine about four hours before: the flow, whose inputs did not change, took 1404 s against 1067 s, and the logic bench took 54 s against 40 s, and 56 s again on one core just after the run. Scaled by the flow's ratio, an estimate rather than a run, the benches would sum about 121 minutes at that run's speed. The budget therefore holds only while the machine runs as it did then, and the CPU sum stays on the pending list until the benches hold it on a slow run as well. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
 
 ## Using it
 

@@ -411,7 +411,8 @@ def test_the_model_with_c2_a_thousand_times_small_leaves_the_rails(binary, tmp_p
 def fake_bench(monkeypatch, tmp_path, logic_rails=(), step_rails=(), logic_garbled=(), step_garbled=(),
                spur_rails=()):
     """main() with the block measurements, the model's runs and the noise simulations replaced: the
-    channels listed fail their logic or step run with the rail assertion or with a garbled output."""
+    channels listed fail their logic or step run with the rail assertion or with a garbled output, and the
+    fractions in spur_rails fail their spur run with the rail assertion."""
     import sys
     # without flicker a measured oscillator and one scaled by the carrier squared agree exactly
     stub_noise(monkeypatch, 0.0)

@@ -45,6 +45,8 @@ CASES = [
     ("tones", ["+case=tones"], False),
     ("grid", ["+case=grid"], False),
     ("restarts", ["+case=restarts", f"+channel={CHANNEL:.10f}", f"+restarts={RESTARTS}", "+fdiv_ps=4800"], False),
+    ("fdiv_start", ["+case=fdiv_start", f"+channel={CHANNEL:.10f}"], False),
+    ("fdiv_search", ["+case=fdiv_search", "+channel=17.75"], False),
 ]
 
 # the fraction grid above 16 that the grid case runs, and the cycles it prints of each
@@ -295,7 +297,7 @@ def main():
             print(f"logic restarts: {restart_summary}")
             restart_figures = {"restart_holds_missed": printed_figure(text, "holds_missed"),
                                "restart_sequences_wrong": len(restart_failed)}
-        for line in re.findall(r"^lock .*$", text, re.M):
+        for line in re.findall(r"^(?:lock|fdiv) .*$", text, re.M):
             print(f"logic {name}: {line}")
 
     # reset test under Icarus

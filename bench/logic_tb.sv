@@ -27,6 +27,11 @@ module logic_tb;
   localparam int SETTLE = 320;
   localparam int LOCK_LIMIT = 60000;
 
+  // The sequencer fails 128 reference cycles after the last fdiv edge or the restart, and the edge
+  // takes up to 6 more through the Gray synchronizer and the registered outputs.
+  localparam int FDIV_TIMEOUT = 128;
+  localparam int FDIV_LATENCY = 6;
+
   logic        refclk = 1'b0;
   logic        rst_n = 1'b1;
   logic        fdiv;
@@ -45,7 +50,10 @@ module logic_tb;
   real  bench_fdiv_ps = 4800.0;
   int   stretch_ps = 0;
 
-  assign logic_fdiv = bench_clock ? bench_fdiv : fdiv;
+  // The fdiv cases stop the logic's fdiv while the model's divider runs on.
+  bit   fdiv_stopped = 1'b0;
+
+  assign logic_fdiv = fdiv_stopped ? 1'b0 : bench_clock ? bench_fdiv : fdiv;
 
   // The bench clock's edges sit half a picosecond off the reference's, so that no edges of the two
   // coincide. The case moves its phase by stretching one low half by stretch_ps.
@@ -387,8 +395,100 @@ module logic_tb;
     end
     read(STATUS, value);
     check("the sequencer holds with cal_fail for 200 windows", !ever_locked);
-    check("status shows cal_fail and the fail state", value[1] && value[6:4] == FAIL && !value[0]);
+    check("status shows cal_fail and the fail state, without fdiv_missing",
+          value[1] && value[6:4] == FAIL && !value[0] && !value[3]);
     $display("cal_fail_flagged = %0d", reached && !ever_locked && value[1]);
+  endtask
+
+  // fdiv missing, before enable and during the band search
+
+  real last_fdiv_edge_ps = 0.0;
+
+  always @(posedge logic_fdiv) last_fdiv_edge_ps = $realtime;
+
+  // Reference cycles from start_ps to the rise of cal_fail, checked against the stated time in both
+  // directions, then the fail state and its status held while fdiv stays stopped.
+  task automatic judge_fdiv_missing(input string label, input real start_ps);
+    logic [31:0] value;
+    real cycles;
+    bit left;
+    for (int k = 0; k < 4 * FDIV_TIMEOUT && !cal_fail; k++) @(posedge refclk);
+    cycles = ($realtime - start_ps) / REF_PS;
+    check($sformatf("%s: cal_fail after %.1f reference cycles, %0d to %0d allowed", label, cycles,
+                    FDIV_TIMEOUT, FDIV_TIMEOUT + FDIV_LATENCY),
+          cal_fail && cycles >= FDIV_TIMEOUT && cycles <= FDIV_TIMEOUT + FDIV_LATENCY);
+    check($sformatf("%s: fdiv_missing rises with cal_fail", label), dut.fdiv_missing && cal_fail);
+    $display("fdiv %s: cal_fail after %.1f reference cycles", label, cycles);
+    left = 1'b0;
+    for (int k = 0; k < 50 * WINDOW; k++) begin
+      @(posedge refclk);
+      left |= locked || dut.state != FAIL || !hold || !cal_fail || !dut.fdiv_missing;
+    end
+    read(STATUS, value);
+    check($sformatf("%s: the sequencer holds in the fail state for 50 windows", label), !left);
+    check($sformatf("%s: status shows fdiv_missing, cal_fail and the fail state (%h)", label, value),
+          value[3] && value[1] && value[6:4] == FAIL && !value[0]);
+  endtask
+
+  // With fdiv running again the fail state stands until a restart, which clears fdiv_missing.
+  task automatic judge_recovery(input string label, input real channel, input bit by_channel);
+    logic [31:0] value;
+    bit reached, stayed;
+    real lock_us, start_ps;
+
+    fdiv_stopped = 1'b0;
+    stayed = 1'b1;
+    repeat (4 * FDIV_TIMEOUT) begin
+      @(posedge refclk);
+      stayed &= dut.state == FAIL && cal_fail && dut.fdiv_missing;
+    end
+    check($sformatf("%s: fdiv back alone leaves the fail state standing", label), stayed);
+
+    if (by_channel) begin
+      write(CHANNEL, channel_word(channel));
+      start_ps = $realtime;
+      wait_state(PRESET, 4, reached);
+      read(STATUS, value);
+      check($sformatf("%s: a channel write restarts and clears fdiv_missing", label),
+            reached && !value[3] && !value[1] && !cal_fail);
+      wait_state(TRIM, LOCK_LIMIT, reached);
+      if (reached) judge_band($sformatf("%s %.4f", label, channel), band, channel);
+      wait_state(LOCKED, LOCK_LIMIT, reached);
+      lock_us = ($realtime - start_ps) * 1e-6;
+    end else begin
+      write(CONTROL, 32'h0013_1000);
+      repeat (2) @(negedge refclk);
+      read(STATUS, value);
+      check($sformatf("%s: disable clears fdiv_missing and cal_fail", label), !value[3] && !value[1] && !cal_fail);
+      start_and_lock(channel, reached, lock_us);
+    end
+    read(STATUS, value);
+    check($sformatf("%s: locks after the restart with fdiv running (%h)", label, value),
+          reached && locked && !cal_fail && value[0] && !value[1] && !value[3]);
+    $display("fdiv %s: locked %0d in band %0d, %.2f us after the restart", label, locked, band, lock_us);
+  endtask
+
+  // The write of enable is taken on the rising edge half a cycle before the task returns.
+  task automatic case_fdiv_start(input real channel, input bit recover);
+    real start_ps;
+    write(CHANNEL, channel_word(channel));
+    write(CONTROL, 32'h0013_1001);
+    start_ps = $realtime - REF_PS / 2.0;
+    judge_fdiv_missing("stopped before enable", start_ps);
+    if (recover) judge_recovery("stopped before enable", channel, 1'b0);
+  endtask
+
+  task automatic case_fdiv_search(input real channel, input int cycles_in, input bit recover);
+    bit reached;
+    write(CHANNEL, channel_word(channel));
+    write(CONTROL, 32'h0013_1001);
+    wait_state(SEARCH, 1000, reached);
+    check("the band search starts with fdiv running", reached);
+    repeat (cycles_in) @(negedge refclk);
+    check("no fdiv_missing with fdiv running", !cal_fail && !dut.fdiv_missing && dut.state == SEARCH);
+    fdiv_stopped = 1'b1;
+    judge_fdiv_missing("stopped during the band search", last_fdiv_edge_ps);
+    if (recover) judge_recovery("stopped during the band search", channel, 1'b1);
   endtask
 
   // Loss of lock and calibration again after the oscillator moves. The model stops when vctl reaches a
@@ -818,9 +918,10 @@ module logic_tb;
 
   initial begin
     real channel, offset, scale;
-    int writes, grid_cycles, restarts;
+    int writes, grid_cycles, restarts, recover;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
     bench_clock = case_name == "restarts";
+    fdiv_stopped = case_name == "fdiv_start";
     if (!$value$plusargs("fdiv_ps=%f", bench_fdiv_ps)) bench_fdiv_ps = 4800.0;
     if (bench_fdiv_ps < 1000.0 || bench_fdiv_ps > 20000.0) $fatal(1, "logic_tb: +fdiv_ps must be 1000 to 20000");
     if (!$value$plusargs("restarts=%d", restarts)) restarts = 400;
@@ -828,6 +929,7 @@ module logic_tb;
     if (!$value$plusargs("writes=%d", writes)) writes = 1000;
     if (writes < 1 || writes > 1000) $fatal(1, "logic_tb: +writes must be 1 to 1000");
     if (!$value$plusargs("grid_cycles=%d", grid_cycles)) grid_cycles = 65536;
+    if (!$value$plusargs("recover=%d", recover)) recover = 1;
     if (!$value$plusargs("channel=%f", channel)) channel = 16.0 + 1.0 / 3.0;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.01;
     if (!$value$plusargs("scale=%f", scale)) scale = 0.93;
@@ -846,6 +948,8 @@ module logic_tb;
     else if (case_name == "tones")     case_tones();
     else if (case_name == "grid")      case_grid(grid_cycles);
     else if (case_name == "restarts")  case_restarts(channel, restarts);
+    else if (case_name == "fdiv_start")  case_fdiv_start(channel, recover != 0);
+    else if (case_name == "fdiv_search") case_fdiv_search(channel, 3000, recover != 0);
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("done %s checks %0d failures %0d", case_name, checks, failures);

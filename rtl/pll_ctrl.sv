@@ -32,6 +32,8 @@ module pll_ctrl #(
   logic        reset_n, fdiv_reset_n;
 
   logic [15:0] fdiv_binary, fdiv_gray, gray_meta, gray_sync, fdiv_count, gray_decoded;
+  logic [3:0]  fdiv_last;
+  logic        fdiv_seen, fdiv_missing;
 
   logic        enable, band_force, trim_force, restart;
   logic [4:0]  band_value, trim_value, n_int;
@@ -88,12 +90,17 @@ module pll_ctrl #(
       gray_meta  <= '0;
       gray_sync  <= '0;
       fdiv_count <= '0;
+      fdiv_last  <= '0;
     end else begin
       gray_meta  <= fdiv_gray;
       gray_sync  <= gray_meta;
       fdiv_count <= gray_decoded;
+      fdiv_last  <= fdiv_count[3:0];
     end
   end
+
+  // The low four bits show every edge, because fdiv gives at most three edges a reference cycle.
+  assign fdiv_seen = fdiv_count[3:0] != fdiv_last;
 
   // Channel sender. The staged word changes only while no request is outstanding, and the
   // request toggles on the same edge, so the fdiv side copies a word that has stood still.
@@ -147,6 +154,7 @@ module pll_ctrl #(
     .restart       (restart),
     .locked        (locked),
     .cal_fail      (cal_fail),
+    .fdiv_missing  (fdiv_missing),
     .state         (state),
     .band          (band),
     .trim          (trim),
@@ -165,6 +173,7 @@ module pll_ctrl #(
     .trim_value     (trim_value),
     .channel_loaded (channel_loaded),
     .modulator_held (modulator_held),
+    .fdiv_seen      (fdiv_seen),
     .search_run     (search_run),
     .search_band    (search_band),
     .search_tap     (search_tap),
@@ -184,7 +193,8 @@ module pll_ctrl #(
     .tap            (tap),
     .modulator_hold (modulator_hold),
     .locked         (locked),
-    .cal_fail       (cal_fail)
+    .cal_fail       (cal_fail),
+    .fdiv_missing   (fdiv_missing)
   );
 
   band_search #(.SETTLE_CYCLES(SETTLE_CYCLES)) search (

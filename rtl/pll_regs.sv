@@ -24,6 +24,7 @@ module pll_regs (
 
   input  logic        locked,
   input  logic        cal_fail,
+  input  logic        fdiv_missing,
   input  logic [2:0]  state,
   input  logic [4:0]  band,
   input  logic [4:0]  trim,
@@ -95,7 +96,7 @@ module pll_regs (
     case (addr)
       CONTROL:  read_word = {11'd0, trim_value, 3'd0, band_value, 5'd0, trim_force, band_force, enable};
       CHANNEL:  read_word = {3'd0, n_int, n_frac};
-      STATUS:   read_word = {11'd0, trim, 3'd0, band, 1'b0, state, 1'b0, chan_err, cal_fail, locked};
+      STATUS:   read_word = {11'd0, trim, 3'd0, band, 1'b0, state, fdiv_missing, chan_err, cal_fail, locked};
       CONSTANT: read_word = {16'd0, trim_constant};
       MEASURE:  read_word = {8'd0, phase, difference};
       default:  read_word = 32'd0;

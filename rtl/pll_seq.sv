@@ -6,7 +6,9 @@
 // A band search that finds no band holding the channel raises cal_fail and holds the loop open, and loss
 // of lock or a restart from the register block calibrates again from the preset. The modulator's hold is a
 // four-phase handshake with the fdiv side, raised once the last release has been seen there and dropped
-// once the hold itself has been seen, so no fdiv cycle is too long for it.
+// once the hold itself has been seen, so no fdiv cycle is too long for it. A divider that gives no edge
+// for FDIV_TIMEOUT reference cycles, or a preset whose crossing takes that long, ends in the fail state
+// with fdiv_missing set.
 
 module pll_seq #(
   parameter int SETTLE_CYCLES = 320
@@ -21,6 +23,7 @@ module pll_seq #(
   input  logic [4:0] trim_value,
   input  logic       channel_loaded,
   input  logic       modulator_held,
+  input  logic       fdiv_seen,
 
   output logic       search_run,
   input  logic [4:0] search_band,
@@ -44,12 +47,20 @@ module pll_seq #(
   output logic [1:0] tap,
   output logic       modulator_hold,
   output logic       locked,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       fdiv_missing
 );
 
   localparam logic [4:0] PRESET_BAND = 5'd16;
   localparam logic [4:0] PRESET_TRIM = 5'd19;
   localparam logic [4:0] TRIM_LOW    = 5'd8;
+
+  // The slowest legitimate fdiv cycle is ratio 23 at the lowest band's low end, 1.74 GHz at the slow
+  // cold crossing, 13.2 ns or 3.3 reference cycles. The preset's handshakes take at most about six fdiv
+  // cycles and six reference cycles, 26 reference cycles in all, so 128 leaves a margin of five.
+  localparam int FDIV_TIMEOUT = 128;
+  localparam int QUIET_BITS   = $clog2(FDIV_TIMEOUT);
+  localparam logic [QUIET_BITS-1:0] QUIET_LAST = QUIET_BITS'(FDIV_TIMEOUT - 1);
 
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
@@ -66,9 +77,12 @@ module pll_seq #(
   logic [15:0] timer;
   logic [4:0]  band_chosen, trim_chosen;
   logic        hold_wanted, hold_taken;
+  logic        crossing, starved;
+  logic [QUIET_BITS-1:0] quiet;
 
   assign state       = current;
-  assign hold_wanted = current == IDLE || (current == PRESET && timer == '0);
+  assign crossing    = current == PRESET && timer == '0;
+  assign hold_wanted = current == IDLE || crossing;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -87,10 +101,18 @@ module pll_seq #(
       lock_run       <= 1'b0;
       locked         <= 1'b0;
       cal_fail       <= 1'b0;
+      quiet          <= '0;
+      starved        <= 1'b0;
+      fdiv_missing   <= 1'b0;
     end else begin
       if (!enable) begin
         current <= IDLE;
+        quiet   <= '0;
+        starved <= 1'b0;
       end else if (restart || (current == LOCKED && lock_lost) || current == IDLE) begin
+        // A loss of lock keeps the count, so that a divider that stops in lock fails the same time after its last edge.
+        if (restart || current == IDLE) quiet <= '0;
+        starved     <= 1'b0;
         current     <= PRESET;
         timer       <= '0;
         hold_taken  <= 1'b0;
@@ -141,6 +163,17 @@ module pll_seq #(
           LOCK_WAIT: if (lock_locked) current <= LOCKED;
           default: ;
         endcase
+
+        // Divider watchdog. An edge during the preset's crossing does not clear the count, so the
+        // crossing itself has the same limit as a gap between edges.
+        if (current == FAIL || (fdiv_seen && !crossing)) begin
+          quiet <= '0;
+        end else if (quiet == QUIET_LAST) begin
+          current <= FAIL;
+          starved <= 1'b1;
+        end else begin
+          quiet <= quiet + 1'b1;
+        end
       end
 
       // registered outputs to the analog blocks
@@ -157,6 +190,7 @@ module pll_seq #(
       lock_run       <= current == LOCK_WAIT || current == LOCKED;
       locked         <= current == LOCKED;
       cal_fail       <= current == FAIL;
+      fdiv_missing   <= starved;
     end
   end
 

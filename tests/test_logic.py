@@ -370,3 +370,54 @@ def test_restarts_case_catches_a_one_cycle_hold(tmp_path):
     failures, missed, failed = run_restarts_case(tmp_path, sources, 40)
     assert missed >= 2 and failures == missed
     assert len(failed) == missed and all("leaves the model's" in line for line in failed)
+
+
+# the fdiv cases: the time to cal_fail in both directions
+
+def run_fdiv_case(tmp_path, sources, name, recover=True):
+    (tmp_path / "params.txt").write_text(model_params())
+    binary = tmp_path / "fdiv.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(logic.MODEL), str(logic.BENCH)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+case={name}", "+channel=17.75", f"+recover={int(recover)}",
+                           f"+params={tmp_path / 'params.txt'}", logic.MODEL_START],
+                          check=True, capture_output=True, text=True, timeout=300)
+    _, failures, lines = logic.case_result(done.stdout, name)
+    cycles = re.findall(r"^fdiv .*: cal_fail after (\S+) reference cycles$", done.stdout, re.M)
+    return failures, lines, [float(value) for value in cycles]
+
+
+def sequencer_with_timeout(tmp_path, timeout):
+    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
+    broken = text.replace("FDIV_TIMEOUT = 128;", f"FDIV_TIMEOUT = {timeout};", 1)
+    assert broken != text
+    (tmp_path / "pll_seq.sv").write_text(broken)
+    return [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+
+
+def test_fdiv_search_case_of_the_rtl_fails_in_time_and_locks_again(tmp_path):
+    failures, lines, cycles = run_fdiv_case(tmp_path, logic.RTL, "fdiv_search")
+    assert failures == 0, lines
+    assert len(cycles) == 1 and 128 <= cycles[0] <= 134
+
+
+def test_fdiv_start_case_catches_half_the_timeout(tmp_path):
+    failures, lines, cycles = run_fdiv_case(tmp_path, sequencer_with_timeout(tmp_path, 64), "fdiv_start", recover=False)
+    assert failures == 1 and "cal_fail after" in lines[0]
+    assert 64 <= cycles[0] <= 70
+
+
+def test_fdiv_start_case_catches_twice_the_timeout(tmp_path):
+    failures, lines, cycles = run_fdiv_case(tmp_path, sequencer_with_timeout(tmp_path, 256), "fdiv_start", recover=False)
+    assert failures == 1 and "cal_fail after" in lines[0]
+    assert 256 <= cycles[0] <= 262
+
+
+def test_fdiv_search_case_catches_a_watchdog_that_never_fires(tmp_path):
+    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
+    broken = text.replace("current <= FAIL;\n          starved <= 1'b1;", "starved <= 1'b0;", 1)
+    assert broken != text
+    (tmp_path / "pll_seq.sv").write_text(broken)
+    sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    failures, lines, _ = run_fdiv_case(tmp_path, sources, "fdiv_search", recover=False)
+    assert failures >= 3 and any("cal_fail after" in line for line in lines)

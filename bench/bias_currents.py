@@ -64,12 +64,29 @@ def worst(runs):
     return errors, seeds[largest]
 
 
+def copy_error(runs):
+    """The largest error in size, in percent of the design value, over every output and every run."""
+    if not runs:
+        raise BiasError("no bias runs")
+    largest = None
+    for seed, currents in runs.items():
+        for name, design in DESIGN.items():
+            value = currents.get(name) if isinstance(currents, dict) else None
+            if not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+                raise BiasError(f"bias current {name} of seed {seed} reads {value!r}")
+            error = abs(100 * (value / design - 1))
+            largest = error if largest is None else max(largest, error)
+    return largest
+
+
 def figures(runs):
     """The printed bias figures: nominal currents in microamperes, worst errors and the worst seed."""
+    size = copy_error(runs)
     errors, seed = worst(runs)
     nominal = runs[0]
     result = {f"bias_{name}_ua": nominal[name] * 1e6 for name in DESIGN}
     result.update({f"bias_{name}_error_pct": error for name, error in errors.items()})
+    result["bias_copy_error_pct"] = size
     result["bias_worst_seed"] = seed
     return result
 

@@ -29,3 +29,6 @@ The largest copy error over the three outputs and the ten seeds (`bias_copy_erro
 | ss, −40 °C | 7.2% | 3.81% | `make cross-pump.ss_cold`, commit b122901 |
 | ff, 125 °C, 0.665 V | 14.8% | 3.54% | `make cross-pump.ff_hot`, commit b122901 |
 | ss, passives at 0.85 | 11.0% | 2.96% | `make cross-pump.ss_passives`, commit b122901 |
+| ff, passives at 1.15 | 4.8% | 3.15% | the bench's bias deck by hand on the same ten seeds, commit 9402677, because the bench stops first (see the note on that stop) |
+
+The oscillator's bands still hold with the new `ivco` (`signoff sim signoff/pll.toml vco` at commits b122901 and 9402677, whose netlists are those of 9742bc0, schematic): `band_low_end` 2.165, 2.184 and 2.821 GHz, `band_high_end` 6.642, 5.328 and 9.879 GHz and `band_overlap` 0.725, 0.782 and 0.660 at tt, ss and ff.

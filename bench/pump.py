@@ -11,6 +11,7 @@ import numpy as np
 import bands
 import bias_currents
 import charge
+import pump_amplifiers as amplifiers
 import spicerun
 import vco as oscillator
 
@@ -128,8 +129,10 @@ Vsense pump out 0
 """
 
 
-def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=()):
-    """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents."""
+def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=(), settled=False):
+    """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents. With
+    `settled`, each pump's replica and dump nodes start at its point, and the replica and vbp of every point
+    follow `extra`."""
     names = [f"x{index}" for index in range(len(points))]
     # The static pins come from sources, not the kit's tie cells. At ff the 20 nm pump's switching kicked
     # the tie cell's internal gate node through the trim switches' gates until the curve deck stopped with
@@ -146,6 +149,10 @@ def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold
     lines += [f"Vpoint{index} out{index} 0 {volts:.5f}" for index, volts in enumerate(points)]
     lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
     probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"] + list(extra)
+    if settled:
+        pumps = [f"{name}.xcp" for name in names]
+        lines.append(amplifiers.settled_nodes(pumps, points))
+        probes += amplifiers.replica_probes(pumps)
     lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
               f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -165,10 +172,10 @@ def stepped_source(vdd, offsets):
     return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
 
 
-def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0, extra=()):
+def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0):
     stop = STATIC_START + PERIOD + 50e-12
     return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold,
-                      extra)
+                      settled=True)
 
 
 def read_run(path, columns):
@@ -181,15 +188,37 @@ def read_run(path, columns):
     return time[keep], data[keep]
 
 
-def static_charges(path):
-    """Net charge into each window point over the judged cycle, and the mean supply currents of pump and PFD."""
-    time, data = read_run(path, len(WINDOW) + 2)
+# pump currents, the two supplies, then each point's replica and vbp
+STATIC_COLUMNS = 3 * len(WINDOW) + 2
+
+
+def static_charges(path, vdd=None):
+    """Net charge into each window point over the judged cycle, the mean supply currents of pump and PFD, and
+    the replica's worst error and vbp's worst drift there. A run whose replica loop had not settled raises."""
+    time, data = read_run(path, STATIC_COLUMNS)
     start = STATIC_START
+    points = len(WINDOW)
+    settling = amplifiers.check_settled(time, data[:, points + 2:2 * points + 2], data[:, 2 * points + 2:],
+                                        window(vdd or spicerun.corner_param("vdd")), start, start + PERIOD)
     charges = [charge.net_charge(time, data[:, index], start, start + PERIOD) for index in range(len(WINDOW))]
     inside = (time >= start) & (time <= start + PERIOD)
     span = time[inside][-1] - time[inside][0]
-    supply = [-np.trapezoid(data[inside, column], time[inside]) / span for column in (-2, -1)]
-    return np.array(charges), supply
+    supply = [-np.trapezoid(data[inside, column], time[inside]) / span for column in (points, points + 1)]
+    return np.array(charges), supply, settling
+
+
+def settled_static(folder, deck, name, log, vdd=None):
+    """static_charges of a static run. Where its operating point fell back to a transient that left the
+    replica loop unsettled, the deck runs once more with the longer fallback, and a second failure raises."""
+    try:
+        return static_charges(folder / f"{name}.txt", vdd)
+    except amplifiers.AmplifierError:
+        if not re.search(r"transient op finished successfully", log, re.I):
+            raise
+    if deck.count(OPTRAN) != 1:
+        raise spicerun.SimulationError(f"{name}: the deck does not hold the operating-point fallback exactly once")
+    spicerun.run_deck(deck.replace(OPTRAN, spicerun.OPTRAN_SETTLE), f"{name}_settle", folder)
+    return static_charges(folder / f"{name}.txt", vdd)
 
 
 # Mismatch seeds
@@ -356,8 +385,13 @@ def main():
     jobs += [(static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
               f"static{seed}") for seed in SEEDS]
     jobs += [(static_deck("pump held off with a 200 ps phase offset", None, vdd, "hold.txt", "hi", 200e-12), "hold"),
-             (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps")]
+             (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps"),
+             (amplifiers.tail_deck(header(), spicerun.option_line("pump"), vdd, window(vdd)[::2], SWEEP_POINTS,
+                                   trim_pins(CODE)), "tails")]
     logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+    decks = {name: deck for deck, name in jobs}
+    statics = {name: settled_static(folder, decks[name], name, logs[name], vdd)
+               for name in ["static0", "hold"] + [f"static{seed}" for seed in SEEDS]}
     bias_runs = bias_currents.measure({0: header(), **{seed: header(netlists[seed]) for seed in SEEDS}}, folder)
     spur_wanted = corner in SPUR_CORNERS
     if spur_wanted:
@@ -375,10 +409,15 @@ def main():
     seed_icp = {seed: 0.5 * (up + down)[points] for seed, (_, up, down) in sweeps.items()}
 
     # static phase at zero offset, each seed against its own current
-    nominal_charge, supply = static_charges(folder / "static0.txt")
+    nominal_charge, supply, _ = statics["static0"]
     nominal = nominal_charge / nominal_icp
-    seeded = {seed: static_charges(folder / f"static{seed}.txt")[0] / seed_icp[seed] for seed in SEEDS}
-    held, _ = static_charges(folder / "hold.txt")
+    seeded = {seed: statics[f"static{seed}"][0] / seed_icp[seed] for seed in SEEDS}
+    held = statics["hold"][0]
+    settling = sum((run[2] for run in statics.values()), ())
+
+    # amplifier tails and offsets over the window
+    tail_volts, tails = amplifiers.read_tails(folder / "tails.txt", window(vdd)[::2], SWEEP_POINTS)
+    print(amplifiers.tail_table(tail_volts, tails))
 
     # reference spur on the integer channel, from the ripple left once the loop cancels the net charge
     values = charge.subckt_params(library, "lpf")
@@ -387,7 +426,7 @@ def main():
                                         values["c2"] * spicerun.corner_param("cfac"))
 
     def spurs(name):
-        time, data = read_run(folder / f"{name}.txt", len(WINDOW) + 2)
+        time, data = read_run(folder / f"{name}.txt", STATIC_COLUMNS)
         start = STATIC_START
         edge = FIRST_EDGE + PERIOD + 10e-12
         return [charge.spur_dbc(charge.locked_fundamental(time, data[:, index], start, PERIOD, edge), impedance,
@@ -440,11 +479,14 @@ def main():
         "vset_tau_ns": tau * 1e9,
         "vset_settle_ns": settle * 1e9,
         "vset_leak_na": abs(leak) * 1e9,
+        "static_replica_error_mv": amplifiers.worst(settling[0::2]) * 1e3,
+        "static_vbp_drift_mv": amplifiers.worst(settling[1::2]) * 1e3,
         "cpu_s": cpu,
         "devices": devices,
     }
     figures.update({f"mismatch_seed{seed}_pct": value for seed, value in seed_mismatch.items()})
     figures.update(bias_currents.figures(bias_runs))
+    figures.update(amplifiers.tail_figures(tails))
     if spur_wanted:
         figures.update({"ref_spur_dbc": spur, "ref_spur_nominal_dbc": spur_nominal, "kvco_mhz_per_v": kvco / 1e6,
                         "kvco_code": kvco_code})
@@ -469,7 +511,8 @@ def sweep(count):
         jobs += [(deck, f"currents{seed}"),
                  (static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
                   f"static{seed}")]
-    spicerun.run_many(jobs)
+    logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+    decks = {name: deck for deck, name in jobs}
 
     mismatch, phases = {}, {}
     print("seed  mismatch_code8_pct  mismatch_code16_pct  mismatch_code31_pct  static_phase_ps_at_window_points")
@@ -479,7 +522,8 @@ def sweep(count):
         down = {code: np.abs(column[f"i(Vdn{code})"]) for code in codes}
         mismatch[seed] = [charge.worst(charge.mismatch_pct(up[code], down[code])) for code in codes]
         icp = 0.5 * (up[CODE] + down[CODE])[[0, SWEEP_POINTS // 2, SWEEP_POINTS - 1]]
-        phases[seed] = static_charges(folder / f"static{seed}.txt")[0] / icp
+        name = f"static{seed}"
+        phases[seed] = settled_static(folder, decks[name], name, logs[name], vdd)[0] / icp
         print(f"{seed:4d}  " + "  ".join(f"{value:+18.3f}" for value in mismatch[seed]) + "  "
               + " ".join(f"{value * 1e12:+.2f}" for value in phases[seed]))
     figures = {f"mismatch_code{code}_pct": abs(charge.worst([mismatch[seed][index] for seed in seeds]))
@@ -506,7 +550,7 @@ def step_check(fine):
         started = spicerun.cpu_seconds()
         spicerun.run_many([(static_deck("pump static phase, nominal", None, vdd, f"static_{name}.txt"),
                             f"static_{name}"), (curve_deck(None, vdd, f"curve_{name}.txt"), f"curve_{name}")])
-        runs[step] = (static_charges(folder / f"static_{name}.txt")[0], curve_charges(folder / f"curve_{name}.txt"),
+        runs[step] = (static_charges(folder / f"static_{name}.txt", vdd)[0], curve_charges(folder / f"curve_{name}.txt"),
                       spicerun.cpu_seconds() - started)
     coarse, fine_run = runs.values()
     print(f"static charge at {', '.join(f'{v:.3f}' for v in window(vdd))} V (fC): "

@@ -100,6 +100,12 @@ OPTIONS = {
 # makes the transistor model return NaN, so the step is 10 ps.
 OPTRAN = "optran 1 1 1 10p 100n 0"
 
+# The pump's static decks once more where that transient left the replica amplifier slewing. It starts with
+# vbp at the supply and pulls it down at its tail current into 8 pF, which took about 330 ns at ss and -40 C.
+# A 500 ns fallback at a 100 ps step settled mismatch seed 8 there in 40 CPU s, to within 0.1 mV of the
+# same fallback at 10 ps, which took 209 CPU s.
+OPTRAN_SETTLE = "optran 1 1 1 100p 500n 0"
+
 
 def option_line(kind):
     return f".option {OPTIONS[kind]}"

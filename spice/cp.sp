@@ -61,19 +61,25 @@ Nrup replica vss rhead vdd pmos_lvt l=20n nfin=32 $ always on
 
 * replica amplifier
 * It drives vbp until the replica node sits at out, where the replica's source equals its sink.
-Nreptail amptail iref reptaildeg vss nmos_lvt l=20n nfin=256 $ 5 uA tail
-Rreptail reptaildeg vss {rdeg*2*rfac}
-Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=32 $ wide for a low offset between replica and out
-Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=32
+* Both amplifiers keep NMOS inputs, because the window sits above mid-supply. At ss and -40 C a PMOS pair
+* would have 0.19 V from the window's top end to vdd, where an NMOS pair has 0.285 V above its low end.
+* The pairs are wide to lower their gate drive, and the tails carry little degeneration.
+Nreptail amptail iref reptaildeg vss nmos_lvt l=20n nfin=12 $ 2.6 to 7.3 uA over the corners, 14 mV above saturation at ss and -40 C
+Rreptail reptaildeg vss {rdeg/2*rfac}
+Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=512 $ wide for the tail's headroom and a low offset
+Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=512
 Nrepload ampload ampload vdd vdd pmos_lvt l=20n nfin=16
 Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=16
 Ccomp vbp vdd {ccomp*cfac}
 
 * dump buffer
-Nbuftail buftail iref buftaildeg vss nmos_lvt l=20n nfin=2048 $ 40 uA, so that the dump node holds through a 500 ps pulse at code 16
-Rbuftail buftaildeg vss {rdeg/4*rfac}
-Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=32 $ wide for a low offset and for the tail's headroom at the window's low end
-Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=32
+* Its tail has no degeneration and is biased from a copy of the replica amplifier's load, so that it holds
+* 23 to 65 uA at every corner and keeps its headroom at ss and -40 C.
+Nbufcopy bufbias ampload vdd vdd pmos_lvt l=20n nfin=16
+Nbufbias bufbias bufbias vss vss nmos_lvt l=20n nfin=16
+Nbuftail buftail bufbias vss vss nmos_lvt l=20n nfin=192 $ twelve times the copy, so that the dump node holds through a 500 ps pulse at code 16
+Nbufplus bufload out buftail vss nmos_lvt l=20n nfin=512 $ wide for the tail's headroom at the window's low end
+Nbufminus dump dump buftail vss nmos_lvt l=20n nfin=512
 Nbufload bufload bufload vdd vdd pmos_lvt l=20n nfin=16
 Nbufmirror dump bufload vdd vdd pmos_lvt l=20n nfin=16
 Cdump dump vss {cdump*cfac}
@@ -113,5 +119,5 @@ Cw_rdeg4 rdeg4 vss {cwire}
 Cw_shead shead vss {cwire}
 Cw_srhead srhead vss {cwire}
 Cw_reptaildeg reptaildeg vss {cwire}
-Cw_buftaildeg buftaildeg vss {cwire}
+Cw_bufbias bufbias vss {cwire}
 .ends cp

@@ -203,10 +203,13 @@ def test_static_charge_of_each_window_point(tmp_path):
               np.where(judged, -20e-6, 0.0) + np.where(late, 40e-6, 0.0),
               np.where(first, 40e-6, 0.0)]
     supplies = [np.full_like(time, -30e-6), np.full_like(time, -2e-6)]
-    write_wrdata(tmp_path / "static.txt", time, points + supplies)
-    charges, supply = pump.static_charges(tmp_path / "static.txt")
+    replicas = [np.full_like(time, volts + 2e-3) for volts in pump.window(0.7)]
+    gates = [np.full_like(time, 0.52) for _ in pump.WINDOW]
+    write_wrdata(tmp_path / "static.txt", time, points + supplies + replicas + gates)
+    charges, supply, settling = pump.static_charges(tmp_path / "static.txt", 0.7)
     assert charges == pytest.approx([2e-15, -1e-15, 0.0], abs=5e-18)
     assert supply == pytest.approx([30e-6, 2e-6], rel=1e-6)
+    assert settling == pytest.approx((2e-3, 0.0), abs=1e-9)
 
 
 def test_curve_charges_in_offset_order(tmp_path):

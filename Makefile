@@ -97,6 +97,22 @@ pump_seeds:
 	  cat build/pump_seeds/$(CORNER)/spec/pump/$(CORNER)/command.log; } \
 	  | tee doc/runs/pump_seeds_$(CORNER).txt
 
+# The replica's settling after trim changes and after hold falls, at one corner, e.g. make pump_settling CORNER=ss.
+# It runs from a copy of the configuration whose pump bench takes --settling, and its record, failures too,
+# goes to doc/runs/pump_settling_CORNER.txt.
+.PHONY: pump_settling
+pump_settling:
+	mkdir -p build/pump_settling
+	sed -e 's#bench/pump.py"#bench/pump.py --settling"#' $(CONFIG) > build/pump_settling/pll.toml
+	grep -q 'bench/pump.py --settling"' build/pump_settling/pll.toml
+	rm -rf build/pump_settling/$(CORNER)
+	{ echo "# make pump_settling CORNER=$(CORNER): BENCH_JOBS=2 signoff sim build/pump_settling/pll.toml pump --corner $(CORNER) --out build/pump_settling/$(CORNER) (schematic, commit $$(git rev-parse --short HEAD), $$(date +%F))"; \
+	  status=0; \
+	  BENCH_JOBS=2 signoff sim build/pump_settling/pll.toml pump --corner $(CORNER) --out build/pump_settling/$(CORNER) 2>&1 || status=$$?; \
+	  cat build/pump_settling/$(CORNER)/spec/pump/$(CORNER)/command.log 2>&1 || status=1; \
+	  exit $$status; } \
+	  | tee doc/runs/pump_settling_$(CORNER).txt
+
 # Each block's shortest bench at each crossing, every run recorded with its failures in doc/runs/cross_BENCH_CROSSING.txt
 CROSS_ss_cold := --corner ss --at temp=-40
 CROSS_ff_hot := --corner ff --at temp=125 --at vdd=0.665

@@ -538,6 +538,102 @@ def sweep(count):
         print(f"{name} = {value:.6g}")
 
 
+# Replica settling after a trim change and after hold falls
+TRIM_STEPS = ((20e-9, 16), (20e-9, 31), (520e-9, 8), (1020e-9, 16))
+TRIM_STOP = 1520e-9
+TRIM_STEP = 50e-12
+HOLD_RELEASE = 20e-9
+HOLD_CYCLES = 30
+HOLD_LEAD = 100e-12
+
+
+def trim_source(bit, vdd):
+    """PWL of one trim pin through TRIM_STEPS, with 20 ps edges."""
+    points, level = [(0.0, vdd * (TRIM_STEPS[0][1] >> bit & 1))], None
+    for time, code in TRIM_STEPS[1:]:
+        level = vdd * (code >> bit & 1)
+        points += [(time, points[-1][1]), (time + 20e-12, level)]
+    return "pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
+
+
+def trim_deck(vdd):
+    """The idle pump with out at mid window while its trim code steps through TRIM_STEPS."""
+    lines = ["replica settling after trim changes", header(), spicerun.option_line("pump"),
+             "Vdd vdd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             f"Vout out 0 {window(vdd)[1]:.5f}", "Iref vbench iref 10u", "Xbias iref vco icp vset vbias 0 bias",
+             "Nvco vco vco 0 0 nmos_lvt l=20n nfin=40", "Nvset vset vset svset 0 nmos_lvt l=20n nfin=8",
+             "Rvset svset 0 {5k*rfac}", "Xcp lo hi lo hi out icp t0 t1 t2 t3 t4 vdd 0 cp"]
+    lines += [f"Vt{bit} t{bit} 0 {trim_source(bit, vdd)}" for bit in range(5)]
+    lines += [".control", OPTRAN, f"tran {TRIM_STEP:.4g} {TRIM_STOP:.4g} 0 {TRIM_STEP:.4g}",
+              "wrdata trim.txt v(xcp.srhead) v(xcp.replica)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_deck(vdd):
+    """One window point at mid window, held until HOLD_RELEASE, then pumping with the reference ahead."""
+    stop = HOLD_RELEASE + HOLD_CYCLES * PERIOD
+    deck = pulse_deck("replica settling after hold falls", None, clock_source(vdd), clock_source(vdd, HOLD_LEAD),
+                      stop, "release.txt", window(vdd)[1:2], hold="vhold",
+                      extra=("v(x0.xcp.srhead)", "v(x0.xcp.replica)"))
+    release = f"Vhold vhold 0 pwl(0 {vdd} {HOLD_RELEASE:.4g} {vdd} {HOLD_RELEASE + 20e-12:.4g} 0)"
+    return deck.replace("Vlo lo 0 0\n", f"Vlo lo 0 0\n{release}\n", 1)
+
+
+def cycle_means(time, value, start, count):
+    """Mean of value over each of `count` reference cycles from start."""
+    means = []
+    for index in range(count):
+        inside = (time >= start + index * PERIOD) & (time < start + (index + 1) * PERIOD)
+        if np.count_nonzero(inside) < 2:
+            raise spicerun.SimulationError(f"cycle {index} after {start:g} s holds no time points")
+        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
+def settling():
+    """Time for the replica's source current and voltage to settle within 1% after each trim change of
+    TRIM_STEPS and after hold falls."""
+    folder = spicerun.run_dir()
+    vdd = spicerun.corner_param("vdd")
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    resistance = charge.subckt_params(library, "cp")["rsource"] * spicerun.corner_param("rfac")
+    started = spicerun.cpu_seconds()
+    spicerun.run_many([(trim_deck(vdd), "trim"), (hold_deck(vdd), "release")])
+
+    figures = {}
+    time, data = read_run(folder / "trim.txt", 2)
+    source, replica = (vdd - data[:, 0]) / resistance, data[:, 1]
+    events = [time for time, _ in TRIM_STEPS[1:]] + [TRIM_STOP]
+    print("trim change  settle_source_ns  settle_replica_ns  source_ua  replica_v")
+    for index, ((event, code), end) in enumerate(zip(TRIM_STEPS[1:], events[1:])):
+        before = TRIM_STEPS[index][1]
+        inside = time <= end
+        current, final_current = amplifiers.settle_time(time[inside], source[inside], event, end - 50e-9)
+        voltage, final_voltage = amplifiers.settle_time(time[inside], replica[inside], event, end - 50e-9)
+        print(f"{before:5d} to {code:2d}  {current * 1e9:16.1f}  {voltage * 1e9:17.1f}  {final_current * 1e6:9.2f}  "
+              f"{final_voltage:9.4f}")
+        figures[f"trim_{before}_{code}_source_ns"] = current * 1e9
+        figures[f"trim_{before}_{code}_replica_ns"] = voltage * 1e9
+
+    time, data = read_run(folder / "release.txt", 5)
+    source = cycle_means(time, (vdd - data[:, 3]) / resistance, HOLD_RELEASE - 4 * PERIOD + PERIOD / 2,
+                         HOLD_CYCLES + 3)
+    replica = cycle_means(time, data[:, 4], HOLD_RELEASE - 4 * PERIOD + PERIOD / 2, HOLD_CYCLES + 3)
+    starts = HOLD_RELEASE - 4 * PERIOD + PERIOD / 2 + PERIOD * np.arange(HOLD_CYCLES + 3)
+    print("cycle_start_ns  source_ua  replica_mv_from_out  (hold falls at "
+          f"{HOLD_RELEASE * 1e9:.0f} ns, reference {HOLD_LEAD * 1e12:.0f} ps ahead)")
+    for start, current, volts in zip(starts, source, replica):
+        print(f"{start * 1e9:14.1f}  {current * 1e6:9.3f}  {(volts - window(vdd)[1]) * 1e3:+19.3f}")
+    # each cycle's mean is timed at the cycle's end
+    ends, final = starts + PERIOD, starts[-1] - 4 * PERIOD
+    figures["release_source_ns"] = amplifiers.settle_time(ends, source, HOLD_RELEASE, final)[0] * 1e9
+    figures["release_replica_ns"] = amplifiers.settle_time(ends, replica, HOLD_RELEASE, final)[0] * 1e9
+    figures["release_source_step_pct"] = (source[-1] / source[0] - 1) * 100
+    figures["cpu_s"] = spicerun.cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def step_check(fine):
     """Net charge of the nominal static run and curve at MAX_STEP and at a finer step."""
     global MAX_STEP
@@ -618,6 +714,8 @@ if __name__ == "__main__":
             step_check(float(sys.argv[2]) * 1e-12)
         elif sys.argv[1:2] == ["--retry-check"]:
             retry_check()
+        elif sys.argv[1:2] == ["--settling"]:
+            settling()
         else:
             main()
     except (spicerun.SimulationError, bias_currents.BiasError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,

@@ -93,7 +93,7 @@ The tests, which install the Python packages first, as `make loop_tran` does:
 
     make test
 
-`make all` builds the modulator's `d_cosim` library and the loop model's Verilator binary (`make model`), which the `loop_model` and `loop_tran` benches take and refuse when it is missing or older than a source; `make loop_model` and `make loop_tran` build them first. `make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the logic bench, `make flow_run` runs the `flow` bench on the logic and records it in `doc/runs/flow_bench.txt`, and `make routed_plot` draws `doc/plots/routed_logic.png` from that run's GDS. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make -j4 crossings` (each block's shortest bench and `loop_tran` at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make vco_gain` (the oscillator bench with every code at the four vset taps, for the local gain against its average, which the sign-off bench leaves out because it reads each band at the window ends alone), `make -j3 wireload` (every bench with 0.30 fF a net, one record a bench), `make noise` (the noise bench at tt outside sign-off, with the phase-noise plot) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads). `make datasheet RUN=FOLDER RUN_NAME=...` writes `doc/datasheet.md` from its template `doc/datasheet.md.in`, the results table above and the tuning and lock plots from the folder that a `signoff run` leaves, normally `build/signoff/pll`, and stops on any figure that the folder or a record lacks.
+`make all` builds the modulator's `d_cosim` library and the loop model's Verilator binary (`make model`), which the `loop_model` and `loop_tran` benches take and refuse when it is missing or older than a source; `make loop_model` and `make loop_tran` build them first. `make vco`, `make mmd`, `make pump`, `make loop_model` and `make loop_tran` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the logic bench, `make flow_run` runs the `flow` bench on the logic and records it in `doc/runs/flow_bench.txt`, and `make routed_plot` draws `doc/plots/routed_logic.png` from that run's GDS. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. The longer runs are make targets whose records, failures too, go to `doc/runs/`: `make loop_tran_full` (the whole loop on transistors from the phase step, over an hour a corner), `make pump_seeds` (30 mismatch seeds), `make pump_settling` (the replica's settling after trim changes and after `hold` falls), `make -j4 crossings` (each block's shortest bench and `loop_tran` at the four crossings), `make drift` (the oscillator at tt from −40 °C to 125 °C), `make vco_gain` (the oscillator bench with every code at the four vset taps, for the local gain against its average, which the sign-off bench leaves out because it reads each band at the window ends alone), `make -j3 wireload` (every bench with 0.30 fF a net, one record a bench), `make noise` (the noise bench at tt outside sign-off, with the phase-noise plot) and `make loop_model_params` (the typical parameter file `model/params_tt.txt` that the logic bench reads). `make datasheet RUN=FOLDER RUN_NAME=...` writes `doc/datasheet.md` from its template `doc/datasheet.md.in`, the results table above and the tuning and lock plots from the folder that a `signoff run` leaves, normally `build/signoff/pll`, and stops on any figure that the folder or a record lacks.
 
 ## Repository
 

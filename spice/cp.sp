@@ -64,7 +64,7 @@ Nrup replica vss rhead vdd pmos_lvt l=20n nfin=32 $ always on
 * Both amplifiers keep NMOS inputs, because the window sits above mid-supply. At ss and -40 C a PMOS pair
 * would have 0.19 V from the window's top end to vdd, where an NMOS pair has 0.285 V above its low end.
 * The pairs are wide to lower their gate drive, and the tails carry little degeneration.
-Nreptail amptail iref reptaildeg vss nmos_lvt l=20n nfin=12 $ 2.6 to 7.3 uA over the corners, 14 mV above saturation at ss and -40 C
+Nreptail amptail iref reptaildeg vss nmos_lvt l=20n nfin=12 $ dense and lightly degenerated, for headroom at ss and -40 C
 Rreptail reptaildeg vss {rdeg/2*rfac}
 Nrepplus ampload replica amptail vss nmos_lvt l=20n nfin=512 $ wide for the tail's headroom and a low offset
 Nrepminus vbp out amptail vss nmos_lvt l=20n nfin=512
@@ -73,8 +73,8 @@ Nrepmirror vbp ampload vdd vdd pmos_lvt l=20n nfin=16
 Ccomp vbp vdd {ccomp*cfac}
 
 * dump buffer
-* Its tail has no degeneration and is biased from a copy of the replica amplifier's load, so that it holds
-* 23 to 65 uA at every corner and keeps its headroom at ss and -40 C.
+* Its tail has no degeneration, for headroom at ss and -40 C. It is biased from a copy of the replica
+* amplifier's load rather than from iref, so that its current holds across temperature.
 Nbufcopy bufbias ampload vdd vdd pmos_lvt l=20n nfin=16
 Nbufbias bufbias bufbias vss vss nmos_lvt l=20n nfin=16
 Nbuftail buftail bufbias vss vss nmos_lvt l=20n nfin=192 $ twelve times the copy, so that the dump node holds through a 500 ps pulse at code 16

@@ -54,6 +54,7 @@ ROWS = {
     "lock_corners": ("Closed loop locks on 16 + 1/3", "schematic"),
     "model_agreement": ("Model against the transistor loop after a phase step", "model against schematic"),
     "loop_gain_ratio": ("Transistor loop's gain against the model's (project row)", "model against schematic"),
+    "static_offset": ("Nominal loop's static offset in the settling run (project row)", "schematic with stand-ins"),
     "integrated_jitter": ("Integrated jitter, 10 kHz to 125 MHz, worst grid channel", "model, estimate"),
     "integrated_jitter_stretch": ("Integrated jitter, stretch", "model, estimate"),
     "ip_power": ("IP power in lock, analog", "schematic"),

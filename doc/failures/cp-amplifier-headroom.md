@@ -13,4 +13,4 @@ With the new pump at ss and −40 °C, the buffer's tail carries 35.0 to 44.8 µ
 
 The buffer's offset barely changed, from +2.01 mV at the low end to −4.50 mV at the top at ss and −40 °C, and from +11.9 to −3.1 mV at ff, 125 °C and 0.665 V. It is the five-transistor amplifier's systematic offset. The drain of the plus-side device and the load's diode stay put while `out` moves, and the offset's slope at ff hot, about 57 mV per volt of `out`, puts the loop gain near 18 at 20 nm. Stacking the PMOS loads as two 20 nm gates moved it by under 2 mV, and pairs of 1024 fins and more made it larger at 125 °C, so neither was kept.
 
-In the closed loop at ss and −40 °C the settling run now holds a steady offset of +3.03 ps with a worst 8-cycle mean of +4.82 ps, so the loop locks, against +3.48 and +5.28 ps before (`BENCH_JOBS=2 signoff sim signoff/pll.toml loop_tran --corner ss --at temp=-40` with the pump of commit 6e5e801, schematic with stand-ins). That is still 0.03 ps over the 3 ps that the static offset row asks. Without mismatch the pump's static phase at code 16 runs from −2.7 ps at the window's low end to −8.8 ps at its top there, a slope that follows the buffer's offset, so the next step is a buffer whose offset does not follow `out`.
+In the closed loop at ss and −40 °C the settling run now holds a steady offset of +3.03 ps with a worst 8-cycle mean of +4.82 ps, so the loop locks, against +3.48 and +5.28 ps before (`BENCH_JOBS=2 signoff sim signoff/pll.toml loop_tran --corner ss --at temp=-40` with the pump of commit 6e5e801, schematic with stand-ins). That is still 0.03 ps over the 3 ps that the static offset row asks. At tt the offset is +0.52 ps with a worst 8-cycle mean of +2.79 ps, against +0.87 and +3.25 ps before, and the transistor pair's gain ratio is 0.974 (`BENCH_JOBS=2 signoff sim signoff/pll.toml loop_tran --corner tt`, same pump). Without mismatch the pump's static phase at code 16 runs from −2.7 ps at the window's low end to −8.8 ps at its top there, a slope that follows the buffer's offset, so the next step is a buffer whose offset does not follow `out`.

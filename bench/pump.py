@@ -207,6 +207,22 @@ def static_charges(path, vdd=None):
     return np.array(charges), supply, settling
 
 
+def run_jobs(jobs, folder):
+    """run_many for (deck, name) jobs, where a static deck that stops on a timestep runs once more under the
+    pump's retry options. At ff with the passives at 1.15 mismatch seed 7's static deck stopped 77 ps after the
+    judged cycle's reference edge, on the reference inverter's output, as the curve deck once did."""
+    workers = int(os.environ.get("BENCH_JOBS", max(1, (os.cpu_count() or 2) // 3)))
+
+    def run(job):
+        deck, name = job
+        if name.startswith(("static", "hold")):
+            return spicerun.run_retried(deck, name, "pump", "pump retry", folder)[0]
+        return spicerun.run_deck(deck, name, folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip((name for _, name in jobs), pool.map(run, jobs)))
+
+
 def settled_static(folder, deck, name, log, vdd=None):
     """static_charges of a static run. Where its operating point fell back to a transient that left the
     replica loop unsettled, the deck runs once more with the longer fallback, and a second failure raises."""
@@ -388,7 +404,7 @@ def main():
              (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps"),
              (amplifiers.tail_deck(header(), spicerun.option_line("pump"), vdd, window(vdd)[::2], SWEEP_POINTS,
                                    trim_pins(CODE)), "tails")]
-    logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+    logs = run_jobs(jobs, folder)
     decks = {name: deck for deck, name in jobs}
     statics = {name: settled_static(folder, decks[name], name, logs[name], vdd)
                for name in ["static0", "hold"] + [f"static{seed}" for seed in SEEDS]}
@@ -511,7 +527,7 @@ def sweep(count):
         jobs += [(deck, f"currents{seed}"),
                  (static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
                   f"static{seed}")]
-    logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+    logs = run_jobs(jobs, folder)
     decks = {name: deck for deck, name in jobs}
 
     mismatch, phases = {}, {}

@@ -212,6 +212,18 @@ def test_static_charge_of_each_window_point(tmp_path):
     assert settling == pytest.approx((2e-3, 0.0), abs=1e-9)
 
 
+def test_static_charge_of_an_unsettled_start_fails(tmp_path):
+    import pump
+    import pump_amplifiers
+    time = np.arange(0.0, pump.FIRST_EDGE + 2 * pump.PERIOD + 100e-12, STEP)
+    currents = [np.zeros_like(time) for _ in pump.WINDOW] + [np.full_like(time, -30e-6), np.full_like(time, -2e-6)]
+    replicas = [np.zeros_like(time) for _ in pump.WINDOW]
+    gates = [0.6 - 0.6e6 * time for _ in pump.WINDOW]
+    write_wrdata(tmp_path / "static.txt", time, currents + replicas + gates)
+    with pytest.raises(pump_amplifiers.AmplifierError):
+        pump.static_charges(tmp_path / "static.txt", 0.7)
+
+
 def test_curve_charges_in_offset_order(tmp_path):
     import pump
     count = len(pump.CURVE_OFFSETS)

@@ -131,8 +131,7 @@ Vsense pump out 0
 
 def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=(), settled=False):
     """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents. With
-    `settled`, each pump's replica and dump nodes start at its point, and the replica and vbp of every point
-    follow `extra`."""
+    `settled`, the replica and vbp of every point follow `extra`, so that the run's start can be checked."""
     names = [f"x{index}" for index in range(len(points))]
     # The static pins come from sources, not the kit's tie cells. At ff the 20 nm pump's switching kicked
     # the tie cell's internal gate node through the trim switches' gates until the curve deck stopped with
@@ -150,9 +149,7 @@ def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold
     lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
     probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"] + list(extra)
     if settled:
-        pumps = [f"{name}.xcp" for name in names]
-        lines.append(amplifiers.settled_nodes(pumps, points))
-        probes += amplifiers.replica_probes(pumps)
+        probes += amplifiers.replica_probes([f"{name}.xcp" for name in names])
     lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
               f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -225,15 +222,19 @@ def run_jobs(jobs, folder):
 
 def settled_static(folder, deck, name, log, vdd=None):
     """static_charges of a static run. Where its operating point fell back to a transient that left the
-    replica loop unsettled, the deck runs once more with the longer fallback, and a second failure raises."""
+    replica loop unsettled, the deck runs once more with each pump's replica and dump nodes set to its point
+    for the operating point and the longer fallback behind it, and a second failure raises."""
     try:
         return static_charges(folder / f"{name}.txt", vdd)
     except amplifiers.AmplifierError:
         if not re.search(r"transient op finished successfully", log, re.I):
             raise
-    if deck.count(OPTRAN) != 1:
-        raise spicerun.SimulationError(f"{name}: the deck does not hold the operating-point fallback exactly once")
-    spicerun.run_deck(deck.replace(OPTRAN, spicerun.OPTRAN_SETTLE), f"{name}_settle", folder)
+    points = [float(volts) for volts in re.findall(r"(?m)^Vpoint\d+ \S+ 0 (\S+)$", deck)]
+    if not points or deck.count(OPTRAN) != 1 or deck.count("\n.control\n") != 1:
+        raise spicerun.SimulationError(f"{name}: the deck lacks its window points or holds its fallback twice")
+    nodeset = amplifiers.settled_nodes([f"x{index}.xcp" for index in range(len(points))], points)
+    second = deck.replace("\n.control\n", f"\n{nodeset}\n.control\n").replace(OPTRAN, spicerun.OPTRAN_SETTLE)
+    spicerun.run_retried(second, f"{name}_settle", "pump", "pump retry", folder)
     return static_charges(folder / f"{name}.txt", vdd)
 
 

@@ -11,6 +11,7 @@ import numpy as np
 import bands
 import bias_currents
 import charge
+import pump_amplifiers as amplifiers
 import spicerun
 import vco as oscillator
 
@@ -128,8 +129,9 @@ Vsense pump out 0
 """
 
 
-def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=()):
-    """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents."""
+def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold="lo", extra=(), settled=False):
+    """PFD and pump at each of `points` (volts) in one transient; `extra` probes follow the currents. With
+    `settled`, the replica and vbp of every point follow `extra`, so that the run's start can be checked."""
     names = [f"x{index}" for index in range(len(points))]
     # The static pins come from sources, not the kit's tie cells. At ff the 20 nm pump's switching kicked
     # the tie cell's internal gate node through the trim switches' gates until the curve deck stopped with
@@ -146,6 +148,8 @@ def pulse_deck(title, netlist, ref_source, fb_source, stop, output, points, hold
     lines += [f"Vpoint{index} out{index} 0 {volts:.5f}" for index, volts in enumerate(points)]
     lines.append(pfd_state([f"{name}.xpfd" for name in names], "{vdd}"))
     probes = [f"i(v.{name}.vsense)" for name in names] + ["i(Vdd)", "i(Vpfd)"] + list(extra)
+    if settled:
+        probes += amplifiers.replica_probes([f"{name}.xcp" for name in names])
     lines += [".control", OPTRAN, f"tran {MAX_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
               f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -165,10 +169,10 @@ def stepped_source(vdd, offsets):
     return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
 
 
-def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0, extra=()):
+def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0):
     stop = STATIC_START + PERIOD + 50e-12
     return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold,
-                      extra)
+                      settled=True)
 
 
 def read_run(path, columns):
@@ -181,15 +185,57 @@ def read_run(path, columns):
     return time[keep], data[keep]
 
 
-def static_charges(path):
-    """Net charge into each window point over the judged cycle, and the mean supply currents of pump and PFD."""
-    time, data = read_run(path, len(WINDOW) + 2)
+# pump currents, the two supplies, then each point's replica and vbp
+STATIC_COLUMNS = 3 * len(WINDOW) + 2
+
+
+def static_charges(path, vdd=None):
+    """Net charge into each window point over the judged cycle, the mean supply currents of pump and PFD, and
+    the replica's worst error and vbp's worst drift there. A run whose replica loop had not settled raises."""
+    time, data = read_run(path, STATIC_COLUMNS)
     start = STATIC_START
+    points = len(WINDOW)
+    settling = amplifiers.check_settled(time, data[:, points + 2:2 * points + 2], data[:, 2 * points + 2:],
+                                        window(vdd or spicerun.corner_param("vdd")), start, start + PERIOD)
     charges = [charge.net_charge(time, data[:, index], start, start + PERIOD) for index in range(len(WINDOW))]
     inside = (time >= start) & (time <= start + PERIOD)
     span = time[inside][-1] - time[inside][0]
-    supply = [-np.trapezoid(data[inside, column], time[inside]) / span for column in (-2, -1)]
-    return np.array(charges), supply
+    supply = [-np.trapezoid(data[inside, column], time[inside]) / span for column in (points, points + 1)]
+    return np.array(charges), supply, settling
+
+
+def run_jobs(jobs, folder):
+    """run_many for (deck, name) jobs, where a static deck that stops on a timestep runs once more under the
+    pump's retry options. At ff with the passives at 1.15 mismatch seed 7's static deck stopped 77 ps after the
+    judged cycle's reference edge, on the reference inverter's output, as the curve deck once did."""
+    workers = int(os.environ.get("BENCH_JOBS", max(1, (os.cpu_count() or 2) // 3)))
+
+    def run(job):
+        deck, name = job
+        if name.startswith(("static", "hold")):
+            return spicerun.run_retried(deck, name, "pump", "pump retry", folder)[0]
+        return spicerun.run_deck(deck, name, folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip((name for _, name in jobs), pool.map(run, jobs)))
+
+
+def settled_static(folder, deck, name, log, vdd=None):
+    """static_charges of a static run. Where its operating point fell back to a transient that left the
+    replica loop unsettled, the deck runs once more with each pump's replica and dump nodes set to its point
+    for the operating point and the longer fallback behind it, and a second failure raises."""
+    try:
+        return static_charges(folder / f"{name}.txt", vdd)
+    except amplifiers.AmplifierError:
+        if not re.search(r"transient op finished successfully", log, re.I):
+            raise
+    points = [float(volts) for volts in re.findall(r"(?m)^Vpoint\d+ \S+ 0 (\S+)$", deck)]
+    if not points or deck.count(OPTRAN) != 1 or deck.count("\n.control\n") != 1:
+        raise spicerun.SimulationError(f"{name}: the deck lacks its window points or holds its fallback twice")
+    nodeset = amplifiers.settled_nodes([f"x{index}.xcp" for index in range(len(points))], points)
+    second = deck.replace("\n.control\n", f"\n{nodeset}\n.control\n").replace(OPTRAN, spicerun.OPTRAN_SETTLE)
+    spicerun.run_retried(second, f"{name}_settle", "pump", "pump retry", folder)
+    return static_charges(folder / f"{name}.txt", vdd)
 
 
 # Mismatch seeds
@@ -356,8 +402,13 @@ def main():
     jobs += [(static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
               f"static{seed}") for seed in SEEDS]
     jobs += [(static_deck("pump held off with a 200 ps phase offset", None, vdd, "hold.txt", "hi", 200e-12), "hold"),
-             (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps")]
-    logs = dict(zip((name for _, name in jobs), spicerun.run_many(jobs)))
+             (settle_deck(vdd), "settle"), (currents, "currents"), (tap_deck(vdd), "taps"),
+             (amplifiers.tail_deck(header(), spicerun.option_line("pump"), vdd, window(vdd)[::2], SWEEP_POINTS,
+                                   trim_pins(CODE)), "tails")]
+    logs = run_jobs(jobs, folder)
+    decks = {name: deck for deck, name in jobs}
+    statics = {name: settled_static(folder, decks[name], name, logs[name], vdd)
+               for name in ["static0", "hold"] + [f"static{seed}" for seed in SEEDS]}
     bias_runs = bias_currents.measure({0: header(), **{seed: header(netlists[seed]) for seed in SEEDS}}, folder)
     spur_wanted = corner in SPUR_CORNERS
     if spur_wanted:
@@ -375,10 +426,15 @@ def main():
     seed_icp = {seed: 0.5 * (up + down)[points] for seed, (_, up, down) in sweeps.items()}
 
     # static phase at zero offset, each seed against its own current
-    nominal_charge, supply = static_charges(folder / "static0.txt")
+    nominal_charge, supply, _ = statics["static0"]
     nominal = nominal_charge / nominal_icp
-    seeded = {seed: static_charges(folder / f"static{seed}.txt")[0] / seed_icp[seed] for seed in SEEDS}
-    held, _ = static_charges(folder / "hold.txt")
+    seeded = {seed: statics[f"static{seed}"][0] / seed_icp[seed] for seed in SEEDS}
+    held = statics["hold"][0]
+    settling = sum((run[2] for run in statics.values()), ())
+
+    # amplifier tails and offsets over the window
+    tail_volts, tails = amplifiers.read_tails(folder / "tails.txt", window(vdd)[::2], SWEEP_POINTS)
+    print(amplifiers.tail_table(tail_volts, tails))
 
     # reference spur on the integer channel, from the ripple left once the loop cancels the net charge
     values = charge.subckt_params(library, "lpf")
@@ -387,7 +443,7 @@ def main():
                                         values["c2"] * spicerun.corner_param("cfac"))
 
     def spurs(name):
-        time, data = read_run(folder / f"{name}.txt", len(WINDOW) + 2)
+        time, data = read_run(folder / f"{name}.txt", STATIC_COLUMNS)
         start = STATIC_START
         edge = FIRST_EDGE + PERIOD + 10e-12
         return [charge.spur_dbc(charge.locked_fundamental(time, data[:, index], start, PERIOD, edge), impedance,
@@ -440,11 +496,14 @@ def main():
         "vset_tau_ns": tau * 1e9,
         "vset_settle_ns": settle * 1e9,
         "vset_leak_na": abs(leak) * 1e9,
+        "static_replica_error_mv": amplifiers.worst(settling[0::2]) * 1e3,
+        "static_vbp_drift_mv": amplifiers.worst(settling[1::2]) * 1e3,
         "cpu_s": cpu,
         "devices": devices,
     }
     figures.update({f"mismatch_seed{seed}_pct": value for seed, value in seed_mismatch.items()})
     figures.update(bias_currents.figures(bias_runs))
+    figures.update(amplifiers.tail_figures(tails))
     if spur_wanted:
         figures.update({"ref_spur_dbc": spur, "ref_spur_nominal_dbc": spur_nominal, "kvco_mhz_per_v": kvco / 1e6,
                         "kvco_code": kvco_code})
@@ -469,7 +528,8 @@ def sweep(count):
         jobs += [(deck, f"currents{seed}"),
                  (static_deck(f"pump static phase, mismatch seed {seed}", netlists[seed], vdd, f"static{seed}.txt"),
                   f"static{seed}")]
-    spicerun.run_many(jobs)
+    logs = run_jobs(jobs, folder)
+    decks = {name: deck for deck, name in jobs}
 
     mismatch, phases = {}, {}
     print("seed  mismatch_code8_pct  mismatch_code16_pct  mismatch_code31_pct  static_phase_ps_at_window_points")
@@ -479,7 +539,8 @@ def sweep(count):
         down = {code: np.abs(column[f"i(Vdn{code})"]) for code in codes}
         mismatch[seed] = [charge.worst(charge.mismatch_pct(up[code], down[code])) for code in codes]
         icp = 0.5 * (up[CODE] + down[CODE])[[0, SWEEP_POINTS // 2, SWEEP_POINTS - 1]]
-        phases[seed] = static_charges(folder / f"static{seed}.txt")[0] / icp
+        name = f"static{seed}"
+        phases[seed] = settled_static(folder, decks[name], name, logs[name], vdd)[0] / icp
         print(f"{seed:4d}  " + "  ".join(f"{value:+18.3f}" for value in mismatch[seed]) + "  "
               + " ".join(f"{value * 1e12:+.2f}" for value in phases[seed]))
     figures = {f"mismatch_code{code}_pct": abs(charge.worst([mismatch[seed][index] for seed in seeds]))
@@ -489,6 +550,102 @@ def sweep(count):
     figures["static_phase_ps"] = abs(charge.worst(list(phases.values()))) * 1e12
     figures["static_phase_worst_seed"] = charge.worst_key(phases)
     figures["seeds"] = count
+    figures["cpu_s"] = spicerun.cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# Replica settling after a trim change and after hold falls
+TRIM_STEPS = ((20e-9, 16), (20e-9, 31), (520e-9, 8), (1020e-9, 16))
+TRIM_STOP = 1520e-9
+TRIM_STEP = 50e-12
+HOLD_RELEASE = 20e-9
+HOLD_CYCLES = 30
+HOLD_LEAD = 100e-12
+
+
+def trim_source(bit, vdd):
+    """PWL of one trim pin through TRIM_STEPS, with 20 ps edges."""
+    points, level = [(0.0, vdd * (TRIM_STEPS[0][1] >> bit & 1))], None
+    for time, code in TRIM_STEPS[1:]:
+        level = vdd * (code >> bit & 1)
+        points += [(time, points[-1][1]), (time + 20e-12, level)]
+    return "pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
+
+
+def trim_deck(vdd):
+    """The idle pump with out at mid window while its trim code steps through TRIM_STEPS."""
+    lines = ["replica settling after trim changes", header(), spicerun.option_line("pump"),
+             "Vdd vdd 0 {vdd}", "Vbias vbias 0 {vdd}", "Vbench vbench 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             f"Vout out 0 {window(vdd)[1]:.5f}", "Iref vbench iref 10u", "Xbias iref vco icp vset vbias 0 bias",
+             "Nvco vco vco 0 0 nmos_lvt l=20n nfin=40", "Nvset vset vset svset 0 nmos_lvt l=20n nfin=8",
+             "Rvset svset 0 {5k*rfac}", "Xcp lo hi lo hi out icp t0 t1 t2 t3 t4 vdd 0 cp"]
+    lines += [f"Vt{bit} t{bit} 0 {trim_source(bit, vdd)}" for bit in range(5)]
+    lines += [".control", OPTRAN, f"tran {TRIM_STEP:.4g} {TRIM_STOP:.4g} 0 {TRIM_STEP:.4g}",
+              "wrdata trim.txt v(xcp.srhead) v(xcp.replica)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_deck(vdd):
+    """One window point at mid window, held until HOLD_RELEASE, then pumping with the reference ahead."""
+    stop = HOLD_RELEASE + HOLD_CYCLES * PERIOD
+    deck = pulse_deck("replica settling after hold falls", None, clock_source(vdd), clock_source(vdd, HOLD_LEAD),
+                      stop, "release.txt", window(vdd)[1:2], hold="vhold",
+                      extra=("v(x0.xcp.srhead)", "v(x0.xcp.replica)"))
+    release = f"Vhold vhold 0 pwl(0 {vdd} {HOLD_RELEASE:.4g} {vdd} {HOLD_RELEASE + 20e-12:.4g} 0)"
+    return deck.replace("Vlo lo 0 0\n", f"Vlo lo 0 0\n{release}\n", 1)
+
+
+def cycle_means(time, value, start, count):
+    """Mean of value over each of `count` reference cycles from start."""
+    means = []
+    for index in range(count):
+        inside = (time >= start + index * PERIOD) & (time < start + (index + 1) * PERIOD)
+        if np.count_nonzero(inside) < 2:
+            raise spicerun.SimulationError(f"cycle {index} after {start:g} s holds no time points")
+        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
+def settling():
+    """Time for the replica's source current and voltage to settle within 1% after each trim change of
+    TRIM_STEPS and after hold falls."""
+    folder = spicerun.run_dir()
+    vdd = spicerun.corner_param("vdd")
+    library = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    resistance = charge.subckt_params(library, "cp")["rsource"] * spicerun.corner_param("rfac")
+    started = spicerun.cpu_seconds()
+    spicerun.run_many([(trim_deck(vdd), "trim"), (hold_deck(vdd), "release")])
+
+    figures = {}
+    time, data = read_run(folder / "trim.txt", 2)
+    source, replica = (vdd - data[:, 0]) / resistance, data[:, 1]
+    events = [time for time, _ in TRIM_STEPS[1:]] + [TRIM_STOP]
+    print("trim change  settle_source_ns  settle_replica_ns  source_ua  replica_v")
+    for index, ((event, code), end) in enumerate(zip(TRIM_STEPS[1:], events[1:])):
+        before = TRIM_STEPS[index][1]
+        inside = time <= end
+        current, final_current = amplifiers.settle_time(time[inside], source[inside], event, end - 50e-9)
+        voltage, final_voltage = amplifiers.settle_time(time[inside], replica[inside], event, end - 50e-9)
+        print(f"{before:5d} to {code:2d}  {current * 1e9:16.1f}  {voltage * 1e9:17.1f}  {final_current * 1e6:9.2f}  "
+              f"{final_voltage:9.4f}")
+        figures[f"trim_{before}_{code}_source_ns"] = current * 1e9
+        figures[f"trim_{before}_{code}_replica_ns"] = voltage * 1e9
+
+    time, data = read_run(folder / "release.txt", 5)
+    source = cycle_means(time, (vdd - data[:, 3]) / resistance, HOLD_RELEASE - 4 * PERIOD + PERIOD / 2,
+                         HOLD_CYCLES + 3)
+    replica = cycle_means(time, data[:, 4], HOLD_RELEASE - 4 * PERIOD + PERIOD / 2, HOLD_CYCLES + 3)
+    starts = HOLD_RELEASE - 4 * PERIOD + PERIOD / 2 + PERIOD * np.arange(HOLD_CYCLES + 3)
+    print("cycle_start_ns  source_ua  replica_mv_from_out  (hold falls at "
+          f"{HOLD_RELEASE * 1e9:.0f} ns, reference {HOLD_LEAD * 1e12:.0f} ps ahead)")
+    for start, current, volts in zip(starts, source, replica):
+        print(f"{start * 1e9:14.1f}  {current * 1e6:9.3f}  {(volts - window(vdd)[1]) * 1e3:+19.3f}")
+    # each cycle's mean is timed at the cycle's end
+    ends, final = starts + PERIOD, starts[-1] - 4 * PERIOD
+    figures["release_source_ns"] = amplifiers.settle_time(ends, source, HOLD_RELEASE, final)[0] * 1e9
+    figures["release_replica_ns"] = amplifiers.settle_time(ends, replica, HOLD_RELEASE, final)[0] * 1e9
+    figures["release_source_step_pct"] = (source[-1] / source[0] - 1) * 100
     figures["cpu_s"] = spicerun.cpu_seconds() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -506,7 +663,7 @@ def step_check(fine):
         started = spicerun.cpu_seconds()
         spicerun.run_many([(static_deck("pump static phase, nominal", None, vdd, f"static_{name}.txt"),
                             f"static_{name}"), (curve_deck(None, vdd, f"curve_{name}.txt"), f"curve_{name}")])
-        runs[step] = (static_charges(folder / f"static_{name}.txt")[0], curve_charges(folder / f"curve_{name}.txt"),
+        runs[step] = (static_charges(folder / f"static_{name}.txt", vdd)[0], curve_charges(folder / f"curve_{name}.txt"),
                       spicerun.cpu_seconds() - started)
     coarse, fine_run = runs.values()
     print(f"static charge at {', '.join(f'{v:.3f}' for v in window(vdd))} V (fC): "
@@ -574,6 +731,8 @@ if __name__ == "__main__":
             step_check(float(sys.argv[2]) * 1e-12)
         elif sys.argv[1:2] == ["--retry-check"]:
             retry_check()
+        elif sys.argv[1:2] == ["--settling"]:
+            settling()
         else:
             main()
     except (spicerun.SimulationError, bias_currents.BiasError, charge.ChargeError, oscillator.BenchError, ValueError, KeyError,

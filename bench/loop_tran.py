@@ -100,6 +100,9 @@ POWER_RAMP = 100e-12
 # slow from 2.5 to 5 ns, over the retune's tolerance.
 DIVIDER_ON = 7e-9
 FREQUENCY_FROM = 5e-9
+# vctl may move this much before the divider powers up. An idle pump moved it by 0.11 to 0.22 mV at ss with
+# 0.30 fF a net, and a pump left on by the PFD's start by 183 mV.
+IDLE_DRIFT = 2e-3
 COPY_EDGE = 1e-9
 
 
@@ -484,8 +487,11 @@ def initial_lines(preset, zero, stand_ins, operating, band, trim):
     state.update(operating)
     state["xcore.vctl"] = preset
     state[f"xcore.xlpf.{filter_node(stand_ins)}"] = zero
+    # The PFD starts idle with both flip-flops' outputs held high as well as their store nodes. With the
+    # store nodes alone the operating point chose the latch state, and at ss with 0.30 fF a net the
+    # transistor pair's first probe started with up asserted.
     if "pfd" not in stand_ins:
-        state.update({"xcore.xpfd.refstore": "{vdd}", "xcore.xpfd.fbstore": "{vdd}"})
+        state.update({f"xcore.xpfd.{node}": "{vdd}" for node in ("refstore", "fbstore", "refout", "fbout")})
     if "vco" not in stand_ins and "xcore.outp" in state:
         state["xcore.outp"] += 0.01
     items = [f"v({node})={value if isinstance(value, str) else format(value, '.6g')}" for node, value in state.items()]
@@ -672,6 +678,10 @@ def prepare(runs, name, stand_ins, band, trim, vctl, zero, vco_table, max_step, 
             operating.update(operating_point(runs, name + tag, group, stand_ins, band, trim, vctl))
         initial = initial_lines(vctl, zero, stand_ins, operating, band, trim)
         time, values = probe("first_edge" + tag, f"bedframe-pll loop, {name} run, first feedback edge", initial)
+        drift = idle_drift(time, values[:, 3], DIVIDER_ON)
+        if drift > IDLE_DRIFT:
+            raise LoopError(f"{name}: vctl moved by {drift * 1e3:.3g} mV before the divider powered up, so the "
+                            f"PFD did not start idle")
         taken = taken_edge(time, values[:, 1], values[:, 3], vdd, DIVIDER_ON)
         edges = (taken, following(time, values, taken)[0])
         clock = waves.crossings(time, values[:, 2], vdd / 2)
@@ -746,6 +756,17 @@ def run_from(runs, start, name, phase, length, window_cycles):
     time, values = spicerun.read_wrdata(runs.folder / f"{name}.dat", COLUMNS)
     return LoopRun(name, time, values, text, first_edge, start.power_up_edge, start.path_delay, stop, start.frequency,
                    start.first_frequency, start.vctl_shift)
+
+
+def idle_drift(time, vctl, until):
+    """The span of vctl from the start of a probe up to `until`, over which the PFD sees no edge."""
+    time, vctl = np.asarray(time, float), np.asarray(vctl, float)
+    if time.ndim != 1 or time.size < 2 or vctl.shape != time.shape or not np.all(np.isfinite(vctl)):
+        raise LoopError("the probe's record needs equal finite columns of time and vctl")
+    before = vctl[time < until]
+    if before.size < 2:
+        raise LoopError(f"the probe holds no record before {until * 1e9:.3g} ns")
+    return float(before.max() - before.min())
 
 
 def taken_edge(time, fdiv, vctl, supply, after):

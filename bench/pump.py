@@ -216,11 +216,45 @@ def seed_currents(folder, netlists, vdd):
     return currents
 
 
+# The curve deck's sources are smooth, with edges of tanh in time, in place of the pulse and PWL sources
+# of the static deck. Each corner of those sources is a breakpoint, after which ngspice restarts with a
+# short first-order step. At ss with 0.30 fF a net and at ss with the passives at 0.85, the worst seed
+# stopped with a timestep too small on the step after the divider-side source's corner at 34.35 ns, in a
+# quiet part of the cycle, under both option sets, and moving every edge by 0.7 ps moved the stop with it.
+# Each edge keeps its midpoint and the maximum slope of the 20 ps ramp it replaces.
+EDGE_RAMP = 20e-12
+
+
+def smooth_pulses(vdd, falls, width):
+    """A B-source expression that idles at vdd and falls to 0 at each of `falls` for `width` (s)."""
+    if len(falls) == 0 or width <= EDGE_RAMP:
+        raise ValueError("a smooth source needs at least one pulse wider than its edges")
+    sharpness = 2 / EDGE_RAMP
+    pulses = " + ".join(f"(1 + tanh({sharpness:.6g}*(time - {fall + EDGE_RAMP / 2:.6e})))"
+                        f"*(1 - tanh({sharpness:.6g}*(time - {fall + width + EDGE_RAMP / 2:.6e})))"
+                        for fall in falls)
+    return f"V = {vdd}*(1 - ({pulses})/4)"
+
+
+def smooth_sources(deck, ref, fb):
+    """A pulse deck made with both sources at 0 V, with B-sources of the expressions `ref` and `fb` in
+    their place."""
+    lines = {"Vr rsrc 0 0\n": f"Br rsrc 0 {ref}\n", "Vf fsrc 0 0\n": f"Bf fsrc 0 {fb}\n"}
+    for line, source in lines.items():
+        if deck.count(line) != 1:
+            raise ValueError(f"the pulse deck holds no single line {line.strip()!r}")
+        deck = deck.replace(line, source)
+    return deck
+
+
 def curve_deck(netlist, vdd, output):
     offsets = np.concatenate(([0.0], CURVE_OFFSETS))
     stop = FIRST_EDGE + PERIOD - CURVE_LEAD + len(CURVE_OFFSETS) * PERIOD + 50e-12
-    return pulse_deck("pump charge against phase offset", netlist, clock_source(vdd), stepped_source(vdd, offsets),
-                      stop, output, window(vdd)[1:2])
+    cycles = np.arange(int(np.ceil((stop - FIRST_EDGE) / PERIOD)) + 1)
+    ref = smooth_pulses(vdd, FIRST_EDGE + cycles * PERIOD, PERIOD / 2)
+    fb = smooth_pulses(vdd, FIRST_EDGE + np.arange(len(offsets)) * PERIOD + offsets, PERIOD / 2)
+    deck = pulse_deck("pump charge against phase offset", netlist, "0", "0", stop, output, window(vdd)[1:2])
+    return smooth_sources(deck, ref, fb)
 
 
 def curve_charges(path):

@@ -216,17 +216,21 @@ def seed_currents(folder, netlists, vdd):
     return currents
 
 
-# The curve deck's sources are smooth, with edges of tanh in time, in place of the pulse and PWL sources
-# of the static deck. Each corner of those sources is a breakpoint, after which ngspice restarts with a
-# short first-order step. At ss with 0.30 fF a net and at ss with the passives at 0.85, the worst seed
-# stopped with a timestep too small on the step after the divider-side source's corner at 34.35 ns, in a
-# quiet part of the cycle, under both option sets, and moving every edge by 0.7 ps moved the stop with it.
-# Each edge keeps its midpoint and the maximum slope of the 20 ps ramp it replaces.
+# A curve deck that stops with a timestep too small runs again along CURVE_PATHS, each a source shape and a
+# set of solver options, until one runs through. The pulse sources' corners are breakpoints, after which
+# ngspice restarts with a short first-order step. At ss with 0.30 fF a net and at ss with the passives at
+# 0.85, the worst seed stopped on the step after the divider-side source's corner at 34.35 ns, in a quiet
+# part of the cycle, under both trapezoidal option sets. Smooth sources, with edges of tanh in time, have no
+# breakpoints and run those through, but stop at ff at the reference inverter's output, where the pulse
+# sources run. Gear runs all of them, and is last because it reads the curve about 0.03 fC low at tt.
+CURVE_PATHS = (("pulse", "pump"), ("pulse", "pump retry"), ("smooth", "pump"), ("pulse", "pump gear"))
+# Each smooth edge keeps the midpoint and the maximum slope of the ramp it replaces.
 EDGE_RAMP = 20e-12
 
 
 def smooth_pulses(vdd, falls, width):
-    """A B-source expression that idles at vdd and falls to 0 at each of `falls` for `width` (s)."""
+    """A B-source expression that idles at vdd and falls to 0 at each of `falls` for `width` (s), with the
+    timing of clock_source and stepped_source."""
     if len(falls) == 0 or width <= EDGE_RAMP:
         raise ValueError("a smooth source needs at least one pulse wider than its edges")
     sharpness = 2 / EDGE_RAMP
@@ -247,14 +251,36 @@ def smooth_sources(deck, ref, fb):
     return deck
 
 
-def curve_deck(netlist, vdd, output):
+def curve_deck(netlist, vdd, output, sources="pulse"):
     offsets = np.concatenate(([0.0], CURVE_OFFSETS))
     stop = FIRST_EDGE + PERIOD - CURVE_LEAD + len(CURVE_OFFSETS) * PERIOD + 50e-12
+    title = "pump charge against phase offset"
+    if sources == "pulse":
+        return pulse_deck(title, netlist, clock_source(vdd), stepped_source(vdd, offsets), stop, output,
+                          window(vdd)[1:2])
+    if sources != "smooth":
+        raise ValueError(f"no curve sources called {sources!r}")
     cycles = np.arange(int(np.ceil((stop - FIRST_EDGE) / PERIOD)) + 1)
     ref = smooth_pulses(vdd, FIRST_EDGE + cycles * PERIOD, PERIOD / 2)
     fb = smooth_pulses(vdd, FIRST_EDGE + np.arange(len(offsets)) * PERIOD + offsets, PERIOD / 2)
-    deck = pulse_deck("pump charge against phase offset", netlist, "0", "0", stop, output, window(vdd)[1:2])
+    deck = pulse_deck(title, netlist, "0", "0", stop, output, window(vdd)[1:2])
     return smooth_sources(deck, ref, fb)
+
+
+def run_curve_deck(netlist, vdd, output, name, folder, paths=CURVE_PATHS):
+    """Run the curve deck along `paths` until one runs through; return the index of that path. Only a
+    timestep failure moves on to the next path."""
+    failures = []
+    for index, (sources, kind) in enumerate(paths):
+        deck = spicerun.swap_options(curve_deck(netlist, vdd, output, sources), "pump", kind, name)
+        try:
+            spicerun.run_deck(deck, name if index == 0 else f"{name}_path{index}", folder)
+            return index
+        except spicerun.SimulationError as failure:
+            if not spicerun.TIMESTEP.search(str(failure)):
+                raise
+            failures.append(str(failure))
+    raise spicerun.SimulationError(f"{name}: every curve path stopped: {'; '.join(failures)}")
 
 
 def curve_charges(path):
@@ -277,11 +303,10 @@ def run_curve(folder=None):
     folder = Path(folder or spicerun.run_dir())
     vdd = spicerun.corner_param("vdd")
     netlists, currents, mismatch, worst_seed = seed_sweeps(folder)
-    _, kind = spicerun.run_retried(curve_deck(netlists[worst_seed], vdd, "curve.txt"), "curve", "pump",
-                                   "pump retry", folder)
+    path = run_curve_deck(netlists[worst_seed], vdd, "curve.txt", "curve", folder)
     _, up, down = currents[worst_seed]
     result = {**curve_record(folder / "curve.txt", up, down), "mismatch_pct": mismatch[worst_seed],
-              "worst_seed": worst_seed, "retried": kind != "pump"}
+              "worst_seed": worst_seed, "retried": path}
     return result, netlists, currents, mismatch
 
 
@@ -300,7 +325,7 @@ def measure_curve(folder=None):
     Offsets are the divider edge less the reference edge, positive when the reference leads, and charge is
     positive when it raises vctl. icp_lsb_a is that seed's current a trim code, the mean of up and down at mid
     window, and mismatch_pct its up less down over their mean at the window point where they differ most.
-    retried is true where the curve comes from the deck's second run after a timestep failure."""
+    retried is the index in CURVE_PATHS of the run that gave the curve, 0 where the first ran through."""
     return run_curve(folder)[0]
 
 
@@ -310,14 +335,13 @@ def nominal_curve(folder=None):
     vdd = spicerun.corner_param("vdd")
     currents, probes = current_deck((CODE,), vdd, None, "currents_nominal.txt")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        curve = pool.submit(spicerun.run_retried, curve_deck(None, vdd, "curve_nominal.txt"), "curve_nominal", "pump",
-                            "pump retry", folder)
+        curve = pool.submit(run_curve_deck, None, vdd, "curve_nominal.txt", "curve_nominal", folder)
         pool.submit(spicerun.run_deck, currents, "currents_nominal", folder).result()
-        _, kind = curve.result()
+        path = curve.result()
     _, column = read_currents(folder / "currents_nominal.txt", probes, vdd)
     record = curve_record(folder / "curve_nominal.txt", np.abs(column[f"i(Vup{CODE})"]),
                           np.abs(column[f"i(Vdn{CODE})"]))
-    record["retried"] = int(kind != "pump")
+    record["retried"] = path
     return record
 
 

@@ -61,6 +61,11 @@ OPTIONS = {
     # 0.008 fC at tt, 0.004 fC at ss and 0.032 fC at ff, against the 0.022 fC that the 4 ps step moves the
     # curve from a 1 ps run at tt (doc/runs/pump_curve_retry.txt).
     "pump retry": "method=trap itl1=500 itl6=5000 rshunt=1e12 chgtol=1e-16 xmu=0.49",
+    # The pump's curve deck as a last resort, with Gear integration in place of the trapezoidal rule. It ran
+    # through every curve deck that stopped under the other sets (ss with 0.30 fF a net, ss with the passives
+    # at 0.85), but at tt it reads the curve 0.030 fC low on average and at most 0.041 fC off a 1 ps
+    # trapezoidal run, against 0.024 fC for the trapezoidal rule at 4 ps (doc/runs/pump_curve_paths.txt).
+    "pump gear": "method=gear itl1=500 itl6=5000 rshunt=1e12 chgtol=1e-16",
     # Closed-loop decks. KLU and 10 pA, because Newton crawls through the kit cells' extracted networks
     # under the sparse solver and the default 1 pA. A charge tolerance of 0.1 fC, as in the divider decks:
     # at ff, with the default, the settling run stopped with a timestep too small 4 ps after the reference

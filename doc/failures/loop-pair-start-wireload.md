@@ -1,0 +1,10 @@
+# Transistor pair: the PFD started with up asserted at ss with doubled wire loads
+
+## Seen
+With every net at 0.30 fF at ss, `loop_tran` stopped after its settling run because the transistor pair's oscillator "gave fewer than 8 cycles before the divider powered up" (band 22, trim 21, `make wireload` of 70f24e6). Run again on 796e897 (`BENCH_JOBS=1 signoff sim signoff/pll.toml loop_tran --corner ss --at cwire=0.3f`, schematic), the pair's first probe started from the preset at 0.3907 V, but `vctl` rose to 0.5742 V by 7 ns, 183 mV before the divider powered up. The oscillator then read 4.338 GHz between 5 and 7 ns against the channel's 4.083 GHz. The retune moved `vctl` by −90 mV along the table's gain at the preset, to 0.3006 V, where the second probe gave 7 rising edges in the same 2 ns (3.83 GHz), and the bench stopped. The oscillator itself started within a nanosecond in both probes.
+
+## Cause
+The PFD started with up asserted (0.558 V at the first point and 0.665 V by 200 ps, with upb at 0 V), so the pump sourced from the start. The `.ic` lines held the flip-flops' store nodes but not their outputs, and each output sits on a latch with a weak keeper, so the operating point chose its state. In that probe dynamic gmin stepping failed and true gmin stepping found an operating point with the ref flip-flop set. In the settling run of the same bench, the PFD started idle and `vctl` moved by 0.11 mV before the divider powered up. The retune then made it worse, because it read a frequency taken far from the preset.
+
+## Fix
+The closed-loop runs now hold the outputs of both flip-flops (`refout` and `fbout`) high in their `.ic` lines as well as the store nodes, so the PFD starts idle whatever the operating point's search does. Every probe also checks that `vctl` moves by under 2 mV before the divider powers up, and otherwise stops with a message that names the PFD's start. The same first probe with the outputs held found its operating point by dynamic gmin stepping, kept up at 0 V and moved `vctl` by 0.10 mV. The oscillator read 4.0953 GHz, and the retune moved `vctl` by −4.2 mV, close to the −3.69 mV of the ss run without doubled loads in the clean-clone CI run of 4550fd7.

@@ -7,7 +7,7 @@ With every net at 0.30 fF at ss, `loop_tran` stopped after its settling run beca
 The PFD started with up asserted (0.558 V at the first point and 0.665 V by 200 ps, with upb at 0 V), so the pump sourced from the start. The `.ic` lines held the flip-flops' store nodes but not their outputs, and each output sits on a latch with a weak keeper, so the operating point chose its state. In that probe dynamic gmin stepping failed and true gmin stepping found an operating point with the ref flip-flop set. In the settling run of the same bench, the PFD started idle and `vctl` moved by 0.11 mV before the divider powered up. The retune then made it worse, because it read a frequency taken far from the preset.
 
 ## Fix
-The closed-loop runs now hold the outputs of both flip-flops (`refout` and `fbout`) high in their `.ic` lines as well as the store nodes, so the PFD starts idle whatever the operating point's search does. Every probe also checks that `vctl` moves by under 2 mV before the divider powers up, and otherwise stops with a message that names the PFD's start. In the bench run that followed (commit cd421b5, `BENCH_JOBS=1 signoff sim signoff/pll.toml loop_tran --corner ss --at cwire=0.3f`, schematic, doc/runs/wireload_ss_starts.txt), the first probe found its operating point by dynamic gmin stepping, kept up at 0 V and moved `vctl` by 0.10 mV before the divider powered up. The oscillator read 4.0953 GHz, the retune moved `vctl` by −4.23 mV, and the pair started 0.0009% off the channel. Both ten-cycle runs counted every period, and the bench gave every figure:
+The closed-loop runs now hold the outputs of both flip-flops (`refout` and `fbout`) high in their `.ic` lines as well as the store nodes, so the PFD starts idle whatever the operating point's search does. Every probe also checks that `vctl` moves by under 2 mV before the divider powers up, and otherwise stops with a message that names the PFD's start. In the bench run that followed (commit cd421b5, `BENCH_JOBS=1 signoff sim signoff/pll.toml loop_tran --corner ss --at cwire=0.3f`, schematic, doc/runs/slow_corner_wireload.txt), the first probe found its operating point by dynamic gmin stepping, kept up at 0 V and moved `vctl` by 0.10 mV before the divider powered up. The oscillator read 4.0953 GHz, the retune moved `vctl` by −4.23 mV, and the pair started 0.0009% off the channel. Both ten-cycle runs counted every period, and the bench gave every figure:
 
 | Figure | ss, 0.30 fF |
 |---|---|

@@ -22,7 +22,7 @@ Gear is last because at tt it reads the curve 0.030 fC low on average against a 
 
 At tt (seed 4) the smooth and pulse decks at a 1 ps step agree within 0.0008 fC, so the source shape does not change the curve. At 4 ps the smooth deck is within 0.029 fC of the 1 ps pulse deck. At ss with 0.30 fF and with the passives at 0.85, the smooth deck (path 2) and the Gear deck agree within 0.038 and 0.027 fC. At ss the smooth and pulse decks agree within 0.009 fC. The figures come from the schematic, with the worst-seed netlists of `pump.run_curve` at each corner and decks made by `pump.curve_deck` on commit cd421b5, run by hand as recorded in doc/runs/pump_curve_paths.txt.
 
-In the `loop_model` runs that followed on cd421b5 (schematic, doc/runs/wireload_ss_starts.txt), the worst seed's curve came from path 2 at ss with 0.30 fF and at ss with the passives at 0.85, after two stops of about 10 CPU s each. With 0.30 fF every row that `loop_model` judges at ss has its figure and is met:
+In the `loop_model` runs that followed on cd421b5 (schematic, doc/runs/slow_corner_wireload.txt), the worst seed's curve came from path 2 at ss with 0.30 fF and at ss with the passives at 0.85, after two stops of about 10 CPU s each. With 0.30 fF every row that `loop_model` judges at ss has its figure and is met:
 
 | Row | ss, 0.30 fF |
 |---|---|

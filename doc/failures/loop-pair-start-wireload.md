@@ -18,4 +18,13 @@ The closed-loop runs now hold the outputs of both flip-flops (`refout` and `fbou
 
 `locked` is 0 because the settling run with stand-ins has a steady offset of 3.22 ps, whose 8-cycle means reach 5.21 ps against 5 ps. Before the change the same run read 3.19 and 5.17 ps, so the held outputs moved it by 0.04 ps at most. That offset is the pump's static offset at the slow corner, not the pair's start.
 
-At tt the held outputs leave the loop as it was. On cd421b5 the bench gave a settling offset of 0.87 ps (worst 8-cycle mean 3.27 ps), lock 1, model agreement 14.33%, gain ratio 0.9871 and 5.573 mW, against 14.2%, 0.9822 and 5.57 mW in the clean-clone CI run of 408f75c (`BENCH_JOBS=1 signoff sim signoff/pll.toml loop_tran --corner tt`, schematic, in the same record).
+At tt and ss with the normal wire load the held outputs leave the loop as it was (cd421b5, `signoff sim signoff/pll.toml loop_tran --corner tt` and `--corner ss`, schematic, in the same record), against the clean-clone CI run of 408f75c:
+
+| Figure | tt | tt, CI | ss | ss, CI |
+|---|---|---|---|---|
+| settling offset | 0.87 ps | +0.87 ps | 1.13 ps | +1.14 ps |
+| lock | 1 | 1 | 1 | 1 |
+| model agreement | 14.33% | 14.2% | 12.97% | 12.8% |
+| gain ratio | 0.9871 | 0.9822 | 0.9684 | 0.9657 |
+| power | 5.573 mW | 5.57 mW | 5.176 mW | |
+

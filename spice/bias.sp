@@ -21,21 +21,14 @@ Nprefcas pgate pcas dpref vdd pmos_lvt l=20n nfin=2048
 Rpref vdd spref {1k*rfac}
 Rshift pgate pcas {700*rfac}
 
-* gate filter
-* The outputs' gates sit behind 1 Mohm and 4 pF to the supply, a pole near 40 kHz, because the input
-* mirror's degeneration noise (Rin) otherwise reaches the oscillator whole. The PMOS gate leakage drops
-* well under a millivolt across Rfilter at ff and 125 C.
-Rfilter pgate pgout {1meg*rfac}
-Cfilter pgout vdd {4p*cfac}
-
 * outputs
-Nvco dvco pgout svco vdd pmos_lvt l=20n nfin=5120 $ 400 uA to the vco
+Nvco dvco pgate svco vdd pmos_lvt l=20n nfin=5120 $ 400 uA to the vco
 Nvcocas ivco pcas dvco vdd pmos_lvt l=20n nfin=5120
 Rvco vdd svco {250*rfac}
-Ncp dcp pgout scp vdd pmos_lvt l=20n nfin=128 $ 10 uA to the pump
+Ncp dcp pgate scp vdd pmos_lvt l=20n nfin=128 $ 10 uA to the pump
 Ncpcas icp pcas dcp vdd pmos_lvt l=20n nfin=128
 Rcp vdd scp {10k*rfac}
-Nvset dvset pgout svset vdd pmos_lvt l=20n nfin=128 $ 10 uA to the tap source
+Nvset dvset pgate svset vdd pmos_lvt l=20n nfin=128 $ 10 uA to the tap source
 Nvsetcas ivset pcas dvset vdd pmos_lvt l=20n nfin=128
 Rvset vdd svset {10k*rfac}
 
@@ -45,7 +38,6 @@ Cw_xturn xturn vss {cwire}
 Cw_sturn sturn vss {cwire}
 Cw_pgate pgate vss {cwire}
 Cw_pcas pcas vss {cwire}
-Cw_pgout pgout vss {cwire}
 Cw_dpref dpref vss {cwire}
 Cw_spref spref vss {cwire}
 Cw_dvco dvco vss {cwire}

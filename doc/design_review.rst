@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates. R32 to R36 came from a review of the loop after the two-core CI work, with numbers from clean-clone CI runs on 8 and 2 cores, short ngspice decks copied from them, one run of the stock OpenROAD flow on the logic, and a reading of the kit's model cards. R37 to R42 came from a review of the plan for the flow, the faults and the datasheet, with numbers from clean-clone CI runs on 8 and 2 cores, Icarus runs of the logic, the project's loop and noise models, and runs of the stock OpenROAD flow.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. R1 to R13 came from the first reading. S1 to S6 came from a second reading of the plan and the specification, also done by hand with no simulation. Every number in those failing cases is a hand estimate that the named test must confirm. R14 to R21 came from a review of the first closed loop on transistors, and their numbers come from short ngspice decks with the kit models and from the recorded runs. R22 to R27 came from a review of the calibrated loop at every corner, with numbers from short ngspice decks copied from a clean-clone CI run and from the recorded runs. R28 to R31 came from one more reading of the changes that R22 to R27 made to the plan, and their numbers are hand estimates. R32 to R36 came from a review of the loop after the two-core CI work, with numbers from clean-clone CI runs on 8 and 2 cores, short ngspice decks copied from them, one run of the stock OpenROAD flow on the logic, and a reading of the kit's model cards. R37 to R42 came from a review of the plan for the flow, the faults and the datasheet, with numbers from clean-clone CI runs on 8 and 2 cores, Icarus runs of the logic, the project's loop and noise models, and runs of the stock OpenROAD flow. R43 to R48 came from a review of the 20 nm blocks, with numbers from clean-clone CI runs on 4 and 2 cores, the crossing and wire-load records, short ngspice decks built from sign-off's own cell netlist, and an Icarus run of the logic.
 
 The last column says whether that test exists in the repository today.
 
@@ -303,3 +303,39 @@ The last column says whether that test exists in the repository today.
      - The verdict keeps its ±5 ps bound, but its record gives the steady offset (the judged window's mean) apart from the wander about it, and the later-window rerun happens only when the wander has not settled. Holding the nominal loop's static offset within 3 ps at every corner and crossing belongs to the 20 nm rework.
      - ``tests/test_lock.py``: a settled record with a −4.4 ps offset fails on its offset and is not rerun, a ringing or unsettled record still fails; ``loop_tran`` at the four crossings after the 20 nm rework
      - yes for the verdict's tests and the crossings. After the 20 nm rework the settling run's steady offset is within 3 ps at three crossings (−2.29 ps hot and fast at low supply, +0.17 and −0.38 ps with the passives at −15% and +15%), but +3.48 ps at ss and −40 °C, where the wander takes the worst 8-cycle mean to +5.28 ps and the loop is not judged locked (``make crossings`` of 8c7ed71); that crossing stays open
+   * - R43
+     - The bias misses its ±5%. Each output of ``bias`` was one 20 nm PMOS over a resistor, with no cascode or drain matching, so its copy moved with its load's voltage, the corner and the temperature. On the worst of 10 seeds ``icp`` was +6.8%, +7.0% and +8.7% off at tt, ss and ff and +14.8% at ff, 125 °C and 0.665 V, and ``cp_trim`` passes any error in ``icp`` straight to the crossover.
+     - serious
+     - Every mirror holds its lower gate's drain at its reference's voltage: a wider 20 nm gate stacked on each NMOS mirror, and a low-voltage cascode on the PMOS side. A filter on the outputs' gates against the input mirror's resistor noise was tried and left out, because its 4 µs time constant left the pump's static decks unsettled. The ``iref`` input sits 360 mV under the supply at ss. Not every stacked gate is saturated at ss, because two saturated 20 nm gates need about 0.2 V at 125 °C and the oscillator's input leaves 0.24 V.
+     - The ``bias_copy_error`` project row on the ``pump`` bench at tt, ss and ff (worst copy over ``icp``, ``ivco`` and ``ivset`` and the 10 seeds); ``make crossings``
+     - yes (CROSSING_R43)
+   * - R44
+     - With the trim frozen at calibration, the oscillator's gain on code 0 at ff rises 21% from 125 °C to −40 °C, so a channel calibrated hot ends near 10.3 MHz of crossover once cooled.
+     - serious
+     - The pump current follows the oscillator gain's temperature slope, so that ``Icp × Kvco`` holds within ±10% from −40 to 125 °C on the codes in use.
+     - The ``loop_model`` temperature ramp and ``Icp × Kvco`` against temperature, with the tracking path
+     - no (the issue for the tracking path takes it; the cascoded bias makes ``icp`` nearly flat in temperature, 9.91 to 10.17 µA from ff cold to ff hot, which raises the gain's growth on cooling from about 1.11 to 1.18 times)
+   * - R45
+     - Two tails of the pump leave saturation at ss and −40 °C over the lower part of the window, the buffer's offset follows ``out``, and the loop there settles to +3.48 ps and fails the lock verdict. Two seeds' static decks read 391 and 284 ps from the transient fallback's unsettled start.
+     - moderate
+     - NMOS pairs of 512 fins, since PMOS inputs would have less room at the window's top end than NMOS at its bottom, the replica amplifier's tail with 35 mV of degeneration, and the buffer's tail undegenerated and biased from a copy of the replica amplifier's load. A static deck whose replica has not settled runs once more from a ``.nodeset`` and a 500 ns fallback, and fails the bench if it is still unsettled. The pump's replica loop has one DC solution.
+     - The ``pump`` bench's DC sweep of each tail over the window at every corner and crossing; the ``static_offset`` project row on ``loop_tran`` at tt, ss and ff; ``make pump_settling``
+     - STATIC_R45
+   * - R46
+     - CI has no room for the tracking path: the benches and the flow summed 138.1 to 158.8 CPU minutes in three clean-clone runs against 150.
+     - serious
+     - A phase-domain stand-in for the settling run, and every bench profiled by run.
+     - The README's CPU table from a clean-clone 2-core run
+     - no (the issue for CI time takes it)
+   * - R47
+     - With every wire load doubled at ss, ``loop_tran`` stopped because its transistor pair's oscillator "gave fewer than 8 cycles before the divider powered up", and ``loop_model`` stopped on the worst seed's pump curve with a timestep too small.
+     - moderate
+     - The pair's decks hold the PFD's flip-flop outputs idle as well as its store nodes, and stop when ``vctl`` moves by more than 2 mV before the divider powers up. The pump curve's deck runs again on a timestep failure along three more paths: the damped retry, smooth sources without breakpoints, then Gear.
+     - ``make wireload`` at tt, ss and ff
+     - WIRE_R47
+   * - R48
+     - The sequencer hangs when ``fdiv`` never toggles: with ``fdiv`` held low the status read state 1 with ``cal_fail`` low after 40,000 reference cycles.
+     - moderate
+     - Every wait for the ``fdiv`` side ends after 128 reference cycles without an edge in the fail state with ``cal_fail`` and the status bit ``fdiv_missing`` set, at most 134 cycles (0.54 µs) after the write, the restart or the last edge.
+     - The logic bench's cases with ``fdiv`` stopped before ``enable`` and during the band search (``cal_fail`` after 131 and 133 cycles, and both restarts lock)
+     - yes

@@ -17,7 +17,7 @@ With each output of `bias` driving its own block's input (the oscillator's `Nref
 Two things added up. First, no copy saw its reference's drain voltage. A 20 nm device in weak inversion has an output conductance of 0.5 to 0.9 per volt of its current near these points (model, ss and ff at 125 °C), and each output was one PMOS whose drain sat at its load. At ss the pump's copy had 0.33 V across it against 0.17 V on the PMOS diode, which alone gives about +4%. On the NMOS side `Nturn` had its drain on the PMOS gate, 0.14 V above `Nin`'s at ff hot and 0.15 V below it at ss cold, so every output moved together by a few percent at the crossings. Second, the 32-fin `Nin` set the mismatch that all three outputs share, about 1.2% of current per sigma at ff.
 
 ## Fix
-Every mirror now holds its lower gate's drain at the reference's voltage. On the NMOS side each mirror is a 20 nm gate under a wider 20 nm gate on the same gate net, so the lower drains of `Nin` and `Nturn` both sit near nUT·ln(width ratio) at every corner. The PMOS reference is a low-voltage cascode whose cascode gates sit 70 mV under the mirror gate through `Rshift`, and every output is a mirror gate under a cascode gate. `Nin` went from 32 to 192 fins and the pump and tap copies from 32 to 128 fins for matching. The upper gate on `Nin` and the reference's cascode are 1.3 and 1.6 times wider than their ratios ask, which evens out the hot corners, where those two gates run with the least drain voltage, against the cold ones. The outputs' gates sit behind a 40 kHz filter (1 MΩ, 4 pF to the supply), because the larger `Nin` passes more of `Rin`'s noise to the oscillator. In a `.noise` run of the bench's operating-point deck at tt, 1 MHz (schematic, with BSIM-CMG's default noise parameters), `Rin` put 8.4 nV/√Hz on `ivco` with the old mirrors, 9.3 nV/√Hz with the new ones and no filter, and 1.4 nV/√Hz with the filter, and the whole noise on `ivco` went from 10.6 to 5.7 nV/√Hz. The block went from 6 to 12 transistors.
+Every mirror now holds its lower gate's drain at the reference's voltage. On the NMOS side each mirror is a 20 nm gate under a wider 20 nm gate on the same gate net, so the lower drains of `Nin` and `Nturn` both sit near nUT·ln(width ratio) at every corner. The PMOS reference is a low-voltage cascode whose cascode gates sit 70 mV under the mirror gate through `Rshift`, and every output is a mirror gate under a cascode gate. `Nin` went from 32 to 192 fins and the pump and tap copies from 32 to 128 fins for matching. The upper gate on `Nin` and the reference's cascode are 1.3 and 1.6 times wider than their ratios ask, which evens out the hot corners, where those two gates run with the least drain voltage, against the cold ones. A filter on the outputs' gates (1 MΩ, 4 pF to the supply, a pole near 40 kHz) was added against the input mirror's resistor noise and then left out, because it left the pump's static decks unsettled (see the note on the gate filter). In a `.noise` run of the bench's operating-point deck at tt, 1 MHz (schematic, with BSIM-CMG's default noise parameters), `Rin` put 8.4 nV/√Hz on `ivco` with the old mirrors, 9.3 nV/√Hz with the new ones and 1.4 nV/√Hz with the filter. The block went from 6 to 12 transistors. The copies below were measured with the filter in place. Without it the pump bench reads 3.29, 2.19 and 3.52% at tt, ss and ff (`BENCH_JOBS=2 signoff sim signoff/pll.toml pump --corner X`, commit ec566ce, schematic), since the PMOS gates' leakage no longer drops across the filter's resistor.
 
 The largest copy error over the three outputs and the ten seeds (`bias_copy_error`, schematic) is now:
 

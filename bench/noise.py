@@ -506,7 +506,8 @@ def pump_on_time(folder, label=""):
     vdd = spicerun.corner_param("vdd")
     name = f"{label}pump_reset"
     probes = ["v(x0.up)", "v(x0.dn)"]
-    deck = pump.static_deck(f"* noise bench, reset pulse at zero offset", None, vdd, f"{name}.dat", extra=probes)
+    deck = pump.static_deck(f"* noise bench, reset pulse at zero offset", None, vdd, f"{name}.dat", extra=probes,
+                             settled=False)
     spicerun.run_deck(deck, name, folder, minutes=10)
     time, data = pump.read_run(Path(folder) / f"{name}.dat", len(pump.WINDOW) + 2 + len(probes))
     start = pump.STATIC_START

@@ -169,10 +169,10 @@ def stepped_source(vdd, offsets):
     return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
 
 
-def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0):
+def static_deck(title, netlist, vdd, output, hold="lo", delay=0.0, extra=(), settled=True):
     stop = STATIC_START + PERIOD + 50e-12
     return pulse_deck(title, netlist, clock_source(vdd), clock_source(vdd, delay), stop, output, window(vdd), hold,
-                      settled=True)
+                      extra, settled)
 
 
 def read_run(path, columns):

@@ -114,17 +114,23 @@ def run_reset_test(tmp_path, sources):
     return logic.printed_figure(done.stdout, "reset_unknowns"), logic.printed_figure(done.stdout, "reset_wrong_values")
 
 
+def patched_sequencer(tmp_path, old, new):
+    """The RTL with a copy of the sequencer in which `old` is replaced once by `new`."""
+    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
+    broken = text.replace(old, new, 1)
+    assert broken != text
+    (tmp_path / "pll_seq.sv").write_text(broken)
+    return [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+
+
 def test_reset_test_passes_the_logic(tmp_path):
     assert run_reset_test(tmp_path, logic.RTL) == (0, 0)
 
 
 def test_reset_test_catches_a_flop_left_out_of_reset(tmp_path):
     # a copy of the sequencer whose tap register has lost its reset
-    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
-    broken = text.replace("      tap            <= 2'd1;\n      modulator_hold <= 1'b1;", "      modulator_hold <= 1'b1;", 1)
-    assert broken != text
-    (tmp_path / "pll_seq.sv").write_text(broken)
-    sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    sources = patched_sequencer(tmp_path, "      tap            <= 2'd1;\n      modulator_hold <= 1'b1;",
+                                "      modulator_hold <= 1'b1;")
     unknowns, wrong = run_reset_test(tmp_path, sources)
     assert unknowns >= 2 and wrong >= 1
 
@@ -388,11 +394,7 @@ def run_fdiv_case(tmp_path, sources, name, recover=True):
 
 
 def sequencer_with_timeout(tmp_path, timeout):
-    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
-    broken = text.replace("FDIV_TIMEOUT = 128;", f"FDIV_TIMEOUT = {timeout};", 1)
-    assert broken != text
-    (tmp_path / "pll_seq.sv").write_text(broken)
-    return [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    return patched_sequencer(tmp_path, "FDIV_TIMEOUT = 128;", f"FDIV_TIMEOUT = {timeout};")
 
 
 def test_fdiv_search_case_of_the_rtl_fails_in_time_and_locks_again(tmp_path):
@@ -414,10 +416,6 @@ def test_fdiv_start_case_catches_twice_the_timeout(tmp_path):
 
 
 def test_fdiv_search_case_catches_a_watchdog_that_never_fires(tmp_path):
-    text = (ROOT / "rtl" / "pll_seq.sv").read_text()
-    broken = text.replace("current <= FAIL;\n          starved <= 1'b1;", "starved <= 1'b0;", 1)
-    assert broken != text
-    (tmp_path / "pll_seq.sv").write_text(broken)
-    sources = [tmp_path / "pll_seq.sv" if path.name == "pll_seq.sv" else path for path in logic.RTL]
+    sources = patched_sequencer(tmp_path, "current <= FAIL;\n          starved <= 1'b1;", "starved <= 1'b0;")
     failures, lines, _ = run_fdiv_case(tmp_path, sources, "fdiv_search", recover=False)
     assert failures >= 3 and any("cal_fail after" in line for line in lines)

@@ -7,4 +7,4 @@ With the pump's new amplifiers, `loop_tran` at the slow, cold crossing finished 
 Not established. The deck's `.ic` values for the pump come from the pump group's own operating point and sit where the DC sweep of the pump puts them (vbp 0.398 V, replica 0.387 V, dump 0.386 V, with `vctl` at 0.3875 V), so the pump starts settled. The bench's own comment on its group operating points notes failures for about one preset in fourteen under one set of options, and this start may be of that kind.
 
 ## Fix
-Open.
+The pair's decks now hold the PFD's flip-flop outputs idle as well as its store nodes (see the note on the pair's start with doubled wire loads). With that, the same crossing on the merged pump and bias starts the pair and locks, with a gain ratio of 0.959 and 11.69% against the model (`make cross-loop_tran.ss_cold`, commit b6d938a, schematic with stand-ins).

@@ -302,13 +302,13 @@ The last column says whether that test exists in the repository today.
      - moderate
      - The verdict keeps its ±5 ps bound, but its record gives the steady offset (the judged window's mean) apart from the wander about it, and the later-window rerun happens only when the wander has not settled. Holding the nominal loop's static offset within 3 ps at every corner and crossing belongs to the 20 nm rework.
      - ``tests/test_lock.py``: a settled record with a −4.4 ps offset fails on its offset and is not rerun, a ringing or unsettled record still fails; ``loop_tran`` at the four crossings after the 20 nm rework
-     - yes for the verdict's tests and the crossings. After the 20 nm rework the settling run's steady offset is within 3 ps at three crossings (−2.29 ps hot and fast at low supply, +0.17 and −0.38 ps with the passives at −15% and +15%), but +3.48 ps at ss and −40 °C, where the wander takes the worst 8-cycle mean to +5.28 ps and the loop is not judged locked (``make crossings`` of 8c7ed71); that crossing stays open
+     - yes for the verdict's tests and the crossings. After the 20 nm rework the settling run's steady offset is within 3 ps at three crossings (−2.29 ps hot and fast at low supply, +0.17 and −0.38 ps with the passives at −15% and +15%), but +3.48 ps at ss and −40 °C, where the wander takes the worst 8-cycle mean to +5.28 ps and the loop is not judged locked (``make crossings`` of 8c7ed71). With the pump's new amplifiers (R45) the slow, cold crossing settles to +2.58 ps and locks, while the fast, hot, low-supply crossing settles to −4.13 ps and no longer locks (``make crossings`` of b6d938a); that crossing stays open
    * - R43
      - The bias misses its ±5%. Each output of ``bias`` was one 20 nm PMOS over a resistor, with no cascode or drain matching, so its copy moved with its load's voltage, the corner and the temperature. On the worst of 10 seeds ``icp`` was +6.8%, +7.0% and +8.7% off at tt, ss and ff and +14.8% at ff, 125 °C and 0.665 V, and ``cp_trim`` passes any error in ``icp`` straight to the crossover.
      - serious
      - Every mirror holds its lower gate's drain at its reference's voltage: a wider 20 nm gate stacked on each NMOS mirror, and a low-voltage cascode on the PMOS side. A filter on the outputs' gates against the input mirror's resistor noise was tried and left out, because its 4 µs time constant left the pump's static decks unsettled. The ``iref`` input sits 360 mV under the supply at ss. Not every stacked gate is saturated at ss, because two saturated 20 nm gates need about 0.2 V at 125 °C and the oscillator's input leaves 0.24 V.
      - The ``bias_copy_error`` project row on the ``pump`` bench at tt, ss and ff (worst copy over ``icp``, ``ivco`` and ``ivset`` and the 10 seeds); ``make crossings``
-     - yes for the copies: the worst copy over the 10 seeds is 3.29, 2.19 and 3.52% at tt, ss and ff (the pump bench at ec566ce) and 3.62, 3.72, 2.74 and 2.97% at the four crossings (``make crossings`` of ec566ce and b6d938a); no for the saturation of every stacked gate at ss, which is open as ``bias_stack_saturation``
+     - yes for the copies: the worst copy over the 10 seeds is 3.3, 2.2 and 3.5% at tt, ss and ff (clean-clone CI run of 118f4f0 on 2 cores) and 3.62, 3.72, 2.74 and 2.97% at the four crossings (``make crossings`` of ec566ce and b6d938a); no for the saturation of every stacked gate at ss, which is open as ``bias_stack_saturation``
    * - R44
      - With the trim frozen at calibration, the oscillator's gain on code 0 at ff rises 21% from 125 °C to −40 °C, so a channel calibrated hot ends near 10.3 MHz of crossover once cooled.
      - serious
@@ -320,7 +320,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - NMOS pairs of 512 fins, since PMOS inputs would have less room at the window's top end than NMOS at its bottom, the replica amplifier's tail with 35 mV of degeneration, and the buffer's tail undegenerated and biased from a copy of the replica amplifier's load. A static deck whose replica has not settled runs once more from a ``.nodeset`` and a 500 ns fallback, and fails the bench if it is still unsettled. The pump's replica loop has one DC solution.
      - The ``pump`` bench's DC sweep of each tail over the window at every corner and crossing; the ``static_offset`` project row on ``loop_tran`` at tt, ss and ff; ``make pump_settling``
-     - yes for the tails, the unsettled starts and the settling record: every tail is saturated over the window at every corner and crossing, up and down match within 1.3% on the worst seed, and the replica settles within 1% in 89 to 180 ns after a trim change at tt (``make pump_settling``, with the first 20 nm bias). The static offset row is met at tt, ss and ff in single-bench runs before the closing run (+0.52 ps at tt with the first 20 nm bias, +0.21 and −0.88 ps at ss and ff on the merged blocks) and the slow, cold crossing now settles to +2.58 ps and locks, but the fast, hot, low-supply crossing settles to −4.13 ps and does not lock (``make crossings`` of b6d938a), which stays open
+     - yes for the tails, the unsettled starts and the settling record: every tail is saturated over the window at every corner and crossing, up and down match within 1.3% on the worst seed, and the replica settles within 1% in 89 to 180 ns after a trim change at tt (``make pump_settling``, with the first 20 nm bias). The static offset row is met at tt, ss and ff (+0.56, −0.09 and −0.82 ps in the clean-clone CI run of 118f4f0 on 2 cores) and the slow, cold crossing now settles to +2.58 ps and locks, but the fast, hot, low-supply crossing settles to −4.13 ps and does not lock (``make crossings`` of b6d938a), which stays open
    * - R46
      - CI has no room for the tracking path: the benches and the flow summed 138.1 to 158.8 CPU minutes in three clean-clone runs against 150.
      - serious
@@ -332,7 +332,7 @@ The last column says whether that test exists in the repository today.
      - moderate
      - The pair's decks hold the PFD's flip-flop outputs idle as well as its store nodes, and stop when ``vctl`` moves by more than 2 mV before the divider powers up. The pump curve's deck runs again on a timestep failure along three more paths: the damped retry, smooth sources without breakpoints, then Gear.
      - ``make wireload`` at tt, ss and ff
-     - yes: with 0.30 fF on every net every row of ``loop_tran`` and ``loop_model`` is met at tt, ss and ff (``make wireload`` of b6d938a and d2c844d)
+     - yes: with 0.30 fF on every net every row of ``loop_tran`` and ``loop_model`` is met at tt, ss and ff (``make wireload`` of b6d938a and d2c844d), with the fast, hot, low-supply crossing's lock still open under R45
    * - R48
      - The sequencer hangs when ``fdiv`` never toggles: with ``fdiv`` held low the status read state 1 with ``cal_fail`` low after 40,000 reference cycles.
      - moderate

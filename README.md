@@ -16,35 +16,37 @@ bedframe-pll is a fractional-N clock generator for the core and fabric clocks of
 ## Results
 
 <!-- results: made by doc/tables/datasheet.py from the run that it names; make datasheet writes it again -->
-Every figure below comes from the clean-clone CI run of commit 408f75c on 2 cores, whose sign-off ended in SIGNOFF PASS. Integrated jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the clean-clone CI run of commit 118f4f0 on 2 cores, whose sign-off ended in SIGNOFF PASS. Integrated jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest band's low end, worst of 10 seeds (`band_low_end`) | ≤ 3.2 GHz | 2.164 | 2.156 | 2.820 | schematic |
-| Highest band's high end, worst of 10 seeds (`band_high_end`) | ≥ 4.8 GHz | 6.632 | 5.237 | 9.881 | schematic |
-| Least overlap of adjacent bands, worst of 10 seeds (`band_overlap`) | ≥ 0.334 | 0.7091 | 0.7801 | 0.6657 | schematic |
+| Lowest band's low end, worst of 10 seeds (`band_low_end`) | ≤ 3.2 GHz | 2.136 | 2.125 | 2.802 | schematic |
+| Highest band's high end, worst of 10 seeds (`band_high_end`) | ≥ 4.8 GHz | 6.588 | 5.213 | 9.859 | schematic |
+| Least overlap of adjacent bands, worst of 10 seeds (`band_overlap`) | ≥ 0.334 | 0.7257 | 0.7794 | 0.664 | schematic |
 | Divider ratio errors, ratios 9 to 23 at band search's fastest clock (`divider_ratio`) | ≤ 0 | 0 | 0 | 0 | schematic |
-| Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 11.6 | 11.3 | 12.0 | schematic |
-| Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −78.6 |  | schematic |
-| Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −78.6 |  | schematic |
-| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.8 | −45.1 | −42.3 | model |
-| Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 55.3 | 55.6 | model |
-| Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 8.13 | 7.92 | 8.47 | model |
-| Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 8.32 | 8.01 | 8.76 | model |
+| Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 10.2 | 12.7 | 10.2 | schematic |
+| Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −80.5 |  | schematic |
+| Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −80.5 |  | schematic |
+| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.7 | −45.4 | −42.3 | model |
+| Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 55.4 | 55.4 | model |
+| Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 7.83 | 7.79 | 8.20 | model |
+| Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 8.10 | 7.88 | 8.53 | model |
 | Grid channels where calibration fails (`calibration`) | ≤ 0 | 0 | 0 | 0 | model with the logic |
 | Longest time from enable to lock (`lock_time`) | reported | 55.8 | 55.7 | 55.8 | model with the logic |
 | Closed loop locks on 16 + 1/3, typical corner (`lock_typical`) | ≥ 1 | 1 |  |  | schematic |
 | Closed loop locks on 16 + 1/3 (`lock_corners`) | ≥ 1 | 1 | 1 | 1 | schematic |
-| Model against the transistor loop after a phase step (`model_agreement`) | ≤ 20 % | 14.2 | 12.8 | 18.8 | model against schematic |
-| Transistor loop's gain against the model's (project row) (`loop_gain_ratio`) | 0.9 to 1.1 | 0.9822 | 0.9657 | 0.9247 | model against schematic |
-| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (`integrated_jitter`) | ≤ 20 ps | 9.10 |  |  | model, estimate |
-| Integrated jitter, stretch (`integrated_jitter_stretch`) | ≤ 14 ps, stretch | 9.10 |  |  | model, estimate |
-| IP power in lock, analog (`ip_power`) | ≤ 16 mW | 5.57 |  |  | schematic |
-| Logic power, 250 MHz, activity of the locked loop (`logic_power`) | ≤ 16 mW | 0.512 |  |  | routed logic |
-| Logic setup slack, worst of slow and fast, fdiv at 1.34 ns (`logic_setup_slack`) | ≥ 0 ps | +135.0 |  |  | routed logic |
-| Logic hold slack, worst of slow and fast (`logic_hold_slack`) | ≥ 0 ps | +20.9 |  |  | routed logic |
+| Model against the transistor loop after a phase step (`model_agreement`) | ≤ 20 % | 14.0 | 12.3 | 16.6 | model against schematic |
+| Transistor loop's gain against the model's (project row) (`loop_gain_ratio`) | 0.9 to 1.1 | 0.9913 | 0.9711 | 0.9455 | model against schematic |
+| Largest copy error of the bias outputs, worst of 10 seeds (project row) (`bias_copy_error`) | ≤ 5 % | 3.3 | 2.2 | 3.5 | schematic |
+| Nominal loop's static offset in the settling run (project row) (`static_offset`) | −3 to 3 ps | 0.6 | −0.1 | −0.8 | schematic with stand-ins |
+| Integrated jitter, 10 kHz to 125 MHz, worst grid channel (`integrated_jitter`) | ≤ 20 ps | 8.87 |  |  | model, estimate |
+| Integrated jitter, stretch (`integrated_jitter_stretch`) | ≤ 14 ps, stretch | 8.87 |  |  | model, estimate |
+| IP power in lock, analog (`ip_power`) | ≤ 16 mW | 5.58 |  |  | schematic |
+| Logic power, 250 MHz, activity of the locked loop (`logic_power`) | ≤ 16 mW | 0.525 |  |  | routed logic |
+| Logic setup slack, worst of slow and fast, fdiv at 1.34 ns (`logic_setup_slack`) | ≥ 0 ps | +176.2 |  |  | routed logic |
+| Logic hold slack, worst of slow and fast (`logic_hold_slack`) | ≥ 0 ps | +21.3 |  |  | routed logic |
 | Logic route violations (`logic_route_violations`) | ≤ 0 | 0 |  |  | routed logic |
-| Logic core area (`logic_area`) | reported | 1279.8 |  |  | routed logic |
+| Logic core area (`logic_area`) | reported | 1297.3 |  |  | routed logic |
 | Logic bench failures (`logic_bench`) | ≤ 0 | 0 |  |  | RTL around the model |
 | Calibration failure flagged where no band covers the channel (`logic_calibration_failure`) | ≥ 1 | 1 |  |  | RTL around the model |
 | Unknown outputs after reset, Icarus (`logic_reset`) | ≤ 0 | 0 |  |  | RTL |
@@ -56,30 +58,30 @@ The datasheet, `doc/datasheet.md`, describes the IP for integration: ports, regi
 
 ## CI time
 
-CPU seconds a corner in the clean-clone CI run of commit 408f75c, on 2 cores (`taskset -c 0,1`, empty HOME), as each bench printed its `cpu_s`, and in brackets that of the clean-clone 2-core run of commit 989b802 earlier the same day, whose benches differ only in `loop_model`'s lock point and the frozen-instant solver option:
+CPU seconds a corner in the clean-clone CI run of commit 118f4f0 on 2 cores (`taskset -c 0,1`, empty HOME), as each bench printed its `cpu_s`, and in brackets those of the clean-clone 2-core run of commit 408f75c, before the cascoded bias, the pump's new amplifiers and the sequencer's time limit:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop_tran` | 1075 (791) | 1085 (818) | 1184 (864) | 3344 (2473) |
-| `loop_model` | 1333 (947) | 296 (207) | 280 (194) | 1909 (1348) |
-| `vco` | 512 (362) | 452 (321) | 477 (321) | 1441 (1004) |
-| `mmd` | 313 (196) | 282 (192) | 293 (203) | 888 (591) |
-| `pump` | 131 (92) | 156 (113) | 199 (134) | 486 (339) |
-| `logic` | 54 (40) | | | 54 (40) |
-| `flow` (2 threads, one corner) | 1404 (1067) | | | 1404 (1067) |
-| All benches and the flow | | | | 9526, 158.8 minutes (6862, 114.4 minutes) |
+| `loop_tran` | 975 (1075) | 995 (1085) | 945 (1184) | 2915 (3344) |
+| `loop_model` | 1088 (1333) | 222 (296) | 217 (280) | 1526 (1909) |
+| `vco` | 376 (512) | 354 (452) | 331 (477) | 1061 (1441) |
+| `mmd` | 208 (313) | 204 (282) | 212 (293) | 624 (888) |
+| `pump` | 113 (131) | 130 (156) | 119 (199) | 362 (486) |
+| `logic` | 47 (54) | | | 47 (54) |
+| `flow` (2 threads, one corner) | 1173 (1404) | | | 1173 (1404) |
+| All benches and the flow | | | | 7708, 128.5 minutes (9526, 158.8 minutes) |
 
 The four planted faults in the same run, each the `cpu_s` of its rerun on the patched copy:
 
 | Fault | Slip | Caught by | CPU s |
 |---|---|---|---|
-| `lpf_c2_units` | C2 written as 1.16f | `integrated_jitter` at 22.31 ps (one `loop_model` corner, tt) | 1247 |
-| `flow_period_units` | `fdiv`'s period written as 1.34, which ASAP7 reads in ps | `logic_setup_slack` at −1115.1 ps, the bench stopped after global route | 412 |
-| `band_search_half` | band search keeps the wrong half | `logic_bench` with 10 failures | 55 |
-| `vco_band_bits` | the band bits wired in reverse | `tests/test_vco_band_order.py` says "band order falls" (codes 15 and 16 on transistors at tt) | 14 |
-| All | | | 1727, 28.8 minutes |
+| `lpf_c2_units` | C2 written as 1.16f | `integrated_jitter` at 21.83 ps (one `loop_model` corner, tt) | 1075 |
+| `flow_period_units` | `fdiv`'s period written as 1.34, which ASAP7 reads in ps | `logic_setup_slack` at −1003.7 ps, the bench stopped after global route | 359 |
+| `band_search_half` | band search keeps the wrong half | `logic_bench` with 13 failures | 44 |
+| `vco_band_bits` | the band bits wired in reverse | `tests/test_vco_band_order.py` says "band order falls" (codes 15 and 16 on transistors at tt) | 11 |
+| All | | | 1489, 24.8 minutes |
 
-The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 408f75c misses the first of these: its benches and the flow summed 158.8 minutes. Its largest corner was the flow (23.4 minutes), its faults summed 28.8 minutes, and the whole `.ci/run` took 97.9 minutes of wall time (1:37:54 by `/usr/bin/time`, 195% of a core on average). The same decks ran 1.3 to 1.4 times slower than in the run of 989b802 on the same machine about four hours before: the flow, whose inputs did not change, took 1404 s against 1067 s, and the logic bench took 54 s against 40 s, and 56 s again on one core just after the run. Scaled by the flow's ratio, an estimate rather than a run, the benches would sum about 121 minutes at that run's speed. The budget therefore holds only while the machine runs as it did then, and the CPU sum stays on the pending list until the benches hold it on a slow run as well. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
+The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 118f4f0 holds all four: its benches and the flow summed 128.5 minutes, its largest corner was the flow (19.5 minutes), its faults summed 24.8 minutes, and the whole `.ci/run` took 81.1 minutes of wall time (1:21:06 by `/usr/bin/time`, 194% of a core on average). Most of the drop from 408f75c is the machine's speed, not the design: the flow, whose inputs grew by 77 cells, took 1173 s against 1404 s. For its first 40 minutes or so the run shared the machine with crossing and wire-load runs on the other six cores, which by the kit's own measurements raises CPU seconds, so its figures lean high rather than low. The next step down, to 125 and 25 minutes ahead of the tracking path, is the issue on CI time. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
 
 ## Using it
 

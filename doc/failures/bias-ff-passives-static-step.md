@@ -7,4 +7,4 @@ With the cascoded `bias`, `make cross-pump.ff_passives` (commit b122901, schemat
 A step-control failure of the static deck, not a fault of a block. The stop sits on a reference edge in a kit inverter that `bias` does not touch, and it follows the seed's starting state. Under the damped trapezoidal rule of the pump's retry options (`xmu` 0.49), which the bench already gives the curve deck after a timestep failure, the same deck runs to its end (18.3 CPU s).
 
 ## Fix
-Open. The pump bench runs its static decks without the retry that its curve deck has. Giving them the same retry is a change to the pump bench, which is left to that block. The copy error at this crossing was read from the bench's own bias deck, by hand, on the same seeds (see the failure note on the copy error).
+The pump bench's static decks now run once more under the pump's retry options when they stop on a timestep, as its curve deck does. With that, the crossing's own run gives every figure, with a worst copy error of 2.97% (`make cross-pump.ff_passives`, commit b6d938a, schematic).

@@ -355,7 +355,7 @@ Items that are not met or not built yet, as the pending list gives them:
 
 | Item | Why it is open |
 |---|---|
-| `crossing_loop_tran_ff_hot` | at ff, 125 C and 0.665 V loop_tran does not lock: with the pump of the design review's R45 the settling run settles to a steady offset of -4.13 ps, whose worst 8-cycle mean reaches -5.13 ps against the lock verdict's 5 ps and the static offset's 3 ps, and model_agreement reads 21.55% against 20% (gain ratio 0.949); the pump buffer's offset runs from +12.8 to -1.9 mV over the window there (crossing runs of loop_tran and pump at ff_hot, commit b6d938a; earlier runs: 8c7ed71 with the first 20 nm pump, locked at -2.29 ps with 20.58%, and fa24718 with the bias's gate filter, -4.82 ps and 20.15%) |
+| `crossing_loop_tran_ff_hot` | at ff, 125 C and 0.665 V loop_tran does not lock: with the pump of the design review's R45 the settling run settles to a steady offset of -4.13 ps, whose worst 8-cycle mean reaches -5.13 ps against the lock verdict's 5 ps and the static offset's 3 ps, and model_agreement reads 21.55% against 20% (gain ratio 0.949); the pump buffer's offset runs from +12.8 to -1.9 mV over the window there (crossing runs of loop_tran and pump at ff_hot, commit b6d938a; earlier runs: 8c7ed71 with the first 20 nm pump, locked at -2.29 ps with 20.58%, and fa24718 with the bias's gate filter, -4.82 ps and 20.15%); a third attempt, a dump buffer with both halves cascoded, locks there at -1.95 ps with 20.61% against the model (loop_tran at ff_hot on branch issue32-buffer, commit 6a1e31d), and is not in the product because it has not run at tt, ss and the other crossings |
 | `crossing_loop_tran_ss_passives` | at ss with the passives at 0.85 loop_tran's settling run locks (steady offset -1.05 ps, worst 8-cycle mean +2.35 ps), but the transistor pair's deck that starts ahead stops 54.66 ns in with a timestep too small on the PFD's supply node, so lock, agreement, gain ratio and power have no figure (crossing run of loop_tran at ss_passives, commit d2c844d); with the bias's gate filter it ran through and locked with gain ratio 1.080 and 18.82% (commit fa24718) |
 | `crossing_loop_tran_ff_passives` | at ff with the passives at 1.15 loop_tran locks (steady offset -0.33 ps, 12.20% against the model), but loop_gain_ratio reads 0.895 against 0.9 (crossing run of loop_tran at ff_passives, commit d2c844d; 0.917 with the bias's gate filter at fa24718) |
 | `crossing_vco_ss_passives` | at ss with the passives at 0.85 the lowest band starts at 3.347 GHz on the worst seed (3.269 GHz without mismatch) against 3.2 GHz, so loop_model there fails calibration on 12.8 (no band holds it) and crosses over at 10.04 MHz on 13.5 in band 0 against 10 MHz (crossing runs of vco and loop_model at ss_passives, commit d2c844d; earlier runs: 70f24e6 at 3.484 GHz, fa24718 at 3.428 GHz) |

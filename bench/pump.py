@@ -208,16 +208,12 @@ def run_jobs(jobs, folder):
     """run_many for (deck, name) jobs, where a static deck that stops on a timestep runs once more under the
     pump's retry options. At ff with the passives at 1.15 mismatch seed 7's static deck stopped 77 ps after the
     judged cycle's reference edge, on the reference inverter's output, as the curve deck once did."""
-    workers = int(os.environ.get("BENCH_JOBS", max(1, (os.cpu_count() or 2) // 3)))
-
-    def run(job):
-        deck, name = job
+    def run(deck, name):
         if name.startswith(("static", "hold")):
             return spicerun.run_retried(deck, name, "pump", "pump retry", folder)[0]
         return spicerun.run_deck(deck, name, folder)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip((name for _, name in jobs), pool.map(run, jobs)))
+    return dict(zip((name for _, name in jobs), spicerun.run_many(jobs, runner=run)))
 
 
 def settled_static(folder, deck, name, log, vdd=None):

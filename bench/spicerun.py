@@ -245,11 +245,13 @@ def recovered(following):
     return False
 
 
-def run_many(jobs, workers=None):
-    """jobs: list of (deck, name). Runs them side by side, one ngspice thread each."""
+def run_many(jobs, workers=None, runner=None):
+    """jobs: list of (deck, name). Runs them side by side, one ngspice thread each, each through `runner`
+    (run_deck where none is given)."""
     workers = workers or int(os.environ.get("BENCH_JOBS", max(1, (os.cpu_count() or 2) // 3)))
+    runner = runner or run_deck
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_deck(*job), jobs))
+        return list(pool.map(lambda job: runner(*job), jobs))
 
 
 def measured(text, name):

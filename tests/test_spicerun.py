@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from spicerun import OPTIONS, SimulationError, count_transistors, fatal_lines, measured, option_line, run_deck, run_retried
+from spicerun import OPTIONS, SimulationError, count_transistors, fatal_lines, measured, option_line, run_deck, run_many, run_retried
 
 LIBRARY = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=1
@@ -184,3 +184,10 @@ def test_a_deck_without_the_first_options_fails_unrun(tmp_path, monkeypatch):
 def test_the_second_path_keeps_every_pump_option():
     assert OPTIONS["pump retry"].startswith(OPTIONS["pump"] + " ")
     assert OPTIONS["pump retry"] != OPTIONS["pump"]
+
+
+def test_run_many_takes_each_job_through_its_runner():
+    seen = []
+    results = run_many([("a", "first"), ("b", "second")], workers=2,
+                                runner=lambda deck, name: seen.append(name) or deck + name)
+    assert results == ["afirst", "bsecond"] and sorted(seen) == ["first", "second"]

@@ -1,5 +1,6 @@
 import importlib.util
 import shutil
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -207,3 +208,11 @@ def test_area_of_the_loop_counts_every_block():
     table = area.table()
     assert len(table) == 2 + len(area.BLOCKS) + 1
     assert table[-1].startswith("| All |")
+
+
+def test_fractional_spur_row_names_the_bench_fraction_grid():
+    import loop_model
+    text = datasheet.ROWS["fractional_spur"][0]
+    whole, rest = text.split("N = ")[1].split(" + ")
+    named = [int(whole) + Fraction(part) for part in rest.replace(" and ", ", ").split(", ")]
+    assert named == list(loop_model.FRACTIONS)

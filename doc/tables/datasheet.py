@@ -44,7 +44,8 @@ ROWS = {
     "static_phase_error": ("Static phase error before trim, worst of 10 seeds", "schematic"),
     "reference_spur": ("Reference spur, integer channel", "schematic"),
     "reference_spur_stretch": ("Reference spur, stretch", "schematic"),
-    "fractional_spur": ("Worst fractional spur over the fraction grid", "model"),
+    "fractional_spur": ("Worst fractional spur over the fraction grid, N = 16 + 1/1024, 1/64, 1/32, 1/16, 1/8, "
+                        "1/4 and 1/2", "model"),
     "phase_margin": ("Least phase margin after trim over the channel grid", "model"),
     "bandwidth_low": ("Lowest crossover after trim over the channel grid", "model"),
     "bandwidth_high": ("Highest crossover after trim over the channel grid", "model"),

@@ -27,7 +27,7 @@ Every figure below comes from the clean-clone CI run of commit 118f4f0 on 2 core
 | Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 10.2 | 12.7 | 10.2 | schematic |
 | Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −80.5 |  | schematic |
 | Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −80.5 |  | schematic |
-| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.7 | −45.4 | −42.3 | model |
+| Worst fractional spur over the fraction grid, N = 16 + 1/1024, 1/64, 1/32, 1/16, 1/8, 1/4 and 1/2 (`fractional_spur`) | ≤ −35 dBc | −43.7 | −45.4 | −42.3 | model |
 | Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 55.4 | 55.4 | model |
 | Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 7.83 | 7.79 | 8.20 | model |
 | Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 8.10 | 7.88 | 8.53 | model |

@@ -36,7 +36,7 @@ The reference is a 250 MHz clock and `iref` a 10 µA current into the IP. Every 
 | `rdata[31:0]` | out | `refclk` | Register read data, one cycle after `addr` |
 | `locked` | out | `refclk` | High while the lock detector reports lock |
 | `cal_fail` | out | `refclk` | High when no band covers the channel, or when `fdiv` gave no edge for the time limit (status bit `fdiv_missing`). The sequencer holds until the next restart |
-| `clkout` | out | | 3.2 to 4.8 GHz, rail to rail. Not valid until `locked` |
+| `clkout` | out | | 3.2 to 4.8 GHz, rail to rail. Not valid until `locked`. Also the divider's input. Every figure here is with one kit BUFx2 input (BUFx2_ASAP7_75t_L) as its only outside load, so a larger clock tree must be buffered next to the IP |
 | `iref` | in | | 10 µA bias current, sunk by the IP |
 | `vdd`, `vss` | supply | | 0.7 V ±5% |
 
@@ -89,7 +89,7 @@ Every row of the specification and of the project at each corner, from the clean
 | Static phase error before trim, worst of 10 seeds (`static_phase_error`) | ≤ 50 ps | 10.2 | 12.7 | 10.2 | schematic |
 | Reference spur, integer channel (`reference_spur`) | ≤ −33 dBc |  | −80.5 |  | schematic |
 | Reference spur, stretch (`reference_spur_stretch`) | ≤ −38 dBc, stretch |  | −80.5 |  | schematic |
-| Worst fractional spur over the fraction grid (`fractional_spur`) | ≤ −35 dBc | −43.7 | −45.4 | −42.3 | model |
+| Worst fractional spur over the fraction grid, N = 16 + 1/1024, 1/64, 1/32, 1/16, 1/8, 1/4 and 1/2 (`fractional_spur`) | ≤ −35 dBc | −43.7 | −45.4 | −42.3 | model |
 | Least phase margin after trim over the channel grid (`phase_margin`) | ≥ 50° | 56.4 | 55.4 | 55.4 | model |
 | Lowest crossover after trim over the channel grid (`bandwidth_low`) | ≥ 6 MHz | 7.83 | 7.79 | 8.20 | model |
 | Highest crossover after trim over the channel grid (`bandwidth_high`) | ≤ 10 MHz | 8.10 | 7.88 | 8.53 | model |

@@ -83,6 +83,8 @@ The four planted faults in the same run, each the `cpu_s` of its rerun on the pa
 
 The plan's budget is 150 CPU minutes for the benches and the flow, no bench corner over 45 minutes, 30 CPU minutes for the faults, and 100 minutes of wall time for a clean-clone `.ci/run` on 2 cores with its installs and tests. The run of 118f4f0 holds all four: its benches and the flow summed 128.5 minutes, its largest corner was the flow (19.5 minutes), its faults summed 24.8 minutes, and the whole `.ci/run` took 81.1 minutes of wall time (1:21:06 by `/usr/bin/time`, 194% of a core on average). Most of the drop from 408f75c is the machine's speed, not the design: the flow, whose inputs grew by 77 cells, took 1173 s against 1404 s. For its first 40 minutes or so the run shared the machine with crossing and wire-load runs on the other six cores, which by the kit's own measurements raises CPU seconds, so its figures lean high rather than low. The next step down, to 125 and 25 minutes ahead of the tracking path, is the issue on CI time. The locked limits list the transistor loop first and the routed logic second, so on 2 cores `loop_tran`'s three corners and the flow start first and the short benches fill in behind them. Run times vary two- to threefold between machines.
 
+The clean-clone CI run of commit 1dd3dba on 2 cores (`taskset -c 0,1`, empty HOME) ran the same decks as 118f4f0, whose product differs from it only in how the pump bench hands its static decks to the same number of workers, and printed the same figure for every row. It ended in SIGNOFF PASS, but on that machine every bench corner, the flow and every fault took 1.6 to 2.8 times its CPU seconds of 118f4f0 (the logic bench, which no change since touches, 2.5 times): `loop_tran` 1625, 1628 and 1761 s, `loop_model` 1993, 418 and 380, `vco` 614, 584 and 616, `mmd` 430, 476 and 498, `pump` 299, 291 and 338, `logic` 119 and the flow 2251, 14319 s or 238.6 minutes in all; the faults 2273 (`lpf_c2_units`), 670, 110 and 30 s, 51.4 minutes; and 152.6 minutes of wall time. That run holds only the 45-minute bound on a corner (the flow, 37.5 minutes), and misses the benches', the faults' and the wall-time budgets, which stay open in `signoff/pending` under `ci_cpu_budget`.
+
 ## Using it
 
 The project needs ngspice 45 with the XSPICE `d_cosim` model and its `vlnggen` script, Verilator, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 PDK under `$PDK_ROOT`, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), OpenSTA (`sta`), KLayout's Python module under `$PYTHON_EXE` for the routed plot, and the `signoff` command, which is the project's sign-off. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list.
